@@ -1,0 +1,22 @@
+* esd_ps: positive charged-device pulse (PS) into RFIN, VSS grounded, the part unpowered
+* An ideal current source forces 0 to +0.5 A into RFIN: 0.2 ns rise, 1 ns flat, 0.2 ns fall,
+* run to 5 ns. VDD, IREF and RFOUT float (1 Gohm to VSS): the corner's vdd feeds nothing (R1).
+* The pulse reaches the rail through JVT; the clamp with CDD holds it. Prints vdd_peak, the
+* clamp gate's voltage at that moment (R4), and vbe_rev_max: at the pulse's fall CIN, charged
+* during the pulse, drives B1 below E1 (R5).
+.include ../spice/hacvar.spice
+Ipulse 0 rfin pwl(0 0 0.2n 0.5 1.2n 0.5 1.4n 0)
+Rvdd vdd 0 1e9
+Riref iref 0 1e9
+Rout rfout 0 1e9
+xdut rfin rfout vdd 0 iref hacvar
+.option method=gear reltol=1e-4
+.save v(rfin) v(vdd) v(xdut.e1) v(xdut.xcore.b1) v(xdut.xclamp.gate) @q.xdut.xcore.xjvgs1.qnpn13g2[ie]
+.tran 1p 5n
+.meas tran vdd_peak max v(vdd)
+.meas tran t_vdd_peak max_at v(vdd)
+.meas tran gate_at_vdd_peak find v(xdut.xclamp.gate) at=t_vdd_peak
+.meas tran vbe_rev_max max par('v(xdut.e1) - v(xdut.xcore.b1)')
+.meas tran rfin_peak max v(rfin)
+.meas tran jvgs1_peak_a max par('abs(@q.xdut.xcore.xjvgs1.qnpn13g2[ie])')
+.end

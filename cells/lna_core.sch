@@ -1,0 +1,129 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lna_core: the drawn core of hacvar, the 24 GHz npn13G2 cascode LNA (ports RFIN G E1 C2 RFOUT IREF B2R VDD VSS).
+LG (RFIN-G), LE (E1-VSS), LD (VDD-C2) and LW (B2R-VSS) are at the level above. Sizes from make size at tt (build/size/table.txt).} -300 -560 0 0 0.3 0.3 {}
+C {iopin.sym} -300 -400 0 0 {name=p1 lab=RFIN}
+C {iopin.sym} -300 -370 0 0 {name=p2 lab=G}
+C {iopin.sym} -300 -340 0 0 {name=p3 lab=E1}
+C {iopin.sym} -300 -310 0 0 {name=p4 lab=C2}
+C {iopin.sym} -300 -280 0 0 {name=p5 lab=RFOUT}
+C {iopin.sym} -300 -250 0 0 {name=p6 lab=IREF}
+C {iopin.sym} -300 -220 0 0 {name=p7 lab=B2R}
+C {iopin.sym} -300 -190 0 0 {name=p8 lab=VDD}
+C {iopin.sym} -300 -160 0 0 {name=p9 lab=VSS}
+T {Q2: 3 x Nx=8 = 24 emitters, 0.27 mA each: a lower current density than Q1's, so VBE2 stays low
+and Q1's VCE = VDD - VBE2 stays above 0.4 V at cold (R9)} 80 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 100 -300 0 0 {name=Q21 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 120 -330 0 1 {name=l211 lab=C2}
+C {lab_pin.sym} 80 -300 0 0 {name=l212 lab=B2}
+C {lab_pin.sym} 120 -270 0 1 {name=l213 lab=X}
+C {lab_pin.sym} 120 -300 0 1 {name=l214 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 300 -300 0 0 {name=Q22 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 320 -330 0 1 {name=l221 lab=C2}
+C {lab_pin.sym} 280 -300 0 0 {name=l222 lab=B2}
+C {lab_pin.sym} 320 -270 0 1 {name=l223 lab=X}
+C {lab_pin.sym} 320 -300 0 1 {name=l224 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 500 -300 0 0 {name=Q23 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 520 -330 0 1 {name=l231 lab=C2}
+C {lab_pin.sym} 480 -300 0 0 {name=l232 lab=B2}
+C {lab_pin.sym} 520 -270 0 1 {name=l233 lab=X}
+C {lab_pin.sym} 520 -300 0 1 {name=l234 lab=VSS}
+T {JVGS: 2 x Nx=2, diode-connected (cathode = emitter on B1, anode = base and collector on E1):
+the least that holds Q1's reverse VBE under 1.2 V and 3 mA per emitter in the NS pulse at cold (R6);
+its junction adds to Q1's base-emitter capacitance for the noise and input match (PCSNIM)} 680 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 700 -300 0 0 {name=JVGS1 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 720 -330 0 1 {name=lj11 lab=E1}
+C {lab_pin.sym} 680 -300 0 0 {name=lj12 lab=E1}
+C {lab_pin.sym} 720 -270 0 1 {name=lj13 lab=B1}
+C {lab_pin.sym} 720 -300 0 1 {name=lj14 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 900 -300 0 0 {name=JVGS2 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 920 -330 0 1 {name=lj21 lab=E1}
+C {lab_pin.sym} 880 -300 0 0 {name=lj22 lab=E1}
+C {lab_pin.sym} 920 -270 0 1 {name=lj23 lab=B1}
+C {lab_pin.sym} 920 -300 0 1 {name=lj24 lab=VSS}
+T {Q1: 5 x Nx=4 = 20 emitters at 6.5 mA (0.33 mA each): the fewest emitters within 0.05 dB of the least NFmin at slow,
+with VBE at cold under 0.93 V (R8, R9); five separate instances average the kit's per-instance area mismatch (R12)} 80 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 120 -30 0 1 {name=l111 lab=X}
+C {lab_pin.sym} 80 0 0 0 {name=l112 lab=B1}
+C {lab_pin.sym} 120 30 0 1 {name=l113 lab=E1}
+C {lab_pin.sym} 120 0 0 1 {name=l114 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 320 -30 0 1 {name=l121 lab=X}
+C {lab_pin.sym} 280 0 0 0 {name=l122 lab=B1}
+C {lab_pin.sym} 320 30 0 1 {name=l123 lab=E1}
+C {lab_pin.sym} 320 0 0 1 {name=l124 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 500 0 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 520 -30 0 1 {name=l131 lab=X}
+C {lab_pin.sym} 480 0 0 0 {name=l132 lab=B1}
+C {lab_pin.sym} 520 30 0 1 {name=l133 lab=E1}
+C {lab_pin.sym} 520 0 0 1 {name=l134 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 720 -30 0 1 {name=l141 lab=X}
+C {lab_pin.sym} 680 0 0 0 {name=l142 lab=B1}
+C {lab_pin.sym} 720 30 0 1 {name=l143 lab=E1}
+C {lab_pin.sym} 720 0 0 1 {name=l144 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 920 -30 0 1 {name=l151 lab=X}
+C {lab_pin.sym} 880 0 0 0 {name=l152 lab=B1}
+C {lab_pin.sym} 920 30 0 1 {name=l153 lab=E1}
+C {lab_pin.sym} 920 0 0 1 {name=l154 lab=VSS}
+T {QREF: 2 x Nx=1, separate instances (R12): with Q1's 20 emitters a 1:10 mirror, IREF 0.65 mA} 80 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 100 300 0 0 {name=QREF1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 120 270 0 1 {name=lr11 lab=IREF}
+C {lab_pin.sym} 80 300 0 0 {name=lr12 lab=A}
+C {lab_pin.sym} 120 330 0 1 {name=lr13 lab=VSS}
+C {lab_pin.sym} 120 300 0 1 {name=lr14 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 300 300 0 0 {name=QREF2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 320 270 0 1 {name=lr21 lab=IREF}
+C {lab_pin.sym} 280 300 0 0 {name=lr22 lab=A}
+C {lab_pin.sym} 320 330 0 1 {name=lr23 lab=VSS}
+C {lab_pin.sym} 320 300 0 1 {name=lr24 lab=VSS}
+T {JVT, JVB: the kit's 4 kV input diodes, one each: the direct 0.5 A paths of PS (to VDD) and NS (from VSS);
+together 107 fF at RFIN at bias, taken into the match as a fixed shunt (R7)} 480 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/diodevdd_4kv.sym} 600 300 0 0 {name=JVT model=diodevdd_4kv m=1 spiceprefix=X}
+C {lab_pin.sym} 600 270 0 1 {name=ld11 lab=VDD}
+C {lab_pin.sym} 600 330 0 1 {name=ld12 lab=RFIN}
+C {lab_pin.sym} 570 300 0 0 {name=ld13 lab=VSS}
+C {sg13g2_pr/diodevss_4kv.sym} 800 300 0 0 {name=JVB model=diodevss_4kv spiceprefix=X m=1}
+C {lab_pin.sym} 770 300 0 0 {name=ld21 lab=VDD}
+C {lab_pin.sym} 800 270 0 1 {name=ld22 lab=RFIN}
+C {lab_pin.sym} 800 330 0 1 {name=ld23 lab=VSS}
+T {CIN 24 x 24 um (about 0.86 pF): blocks the DC path from RFIN to Q1's base;
+part of the input match, from make size} 60 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CIN model=cap_cmim w=24.0e-6 l=24.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 100 570 0 1 {name=lc11 lab=G}
+C {lab_pin.sym} 100 630 0 1 {name=lc12 lab=B1}
+T {COUT 9.8 x 9.8 um (about 0.14 pF):
+series arm of the output match with LD, from make size} 260 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=COUT model=cap_cmim w=9.8e-6 l=9.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 570 0 1 {name=lc21 lab=C2}
+C {lab_pin.sym} 300 630 0 1 {name=lc22 lab=RFOUT}
+T {CB2 14.1 x 14.1 um (about 0.3 pF): its series resonance with LW (50 pH) lies above 40 GHz,
+so Q2's base stays capacitive over most of the sweep and K stays above 1.5 (R10)} 460 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=CB2 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 570 0 1 {name=lc31 lab=B2D}
+C {lab_pin.sym} 500 630 0 1 {name=lc32 lab=B2R}
+T {RREF 58 um x 0.5 um (about 30 kohm, ten times RBAL): carries QREF's base current and so drops
+what RBAL drops with Q1's base current: the mirror sees Q1's base-current drop (architecture, Bias)} 660 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 600 0 0 {name=RREF w=0.5e-6 l=58.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 570 0 1 {name=lr31 lab=IREF}
+C {lab_pin.sym} 700 630 0 1 {name=lr32 lab=A}
+T {RBAL 5.6 um x 0.5 um (about 3 kohm): feeds Q1's base; its noise current at B1
+stays small against the source seen there} 860 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=RBAL w=0.5e-6 l=5.565e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 900 570 0 1 {name=lr41 lab=IREF}
+C {lab_pin.sym} 900 630 0 1 {name=lr42 lab=B1}
+T {RB2 1.7 um x 0.5 um (about 1 kohm): Q2's base current drops under 30 mV} 1060 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1100 600 0 0 {name=RB2 w=0.5e-6 l=1.675e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1100 570 0 1 {name=lr51 lab=VDD}
+C {lab_pin.sym} 1100 630 0 1 {name=lr52 lab=B2}
+T {RDMP 20 um x 0.5 um (about 10 ohm): damps Q2's base return above CB2's resonance with LW,
+where the base turns inductive (K above 1.5 to 60 GHz at tt)} 1260 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=RDMP w=20e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 570 0 1 {name=lr61 lab=B2}
+C {lab_pin.sym} 1300 630 0 1 {name=lr62 lab=B2D}

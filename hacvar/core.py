@@ -1,0 +1,66 @@
+"""The core as the sizing script simulates it: lna_core's devices written from a table of sizes.
+
+The product's lna_core is the xschem schematic in cells/; this writer holds the
+same devices, port order and inner net names (B1, X, B2, A: QREF's base), so that `make size`
+can move their sizes and so that the ESD-free reference (the same core without
+JVT, JVB and JVGS) is written by the same code. tests/test_size.py compares the
+schematic's netlist with what this writes for the sizes in build/size/.
+"""
+
+import math
+
+PORTS = "RFIN G E1 C2 RFOUT IREF B2R VDD VSS"
+F0 = 24e9
+CMIM_F_PER_M2 = 1.5e-3  # cap_cmim, about 1.5 fF/um2: only to turn a capacitance into a square's side
+
+
+def cmim_side(farads):
+    """The side of a square cap_cmim of about that capacitance, on a 5 nm grid, at least 5 um."""
+    side = math.sqrt(max(farads, 1e-15) / CMIM_F_PER_M2)
+    return max(5e-6, round(side / 5e-9) * 5e-9)
+
+
+def rppd_length(ohms, width=0.5e-6):
+    """An rppd's length for a resistance, with the kit's formula (260 ohm/sq, 70 ohm.um head), 5 nm grid."""
+    length = (ohms - 70e-6 / width) * (width + 6e-9) / 260.0
+    return max(0.5e-6, round(length / 5e-9) * 5e-9)
+
+
+def rppd_width(ohms, length=0.5e-6):
+    """A short, wide rppd's width for a low resistance (head and body both fall as 1/w), 5 nm grid."""
+    width = (70e-6 + 260.0 * length) / ohms
+    return round(width / 5e-9) * 5e-9
+
+
+def _npn(name, c, b, e, nx, count):
+    return [f"X{name}{i} {c} {b} {e} VSS npn13G2 Nx={nx}" for i in range(1, count + 1)]
+
+
+def core(s, esd=True, name="lna_core"):
+    """The core's subcircuit for the sizes s (a dict, see size.DEFAULTS)."""
+    lines = [f".subckt {name} {PORTS}"]
+    lines += _npn("Q1", "X", "B1", "E1", s["q1_nx"], s["q1_n"])
+    lines += _npn("Q2", "C2", "B2", "X", s["q2_nx"], s["q2_n"])
+    if esd:
+        lines += _npn("JVGS", "E1", "E1", "B1", s["jvgs_nx"], s["jvgs_n"])  # diode: cathode (emitter) on B1, anode on E1
+        lines += [f"XJVT VDD RFIN VSS diodevdd_4kv m={s['jvt_m']}", f"XJVB VDD RFIN VSS diodevss_4kv m={s['jvb_m']}"]
+    elif s.get("cex", 0) > 0:
+        side = cmim_side(s["cex"])
+        lines.append(f"XCEX B1 E1 cap_cmim w={side:.4g} l={side:.4g} m=1")
+    side = cmim_side(s["cin"])
+    lines.append(f"XCIN G B1 cap_cmim w={side:.4g} l={side:.4g} m=1")
+    side = cmim_side(s["cout"])
+    lines.append(f"XCOUT C2 RFOUT cap_cmim w={side:.4g} l={side:.4g} m=1")
+    # The mirror: IREF sinks into QREF's collector; QREF's base A hangs from IREF through RREF, which carries
+    # QREF's base current and so drops what RBAL drops with Q1's (ratio times larger) base current.
+    lines += _npn("QREF", "IREF", "A", "VSS", 1, s["qref_n"])
+    ratio = s["q1_nx"] * s["q1_n"] / s["qref_n"]  # the mirror's emitter ratio
+    lines.append(f"XRREF IREF A VSS rppd w=0.5e-6 l={rppd_length(s['rbal'] * ratio):.4g} m=1 b=0")
+    lines.append(f"XRBAL IREF B1 VSS rppd w=0.5e-6 l={rppd_length(s['rbal']):.4g} m=1 b=0")
+    lines.append(f"XRB2 VDD B2 VSS rppd w=0.5e-6 l={rppd_length(s['rb2']):.4g} m=1 b=0")
+    side = cmim_side(s["cb2"])
+    # RDMP damps Q2's base return above CB2's series resonance with LW, where Q2's base turns inductive
+    lines.append(f"XRDMP B2 B2D VSS rppd w={rppd_width(s['rdmp']):.4g} l=0.5e-6 m=1 b=0")
+    lines.append(f"XCB2 B2D B2R cap_cmim w={side:.4g} l={side:.4g} m=1")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"

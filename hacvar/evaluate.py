@@ -1,0 +1,97 @@
+"""One small-signal evaluation of a sized LNA: operating point, S-parameters and NF at a few frequencies.
+
+The sizing script and the ESD-penalty bench call this; it writes the deck, runs
+ngspice on the kit's models and returns the figures. Its S-parameters come from
+two AC sweeps with each port driven in turn, and its NF from .noise with
+noiseless 50 ohm terminations and the source's noise at 290 K, as in the
+benches (hacvar.rf holds the equations).
+"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+from .core import core
+
+IND_Q15 = Path(__file__).resolve().parent.parent / "spice" / "ind_q15.spice"
+
+
+def top(s, name="hacvar_eval", core_name="lna_core"):
+    """The level above the core, with LG, LE, LD (Q of 15) and LW; no clamp (VDD is an ideal source here)."""
+    return "\n".join([
+        f".subckt {name} RFIN RFOUT VDD VSS IREF",
+        f"xcore RFIN G E1 C2 RFOUT IREF B2R VDD VSS {core_name}",
+        f"xlg RFIN G ind_q15 L={s['lg']:.6g}",
+        f"xle E1 VSS ind_q15 L={s['le']:.6g}",
+        f"xld VDD C2 ind_q15 L={s['ld']:.6g}",
+        f"LW B2R VSS {s['lw']:.6g}",
+        f".ends {name}", ""])
+
+
+NODESETS = ".nodeset v(xdut.xcore.B1)=0.83 v(xdut.xcore.A)=0.84 v(iref)=0.86 v(xdut.xcore.X)=0.6 v(xdut.xcore.B2)=1.49 v(xdut.C2)=1.5 v(xdut.E1)=0.0\n"
+
+
+K_BOLTZMANN = 1.380649e-23
+
+
+def deck(iref, header, circuit, vdd, dut="hacvar_eval", f1=1e9, f2=60e9, points=60):
+    """A deck that prints the operating point, writes both ports' AC sweeps and prints the input noise at 24 GHz."""
+    return f"""* hacvar small-signal evaluation
+{header}
+{circuit}
+Vdd vdd 0 dc {vdd}
+Iref 0 iref dc {iref:.6g}
+Vs1 s1 0 dc 0 ac 1
+Rs1 s1 rfin 50 noisy=0
+Vs2 s2 0 dc 0 ac 0
+Rs2 s2 rfout 50 noisy=0
+xdut rfin rfout vdd 0 iref {dut}
+{NODESETS}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let idd = -i(vdd)
+let vb1 = v(xdut.xcore.b1)
+let vx = v(xdut.xcore.x)
+let vb2 = v(xdut.xcore.b2)
+let ve1 = v(xdut.e1)
+let vc2 = v(xdut.c2)
+print idd vb1 vx vb2 ve1 vc2
+ac lin {points} {f1:.6g} {f2:.6g}
+wrdata sp_port1.txt v(rfin) v(rfout)
+alter vs1 acmag=0
+alter vs2 acmag=1
+ac lin {points} {f1:.6g} {f2:.6g}
+wrdata sp_port2.txt v(rfin) v(rfout)
+alter vs1 acmag=1
+alter vs2 acmag=0
+noise v(rfout) vs1 lin 1 24e9 24e9
+print inoise_spectrum
+.endc
+"""
+
+
+def _read(path):
+    data = np.loadtxt(path, skiprows=1)
+    return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
+
+
+def evaluate(s, header, vdd, folder, esd=True, name="eval", **sweep):
+    """Figures of one sizing: idd, node voltages, S-parameters on the grid, NF at 24 GHz."""
+    return simulate(core(s, esd=esd) + IND_Q15.read_text() + top(s), s["iref"], header, vdd, folder, name=name, **sweep)
+
+
+def simulate(circuit, iref, header, vdd, folder, name="eval", **sweep):
+    """The same figures for any circuit text that defines the device under test (hacvar_eval, or dut=...)."""
+    log = spice.run(deck(iref, header, circuit, vdd, **sweep), folder, name)
+    values = spice.printed(log)
+    f, v11, v21 = _read(Path(folder, "sp_port1.txt"))
+    _, v12, v22 = _read(Path(folder, "sp_port2.txt"))
+    S = np.empty((len(f), 2, 2), complex)
+    S[:, 0, 0], S[:, 1, 0] = 2 * v11 - 1, 2 * v21
+    S[:, 0, 1], S[:, 1, 1] = 2 * v12, 2 * v22 - 1
+    nf = 10 * math.log10(1 + values["inoise_spectrum"] ** 2 / (4 * K_BOLTZMANN * 290 * 50))
+    return dict(values, f=f, S=S, nf_db=nf)

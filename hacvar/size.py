@@ -1,0 +1,332 @@
+"""make size: hacvar's sizing from small-signal sweeps of the kit's npn13G2.
+
+Order (the architecture's "Sizing order", findings R6 to R9 of the design review):
+1. Q1's candidates (instances x Nx) at the cascode current: fT, NFmin, Gamma_opt and Rn at
+   24 GHz, at tt and at slow, with VBE checked at cold (the model's valid range, R9).
+2. JVT and JVB at their bias, taken as a fixed shunt capacitance at RFIN (R7).
+3. The least JVGS from a reduced NS pulse at cold: CIN's displacement current through
+   JVGS under 3 mA per emitter and Q1's reverse VBE under 1.2 V (R6).
+4. The match around them: LG, LE, LD, COUT and CIN by a bounded Nelder-Mead search
+   for the least NF at 24 GHz with S11, S21 and K held to the tt targets (R8, R10).
+5. With --reference: the ESD-free reference (no JVT, JVB, JVGS; a cap_cmim CEX in
+   JVGS's place if the search wants one) re-sized for the same supply current (R2).
+
+Every figure comes from an ngspice run on the kit's models; sweeps and searches are
+bounded by count. Results go to build/size/ (sizes.json, table.txt).
+"""
+
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import minimize
+
+from . import spice
+from .core import core
+from .evaluate import IND_Q15, K_BOLTZMANN, evaluate, simulate, top
+
+OUT = Path("build/size")
+
+# Fixed choices, each with its reason; the search moves only the matching elements.
+DEFAULTS = dict(
+    q1_n=4, q1_nx=5,       # Q1: picked in step 1 from CANDIDATES; several instances for mismatch (R12)
+    q2_n=3, q2_nx=8,       # Q2: 24 emitters, a lower current density than Q1's so VBE2 and Q1's VCE hold at cold (R9)
+    qref_n=2,              # QREF: two 1-emitter instances (R12); the mirror ratio is Q1's emitters / 2
+    jvgs_n=2, jvgs_nx=2,   # JVGS: the least from step 3 (R6)
+    jvt_m=1, jvb_m=1,      # JVT, JVB: the kit's 4 kV diodes, one each (their 0.5 A paths, R7)
+    rbal=3000.0,           # RBAL: its noise current at B1 stays small against the source seen there
+    rb2=1000.0,            # RB2: Q2's base current drops under 30 mV across it (the architecture's headroom)
+    cb2=0.3e-12,           # CB2: its series resonance with LW lies above 40 GHz, so Q2's base stays capacitive (R10)
+    rdmp=10.0,             # RDMP: damps Q2's base return above that resonance (K above 1.5 to 60 GHz)
+    lw=50e-12,             # LW: the architecture's least estimate of CB2's return (R10)
+    cin=300e-15, cout=150e-15, lg=600e-12, le=60e-12, ld=350e-12,
+    cex=0.0,               # only the ESD-free reference uses it
+    iref=0.65e-3,          # IREF: a tenth of the cascode branch at most (R12); sets about 6.5 mA in Q1
+)
+CANDIDATES = [(5, 4), (4, 5), (4, 6), (5, 6)]  # Q1 as instances x Nx: several instances (R12), 20 emitters or more
+# so that two 1-emitter QREFs give a mirror of 1:10 at least (the reference a tenth of the branch at most)
+IC_TARGET = 6.5e-3  # Q1's current: the cascode branch under the architecture's 7 mA, about 11 mW with the reference
+NF_TOLERANCE_DB = 0.05  # candidates within this of the least NFmin at slow count as equal; the fewest emitters wins
+RESTARTS = 4  # Nelder-Mead rounds at most, each from the best point so far
+SEARCHED = ("lg", "le", "ld", "cout", "cin")
+TARGETS = dict(s21_db=16.0, s11_db=-12.0, k_min=1.5)  # the architecture's tt targets
+VBE_MAX, IC_MAX_PER_EMITTER = 0.96, 3e-3              # the npn13G2 model's valid range (R9)
+
+
+def _folder(*parts):
+    path = OUT.joinpath(*parts)
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+# ---- 1. the device sweep -------------------------------------------------------------------
+
+def device_deck(header, n, nx, ic, vce=0.65):
+    """One npn13G2 group (n instances of Nx) fed by an emitter current; h21 and noise at 24 GHz."""
+    devices = "\n".join(f"XQN{i} cn bn en 0 npn13G2 Nx={nx}\nXQF{i} cf bf ef 0 npn13G2 Nx={nx}" for i in range(n))
+    return f"""* npn13G2 sweep point
+{header}
+{devices}
+* the noise copy: source R (noiseless) and X in series, base choke, emitter current and bypass
+Vsrc s 0 dc 0 ac 1
+Rsrc s s1 50 noisy=0
+Lsrc s1 s2 0.2n
+Csrc s2 bn 0.3p
+Lch bn 0 1
+Ien en vneg {ic:.6g}
+Vneg vneg 0 -3
+Cen en 0 1
+Rcn cn cx 1 noisy=0
+Vcn cx 0 dc {vce - 0.85:.4g}
+* the h21 copy: base driven by a voltage, collector held
+Vbf bf 0 dc 0 ac 1
+Ief ef vneg {ic:.6g}
+Cef ef 0 1
+Vcf cf 0 dc {vce - 0.85:.4g}
+.control
+op
+let vbe = -v(en)
+let vce = v(cn) - v(en)
+print vbe vce
+ac lin 1 24e9 24e9
+let h21 = abs(i(vcf) / i(vbf))
+print h21
+let k = 0
+foreach r 25 50 100
+  foreach l 0.1n 0.2n 0.4n 0.7n
+    alter rsrc = $r
+    alter lsrc = $l
+    noise v(cn) vsrc lin 1 24e9 24e9
+    print inoise_spectrum
+  end
+end
+.endc
+"""
+
+
+def noise_parameters(points):
+    """Fmin, Rn and Yopt from F at several source admittances: F Gs = a Gs + b |Ys|^2 + c Bs + d, linear."""
+    rows, rhs = [], []
+    for ys, f in points:
+        rows.append([ys.real, abs(ys) ** 2, ys.imag, 1.0])
+        rhs.append(f * ys.real)
+    (a, b, c, d), *_ = np.linalg.lstsq(np.array(rows), np.array(rhs), rcond=None)
+    rn, bopt = b, -c / (2 * b)
+    gopt = math.sqrt(max(d / rn - bopt ** 2, 0.0))
+    fmin = a + 2 * rn * gopt
+    return fmin, rn, complex(gopt, bopt)
+
+
+def device_point(name, n, nx, ic):
+    folder = _folder("sweep", f"{name}_{n}x{nx}_{ic * 1e3:.2f}mA")
+    log = spice.run(device_deck(spice.header(name), n, nx, ic), folder, "point")
+    values = spice.printed(log)
+    noise = [float(x) for x in __import__("re").findall(r"(?m)^inoise_spectrum\s*=\s*(\S+)", log)]
+    if len(noise) != 12:
+        raise spice.SimulationError(f"{folder}: {len(noise)} noise points, not 12")
+    w, points = 2 * math.pi * 24e9, []
+    for (r, l), vn in zip([(r, l) for r in (25, 50, 100) for l in (0.1e-9, 0.2e-9, 0.4e-9, 0.7e-9)], noise):
+        zs = complex(r, w * l - 1 / (w * 0.3e-12))
+        points.append((1 / zs, 1 + vn ** 2 / (4 * K_BOLTZMANN * 290 * r)))
+    fmin, rn, yopt = noise_parameters(points)
+    gamma = (1 / 50 - yopt) / (1 / 50 + yopt)
+    return dict(corner=name, instances=n, nx=nx, emitters=n * nx, ic_ma=ic * 1e3, ic_per_emitter_ma=ic * 1e3 / (n * nx),
+                vbe=values["vbe"], ft_ghz=values["h21"] * 24, nfmin_db=10 * math.log10(max(fmin, 1.0)), rn_ohm=rn,
+                gamma_opt_mag=abs(gamma), gamma_opt_deg=math.degrees(np.angle(gamma)), zopt=str(np.round(1 / yopt, 1)))
+
+
+def device_sweep(ic):
+    rows = []
+    for n, nx in CANDIDATES:
+        for name in ("tt", "slow", "cold"):
+            rows.append(device_point(name, n, nx, ic))
+    return rows
+
+
+def pick_q1(rows):
+    """Of the candidates whose VBE at cold and current per emitter stay in range, the fewest emitters (then the
+    most instances) among those within NF_TOLERANCE_DB of the least NFmin at slow: less capacitance, more gain."""
+    fit = {}
+    for n, nx in CANDIDATES:
+        at = {row["corner"]: row for row in rows if (row["instances"], row["nx"]) == (n, nx)}
+        if at["cold"]["vbe"] <= VBE_MAX - 0.03 and at["tt"]["ic_per_emitter_ma"] * 1e-3 <= IC_MAX_PER_EMITTER:
+            fit[(n, nx)] = at["slow"]["nfmin_db"]
+    if not fit:
+        raise spice.SimulationError("no Q1 candidate stays inside the model's valid range at cold")
+    least = min(fit.values())
+    return min((key for key, nf in fit.items() if nf <= least + NF_TOLERANCE_DB), key=lambda key: (key[0] * key[1], -key[0]))
+
+
+# ---- 2. the input diodes' shunt ------------------------------------------------------------
+
+def diode_shunt(s, name="tt"):
+    deck = f"""* JVT and JVB at their bias: RFIN at 0 V, VDD at the corner's supply
+{spice.header(name)}
+Vdd vdd 0 dc {spice.corner(name)['vdd']}
+Vp pad 0 dc 0 ac 1
+XJVT vdd pad 0 diodevdd_4kv m={s['jvt_m']}
+XJVB vdd pad 0 diodevss_4kv m={s['jvb_m']}
+.control
+ac lin 1 24e9 24e9
+let cshunt = -imag(i(vp)) / (2 * pi * 24e9)
+let gshunt = -real(i(vp))
+print cshunt gshunt
+.endc
+"""
+    values = spice.printed(spice.run(deck, _folder("diodes"), name))
+    return values["cshunt"], values["gshunt"]
+
+
+# ---- 3. the least JVGS from a reduced NS pulse -----------------------------------------------
+
+def jvgs_pulse(s, n, nx, name="cold"):
+    """The NS pulse into RFIN through JVB, LG and CIN with JVGS across Q1; peak JVGS current and reverse VBE."""
+    from .core import cmim_side
+    side = cmim_side(s["cin"])
+    devices = "Vj e1 ej 0\n" + "\n".join(f"XJ{i} ej ej b1 0 npn13G2 Nx={nx}" for i in range(n))
+    q1 = "\n".join(f"XQ1{i} x b1 e1 0 npn13G2 Nx={s['q1_nx']}" for i in range(s["q1_n"]))
+    deck = f"""* reduced NS pulse: JVB, LG, CIN, JVGS and Q1, unpowered
+{spice.header(name)}
+.include {Path(__file__).resolve().parent.parent / 'spice' / 'ind_q15.spice'}
+Ip 0 rfin pwl(0 0 0.2n -0.5 1.2n -0.5 1.4n 0)
+XJVB vdd rfin 0 diodevss_4kv m={s['jvb_m']}
+XJVT vdd rfin 0 diodevdd_4kv m={s['jvt_m']}
+Rvdd vdd 0 1e9
+xlg rfin g ind_q15 L={s['lg']:.6g}
+XCIN g b1 cap_cmim w={side:.4g} l={side:.4g} m=1
+{devices}
+{q1}
+Rx x 0 1e9
+xle e1 0 ind_q15 L={s['le']:.6g}
+Rbal b1 0 {s['rbal']}
+.option method=gear reltol=1e-4
+.control
+tran 1p 5n
+let vrev = v(e1) - v(b1)
+meas tran vbe_rev max vrev
+let ijv = abs(i(vj))
+meas tran ij_peak max ijv
+.endc
+"""
+    log = spice.run(deck, _folder("jvgs"), f"{name}_{n}x{nx}")
+    values = spice.printed(log)
+    return values["vbe_rev"], values["ij_peak"] / (n * nx)
+
+
+def least_jvgs(s):
+    """The fewest JVGS emitters (two instances and up) that hold Q1's reverse VBE at cold under 1.2 V and 3 mA per emitter."""
+    tried = []
+    for n, nx in ((2, 1), (2, 2), (2, 3), (2, 4), (3, 4), (4, 4)):
+        vrev, per_emitter = jvgs_pulse(s, n, nx)
+        tried.append(dict(instances=n, nx=nx, vbe_rev_cold=vrev, peak_ma_per_emitter=per_emitter * 1e3))
+        if vrev < 1.2 and per_emitter < IC_MAX_PER_EMITTER:
+            return n, nx, tried
+    raise spice.SimulationError(f"no JVGS in the list holds Q1's reverse VBE under 1.2 V at cold: {tried}")
+
+
+# ---- 4. and 5. the match ---------------------------------------------------------------------
+
+def figures(result):
+    f, S = result["f"], result["S"]
+    band = (f >= 23e9 - 1) & (f <= 25e9 + 1)
+    delta = S[:, 0, 0] * S[:, 1, 1] - S[:, 0, 1] * S[:, 1, 0]
+    k = (1 - abs(S[:, 0, 0]) ** 2 - abs(S[:, 1, 1]) ** 2 + abs(delta) ** 2) / (2 * abs(S[:, 0, 1] * S[:, 1, 0]))
+    i24 = int(np.argmin(abs(f - 24e9)))
+    return dict(nf_db=result["nf_db"], s21_db=20 * math.log10(abs(S[i24, 1, 0])),
+                s11_db=float(20 * np.log10(abs(S[band, 0, 0])).max()), k_min=float(k.min()), idd_ma=result["idd"] * 1e3)
+
+
+def cost(fig):
+    return (fig["nf_db"] + 2 * max(0, fig["s11_db"] - TARGETS["s11_db"]) + max(0, TARGETS["s21_db"] - fig["s21_db"])
+            + 10 * max(0, TARGETS["k_min"] - fig["k_min"]))
+
+
+def match(s, header, vdd, folder, esd=True, evaluations=400, build=None):
+    """Nelder-Mead over log(LG, LE, LD, COUT, CIN [, CEX]) for the least cost, bounded by evaluation count.
+
+    build(t) gives the circuit text of sizes t (default: this module's core and level above).
+    Returns the best sizes, their figures, and how the search ended: converged is Nelder-Mead's
+    own test (simplex within 2% in every element and cost within 0.01) before the bound."""
+    # The reference loses the diodes' lossy shunt, which helped K; it may re-choose CB2 and RDMP too.
+    keys = list(SEARCHED) + ([] if esd else ["cex", "cb2", "rdmp"])
+    start = dict(s)
+    if not esd and start["cex"] <= 0:
+        start["cex"] = 20e-15
+    build = build or (lambda t: core(t, esd=esd) + IND_Q15.read_text() + top(t))
+    x0 = np.log([start[k] for k in keys])
+    seen = {}
+
+    def trial(x):
+        t = dict(start, **{k: float(math.exp(v)) for k, v in zip(keys, x)})
+        key = tuple(np.round(x, 5))
+        if key not in seen:
+            fig = figures(simulate(build(t), t["iref"], header, vdd, folder, f1=1e9, f2=60e9, points=60))
+            seen[key] = (cost(fig), fig, t)
+        return seen[key][0]
+
+    rounds, done = 0, None
+    while rounds < RESTARTS and len(seen) < evaluations and not (done is not None and done.success and rounds > 1):
+        # Restarting from the best point so far gives Nelder-Mead a fresh simplex; two clean rounds in a row end it.
+        best = min(seen.values(), key=lambda item: item[0]) if seen else None
+        x = x0 if best is None else np.log([best[2][k] for k in keys])
+        done = minimize(trial, x, method="Nelder-Mead", options=dict(maxfev=evaluations - len(seen), xatol=0.02, fatol=0.01, adaptive=True))
+        rounds += 1
+    best = min(seen.values(), key=lambda item: item[0])
+    converged = bool(done.success) and rounds > 1
+    return best[2], best[1], dict(converged=converged, evaluations=len(seen), rounds=rounds, message=str(done.message))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--reference", action="store_true", help="size the ESD-free reference too")
+    parser.add_argument("--quick", action="store_true", help="skip the device sweep and the JVGS pulses (for re-matching)")
+    args = parser.parse_args(argv)
+    s, table, report = dict(DEFAULTS), [], {}
+    if not args.quick:
+        rows = device_sweep(ic=IC_TARGET)
+        report["device_sweep"] = rows
+        s["q1_n"], s["q1_nx"] = pick_q1(rows)
+        s["iref"] = IC_TARGET * s["qref_n"] / (s["q1_n"] * s["q1_nx"])
+        table.append("Q1 candidates at %.1f mA (24 GHz):" % (IC_TARGET * 1e3))
+        table.append(f"{'corner':6} {'Q1':6} {'mA/e':>5} {'VBE':>6} {'fT GHz':>7} {'NFmin':>6} {'Rn':>6} {'|Gopt|':>6} {'angle':>6}")
+        for r in rows:
+            table.append(f"{r['corner']:6} {r['instances']}x{r['nx']:<4} {r['ic_per_emitter_ma']:5.2f} {r['vbe']:6.3f} {r['ft_ghz']:7.0f} "
+                         f"{r['nfmin_db']:6.2f} {r['rn_ohm']:6.1f} {r['gamma_opt_mag']:6.2f} {r['gamma_opt_deg']:6.0f}")
+        table.append(f"picked Q1 = {s['q1_n']} x npn13G2 Nx={s['q1_nx']}; IREF = {s['iref'] * 1e3:.3f} mA")
+        cshunt, gshunt = diode_shunt(s)
+        report["diode_shunt"] = dict(c_ff=cshunt * 1e15, g_ms=gshunt * 1e3)
+        table.append(f"JVT + JVB at RFIN (tt, 24 GHz): {cshunt * 1e15:.1f} fF, {gshunt * 1e3:.3f} mS")
+        s["jvgs_n"], s["jvgs_nx"], tried = least_jvgs(s)
+        report["jvgs_pulses"] = tried
+        table.append(f"least JVGS = {s['jvgs_n']} x Nx={s['jvgs_nx']}; NS at cold: " + ", ".join(
+            f"{t['instances']}x{t['nx']}: {t['vbe_rev_cold']:.3f} V, {t['peak_ma_per_emitter']:.2f} mA/e" for t in tried))
+    tt = spice.corner("tt")
+    s, fig, how = match(s, spice.header("tt"), tt["vdd"], _folder("match"))
+    report["product"] = dict(sizes=s, tt=fig, search=how)
+    slow = figures(evaluate(s, spice.header("slow"), spice.corner("slow")["vdd"], _folder("check"), f1=1e9, f2=60e9, points=60))
+    report["product"]["slow"] = slow
+    table.append("match: " + ", ".join(f"{k} = {s[k] * 1e12:.4g} p" for k in SEARCHED))
+    table.append(f"NF estimate: tt {fig['nf_db']:.2f} dB, slow {slow['nf_db']:.2f} dB; tt S21 {fig['s21_db']:.2f} dB, "
+                 f"S11 {fig['s11_db']:.1f} dB, K {fig['k_min']:.2f}, Idd {fig['idd_ma']:.2f} mA ({how['evaluations']} runs)")
+    if args.reference:
+        ref, rfig, rhow = match(dict(s), spice.header("tt"), tt["vdd"], _folder("reference"), esd=False)
+        report["reference"] = dict(sizes=ref, tt=rfig, search=rhow)
+        table.append(f"ESD-free reference: NF {rfig['nf_db']:.2f} dB, S21 {rfig['s21_db']:.2f} dB, S11 {rfig['s11_db']:.1f} dB, "
+                     f"CEX {ref['cex'] * 1e15:.1f} fF")
+    (OUT / "sizes.json").write_text(json.dumps(report, indent=1, default=float))
+    (OUT / "table.txt").write_text("\n".join(table) + "\n")
+    print("\n".join(table))
+    print(f"nf_estimate_tt_db = {fig['nf_db']:.4f}")
+    print(f"nf_estimate_slow_db = {slow['nf_db']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except spice.SimulationError as error:
+        print(f"make size: {error}", file=sys.stderr)
+        sys.exit(1)

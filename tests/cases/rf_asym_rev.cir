@@ -1,0 +1,18 @@
+* the same two-port reversed: port 1 at its output
+.include rf_asym.lib
+x1 rfout rfin asym
+vp1 ep1 0 dc 0 ac 1
+rp1 ep1 rfin 50
+vp2 ep2 0 dc 0 ac 0
+rp2 ep2 rfout 50
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 1000 1e9 60e9
+wrdata sp_port1.txt v(rfin) v(rfout)
+alter vp1 acmag=0
+alter vp2 acmag=1
+ac lin 1000 1e9 60e9
+wrdata sp_port2.txt v(rfin) v(rfout)
+.endc
+.end
