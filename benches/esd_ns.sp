@@ -2,7 +2,7 @@
 * An ideal current source draws 0 to -0.5 A out of RFIN: 0.2 ns rise, 1 ns flat, 0.2 ns fall,
 * run to 5 ns. VDD, IREF and RFOUT float (1 Gohm to VSS): the corner's vdd feeds nothing (R1).
 * Prints vbe_rev_max, the most that Q1's emitter rises above its base (E1 - B1), once,
-* and the peak current through JVGS's and Q1's first instances.
+* and the RF pad's most negative voltage.
 .include ../spice/hacvar.spice
 Ipulse 0 rfin pwl(0 0 0.2n -0.5 1.2n -0.5 1.4n 0)
 Rvdd vdd 0 1e9
@@ -10,10 +10,8 @@ Riref iref 0 1e9
 Rout rfout 0 1e9
 xdut rfin rfout vdd 0 iref hacvar
 .option method=gear reltol=1e-4
-.save v(rfin) v(vdd) v(xdut.e1) v(xdut.xcore.b1) @q.xdut.xcore.xjvgs1.qnpn13g2[ie] @q.xdut.xcore.xq11.qnpn13g2[ib]
+.save v(rfin) v(vdd) v(xdut.e1) v(xdut.xcore.b1)
 .tran 1p 5n
 .meas tran vbe_rev_max max par('v(xdut.e1) - v(xdut.xcore.b1)')
 .meas tran rfin_min min v(rfin)
-.meas tran jvgs1_peak_a max par('abs(@q.xdut.xcore.xjvgs1.qnpn13g2[ie])')
-.meas tran q1_1_base_peak_a max par('abs(@q.xdut.xcore.xq11.qnpn13g2[ib])')
 .end

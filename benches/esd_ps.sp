@@ -11,12 +11,14 @@ Riref iref 0 1e9
 Rout rfout 0 1e9
 xdut rfin rfout vdd 0 iref hacvar
 .option method=gear reltol=1e-4
-.save v(rfin) v(vdd) v(xdut.e1) v(xdut.xcore.b1) v(xdut.xclamp.gate) @q.xdut.xcore.xjvgs1.qnpn13g2[ie]
-.tran 1p 5n
-.meas tran vdd_peak max v(vdd)
-.meas tran t_vdd_peak max_at v(vdd)
-.meas tran gate_at_vdd_peak find v(xdut.xclamp.gate) at=t_vdd_peak
-.meas tran vbe_rev_max max par('v(xdut.e1) - v(xdut.xcore.b1)')
-.meas tran rfin_peak max v(rfin)
-.meas tran jvgs1_peak_a max par('abs(@q.xdut.xcore.xjvgs1.qnpn13g2[ie])')
+.save v(rfin) v(vdd) v(xdut.e1) v(xdut.xcore.b1) v(xdut.xclamp.g)
+.control
+tran 1p 5n
+meas tran vdd_peak max v(vdd)
+meas tran t_vdd_peak max_at v(vdd)
+meas tran gate_at_vdd_peak find v(xdut.xclamp.g) at=$&t_vdd_peak
+let vbe_rev = v(xdut.e1) - v(xdut.xcore.b1)
+meas tran vbe_rev_max max vbe_rev
+meas tran rfin_peak max v(rfin)
+.endc
 .end
