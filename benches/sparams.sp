@@ -5,29 +5,20 @@
 .include ../spice/hacvar.spice
 Vdd vdd 0 dc {vdd}
 Iref 0 iref dc {iref_bias}
-Vs1 s1 0 dc 0 ac 1
-Rs1 s1 rfin 50
-Vs2 s2 0 dc 0 ac 0
-Rs2 s2 rfout 50
+vp1 ep1 0 dc 0 ac 1
+rp1 ep1 rfin 50
+vp2 ep2 0 dc 0 ac 0
+rp2 ep2 rfout 50
 xdut rfin rfout vdd 0 iref hacvar
 .include ../spice/nodesets.spice
+.include ../spice/oppoint.spice
 .control
 set wr_singlescale
 set wr_vecnames
-op
-* the operating point it ran on: supply current, Q1's and Q2's VBE, VCE and current per emitter
-let idd_op_ma = -i(vdd) * 1000
-let q1_vbe = v(xdut.xcore.b1) - v(xdut.e1)
-let q1_vce = v(xdut.xcore.x) - v(xdut.e1)
-let q1_ic_per_emitter_ma = @q.xdut.xcore.xq11.qnpn13g2[ic] * 1000 / 4
-let q2_vbe = v(xdut.xcore.b2) - v(xdut.xcore.x)
-let q2_vce = v(xdut.c2) - v(xdut.xcore.x)
-let q2_ic_per_emitter_ma = @q.xdut.xcore.xq21.qnpn13g2[ic] * 1000 / 8
-print idd_op_ma q1_vbe q1_vce q1_ic_per_emitter_ma q2_vbe q2_vce q2_ic_per_emitter_ma
 ac lin 1181 1e9 60e9
 wrdata sp_port1.txt v(rfin) v(rfout)
-alter vs1 acmag=0
-alter vs2 acmag=1
+alter vp1 acmag=0
+alter vp2 acmag=1
 ac lin 1181 1e9 60e9
 wrdata sp_port2.txt v(rfin) v(rfout)
 .endc
