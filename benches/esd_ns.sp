@@ -1,8 +1,8 @@
 * esd_ns: negative charged-device pulse (NS) into RFIN, VSS grounded, the part unpowered
 * An ideal current source draws 0 to -0.5 A out of RFIN: 0.2 ns rise, 1 ns flat, 0.2 ns fall,
 * run to 5 ns. VDD, IREF and RFOUT float (1 Gohm to VSS): the corner's vdd feeds nothing (R1).
-* Prints vbe_rev_max, the most that Q1's emitter rises above its base (E1 - B1), once,
-* and the RF pad's most negative voltage.
+* Prints vbe_rev_max, the most that Q1's emitter rises above its base (E1 - B1), once, and the
+* RF pad's most negative voltage. The waveforms go to esd_ns.txt in the run folder (for plots).
 .include ../spice/hacvar.spice
 Ipulse 0 rfin pwl(0 0 0.2n -0.5 1.2n -0.5 1.4n 0)
 Rvdd vdd 0 1e9
@@ -11,7 +11,13 @@ Rout rfout 0 1e9
 xdut rfin rfout vdd 0 iref hacvar
 .option method=gear reltol=1e-4
 .save v(rfin) v(vdd) v(xdut.e1) v(xdut.xcore.b1)
-.tran 1p 5n
-.meas tran vbe_rev_max max par('v(xdut.e1) - v(xdut.xcore.b1)')
-.meas tran rfin_min min v(rfin)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p 5n
+let vbe_rev = v(xdut.e1) - v(xdut.xcore.b1)
+meas tran vbe_rev_max max vbe_rev
+meas tran rfin_min min v(rfin)
+wrdata esd_ns.txt v(rfin) v(vdd) vbe_rev
+.endc
 .end

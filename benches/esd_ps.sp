@@ -3,7 +3,7 @@
 * run to 5 ns. VDD, IREF and RFOUT float (1 Gohm to VSS): the corner's vdd feeds nothing (R1).
 * The pulse reaches the rail through JVT; the clamp with CDD holds it. Prints vdd_peak, the
 * clamp gate's voltage at that moment (R4), and vbe_rev_max: at the pulse's fall CIN, charged
-* during the pulse, drives B1 below E1 (R5).
+* during the pulse, drives B1 below E1 (R5). The waveforms go to esd_ps.txt (for plots).
 .include ../spice/hacvar.spice
 Ipulse 0 rfin pwl(0 0 0.2n 0.5 1.2n 0.5 1.4n 0)
 Rvdd vdd 0 1e9
@@ -13,6 +13,8 @@ xdut rfin rfout vdd 0 iref hacvar
 .option method=gear reltol=1e-4
 .save v(rfin) v(vdd) v(xdut.e1) v(xdut.xcore.b1) v(xdut.xclamp.g)
 .control
+set wr_singlescale
+set wr_vecnames
 tran 1p 5n
 meas tran vdd_peak max v(vdd)
 meas tran t_vdd_peak max_at v(vdd)
@@ -20,5 +22,6 @@ meas tran gate_at_vdd_peak find v(xdut.xclamp.g) at=$&t_vdd_peak
 let vbe_rev = v(xdut.e1) - v(xdut.xcore.b1)
 meas tran vbe_rev_max max vbe_rev
 meas tran rfin_peak max v(rfin)
+wrdata esd_ps.txt v(rfin) v(vdd) vbe_rev v(xdut.xclamp.g)
 .endc
 .end

@@ -26,6 +26,9 @@ from .evaluate import IND_Q15, simulate
 ROOT = Path(__file__).resolve().parent.parent
 HACVAR = ROOT / "spice" / "hacvar.spice"
 S11_LIMIT, S21_LIMIT = -8.0, 12.0  # the specification's rows s11_band and s21_24g
+# The reference search is bounded by count: its eight sizes (LG, LE, LD, COUT, CIN, CEX, CB2, RDMP)
+# take more runs than the product's five.
+REF_EVALUATIONS = 1500
 ESD_DEVICES = re.compile(r"(?im)^x(jvt|jvb|jvgs)\w*\s.*\n")
 
 
@@ -87,7 +90,7 @@ def main():
     core = subckt(cells, "lna_core")
     start = dict(size.DEFAULTS, **above, cin=cap_side(core, "cin") ** 2 * 1.5e-3, cout=cap_side(core, "cout") ** 2 * 1.5e-3, cex=20e-15)
     build = lambda t: reference_core(core, t) + IND_Q15.read_text() + reference_top(t)
-    ref, fig, how = size.match(start, header, vdd, folder / "reference", esd=False, build=build)
+    ref, fig, how = size.match(start, header, vdd, folder / "reference", esd=False, build=build, evaluations=REF_EVALUATIONS)
     (folder / "reference.spice").write_text(build(ref))
     print(f"nf_esd_db = {product['nf_db']:.4f}")
     print(f"nf_ref_db = {fig['nf_db']:.4f}")

@@ -1,0 +1,65 @@
+# hacvar: netlists, sizing, benches and sign-off.
+#   make               netlist, size, every bench at tt, then the table of results
+#   make test          the project's tests, then the sign-off run (signoff run signoff/hacvar.toml)
+#   make sparams CORNER=slow   one bench at one corner (tt, slow, cold, fast; default tt)
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/hacvar.toml
+CORNERS := tt slow cold fast
+CORNER ?= tt
+CELLS := lna_core esd_clamp
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SIM = signoff sim $(CONFIG)
+
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
+endif
+ifeq ($(filter $(CORNER),$(CORNERS)),)
+$(error unknown CORNER '$(CORNER)': use one of $(CORNERS))
+endif
+
+.PHONY: all netlist size sparams noise esd-pulse power penalty ring benches table plots test clean
+
+all: netlist size benches table
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist $<
+	@test -s $@ || { echo "make: xschem wrote no $@" >&2; exit 1; }
+
+size:
+	$(PYTHON) -m hacvar.size
+
+sparams noise power: netlist
+	$(SIM) $@ --corner $(CORNER)
+
+esd-pulse: netlist
+	$(SIM) esd_ns --corner $(CORNER)
+	$(SIM) esd_ps --corner $(CORNER)
+
+penalty: netlist
+	$(SIM) esd_penalty --corner tt
+
+ring: netlist
+	$(SIM) ring --corner $(CORNER)
+
+benches: netlist
+	@for b in sparams noise power esd_ns esd_ps ring esd_penalty; do \
+	  $(SIM) $$b --corner tt --samples 0 || exit 1; done
+
+table:
+	@cat build/signoff/hacvar.sim.*/spec/table.md 2>/dev/null || { echo "make: no bench has run yet" >&2; exit 1; }
+
+plots: netlist
+	$(PYTHON) -m hacvar.plots
+
+test: netlist
+	$(PYTHON) -m pytest -q tests; rc=$$?; [ $$rc -eq 0 ] || exit $$rc
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
