@@ -43,6 +43,11 @@ def _noise(folder: Path, env) -> dict:
 
 def _power(folder: Path, env) -> dict:
     p = rf.read_power(folder)
+    if not p["vdd_v"] > 0:
+        raise rf.ContractError(f"vdd_v = {p['vdd_v']:g} V: vdd must run from node vdd to 0 with a positive value")
+    if not p["idd_mean"] < 0:
+        raise rf.ContractError(
+            f"idd_mean = {p['idd_mean']:g} A: vdd must source current, which ngspice reports negative")
     if p["iref_a"] < 0:
         raise rf.ContractError(f"iref_a = {p['iref_a']:g}: iref must feed the reference pin from node 0")
     if "SIGNOFF_VDD" in env:

@@ -4,10 +4,11 @@ This module is the contract between a bench deck and its post step
 (``python3 -m hacvar.post BENCH``).  The deck runs in its own folder
 ($SIGNOFF_DIR), writes the files named below there, and its printed output
 (stdout and stderr) lands in ``run.log`` in the same folder.  Every reader
-here is strict: a missing file, a header that is not the one named here, a
-row with the wrong number of columns, a word that is not a number, a NaN or
-an infinity, or a frequency grid that misses its band raises ContractError,
-and the post step then exits non-zero.  Nothing is skipped or defaulted.
+here is strict: a missing file, a file whose last line has no newline (a
+write cut short), a header that is not the one named here, a row with the
+wrong number of columns, a word that is not a number, a NaN or an infinity,
+or a frequency grid that misses its band raises ContractError, and the post
+step then exits non-zero.  Nothing is skipped or defaulted.
 
 Common to every deck
 --------------------
@@ -60,7 +61,9 @@ and fails the run.  Values at 24 GHz are interpolated linearly in magnitude
 and in unwrapped phase between the two nearest grid points (or taken at a
 grid point that lies within 1 ppm of 24 GHz).  s11_max_db is the worst of
 the grid points inside 23 to 25 GHz and the values interpolated at both
-band edges.
+band edges.  A magnitude in dB is floored at DB_FLOOR = -300 dB (|S| below
+1e-15), so that an exact zero (a perfectly matched port, S11 = 0 to the
+printed digits) reads as a number, not as minus infinity.
 
 2. noise (post prints nf_db at 24 GHz; writes nf_sweep.csv)
 ----------------------------------------------------------
@@ -111,8 +114,12 @@ these names::
 
     power_mw = 1e3 * (vdd_v * (-idd_mean) + vdd_v * iref_a)
 
-Negative iref_a, a power that is not positive, or (when SIGNOFF_VDD is set)
-a vdd_v that differs from it by more than 1 ppm fails the run.
+A vdd_v that is not positive (the source written the other way round), an
+idd_mean that is not negative (vdd not sourcing current, or its sign flipped
+in the deck), a negative iref_a, a power that is not positive, or (when
+SIGNOFF_VDD is set) a vdd_v that differs from it by more than 1 ppm fails the
+run.  The sign checks come first: a flipped idd_mean on a light load can
+still give a positive total when iref's share is the larger.
 
 Netlist and control lines (copy-paste; the window is the deck's choice)::
 
@@ -143,10 +150,11 @@ LOG_REJECT.  ngspice 45, when plain Newton finds no operating point, prints
     Note: Transient op started
     Note: Transient op finished successfully
 
-(tests/cases/log_optran_latch.log is such a log, captured from
-log_optran_latch.cir).  Rejected: any mention of "transient op", "source
-stepping failed" (the transient op is the only step left after it), a line
-that starts with "Error", and "simulation(s) aborted".  Gmin stepping that
+(tests/cases/log_optran_latch.cir produces such a log; tests/test_rf.py
+runs it and checks that the post step rejects it).  Rejected: any mention
+of "transient op", "source stepping failed" (the transient op is the only
+step left after it), a line that starts with "Error", and
+"simulation(s) aborted".  Gmin stepping that
 fails and is followed by a successful source stepping is accepted: that
 ends at a true DC solution, not at the end of a transient.  ngspice's stdout
 alone cannot tell a fallback apart ("Reference value" lines also appear in
@@ -181,6 +189,7 @@ NOISE_VECTOR = "inoise_spectrum"
 POWER_FILE = "power.txt"
 POWER_NAMES = ("idd_mean", "vdd_v", "iref_a")
 RUN_LOG = "run.log"
+DB_FLOOR = -300.0  # dB, the floor of db20: |x| below 1e-15
 
 LOG_REJECT = (
     re.compile(r"transient op", re.IGNORECASE),
@@ -207,6 +216,19 @@ def _number(word: str, where: str) -> float:
     return x
 
 
+def _read_lines(path: Path) -> list[str]:
+    """The non-blank lines of a file the deck wrote; missing, empty or cut short fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ContractError(f"{path.name}: missing")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise ContractError(f"{path.name}: empty")
+    if not text.endswith("\n"):
+        raise ContractError(f"{path.name}: last line has no newline (truncated?)")
+    return [ln for ln in text.splitlines() if ln.strip()]
+
+
 def read_wrdata(path: Path, vectors: tuple[str, ...], complex_: bool):
     """Read one wrdata file written with wr_singlescale and wr_vecnames.
 
@@ -214,11 +236,7 @@ def read_wrdata(path: Path, vectors: tuple[str, ...], complex_: bool):
     complex_ is true (two columns a vector), else real (one column).
     """
     path = Path(path)
-    if not path.is_file():
-        raise ContractError(f"{path.name}: missing")
-    lines = [ln for ln in path.read_text(errors="replace").splitlines() if ln.strip()]
-    if not lines:
-        raise ContractError(f"{path.name}: empty")
+    lines = _read_lines(path)
     width = 2 if complex_ else 1
     want = ["frequency"] + [v for v in vectors for _ in range(width)]
     head = lines[0].split()
@@ -321,9 +339,10 @@ def value_at(freq: np.ndarray, y: np.ndarray, f0: float) -> complex:
     return complex(mag * np.exp(1j * ((1 - w) * pa + w * pb)))
 
 
-def db20(x) -> float:
+def db20(x):
+    """20 log10 |x|, floored at DB_FLOOR (an exact zero reads DB_FLOOR, not -inf)."""
     with np.errstate(divide="ignore"):
-        return 20 * np.log10(np.abs(x))
+        return np.maximum(20 * np.log10(np.abs(x)), DB_FLOOR)
 
 
 def sparam_figures(freq: np.ndarray, s: np.ndarray) -> dict:
@@ -396,8 +415,7 @@ _POWER_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 def read_power(folder: Path) -> dict:
     """{idd_mean, vdd_v, iref_a} from power.txt: each name once, nothing else."""
     path = Path(folder) / POWER_FILE
-    if not path.is_file():
-        raise ContractError(f"{POWER_FILE}: missing")
+    _read_lines(path)  # missing, empty or cut short fails
     got: dict = {}
     for i, ln in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         if not ln.strip():

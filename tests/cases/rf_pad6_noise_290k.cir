@@ -1,4 +1,4 @@
-* 6 dB pi pad at 290 K (16.85 C): noise by the noise contract; NF equals the loss
+* 6.02 dB pi pad at 290 K (16.85 C): noise by the noise contract; NF equals the loss, 20 log10 2
 .include rf_pad6.lib
 x1 rfin rfout pad6
 vin ein 0 dc 0 ac 1

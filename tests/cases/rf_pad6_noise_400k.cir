@@ -1,4 +1,5 @@
-* 6 dB pi pad at 400 K (126.85 C): its own noise follows its temperature, the source stays at 290 K
+* 6.02 dB pi pad at 400 K (126.85 C): its own noise follows its temperature, the source stays at 290 K
+* Expected: F = 1 + (L^2 - 1) T / T0 = 1 + 3 * 400 / 290 = 5.1379, NF = 7.1079 dB (at 290 K it would be L^2, 6.0206 dB)
 .include rf_pad6.lib
 x1 rfin rfout pad6
 vin ein 0 dc 0 ac 1

@@ -1,4 +1,4 @@
-* 6 dB pi pad, grid stopping at 30 GHz (short of the contract's 60 GHz)
+* 6.02 dB pi pad, grid stopping at 30 GHz (short of the contract's 60 GHz): the post step must fail
 .include rf_pad6.lib
 x1 rfin rfout pad6
 vp1 ep1 0 dc 0 ac 1

@@ -1,4 +1,4 @@
-* 6 dB pi pad: S-parameters by the sparams contract (two AC sweeps)
+* 6.02 dB pi pad: S-parameters by the sparams contract (two AC sweeps)
 .include rf_pad6.lib
 x1 rfin rfout pad6
 vp1 ep1 0 dc 0 ac 1
