@@ -50,7 +50,9 @@ CANDIDATES = [(5, 4), (4, 5), (4, 6), (5, 6)]  # Q1 as instances x Nx: several i
 # so that two 1-emitter QREFs give a mirror of 1:10 at least (the reference a tenth of the branch at most)
 IC_TARGET = 6.5e-3  # Q1's current: the cascode branch under the architecture's 7 mA, about 11 mW with the reference
 NF_TOLERANCE_DB = 0.05  # candidates within this of the least NFmin at slow count as equal; the fewest emitters wins
-RESTARTS = 4  # Nelder-Mead rounds at most, each from the best point so far
+RESTARTS = 8  # Nelder-Mead rounds at most, each a fresh simplex from the best point so far
+ROUND_EVALUATIONS_PER_SIZE = 40  # runs a round may take for each searched size
+COST_TOLERANCE = 0.01  # dB: a round that gains less than this ends the search as converged
 SEARCHED = ("lg", "le", "ld", "cout", "cin")
 TARGETS = dict(s21_db=16.0, s11_db=-12.0, k_min=1.5)  # the architecture's tt targets
 VBE_MAX, IC_MAX_PER_EMITTER = 0.96, 3e-3              # the npn13G2 model's valid range (R9)
@@ -244,12 +246,14 @@ def cost(fig):
             + 10 * max(0, TARGETS["k_min"] - fig["k_min"]))
 
 
-def match(s, header, vdd, folder, esd=True, evaluations=400, build=None):
-    """Nelder-Mead over log(LG, LE, LD, COUT, CIN [, CEX]) for the least cost, bounded by evaluation count.
+def match(s, header, vdd, folder, esd=True, evaluations=600, build=None):
+    """Nelder-Mead over log(LG, LE, LD, COUT, CIN [, CEX, CB2, RDMP]) for the least cost, bounded by count.
 
     build(t) gives the circuit text of sizes t (default: this module's core and level above).
-    Returns the best sizes, their figures, and how the search ended: converged is Nelder-Mead's
-    own test (simplex within 2% in every element and cost within 0.01) before the bound."""
+    The search runs in rounds, each a fresh simplex from the best point so far with at most
+    ROUND_EVALUATIONS_PER_SIZE runs for each searched size. It has converged when a round after
+    the first lowers the cost by less than COST_TOLERANCE: a restarted simplex finds nothing
+    better. Returns the best sizes, their figures, and how the search ended."""
     # The reference loses the diodes' lossy shunt, which helped K; it may re-choose CB2 and RDMP too.
     keys = list(SEARCHED) + ([] if esd else ["cex", "cb2", "rdmp"])
     start = dict(s)
@@ -267,16 +271,24 @@ def match(s, header, vdd, folder, esd=True, evaluations=400, build=None):
             seen[key] = (cost(fig), fig, t)
         return seen[key][0]
 
-    rounds, done = 0, None
-    while rounds < RESTARTS and len(seen) < evaluations and not (done is not None and done.success and rounds > 1):
-        # Restarting from the best point so far gives Nelder-Mead a fresh simplex; two clean rounds in a row end it.
-        best = min(seen.values(), key=lambda item: item[0]) if seen else None
-        x = x0 if best is None else np.log([best[2][k] for k in keys])
-        done = minimize(trial, x, method="Nelder-Mead", options=dict(maxfev=evaluations - len(seen), xatol=0.02, fatol=0.01, adaptive=True))
+    def best():
+        return min(seen.values(), key=lambda item: item[0])
+
+    rounds, converged, gains = 0, False, []
+    while rounds < RESTARTS and len(seen) < evaluations:
+        before = best()[0] if seen else math.inf
+        x = x0 if not seen else np.log([best()[2][k] for k in keys])
+        budget = min(ROUND_EVALUATIONS_PER_SIZE * len(keys), evaluations - len(seen))
+        minimize(trial, x, method="Nelder-Mead",
+                 options=dict(maxfev=budget, xatol=0.02, fatol=COST_TOLERANCE, adaptive=True))
         rounds += 1
-    best = min(seen.values(), key=lambda item: item[0])
-    converged = bool(done.success) and rounds > 1
-    return best[2], best[1], dict(converged=converged, evaluations=len(seen), rounds=rounds, message=str(done.message))
+        gains.append(before - best()[0])
+        if rounds > 1 and gains[-1] < COST_TOLERANCE:
+            converged = True
+            break
+    message = (f"round {rounds} lowered the cost by {gains[-1]:.4f} dB" if converged else
+               f"stopped after {rounds} rounds and {len(seen)} runs; the last round lowered the cost by {gains[-1]:.4f} dB")
+    return best()[2], best()[1], dict(converged=converged, evaluations=len(seen), rounds=rounds, message=message)
 
 
 def main(argv=None):
