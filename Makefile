@@ -51,8 +51,10 @@ benches: netlist
 	@for b in sparams noise power esd_ns esd_ps ring esd_penalty; do \
 	  $(SIM) $$b --corner tt --samples 0 || exit 1; done
 
+# one header, then each bench's rows (each signoff sim writes its own table.md)
 table:
-	@cat build/signoff/hacvar.sim.*/spec/table.md 2>/dev/null || { echo "make: no bench has run yet" >&2; exit 1; }
+	@set -- build/signoff/hacvar.sim.*/spec/table.md; [ -e "$$1" ] || { echo "make: no bench has run yet" >&2; exit 1; }; \
+	  head -n 2 "$$1"; for f in "$$@"; do tail -n +3 "$$f"; done
 
 plots: netlist
 	$(PYTHON) -m hacvar.plots

@@ -1,40 +1,53 @@
 """Post step of the ring bench: ``python3 -m hacvar.ring``.
 
-Does ringing inside the cascode decay?  benches/ring.sp holds the powered
-macro at its operating point with 50 ohm ports, kicks X and then B2 with a
-short current pulse, and writes ring.txt in $SIGNOFF_DIR.  This step reads it
-and prints, each once as ``name = number``:
+Does ringing inside the cascode decay?  K and B1 see only the ports, up to
+60 GHz, and AC and noise analyses linearise an unstable bias without
+complaint.  benches/ring.sp holds the powered macro at its operating point with
+50 ohm ports, kicks X and then B2 with a short current pulse in a transient
+with steps of at most 0.25 ps, and writes ring.txt in $SIGNOFF_DIR.  This
+step reads it and prints, each once as ``name = number``:
 
-    ring_decay_ratio   the worst, over both kicks and both nodes (X, B2), of
-                       late p-p / early p-p; below 1 the ring decays, above 1
-                       it grows
-    ring_freq_ghz      the dominant frequency of that worst ring (in its
-                       larger window)
-    ring_kick_pp_mv    the largest early swing, to show the kicks are small
+    ring_decay_ratio     the worst, over both kicks and both nodes (X, B2), of
+                         late p-p / early p-p; below 1 the ring decays, above
+                         1 it grows (the row)
+    ring_freq_ghz        frequency of the least-damped ring the kicks excite
+    ring_damping_per_ns  its decay rate -sigma (positive: it decays; negative:
+                         it grows); Q = pi f / (-sigma)
+    ring_kick_pp_mv      the first kick's early swing at X, to show it is small
 
-For each kick at t_k (where its current first reaches half its peak) and each
-node v, the ring is v less a least-squares quadratic over the window (the
-bias's slow settling, such as CB2 charging through RB2, is no ring), and
+Decay ratio.  For each kick at t_k (where its current first reaches half its
+peak) and each node v, the ring is v less a least-squares quadratic over the
+window (the bias's slow settling, such as CB2 charging through RB2, is no
+ring), and
 
     early = p-p of the ring over t_k + 5 ps   ... t_k + 105 ps
     late  = p-p of the ring over t_k + 1.40 ns ... t_k + 1.50 ns
     ratio = late / early
 
-A mode that decays as exp(-sigma t) gives about exp(-sigma 1.4 ns): the row's
-0.5 asks sigma > 0.5 /ns (a loaded Q below 800 at 130 GHz, 160 at 27 GHz).
-A growing mode passes 1 once it outgrows the kick's early swing.  The
-frequency is the peak above 10 GHz of the Hann-windowed ring resampled at
-0.25 ps and padded sixteen-fold.
+A mode that decays as exp(sigma t) leaves about exp(sigma 1.4 ns) of itself:
+the row's 0.5 asks -sigma > 0.5 /ns (a loaded Q below 800 at 130 GHz, 170 at
+27 GHz).  A growing mode passes 1 once it outgrows the kick's early swing.
+
+Least-damped ring.  v - v(0) (the operating point) over t_k + 5 ps ...
+t_k + 155 ps is fitted as a sum of complex exponentials A exp(p t) by the
+matrix-pencil method; of the poles above 5 GHz whose |A| is at least 2 % of
+the fit's largest, the one with the greatest real part sigma = Re p is
+taken, over the fits of both nodes for every kick that strikes the macro at
+rest (its ring over t_k - 105 ps ... t_k - 5 ps, or from 0 for the first, is
+below 1 % of its early one; the first kick always does, from the operating
+point).  A kick into a circuit already in a limit cycle is left out of this
+figure only: its fit describes the cycle, not a pole, and the ratio still
+counts it.  Every fit's poles go to ring_poles.csv.
 
 Contract (anything else prints one message on stderr, no figure, and exits
 1): run.log is clean (hacvar.rf.check_log); ring.txt has the header
 ``time v(xdut.xcore.x) v(xdut.xcore.b2) i(vkx) i(vkb)`` (wr_singlescale,
 wr_vecnames) and rows of five finite numbers with time rising strictly from
-0; no step exceeds 0.5 ps; each ammeter column carries one positive pulse
-that is over (below 1 % of its peak) before its early window and whose late
-window lies inside the record and ends before the next kick; every early
-swing lies between 1 mV (the kick reached the node) and 60 mV (it stays
-small-signal).
+0; no step exceeds 0.5 ps; each ammeter column carries one positive pulse,
+over (below 1 % of its peak) when its early window opens, whose late window
+lies inside the record and ends before the next kick; every early swing is
+at least 0.1 mV (the kick reached the node); the first kick's early swing at
+X is at most 60 mV (it stays small-signal); the kicks from rest show a ring.
 """
 
 from __future__ import annotations
@@ -49,6 +62,7 @@ import numpy as np
 from . import rf
 
 RING_FILE = "ring.txt"
+POLES_FILE = "ring_poles.csv"
 HEADER = ("time", "v(xdut.xcore.x)", "v(xdut.xcore.b2)", "i(vkx)", "i(vkb)")
 NODES = (("x", 1), ("b2", 2))
 KICKS = (("x", 3), ("b2", 4))
@@ -56,11 +70,19 @@ KICKS = (("x", 3), ("b2", 4))
 MAX_STEP = 0.5e-12  # s, the review's bound on the transient's step
 EARLY = (5e-12, 105e-12)  # s after the kick
 LATE = (1.40e-9, 1.50e-9)  # s after the kick
-MIN_EARLY_PP, MAX_EARLY_PP = 1e-3, 60e-3  # V: the kick reached the node, and stays small-signal
+BEFORE = (-105e-12, -5e-12)  # s after the kick: is the macro at rest when it strikes?
+REST = 0.01  # the ring before a kick, as a share of its early ring, below which it strikes at rest
+MIN_EARLY_PP = 0.1e-3  # V: the kick reached the node, far above the solver's microvolts
+MAX_KICK_PP = 60e-3  # V: the first kick, from rest, stays small-signal (some 2 VT)
 KICK_OVER = 0.01  # the kick's current is below this share of its peak when the early window opens
-RESAMPLE = 0.25e-12  # s, grid for the frequency estimate
-F_MIN = 10e9  # Hz, the lowest ringing frequency the estimate looks at
-PAD = 16
+MIN_SAMPLES = 40  # in any window
+
+FIT = (5e-12, 155e-12)  # s after the kick: the matrix-pencil window
+PENCIL_STEP = 0.5e-12  # s, every other of ngspice's 0.25 ps steps
+PENCIL_REL = 1e-4  # singular values above this share of the largest set the order
+PENCIL_ORDER = 20
+PENCIL_SHARE = 0.02  # a pole counts when its amplitude is this share of the fit's largest
+F_MIN = 5e9  # Hz, the lowest frequency that counts as a ring
 
 
 def read_ring(path: Path) -> np.ndarray:
@@ -110,66 +132,111 @@ def kick_time(t: np.ndarray, i: np.ndarray, name: str) -> float:
     return float(t[on[0]])
 
 
-def ring_pp(t: np.ndarray, v: np.ndarray, lo: float, hi: float, where: str):
-    """(p-p of v less its quadratic fit over [lo, hi], (times, ring)) with at least 40 samples."""
+def ring_pp(t: np.ndarray, v: np.ndarray, lo: float, hi: float, where: str) -> float:
+    """Peak-to-peak of v less its least-squares quadratic over [lo, hi]."""
     sel = (t >= lo) & (t <= hi)
-    if np.count_nonzero(sel) < 40:
+    if np.count_nonzero(sel) < MIN_SAMPLES:
         raise rf.ContractError(f"{where}: {np.count_nonzero(sel)} samples in "
-                               f"{lo * 1e9:.4g} to {hi * 1e9:.4g} ns, fewer than 40")
+                               f"{lo * 1e9:.4g} to {hi * 1e9:.4g} ns, fewer than {MIN_SAMPLES}")
     ts, vs = t[sel], v[sel]
     u = (ts - ts[0]) / (ts[-1] - ts[0])  # scaled, for a well-conditioned fit
     ring = vs - np.polyval(np.polyfit(u, vs, 2), u)
-    return float(ring.max() - ring.min()), (ts, ring)
+    return float(ring.max() - ring.min())
 
 
-def dominant_freq(ts: np.ndarray, ring: np.ndarray) -> float:
-    grid = np.arange(ts[0], ts[-1], RESAMPLE)
-    y = np.interp(grid, ts, ring)
-    y = (y - y.mean()) * np.hanning(len(y))
-    n = PAD * len(y)
-    spec = np.abs(np.fft.rfft(y, n=n))
-    f = np.fft.rfftfreq(n, RESAMPLE)
-    band = f >= F_MIN
-    if not np.any(band) or not spec[band].max() > 0:
-        raise rf.ContractError("no ringing above 10 GHz to take a frequency from")
-    return float(f[band][spec[band].argmax()])
+def pencil(t: np.ndarray, y: np.ndarray, lo: float, hi: float):
+    """Poles (1/s) and amplitudes (V) of y over [lo, hi] as a sum of complex exponentials.
+
+    The matrix-pencil method: y resampled at PENCIL_STEP (where ngspice's steps are the
+    uniform 0.25 ps, the samples themselves), a Hankel matrix of it, its singular values
+    above PENCIL_REL of the largest (at most PENCIL_ORDER) as the model's order; the poles
+    are the eigenvalues of the shifted pencil, z = exp(p dt), and the amplitudes the least
+    squares of y on z^k.
+    """
+    first = t[t >= lo][0]
+    grid = first + PENCIL_STEP * np.arange(int((hi - first) / PENCIL_STEP) + 1)
+    y = np.interp(grid, t, y)
+    n = len(y)
+    m = n // 3
+    hankel = np.array([y[i:i + m + 1] for i in range(n - m)])
+    _, sv, vh = np.linalg.svd(hankel, full_matrices=False)
+    order = min(int(np.count_nonzero(sv > sv[0] * PENCIL_REL)), PENCIL_ORDER)
+    if not sv[0] > 0 or order < 1:
+        raise rf.ContractError(f"matrix pencil: nothing to fit over {lo * 1e9:.4g} to {hi * 1e9:.4g} ns")
+    v = vh[:order].conj().T
+    z = np.linalg.eigvals(np.linalg.pinv(v[:-1]) @ v[1:]).astype(complex)
+    if np.any(z == 0):
+        raise rf.ContractError("matrix pencil: a pole at z = 0")
+    amp = np.linalg.lstsq(np.vander(z, n, increasing=True).T, y, rcond=None)[0]
+    return np.log(z) / PENCIL_STEP, np.abs(amp)
+
+
+def least_damped(poles: np.ndarray, amps: np.ndarray):
+    """(frequency in Hz, sigma in 1/s) of the least-damped ring that carries a share of the fit."""
+    ring = (poles.imag >= 2 * np.pi * F_MIN) & (amps >= PENCIL_SHARE * amps.max())
+    if not np.any(ring):
+        return None
+    k = np.flatnonzero(ring)[np.argmax(poles.real[ring])]
+    return float(poles[k].imag / (2 * np.pi)), float(poles[k].real)
 
 
 def figures(folder: Path) -> dict:
     rf.check_log(folder / rf.RUN_LOG)
     data = read_ring(folder / RING_FILE)
     t = data[:, 0]
-    starts = [(name, kick_time(t, data[:, col], name), col) for name, col in KICKS]
-    starts.sort(key=lambda s: s[1])
+    kicks = sorted(((kick_time(t, data[:, col], name), name, col) for name, col in KICKS))
     worst = None
-    kick_pp = 0.0
-    for k, (kname, tk, col) in enumerate(starts):
+    found = None  # (sigma, frequency) of the least-damped ring from rest
+    kick_pp = None
+    rows = []
+    for k, (tk, kname, col) in enumerate(kicks):
         i = data[:, col]
-        early_lo = tk + EARLY[0]
-        if np.any(i[t >= early_lo] > KICK_OVER * i.max()):
+        if np.any(i[t >= tk + EARLY[0]] > KICK_OVER * i.max()):
             raise rf.ContractError(f"kick into {kname}: still on when its early window opens "
-                                   f"({early_lo * 1e9:.4g} ns)")
+                                   f"({(tk + EARLY[0]) * 1e9:.4g} ns)")
         late_hi = tk + LATE[1]
         if late_hi > t[-1] * (1 + 1e-9):
             raise rf.ContractError(f"kick into {kname}: its late window ends at {late_hi * 1e9:.4g} ns, "
                                    f"after the record's {t[-1] * 1e9:.4g} ns")
-        if k + 1 < len(starts) and late_hi > starts[k + 1][1]:
+        if k + 1 < len(kicks) and late_hi > kicks[k + 1][0]:
             raise rf.ContractError(f"kick into {kname}: its late window runs into the kick into "
-                                   f"{starts[k + 1][0]}")
+                                   f"{kicks[k + 1][1]}")
         for nname, ncol in NODES:
+            v = data[:, ncol]
             where = f"kick into {kname}, v({nname})"
-            early, ew = ring_pp(t, data[:, ncol], tk + EARLY[0], tk + EARLY[1], where + ", early")
-            late, lw = ring_pp(t, data[:, ncol], tk + LATE[0], tk + LATE[1], where + ", late")
-            if not MIN_EARLY_PP <= early <= MAX_EARLY_PP:
-                raise rf.ContractError(f"{where}: early swing {early * 1e3:.4g} mV lies outside "
-                                       f"{MIN_EARLY_PP * 1e3:g} to {MAX_EARLY_PP * 1e3:g} mV")
-            kick_pp = max(kick_pp, early)
+            early = ring_pp(t, v, tk + EARLY[0], tk + EARLY[1], where + ", early")
+            late = ring_pp(t, v, tk + LATE[0], tk + LATE[1], where + ", late")
+            if early < MIN_EARLY_PP:
+                raise rf.ContractError(f"{where}: early swing {early * 1e3:.4g} mV, below "
+                                       f"{MIN_EARLY_PP * 1e3:g} mV: the kick did not reach the node")
+            if k == 0 and nname == kname:
+                if early > MAX_KICK_PP:
+                    raise rf.ContractError(f"{where}: early swing {early * 1e3:.4g} mV from rest, above "
+                                           f"{MAX_KICK_PP * 1e3:g} mV: the kick is not small-signal")
+                kick_pp = early
             ratio = late / early
-            if worst is None or ratio > worst[0]:
-                worst = (ratio, lw if late > early else ew)
-    ratio, (ts, ring) = worst
-    return {"ring_decay_ratio": ratio,
-            "ring_freq_ghz": dominant_freq(ts, ring) / 1e9,
+            worst = ratio if worst is None else max(worst, ratio)
+            before = ring_pp(t, v, max(0.0, tk + BEFORE[0]), tk + BEFORE[1], where + ", before")
+            at_rest = k == 0 or before < REST * early
+            poles, amps = pencil(t, v - v[0], tk + FIT[0], tk + FIT[1])
+            for p, a in zip(poles, amps):
+                rows.append((kname, nname, int(at_rest), p.imag / (2e9 * np.pi), p.real / 1e9, a))
+            if at_rest:
+                ring = least_damped(poles, amps)
+                if ring is None:
+                    raise rf.ContractError(f"{where}: the fit finds no ring above {F_MIN / 1e9:g} GHz")
+                if found is None or ring[1] > found[0]:
+                    found = (ring[1], ring[0])
+    if kick_pp is None:
+        raise rf.ContractError("the first kick is not into a node the record holds")
+    with open(folder / POLES_FILE, "w") as f:
+        f.write("kick,node,at_rest,freq_ghz,sigma_per_ns,amplitude_v\n")
+        for r in rows:
+            f.write("%s,%s,%d,%.6g,%.6g,%.6g\n" % r)
+    sigma, freq = found
+    return {"ring_decay_ratio": worst,
+            "ring_freq_ghz": freq / 1e9,
+            "ring_damping_per_ns": -sigma / 1e9,
             "ring_kick_pp_mv": kick_pp * 1e3}
 
 
@@ -191,6 +258,9 @@ def main(argv=None, environ=None) -> int:
                 raise rf.ContractError(f"{name} is {value}")
     except rf.ContractError as e:
         print(f"hacvar.ring: FAIL: {e}", file=sys.stderr)
+        return 1
+    except np.linalg.LinAlgError as e:
+        print(f"hacvar.ring: FAIL: matrix pencil: {e}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.9g}")
