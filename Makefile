@@ -1,6 +1,6 @@
 # hacvar: netlists, sizing, benches and sign-off.
 #   make               netlist, size, every bench at tt, then the table of results
-#   make test          the project's tests, then the sign-off run (signoff run signoff/hacvar.toml)
+#   make test          make size, the project's tests, then the sign-off run (signoff run signoff/hacvar.toml)
 #   make sparams CORNER=slow   one bench at one corner (tt, slow, cold, fast; default tt)
 
 SHELL := /bin/bash
@@ -59,7 +59,7 @@ table:
 plots: netlist
 	$(PYTHON) -m hacvar.plots
 
-test: netlist
+test: netlist size
 	$(PYTHON) -m pytest -q tests; rc=$$?; [ $$rc -eq 0 ] || exit $$rc
 	signoff run $(CONFIG)
 

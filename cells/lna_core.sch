@@ -93,14 +93,14 @@ C {sg13g2_pr/diodevss_4kv.sym} 800 300 0 0 {name=JVB model=diodevss_4kv spicepre
 C {lab_pin.sym} 770 300 0 0 {name=ld21 lab=VDD}
 C {lab_pin.sym} 800 270 0 1 {name=ld22 lab=RFIN}
 C {lab_pin.sym} 800 330 0 1 {name=ld23 lab=VSS}
-T {CIN 24 x 24 um (about 0.86 pF): blocks the DC path from RFIN to Q1's base;
+T {CIN 19.9 x 19.9 um (about 0.59 pF): blocks the DC path from RFIN to Q1's base;
 part of the input match, from make size} 60 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CIN model=cap_cmim w=24.0e-6 l=24.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CIN model=cap_cmim w=19.9e-6 l=19.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 1 {name=lc11 lab=G}
 C {lab_pin.sym} 100 630 0 1 {name=lc12 lab=B1}
-T {COUT 9.8 x 9.8 um (about 0.14 pF):
+T {COUT 9.01 x 9.01 um (about 0.12 pF):
 series arm of the output match with LD, from make size} 260 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=COUT model=cap_cmim w=9.8e-6 l=9.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=COUT model=cap_cmim w=9.01e-6 l=9.01e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 570 0 1 {name=lc21 lab=C2}
 C {lab_pin.sym} 300 630 0 1 {name=lc22 lab=RFOUT}
 T {CB2 14.1 x 14.1 um (about 0.3 pF): its series resonance with LW (50 pH) lies above 40 GHz,

@@ -278,16 +278,22 @@ def match(s, header, vdd, folder, esd=True, evaluations=600, build=None):
     while rounds < RESTARTS and len(seen) < evaluations:
         before = best()[0] if seen else math.inf
         x = x0 if not seen else np.log([best()[2][k] for k in keys])
-        budget = min(ROUND_EVALUATIONS_PER_SIZE * len(keys), evaluations - len(seen))
-        minimize(trial, x, method="Nelder-Mead",
-                 options=dict(maxfev=budget, xatol=0.02, fatol=COST_TOLERANCE, adaptive=True))
+        full = ROUND_EVALUATIONS_PER_SIZE * len(keys)
+        budget = min(full, evaluations - len(seen))
+        result = minimize(trial, x, method="Nelder-Mead",
+                          options=dict(maxfev=budget, xatol=0.02, fatol=COST_TOLERANCE, adaptive=True))
         rounds += 1
         gains.append(before - best()[0])
-        if rounds > 1 and gains[-1] < COST_TOLERANCE:
+        # a round that the bound on runs cut short (it used a budget below a round's) proves
+        # nothing about convergence; one that ended on its own tolerances, or had a whole
+        # round's budget, does
+        whole = budget == full or result.nfev < budget
+        if rounds > 1 and whole and gains[-1] < COST_TOLERANCE:
             converged = True
             break
     message = (f"round {rounds} lowered the cost by {gains[-1]:.4f} dB" if converged else
-               f"stopped after {rounds} rounds and {len(seen)} runs; the last round lowered the cost by {gains[-1]:.4f} dB")
+               f"stopped after {rounds} rounds and {len(seen)} runs; the rounds lowered the cost by "
+               + ", ".join(f"{g:.4f}" for g in gains) + " dB")
     return best()[2], best()[1], dict(converged=converged, evaluations=len(seen), rounds=rounds, message=message)
 
 

@@ -12,12 +12,12 @@
 .subckt hacvar RFIN RFOUT VDD VSS IREF
 xcore RFIN G E1 C2 RFOUT IREF B2R VDD VSS lna_core
 xclamp VDD VSS esd_clamp
-* LG 500 pH: with CIN, Q1's and JVGS's capacitance and the diodes' shunt, tunes the input to 24 GHz (make size)
-xlg RFIN G ind_q15 L=500p
-* LE 33 pH: Q1's emitter degeneration; sets the real part of the input for S11 with the noise match (make size)
-xle E1 VSS ind_q15 L=33p
-* LD 230 pH: resonates C2's capacitance with COUT's arm at 24 GHz; shunt arm of the output match (make size)
-xld VDD C2 ind_q15 L=230p
+* LG 501 pH: with CIN, Q1's and JVGS's capacitance and the diodes' shunt, tunes the input to 24 GHz (make size)
+xlg RFIN G ind_q15 L=501p
+* LE 29.6 pH: Q1's emitter degeneration; sets the real part of the input for S11 with the noise match (make size)
+xle E1 VSS ind_q15 L=29.6p
+* LD 219 pH: resonates C2's capacitance with COUT's arm at 24 GHz; shunt arm of the output match (make size)
+xld VDD C2 ind_q15 L=219p
 * LW 50 pH, ideal: CB2's return, which a capacitance-only extraction leaves out; the architecture's
 * least estimate until the drawing gives one (R10)
 LW B2R VSS 50p
