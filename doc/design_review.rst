@@ -20,13 +20,15 @@ then B2 with a 0.6 fC current pulse. Its post step prints the worst ratio of the
 damping from a matrix-pencil fit. The project's row ``ring_decay`` (at most 0.5) holds at every
 corner; a planted fault that lengthens LW to 300 pH must fail it.
 
-What was run (``signoff sim signoff/hacvar.toml ring``, schematic, 2026-12-22): tt 4.2e-6 at
-23.5 GHz and fast 3.0e-6 at 24.6 GHz, both well damped (about 50 /ns). On a copy with RDMP
-taken out of CB2's arm, as the plan had it, K was -3.6 at tt but the ring still decayed
-(4.7e-6): there K's miss is a conditional instability, not a mode that grows with 50 ohm ports.
-On a copy with LW at 300 pH the ring grew (217 at tt, 27 GHz). The 130 GHz mode of the case's
-estimate did not appear on this design. The row runs on the schematic until the core is drawn
-and extracted (on the pending list).
+What was run: the ``signoff run`` in ``.ci/run`` on a clean clone of commit 7554112
+(2026-12-22, schematic) gave ring_decay 4.7e-6 at tt, 5.9e-6 at slow, 4.6e-6 at cold and 3.3e-6
+at fast, the least-damped ring at 23 to 26 GHz decaying at 45 to 49 /ns. Earlier the same day,
+with the sizes before (``signoff sim signoff/hacvar.toml ring --corner tt`` on copies): with
+RDMP taken out of CB2's arm, as the plan had it, K was -3.6 at tt but the ring still decayed
+(4.7e-6), so there K's miss was a conditional instability, not a mode that grows with 50 ohm
+ports; with LW at 300 pH the ring grew (217, at 27 GHz; 285 with the present sizes, which is
+the planted fault). The 130 GHz mode of the case's estimate did not appear on this design. The
+row runs on the schematic until the core is drawn and extracted (on the pending list).
 
 A badly matched ESD-free reference makes the NF penalty pass
 -------------------------------------------------------------
@@ -44,7 +46,12 @@ bench fails when that search does not converge, or when the reference misses the
 specification's S11 (-8 dB, 23 to 25 GHz) or S21 (12 dB) limit; it prints the reference's S11
 and S21 beside its NF.
 
-What was run (``signoff sim signoff/hacvar.toml esd_penalty --corner tt``, schematic,
-2026-12-22): NF 2.11 dB with the ESD network, 1.58 dB for the re-matched reference, penalty
-0.53 dB; the reference's S11 -12.0 dB and S21 14.4 dB; 1277 runs, converged. Drawing and
-extracting the reference inside the run waits for the drawn core (on the pending list).
+What was run: the ``signoff run`` in ``.ci/run`` on a clean clone of commit 7554112
+(2026-12-22, schematic) gave NF 2.10 dB with the ESD network and 1.62 dB for the re-matched
+reference, a penalty of 0.47 dB, the reference's S11 -12.0 dB and S21 13.3 dB, 958 runs,
+converged. On a copy with the reference current at 0.8 mA the bench re-sized another reference
+(NF 1.63 dB, S21 14.5 dB). The reference's least NF depends somewhat on where the search starts:
+from the product's earlier sizes it found 1.58 dB, from the present ones 1.62 dB; the search is
+local. One flaw was found and fixed on the way: a round that the bound on runs had cut short
+could count as convergence; now only a whole round can. Drawing and extracting the reference
+inside the run waits for the drawn core (on the pending list).

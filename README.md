@@ -53,50 +53,56 @@ inductors LG, LE, LD (`spice/ind_q15.spice`) and LW (50 pH, the least estimate b
 
 ## Results
 
-All figures below come from one run, `signoff run signoff/hacvar.toml` on 2026-12-22 in this
-checkout, on the schematics (the core is not drawn); they are the run's own figures
-(`build/signoff/hacvar/spec/values.csv`), rounded here. That run ended SIGNOFF OPEN: every row
-it judges is met except K at fast and the model row, both on the pending list.
+All figures below come from one run: `.ci/run` on a clean clone of commit 7554112 on
+2026-12-22, whose `signoff run signoff/hacvar.toml` judged the schematics (the core is not
+drawn). They are that run's own figures (its `build/signoff/hacvar/spec/values.csv` and the
+benches' logs), rounded here. It ended SIGNOFF OPEN: every row it judges is met except K at fast
+and the model row, both on the pending list; the three planted faults were caught. The whole CI
+run took 4.6 minutes on this machine's 8 cores.
 
 | Row | Limit | tt | slow | cold | fast |
 |---|---|---|---|---|---|
-| S21 at 24 GHz | at least 12 dB | 15.93 dB | 13.09 dB | 15.97 dB | 17.97 dB |
-| NF at 24 GHz (source at 290 K) | at most 4.5 dB | 2.11 dB | 3.31 dB | 1.87 dB | 1.41 dB |
-| S11, worst of 23 to 25 GHz | at most -8 dB | -12.19 dB | -8.71 dB | -10.38 dB | -16.59 dB |
-| Rollett K, least of 1 to 60 GHz | above 1 | 1.53 | 1.96 | 1.31 | **0.79** (at 53 GHz) |
-| B1, least of 1 to 60 GHz | above 0 | 0.00077 | 0.00091 | 0.00092 | 0.00063 |
-| NS pulse: Q1 base-emitter reverse voltage | below 1.5 V | 0.96 V | 0.91 V | 1.05 V | 0.98 V |
-| PS pulse: VDD rail peak | below 3.0 V | 2.21 V | 2.44 V | 2.26 V | 2.06 V |
-| PS pulse: Q1 base-emitter reverse voltage (project row) | below 1.5 V | 1.06 V | 1.06 V | 1.15 V | 0.98 V |
-| Ring after a kick into X or B2, late over early (project row) | at most 0.5 | 4.2e-6 | 5.2e-6 | 4.2e-6 | 3.0e-6 |
-| NF penalty of the ESD network | at most 1.0 dB | 0.53 dB | | | |
-| Supply power | at most 19 mW | 10.24 mW | | | |
-| S21, 30 mismatch samples at tt | at least 12 dB | 15.51 to 16.42 dB | | | |
-| NF, 30 mismatch samples at tt | at most 4.5 dB | 2.11 to 2.14 dB | | | |
-| Power, 30 mismatch samples at tt | at most 19 mW | 9.40 to 11.64 mW | | | |
+| S21 at 24 GHz | at least 12 dB | 15.98 dB | 13.25 dB | 16.17 dB | 17.84 dB |
+| NF at 24 GHz (source at 290 K) | at most 4.5 dB | 2.10 dB | 3.27 dB | 1.85 dB | 1.41 dB |
+| S11, worst of 23 to 25 GHz | at most -8 dB | -12.41 dB | -9.09 dB | -10.29 dB | -12.56 dB |
+| Rollett K, least of 1 to 60 GHz | above 1 | 1.51 | 1.92 | 1.30 | **0.76** (at 53.6 GHz) |
+| B1, least of 1 to 60 GHz | above 0 | 0.00052 | 0.00063 | 0.00063 | 0.00043 |
+| NS pulse: Q1 base-emitter reverse voltage | below 1.5 V | 0.95 V | 0.90 V | 1.04 V | 0.98 V |
+| PS pulse: VDD rail peak | below 3.0 V | 2.24 V | 2.47 V | 2.28 V | 2.08 V |
+| PS pulse: Q1 base-emitter reverse voltage (project row) | below 1.5 V | 1.02 V | 0.99 V | 1.10 V | 0.98 V |
+| Ring after a kick into X or B2, late over early (project row) | at most 0.5 | 4.7e-6 | 5.9e-6 | 4.6e-6 | 3.3e-6 |
+| NF penalty of the ESD network | at most 1.0 dB | 0.47 dB | | | |
+| Supply power | at most 19 mW | 10.27 mW | | | |
+| S21, 30 mismatch samples at tt | at least 12 dB | 15.47 to 16.52 dB | | | |
+| NF, 30 mismatch samples at tt | at most 4.5 dB | 2.09 to 2.12 dB | | | |
+| Power, 30 mismatch samples at tt | at most 19 mW | 9.43 to 11.67 mW | | | |
 | S21, model minus transistors | within 1 dB | not measured: no model yet | | | |
-| Stretch: S11 at most -10 dB | | -12.19 dB | **-8.71 dB** | -10.38 dB | -16.59 dB |
+| Stretch: S11 at most -10 dB | | -12.41 dB | **-9.09 dB** | -10.29 dB | -12.56 dB |
 | Stretch: IIP3 on the model | at least -12 dBm | not measured: no model yet | | | |
 
 The architecture's typical targets were S21 16 dB, NF 2.6 dB and 12 mW; the same run gives
-15.93 dB (0.07 dB short), 2.11 dB and 10.24 mW. In the NF penalty row the ESD-free reference,
-re-matched inside the run, gave 1.58 dB with S11 -12.0 dB and S21 14.37 dB (1277 runs,
-converged). Supply current at tt 6.18 mA, reference 0.65 mA. `make size` (2026-12-22, this
-checkout) estimates NF 2.10 dB at tt and 3.27 dB at slow.
+15.98 dB (0.02 dB short), 2.10 dB and 10.27 mW. In the NF penalty row the ESD-free reference,
+re-matched inside the run, gave 2.10 dB against 1.62 dB, with its own S11 -12.0 dB and S21
+13.3 dB (958 runs, converged). The clamp's gate stood at 1.53, 1.30, 1.77 and 1.50 V (tt, slow,
+cold, fast) at the PS rail's peak. The ring bench's least-damped ring was at 23 to 26 GHz,
+decaying at 45 to 49 /ns at every corner. `make size` in the same run estimated NF 2.10 dB at
+tt and 3.27 dB at slow.
 
 Plots (`make plots`, from `signoff sim signoff/hacvar.toml BENCH --corner tt` runs of these
-schematics on 2026-12-22): S-parameters with K and B1 (`doc/sparams_tt.png`), NF against
-frequency (`doc/nf_tt.png`), and the NS and PS pulse waveforms (`doc/esd_pulses_tt.png`).
+schematics at commit 7554112 on 2026-12-22): S-parameters with K and B1 (`doc/sparams_tt.png`),
+NF against frequency (`doc/nf_tt.png`), and the NS and PS pulse waveforms
+(`doc/esd_pulses_tt.png`).
 
 The npn13G2 model is valid for VBE 0.65 to 0.96 V, VCE 0.4 to 2 V and at most 3 mA per emitter,
-and has no Kirk effect. The operating points the same run printed (sparams bench) stay inside:
+and has no Kirk effect. The operating points that the same run's sparams bench printed stay
+inside at every corner:
 
 | corner | Q1 VBE | Q1 VCE | Q1 mA/emitter | Q2 VBE | Q2 VCE | Q2 mA/emitter | supply mA |
 |---|---|---|---|---|---|---|---|
-| tt | 0.827 | 0.671 | 0.309 | 0.819 | 0.813 | 0.257 | 6.18 |
-| slow | 0.749 | 0.662 | 0.308 | 0.740 | 0.752 | 0.256 | 6.16 |
-| cold | 0.892 | 0.535 | 0.306 | 0.885 | 0.879 | 0.255 | 6.13 |
-| fast | 0.875 | 0.706 | 0.303 | 0.870 | 0.858 | 0.252 | 6.05 |
+| tt | 0.827 | 0.671 | 0.310 | 0.820 | 0.814 | 0.258 | 6.20 |
+| slow | 0.749 | 0.662 | 0.308 | 0.740 | 0.753 | 0.256 | 6.17 |
+| cold | 0.892 | 0.535 | 0.308 | 0.885 | 0.880 | 0.256 | 6.15 |
+| fast | 0.875 | 0.706 | 0.304 | 0.870 | 0.858 | 0.254 | 6.09 |
 
 ## Running it
 
@@ -141,22 +147,23 @@ The plan's review found R1 to R13; each changed the plan. The cases of a second 
 | finding | covered by | status |
 |---|---|---|
 | R1 ESD rows unjudgeable in unpowered decks | esd_ns and esd_ps run unpowered at all four corners under `signoff run` (the rows carry the locked reason) | done: judged at all four corners in the run above |
-| R2 stale or mismatched ESD-free reference | the esd_penalty command bench re-sizes the reference inside each run at the product's netlist level; on a copy with the reference current at 0.5 mA the bench gave another reference (see below) | done on schematics; drawing the reference waits for the drawn core (pending) |
+| R2 stale or mismatched ESD-free reference | the esd_penalty command bench re-sizes the reference inside each run at the product's netlist level; on a copy with another reference current the bench re-sized another reference (below) | done on schematics; drawing the reference waits for the drawn core (pending) |
 | R3 power sign, IREF counted twice, ramped start | power bench (sources on from the start, positive power_mw from -i(Vdd) plus IREF's own source); pytest on resistor loads checks sign and value | done |
-| R4 rail rises before the clamp wakes | CDD in esd_clamp; esd_ps prints the clamp gate at the rail peak (1.47 V at tt); planted fault cut_clamp_trigger fails esd_ps_vdd | done |
+| R4 rail rises before the clamp wakes | CDD in esd_clamp; esd_ps prints the clamp gate at the rail peak (1.53 V at tt); planted fault cut_clamp_trigger fails esd_ps_vdd | done |
 | R5 JVGS's reverse stress at the PS pulse's fall | esd_ps prints vbe_rev_max; project row esd_ps_vbe at every corner; planted fault remove_jvgs fails esd_ns_vbe | done |
-| R6 JVGS sized for matching only | `make size` takes the least JVGS from the NS pulse at cold (2 x Nx=2: 1.01 V, 1.97 mA per emitter) | done |
+| R6 JVGS sized for matching only | `make size` takes the least JVGS from a reduced NS pulse at cold (2 x Nx=2: 1.01 V, 1.97 mA per emitter); esd_ns at cold gives 1.04 V | done |
 | R7 JVT and JVB loading the match | `make size` holds them as a fixed shunt at RFIN (107 fF, 0.44 mS at tt) before the match | done on schematics |
-| R8 noise budget set at tt | `make size` evaluates NF at slow too (3.27 dB estimate); noise bench at slow gives 3.31 dB | done on schematics |
+| R8 noise budget set at tt | `make size` evaluates NF at slow too (3.27 dB estimate); the noise bench at slow gives 3.27 dB | done on schematics |
 | R9 HBTs outside the model's valid range at cold | every powered bench prints Q1's and Q2's VBE, VCE and current per emitter; worst per corner in the table above | done: all inside at every corner |
-| R10 CB2's return inductance hides instability | B2R brought out, LW 50 pH at the level above, RDMP damps the arm; sparams at fast with LW; `doc/sparams_tt.png` plots K | open: K 0.79 at fast (pending) |
+| R10 CB2's return inductance hides instability | B2R brought out, LW 50 pH at the level above, RDMP damps the arm; sparams at fast with LW; `doc/sparams_tt.png` plots K; the ring bench (second review) | open: K 0.76 at fast (pending) |
 | R11 silent transient operating point | nodesets in every powered deck; the post step rejects a log with the fallback message (pytest) | done |
 | R12 mirror mismatch | QREF two instances, Q1 five, reference a tenth of the branch; the three mismatch rows, 30 samples | done on schematics |
 | R13 figures printed more than once | each bench prints each figure once; sweeps go to files | done |
 
-R2's second check: with the reference current at 0.5 mA on a copy, `signoff sim
-signoff/hacvar.toml esd_penalty --corner tt` gave another ESD-free reference (see the closing of
-issue work in the pending list for the run's figures).
+R2's second check: on a copy with the reference current at 0.8 mA instead of 0.65 mA, `signoff
+sim signoff/hacvar.toml esd_penalty --corner tt` (2026-12-22, commit 7554112's sources) re-sized
+another reference: NF 1.63 dB, S21 14.54 dB, S11 -12.0 dB (1915 runs, converged), against
+1.62 dB, 13.34 dB and -12.0 dB at 0.65 mA; the penalty read 0.46 dB.
 
 ## Open items
 
