@@ -27,8 +27,8 @@ ROOT = Path(__file__).resolve().parent.parent
 HACVAR = ROOT / "spice" / "hacvar.spice"
 S11_LIMIT, S21_LIMIT = -8.0, 12.0  # the specification's rows s11_band and s21_24g
 # The reference search is bounded by count: its eight sizes (LG, LE, LD, COUT, CIN, CEX, CB2, RDMP)
-# take more runs than the product's five. Six whole rounds of the search (40 runs a size each), so
-# that the bound never cuts a round short: a cut round cannot show convergence.
+# take more runs than the product's five. Room for six whole rounds of the search (40 runs a size
+# each); a round that the bound cuts short does not count as convergence (hacvar.size.match).
 REF_EVALUATIONS = 6 * 40 * 8
 ESD_DEVICES = re.compile(r"(?im)^x(jvt|jvb|jvgs)\w*\s.*\n")
 

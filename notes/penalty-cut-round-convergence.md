@@ -12,6 +12,5 @@ matched worse than it could be, which is exactly what makes the penalty look sma
 
 **Fix.** A round counts towards convergence only if it had a whole round's budget or ended on its
 own tolerances before using what it had; the failure message lists every round's gain. The
-reference's bound is six whole rounds (1920 runs), so the bound never cuts a round that could
-otherwise have shown convergence. The same copy then ran 8 rounds and 1919 runs without a round
+reference's bound is room for six whole rounds (1920 runs). The same copy then ran 8 rounds and 1919 runs without a round
 gaining under 0.01 dB, and the bench failed on it, as it should ("did not converge").
