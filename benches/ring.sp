@@ -5,7 +5,7 @@
 * COUT block), prints that point, then runs a transient with steps of at most 0.25 ps in which
 * two short current kicks strike X at 20 ps and B2 at 1.53 ns (0.3 mA, 1 ps rise, 1 ps flat,
 * 1 ps fall: 0.6 fC, 6 mV peak at X and 7.5 mV at B2 at tt). It writes ring.txt; the post step
-* (hacvar.ring) takes the peak-to-peak of v(x) and v(b2), each less a quadratic fit, 5 to 105 ps
+* (hacvar.post ring) takes the peak-to-peak of v(x) and v(b2), each less a quadratic fit, 5 to 105 ps
 * after each kick (early) and 1.40 to 1.50 ns after it (late), and prints ring_decay_ratio (the
 * worst late over early of the four), the least-damped ring's ring_freq_ghz and
 * ring_damping_per_ns (matrix-pencil fit of the early response), and ring_kick_pp_mv.

@@ -20,7 +20,7 @@ import sys
 from pathlib import Path
 
 from . import size, spice
-from .core import cmim_side, rppd_width
+from .core import CMIM_F_PER_M2, cmim_side, rppd_width
 from .evaluate import IND_Q15, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,20 +43,14 @@ def subckt(text, name):
 def level_above():
     """LG, LE, LD, LW and the reference current, as the product's level above gives them."""
     text = HACVAR.read_text()
-    value = lambda pattern: spice_number(re.search(pattern, text, re.I | re.M)[1])
+    value = lambda pattern: spice.number(re.search(pattern, text, re.I | re.M)[1])
     return dict(lg=value(r"^xlg .*L=(\S+)"), le=value(r"^xle .*L=(\S+)"), ld=value(r"^xld .*L=(\S+)"),
                 lw=value(r"^LW \S+ \S+ (\S+)"), iref=value(r"^\.param iref_bias=(\S+)"))
 
 
-def spice_number(word):
-    scale = dict(f=1e-15, p=1e-12, n=1e-9, u=1e-6, m=1e-3, k=1e3)
-    match = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumk])?", word.lower())
-    return float(match[1]) * (1e6 if match[2] == "meg" else scale.get(match[2] or "", 1.0))
-
-
 def cap_side(core, name):
     match = re.search(rf"(?im)^x{name}\s.*\bw=(\S+)", core)
-    return spice_number(match[1])
+    return spice.number(match[1])
 
 
 def reference_core(core, t):
@@ -89,7 +83,7 @@ def main():
                                     dut="hacvar", f1=1e9, f2=60e9, points=60))
     # The reference: the same core less its ESD devices, re-matched for the least NF.
     core = subckt(cells, "lna_core")
-    start = dict(size.DEFAULTS, **above, cin=cap_side(core, "cin") ** 2 * 1.5e-3, cout=cap_side(core, "cout") ** 2 * 1.5e-3, cex=20e-15)
+    start = dict(size.DEFAULTS, **above, cin=cap_side(core, "cin") ** 2 * CMIM_F_PER_M2, cout=cap_side(core, "cout") ** 2 * CMIM_F_PER_M2, cex=20e-15)
     build = lambda t: reference_core(core, t) + IND_Q15.read_text() + reference_top(t)
     ref, fig, how = size.match(start, header, vdd, folder / "reference", esd=False, build=build, evaluations=REF_EVALUATIONS)
     (folder / "reference.spice").write_text(build(ref))

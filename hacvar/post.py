@@ -1,9 +1,9 @@
 """Post step of the powered benches: ``python3 -m hacvar.post BENCH``.
 
-BENCH is sparams, noise or power.  Reads the files the deck wrote in
+BENCH is sparams, noise, power or ring.  Reads the files the deck wrote in
 $SIGNOFF_DIR (the contract is in hacvar.rf), checks run.log, and prints each
 figure once as ``name = number``.  Swept results go to files in $SIGNOFF_DIR
-(hacvar.s2p and stability.csv; nf_sweep.csv).  Any breach of the contract
+(hacvar.s2p and stability.csv; nf_sweep.csv; ring_poles.csv, see hacvar.ring).  Any breach of the contract
 prints one message on stderr, prints no figure, and exits 1.
 """
 
@@ -16,9 +16,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import rf
+from . import rf, ring
 
-BENCHES = ("sparams", "noise", "power")
+BENCHES = ("sparams", "noise", "power", "ring")
 
 
 def _sparams(folder: Path, env) -> dict:
@@ -60,7 +60,14 @@ def _power(folder: Path, env) -> dict:
     return {"power_mw": mw}
 
 
-RUNNERS = {"sparams": _sparams, "noise": _noise, "power": _power}
+def _ring(folder: Path, env) -> dict:
+    try:
+        return ring.figures(folder)
+    except np.linalg.LinAlgError as e:
+        raise rf.ContractError(f"matrix pencil: {e}") from None
+
+
+RUNNERS = {"sparams": _sparams, "noise": _noise, "power": _power, "ring": _ring}
 
 
 def run(bench: str, env) -> dict:

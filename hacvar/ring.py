@@ -1,11 +1,11 @@
-"""Post step of the ring bench: ``python3 -m hacvar.ring``.
+"""Figures of the ring bench, for its post step ``python3 -m hacvar.post ring``.
 
 Does ringing inside the cascode decay?  K and B1 see only the ports, up to
 60 GHz, and AC and noise analyses linearise an unstable bias without
 complaint.  benches/ring.sp holds the powered macro at its operating point with
 50 ohm ports, kicks X and then B2 with a short current pulse in a transient
-with steps of at most 0.25 ps, and writes ring.txt in $SIGNOFF_DIR.  This
-step reads it and prints, each once as ``name = number``:
+with steps of at most 0.25 ps, and writes ring.txt in $SIGNOFF_DIR.  The post step
+reads it and prints, each once as ``name = number``:
 
     ring_decay_ratio     the worst, over both kicks and both nodes (X, B2), of
                          late p-p / early p-p; below 1 the ring decays, above
@@ -39,7 +39,7 @@ point).  A kick into a circuit already in a limit cycle is left out of this
 figure only: its fit describes the cycle, not a pole, and the ratio still
 counts it.  Every fit's poles go to ring_poles.csv.
 
-Contract (anything else prints one message on stderr, no figure, and exits
+Contract (hacvar.post turns any breach into one message on stderr, no figure, and exit
 1): run.log is clean (hacvar.rf.check_log); ring.txt has the header
 ``time v(xdut.xcore.x) v(xdut.xcore.b2) i(vkx) i(vkb)`` (wr_singlescale,
 wr_vecnames) and rows of five finite numbers with time rising strictly from
@@ -52,9 +52,6 @@ X is at most 60 mV (it stays small-signal); the kicks from rest show a ring.
 
 from __future__ import annotations
 
-import math
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -181,7 +178,6 @@ def least_damped(poles: np.ndarray, amps: np.ndarray):
 
 
 def figures(folder: Path) -> dict:
-    rf.check_log(folder / rf.RUN_LOG)
     data = read_ring(folder / RING_FILE)
     t = data[:, 0]
     kicks = sorted(((kick_time(t, data[:, col], name), name, col) for name, col in KICKS))
@@ -238,34 +234,3 @@ def figures(folder: Path) -> dict:
             "ring_freq_ghz": freq / 1e9,
             "ring_damping_per_ns": -sigma / 1e9,
             "ring_kick_pp_mv": kick_pp * 1e3}
-
-
-def main(argv=None, environ=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    env = os.environ if environ is None else environ
-    if argv:
-        print("usage: python3 -m hacvar.ring (reads $SIGNOFF_DIR)", file=sys.stderr)
-        return 1
-    try:
-        if not env.get("SIGNOFF_DIR"):
-            raise rf.ContractError("SIGNOFF_DIR is not set")
-        folder = Path(env["SIGNOFF_DIR"])
-        if not folder.is_dir():
-            raise rf.ContractError(f"SIGNOFF_DIR {folder} is not a folder")
-        result = figures(folder)
-        for name, value in result.items():
-            if not math.isfinite(value):
-                raise rf.ContractError(f"{name} is {value}")
-    except rf.ContractError as e:
-        print(f"hacvar.ring: FAIL: {e}", file=sys.stderr)
-        return 1
-    except np.linalg.LinAlgError as e:
-        print(f"hacvar.ring: FAIL: matrix pencil: {e}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.9g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -93,3 +93,10 @@ def printed(log):
         except ValueError:
             continue
     return found
+
+
+def number(word):
+    """A SPICE number with its scale suffix (f, p, n, u, m, k, meg), as a float."""
+    scale = dict(f=1e-15, p=1e-12, n=1e-9, u=1e-6, m=1e-3, k=1e3)
+    match = re.fullmatch(r"([-+0-9.e]+)(meg|[fpnumk])?", word.lower())
+    return float(match[1]) * (1e6 if match[2] == "meg" else scale.get(match[2] or "", 1.0))

@@ -1,4 +1,4 @@
-"""The ring bench's post step (python3 -m hacvar.ring) on a tank whose answer is known.
+"""The ring bench's post step (python3 -m hacvar.post ring) on a tank whose answer is known.
 
 benches/ring.sp runs as it stands, but with the macro replaced by a parallel
 RLC tank on X (100 fF, 25.33 pH: 100 GHz; B2 joined to it through 1 ohm and
@@ -89,13 +89,13 @@ def _run(folder: Path, r: float) -> Path:
 
 def _post(folder: Path):
     env = dict(os.environ, SIGNOFF_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
-    proc = subprocess.run([sys.executable, "-m", "hacvar.ring"], cwd=ROOT, capture_output=True,
+    proc = subprocess.run([sys.executable, "-m", "hacvar.post", "ring"], cwd=ROOT, capture_output=True,
                           text=True, timeout=POST_TIMEOUT, env=env)
     figures = {}
     for line in proc.stdout.splitlines():
         m = _FIGURE.match(line.strip())
         if not m:
-            pytest.fail(f"hacvar.ring printed a line that does not parse: {line!r}")
+            pytest.fail(f"hacvar.post ring printed a line that does not parse: {line!r}")
         figures[m[1]] = float(m[2])
     return proc, figures
 
@@ -203,4 +203,4 @@ def test_strict(decaying, tmp_path, breach):
     proc, fig = _post(folder)
     assert proc.returncode == 1, f"{breach.__name__}: exit {proc.returncode}, stdout {proc.stdout!r}"
     assert not fig, f"{breach.__name__}: printed figures {fig}"
-    assert "hacvar.ring: FAIL" in proc.stderr
+    assert "hacvar.post ring: FAIL" in proc.stderr

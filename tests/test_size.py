@@ -24,7 +24,8 @@ from pathlib import Path
 import pytest
 
 from hacvar.core import core
-from hacvar.penalty import level_above, spice_number
+from hacvar.penalty import level_above
+from hacvar.spice import number
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "build" / "size" / "sizes.json"
@@ -57,7 +58,7 @@ def devices(text: str) -> dict:
         words = line.split()
         plain = [w for w in words[1:] if "=" not in w]
         params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
-        out[words[0].upper()] = ([w.upper() for w in plain], {k: spice_number(v) for k, v in params.items()})
+        out[words[0].upper()] = ([w.upper() for w in plain], {k: number(v) for k, v in params.items()})
     if not out:
         raise AssertionError("no device lines in the netlist")
     return out
