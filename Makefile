@@ -10,7 +10,7 @@ CORNERS := tt slow cold fast
 CORNER ?= tt
 CELLS := lna_core esd_clamp
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/lvs/%.spice)
 SIM = signoff sim $(CONFIG)
 
 ifeq ($(strip $(PDK_ROOT)),)
@@ -26,9 +26,15 @@ all: netlist size benches table
 
 netlist: $(NETLISTS)
 
+# the simulation netlist keeps the wire loads; the LVS netlist leaves out every instance marked lvs_ignore
 build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $<
+	@test -s $@ || { echo "make: xschem wrote no $@" >&2; exit 1; }
+
+build/netlist/lvs/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/netlist/lvs $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_ignore 1' -o build/netlist/lvs $<
 	@test -s $@ || { echo "make: xschem wrote no $@" >&2; exit 1; }
 
 size:

@@ -10,12 +10,12 @@ Riref iref 0 1e9
 Rout rfout 0 1e9
 xdut rfin rfout vdd 0 iref hacvar
 .option method=gear reltol=1e-4
-.save v(rfin) v(vdd) v(xdut.e1) v(xdut.xcore.b1)
+.save v(rfin) v(vdd) v(xdut.xlna.e1) v(xdut.xlna.xcore.b1)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1p 5n
-let vbe_rev = v(xdut.e1) - v(xdut.xcore.b1)
+let vbe_rev = v(xdut.xlna.e1) - v(xdut.xlna.xcore.b1)
 meas tran vbe_rev_max max vbe_rev
 meas tran rfin_min min v(rfin)
 wrdata esd_ns.txt v(rfin) v(vdd) vbe_rev

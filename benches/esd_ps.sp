@@ -11,7 +11,7 @@ Riref iref 0 1e9
 Rout rfout 0 1e9
 xdut rfin rfout vdd 0 iref hacvar
 .option method=gear reltol=1e-4
-.save v(rfin) v(vdd) v(xdut.e1) v(xdut.xcore.b1) v(xdut.xclamp.g)
+.save v(rfin) v(vdd) v(xdut.xlna.e1) v(xdut.xlna.xcore.b1) v(xdut.xclamp.g)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -19,7 +19,7 @@ tran 1p 5n
 meas tran vdd_peak max v(vdd)
 meas tran t_vdd_peak max_at v(vdd)
 meas tran gate_at_vdd_peak find v(xdut.xclamp.g) at=$&t_vdd_peak
-let vbe_rev = v(xdut.e1) - v(xdut.xcore.b1)
+let vbe_rev = v(xdut.xlna.e1) - v(xdut.xlna.xcore.b1)
 meas tran vbe_rev_max max vbe_rev
 meas tran rfin_peak max v(rfin)
 wrdata esd_ps.txt v(rfin) v(vdd) vbe_rev v(xdut.xclamp.g)

@@ -22,9 +22,9 @@ Rs2 s2 rfout 50
 * within 3 % at 0.15 and 0.6 mA); 3 ps in all: its spectrum is within 20 % of flat to 150 GHz,
 * and half at 280 GHz
 Ikx 0 kx dc 0 pulse(0 0.3m 20p 1p 1p 1p)
-Vkx kx xdut.xcore.x dc 0
+Vkx kx xdut.xlna.xcore.x dc 0
 Ikb 0 kb dc 0 pulse(0 0.3m 1530p 1p 1p 1p)
-Vkb kb xdut.xcore.b2 dc 0
+Vkb kb xdut.xlna.xcore.b2 dc 0
 xdut rfin rfout vdd 0 iref hacvar
 .include ../spice/nodesets.spice
 * trapezoidal integration: it neither damps nor excites a mode (its map keeps |z| < 1 exactly
@@ -42,6 +42,6 @@ set wr_vecnames
 * 3.04 ns: each kick is followed by 1.5 ns or more; steps of at most 0.25 ps (30 a period at
 * 130 GHz, 20 at the 200 GHz cascode mode; at 0.125 ps the figures agree within 3 %)
 tran 0.25p 3.04n 0 0.25p
-wrdata ring.txt v(xdut.xcore.x) v(xdut.xcore.b2) i(vkx) i(vkb)
+wrdata ring.txt v(xdut.xlna.xcore.x) v(xdut.xlna.xcore.b2) i(vkx) i(vkb)
 .endc
 .end

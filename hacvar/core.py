@@ -1,11 +1,4 @@
-"""The core as the sizing script simulates it: lna_core's devices written from a table of sizes.
-
-The product's lna_core is the xschem schematic in cells/; this writer holds the
-same devices, port order and inner net names (B1, X, B2, A: QREF's base), so that `make size`
-can move their sizes and so that the ESD-free reference (the same core without
-JVT, JVB and JVGS) is written by the same code. tests/test_size.py compares the
-schematic's netlist with what this writes for the sizes in build/size/.
-"""
+"""lna_core's devices and wire loads written from a table of sizes, as the sizing script simulates them."""
 
 import math
 
@@ -32,12 +25,43 @@ def rppd_width(ohms, length=0.5e-6):
     return round(width / 5e-9) * 5e-9
 
 
+# Wire loads of the floorplan sketch (name: net, other net, farads), as lna_core's schematic holds them.
+# Those named after an ESD device are its own straps, which the ESD-free reference leaves out.
+WIRE_LOADS = {
+    "CW_RFIN": ("RFIN", "VSS", 1e-15),
+    "CW_JVT_RFIN": ("RFIN", "VSS", 1.5e-15),
+    "CW_JVB_RFIN": ("RFIN", "VSS", 1.5e-15),
+    "CW_G": ("G", "VSS", 2e-15),
+    "CW_B1": ("B1", "VSS", 8e-15),
+    "CW_JVGS_B1": ("B1", "VSS", 1.5e-15),
+    "CW_E1": ("E1", "VSS", 10e-15),
+    "CW_JVGS_E1": ("E1", "VSS", 1.5e-15),
+    "CW_X": ("X", "VSS", 12e-15),
+    "CW_B2": ("B2", "VSS", 8e-15),
+    "CW_C2": ("C2", "VSS", 10e-15),
+    "CW_RFOUT": ("RFOUT", "VSS", 2e-15),
+    "CC_G_RFOUT": ("G", "RFOUT", 0.2e-15),
+    "CC_G_C2": ("G", "C2", 0.2e-15),
+    "CC_RFIN_RFOUT": ("RFIN", "RFOUT", 0.1e-15),
+    "CC_RFIN_C2": ("RFIN", "C2", 0.1e-15),
+    "CC_B1_C2": ("B1", "C2", 0.5e-15),
+    "CC_B1_RFOUT": ("B1", "RFOUT", 0.2e-15),
+}
+ESD_DEVICES = ("JVT", "JVB", "JVGS")
+
+
+def wire_loads(esd=True, scale=1.0):
+    """cparasitic lines of the wire loads; without the ESD devices' own straps when esd is False."""
+    return [f"X{name} {a} {b} cparasitic C={c * scale:.4g}" for name, (a, b, c) in WIRE_LOADS.items()
+            if esd or name.split("_")[1] not in ESD_DEVICES]
+
+
 def _npn(name, c, b, e, nx, count):
     return [f"X{name}{i} {c} {b} {e} VSS npn13G2 Nx={nx}" for i in range(1, count + 1)]
 
 
-def core(s, esd=True, name="lna_core"):
-    """The core's subcircuit for the sizes s (a dict, see size.DEFAULTS)."""
+def core(s, esd=True, name="lna_core", loads=1.0):
+    """The core's subcircuit for the sizes s (a dict, see size.DEFAULTS), its wire loads scaled by loads."""
     lines = [f".subckt {name} {PORTS}"]
     lines += _npn("Q1", "X", "B1", "E1", s["q1_nx"], s["q1_n"])
     lines += _npn("Q2", "C2", "B2", "X", s["q2_nx"], s["q2_n"])
@@ -62,5 +86,11 @@ def core(s, esd=True, name="lna_core"):
     # RDMP damps Q2's base return above CB2's series resonance with LW, where Q2's base turns inductive
     lines.append(f"XRDMP B2 B2D VSS rppd w={rppd_width(s['rdmp']):.4g} l=0.5e-6 m=1 b=0")
     lines.append(f"XCB2 B2D B2R cap_cmim w={side:.4g} l={side:.4g} m=1")
+    # RSH loads the output above the band, where Q2's inductive base return would make it negative;
+    # ROUT gives the output port some loss below the band, where the input-output coupling meets two lossless ports
+    lines.append(f"XRSH VDD C2 VSS rppd w=1e-6 l={rppd_length(s['rsh'], 1e-6):.4g} m=1 b=0")
+    lines.append(f"XROUT RFOUT VSS VSS rppd w=0.5e-6 l={rppd_length(s['rout']):.4g} m=1 b=0")
+    if loads:
+        lines += wire_loads(esd, loads)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"

@@ -19,12 +19,13 @@ IND_Q15 = Path(__file__).resolve().parent.parent / "spice" / "ind_q15.spice"
 
 
 def top(s, name="hacvar_eval", core_name="lna_core"):
-    """The level above the core, with LG, LE, LD (Q of 15) and LW; no clamp (VDD is an ideal source here)."""
+    """The level above the core, as lna: LG, LES with LE, LD (Q of 15) and LW; no clamp (VDD is an ideal source here)."""
     return "\n".join([
         f".subckt {name} RFIN RFOUT VDD VSS IREF",
         f"xcore RFIN G E1 C2 RFOUT IREF B2R VDD VSS {core_name}",
         f"xlg RFIN G ind_q15 L={s['lg']:.6g}",
-        f"xle E1 VSS ind_q15 L={s['le']:.6g}",
+        f"LES E1 E1S {s['les']:.6g}",
+        f"xle E1S VSS ind_q15 L={s['le']:.6g}",
         f"xld VDD C2 ind_q15 L={s['ld']:.6g}",
         f"LW B2R VSS {s['lw']:.6g}",
         f".ends {name}", ""])

@@ -25,6 +25,7 @@ from .evaluate import IND_Q15, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 HACVAR = ROOT / "spice" / "hacvar.spice"
+LNA = ROOT / "spice" / "lna.spice"
 S11_LIMIT, S21_LIMIT = -8.0, 12.0  # the specification's rows s11_band and s21_24g
 # The reference search is bounded by count: its eight sizes (LG, LE, LD, COUT, CIN, CEX, CB2, RDMP)
 # take more runs than the product's five. Room for six whole rounds of the search (40 runs a size
@@ -41,11 +42,11 @@ def subckt(text, name):
 
 
 def level_above():
-    """LG, LE, LD, LW and the reference current, as the product's level above gives them."""
-    text = HACVAR.read_text()
+    """LG, LES, LE, LD, LW and the reference current, as the product's levels above give them."""
+    text = LNA.read_text() + HACVAR.read_text()
     value = lambda pattern: spice.number(re.search(pattern, text, re.I | re.M)[1])
     return dict(lg=value(r"^xlg .*L=(\S+)"), le=value(r"^xle .*L=(\S+)"), ld=value(r"^xld .*L=(\S+)"),
-                lw=value(r"^LW \S+ \S+ (\S+)"), iref=value(r"^\.param iref_bias=(\S+)"))
+                les=value(r"^LES \S+ \S+ (\S+)"), lw=value(r"^LW \S+ \S+ (\S+)"), iref=value(r"^\.param iref_bias=(\S+)"))
 
 
 def cap_side(core, name):
@@ -67,7 +68,7 @@ def reference_core(core, t):
 def reference_top(t):
     return "\n".join([".subckt hacvar_eval RFIN RFOUT VDD VSS IREF",
                       "xcore RFIN G E1 C2 RFOUT IREF B2R VDD VSS lna_ref",
-                      f"xlg RFIN G ind_q15 L={t['lg']:.6g}", f"xle E1 VSS ind_q15 L={t['le']:.6g}",
+                      f"xlg RFIN G ind_q15 L={t['lg']:.6g}", f"LES E1 E1S {t['les']:.6g}", f"xle E1S VSS ind_q15 L={t['le']:.6g}",
                       f"xld VDD C2 ind_q15 L={t['ld']:.6g}", f"LW B2R VSS {t['lw']:.6g}", ".ends hacvar_eval", ""])
 
 
@@ -78,7 +79,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     above = level_above()
     # The product: its cells as signoff gives them, under the real level above (clamp and CDD included).
-    product_top = HACVAR.read_text().replace(".include ind_q15.spice", "")
+    product_top = LNA.read_text().replace(".include ind_q15.spice", "") + HACVAR.read_text().replace(".include lna.spice", "")
     product = size.figures(simulate(cells + IND_Q15.read_text() + product_top, above["iref"], header, vdd, folder / "product",
                                     dut="hacvar", f1=1e9, f2=60e9, points=60))
     # The reference: the same core less its ESD devices, re-matched for the least NF.

@@ -41,7 +41,7 @@ counts it.  Every fit's poles go to ring_poles.csv.
 
 Contract (hacvar.post turns any breach into one message on stderr, no figure, and exit
 1): run.log is clean (hacvar.rf.check_log); ring.txt has the header
-``time v(xdut.xcore.x) v(xdut.xcore.b2) i(vkx) i(vkb)`` (wr_singlescale,
+``time v(xdut.xlna.xcore.x) v(xdut.xlna.xcore.b2) i(vkx) i(vkb)`` (wr_singlescale,
 wr_vecnames) and rows of five finite numbers with time rising strictly from
 0; no step exceeds 0.5 ps; each ammeter column carries one positive pulse,
 over (below 1 % of its peak) when its early window opens, whose late window
@@ -60,7 +60,7 @@ from . import rf
 
 RING_FILE = "ring.txt"
 POLES_FILE = "ring_poles.csv"
-HEADER = ("time", "v(xdut.xcore.x)", "v(xdut.xcore.b2)", "i(vkx)", "i(vkb)")
+HEADER = ("time", "v(xdut.xlna.xcore.x)", "v(xdut.xlna.xcore.b2)", "i(vkx)", "i(vkb)")
 NODES = (("x", 1), ("b2", 2))
 KICKS = (("x", 3), ("b2", 4))
 

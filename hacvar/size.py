@@ -1,21 +1,7 @@
-"""make size: hacvar's sizing from small-signal sweeps of the kit's npn13G2.
-
-Order (the architecture's "Sizing order", findings R6 to R9 of the design review):
-1. Q1's candidates (instances x Nx) at the cascode current: fT, NFmin, Gamma_opt and Rn at
-   24 GHz, at tt and at slow, with VBE checked at cold (the model's valid range, R9).
-2. JVT and JVB at their bias, taken as a fixed shunt capacitance at RFIN (R7).
-3. The least JVGS from a reduced NS pulse at cold: CIN's displacement current through
-   JVGS under 3 mA per emitter and Q1's reverse VBE under 1.2 V (R6).
-4. The match around them: LG, LE, LD, COUT and CIN by a bounded Nelder-Mead search
-   for the least NF at 24 GHz with S11, S21 and K held to the tt targets (R8, R10).
-5. With --reference: the ESD-free reference (no JVT, JVB, JVGS; a cap_cmim CEX in
-   JVGS's place if the search wants one) re-sized for the same supply current (R2).
-
-Every figure comes from an ngspice run on the kit's models; sweeps and searches are
-bounded by count. Results go to build/size/ (sizes.json, table.txt).
-"""
+"""make size: Q1, the bias, JVGS and the match of hacvar from small-signal sweeps of the kit's npn13G2."""
 
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import json
 import math
 import sys
@@ -33,7 +19,8 @@ OUT = Path("build/size")
 # Fixed choices, each with its reason; the search moves only the matching elements.
 DEFAULTS = dict(
     q1_n=4, q1_nx=5,       # Q1: picked in step 1 from CANDIDATES; several instances for mismatch (R12)
-    q2_n=3, q2_nx=8,       # Q2: 24 emitters, a lower current density than Q1's so VBE2 and Q1's VCE hold at cold (R9)
+    q2_n=4, q2_nx=8,       # Q2: 32 emitters; a lower current density than Q1's so VBE2 and Q1's VCE hold at cold (R9), and
+                           # its larger capacitance at X keeps the cascode's inductive-base resonance under the band's K limit
     qref_n=2,              # QREF: two 1-emitter instances (R12); the mirror ratio is Q1's emitters / 2
     jvgs_n=2, jvgs_nx=2,   # JVGS: the least from step 3 (R6)
     jvt_m=1, jvb_m=1,      # JVT, JVB: the kit's 4 kV diodes, one each (their 0.5 A paths, R7)
@@ -42,19 +29,25 @@ DEFAULTS = dict(
     cb2=0.3e-12,           # CB2: its series resonance with LW lies above 40 GHz, so Q2's base stays capacitive (R10)
     rdmp=10.0,             # RDMP: damps Q2's base return above that resonance (K above 1.5 to 60 GHz)
     lw=50e-12,             # LW: the architecture's least estimate of CB2's return (R10)
-    cin=300e-15, cout=150e-15, lg=600e-12, le=60e-12, ld=350e-12,
+    les=10e-12,            # LES: Q1's emitter strap, in series with LE; the least estimate until the drawing gives one
+    rsh=800.0,             # RSH across LD: loads the output where Q2's base return turns inductive (K at fast)
+    rout=1500.0,           # ROUT at RFOUT: loss at the output port below the band, where the coupling meets lossless ports
+    cin=594e-15, cout=122e-15, lg=501e-12, le=29.6e-12, ld=219e-12,  # the search's start
     cex=0.0,               # only the ESD-free reference uses it
-    iref=0.65e-3,          # IREF: a tenth of the cascode branch at most (R12); sets about 6.5 mA in Q1
+    iref=0.85e-3,          # IREF: a tenth of the cascode branch (R12); sets about 8.5 mA in Q1
 )
 CANDIDATES = [(5, 4), (4, 5), (4, 6), (5, 6)]  # Q1 as instances x Nx: several instances (R12), 20 emitters or more
 # so that two 1-emitter QREFs give a mirror of 1:10 at least (the reference a tenth of the branch at most)
-IC_TARGET = 6.5e-3  # Q1's current: the cascode branch under the architecture's 7 mA, about 11 mW with the reference
+IC_TARGET = 8.5e-3  # Q1's current: gain at slow for the drawing's losses and RSH; about 14 mW with the reference
 NF_TOLERANCE_DB = 0.05  # candidates within this of the least NFmin at slow count as equal; the fewest emitters wins
 RESTARTS = 8  # Nelder-Mead rounds at most, each a fresh simplex from the best point so far
 ROUND_EVALUATIONS_PER_SIZE = 40  # runs a round may take for each searched size
 COST_TOLERANCE = 0.01  # dB: a round that gains less than this ends the search as converged
-SEARCHED = ("lg", "le", "ld", "cout", "cin")
+SEARCHED = ("lg", "le", "ld", "cout", "cin", "rsh")
 TARGETS = dict(s21_db=16.0, s11_db=-12.0, k_min=1.5)  # the architecture's tt targets
+# Corner targets on the schematic with its wire loads, with room for the drawing: the architecture's
+# corner budget (S21 13 dB, K 1.2) plus margin, and the stretch S11 at slow
+CORNER_TARGETS = dict(slow=dict(s21_db=13.5, s11_db=-10.0), fast=dict(k_min=1.3))
 VBE_MAX, IC_MAX_PER_EMITTER = 0.96, 3e-3              # the npn13G2 model's valid range (R9)
 
 
@@ -241,21 +234,29 @@ def figures(result):
                 s11_db=float(20 * np.log10(abs(S[band, 0, 0])).max()), k_min=float(k.min()), idd_ma=result["idd"] * 1e3)
 
 
-def cost(fig):
-    return (fig["nf_db"] + 2 * max(0, fig["s11_db"] - TARGETS["s11_db"]) + max(0, TARGETS["s21_db"] - fig["s21_db"])
-            + 10 * max(0, TARGETS["k_min"] - fig["k_min"]))
+def cost(fig, at=None):
+    """NF at tt in dB, plus a penalty for each target missed at tt and, where given, at the corners."""
+    total = (fig["nf_db"] + 2 * max(0, fig["s11_db"] - TARGETS["s11_db"]) + max(0, TARGETS["s21_db"] - fig["s21_db"])
+             + 10 * max(0, TARGETS["k_min"] - fig["k_min"]))
+    for name, corner_fig in (at or {}).items():
+        target = CORNER_TARGETS[name]
+        total += 5 * max(0, target.get("s21_db", -99) - corner_fig["s21_db"])
+        total += 1 * max(0, corner_fig["s11_db"] - target.get("s11_db", 99))
+        total += 10 * max(0, target.get("k_min", -99) - corner_fig["k_min"])
+    return total
 
 
-def match(s, header, vdd, folder, esd=True, evaluations=600, build=None):
+def match(s, header, vdd, folder, esd=True, evaluations=600, build=None, corners=()):
     """Nelder-Mead over log(LG, LE, LD, COUT, CIN [, CEX, CB2, RDMP]) for the least cost, bounded by count.
 
     build(t) gives the circuit text of sizes t (default: this module's core and level above).
+    Each trial also runs at the named corners (in parallel, one thread each) against CORNER_TARGETS.
     The search runs in rounds, each a fresh simplex from the best point so far with at most
     ROUND_EVALUATIONS_PER_SIZE runs for each searched size. It has converged when a round after
     the first lowers the cost by less than COST_TOLERANCE: a restarted simplex finds nothing
     better. Returns the best sizes, their figures, and how the search ended."""
     # The reference loses the diodes' lossy shunt, which helped K; it may re-choose CB2 and RDMP too.
-    keys = list(SEARCHED) + ([] if esd else ["cex", "cb2", "rdmp"])
+    keys = list(SEARCHED if esd else [k for k in SEARCHED if k != "rsh"] + ["cex", "cb2", "rdmp"])
     start = dict(s)
     if not esd and start["cex"] <= 0:
         start["cex"] = 20e-15
@@ -267,8 +268,12 @@ def match(s, header, vdd, folder, esd=True, evaluations=600, build=None):
         t = dict(start, **{k: float(math.exp(v)) for k, v in zip(keys, x)})
         key = tuple(np.round(x, 5))
         if key not in seen:
-            fig = figures(simulate(build(t), t["iref"], header, vdd, folder, f1=1e9, f2=60e9, points=60))
-            seen[key] = (cost(fig), fig, t)
+            circuit = build(t)
+            runs = [(header, vdd, Path(folder))] + [(spice.header(c), spice.corner(c)["vdd"], Path(folder, c)) for c in corners]
+            with ThreadPoolExecutor(len(runs)) as pool:
+                done = list(pool.map(lambda r: figures(simulate(circuit, t["iref"], *r, f1=1e9, f2=60e9, points=60)), runs))
+            fig, at = done[0], dict(zip(corners, done[1:]))
+            seen[key] = (cost(fig, at), dict(fig, corners=at), t)
         return seen[key][0]
 
     def best():
@@ -322,11 +327,13 @@ def main(argv=None):
         table.append(f"least JVGS = {s['jvgs_n']} x Nx={s['jvgs_nx']}; NS at cold: " + ", ".join(
             f"{t['instances']}x{t['nx']}: {t['vbe_rev_cold']:.3f} V, {t['peak_ma_per_emitter']:.2f} mA/e" for t in tried))
     tt = spice.corner("tt")
-    s, fig, how = match(s, spice.header("tt"), tt["vdd"], _folder("match"))
+    s, fig, how = match(s, spice.header("tt"), tt["vdd"], _folder("match"), corners=tuple(CORNER_TARGETS))
     report["product"] = dict(sizes=s, tt=fig, search=how)
-    slow = figures(evaluate(s, spice.header("slow"), spice.corner("slow")["vdd"], _folder("check"), f1=1e9, f2=60e9, points=60))
+    slow = fig["corners"]["slow"]
     report["product"]["slow"] = slow
-    table.append("match: " + ", ".join(f"{k} = {s[k] * 1e12:.4g} p" for k in SEARCHED))
+    table.append("match: " + ", ".join(f"{k} = {s[k] * 1e12:.4g} p" for k in SEARCHED if k != "rsh") + f", rsh = {s['rsh']:.0f} ohm")
+    table.append("corners: " + "; ".join(f"{name} S21 {c['s21_db']:.2f} dB, S11 {c['s11_db']:.1f} dB, K {c['k_min']:.2f}, NF {c['nf_db']:.2f} dB"
+                                        for name, c in fig["corners"].items()))
     table.append(f"NF estimate: tt {fig['nf_db']:.2f} dB, slow {slow['nf_db']:.2f} dB; tt S21 {fig['s21_db']:.2f} dB, "
                  f"S11 {fig['s11_db']:.1f} dB, K {fig['k_min']:.2f}, Idd {fig['idd_ma']:.2f} mA ({how['evaluations']} runs)")
     if args.reference:

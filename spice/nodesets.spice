@@ -1,5 +1,5 @@
 * Starting values for the operating point of a powered bench (R11): with them ngspice's
 * Newton iteration starts near the bias, at -40 C too, instead of falling back to a transient.
 * Node names as in lna_core's schematic and the level above; the bench's instance is xdut.
-.nodeset v(xdut.xcore.b1)=0.83 v(xdut.xcore.a)=0.82 v(iref)=0.84 v(xdut.xcore.x)=0.62
-+ v(xdut.xcore.b2)=1.49 v(xdut.c2)={vdd} v(xdut.e1)=0.0
+.nodeset v(xdut.xlna.xcore.b1)=0.83 v(xdut.xlna.xcore.a)=0.82 v(iref)=0.84 v(xdut.xlna.xcore.x)=0.62
++ v(xdut.xlna.xcore.b2)=1.49 v(xdut.xlna.c2)={vdd} v(xdut.xlna.e1)=0.0

@@ -167,7 +167,7 @@ def _nan(folder):
 
 def _header(folder):
     lines = _lines(folder)
-    lines[0] = lines[0].replace("v(xdut.xcore.b2)", "v(xdut.xcore.b1)")
+    lines[0] = lines[0].replace("v(xdut.xlna.xcore.b2)", "v(xdut.xlna.xcore.b1)")
     _write(folder, lines)
 
 
