@@ -117,3 +117,16 @@ C {devices/lab_pin.sym} 420 -120 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 -60 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 640 60 0 0 {name=l10 sig_type=std_logic lab=VSS}
+T {Wire loads (lvs_ignore=open: simulation only), from a floorplan of MCL's 22 units in two rows beside CT:
+CW_VDD 50 fF: the VDD rail ring, about 800 um of 5 um Metal3 around the clamp
+CW_G 20 fF: the gate strap along MCL's units, about 200 um of 1 um Metal2
+CW_RC 10 fF: RC from CT's plate to MP's and MN's gates, about 100 um of 1 um Metal2} -160 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 420 0 0 {name=CW_VDD model=cparasitic C=50f spiceprefix=X lvs_ignore=open}
+C {devices/lab_pin.sym} 0 390 0 0 {name=l16 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 0 450 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 150 420 0 0 {name=CW_G model=cparasitic C=20f spiceprefix=X lvs_ignore=open}
+C {devices/lab_pin.sym} 150 390 0 0 {name=l18 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 150 450 0 0 {name=l19 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 300 420 0 0 {name=CW_RC model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
+C {devices/lab_pin.sym} 300 390 0 0 {name=l20 sig_type=std_logic lab=RC}
+C {devices/lab_pin.sym} 300 450 0 0 {name=l21 sig_type=std_logic lab=VSS}

@@ -15,8 +15,14 @@ C {iopin.sym} -300 -250 0 0 {name=p6 lab=IREF}
 C {iopin.sym} -300 -220 0 0 {name=p7 lab=B2R}
 C {iopin.sym} -300 -190 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -300 -160 0 0 {name=p9 lab=VSS}
-T {Q2: 3 x Nx=8 = 24 emitters, 0.27 mA each: a lower current density than Q1's, so VBE2 stays low
-and Q1's VCE = VDD - VBE2 stays above 0.4 V at cold (R9)} 80 -430 0 0 0.2 0.2 {}
+T {Q2: 4 x Nx=8 = 32 emitters, about 0.27 mA each: a lower current density than Q1's, so VBE2 stays low
+and Q1's VCE = VDD - VBE2 stays above 0.4 V at cold (R9); with three instances K at fast fell under 1
+at 54 GHz, with four it stays above 1.3 (notes, K at fast)} -120 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -100 -300 0 0 {name=Q24 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} -80 -330 0 1 {name=l241 lab=C2}
+C {lab_pin.sym} -120 -300 0 0 {name=l242 lab=B2}
+C {lab_pin.sym} -80 -270 0 1 {name=l243 lab=X}
+C {lab_pin.sym} -80 -300 0 1 {name=l244 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 100 -300 0 0 {name=Q21 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 120 -330 0 1 {name=l211 lab=C2}
 C {lab_pin.sym} 80 -300 0 0 {name=l212 lab=B2}
@@ -127,3 +133,89 @@ where the base turns inductive (K above 1.5 to 60 GHz at tt)} 1260 480 0 0 0.2 0
 C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=RDMP w=20e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 570 0 1 {name=lr61 lab=B2}
 C {lab_pin.sym} 1300 630 0 1 {name=lr62 lab=B2D}
+T {RSH @RSH_TEXT@} 1460 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RSH w=1e-6 l=@RSH_L@ model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 570 0 1 {name=lr71 lab=VDD}
+C {lab_pin.sym} 1500 630 0 1 {name=lr72 lab=C2}
+T {ROUT @ROUT_TEXT@} 1660 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 600 0 0 {name=ROUT w=0.5e-6 l=@ROUT_L@ model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 570 0 1 {name=lr81 lab=RFOUT}
+C {lab_pin.sym} 1700 630 0 1 {name=lr82 lab=VSS}
+T {Wire loads (lvs_ignore=open: simulation only; the drawn core's extraction replaces them), from a floorplan sketch:
+Q1's five and QREF's two in one row (about 90 um), Q2's four in a row above it (about 85 um), JVGS at the row's end,
+CIN and the G pin on the left, COUT, RSH and the RFOUT pin on the right, JVT and JVB at the RFIN pin.
+Per length, after the kit's extraction rules: 1 um Metal2 about 0.09 fF/um, 3 um Metal3 about 0.1 fF/um, 3 um TopMetal1 about 0.05 fF/um.
+Coupling: input-side metal (RFIN, G, B1) is kept over 8 um from output-side metal (C2, RFOUT) and never crosses it;
+the values are the worst expected for the parallel runs at that spacing (D2).} 80 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1050 0 0 {name=CW_RFIN model=cparasitic C=1f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 100 1020 0 0 {name=lw0a lab=RFIN}
+C {lab_pin.sym} 100 1080 0 0 {name=lw0b lab=VSS}
+T {pin to the LG strap, 20 um of TopMetal1} 120 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 360 1050 0 0 {name=CW_JVT_RFIN model=cparasitic C=1.5f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 360 1020 0 0 {name=lw1a lab=RFIN}
+C {lab_pin.sym} 360 1080 0 0 {name=lw1b lab=VSS}
+T {JVT's strap at the pin} 380 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 620 1050 0 0 {name=CW_JVB_RFIN model=cparasitic C=1.5f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 620 1020 0 0 {name=lw2a lab=RFIN}
+C {lab_pin.sym} 620 1080 0 0 {name=lw2b lab=VSS}
+T {JVB's strap at the pin} 640 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 880 1050 0 0 {name=CW_G model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 880 1020 0 0 {name=lw3a lab=G}
+C {lab_pin.sym} 880 1080 0 0 {name=lw3b lab=VSS}
+T {G pin to CIN's plate, 30 um of TopMetal1} 900 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 1050 0 0 {name=CW_B1 model=cparasitic C=8f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1140 1020 0 0 {name=lw4a lab=B1}
+C {lab_pin.sym} 1140 1080 0 0 {name=lw4b lab=VSS}
+T {CIN to Q1's bases and RBAL, 90 um of Metal2} 1160 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 1050 0 0 {name=CW_JVGS_B1 model=cparasitic C=1.5f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1400 1020 0 0 {name=lw5a lab=B1}
+C {lab_pin.sym} 1400 1080 0 0 {name=lw5b lab=VSS}
+T {JVGS's emitter strap to B1, 15 um} 1420 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1250 0 0 {name=CW_E1 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 100 1220 0 0 {name=lw6a lab=E1}
+C {lab_pin.sym} 100 1280 0 0 {name=lw6b lab=VSS}
+T {Q1's emitter strap to the E1 pin, 100 um of 3 um Metal3} 120 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 360 1250 0 0 {name=CW_JVGS_E1 model=cparasitic C=1.5f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 360 1220 0 0 {name=lw7a lab=E1}
+C {lab_pin.sym} 360 1280 0 0 {name=lw7b lab=VSS}
+T {JVGS's base-collector strap to E1, 15 um} 380 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 620 1250 0 0 {name=CW_X model=cparasitic C=12f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 620 1220 0 0 {name=lw8a lab=X}
+C {lab_pin.sym} 620 1280 0 0 {name=lw8b lab=VSS}
+T {Q1's collectors to Q2's emitters between the rows, 90 um of 3 um Metal2} 640 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 880 1250 0 0 {name=CW_B2 model=cparasitic C=8f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 880 1220 0 0 {name=lw9a lab=B2}
+C {lab_pin.sym} 880 1280 0 0 {name=lw9b lab=VSS}
+T {Q2's bases to RB2 and RDMP, 90 um of Metal2} 900 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 1250 0 0 {name=CW_C2 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1140 1220 0 0 {name=lw10a lab=C2}
+C {lab_pin.sym} 1140 1280 0 0 {name=lw10b lab=VSS}
+T {Q2's collectors to COUT, RSH and the C2 pin, 100 um of 3 um Metal3} 1160 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 1250 0 0 {name=CW_RFOUT model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1400 1220 0 0 {name=lw11a lab=RFOUT}
+C {lab_pin.sym} 1400 1280 0 0 {name=lw11b lab=VSS}
+T {COUT to ROUT and the pin, 30 um of TopMetal1} 1420 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1450 0 0 {name=CC_G_RFOUT model=cparasitic C=0.2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 100 1420 0 0 {name=lw12a lab=G}
+C {lab_pin.sym} 100 1480 0 0 {name=lw12b lab=RFOUT}
+T {coupling} 120 1490 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 360 1450 0 0 {name=CC_G_C2 model=cparasitic C=0.2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 360 1420 0 0 {name=lw13a lab=G}
+C {lab_pin.sym} 360 1480 0 0 {name=lw13b lab=C2}
+T {coupling} 380 1490 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 620 1450 0 0 {name=CC_RFIN_RFOUT model=cparasitic C=0.1f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 620 1420 0 0 {name=lw14a lab=RFIN}
+C {lab_pin.sym} 620 1480 0 0 {name=lw14b lab=RFOUT}
+T {coupling} 640 1490 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 880 1450 0 0 {name=CC_RFIN_C2 model=cparasitic C=0.1f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 880 1420 0 0 {name=lw15a lab=RFIN}
+C {lab_pin.sym} 880 1480 0 0 {name=lw15b lab=C2}
+T {coupling} 900 1490 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 1450 0 0 {name=CC_B1_C2 model=cparasitic C=0.5f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1140 1420 0 0 {name=lw16a lab=B1}
+C {lab_pin.sym} 1140 1480 0 0 {name=lw16b lab=C2}
+T {coupling where the rows meet} 1160 1490 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 1450 0 0 {name=CC_B1_RFOUT model=cparasitic C=0.2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1400 1420 0 0 {name=lw17a lab=B1}
+C {lab_pin.sym} 1400 1480 0 0 {name=lw17b lab=RFOUT}
+T {coupling} 1420 1490 0 0 0.15 0.15 {}

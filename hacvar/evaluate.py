@@ -8,6 +8,7 @@ benches (hacvar.rf holds the equations).
 """
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -31,7 +32,13 @@ def top(s, name="hacvar_eval", core_name="lna_core"):
         f".ends {name}", ""])
 
 
-NODESETS = ".nodeset v(xdut.xcore.B1)=0.83 v(xdut.xcore.A)=0.84 v(iref)=0.86 v(xdut.xcore.X)=0.6 v(xdut.xcore.B2)=1.49 v(xdut.C2)=1.5 v(xdut.E1)=0.0\n"
+def nodesets(header, vdd):
+    """Starting values near the bias at the header's temperature: VBE falls about 0.8 mV/K."""
+    found = re.search(r"(?im)^\.temp\s+(\S+)", header)
+    vbe = 0.83 - 0.8e-3 * ((float(found[1]) if found else 27.0) - 27.0)
+    # C2 and E1 get none: an inductor holds each to its rail, and a nodeset there stalled Newton at slow
+    return (f".nodeset v(xdut.xcore.B1)={vbe:.3f} v(xdut.xcore.A)={vbe:.3f} v(iref)={vbe + 0.1:.3f} "
+            f"v(xdut.xcore.X)={vdd - vbe - 0.03:.3f} v(xdut.xcore.B2)={vdd - 0.03:.3f}\n")
 
 
 K_BOLTZMANN = 1.380649e-23
@@ -49,7 +56,7 @@ Rs1 s1 rfin 50 noisy=0
 Vs2 s2 0 dc 0 ac 0
 Rs2 s2 rfout 50 noisy=0
 xdut rfin rfout vdd 0 iref {dut}
-{NODESETS}
+{nodesets(header, vdd)}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -22,8 +22,9 @@ CORNERS = {
 
 _ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
                      r"no such command|unable to open|undefined parameter|could not find a valid modelname")
-FALLBACK = re.compile(r"(?i)transient op finished|gmin stepping failed|source stepping failed|"
-                      r"starting transient op|true gmin stepping")
+# gmin stepping that completes ends at a true DC solution, as the benches' post step accepts;
+# a transient operating point, or source stepping that failed before it, does not
+FALLBACK = re.compile(r"(?i)transient op|source stepping failed")
 
 
 class SimulationError(RuntimeError):

@@ -1,6 +1,10 @@
 * lna: hacvar's core with its lumped inductors, no clamp (ports as the macro's)
 .include ind_q15.spice
 
+* the reference current that every powered bench sinks into IREF: a tenth of Q1's current
+* through the 1:10 mirror (make size; R12)
+.param iref_bias=0.65m
+
 .subckt lna RFIN RFOUT VDD VSS IREF
 xcore RFIN G E1 C2 RFOUT IREF B2R VDD VSS lna_core
 * LG 501 pH: with CIN, Q1's and JVGS's capacitance and the diodes' shunt, tunes the input to 24 GHz (make size)

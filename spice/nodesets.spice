@@ -1,5 +1,6 @@
 * Starting values for the operating point of a powered bench (R11): with them ngspice's
 * Newton iteration starts near the bias, at -40 C too, instead of falling back to a transient.
-* Node names as in lna_core's schematic and the level above; the bench's instance is xdut.
+* Node names as in lna_core's schematic and the level above; the bench's instance is xdut. C2 and E1 get
+* none: an inductor holds each to its rail, and a nodeset there stalled Newton at slow.
 .nodeset v(xdut.xlna.xcore.b1)=0.83 v(xdut.xlna.xcore.a)=0.82 v(iref)=0.84 v(xdut.xlna.xcore.x)=0.62
-+ v(xdut.xlna.xcore.b2)=1.49 v(xdut.xlna.c2)={vdd} v(xdut.xlna.e1)=0.0
++ v(xdut.xlna.xcore.b2)=1.47

@@ -53,8 +53,11 @@ r1 x vss {{r}}
 rc x b2 1
 c2 b2 vss {cb}
 .ends tank
+.subckt lna vss r=2.5k
+xcore vss tank r={{r}}
+.ends lna
 .subckt hacvar rfin rfout vdd vss iref
-xcore vss tank r={r}
+xlna vss lna r={r}
 riref iref vss 1k
 .ends hacvar
 """
