@@ -8,6 +8,7 @@ PYTHON ?= python3
 CONFIG := signoff/hacvar.toml
 CORNERS := tt slow cold fast
 CORNER ?= tt
+SAMPLES ?= 0
 CELLS := lna_core esd_clamp
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/lvs/%.spice)
@@ -15,6 +16,8 @@ SIM = signoff sim $(CONFIG)
 
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
+else ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/.),)
+$(error PDK_ROOT is $(PDK_ROOT), which does not hold ihp-sg13g2)
 endif
 ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown CORNER '$(CORNER)': use one of $(CORNERS))
@@ -41,7 +44,7 @@ size:
 	$(PYTHON) -m hacvar.size
 
 sparams noise power: netlist
-	$(SIM) $@ --corner $(CORNER)
+	$(SIM) $@ --corner $(CORNER) --samples $(SAMPLES)
 
 esd-pulse: netlist
 	$(SIM) esd_ns --corner $(CORNER)
@@ -51,7 +54,7 @@ penalty: netlist
 	$(SIM) esd_penalty --corner tt
 
 ring: netlist
-	$(SIM) ring --corner $(CORNER)
+	$(SIM) ring --corner $(CORNER) --samples $(SAMPLES)
 
 benches: netlist
 	@for b in sparams noise power esd_ns esd_ps ring esd_penalty; do \

@@ -31,13 +31,17 @@ def top(s, name="hacvar_eval", core_name="lna_core"):
         f".ends {name}", ""])
 
 
-NODESETS = ".nodeset v(xdut.xcore.B1)=0.83 v(xdut.xcore.A)=0.84 v(iref)=0.86 v(xdut.xcore.X)=0.6 v(xdut.xcore.B2)=1.49 v(xdut.C2)=1.5 v(xdut.E1)=0.0\n"
+def nodesets(level="xdut"):
+    """The operating point's starting guesses; level is the instance that holds xcore, C2 and E1."""
+    core = f"{level}.xcore"
+    return (f".nodeset v({core}.B1)=0.83 v({core}.A)=0.84 v(iref)=0.86 v({core}.X)=0.6 v({core}.B2)=1.49 "
+            f"v({level}.C2)=1.5 v({level}.E1)=0.0\n")
 
 
 K_BOLTZMANN = 1.380649e-23
 
 
-def deck(iref, header, circuit, vdd, dut="hacvar_eval", f1=1e9, f2=60e9, points=60):
+def deck(iref, header, circuit, vdd, dut="hacvar_eval", f1=1e9, f2=60e9, points=60, level="xdut"):
     """A deck that prints the operating point, writes both ports' AC sweeps and prints the input noise at 24 GHz."""
     return f"""* hacvar small-signal evaluation
 {header}
@@ -49,17 +53,17 @@ Rs1 s1 rfin 50 noisy=0
 Vs2 s2 0 dc 0 ac 0
 Rs2 s2 rfout 50 noisy=0
 xdut rfin rfout vdd 0 iref {dut}
-{NODESETS}
+{nodesets(level)}
 .control
 set wr_singlescale
 set wr_vecnames
 op
 let idd = -i(vdd)
-let vb1 = v(xdut.xcore.b1)
-let vx = v(xdut.xcore.x)
-let vb2 = v(xdut.xcore.b2)
-let ve1 = v(xdut.e1)
-let vc2 = v(xdut.c2)
+let vb1 = v({level}.xcore.b1)
+let vx = v({level}.xcore.x)
+let vb2 = v({level}.xcore.b2)
+let ve1 = v({level}.e1)
+let vc2 = v({level}.c2)
 print idd vb1 vx vb2 ve1 vc2
 ac lin {points} {f1:.6g} {f2:.6g}
 wrdata sp_port1.txt v(rfin) v(rfout)

@@ -1,68 +1,158 @@
-"""The esd_penalty bench: NF penalty of the whole ESD network against the ESD-free reference (R2).
+"""The esd_penalty command bench: NF penalty of the ESD network against the ESD-free reference, on the schematics."""
 
-Run by signoff at tt as a command bench. Inside the run it
-1. takes the product's cells from $SIGNOFF_NETLIST (lna_core and esd_clamp, at the netlist
-   level signoff gives) with the level above (spice/hacvar.spice), and simulates its NF and
-   S-parameters with the kit's models from $SIGNOFF_HEADER;
-2. builds the ESD-free reference from the same lna_core netlist: JVT, JVB and JVGS taken out,
-   a cap_cmim CEX in JVGS's place, no clamp and no CDD, at the same reference current; and
-   re-solves its match (LG, LE, LD, COUT, CIN, CEX) for the least NF with the sizing script's
-   search and targets, from the product's values;
-3. prints nf_esd_db, nf_ref_db and nf_penalty_db, and the reference's own S11 and S21.
-It exits non-zero when a simulation fails, when the reference's search does not converge,
-or when the reference misses the specification's S11 (-8 dB, 23 to 25 GHz) or S21 (12 dB)
-limit: a badly matched reference would make the penalty look small (second review, case 2).
-"""
-
+import itertools
+import json
 import os
 import re
 import sys
 from pathlib import Path
 
 from . import size, spice
-from .core import CMIM_F_PER_M2, cmim_side, rppd_width
+from .core import CMIM_F_PER_M2, ESD_DEVICES, WIRE_LOADS, cmim_side, rppd_width
 from .evaluate import IND_Q15, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 HACVAR = ROOT / "spice" / "hacvar.spice"
 LNA = ROOT / "spice" / "lna.spice"
+SCHEMATICS = {cell: ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("lna_core", "esd_clamp")}
 S11_LIMIT, S21_LIMIT = -8.0, 12.0  # the specification's rows s11_band and s21_24g
 # The reference search is bounded by count: its eight sizes (LG, LE, LD, COUT, CIN, CEX, CB2, RDMP)
 # take more runs than the product's five. Room for six whole rounds of the search (40 runs a size
 # each); a round that the bound cuts short does not count as convergence (hacvar.size.match).
 REF_EVALUATIONS = 6 * 40 * 8
-ESD_DEVICES = re.compile(r"(?im)^x(jvt|jvb|jvgs)\w*\s.*\n")
+NEEDED = ("CIN", "COUT", "CB2", "RDMP")
+ESD_STRAPS = tuple(f"X{name}" for name in WIRE_LOADS if name.split("_")[1] in ESD_DEVICES)
 
 
-def subckt(text, name):
-    found = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*\n", text)
-    if not found:
-        raise spice.SimulationError(f"no subcircuit {name} in the netlist")
-    return found[0]
+class NetlistError(ValueError):
+    """A netlist the bench reads is missing, garbled, or lacks a device or wire load it needs."""
 
 
-def level_above():
-    """LG, LES, LE, LD, LW and the reference current, as the product's levels above give them."""
-    text = LNA.read_text() + HACVAR.read_text()
-    value = lambda pattern: spice.number(re.search(pattern, text, re.I | re.M)[1])
-    return dict(lg=value(r"^xlg .*L=(\S+)"), le=value(r"^xle .*L=(\S+)"), ld=value(r"^xld .*L=(\S+)"),
-                les=value(r"^LES \S+ \S+ (\S+)"), lw=value(r"^LW \S+ \S+ (\S+)"), iref=value(r"^\.param iref_bias=(\S+)"))
+# reading a cell
+
+def _joined(text):
+    """Lines with their continuations (+, and *+ after xschem's commented .subckt) joined."""
+    lines = []
+    for line in text.splitlines():
+        if lines and (line.startswith("+") or line.startswith("*+") and lines[-1].lower().startswith("**.subckt")):
+            lines[-1] += " " + line.lstrip("*+")
+        else:
+            lines.append(line)
+    return lines
 
 
-def cap_side(core, name):
-    match = re.search(rf"(?im)^x{name}\s.*\bw=(\S+)", core)
-    return spice.number(match[1])
+def read_cell(path, cell):
+    """The subcircuit cell from a netlist file, as plain .subckt ... .ends text with device lines only."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"can't read {path}: {error}") from None
+    return cell_text(text, cell, path)
 
 
-def reference_core(core, t):
-    """The product's lna_core less JVT, JVB and JVGS, with CIN, COUT, CB2, RDMP and CEX at the sizes t."""
-    text = ESD_DEVICES.sub("", core).replace(".subckt lna_core", ".subckt lna_ref", 1)
-    for name in ("cin", "cout", "cb2"):
-        side = cmim_side(t[name])
-        text = re.sub(rf"(?im)^(x{name}\s+\S+\s+\S+\s+cap_cmim).*$", rf"\1 w={side:.4g} l={side:.4g} m=1", text)
-    text = re.sub(r"(?im)^(xrdmp\s+\S+\s+\S+\s+\S+\s+rppd).*$", rf"\1 w={rppd_width(t['rdmp']):.4g} l=0.5e-6 m=1 b=0", text)
-    side = cmim_side(t["cex"])
-    return re.sub(r"(?im)^\.ends", f"XCEX B1 E1 cap_cmim w={side:.4g} l={side:.4g} m=1\n.ends", text, count=1)
+def cell_text(text, cell, path="netlist"):
+    # xschem comments out its top cell's .subckt and .ends, so both forms are read
+    body, state = [], "outside"
+    for number, line in enumerate(_joined(text), 1):
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if state == "outside" and head in (".subckt", "**.subckt") and len(words) > 1:
+            if words[1].lower() != cell.lower():
+                state = "other"
+            elif body:
+                raise NetlistError(f"{path}: {cell} is defined twice")
+            else:
+                state = "inside"
+                body.append(" ".join([".subckt", cell] + words[2:]))
+        elif state == "other":
+            state = "outside" if head in (".ends", "**.ends") else state
+        elif state == "inside" and head in (".ends", "**.ends"):
+            state = "outside"
+            body.append(f".ends {cell}")
+        elif line.startswith("*"):
+            continue
+        elif state == "inside":
+            if not re.fullmatch(r"[a-z]\w*", head) or len(words) < 3 or "=" in words[1] + words[2]:
+                raise NetlistError(f"{path}: line {number} is not a device line: {line.strip()[:60]!r}")
+            if any(entry.split()[0].upper() == words[0].upper() for entry in body):
+                raise NetlistError(f"{path}: line {number} repeats the instance {words[0]}")
+            body.append(" ".join(words))
+        elif not head.startswith("."):
+            raise NetlistError(f"{path}: line {number} is not a netlist line: {line.strip()[:60]!r}")
+    if state == "inside":
+        raise NetlistError(f"{path}: {cell} has no .ends (cut short?)")
+    if not body:
+        raise NetlistError(f"{path}: no subcircuit {cell}")
+    return "\n".join(body) + "\n"
+
+
+def devices(text):
+    """{instance name in upper case: its line} of the device lines in a cell's text."""
+    return {line.split()[0].upper(): line for line in text.splitlines() if not line.startswith(".")}
+
+
+def parameters(line):
+    return {key.lower(): value for key, value in re.findall(r"(\w+)=(\S+)", line)}
+
+
+# the ESD-free reference
+
+def is_esd(name):
+    """An ESD device (XJVT, XJVB, XJVGS1, ...) or a wire load named after one (XCW_JVT_RFIN, ...)."""
+    if re.fullmatch(r"X(JVT|JVB|JVGS)\d*", name, re.I):
+        return True
+    strap = re.fullmatch(r"XC[WC]_([A-Z0-9]+)_\w+", name, re.I)
+    return bool(strap) and strap[1].upper() in ESD_DEVICES
+
+
+def check_core(core):
+    """Raise NetlistError unless lna_core holds what the bench resizes, removes and measures."""
+    names = devices(core)
+    missing = [name for name in NEEDED if f"X{name}" not in names]
+    missing += [device for device in ESD_DEVICES if not any(re.fullmatch(rf"X{device}\d*", name) for name in names)]
+    if missing:
+        raise NetlistError(f"lna_core has no {', '.join(missing)}: the penalty needs "
+                           f"{', '.join(NEEDED + ESD_DEVICES)} under their schematic names")
+    absent = [strap for strap in ESD_STRAPS if strap not in names]
+    if absent:
+        raise NetlistError(f"lna_core has no wire load {', '.join(absent)}: the penalty compares the schematics "
+                           "with their wire loads, and the reference leaves out the ESD devices' own")
+
+
+def esd_free(core):
+    """lna_core less JVT, JVB, JVGS and their own wire loads, as the subcircuit lna_ref."""
+    check_core(core)
+    kept = [line for line in core.splitlines() if line.startswith(".") or not is_esd(line.split()[0])]
+    text = "\n".join(kept) + "\n"
+    return text.replace(".subckt lna_core", ".subckt lna_ref", 1).replace(".ends lna_core", ".ends lna_ref", 1)
+
+
+def resized(line, model, values):
+    """A device line with its parameters replaced; the device must be of that model."""
+    head = list(itertools.takewhile(lambda word: "=" not in word, line.split()))
+    if head[-1].lower() != model:
+        raise NetlistError(f"{head[0]} is a {head[-1]}, not a {model}")
+    return " ".join(head) + " " + values
+
+
+def reference_core(reference, t):
+    """The reference lna_ref with CIN, COUT, CB2, RDMP at the sizes t and a CEX in JVGS's place."""
+    sides = {f"X{name.upper()}": cmim_side(t[name]) for name in ("cin", "cout", "cb2")}
+    lines = []
+    for line in reference.splitlines():
+        name = line.split()[0].upper()
+        if name in sides:
+            line = resized(line, "cap_cmim", f"w={sides[name]:.4g} l={sides[name]:.4g} m=1")
+        elif name == "XRDMP":
+            line = resized(line, "rppd", f"w={rppd_width(t['rdmp']):.4g} l=0.5e-6 m=1 b=0")
+        elif name == ".ENDS":
+            side = cmim_side(t["cex"])
+            lines.append(f"XCEX B1 E1 cap_cmim w={side:.4g} l={side:.4g} m=1")
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def reference_top(t):
@@ -72,40 +162,79 @@ def reference_top(t):
                       f"xld VDD C2 ind_q15 L={t['ld']:.6g}", f"LW B2R VSS {t['lw']:.6g}", ".ends hacvar_eval", ""])
 
 
+# the product's level above
+
+def level_above():
+    """LG, LES, LE, LD, LW and the reference current, as the product's levels above give them."""
+    text = LNA.read_text() + HACVAR.read_text()
+    value = lambda pattern: spice.number(re.search(pattern, text, re.I | re.M)[1])
+    return dict(lg=value(r"^xlg .*L=(\S+)"), le=value(r"^xle .*L=(\S+)"), ld=value(r"^xld .*L=(\S+)"),
+                les=value(r"^LES \S+ \S+ (\S+)"), lw=value(r"^LW \S+ \S+ (\S+)"), iref=value(r"^\.param iref_bias=(\S+)"))
+
+
+def product_top():
+    return LNA.read_text().replace(".include ind_q15.spice", "") + HACVAR.read_text().replace(".include lna.spice", "")
+
+
+def given_level(netlist, core):
+    """What $SIGNOFF_NETLIST gives the other rows: the schematic when it holds every device line of ours."""
+    given = {" ".join(line.lower().split()) for line in netlist.splitlines()}
+    same = all(line.lower() in given for line in devices(core).values())
+    return "the schematic" if same else "another netlist (not the schematic)"
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    given = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
     vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # Both sides come from the schematics with their wire loads, whatever level the configuration
+    # gives the other rows: an extraction renumbers the devices and holds the ESD network's own metal.
+    core = read_cell(SCHEMATICS["lna_core"], "lna_core")
+    clamp = read_cell(SCHEMATICS["esd_clamp"], "esd_clamp")
+    reference = esd_free(core)
     above = level_above()
-    # The product: its cells as signoff gives them, under the real level above (clamp and CDD included).
-    product_top = LNA.read_text().replace(".include ind_q15.spice", "") + HACVAR.read_text().replace(".include lna.spice", "")
-    product = size.figures(simulate(cells + IND_Q15.read_text() + product_top, above["iref"], header, vdd, folder / "product",
-                                    dut="hacvar", f1=1e9, f2=60e9, points=60))
-    # The reference: the same core less its ESD devices, re-matched for the least NF.
-    core = subckt(cells, "lna_core")
-    start = dict(size.DEFAULTS, **above, cin=cap_side(core, "cin") ** 2 * CMIM_F_PER_M2, cout=cap_side(core, "cout") ** 2 * CMIM_F_PER_M2, cex=20e-15)
-    build = lambda t: reference_core(core, t) + IND_Q15.read_text() + reference_top(t)
+
+    # product with the clamp and CDD
+    result = simulate(core + clamp + IND_Q15.read_text() + product_top(), above["iref"], header, vdd, folder / "product",
+                      dut="hacvar", level="xdut.xlna", f1=1e9, f2=60e9, points=60)
+    product = size.figures(result)
+
+    # reference re-matched for the least NF
+    cin, cout = (spice.number(parameters(devices(core)[name])["w"]) ** 2 * CMIM_F_PER_M2 for name in ("XCIN", "XCOUT"))
+    start = dict(size.DEFAULTS, **above, cin=cin, cout=cout, cex=20e-15)
+    build = lambda t: reference_core(reference, t) + IND_Q15.read_text() + reference_top(t)
     ref, fig, how = size.match(start, header, vdd, folder / "reference", esd=False, build=build, evaluations=REF_EVALUATIONS)
     (folder / "reference.spice").write_text(build(ref))
+    (folder / "penalty.json").write_text(json.dumps(dict(product=product, reference=dict(sizes=ref, figures=fig, search=how)),
+                                                    indent=1, default=float))
+
+    # Every check passes before any figure is printed: signoff reads stdout and stderr both, so a
+    # failed run says what went wrong in words only.
+    if not how["converged"]:
+        print(f"esd_penalty: the reference's match did not converge ({how['message']}, {how['evaluations']} runs); "
+              f"its NF was {fig['nf_db']:.3f} dB against the product's {product['nf_db']:.3f} dB", file=sys.stderr)
+        return 1
+    if fig["s11_db"] > S11_LIMIT or fig["s21_db"] < S21_LIMIT:
+        print(f"esd_penalty: the reference misses S11 or S21 ({fig['s11_db']:.2f} dB, {fig['s21_db']:.2f} dB)", file=sys.stderr)
+        return 1
+
+    shown = ", ".join(str(path.relative_to(ROOT)) for path in SCHEMATICS.values())
+    print(f"esd_penalty: both sides on the schematics with wire loads ({shown}); the reference leaves out "
+          f"{', '.join(ESD_DEVICES)} and their wire loads {', '.join(ESD_STRAPS)}; the other rows get {given_level(given, core)}")
     print(f"nf_esd_db = {product['nf_db']:.4f}")
     print(f"nf_ref_db = {fig['nf_db']:.4f}")
     print(f"nf_penalty_db = {product['nf_db'] - fig['nf_db']:.4f}")
     print(f"ref_s11_max_db = {fig['s11_db']:.3f}")
     print(f"ref_s21_db = {fig['s21_db']:.3f}")
     print(f"ref_search_evaluations = {how['evaluations']}")
-    if not how["converged"]:
-        print(f"esd_penalty: the reference's match did not converge ({how['message']}, {how['evaluations']} runs)", file=sys.stderr)
-        return 1
-    if fig["s11_db"] > S11_LIMIT or fig["s21_db"] < S21_LIMIT:
-        print(f"esd_penalty: the reference misses S11 or S21 ({fig['s11_db']:.2f} dB, {fig['s21_db']:.2f} dB)", file=sys.stderr)
-        return 1
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, KeyError, OSError) as error:
+    except (NetlistError, spice.SimulationError, KeyError, OSError) as error:
         print(f"esd_penalty: {error}", file=sys.stderr)
         sys.exit(1)

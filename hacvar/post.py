@@ -1,11 +1,4 @@
-"""Post step of the powered benches: ``python3 -m hacvar.post BENCH``.
-
-BENCH is sparams, noise, power or ring.  Reads the files the deck wrote in
-$SIGNOFF_DIR (the contract is in hacvar.rf), checks run.log, and prints each
-figure once as ``name = number``.  Swept results go to files in $SIGNOFF_DIR
-(hacvar.s2p and stability.csv; nf_sweep.csv; ring_poles.csv, see hacvar.ring).  Any breach of the contract
-prints one message on stderr, prints no figure, and exits 1.
-"""
+"""Post step of the powered benches: ``python3 -m hacvar.post BENCH`` prints the figures of one run."""
 
 from __future__ import annotations
 

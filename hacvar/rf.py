@@ -1,165 +1,4 @@
-"""Two-port S-parameters, noise figure and supply power from ngspice bench output.
-
-This module is the contract between a bench deck and its post step
-(``python3 -m hacvar.post BENCH``).  The deck runs in its own folder
-($SIGNOFF_DIR), writes the files named below there, and its printed output
-(stdout and stderr) lands in ``run.log`` in the same folder.  Every reader
-here is strict: a missing file, a file whose last line has no newline (a
-write cut short), a header that is not the one named here, a row with the
-wrong number of columns, a word that is not a number, a NaN or an infinity,
-or a frequency grid that misses its band raises ContractError, and the post
-step then exits non-zero.  Nothing is skipped or defaulted.
-
-Common to every deck
---------------------
-* ``set wr_singlescale`` and ``set wr_vecnames`` before any ``wrdata``, so a
-  file is one header line, then rows of: the scale (frequency), then each
-  vector's real and imaginary part (a complex vector) or its value (a real
-  one).  The header repeats a complex vector's name over its two columns.
-* Ports are 50 ohm; nodes ``rfin`` (port 1) and ``rfout`` (port 2).
-* Do not ``set sqrnoise``: the noise readers expect V/sqrt(Hz).
-
-1. sparams (post prints s21_db, s12_db, s22_db at 24 GHz, s11_max_db over
-   23 to 25 GHz, k_min and b1_min over 1 to 60 GHz; writes hacvar.s2p and
-   stability.csv)
--------------------------------------------------------------------------
-Port i is an ideal source ``vp<i>`` (EMF E = 1 V, its acmag) behind
-``rp<i>`` = 50 ohm; the other port's source has acmag 0, so its resistor is
-the 50 ohm termination.  Two AC sweeps, the second after ``alter`` of both
-sources' acmag (ngspice 45 accepts ``alter vp1 acmag=0`` inside .control; no
-``reset`` is needed).  Each file: ``frequency v(rfin) v(rfin) v(rfout)
-v(rfout)`` (header), then f, Re V1, Im V1, Re V2, Im V2.  The grid must
-reach from 1 GHz to 60 GHz with at least 1000 points, the same in both files.
-With V_i the port node voltages:
-
-    S_ii = 2 V_i / E - 1,    S_ji = 2 V_j / E        (port i driven)
-
-Netlist and control lines (copy-paste)::
-
-    vp1 ep1 0 dc 0 ac 1
-    rp1 ep1 rfin 50
-    vp2 ep2 0 dc 0 ac 0
-    rp2 ep2 rfout 50
-    .control
-    set wr_singlescale
-    set wr_vecnames
-    ac lin 1000 1e9 60e9
-    wrdata sp_port1.txt v(rfin) v(rfout)
-    alter vp1 acmag=0
-    alter vp2 acmag=1
-    ac lin 1000 1e9 60e9
-    wrdata sp_port2.txt v(rfin) v(rfout)
-    .endc
-
-The sources are ``dc 0``: at DC each port sees 50 ohm to ground, so a DUT
-without its own DC blocks needs them in the deck.
-
-Stability: Delta = S11 S22 - S12 S21,
-K = (1 - |S11|^2 - |S22|^2 + |Delta|^2) / (2 |S12 S21|),
-B1 = 1 + |S11|^2 - |S22|^2 - |Delta|^2.  A point with S12 S21 = 0 has no K
-and fails the run.  Values at 24 GHz are interpolated linearly in magnitude
-and in unwrapped phase between the two nearest grid points (or taken at a
-grid point that lies within 1 ppm of 24 GHz).  s11_max_db is the worst of
-the grid points inside 23 to 25 GHz and the values interpolated at both
-band edges.  A magnitude in dB is floored at DB_FLOOR = -300 dB (|S| below
-1e-15), so that an exact zero (a perfectly matched port, S11 = 0 to the
-printed digits) reads as a number, not as minus infinity.
-
-2. noise (post prints nf_db at 24 GHz; writes nf_sweep.csv)
-----------------------------------------------------------
-Source ``vin`` (ac 1) behind a noiseless 50 ohm ``rsrc`` (resistor instance
-parameter ``noisy=0``, which ngspice 45 honours: a matched attenuator then
-reads NF equal to its loss), and a noiseless 50 ohm load.  ngspice's
-``inoise_spectrum`` is the output noise referred to the EMF of ``vin``, in
-V/sqrt(Hz).  With the source at T0 = 290 K whatever the simulation
-temperature (the DUT's own noise follows the simulation temperature):
-
-    F = 1 + inoise^2 / (4 k T0 R0),   R0 = 50 ohm,   NF = 10 log10 F
-
-A one-point ``noise`` leaves one plot (the spectrum).  A sweep leaves two,
-the spectrum and then the integrated noise, which becomes the current plot,
-so ``setplot previous`` must come before its ``wrdata``.  Files: header
-``frequency inoise_spectrum``, then f and inoise.  noise_24g.txt holds one
-row at 24 GHz; noise_sweep.txt must reach from 20 GHz to 28 GHz.
-
-Netlist and control lines (copy-paste)::
-
-    vin ein 0 dc 0 ac 1
-    rsrc ein rfin 50 noisy=0
-    rload rfout 0 50 noisy=0
-    .control
-    set wr_singlescale
-    set wr_vecnames
-    noise v(rfout) vin lin 1 24e9 24e9
-    wrdata noise_24g.txt inoise_spectrum
-    noise v(rfout) vin lin 81 20e9 28e9
-    setplot previous
-    wrdata noise_sweep.txt inoise_spectrum
-    .endc
-
-3. power (post prints power_mw)
--------------------------------
-Supply ``vdd`` (from node vdd to 0, so ngspice reports the current it
-sources as negative) and an ideal reference current ``iref`` from node 0
-into the reference pin.  An operating point with every source at its value
-(no ramp, no uic), then a transient; ``meas`` takes the time average of
-i(vdd) over a late window (its own printout is redirected to a file so that
-the run log holds no stray ``name = number`` line), and ``print`` writes
-the three scalars to power.txt, one ``name = number`` line each, exactly
-these names::
-
-    idd_mean = -1.00000000000e-02
-    vdd_v = 1.500000000000e+00
-    iref_a = 5.000000000000e-04
-
-    power_mw = 1e3 * (vdd_v * (-idd_mean) + vdd_v * iref_a)
-
-A vdd_v that is not positive (the source written the other way round), an
-idd_mean that is not negative (vdd not sourcing current, or its sign flipped
-in the deck), a negative iref_a, a power that is not positive, or (when
-SIGNOFF_VDD is set) a vdd_v that differs from it by more than 1 ppm fails the
-run.  The sign checks come first: a flipped idd_mean on a light load can
-still give a positive total when iref's share is the larger.
-
-Netlist and control lines (copy-paste; the window is the deck's choice)::
-
-    vdd vdd 0 dc {vdd}
-    iref 0 ref dc 0.5m
-    .control
-    set numdgt=12
-    op
-    tran 10p 20n
-    meas tran idd_mean avg i(vdd) from=10n to=20n > power_meas.log
-    let vdd_v = @vdd[dc]
-    let iref_a = @iref[dc]
-    print idd_mean vdd_v iref_a > power.txt
-    .endc
-
-4. run.log (every powered bench: sparams, noise, power)
--------------------------------------------------------
-The run fails when run.log is missing or any line matches one of
-LOG_REJECT.  ngspice 45, when plain Newton finds no operating point, prints
-(to stderr, so run.log must hold stderr as well as stdout)::
-
-    Note: Starting dynamic gmin stepping
-    Warning: Dynamic gmin stepping failed
-    Note: Starting true gmin stepping
-    Warning: True gmin stepping failed
-    Note: Starting source stepping
-    Warning: source stepping failed
-    Note: Transient op started
-    Note: Transient op finished successfully
-
-(tests/cases/log_optran_latch.cir produces such a log; tests/test_rf.py
-runs it and checks that the post step rejects it).  Rejected: any mention
-of "transient op", "source stepping failed" (the transient op is the only
-step left after it), a line that starts with "Error", and
-"simulation(s) aborted".  Gmin stepping that
-fails and is followed by a successful source stepping is accepted: that
-ends at a true DC solution, not at the end of a transient.  ngspice's stdout
-alone cannot tell a fallback apart ("Reference value" lines also appear in
-any long transient), which is why stderr must reach the log.
-"""
+"""Two-port S-parameters, noise figure and supply power from the benches' ngspice output."""
 
 from __future__ import annotations
 
@@ -185,12 +24,14 @@ SP_FILES = ("sp_port1.txt", "sp_port2.txt")
 SP_VECTORS = ("v(rfin)", "v(rfout)")
 NOISE_24G = "noise_24g.txt"
 NOISE_SWEEP = "noise_sweep.txt"
-NOISE_VECTOR = "inoise_spectrum"
+NOISE_VECTOR = "inoise_spectrum"  # V/sqrt(Hz), so a deck must not set sqrnoise
 POWER_FILE = "power.txt"
 POWER_NAMES = ("idd_mean", "vdd_v", "iref_a")
 RUN_LOG = "run.log"
 DB_FLOOR = -300.0  # dB, the floor of db20: |x| below 1e-15
 
+# ngspice reports a transient-op fallback on stderr only, so run.log must hold both streams.
+# Gmin stepping that fails before a successful source stepping still ends at a DC solution.
 LOG_REJECT = (
     re.compile(r"transient op", re.IGNORECASE),
     re.compile(r"source stepping failed", re.IGNORECASE),
@@ -200,7 +41,7 @@ LOG_REJECT = (
 
 
 class ContractError(Exception):
-    """A deck's output breaks the contract above; the run must fail."""
+    """A deck's output breaks its contract with the post step; the run must fail."""
 
 
 # ---------------------------------------------------------------- reading

@@ -1,54 +1,4 @@
-"""Figures of the ring bench, for its post step ``python3 -m hacvar.post ring``.
-
-Does ringing inside the cascode decay?  K and B1 see only the ports, up to
-60 GHz, and AC and noise analyses linearise an unstable bias without
-complaint.  benches/ring.sp holds the powered macro at its operating point with
-50 ohm ports, kicks X and then B2 with a short current pulse in a transient
-with steps of at most 0.25 ps, and writes ring.txt in $SIGNOFF_DIR.  The post step
-reads it and prints, each once as ``name = number``:
-
-    ring_decay_ratio     the worst, over both kicks and both nodes (X, B2), of
-                         late p-p / early p-p; below 1 the ring decays, above
-                         1 it grows (the row)
-    ring_freq_ghz        frequency of the least-damped ring the kicks excite
-    ring_damping_per_ns  its decay rate -sigma (positive: it decays; negative:
-                         it grows); Q = pi f / (-sigma)
-    ring_kick_pp_mv      the first kick's early swing at X, to show it is small
-
-Decay ratio.  For each kick at t_k (where its current first reaches half its
-peak) and each node v, the ring is v less a least-squares quadratic over the
-window (the bias's slow settling, such as CB2 charging through RB2, is no
-ring), and
-
-    early = p-p of the ring over t_k + 5 ps   ... t_k + 105 ps
-    late  = p-p of the ring over t_k + 1.40 ns ... t_k + 1.50 ns
-    ratio = late / early
-
-A mode that decays as exp(sigma t) leaves about exp(sigma 1.4 ns) of itself:
-the row's 0.5 asks -sigma > 0.5 /ns (a loaded Q below 800 at 130 GHz, 170 at
-27 GHz).  A growing mode passes 1 once it outgrows the kick's early swing.
-
-Least-damped ring.  v - v(0) (the operating point) over t_k + 5 ps ...
-t_k + 155 ps is fitted as a sum of complex exponentials A exp(p t) by the
-matrix-pencil method; of the poles above 5 GHz whose |A| is at least 2 % of
-the fit's largest, the one with the greatest real part sigma = Re p is
-taken, over the fits of both nodes for every kick that strikes the macro at
-rest (its ring over t_k - 105 ps ... t_k - 5 ps, or from 0 for the first, is
-below 1 % of its early one; the first kick always does, from the operating
-point).  A kick into a circuit already in a limit cycle is left out of this
-figure only: its fit describes the cycle, not a pole, and the ratio still
-counts it.  Every fit's poles go to ring_poles.csv.
-
-Contract (hacvar.post turns any breach into one message on stderr, no figure, and exit
-1): run.log is clean (hacvar.rf.check_log); ring.txt has the header
-``time v(xdut.xlna.xcore.x) v(xdut.xlna.xcore.b2) i(vkx) i(vkb)`` (wr_singlescale,
-wr_vecnames) and rows of five finite numbers with time rising strictly from
-0; no step exceeds 0.5 ps; each ammeter column carries one positive pulse,
-over (below 1 % of its peak) when its early window opens, whose late window
-lies inside the record and ends before the next kick; every early swing is
-at least 0.1 mV (the kick reached the node); the first kick's early swing at
-X is at most 60 mV (it stays small-signal); the kicks from rest show a ring.
-"""
+"""Figures of the ring bench: does a small kick into X or B2 ring down inside the cascode?"""
 
 from __future__ import annotations
 
@@ -213,6 +163,8 @@ def figures(folder: Path) -> dict:
             ratio = late / early
             worst = ratio if worst is None else max(worst, ratio)
             before = ring_pp(t, v, max(0.0, tk + BEFORE[0]), tk + BEFORE[1], where + ", before")
+            # A kick into a circuit already in a limit cycle counts for the ratio only, because
+            # its fit describes the cycle rather than a pole.
             at_rest = k == 0 or before < REST * early
             poles, amps = pencil(t, v - v[0], tk + FIT[0], tk + FIT[1])
             for p, a in zip(poles, amps):
