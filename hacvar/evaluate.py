@@ -32,19 +32,20 @@ def top(s, name="hacvar_eval", core_name="lna_core"):
         f".ends {name}", ""])
 
 
-def nodesets(header, vdd):
-    """Starting values near the bias at the header's temperature: VBE falls about 0.8 mV/K."""
+def nodesets(header, vdd, level="xdut"):
+    """Starting values near the bias at the header's temperature (VBE falls about 0.8 mV/K); level holds xcore."""
     found = re.search(r"(?im)^\.temp\s+(\S+)", header)
     vbe = 0.83 - 0.8e-3 * ((float(found[1]) if found else 27.0) - 27.0)
+    core = f"{level}.xcore"
     # C2 and E1 get none: an inductor holds each to its rail, and a nodeset there stalled Newton at slow
-    return (f".nodeset v(xdut.xcore.B1)={vbe:.3f} v(xdut.xcore.A)={vbe:.3f} v(iref)={vbe + 0.1:.3f} "
-            f"v(xdut.xcore.X)={vdd - vbe - 0.03:.3f} v(xdut.xcore.B2)={vdd - 0.03:.3f}\n")
+    return (f".nodeset v({core}.B1)={vbe:.3f} v({core}.A)={vbe:.3f} v(iref)={vbe + 0.1:.3f} "
+            f"v({core}.X)={vdd - vbe - 0.03:.3f} v({core}.B2)={vdd - 0.03:.3f}\n")
 
 
 K_BOLTZMANN = 1.380649e-23
 
 
-def deck(iref, header, circuit, vdd, dut="hacvar_eval", f1=1e9, f2=60e9, points=60):
+def deck(iref, header, circuit, vdd, dut="hacvar_eval", f1=1e9, f2=60e9, points=60, level="xdut"):
     """A deck that prints the operating point, writes both ports' AC sweeps and prints the input noise at 24 GHz."""
     return f"""* hacvar small-signal evaluation
 {header}
@@ -56,17 +57,17 @@ Rs1 s1 rfin 50 noisy=0
 Vs2 s2 0 dc 0 ac 0
 Rs2 s2 rfout 50 noisy=0
 xdut rfin rfout vdd 0 iref {dut}
-{nodesets(header, vdd)}
+{nodesets(header, vdd, level)}
 .control
 set wr_singlescale
 set wr_vecnames
 op
 let idd = -i(vdd)
-let vb1 = v(xdut.xcore.b1)
-let vx = v(xdut.xcore.x)
-let vb2 = v(xdut.xcore.b2)
-let ve1 = v(xdut.e1)
-let vc2 = v(xdut.c2)
+let vb1 = v({level}.xcore.b1)
+let vx = v({level}.xcore.x)
+let vb2 = v({level}.xcore.b2)
+let ve1 = v({level}.e1)
+let vc2 = v({level}.c2)
 print idd vb1 vx vb2 ve1 vc2
 ac lin {points} {f1:.6g} {f2:.6g}
 wrdata sp_port1.txt v(rfin) v(rfout)
