@@ -37,8 +37,9 @@ def nodesets(header, vdd, level="xdut"):
     found = re.search(r"(?im)^\.temp\s+(\S+)", header)
     vbe = 0.83 - 0.8e-3 * ((float(found[1]) if found else 27.0) - 27.0)
     core = f"{level}.xcore"
-    # C2 and E1 get none: an inductor holds each to its rail, and a nodeset there stalled Newton at slow
-    return (f".nodeset v({core}.B1)={vbe:.3f} v({core}.A)={vbe:.3f} v(iref)={vbe + 0.1:.3f} "
+    # C2 and E1 get none (an inductor holds each to its rail), nor does IREF, whose level follows RBAL's drop:
+    # with those set too, Newton and gmin stepping stalled at tt and at slow
+    return (f".nodeset v({core}.B1)={vbe:.3f} v({core}.A)={vbe:.3f} "
             f"v({core}.X)={vdd - vbe - 0.03:.3f} v({core}.B2)={vdd - 0.03:.3f}\n")
 
 
