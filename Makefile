@@ -65,3 +65,28 @@ test: netlist size
 
 clean:
 	rm -rf build
+
+# The drawn core: Magic draws lna_core (layout/lna_core.tcl, which runs layout/npn_cells.py and
+# layout/finish_gds.py), then the project's extracted netlist, which signoff extract checks and
+# copies to build/extracted/lna_core.spice. LVS_NETLIST is the core's LVS netlist (no wire loads).
+PYTHON_EXE ?= python3
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LVS_NETLIST ?= build/lna_core_lvs.spice
+
+.PHONY: layout extract layout-plot
+
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/lna_core.gds
+	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null >build/layout/magic.log 2>&1 \
+	  || { tail -n 20 build/layout/magic.log >&2; echo "make: Magic failed; see build/layout/magic.log" >&2; exit 1; }
+	@grep -E '^(lna_core|finish_gds):' build/layout/magic.log
+	@test -s build/layout/lna_core.gds || { echo "make: Magic wrote no build/layout/lna_core.gds" >&2; exit 1; }
+
+extract: layout
+	@test -s $(LVS_NETLIST) || { echo "make: no LVS netlist $(LVS_NETLIST)" >&2; exit 1; }
+	$(PYTHON_EXE) layout/extracted.py build/layout/lna_core.gds $(LVS_NETLIST) build/extracted/lna_core_project.spice
+	signoff extract signoff/lna_core.toml lna_core
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/lna_core.gds doc/lna_core_layout.png

@@ -1,0 +1,69 @@
+"""Write the npn13G2 cells that layout/lna_core.tcl places, from the kit's KLayout PCells.
+
+Usage: $PYTHON_EXE layout/npn_cells.py OUTDIR NX [NX ...]
+
+Each Nx becomes OUTDIR/npn13G2_nxN.gds holding one flat cell npn13G2_nxN (le and we at the
+PCell's defaults, as in the schematic). The PCells are built one at a time (traps.md).
+OUTDIR/npn_cells.tcl gives the Magic script each cell's geometry in its own coordinates, in um:
+npn(N,box) the pSD outline, npn(N,c) and npn(N,b) the Metal1 collector and base strips,
+npn(N,e) the Metal2 emitter strip.
+"""
+import os
+import sys
+
+KLAYOUT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
+
+
+def write_npn(folder, nx):
+    """One npn13G2 with nx emitters, flattened into a cell of its own name."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    lib = db.Library.library_by_name("SG13_dev")
+    variant = layout.create_cell("npn13G2", lib.name(), {"Nx": nx})
+    if variant is None:
+        raise SystemExit(f"npn_cells: the SG13_dev library gave no npn13G2 for Nx={nx}")
+    top = layout.create_cell(f"npn13G2_nx{nx}")
+    top.insert(db.CellInstArray(variant.cell_index(), db.Trans()))
+    top.flatten(True)
+    for cell in [cell for cell in layout.each_cell() if cell.cell_index() != top.cell_index()]:
+        layout.delete_cell(cell.cell_index())
+    path = os.path.join(folder, f"npn13G2_nx{nx}.gds")
+    layout.write(path)
+    return path, layout, top
+
+
+def boxes(cell, layer):
+    """The merged shapes of one layer, as boxes in um, lowest first."""
+    region = db.Region(cell.begin_shapes_rec(cell.layout().layer(*layer))).merged()
+    return sorted((polygon.bbox().to_dtype(cell.layout().dbu) for polygon in region.each()), key=lambda box: box.bottom)
+
+
+def geometry(nx, cell):
+    """Tcl lines: the outline and the three terminal strips of one cell."""
+    metal1, metal2 = boxes(cell, (8, 0)), boxes(cell, (10, 0))
+    if len(metal2) != 1 or len(metal1) < 3:
+        raise SystemExit(f"npn_cells: npn13G2 Nx={nx} is not drawn as expected ({len(metal1)} Metal1, {len(metal2)} Metal2 shapes)")
+    parts = {"box": boxes(cell, (14, 0))[0], "b": metal1[0], "c": metal1[-1], "e": metal2[0]}
+    return [f"set npn({nx},{key}) {{{box.left:g} {box.bottom:g} {box.right:g} {box.top:g}}}" for key, box in parts.items()]
+
+
+def main(argv):
+    if len(argv) < 3:
+        raise SystemExit(__doc__)
+    folder = argv[1]
+    os.makedirs(folder, exist_ok=True)
+    lines = ["# written by layout/npn_cells.py: npn13G2 geometry in each cell's own um"]
+    for nx in sorted({int(word) for word in argv[2:]}):
+        path, _layout, top = write_npn(folder, nx)
+        lines += geometry(nx, top)
+        print(f"wrote {path}: {top.dbbox().width():.3f} x {top.dbbox().height():.3f} um")
+    with open(os.path.join(folder, "npn_cells.tcl"), "w") as out:
+        out.write("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
