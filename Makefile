@@ -1,7 +1,9 @@
 # hacvar: netlists, sizing, benches and sign-off.
 #   make               netlist, size, every bench at tt, then the table of results
-#   make test          make size, the project's tests, then the sign-off run (signoff run signoff/hacvar.toml)
+#   make test          make size, the drawn core and its extraction, the tests, then signoff run of both configurations
 #   make sparams CORNER=slow   one bench at one corner (tt, slow, cold, fast; default tt)
+#   make layout extract   Magic draws lna_core; the project's extracted netlist
+#   make crossings     outside CI: the shortest benches at the crossings of the ranges
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -23,7 +25,7 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown CORNER '$(CORNER)': use one of $(CORNERS))
 endif
 
-.PHONY: all netlist size sparams noise esd-pulse power penalty ring benches table plots test clean
+.PHONY: all netlist size sparams noise esd-pulse power penalty ring core crossings benches table plots test clean
 
 all: netlist size benches table
 
@@ -56,6 +58,13 @@ penalty: netlist
 ring: netlist
 	$(SIM) ring --corner $(CORNER) --samples $(SAMPLES)
 
+core: netlist extract
+	signoff sim signoff/lna_core.toml core --corner $(CORNER) --samples $(SAMPLES)
+
+# outside CI: the lna's and the clamp's shortest benches at the crossings of the ranges (hacvar.crossings)
+crossings: netlist
+	$(PYTHON) -m hacvar.crossings
+
 benches: netlist
 	@for b in sparams noise power esd_ns esd_ps ring esd_penalty; do \
 	  $(SIM) $$b --corner tt --samples 0 || exit 1; done
@@ -68,9 +77,10 @@ table:
 plots: netlist
 	$(PYTHON) -m hacvar.plots
 
-test: netlist size
+# every configuration is run, and the first failure sets the exit status
+test: netlist size extract
 	$(PYTHON) -m pytest -q tests; rc=$$?; [ $$rc -eq 0 ] || exit $$rc
-	signoff run $(CONFIG)
+	status=0; for config in signoff/lna_core.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
@@ -78,9 +88,9 @@ clean:
 # The drawn core: Magic draws lna_core (layout/lna_core.tcl, which runs layout/npn_cells.py and
 # layout/finish_gds.py), then the project's extracted netlist, which signoff extract checks and
 # copies to build/extracted/lna_core.spice. LVS_NETLIST is the core's LVS netlist (no wire loads).
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= $(PYTHON)
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LVS_NETLIST ?= build/lna_core_lvs.spice
+LVS_NETLIST := build/netlist/lvs/lna_core.spice
 
 .PHONY: layout extract layout-plot
 
@@ -92,7 +102,7 @@ layout:
 	@grep -E '^(lna_core|finish_gds):' build/layout/magic.log
 	@test -s build/layout/lna_core.gds || { echo "make: Magic wrote no build/layout/lna_core.gds" >&2; exit 1; }
 
-extract: layout
+extract: layout netlist
 	@test -s $(LVS_NETLIST) || { echo "make: no LVS netlist $(LVS_NETLIST)" >&2; exit 1; }
 	$(PYTHON_EXE) layout/extracted.py build/layout/lna_core.gds $(LVS_NETLIST) build/extracted/lna_core_project.spice
 	signoff extract signoff/lna_core.toml lna_core

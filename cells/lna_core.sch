@@ -51,34 +51,29 @@ C {lab_pin.sym} 920 -330 0 1 {name=lj21 lab=E1}
 C {lab_pin.sym} 880 -300 0 0 {name=lj22 lab=E1}
 C {lab_pin.sym} 920 -270 0 1 {name=lj23 lab=B1}
 C {lab_pin.sym} 920 -300 0 1 {name=lj24 lab=VSS}
-T {Q1: 5 x Nx=4 = 20 emitters at 6.5 mA (0.33 mA each): the fewest emitters within 0.05 dB of the least NFmin at slow,
-with VBE at cold under 0.93 V (R8, R9); five separate instances average the kit's per-instance area mismatch (R12)} 80 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=4}
+T {Q1: 4 x Nx=6 = 24 emitters at 8.5 mA (0.35 mA each): the fewest emitters within 0.05 dB of the least NFmin at slow,
+with VBE at cold under 0.93 V (R8, R9); 4 separate instances average the kit's per-instance area mismatch (R12)} 80 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 120 -30 0 1 {name=l111 lab=X}
 C {lab_pin.sym} 80 0 0 0 {name=l112 lab=B1}
 C {lab_pin.sym} 120 30 0 1 {name=l113 lab=E1}
 C {lab_pin.sym} 120 0 0 1 {name=l114 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 320 -30 0 1 {name=l121 lab=X}
 C {lab_pin.sym} 280 0 0 0 {name=l122 lab=B1}
 C {lab_pin.sym} 320 30 0 1 {name=l123 lab=E1}
 C {lab_pin.sym} 320 0 0 1 {name=l124 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 500 0 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 500 0 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 520 -30 0 1 {name=l131 lab=X}
 C {lab_pin.sym} 480 0 0 0 {name=l132 lab=B1}
 C {lab_pin.sym} 520 30 0 1 {name=l133 lab=E1}
 C {lab_pin.sym} 520 0 0 1 {name=l134 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 720 -30 0 1 {name=l141 lab=X}
 C {lab_pin.sym} 680 0 0 0 {name=l142 lab=B1}
 C {lab_pin.sym} 720 30 0 1 {name=l143 lab=E1}
 C {lab_pin.sym} 720 0 0 1 {name=l144 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 920 -30 0 1 {name=l151 lab=X}
-C {lab_pin.sym} 880 0 0 0 {name=l152 lab=B1}
-C {lab_pin.sym} 920 30 0 1 {name=l153 lab=E1}
-C {lab_pin.sym} 920 0 0 1 {name=l154 lab=VSS}
-T {QREF: 2 x Nx=1, separate instances (R12): with Q1's 20 emitters a 1:10 mirror, IREF 0.65 mA} 80 190 0 0 0.2 0.2 {}
+T {QREF: 2 x Nx=1, separate instances (R12): with Q1's 24 emitters a 1:12 mirror, IREF 0.708 mA} 80 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 300 0 0 {name=QREF1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 120 270 0 1 {name=lr11 lab=IREF}
 C {lab_pin.sym} 80 300 0 0 {name=lr12 lab=A}
@@ -99,14 +94,14 @@ C {sg13g2_pr/diodevss_4kv.sym} 800 300 0 0 {name=JVB model=diodevss_4kv spicepre
 C {lab_pin.sym} 770 300 0 0 {name=ld21 lab=VDD}
 C {lab_pin.sym} 800 270 0 1 {name=ld22 lab=RFIN}
 C {lab_pin.sym} 800 330 0 1 {name=ld23 lab=VSS}
-T {CIN 19.9 x 19.9 um (about 0.59 pF): blocks the DC path from RFIN to Q1's base;
-part of the input match, from make size} 60 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CIN model=cap_cmim w=19.9e-6 l=19.9e-6 m=1 spiceprefix=X}
+T {CIN 20 x 20 um (about 0.60 pF): blocks the DC path from RFIN to Q1's base;
+part of the input match, from make size at the search's upper bound, which JVGS is sized against} 60 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CIN model=cap_cmim w=2e-05 l=2e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 1 {name=lc11 lab=G}
 C {lab_pin.sym} 100 630 0 1 {name=lc12 lab=B1}
-T {COUT 9.01 x 9.01 um (about 0.12 pF):
+T {COUT 9.425 x 9.425 um (about 0.13 pF):
 series arm of the output match with LD, from make size} 260 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=COUT model=cap_cmim w=9.01e-6 l=9.01e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=COUT model=cap_cmim w=9.425e-06 l=9.425e-06 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 570 0 1 {name=lc21 lab=C2}
 C {lab_pin.sym} 300 630 0 1 {name=lc22 lab=RFOUT}
 T {CB2 14.1 x 14.1 um (about 0.3 pF): its series resonance with LW (50 pH) lies above 40 GHz,
@@ -114,9 +109,9 @@ so Q2's base stays capacitive over most of the sweep and K stays above 1.5 (R10)
 C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=CB2 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 570 0 1 {name=lc31 lab=B2D}
 C {lab_pin.sym} 500 630 0 1 {name=lc32 lab=B2R}
-T {RREF 58 um x 0.5 um (about 30 kohm, ten times RBAL): carries QREF's base current and so drops
+T {RREF 69.8 um x 0.5 um (about 36 kohm, 12 times RBAL): carries QREF's base current and so drops
 what RBAL drops with Q1's base current: the mirror sees Q1's base-current drop (architecture, Bias)} 660 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 600 0 0 {name=RREF w=0.5e-6 l=58.1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 600 0 0 {name=RREF w=0.5e-6 l=6.979e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 570 0 1 {name=lr31 lab=IREF}
 C {lab_pin.sym} 700 630 0 1 {name=lr32 lab=A}
 T {RBAL 5.6 um x 0.5 um (about 3 kohm): feeds Q1's base; its noise current at B1
@@ -133,89 +128,120 @@ where the base turns inductive (K above 1.5 to 60 GHz at tt)} 1260 480 0 0 0.2 0
 C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=RDMP w=20e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 570 0 1 {name=lr61 lab=B2}
 C {lab_pin.sym} 1300 630 0 1 {name=lr62 lab=B2D}
-T {RSH @RSH_TEXT@} 1460 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RSH w=1e-6 l=@RSH_L@ model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RSH 8.21 um x 1 um (about 2.2 kohm, make size), across LD: loads the output above the band,
+where Q2's base return through CB2 and LW turns inductive and K at fast fell under 1 (notes, K at fast)} 1460 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RSH w=1e-6 l=8.215e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 570 0 1 {name=lr71 lab=VDD}
 C {lab_pin.sym} 1500 630 0 1 {name=lr72 lab=C2}
-T {ROUT @ROUT_TEXT@} 1660 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 600 0 0 {name=ROUT w=0.5e-6 l=@ROUT_L@ model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {ROUT 2.65 um x 0.5 um (about 1.5 kohm) at RFOUT: gives the output port loss below the band,
+where the input-output coupling meets two nearly lossless ports (K at 1 GHz, D2); about 0.1 dB of S21} 1660 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 600 0 0 {name=ROUT w=0.5e-6 l=2.645e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 570 0 1 {name=lr81 lab=RFOUT}
 C {lab_pin.sym} 1700 630 0 1 {name=lr82 lab=VSS}
-T {Wire loads (lvs_ignore=open: simulation only; the drawn core's extraction replaces them), from a floorplan sketch:
-Q1's five and QREF's two in one row (about 90 um), Q2's four in a row above it (about 85 um), JVGS at the row's end,
-CIN and the G pin on the left, COUT, RSH and the RFOUT pin on the right, JVT and JVB at the RFIN pin.
-Per length, after the kit's extraction rules: 1 um Metal2 about 0.09 fF/um, 3 um Metal3 about 0.1 fF/um, 3 um TopMetal1 about 0.05 fF/um.
-Coupling: input-side metal (RFIN, G, B1) is kept over 8 um from output-side metal (C2, RFOUT) and never crosses it;
-the values are the worst expected for the parallel runs at that spacing (D2).} 80 800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1050 0 0 {name=CW_RFIN model=cparasitic C=1f spiceprefix=X lvs_ignore=open}
+T {Wire loads (lvs_ignore=open: simulation only; once drawn, the extraction replaces them). Each is the first drawing's
+extraction of that net (capacitance only, Magic on the kit's rules), rounded up by about a tenth; the sketch's 2 to 12 fF per net
+had left out the metal of the transistors' own contact stacks, which couples base, emitter and collector strips (CC_B1_E1, CC_E1_X, CC_B2_X).
+Input to output (CC_G_*, CC_RFIN_*, CC_B1_*): input-side metal is kept over 8 um from output-side metal and never crosses it, so the
+drawing extracts none; each stands at the worst expected for parallel runs at that spacing (D2).
+Those named after JVT, JVB or JVGS are that device's own metal, which the ESD-free reference leaves out.} 80 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1050 0 0 {name=CW_RFIN model=cparasitic C=3f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 100 1020 0 0 {name=lw0a lab=RFIN}
 C {lab_pin.sym} 100 1080 0 0 {name=lw0b lab=VSS}
-T {pin to the LG strap, 20 um of TopMetal1} 120 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 360 1050 0 0 {name=CW_JVT_RFIN model=cparasitic C=1.5f spiceprefix=X lvs_ignore=open}
+T {pin to the LG strap} 120 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 360 1050 0 0 {name=CW_JVT_RFIN model=cparasitic C=24f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 360 1020 0 0 {name=lw1a lab=RFIN}
-C {lab_pin.sym} 360 1080 0 0 {name=lw1b lab=VSS}
-T {JVT's strap at the pin} 380 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 620 1050 0 0 {name=CW_JVB_RFIN model=cparasitic C=1.5f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 360 1080 0 0 {name=lw1b lab=VDD}
+T {JVT's metal and strap, to VDD} 380 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 620 1050 0 0 {name=CW_JVB_RFIN model=cparasitic C=22f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 620 1020 0 0 {name=lw2a lab=RFIN}
 C {lab_pin.sym} 620 1080 0 0 {name=lw2b lab=VSS}
-T {JVB's strap at the pin} 640 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 880 1050 0 0 {name=CW_G model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+T {JVB's metal and strap} 640 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 880 1050 0 0 {name=CW_G model=cparasitic C=4f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 880 1020 0 0 {name=lw3a lab=G}
 C {lab_pin.sym} 880 1080 0 0 {name=lw3b lab=VSS}
-T {G pin to CIN's plate, 30 um of TopMetal1} 900 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 1050 0 0 {name=CW_B1 model=cparasitic C=8f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1140 1020 0 0 {name=lw4a lab=B1}
-C {lab_pin.sym} 1140 1080 0 0 {name=lw4b lab=VSS}
-T {CIN to Q1's bases and RBAL, 90 um of Metal2} 1160 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1050 0 0 {name=CW_JVGS_B1 model=cparasitic C=1.5f spiceprefix=X lvs_ignore=open}
+T {G pin to CIN's top plate} 900 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 1050 0 0 {name=CC_G_B1 model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1140 1020 0 0 {name=lw4a lab=G}
+C {lab_pin.sym} 1140 1080 0 0 {name=lw4b lab=B1}
+T {across CIN's plates' edges} 1160 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 1050 0 0 {name=CW_B1 model=cparasitic C=22f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1400 1020 0 0 {name=lw5a lab=B1}
 C {lab_pin.sym} 1400 1080 0 0 {name=lw5b lab=VSS}
-T {JVGS's emitter strap to B1, 15 um} 1420 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1250 0 0 {name=CW_E1 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 100 1220 0 0 {name=lw6a lab=E1}
+T {CIN's bottom plate to Q1's bases, RBAL} 1420 1090 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1250 0 0 {name=CW_JVGS_B1 model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 100 1220 0 0 {name=lw6a lab=B1}
 C {lab_pin.sym} 100 1280 0 0 {name=lw6b lab=VSS}
-T {Q1's emitter strap to the E1 pin, 100 um of 3 um Metal3} 120 1290 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 360 1250 0 0 {name=CW_JVGS_E1 model=cparasitic C=1.5f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 360 1220 0 0 {name=lw7a lab=E1}
-C {lab_pin.sym} 360 1280 0 0 {name=lw7b lab=VSS}
-T {JVGS's base-collector strap to E1, 15 um} 380 1290 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 620 1250 0 0 {name=CW_X model=cparasitic C=12f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 620 1220 0 0 {name=lw8a lab=X}
+T {JVGS's emitter strap} 120 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 360 1250 0 0 {name=CC_B1_E1 model=cparasitic C=16f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 360 1220 0 0 {name=lw7a lab=B1}
+C {lab_pin.sym} 360 1280 0 0 {name=lw7b lab=E1}
+T {Q1's base and emitter strips, stacked vias} 380 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 620 1250 0 0 {name=CW_E1 model=cparasitic C=22f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 620 1220 0 0 {name=lw8a lab=E1}
 C {lab_pin.sym} 620 1280 0 0 {name=lw8b lab=VSS}
-T {Q1's collectors to Q2's emitters between the rows, 90 um of 3 um Metal2} 640 1290 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 880 1250 0 0 {name=CW_B2 model=cparasitic C=8f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 880 1220 0 0 {name=lw9a lab=B2}
+T {Q1's emitter plate to the E1 pin (TopMetal1)} 640 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 880 1250 0 0 {name=CW_JVGS_E1 model=cparasitic C=4f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 880 1220 0 0 {name=lw9a lab=E1}
 C {lab_pin.sym} 880 1280 0 0 {name=lw9b lab=VSS}
-T {Q2's bases to RB2 and RDMP, 90 um of Metal2} 900 1290 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 1250 0 0 {name=CW_C2 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1140 1220 0 0 {name=lw10a lab=C2}
-C {lab_pin.sym} 1140 1280 0 0 {name=lw10b lab=VSS}
-T {Q2's collectors to COUT, RSH and the C2 pin, 100 um of 3 um Metal3} 1160 1290 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1250 0 0 {name=CW_RFOUT model=cparasitic C=2f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1400 1220 0 0 {name=lw11a lab=RFOUT}
+T {JVGS's base-collector strap} 900 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 1250 0 0 {name=CC_E1_X model=cparasitic C=16f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1140 1220 0 0 {name=lw10a lab=E1}
+C {lab_pin.sym} 1140 1280 0 0 {name=lw10b lab=X}
+T {Q1's emitter and collector stacks} 1160 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 1250 0 0 {name=CW_X model=cparasitic C=17f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1400 1220 0 0 {name=lw11a lab=X}
 C {lab_pin.sym} 1400 1280 0 0 {name=lw11b lab=VSS}
-T {COUT to ROUT and the pin, 30 um of TopMetal1} 1420 1290 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1450 0 0 {name=CC_G_RFOUT model=cparasitic C=0.2f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 100 1420 0 0 {name=lw12a lab=G}
-C {lab_pin.sym} 100 1480 0 0 {name=lw12b lab=RFOUT}
-T {coupling} 120 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 360 1450 0 0 {name=CC_G_C2 model=cparasitic C=0.2f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 360 1420 0 0 {name=lw13a lab=G}
-C {lab_pin.sym} 360 1480 0 0 {name=lw13b lab=C2}
-T {coupling} 380 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 620 1450 0 0 {name=CC_RFIN_RFOUT model=cparasitic C=0.1f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 620 1420 0 0 {name=lw14a lab=RFIN}
-C {lab_pin.sym} 620 1480 0 0 {name=lw14b lab=RFOUT}
-T {coupling} 640 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 880 1450 0 0 {name=CC_RFIN_C2 model=cparasitic C=0.1f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 880 1420 0 0 {name=lw15a lab=RFIN}
-C {lab_pin.sym} 880 1480 0 0 {name=lw15b lab=C2}
-T {coupling} 900 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 1450 0 0 {name=CC_B1_C2 model=cparasitic C=0.5f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1140 1420 0 0 {name=lw16a lab=B1}
-C {lab_pin.sym} 1140 1480 0 0 {name=lw16b lab=C2}
-T {coupling where the rows meet} 1160 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1450 0 0 {name=CC_B1_RFOUT model=cparasitic C=0.2f spiceprefix=X lvs_ignore=open}
-C {lab_pin.sym} 1400 1420 0 0 {name=lw17a lab=B1}
-C {lab_pin.sym} 1400 1480 0 0 {name=lw17b lab=RFOUT}
-T {coupling} 1420 1490 0 0 0.15 0.15 {}
+T {Q1's collectors to Q2's emitters} 1420 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1450 0 0 {name=CC_B2_X model=cparasitic C=23f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 100 1420 0 0 {name=lw12a lab=B2}
+C {lab_pin.sym} 100 1480 0 0 {name=lw12b lab=X}
+T {Q2's base and emitter strips} 120 1490 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 360 1450 0 0 {name=CC_C2_X model=cparasitic C=8f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 360 1420 0 0 {name=lw13a lab=C2}
+C {lab_pin.sym} 360 1480 0 0 {name=lw13b lab=X}
+T {Q2's collector and emitter strips} 380 1490 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 620 1450 0 0 {name=CW_B2 model=cparasitic C=17f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 620 1420 0 0 {name=lw14a lab=B2}
+C {lab_pin.sym} 620 1480 0 0 {name=lw14b lab=VSS}
+T {Q2's bases to RB2, RDMP} 640 1490 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 880 1450 0 0 {name=CW_B2D model=cparasitic C=11f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 880 1420 0 0 {name=lw15a lab=B2D}
+C {lab_pin.sym} 880 1480 0 0 {name=lw15b lab=VSS}
+T {CB2's bottom plate and RDMP} 900 1490 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 1450 0 0 {name=CW_C2 model=cparasitic C=35f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1140 1420 0 0 {name=lw16a lab=C2}
+C {lab_pin.sym} 1140 1480 0 0 {name=lw16b lab=VSS}
+T {Q2's collectors to COUT, RSH and the pin} 1160 1490 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 1450 0 0 {name=CW_RFOUT model=cparasitic C=4f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1400 1420 0 0 {name=lw17a lab=RFOUT}
+C {lab_pin.sym} 1400 1480 0 0 {name=lw17b lab=VSS}
+T {COUT 9.425 x 9.425 um (about 0.13 pF):
+series arm of the output match with LD, from make size} 1420 1490 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1650 0 0 {name=CC_C2_RFOUT model=cparasitic C=1.2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 100 1620 0 0 {name=lw18a lab=C2}
+C {lab_pin.sym} 100 1680 0 0 {name=lw18b lab=RFOUT}
+T {across COUT's plates' edges} 120 1690 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 360 1650 0 0 {name=CC_G_RFOUT model=cparasitic C=0.2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 360 1620 0 0 {name=lw19a lab=G}
+C {lab_pin.sym} 360 1680 0 0 {name=lw19b lab=RFOUT}
+T {coupling, worst expected} 380 1690 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 620 1650 0 0 {name=CC_G_C2 model=cparasitic C=0.2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 620 1620 0 0 {name=lw20a lab=G}
+C {lab_pin.sym} 620 1680 0 0 {name=lw20b lab=C2}
+T {coupling, worst expected} 640 1690 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 880 1650 0 0 {name=CC_RFIN_RFOUT model=cparasitic C=0.1f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 880 1620 0 0 {name=lw21a lab=RFIN}
+C {lab_pin.sym} 880 1680 0 0 {name=lw21b lab=RFOUT}
+T {coupling, worst expected} 900 1690 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 1650 0 0 {name=CC_RFIN_C2 model=cparasitic C=0.1f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1140 1620 0 0 {name=lw22a lab=RFIN}
+C {lab_pin.sym} 1140 1680 0 0 {name=lw22b lab=C2}
+T {coupling, worst expected} 1160 1690 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 1650 0 0 {name=CC_B1_C2 model=cparasitic C=0.5f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1400 1620 0 0 {name=lw23a lab=B1}
+C {lab_pin.sym} 1400 1680 0 0 {name=lw23b lab=C2}
+T {coupling, worst expected} 1420 1690 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1850 0 0 {name=CC_B1_RFOUT model=cparasitic C=0.2f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 100 1820 0 0 {name=lw24a lab=B1}
+C {lab_pin.sym} 100 1880 0 0 {name=lw24b lab=RFOUT}
+T {coupling, worst expected} 120 1890 0 0 0.15 0.15 {}

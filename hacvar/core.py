@@ -25,21 +25,29 @@ def rppd_width(ohms, length=0.5e-6):
     return round(width / 5e-9) * 5e-9
 
 
-# Wire loads of the floorplan sketch (name: net, other net, farads), as lna_core's schematic holds them.
+# Wire loads (name: net, other net, farads), as lna_core's schematic holds them: the first drawing's
+# extraction per net, rounded up by about a tenth, and the input-to-output coupling at its worst expected value.
 # Those named after an ESD device are its own straps, which the ESD-free reference leaves out.
 WIRE_LOADS = {
-    "CW_RFIN": ("RFIN", "VSS", 1e-15),
-    "CW_JVT_RFIN": ("RFIN", "VSS", 1.5e-15),
-    "CW_JVB_RFIN": ("RFIN", "VSS", 1.5e-15),
-    "CW_G": ("G", "VSS", 2e-15),
-    "CW_B1": ("B1", "VSS", 8e-15),
-    "CW_JVGS_B1": ("B1", "VSS", 1.5e-15),
-    "CW_E1": ("E1", "VSS", 10e-15),
-    "CW_JVGS_E1": ("E1", "VSS", 1.5e-15),
-    "CW_X": ("X", "VSS", 12e-15),
-    "CW_B2": ("B2", "VSS", 8e-15),
-    "CW_C2": ("C2", "VSS", 10e-15),
-    "CW_RFOUT": ("RFOUT", "VSS", 2e-15),
+    "CW_RFIN": ("RFIN", "VSS", 3e-15),
+    "CW_JVT_RFIN": ("RFIN", "VDD", 24e-15),
+    "CW_JVB_RFIN": ("RFIN", "VSS", 22e-15),
+    "CW_G": ("G", "VSS", 4e-15),
+    "CC_G_B1": ("G", "B1", 2e-15),
+    "CW_B1": ("B1", "VSS", 22e-15),
+    "CW_JVGS_B1": ("B1", "VSS", 5e-15),
+    "CC_B1_E1": ("B1", "E1", 16e-15),
+    "CW_E1": ("E1", "VSS", 22e-15),
+    "CW_JVGS_E1": ("E1", "VSS", 4e-15),
+    "CC_E1_X": ("E1", "X", 16e-15),
+    "CW_X": ("X", "VSS", 17e-15),
+    "CC_B2_X": ("B2", "X", 23e-15),
+    "CC_C2_X": ("C2", "X", 8e-15),
+    "CW_B2": ("B2", "VSS", 17e-15),
+    "CW_B2D": ("B2D", "VSS", 11e-15),
+    "CW_C2": ("C2", "VSS", 35e-15),
+    "CW_RFOUT": ("RFOUT", "VSS", 4e-15),
+    "CC_C2_RFOUT": ("C2", "RFOUT", 1.2e-15),
     "CC_G_RFOUT": ("G", "RFOUT", 0.2e-15),
     "CC_G_C2": ("G", "C2", 0.2e-15),
     "CC_RFIN_RFOUT": ("RFIN", "RFOUT", 0.1e-15),

@@ -32,17 +32,6 @@ def top(s, name="hacvar_eval", core_name="lna_core"):
         f".ends {name}", ""])
 
 
-def nodesets(header, vdd, level="xdut"):
-    """Starting values near the bias at the header's temperature (VBE falls about 0.8 mV/K); level holds xcore."""
-    found = re.search(r"(?im)^\.temp\s+(\S+)", header)
-    vbe = 0.83 - 0.8e-3 * ((float(found[1]) if found else 27.0) - 27.0)
-    core = f"{level}.xcore"
-    # C2 and E1 get none (an inductor holds each to its rail), nor does IREF, whose level follows RBAL's drop:
-    # with those set too, Newton and gmin stepping stalled at tt and at slow
-    return (f".nodeset v({core}.B1)={vbe:.3f} v({core}.A)={vbe:.3f} "
-            f"v({core}.X)={vdd - vbe - 0.03:.3f} v({core}.B2)={vdd - 0.03:.3f}\n")
-
-
 K_BOLTZMANN = 1.380649e-23
 
 
@@ -58,7 +47,8 @@ Rs1 s1 rfin 50 noisy=0
 Vs2 s2 0 dc 0 ac 0
 Rs2 s2 rfout 50 noisy=0
 xdut rfin rfout vdd 0 iref {dut}
-{nodesets(header, vdd, level)}
+* 10 Gohm from every node to ground: without it Newton and gmin stepping stalled at slow on some sizes
+.option rshunt=1e10
 .control
 set wr_singlescale
 set wr_vecnames

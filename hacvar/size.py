@@ -18,7 +18,7 @@ OUT = Path("build/size")
 
 # Fixed choices, each with its reason; the search moves only the matching elements.
 DEFAULTS = dict(
-    q1_n=4, q1_nx=5,       # Q1: picked in step 1 from CANDIDATES; several instances for mismatch (R12)
+    q1_n=4, q1_nx=6,       # Q1: picked in step 1 from CANDIDATES; several instances for mismatch (R12)
     q2_n=4, q2_nx=8,       # Q2: 32 emitters; a lower current density than Q1's so VBE2 and Q1's VCE hold at cold (R9), and
                            # its larger capacitance at X keeps the cascode's inductive-base resonance under the band's K limit
     qref_n=2,              # QREF: two 1-emitter instances (R12); the mirror ratio is Q1's emitters / 2
@@ -34,7 +34,7 @@ DEFAULTS = dict(
     rout=1500.0,           # ROUT at RFOUT: loss at the output port below the band, where the coupling meets lossless ports
     cin=594e-15, cout=122e-15, lg=501e-12, le=29.6e-12, ld=219e-12,  # the search's start
     cex=0.0,               # only the ESD-free reference uses it
-    iref=0.85e-3,          # IREF: a tenth of the cascode branch (R12); sets about 8.5 mA in Q1
+    iref=0.85e-3 / 1.2,    # IREF: a twelfth of the cascode branch (R12, Q1's 24 emitters on QREF's 2); about 8.5 mA in Q1
 )
 CANDIDATES = [(5, 4), (4, 5), (4, 6), (5, 6)]  # Q1 as instances x Nx: several instances (R12), 20 emitters or more
 # so that two 1-emitter QREFs give a mirror of 1:10 at least (the reference a tenth of the branch at most)
@@ -44,6 +44,10 @@ RESTARTS = 8  # Nelder-Mead rounds at most, each a fresh simplex from the best p
 ROUND_EVALUATIONS_PER_SIZE = 40  # runs a round may take for each searched size
 COST_TOLERANCE = 0.01  # dB: a round that gains less than this ends the search as converged
 SEARCHED = ("lg", "le", "ld", "cout", "cin", "rsh")
+# Bounds of the search. CIN's upper bound is also the CIN that JVGS is sized against (its displacement
+# current in the negative pulse grows with it); left free, the search drove CIN to hundreds of pF.
+BOUNDS = dict(lg=(100e-12, 1.5e-9), le=(5e-12, 200e-12), ld=(50e-12, 1e-9), cout=(50e-15, 1e-12), cin=(100e-15, 600e-15),
+              rsh=(300.0, 20e3), cex=(5e-15, 500e-15), cb2=(100e-15, 2e-12), rdmp=(1.0, 100.0))
 TARGETS = dict(s21_db=16.0, s11_db=-12.0, k_min=1.5)  # the architecture's tt targets
 # Corner targets on the schematic with its wire loads, with room for the drawing: the architecture's
 # corner budget (S21 13 dB, K 1.2) plus margin, and the stretch S11 at slow
@@ -265,7 +269,7 @@ def match(s, header, vdd, folder, esd=True, evaluations=600, build=None, corners
     seen = {}
 
     def trial(x):
-        t = dict(start, **{k: float(math.exp(v)) for k, v in zip(keys, x)})
+        t = dict(start, **{k: min(max(float(math.exp(v)), BOUNDS[k][0]), BOUNDS[k][1]) for k, v in zip(keys, x)})
         key = tuple(np.round(x, 5))
         if key not in seen:
             circuit = build(t)
@@ -322,12 +326,13 @@ def main(argv=None):
         cshunt, gshunt = diode_shunt(s)
         report["diode_shunt"] = dict(c_ff=cshunt * 1e15, g_ms=gshunt * 1e3)
         table.append(f"JVT + JVB at RFIN (tt, 24 GHz): {cshunt * 1e15:.1f} fF, {gshunt * 1e3:.3f} mS")
-        s["jvgs_n"], s["jvgs_nx"], tried = least_jvgs(s)
+        s["jvgs_n"], s["jvgs_nx"], tried = least_jvgs(dict(s, cin=BOUNDS["cin"][1]))
         report["jvgs_pulses"] = tried
         table.append(f"least JVGS = {s['jvgs_n']} x Nx={s['jvgs_nx']}; NS at cold: " + ", ".join(
             f"{t['instances']}x{t['nx']}: {t['vbe_rev_cold']:.3f} V, {t['peak_ma_per_emitter']:.2f} mA/e" for t in tried))
     tt = spice.corner("tt")
-    s, fig, how = match(s, spice.header("tt"), tt["vdd"], _folder("match"), corners=tuple(CORNER_TARGETS))
+    s, fig, how = match(s, spice.header("tt"), tt["vdd"], _folder("match"), corners=tuple(CORNER_TARGETS),
+                        evaluations=3 * ROUND_EVALUATIONS_PER_SIZE * len(SEARCHED))
     report["product"] = dict(sizes=s, tt=fig, search=how)
     slow = fig["corners"]["slow"]
     report["product"]["slow"] = slow

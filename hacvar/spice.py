@@ -46,7 +46,12 @@ def corner(name):
 
 def header(name, mismatch=False):
     """The kit's model sections for a corner, with its temperature and supply, as signoff loads them."""
-    c, end = corner(name), "_mismatch" if mismatch else ""
+    return header_for(corner(name), mismatch)
+
+
+def header_for(c, mismatch=False):
+    """The same for any set of process, res, cap, hbt, vdd and temp (the crossings)."""
+    end = "_mismatch" if mismatch else ""
     folder = pdk_root() / KIT / "libs.tech/ngspice/models"
     dio = c["process"] if c["process"] in ("ss", "ff") else "tt"
     sections = [("MOSlv", f"mos_{c['process']}{end}"), ("MOShv", f"mos_{c['process']}{end}"), ("RES", f"res_{c['res']}{end}"),

@@ -96,7 +96,10 @@ def number(word):
 
 def schematic(path):
     """(ports, device lines, nets) of .subckt lna_core in the schematic."""
-    lines, inside, ports, devices = open(path).read().replace("\n+", " ").splitlines(), False, [], []
+    text = open(path).read().replace("\n+", " ")
+    # xschem writes a top-level schematic's own .subckt and .ends as comments
+    text = re.sub(r"(?m)^\*\*(\.subckt|\.ends)", r"\1", text)
+    lines, inside, ports, devices = text.splitlines(), False, [], []
     for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):

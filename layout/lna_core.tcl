@@ -14,19 +14,19 @@
 # Every size is in the block below; positions follow from the cells' outlines.
 
 # ---- Sizes: the schematic's (cells/lna_core.sch); edit here when they move ----
-set q1_count   5      ;# Q1 instances: separate draws keep Q1's current within 15% (R12)
-set q1_nx      4      ;# emitters per Q1 instance, from make size's fT and NFmin sweep
+set q1_count   4      ;# Q1 instances: separate draws keep Q1's current within 15% (R12)
+set q1_nx      6      ;# emitters per Q1 instance, from make size's fT and NFmin sweep
 set q2_count   4      ;# Q2 instances: the cascode carries Q1's current at lower density
 set q2_nx      8      ;# emitters per Q2 instance (lower VBE2 keeps Q1's VCE at cold)
 set jvgs_count 2      ;# JVGS instances: the junction capacitance that PCSNIM asks for
 set jvgs_nx    2      ;# emitters per JVGS instance: under 3 mA per emitter in a pulse (R6)
 set qref_count 2      ;# QREF instances, fixed at 2: the row's order below assumes it
 set qref_nx    1      ;# QREF emitters: 1 of Q1's 20 sets the mirror ratio
-set cin_side   19.9   ;# CIN, square cap_cmim side (um): the input match
-set cout_side  9.01   ;# COUT side (um): the output match and DC block
-set cb2_side   14.1   ;# CB2 side (um): Q2's base decoupling with RDMP
+set cin_side   20   ;# CIN, square cap_cmim side (um): the input match
+set cout_side  9.425   ;# COUT side (um): the output match and DC block
+set cb2_side   14.14   ;# CB2 side (um): Q2's base decoupling with RDMP
 set rref_w     0.5    ;# RREF rppd width (um): same as RBAL, for matching
-set rref_l     58.1   ;# RREF rppd length (um): sets IREF's drop with QREF
+set rref_l     69.79   ;# RREF rppd length (um): sets IREF's drop with QREF
 set rbal_w     0.5    ;# RBAL rppd width (um): same as RREF
 set rbal_l     5.565  ;# RBAL rppd length (um): RREF/RBAL = 10 carries Q1's base-current drop
 set rb2_w      0.5    ;# RB2 rppd width (um)
@@ -34,9 +34,9 @@ set rb2_l      1.675  ;# RB2 rppd length (um): Q2's base feed, under 30 mV drop
 set rdmp_w     20     ;# RDMP rppd width (um): wide and short, damps CB2's return
 set rdmp_l     0.5    ;# RDMP rppd length (um)
 set rsh_w      1      ;# RSH rppd width (um): carries the shunt current across LD
-set rsh_l      2.82   ;# RSH rppd length (um): the resistor across LD that fixes K at fast
+set rsh_l      8.215   ;# RSH rppd length (um): the resistor across LD that fixes K at fast
 set rout_w     0.5    ;# ROUT rppd width (um)
-set rout_l     2.65   ;# ROUT rppd length (um): RFOUT's DC return
+set rout_l     2.645   ;# ROUT rppd length (um): RFOUT's DC return
 
 # ---- Drawing clearances (um), from the kit's rules with margin ----
 set gap_npn    1.0    ;# pSD to pSD between npn13G2 instances in a row
@@ -247,8 +247,13 @@ proc main {} {
             Q1 {
                 # emitter to E1 on TopMetal1
                 stack 2 6 [expr {$ex0 + 0.3}] [expr {$ey0 + 0.35}] [expr {$ex1 - 0.3}] [expr {$ey1 - 0.35}]
-                # collector up to the X band
-                R m2 [expr {$cx0 + 0.19}] [expr {$cy0 + 0.02}] [expr {$cx1 - 0.19}] $x_y1
+                # collector up to the X band: a strip on the contacts, then 1 um fingers every 3 um. One
+                # solid block is a wide Metal2 line 0.27 um from the cell's emitter plate, under M2.f from Nx=6 up
+                R m2 [expr {$cx0 + 0.19}] [expr {$cy0 + 0.02}] [expr {$cx1 - 0.19}] [expr {$cy1 - 0.02}]
+                for {set fx [expr {$cx0 + 0.19}]} {$fx + 1.0 <= $cx1 - 0.19 + 1e-6} {set fx [expr {$fx + 3.0}]} {
+                    R m2 $fx [expr {$cy0 + 0.02}] [expr {$fx + 1.0}] $x_y1
+                }
+                R m2 [expr {$cx1 - 1.19}] [expr {$cy0 + 0.02}] [expr {$cx1 - 0.19}] $x_y1
                 R via1 [expr {$cx0 + 0.25}] [expr {$cy0 + 0.08}] [expr {$cx1 - 0.25}] [expr {$cy1 - 0.08}]
                 # base down to the B1 bus
                 R m1 [expr {$bx0 + 0.3}] [expr {$b1_y0 + 0.1}] [expr {$bx1 - 0.3}] $by1
