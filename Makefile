@@ -62,8 +62,9 @@ core: netlist extract
 	signoff sim signoff/lna_core.toml core --corner $(CORNER) --samples $(SAMPLES)
 
 # outside CI: the lna's and the clamp's shortest benches at the crossings of the ranges (hacvar.crossings)
-crossings: netlist
+crossings: netlist extract
 	$(PYTHON) -m hacvar.crossings
+	$(PYTHON) -m hacvar.crossings --extracted build/extracted/lna_core_project.spice
 
 benches: netlist
 	@for b in sparams noise power esd_ns esd_ps ring esd_penalty; do \

@@ -28,7 +28,7 @@ RDMP taken out of CB2's arm, as the plan had it, K was -3.6 at tt but the ring s
 (4.7e-6), so there K's miss was a conditional instability, not a mode that grows with 50 ohm
 ports; with LW at 300 pH the ring grew (217, at 27 GHz; 285 with the present sizes, which is
 the planted fault). The 130 GHz mode of the case's estimate did not appear on this design. The
-row runs on the schematic until the core is drawn and extracted (on the pending list).
+row now runs on lna_core's extraction (the README's results).
 
 A badly matched ESD-free reference makes the NF penalty pass
 -------------------------------------------------------------
@@ -53,5 +53,28 @@ converged. On a copy with the reference current at 0.8 mA the bench re-sized ano
 (NF 1.63 dB, S21 14.5 dB). The reference's least NF depends somewhat on where the search starts:
 from the product's earlier sizes it found 1.58 dB, from the present ones 1.62 dB; the search is
 local. One flaw was found and fixed on the way: a round that the bound on runs had cut short
-could count as convergence; now only a whole round can. Drawing and extracting the reference
-inside the run waits for the drawn core (on the pending list).
+could count as convergence; now only a whole round can. Once the core was drawn, the
+specification's setting of this row on the schematic was kept: both sides stay schematics with
+their wire loads (D3 below).
+
+Second round: the corners, the drawing and the model
+----------------------------------------------------
+
+========  ==========================================  ========  ======================================  ==========================================
+finding   failing case                                severity  fix                                     test or run that covers it
+========  ==========================================  ========  ======================================  ==========================================
+D1        10 fF more at G takes S11 at slow to        high      LES at the lna level; corners closed    sparams and noise at every corner on the
+          -7.9 dB; each pH of emitter strap costs               on the drawing's wire loads with S21    extraction; make crossings (wire loads
+          0.06 dB at slow                                       at slow above 13 dB                     at 0.5 and 1.5 times, LW and LES doubled)
+D2        0.2 fF from G to RFOUT takes K at fast      high      coupling in the wire loads; ROUT at     K from 1 GHz at every corner on the
+          under 1 near 1 GHz                                    RFOUT; 8 um input-output separation     extraction
+D3        the penalty bench cannot find its devices   high      both sides on the schematics, whatever  esd_penalty at tt; tests/test_penalty.py
+          in the extraction                                     level the rows get; stops on a missing  (a netlist without CIN)
+                                                                device
+D4        a model that misses by 3 dB or cannot fail  high      the model bench                         not built yet (pending)
+D5        remove_jvgs stops being caught once drawn   medium    the fault patches schematic and layout  signoff run catches remove_jvgs and
+                                                                script; a layout fault fails LVS        jvgs_strap_open
+========  ==========================================  ========  ======================================  ==========================================
+
+LW and LES doubled (100 pH and 20 pH) still take K under 1 at fast and slow; the README's
+Crossings section and the pending list carry the figures.

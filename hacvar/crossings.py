@@ -26,11 +26,13 @@ for name in ("fast", "slow"):
     CASES[f"{name}_lw_les_x2"] = (spice.CORNERS[name], 1.0, 2.0, LNA)
 
 
-def cells(loads, netlists):
-    """The leaf cells' netlists as subcircuits, every cparasitic wire load scaled by loads."""
+def cells(loads, netlists, extracted=None):
+    """The leaf cells' netlists as subcircuits, every cparasitic wire load scaled by loads; lna_core from
+    its extraction where one is given."""
     text = ""
     for cell in ("lna_core", "esd_clamp"):
-        body = Path(netlists, f"{cell}.spice").read_text()
+        path = Path(extracted) if extracted and cell == "lna_core" else Path(netlists, f"{cell}.spice")
+        body = path.read_text()
         body = body.replace("**.subckt", ".subckt").replace("**.ends", ".ends")
         body = re.sub(r"(?m)^\.end\s*$", "", body)
         body = re.sub(r"(?im)^(x\S+\s+\S+\s+\S+\s+cparasitic\s+C=)(\S+)",
@@ -47,11 +49,11 @@ def levels(inductors):
     return (ROOT / "spice" / "ind_q15.spice").read_text() + lna + hacvar
 
 
-def run(case, bench, netlists):
+def run(case, bench, netlists, extracted=None):
     corner, loads, inductors, _ = CASES[case]
-    folder = OUT / case / bench
+    folder = OUT / ("extracted" if extracted else "schematic") / case / bench
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    deck = deck.replace(".include ../spice/hacvar.spice", cells(loads, netlists) + levels(inductors))
+    deck = deck.replace(".include ../spice/hacvar.spice", cells(loads, netlists, extracted) + levels(inductors))
     deck = deck.replace(".include ../spice/", f".include {ROOT}/spice/")
     title, rest = deck.split("\n", 1)
     log = spice.run(f"{title}\n{spice.header_for(corner)}{rest}", folder, "run", allow_fallback=True)
@@ -65,11 +67,13 @@ def run(case, bench, netlists):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlists", default="build/netlist", help="folder of the leaf cells' simulation netlists")
+    parser.add_argument("--extracted", help="lna_core's extracted netlist, in place of its schematic (no wire-load cases)")
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args(argv)
-    jobs = [(case, bench) for case, (*_, benches) in CASES.items() for bench in benches]
+    jobs = [(case, bench) for case, (_, loads, _, benches) in CASES.items() for bench in benches
+            if not (args.extracted and loads != 1.0)]
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda job: run(*job, args.netlists), jobs))
+        results = list(pool.map(lambda job: run(*job, args.netlists, args.extracted), jobs))
     rows = {}
     for (case, _), figures in zip(jobs, results):
         rows.setdefault(case, {}).update(figures)
@@ -77,8 +81,9 @@ def main(argv=None):
     lines = ["| case | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
     for case, figures in rows.items():
         lines.append(f"| {case} | " + " | ".join(f"{figures[n]:.4g}" if n in figures else "" for n in names) + " |")
-    OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "table.md").write_text("\n".join(lines) + "\n")
+    table = OUT / ("extracted" if args.extracted else "schematic") / "table.md"
+    table.parent.mkdir(parents=True, exist_ok=True)
+    table.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0
 

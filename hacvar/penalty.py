@@ -16,10 +16,10 @@ HACVAR = ROOT / "spice" / "hacvar.spice"
 LNA = ROOT / "spice" / "lna.spice"
 SCHEMATICS = {cell: ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("lna_core", "esd_clamp")}
 S11_LIMIT, S21_LIMIT = -8.0, 12.0  # the specification's rows s11_band and s21_24g
-# The reference search is bounded by count: its eight sizes (LG, LE, LD, COUT, CIN, CEX, CB2, RDMP)
-# take more runs than the product's five. Room for six whole rounds of the search (40 runs a size
-# each); a round that the bound cuts short does not count as convergence (hacvar.size.match).
-REF_EVALUATIONS = 6 * 40 * 8
+# The reference search is bounded by count: room for every round that the search may take on its
+# eight sizes (LG, LE, LD, COUT, CIN, CEX, CB2, RDMP). Six rounds were too few once the wire loads
+# went in; a round that the bound cuts short does not count as convergence (hacvar.size.match).
+REF_EVALUATIONS = size.RESTARTS * size.ROUND_EVALUATIONS_PER_SIZE * 8
 NEEDED = ("CIN", "COUT", "CB2", "RDMP")
 ESD_STRAPS = tuple(f"X{name}" for name in WIRE_LOADS if name.split("_")[1] in ESD_DEVICES)
 

@@ -1,16 +1,4 @@
-"""Write the project's extracted netlist of lna_core: Magic's wiring capacitance with every device.
-
-Usage: $PYTHON_EXE layout/extracted.py GDS SCHEMATIC OUT
-
-Magic cannot extract the kit's ESD diodes (diodevdd_4kv, diodevss_4kv), so signoff simulates this
-netlist (its 'extracted'). The GDS is flattened without the cells' own labels (as signoff does),
-Magic extracts its capacitance (no resistance), and every capacitor between two labelled nets is
-kept, the substrate taken as VSS. Magic gives each rppd's body a node of its own: its capacitance is
-split evenly between the resistor's two ends. The devices are the schematic's lines, with their names and nets:
-the kit's LVS deck has matched them to the drawing (signoff run --only lvs), and Magic alone finds
-one emitter in an npn13G2 and no ESD diode. Every net of the schematic must carry a label in the
-layout, and the capacitance left out (on unlabelled pieces inside the devices) is printed.
-"""
+"""The project's extraction of lna_core: Magic's wiring capacitance with the schematic's devices."""
 import os
 import re
 import subprocess

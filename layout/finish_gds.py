@@ -1,12 +1,4 @@
-"""Add to Magic's GDS of lna_core the marker layers that Magic leaves out (traps.md).
-
-Usage: $PYTHON_EXE layout/finish_gds.py build/layout/lna_core.gds   (rewritten in place)
-
-- EXTBlock (111/0) over each rppd that Magic's generator drew: its GatPoly grown by 0.2 um,
-  as in the kit's rppd cell.
-- The ESD marker (99/30) over diodevdd_4kv and diodevss_4kv from the kit's Magic scripts: their
-  Metal1 ring's outline, as in the kit's own cells, so that the kit's LVS deck finds the diodes.
-"""
+"""Add the marker layers that Magic leaves out of lna_core's GDS: EXTBlock on rppd, the ESD marker on the diodes."""
 import sys
 
 import klayout.db as db

@@ -1,17 +1,4 @@
-# lna_core: the drawn core of hacvar, placed and wired by this one Magic script.
-#
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_core.tcl
-#
-# (make layout). Runs layout/npn_cells.py for the npn13G2 cells, draws the core, writes
-# build/layout/lna_core.gds and adds the marker layers that Magic leaves out (layout/finish_gds.py).
-#
-# Floorplan (x to the right, y up; input on the left, output on the right):
-#   top    VDD rail; JVT and JVB over CIN at the top left, RFIN taken up between them
-#   middle Q2 row (C2 bar above it, B2 bar and the X band below it); COUT, RSH and RB2 at its right
-#   low    Q1 row: JVGS, Q1 with QREF in common centroid; CIN at its left, its bases in line with G
-#   bottom B1 bus, A bus, RBAL and RREF, IREF line, VSS rail; E1 strap on TopMetal1 to the bottom
-#          edge under Q1; CB2 and RDMP at the bottom right, B2R at the bottom edge under CB2
-# Every size is in the block below; positions follow from the cells' outlines.
+# lna_core: the drawn core of hacvar, placed and wired by this one Magic script (make layout)
 
 # ---- Sizes: the schematic's (cells/lna_core.sch); edit here when they move ----
 set q1_count   4      ;# Q1 instances: separate draws keep Q1's current within 15% (R12)
@@ -21,22 +8,22 @@ set q2_nx      8      ;# emitters per Q2 instance (lower VBE2 keeps Q1's VCE at 
 set jvgs_count 2      ;# JVGS instances: the junction capacitance that PCSNIM asks for
 set jvgs_nx    2      ;# emitters per JVGS instance: under 3 mA per emitter in a pulse (R6)
 set qref_count 2      ;# QREF instances, fixed at 2: the row's order below assumes it
-set qref_nx    1      ;# QREF emitters: 1 of Q1's 20 sets the mirror ratio
-set cin_side   20   ;# CIN, square cap_cmim side (um): the input match
-set cout_side  9.425   ;# COUT side (um): the output match and DC block
-set cb2_side   14.14   ;# CB2 side (um): Q2's base decoupling with RDMP
+set qref_nx    1      ;# QREF emitters: 2 against Q1's 24 set the 1:12 mirror
+set cin_side   20     ;# CIN, square cap_cmim side (um): the input match
+set cout_side  9.425  ;# COUT side (um): the output match and DC block
+set cb2_side   14.14  ;# CB2 side (um): Q2's base decoupling with RDMP
 set rref_w     0.5    ;# RREF rppd width (um): same as RBAL, for matching
-set rref_l     69.79   ;# RREF rppd length (um): sets IREF's drop with QREF
+set rref_l     69.79  ;# RREF rppd length (um): sets IREF's drop with QREF
 set rbal_w     0.5    ;# RBAL rppd width (um): same as RREF
-set rbal_l     5.565  ;# RBAL rppd length (um): RREF/RBAL = 10 carries Q1's base-current drop
+set rbal_l     5.565  ;# RBAL rppd length (um): RREF/RBAL = 12 carries Q1's base-current drop
 set rb2_w      0.5    ;# RB2 rppd width (um)
 set rb2_l      1.675  ;# RB2 rppd length (um): Q2's base feed, under 30 mV drop
 set rdmp_w     20     ;# RDMP rppd width (um): wide and short, damps CB2's return
 set rdmp_l     0.5    ;# RDMP rppd length (um)
 set rsh_w      1      ;# RSH rppd width (um): carries the shunt current across LD
-set rsh_l      8.215   ;# RSH rppd length (um): the resistor across LD that fixes K at fast
+set rsh_l      8.215  ;# RSH rppd length (um): about 2.2 kohm across LD, for K at fast (make size)
 set rout_w     0.5    ;# ROUT rppd width (um)
-set rout_l     2.645   ;# ROUT rppd length (um): RFOUT's DC return
+set rout_l     2.645  ;# ROUT rppd length (um): 1.5 kohm, the output port's loss below the band
 
 # ---- Drawing clearances (um), from the kit's rules with margin ----
 set gap_npn    1.0    ;# pSD to pSD between npn13G2 instances in a row

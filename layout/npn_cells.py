@@ -1,13 +1,4 @@
-"""Write the npn13G2 cells that layout/lna_core.tcl places, from the kit's KLayout PCells.
-
-Usage: $PYTHON_EXE layout/npn_cells.py OUTDIR NX [NX ...]
-
-Each Nx becomes OUTDIR/npn13G2_nxN.gds holding one flat cell npn13G2_nxN (le and we at the
-PCell's defaults, as in the schematic). The PCells are built one at a time (traps.md).
-OUTDIR/npn_cells.tcl gives the Magic script each cell's geometry in its own coordinates, in um:
-npn(N,box) the pSD outline, npn(N,c) and npn(N,b) the Metal1 collector and base strips,
-npn(N,e) the Metal2 emitter strip.
-"""
+"""The npn13G2 cells that layout/lna_core.tcl places, one flat cell per Nx from the kit's PCells."""
 import os
 import sys
 

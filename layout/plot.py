@@ -1,7 +1,4 @@
-"""Plot the drawn core: a PNG of build/layout/lna_core.gds in the kit's layer colours.
-
-Usage: $PYTHON_EXE layout/plot.py GDS PNG [WIDTH]
-"""
+"""A PNG of the drawn core in the kit's layer colours."""
 import os
 import sys
 

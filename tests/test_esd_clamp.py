@@ -170,7 +170,7 @@ def report(tag, r):
 def test_netlist(work):
     text = work["raw"]
     dev = {m.group(1): m.group(0) for m in re.finditer(r"^(X\w+) .*$", text, re.M)}
-    assert set(dev) == {"XCDD", "XRT", "XCT", "XMP", "XMN", "XMCL"}, dev
+    assert set(dev) == {"XCDD", "XRT", "XCT", "XMP", "XMN", "XMCL", "XCW_VDD", "XCW_G", "XCW_RC"}, dev
     assert re.match(r"XRT VDD RC VSS rppd ", dev["XRT"]), dev["XRT"]
     assert "sub!" not in text
     assert re.match(r"XCDD VDD VSS cap_cmim ", dev["XCDD"])

@@ -1,14 +1,33 @@
-# Rollett K below 1 at the fast corner (open)
+# Rollett K below 1 at the fast corner
 
-**Seen.** The `signoff run` in `.ci/run` on a clean clone (2026-12-22, schematic): k_min 0.760 at
-fast, at 53.6 GHz, with K under 1 from 43 to 60 GHz; 1.51 at tt, 1.92 at slow and 1.30 at cold.
-B1 stays above 0 at every corner. The ring bench at fast decays (ratio 3.3e-6), so with 50 ohm
-ports nothing oscillates: the two-port is only conditionally stable above the band.
+**Seen.** The first cut's sign-off run (schematic, no wire loads) gave k_min 0.760 at fast, at
+53.6 GHz, with K under 1 from 43 to 60 GHz. With the wire loads and the input-to-output coupling
+in place, K at fast also fell to 0.23 at 1 GHz.
 
-**Cause, as far as it is known.** fast has best-case HBTs at -40 C and 1.58 V: the most gain
-(S21 17.8 dB at 24 GHz against 16.0 at tt). The sizing search holds K to its target at tt only,
-so nothing in the match looks at fast. Which loop sets the 53 GHz minimum (the cascode's base
-return through CB2, RDMP and LW, or the output network) has not been found by a simulation yet.
+**Cause.** Two separate loops.
+- Above the band, Q2's base return. CB2 (0.3 pF) resonates with LW (50 pH) near 41 GHz; above
+  that Q2's base impedance is inductive, and a common-base stage with an inductive base shows a
+  negative resistance at its emitter and collector (about -w^2 L / wT). Best-case HBTs at -40 C
+  have the most gain there. On the first cut's deck at fast, a smaller CB2 moved the minimum
+  down to 11 to 17 GHz and cost 2 to 5 dB of S21 at slow; Q2 of two instances or fewer made K
+  worse (down to -0.2 at 60 GHz); a larger RDMP made it worse too.
+- Below 5 GHz, coupling. CIN and COUT make both ports almost lossless there (S22 0.9999), so the
+  0.1 to 0.5 fF from the input side to C2 and RFOUT is enough to take K under 1 (D2).
 
-**Fix.** Not made yet; it is the next issue's corner work, and the row stands in the pending
-list with its best figure.
+**Fix.** Three changes, chosen on the sizing deck at fast and slow (hacvar.size, 2026-12-22).
+- RSH, an rppd across LD (VDD to C2), loads the output where the negative resistance appears.
+  Its value is one of the search's sizes (about 2.2 kohm), held to K of at least 1.3 at fast.
+- Q2 went from three instances of Nx=8 to four. The larger capacitance at X lowers the
+  cascode's gain above the band (K at fast 0.76 to 1.18 on the first cut's deck alone).
+- ROUT (1.5 kohm, RFOUT to VSS) gives the output port loss below the band. With it K at 1 GHz
+  went from 0.23 to 1.7 at fast and B1 from 4e-4 to 0.3, for about 0.1 dB of S21.
+
+The S21 that RSH costs was bought back with current (6.5 to 8.5 mA in Q1, about 13.5 mW). The
+figures of the closed corners are in the README, each with its run.
+
+**Open: LW doubled.** With LW and LES doubled (100 pH and 20 pH) K falls under 1 again at fast
+and at slow (make crossings). One attempt to hold it: the sizing search with CB2 and RDMP free
+and a fourth corner, fast with LW doubled, held to K 1.05. It ended with CB2 0.19 pF and RDMP
+16 ohm, K 1.05 there, and S21 at slow 12.2 dB, under the 13 dB corner target, at the same 8.5
+mA. The design keeps the larger CB2, which holds every corner at LW's floor of 50 pH, and the
+case stands on the pending list.

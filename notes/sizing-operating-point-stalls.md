@@ -1,0 +1,16 @@
+# The sizing deck's operating point stalled at slow
+
+**Seen.** After RSH, ROUT and the fourth Q2 went in, `make size` stopped on "Transient op failed,
+timestep too small" at slow (and once at tt) on some of the search's sizes, although the DC
+circuit barely changes between sizes.
+
+**Cause.** Two things. The deck's nodesets held C2 and E1, which an inductor ties to a rail, and
+IREF, whose level follows RBAL's drop; with those, Newton, gmin and source stepping all failed.
+Without nodesets, plain Newton still failed on some sizes and gmin stepping either completed or
+failed depending on RSH's length by a few um, which points at a badly conditioned matrix (floating
+inner nodes of the capacitors and rppd's thermal nodes) rather than at the circuit.
+
+**Fix.** The sizing deck gives no nodesets and sets `.option rshunt=1e10` (10 Gohm from every node
+to ground, far below anything at 24 GHz or in .noise). The sizing's log check now accepts gmin
+stepping that completes, as the benches' post step always has, and still rejects a transient
+operating point. The benches' shared nodesets dropped C2 and E1.
