@@ -19,6 +19,11 @@ def rppd_length(ohms, width=0.5e-6):
     return max(0.5e-6, round(length / 5e-9) * 5e-9)
 
 
+def rppd_ohms(length, width):
+    """The kit's formula the other way round: an rppd's resistance from its length and width."""
+    return length * 260.0 / (width + 6e-9) + 70e-6 / width
+
+
 def rppd_width(ohms, length=0.5e-6):
     """A short, wide rppd's width for a low resistance (head and body both fall as 1/w), 5 nm grid."""
     width = (70e-6 + 260.0 * length) / ohms

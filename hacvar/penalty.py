@@ -8,19 +8,24 @@ import sys
 from pathlib import Path
 
 from . import size, spice
-from .core import CMIM_F_PER_M2, ESD_DEVICES, WIRE_LOADS, cmim_side, rppd_width
+from .core import CMIM_F_PER_M2, ESD_DEVICES, WIRE_LOADS, cmim_side, rppd_length, rppd_ohms, rppd_width
 from .evaluate import IND_Q15, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 HACVAR = ROOT / "spice" / "hacvar.spice"
 LNA = ROOT / "spice" / "lna.spice"
 SCHEMATICS = {cell: ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("lna_core", "esd_clamp")}
-S11_LIMIT, S21_LIMIT = -8.0, 12.0  # the specification's rows s11_band and s21_24g
-# The reference search is bounded by count: room for every round that the search may take on its
-# eight sizes (LG, LE, LD, COUT, CIN, CEX, CB2, RDMP). Six rounds were too few once the wire loads
-# went in; a round that the bound cuts short does not count as convergence (hacvar.size.match).
-REF_EVALUATIONS = size.RESTARTS * size.ROUND_EVALUATIONS_PER_SIZE * 8
-NEEDED = ("CIN", "COUT", "CB2", "RDMP")
+# the specification's rows s11_band and s21_24g: the reference must meet them, and its search holds it
+# 0.5 dB inside them, because without the diodes' lossy shunt the soft targets alone let it trade gain
+# for K until S21 fell to 11 dB
+S11_LIMIT, S21_LIMIT = -8.0, 12.0
+# The reference search is bounded by count: twelve whole rounds on its nine sizes (the product's
+# LG, LE, LD, COUT, CIN and RSH, a CEX, CB2 and RDMP). With the wire loads in, eight rounds were not
+# always enough, since the best match sits on the S11 target's edge; a round that the bound cuts short
+# does not count as convergence (hacvar.size.match).
+REF_ROUNDS = 12
+REF_EVALUATIONS = REF_ROUNDS * size.ROUND_EVALUATIONS_PER_SIZE * (len(size.SEARCHED) + 3)
+NEEDED = ("CIN", "COUT", "CB2", "RDMP", "RSH")
 ESD_STRAPS = tuple(f"X{name}" for name in WIRE_LOADS if name.split("_")[1] in ESD_DEVICES)
 
 
@@ -139,7 +144,7 @@ def resized(line, model, values):
 
 
 def reference_core(reference, t):
-    """The reference lna_ref with CIN, COUT, CB2, RDMP at the sizes t and a CEX in JVGS's place."""
+    """The reference lna_ref with CIN, COUT, CB2, RDMP, RSH at the sizes t and a CEX in JVGS's place."""
     sides = {f"X{name.upper()}": cmim_side(t[name]) for name in ("cin", "cout", "cb2")}
     lines = []
     for line in reference.splitlines():
@@ -148,6 +153,8 @@ def reference_core(reference, t):
             line = resized(line, "cap_cmim", f"w={sides[name]:.4g} l={sides[name]:.4g} m=1")
         elif name == "XRDMP":
             line = resized(line, "rppd", f"w={rppd_width(t['rdmp']):.4g} l=0.5e-6 m=1 b=0")
+        elif name == "XRSH":
+            line = resized(line, "rppd", f"w=1e-6 l={rppd_length(t['rsh'], 1e-6):.4g} m=1 b=0")
         elif name == ".ENDS":
             side = cmim_side(t["cex"])
             lines.append(f"XCEX B1 E1 cap_cmim w={side:.4g} l={side:.4g} m=1")
@@ -203,9 +210,12 @@ def main():
 
     # reference re-matched for the least NF
     cin, cout = (spice.number(parameters(devices(core)[name])["w"]) ** 2 * CMIM_F_PER_M2 for name in ("XCIN", "XCOUT"))
-    start = dict(size.DEFAULTS, **above, cin=cin, cout=cout, cex=20e-15)
+    rsh = parameters(devices(core)["XRSH"])
+    start = dict(size.DEFAULTS, **above, cin=cin, cout=cout, cex=40e-15,
+                 rsh=rppd_ohms(spice.number(rsh["l"]), spice.number(rsh["w"])))
     build = lambda t: reference_core(reference, t) + IND_Q15.read_text() + reference_top(t)
-    ref, fig, how = size.match(start, header, vdd, folder / "reference", esd=False, build=build, evaluations=REF_EVALUATIONS)
+    ref, fig, how = size.match(start, header, vdd, folder / "reference", esd=False, build=build, evaluations=REF_EVALUATIONS, restarts=REF_ROUNDS,
+                               floor=dict(s21_db=S21_LIMIT + 0.5, s11_db=S11_LIMIT - 0.5))
     (folder / "reference.spice").write_text(build(ref))
     (folder / "penalty.json").write_text(json.dumps(dict(product=product, reference=dict(sizes=ref, figures=fig, search=how)),
                                                     indent=1, default=float))

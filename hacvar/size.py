@@ -46,8 +46,9 @@ COST_TOLERANCE = 0.01  # dB: a round that gains less than this ends the search a
 SEARCHED = ("lg", "le", "ld", "cout", "cin", "rsh")
 # Bounds of the search. CIN's upper bound is also the CIN that JVGS is sized against (its displacement
 # current in the negative pulse grows with it); left free, the search drove CIN to hundreds of pF.
+# CEX's lower bound is the smallest cap_cmim that cmim_side draws (5 um square).
 BOUNDS = dict(lg=(100e-12, 1.5e-9), le=(5e-12, 200e-12), ld=(50e-12, 1e-9), cout=(50e-15, 1e-12), cin=(100e-15, 600e-15),
-              rsh=(300.0, 20e3), cex=(5e-15, 500e-15), cb2=(100e-15, 2e-12), rdmp=(1.0, 100.0))
+              rsh=(300.0, 20e3), cex=(37.5e-15, 500e-15), cb2=(100e-15, 2e-12), rdmp=(1.0, 100.0))
 TARGETS = dict(s21_db=16.0, s11_db=-12.0, k_min=1.5)  # the architecture's tt targets
 # Corner targets on the schematic with its wire loads, with room for the drawing: the architecture's
 # corner budget (S21 13 dB, K 1.2) plus margin, and the stretch S11 at slow
@@ -250,22 +251,26 @@ def cost(fig, at=None):
     return total
 
 
-def match(s, header, vdd, folder, esd=True, evaluations=600, build=None, corners=()):
+def match(s, header, vdd, folder, esd=True, evaluations=600, build=None, corners=(), restarts=RESTARTS, floor=None):
     """Nelder-Mead over log(LG, LE, LD, COUT, CIN [, CEX, CB2, RDMP]) for the least cost, bounded by count.
 
     build(t) gives the circuit text of sizes t (default: this module's core and level above).
     Each trial also runs at the named corners (in parallel, one thread each) against CORNER_TARGETS.
+    floor (S21 at least, S11 at most, in dB) adds a steep cost below S21 or above S11 at tt.
     The search runs in rounds, each a fresh simplex from the best point so far with at most
     ROUND_EVALUATIONS_PER_SIZE runs for each searched size. It has converged when a round after
     the first lowers the cost by less than COST_TOLERANCE: a restarted simplex finds nothing
     better. Returns the best sizes, their figures, and how the search ended."""
-    # The reference loses the diodes' lossy shunt, which helped K; it may re-choose CB2 and RDMP too.
-    keys = list(SEARCHED if esd else [k for k in SEARCHED if k != "rsh"] + ["cex", "cb2", "rdmp"])
+    # The reference has the product's knobs, a CEX in JVGS's place, and CB2 and RDMP: without the diodes'
+    # lossy shunt K at tt is harder to hold, and with either RSH or the base network fixed the
+    # reference gave up gain for K (S21 8.5 and 11.8 dB).
+    keys = list(SEARCHED) + ([] if esd else ["cex", "cb2", "rdmp"])
     start = dict(s)
     if not esd and start["cex"] <= 0:
-        start["cex"] = 20e-15
+        start["cex"] = 40e-15
     build = build or (lambda t: core(t, esd=esd) + IND_Q15.read_text() + top(t))
     x0 = np.log([start[k] for k in keys])
+    box = [tuple(np.log(BOUNDS[k])) for k in keys]
     seen = {}
 
     def trial(x):
@@ -277,19 +282,24 @@ def match(s, header, vdd, folder, esd=True, evaluations=600, build=None, corners
             with ThreadPoolExecutor(len(runs)) as pool:
                 done = list(pool.map(lambda r: figures(simulate(circuit, t["iref"], *r, f1=1e9, f2=60e9, points=60)), runs))
             fig, at = done[0], dict(zip(corners, done[1:]))
-            seen[key] = (cost(fig, at), dict(fig, corners=at), t)
+            total = cost(fig, at)
+            if floor:
+                total += 10 * (max(0, floor["s21_db"] - fig["s21_db"]) + max(0, fig["s11_db"] - floor["s11_db"]))
+            seen[key] = (total, dict(fig, corners=at), t)
         return seen[key][0]
 
     def best():
         return min(seen.values(), key=lambda item: item[0])
 
     rounds, converged, gains = 0, False, []
-    while rounds < RESTARTS and len(seen) < evaluations:
+    while rounds < restarts and len(seen) < evaluations:
         before = best()[0] if seen else math.inf
         x = x0 if not seen else np.log([best()[2][k] for k in keys])
         full = ROUND_EVALUATIONS_PER_SIZE * len(keys)
         budget = min(full, evaluations - len(seen))
-        result = minimize(trial, x, method="Nelder-Mead",
+        # bounds on the simplex itself: a cost merely clipped at a bound is flat beyond it, and there
+        # the simplex stalled (the reference's CEX sat at its bound with S21 5 dB short)
+        result = minimize(trial, np.clip(x, *zip(*box)), method="Nelder-Mead", bounds=box,
                           options=dict(maxfev=budget, xatol=0.02, fatol=COST_TOLERANCE, adaptive=True))
         rounds += 1
         gains.append(before - best()[0])

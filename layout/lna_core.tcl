@@ -9,8 +9,8 @@ set jvgs_count 2      ;# JVGS instances: the junction capacitance that PCSNIM as
 set jvgs_nx    2      ;# emitters per JVGS instance: under 3 mA per emitter in a pulse (R6)
 set qref_count 2      ;# QREF instances, fixed at 2: the row's order below assumes it
 set qref_nx    1      ;# QREF emitters: 2 against Q1's 24 set the 1:12 mirror
-set cin_side   20     ;# CIN, square cap_cmim side (um): the input match
-set cout_side  9.425  ;# COUT side (um): the output match and DC block
+set cin_side   19.98     ;# CIN, square cap_cmim side (um): the input match
+set cout_side  9.83  ;# COUT side (um): the output match and DC block
 set cb2_side   14.14  ;# CB2 side (um): Q2's base decoupling with RDMP
 set rref_w     0.5    ;# RREF rppd width (um): same as RBAL, for matching
 set rref_l     69.79  ;# RREF rppd length (um): sets IREF's drop with QREF
@@ -21,7 +21,7 @@ set rb2_l      1.675  ;# RB2 rppd length (um): Q2's base feed, under 30 mV drop
 set rdmp_w     20     ;# RDMP rppd width (um): wide and short, damps CB2's return
 set rdmp_l     0.5    ;# RDMP rppd length (um)
 set rsh_w      1      ;# RSH rppd width (um): carries the shunt current across LD
-set rsh_l      8.215  ;# RSH rppd length (um): about 2.2 kohm across LD, for K at fast (make size)
+set rsh_l      11.08  ;# RSH rppd length (um): about 2.2 kohm across LD, for K at fast (make size)
 set rout_w     0.5    ;# ROUT rppd width (um)
 set rout_l     2.645  ;# ROUT rppd length (um): 1.5 kohm, the output port's loss below the band
 
