@@ -252,7 +252,7 @@ def cost(fig, at=None):
 
 
 def match(s, header, vdd, folder, esd=True, evaluations=600, build=None, corners=(), restarts=RESTARTS, floor=None):
-    """Nelder-Mead over log(LG, LE, LD, COUT, CIN [, CEX, CB2, RDMP]) for the least cost, bounded by count.
+    """Nelder-Mead over the logarithms of the searched sizes, within BOUNDS, for the least cost, bounded by count.
 
     build(t) gives the circuit text of sizes t (default: this module's core and level above).
     Each trial also runs at the named corners (in parallel, one thread each) against CORNER_TARGETS.

@@ -1,4 +1,4 @@
-# The sizing deck's operating point stalled at slow
+# The operating point stalled at slow and in one mismatch sample
 
 **Seen.** After RSH, ROUT and the fourth Q2 went in, `make size` stopped on "Transient op failed,
 timestep too small" at slow (and once at tt) on some of the search's sizes, although the DC
@@ -14,3 +14,8 @@ inner nodes of the capacitors and rppd's thermal nodes) rather than at the circu
 to ground, far below anything at 24 GHz or in .noise). The sizing's log check now accepts gmin
 stepping that completes, as the benches' post step always has, and still rejects a transient
 operating point. The benches' shared nodesets dropped C2 and E1.
+
+The same stall met the benches once: in the clean-clone CI run of 2026-12-22 the sparams deck of
+mismatch sample 26 at tt found no operating point with the shared nodesets. With rshunt in
+`spice/nodesets.spice` (kept with the nodesets, which R11 asks for) it converged, and NF at tt
+read the same to 0.001 dB.
