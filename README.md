@@ -6,7 +6,7 @@ npn13G2 junction (JVGS) across the input transistor Q1 sets, with the input capa
 simultaneous noise and input match at the power budget, and it carries the charged-device
 discharge current when RFIN is driven below ground. The input also has dual-diode protection and
 the supply an RC-triggered clamp. Pins: `RFIN`, `RFOUT` (50 ohm, DC-blocked), `VDD` (1.43 to
-1.58 V), `VSS`, `IREF` (takes a 0.65 mA reference current).
+1.58 V), `VSS`, `IREF` (takes a 0.708 mA reference current).
 
 The design is ported from the published junction-varactor co-design ("A 24 GHz Low-Noise
 Amplifier Using RF Junction Varactors for Noise Optimization and CDM ESD Protection in 90 nm
@@ -22,22 +22,25 @@ CMOS", Tsai and Hsu). What changed, and why:
   capacitor so the unpowered rail stays under 3 V until the clamp's gate is up.
 - An RC arm (CB2 with RDMP) decouples the cascode's base through its own return LW, which the
   macro brings out so that the level above models it.
+- RSH across LD and ROUT at RFOUT give the output loss above and below the band, where the
+  cascode's inductive base return and the input-to-output coupling would take K under 1.
 
-This is a first cut, simulated on schematics. The core is not drawn yet and the Verilog-A
-model is not built; see "Open items" below.
+The core (lna_core) is drawn by one Magic script and extracted. Every row of the specification is
+judged on that extraction with the clamp's schematic around it, except the NF penalty, which the
+specification sets on the schematics. The Verilog-A model is not built yet; see "Open items".
 
 ## Block diagram
 
 ```
  RF path
                                         X
- RFIN ──┬── LG ── G ──┤├── B1 ──┬── Q1 ─────── Q2 ── C2 ──┤├── RFOUT
-        │   Q15       CIN       │   │ E1       │ B2   │    COUT
-   JVT to VDD                 JVGS  │       RDMP      LD Q15
-   JVB from VSS        cathode B1,  LE Q15   │ B2D  to VDD
-                        anode E1    │        CB2
-                                   VSS       │
-                                            B2R ── LW ── VSS
+ RFIN ──┬── LG ── G ──┤├── B1 ──┬── Q1 ─────── Q2 ── C2 ──┤├── RFOUT ──┐
+        │   Q15       CIN       │   │ E1       │ B2   │    COUT       ROUT
+   JVT to VDD                 JVGS  │       RDMP      LD Q15          │
+   JVB from VSS        cathode B1,  LES     │ B2D  to VDD, with      VSS
+                        anode E1    LE Q15   CB2    RSH across it
+                                    │        │
+                                   VSS      B2R ── LW ── VSS
 
  Bias and supply
  IREF ── RREF ── A: QREF (2 instances), diode-connected npn13G2; IREF ── RBAL rppd ── B1
@@ -46,52 +49,58 @@ model is not built; see "Open items" below.
                            sg13_hv inverter, sg13_hv NMOS
 ```
 
-Leaf cells (xschem, `cells/`): `lna_core` (Q1 as five instances of Nx=4, Q2 as three of Nx=8,
-JVGS, JVT, JVB, CIN, COUT, QREF, RREF, RBAL, RB2, CB2, RDMP) and `esd_clamp`. Level above
-(`spice/hacvar.spice`): the macro `hacvar RFIN RFOUT VDD VSS IREF` with the lumped Q = 15
-inductors LG, LE, LD (`spice/ind_q15.spice`) and LW (50 pH, the least estimate before drawing).
+| cell | kind | holds |
+|---|---|---|
+| lna_core | xschem leaf, drawn (`layout/lna_core.tcl`) | Q1 (four npn13G2 of Nx=6), Q2 (four of Nx=8), JVGS, JVT, JVB, CIN, COUT, QREF, RREF, RBAL, RB2, CB2, RDMP, RSH, ROUT |
+| esd_clamp | xschem leaf | CDD, the RC trigger, the sg13_hv inverter and clamp NMOS |
+| lna (`spice/lna.spice`) | SPICE | lna_core with LG, LES and LE, LD (Q = 15, `spice/ind_q15.spice`) and LW |
+| hacvar (`spice/hacvar.spice`) | SPICE, the macro `hacvar RFIN RFOUT VDD VSS IREF` | lna and esd_clamp |
+
+Each leaf schematic carries its wire loads as kit `cparasitic` instances marked `lvs_ignore=open`,
+so `make netlist` writes a simulation netlist with them (`build/netlist/`) and an LVS netlist
+without them (`build/netlist/lvs/`). The wire loads are the first drawing's extraction per net
+pair, rounded up by about a tenth, and the input-to-output coupling at its worst expected value.
+Once drawn, lna_core is simulated from its extraction and its wire loads go.
 
 ## Results
 
-All figures below come from one run: `.ci/run` on a clean clone of commit 7554112 on
-2026-12-22, whose `signoff run signoff/hacvar.toml` judged the schematics (the core is not
-drawn). They are that run's own figures (its `build/signoff/hacvar/spec/values.csv` and the
-benches' logs), rounded here. It ended SIGNOFF OPEN: every row it judges is met except K at fast
-and the model row, both on the pending list; the three planted faults were caught. The whole CI
-run took 4.6 minutes on this machine's 8 cores.
+All figures below come from one run: `.ci/run` on a clean clone of commit 9d7ab79 with an empty
+HOME on 2026-12-22, which took 11.4 minutes on this machine's 8 cores. Its `signoff run
+signoff/hacvar.toml` simulated lna_core from its extraction (the project's, checked by `signoff
+extract`) and esd_clamp from its schematic with its wire loads, so signoff labels each row 'on the
+schematic', the lowest level in the netlist. The figures are that run's own (its `values.csv` and
+the benches' logs), rounded here. It ended SIGNOFF OPEN, with every row met but the model row,
+which is not built (pending). Its `signoff run signoff/lna_core.toml` ended SIGNOFF PASS. All four
+planted faults were caught.
 
 | Row | Limit | tt | slow | cold | fast |
 |---|---|---|---|---|---|
-| S21 at 24 GHz | at least 12 dB | 15.98 dB | 13.25 dB | 16.17 dB | 17.84 dB |
-| NF at 24 GHz (source at 290 K) | at most 4.5 dB | 2.10 dB | 3.27 dB | 1.85 dB | 1.41 dB |
-| S11, worst of 23 to 25 GHz | at most -8 dB | -12.41 dB | -9.09 dB | -10.29 dB | -12.56 dB |
-| Rollett K, least of 1 to 60 GHz | above 1 | 1.51 | 1.92 | 1.30 | **0.76** (at 53.6 GHz) |
-| B1, least of 1 to 60 GHz | above 0 | 0.00052 | 0.00063 | 0.00063 | 0.00043 |
-| NS pulse: Q1 base-emitter reverse voltage | below 1.5 V | 0.95 V | 0.90 V | 1.04 V | 0.98 V |
-| PS pulse: VDD rail peak | below 3.0 V | 2.24 V | 2.47 V | 2.28 V | 2.08 V |
-| PS pulse: Q1 base-emitter reverse voltage (project row) | below 1.5 V | 1.02 V | 0.99 V | 1.10 V | 0.98 V |
-| Ring after a kick into X or B2, late over early (project row) | at most 0.5 | 4.7e-6 | 5.9e-6 | 4.6e-6 | 3.3e-6 |
-| NF penalty of the ESD network | at most 1.0 dB | 0.47 dB | | | |
-| Supply power | at most 19 mW | 10.27 mW | | | |
-| S21, 30 mismatch samples at tt | at least 12 dB | 15.47 to 16.52 dB | | | |
-| NF, 30 mismatch samples at tt | at most 4.5 dB | 2.09 to 2.12 dB | | | |
-| Power, 30 mismatch samples at tt | at most 19 mW | 9.43 to 11.67 mW | | | |
-| S21, model minus transistors | within 1 dB | not measured: no model yet | | | |
-| Stretch: S11 at most -10 dB | | -12.41 dB | **-9.09 dB** | -10.29 dB | -12.56 dB |
-| Stretch: IIP3 on the model | at least -12 dBm | not measured: no model yet | | | |
+| S21 at 24 GHz | at least 12 dB | 16.85 | 13.97 | 16.62 | 18.92 |
+| NF at 24 GHz (source at 290 K) | at most 4.5 dB | 2.15 | 3.31 | 1.89 | 1.45 |
+| S11, worst of 23 to 25 GHz | at most -8 dB | -11.75 | -12.02 | -11.47 | -10.41 |
+| Rollett K, least of 1 to 60 GHz | above 1 | 1.56 | 1.85 | 1.46 | 1.41 |
+| B1, least of 1 to 60 GHz | above 0 | 0.24 | 0.218 | 0.224 | 0.26 |
+| Core alone: S21 at 24 GHz (lna, no clamp) | at least 12 dB | 16.85 | 13.97 | 16.62 | 18.92 |
+| NS pulse: Q1 base-emitter reverse voltage | below 1.5 V | 0.99 | 0.93 | 1.08 | 1.01 |
+| PS pulse: VDD rail peak | below 3.0 V | 2.24 | 2.49 | 2.29 | 2.08 |
+| PS pulse: Q1 base-emitter reverse voltage (project row) | below 1.5 V | 1.01 | 0.99 | 1.09 | 0.94 |
+| Ring after a kick into X or B2, late over early (project row) | at most 0.5 | 2.5e-06 | 3.0e-06 | 2.6e-06 | 2.0e-06 |
+| Stretch: S11 at most -10 dB |  | -11.75 | -12.02 | -11.47 | -10.41 |
+| NF penalty of the ESD network (schematics) | at most 1.0 dB | 0.11 |  |  |  |
+| Supply power | at most 19 mW | 13.36 |  |  |  |
+| S21, 30 mismatch samples at tt | | 16.35 to 17.13 (30 samples) | | | |
+| NF, 30 mismatch samples at tt | | 2.12 to 2.18 (30 samples) | | | |
+| Power, 30 mismatch samples at tt | | 12.31 to 15.04 (30 samples) | | | |
 
-The architecture's typical targets were S21 16 dB, NF 2.6 dB and 12 mW; the same run gives
-15.98 dB (0.02 dB short), 2.10 dB and 10.27 mW. In the NF penalty row the ESD-free reference,
-re-matched inside the run, gave 2.10 dB against 1.62 dB, with its own S11 -12.0 dB and S21
-13.3 dB (958 runs, converged). The clamp's gate stood at 1.53, 1.30, 1.77 and 1.50 V (tt, slow,
-cold, fast) at the PS rail's peak. The ring bench's least-damped ring was at 23 to 26 GHz,
-decaying at 45 to 49 /ns at every corner. `make size` in the same run estimated NF 2.10 dB at
-tt and 3.27 dB at slow.
-
-Plots (`make plots`, from `signoff sim signoff/hacvar.toml BENCH --corner tt` runs of these
-schematics at commit 7554112 on 2026-12-22): S-parameters with K and B1 (`doc/sparams_tt.png`),
-NF against frequency (`doc/nf_tt.png`), and the NS and PS pulse waveforms
-(`doc/esd_pulses_tt.png`).
+The NF penalty row compares the product's schematics with their wire loads against the ESD-free
+reference's schematic with the same wire loads less those of JVT, JVB and JVGS, re-matched inside
+the run (the specification sets the row at tt on the schematic). In the same run the product gave
+NF 2.15 dB and the reference 2.05 dB, a penalty of 0.11 dB; the reference's own S11 was -11.6 dB
+and S21 12.5 dB (1668 runs, converged). The reference's search holds S21 and S11 0.5 dB inside the
+specification's limits. Without that floor, in a run of the same bench on 2026-12-22 (`signoff sim
+signoff/hacvar.toml esd_penalty --corner tt`, before the floor went in), it traded gain for K and
+reached NF 1.84 dB at S21 11.5 dB, which the bench refuses. Such a reference would have read a
+penalty of 0.32 dB.
 
 The npn13G2 model is valid for VBE 0.65 to 0.96 V, VCE 0.4 to 2 V and at most 3 mA per emitter,
 and has no Kirk effect. The operating points that the same run's sparams bench printed stay
@@ -99,75 +108,170 @@ inside at every corner:
 
 | corner | Q1 VBE | Q1 VCE | Q1 mA/emitter | Q2 VBE | Q2 VCE | Q2 mA/emitter | supply mA |
 |---|---|---|---|---|---|---|---|
-| tt | 0.827 | 0.671 | 0.310 | 0.820 | 0.814 | 0.258 | 6.20 |
-| slow | 0.749 | 0.662 | 0.308 | 0.740 | 0.753 | 0.256 | 6.17 |
-| cold | 0.892 | 0.535 | 0.308 | 0.885 | 0.880 | 0.256 | 6.15 |
-| fast | 0.875 | 0.706 | 0.304 | 0.870 | 0.858 | 0.254 | 6.09 |
+| tt | 0.830 | 0.669 | 0.342 | 0.819 | 0.811 | 0.256 | 8.20 |
+| slow | 0.753 | 0.656 | 0.336 | 0.739 | 0.755 | 0.251 | 8.06 |
+| cold | 0.896 | 0.533 | 0.340 | 0.885 | 0.877 | 0.254 | 8.15 |
+| fast | 0.878 | 0.706 | 0.339 | 0.870 | 0.854 | 0.254 | 8.14 |
+
+## The drawn core
+
+`make layout` runs `layout/lna_core.tcl` in Magic. It writes one npn13G2 cell for each Nx from
+the kit's KLayout PCells (`layout/npn_cells.py`), takes cap_cmim and rppd from Magic's own
+generators and the 4 kV diodes from the kit's Magic scripts, places and wires them, and writes
+`build/layout/lna_core.gds`. `layout/finish_gds.py` then adds the EXTBlock layer over each rppd
+and the ESD marker over each diode, which Magic leaves out. Q1's four instances and QREF's two
+share one row with QREF placed symmetrically among them, and input-side metal stays more than
+8 um from output-side metal (the script stops otherwise).
+
+Magic cannot extract the kit's ESD diodes, so `make extract` writes the project's extracted
+netlist (`layout/extracted.py`): Magic's capacitance-only extraction of the flattened GDS between
+labelled nets, with the schematic's device lines, which the kit's LVS deck has matched to the
+drawing. `signoff extract` checks it against the schematic and Magic's own capacitance.
+
+In the same run `signoff run signoff/lna_core.toml` found no DRC error and an LVS match; the cell
+is 11027 um2 with 342 fF of wiring capacitance in its extraction, and the core alone held S21 at
+every corner (the table's core row). Every net pair that carries a wire load in the schematic
+extracts under it. The pairs that carry none are the bias nets A and IREF (up to 21 fF to VSS, and
+2.3 fF and 1.2 fF to B1), VDD, and CB2's own plates B2D and B2R (3.5 fF across CB2, 4.9 fF from B2R
+to VSS).
+
+The extraction sees no inductance, so the straps that carry RF current have their own
+inductors at the lna level, each with its estimate beside it in `spice/lna.spice`. Q1's emitter
+plate (TopMetal1, 16.8 um long and 82 um wide) comes to about 2.2 pH with its via stacks, under
+LES's floor of 10 pH. CB2's return to B2R (Metal5, 12.4 um long and 15.3 um wide) comes to 3.0
+pH, under LW's floor of 50 pH. Both stay at their floors.
+
+![lna_core as drawn](doc/lna_core_layout.png)
+
+The plot is drawn by `make layout-plot` (`layout/plot.py`, KLayout).
+
+## Crossings
+
+`make crossings` (outside CI) runs the lna's shortest benches (sparams and noise) and the clamp's
+(esd_ps) once at the crossings of the specification's ranges, on the schematics and again with
+lna_core's extraction. The tables come from one run of `make crossings` on 2026-12-22 with the
+sources of commit fd5b6cc, which has the present sizes (the benches' rshunt came later and moved
+NF at tt by under 0.001 dB).
+
+On the schematics with their wire loads:
+
+| case | s21_db | s11_max_db | k_min | b1_min | nf_db | vdd_peak | vbe_rev_max |
+|---|---|---|---|---|---|---|---|
+| ff_1v43_125c | 16.5 | -10.68 | 1.528 | 0.2605 | 2.606 | 2.252 | 0.8955 |
+| tt_wcs_passives_bcs_hbt | 18 | -12 | 1.354 | 0.2253 | 1.919 | 2.215 | 0.9805 |
+| tt_bcs_passives_wcs_hbt | 15.14 | -11.7 | 1.656 | 0.2591 | 2.445 | 2.278 | 1.032 |
+| tt_wire_loads_x0.5 | 16.95 | -9.423 | 1.425 | 0.2409 | 2.012 |  |  |
+| tt_wire_loads_x1.5 | 15.99 | -12.68 | 1.571 | 0.241 | 2.303 |  |  |
+| slow_wire_loads_x0.5 | 14.17 | -10.74 | 1.703 | 0.2187 | 3.156 |  |  |
+| slow_wire_loads_x1.5 | 12.79 | -9.293 | 1.869 | 0.2193 | 3.601 |  |  |
+| cold_wire_loads_x0.5 | 16.76 | -9.523 | 1.364 | 0.2246 | 1.783 |  |  |
+| cold_wire_loads_x1.5 | 15.46 | -10.63 | 1.52 | 0.2245 | 2.062 |  |  |
+| fast_wire_loads_x0.5 | 18.91 | -8.237 | 1.29 | 0.2615 | 1.329 |  |  |
+| fast_wire_loads_x1.5 | 18.3 | -13.47 | 1.415 | 0.2612 | 1.534 |  |  |
+| fast_lw_les_x2 | 18.39 | -9.796 | -0.2361 | 0.1972 | 1.426 |  |  |
+| slow_lw_les_x2 | 14.03 | -14.9 | 0.4808 | 0.217 | 3.372 |  |  |
+
+With lna_core's extraction:
+
+| case | s21_db | s11_max_db | k_min | b1_min | nf_db | vdd_peak | vbe_rev_max |
+|---|---|---|---|---|---|---|---|
+| ff_1v43_125c | 16.61 | -11.02 | 1.619 | 0.2595 | 2.626 | 2.253 | 0.8969 |
+| tt_wcs_passives_bcs_hbt | 18.32 | -10.94 | 1.216 | 0.2241 | 1.883 | 2.217 | 0.9772 |
+| tt_bcs_passives_wcs_hbt | 15.25 | -12.13 | 1.733 | 0.2584 | 2.469 | 2.279 | 1.03 |
+| fast_lw_les_x2 | 18.62 | -9.596 | -0.3701 | 0.04191 | 1.447 |  |  |
+| slow_lw_les_x2 | 14.37 | -14.81 | 0.3074 | 0.2163 | 3.319 |  |  |
+
+Every case holds every row but one. With LW and LES both doubled (100 pH and 20 pH), K falls
+under 1 at fast and at slow, on the schematic and on the extraction. The drawn straps are
+estimated at 3.0 pH and 2.2 pH, far under the floors, so the floors hold every corner, but the
+ground beyond the B2R pin belongs to the level above. A base network that holds K at 1.05 with
+LW doubled was searched by the sizing script (CB2 0.19 pF, RDMP 16 ohm) and left S21 at slow at
+12.2 dB, under the 13 dB corner target. The case stays on the pending list, and users must keep
+CB2's return under 100 pH. The other thin case is S11 at fast with every wire load halved
+(-8.24 dB against -8 dB).
 
 ## Running it
 
 With `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`:
 
     make          # netlists, make size, every bench at tt, then the table of results
-    make test     # the project's tests (pytest), then signoff run signoff/hacvar.toml
+    make test     # make size, the drawn core and its extraction, the tests, then signoff run
+                  # of signoff/lna_core.toml and signoff/hacvar.toml
 
 One bench at one corner while designing: `make sparams CORNER=slow` (also `noise`, `power`,
-`esd-pulse`, `ring`; `penalty` runs at tt), or `signoff sim signoff/hacvar.toml BENCH --corner tt`.
-`make plots` redraws the plots from those runs. `.ci/run` installs what the project uses and
-runs `make test` from a clean clone.
+`esd-pulse`, `ring`, and `core` for the drawn core alone; `penalty` runs at tt). These skip the
+30 mismatch samples unless `SAMPLES=30` is given. `signoff sim signoff/hacvar.toml BENCH --corner tt`
+does the same. `make layout extract` draws and extracts the core. `make plots` redraws the
+plots. `.ci/run` installs what the project uses and runs `make test` from a clean clone.
+
+The benches and their post steps (`python3 -m hacvar.post BENCH`) share these files in the
+run's folder:
+
+| bench | deck writes | post step prints |
+|---|---|---|
+| sparams, core | `sp_port1.txt`, `sp_port2.txt` (port 1 driven, then port 2): frequency, Re and Im of v(rfin) and v(rfout), 1 to 60 GHz, at least 1000 points, the same grid in both | s21_db, s12_db, s22_db at 24 GHz, s11_max_db over 23 to 25 GHz, k_min and b1_min over 1 to 60 GHz; writes hacvar.s2p and stability.csv |
+| noise | `noise_24g.txt` (one row at 24 GHz) and `noise_sweep.txt` (20 to 28 GHz): frequency, inoise_spectrum in V/sqrt(Hz) | nf_db at 24 GHz (source at 290 K); writes nf_sweep.csv |
+| power | `power.txt`: idd_mean, vdd_v, iref_a, one `name = number` line each | power_mw |
+| ring | `ring.txt`: time, v(xdut.xlna.xcore.x), v(xdut.xlna.xcore.b2), i(vkx), i(vkb), steps of at most 0.5 ps | ring_decay_ratio, ring_freq_ghz, ring_damping_per_ns, ring_kick_pp_mv; writes ring_poles.csv |
+
+Every deck writes with `wr_singlescale` and `wr_vecnames`, and its `run.log` must hold stderr
+as well as stdout. Any breach prints one message on stderr, no figure, and exits 1.
 
 ## Tools it needs
 
-- the IHP SG13G2 kit (`ihp-sg13g2` under `$PDK_ROOT`), with its xschem setup;
-- xschem (netlists the leaf cells) and ngspice (every bench);
-- `signoff`, the project's sign-off command: `signoff run signoff/hacvar.toml` judges every row of
-  the specification and the project's own rows at every corner, and the planted faults. Its last
-  line is the verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means all that failed is on
-  the pending list;
-- Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest; make and patch.
+- the IHP SG13G2 kit (`ihp-sg13g2` under `$PDK_ROOT`), with its xschem and Magic setup;
+- xschem (netlists the leaf cells), ngspice (every bench), Magic (draws and extracts the core)
+  and KLayout's Python module (the npn13G2 PCells, the GDS steps and the plot);
+- `signoff`, the project's sign-off command: `signoff run signoff/lna_core.toml` judges the drawn
+  core (DRC, LVS, extraction and its S21 at every corner), and `signoff run signoff/hacvar.toml`
+  judges every row of the specification and the project's own rows at every corner, and the
+  planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off;
+- Python 3 with numpy, scipy, scikit-rf, matplotlib, klayout and pytest; make and patch.
 
 ## Folders
 
 | folder | holds |
 |---|---|
 | `cells/` | leaf cells as xschem schematics and symbols, a reason beside every size |
-| `spice/` | the levels above (the macro, the Q = 15 inductor), nodesets, the operating-point block |
-| `benches/` | ngspice decks: sparams, noise, power, esd_ns, esd_ps, ring |
-| `hacvar/` | Python: sizing (`make size`), S-parameter and NF extraction, the benches' post steps, the penalty bench, plots |
-| `signoff/` | the sign-off configuration, the equal copy of the locked limits, the pending list |
+| `layout/` | the Magic script that draws lna_core, its PCell, GDS, extraction and plot steps |
+| `spice/` | the levels above (lna, the macro, the Q = 15 inductor), nodesets, the operating-point block |
+| `benches/` | ngspice decks: sparams, core, noise, power, esd_ns, esd_ps, ring |
+| `hacvar/` | Python: sizing (`make size`), S-parameter and NF extraction, the benches' post steps, the penalty bench, crossings, plots |
+| `signoff/` | the two sign-off configurations, the equal copies of the locked limits, the pending list |
 | `tests/` | pytest tests; `cases/` the inputs the project wrote, `faults/` the planted faults |
 | `notes/` | each design failure met: cause and fix |
 | `doc/` | plots and the design review's cases |
 
 ## Design review
 
-The plan's review found R1 to R13; each changed the plan. The cases of a second review are in
-`doc/design_review.rst`.
+The plan's review found R1 to R13, and its second round D1 to D5. Each changed the plan.
 
 | finding | covered by | status |
 |---|---|---|
-| R1 ESD rows unjudgeable in unpowered decks | esd_ns and esd_ps run unpowered at all four corners under `signoff run` (the rows carry the locked reason) | done: judged at all four corners in the run above |
-| R2 stale or mismatched ESD-free reference | the esd_penalty command bench re-sizes the reference inside each run at the product's netlist level; on a copy with another reference current the bench re-sized another reference (below) | done on schematics; drawing the reference waits for the drawn core (pending) |
-| R3 power sign, IREF counted twice, ramped start | power bench (sources on from the start, positive power_mw from -i(Vdd) plus IREF's own source); pytest on resistor loads checks sign and value | done |
-| R4 rail rises before the clamp wakes | CDD in esd_clamp; esd_ps prints the clamp gate at the rail peak (1.53 V at tt); planted fault cut_clamp_trigger fails esd_ps_vdd | done |
-| R5 JVGS's reverse stress at the PS pulse's fall | esd_ps prints vbe_rev_max; project row esd_ps_vbe at every corner; planted fault remove_jvgs fails esd_ns_vbe | done |
-| R6 JVGS sized for matching only | `make size` takes the least JVGS from a reduced NS pulse at cold (2 x Nx=2: 1.01 V, 1.97 mA per emitter); esd_ns at cold gives 1.04 V | done |
-| R7 JVT and JVB loading the match | `make size` holds them as a fixed shunt at RFIN (107 fF, 0.44 mS at tt) before the match | done on schematics |
-| R8 noise budget set at tt | `make size` evaluates NF at slow too (3.27 dB estimate); the noise bench at slow gives 3.27 dB | done on schematics |
-| R9 HBTs outside the model's valid range at cold | every powered bench prints Q1's and Q2's VBE, VCE and current per emitter; worst per corner in the table above | done: all inside at every corner |
-| R10 CB2's return inductance hides instability | B2R brought out, LW 50 pH at the level above, RDMP damps the arm; sparams at fast with LW; `doc/sparams_tt.png` plots K; the ring bench (second review) | open: K 0.76 at fast (pending) |
-| R11 silent transient operating point | nodesets in every powered deck; the post step rejects a log with the fallback message (pytest) | done |
-| R12 mirror mismatch | QREF two instances, Q1 five, reference a tenth of the branch; the three mismatch rows, 30 samples | done on schematics |
+| R1 ESD rows unjudgeable in unpowered decks | esd_ns and esd_ps run unpowered at all four corners under `signoff run` | done: judged at every corner in the run above |
+| R2 stale or mismatched ESD-free reference | the esd_penalty command bench re-sizes the reference inside each run | done, on the schematics (D3) |
+| R3 power sign, IREF counted twice, ramped start | power bench; pytest on resistor loads checks sign and value | done |
+| R4 rail rises before the clamp wakes | CDD in esd_clamp; esd_ps prints the clamp gate at the rail peak; fault cut_clamp_trigger fails esd_ps_vdd | done |
+| R5 JVGS's reverse stress at the PS pulse's fall | project row esd_ps_vbe at every corner; fault remove_jvgs fails esd_ns_vbe | done |
+| R6 JVGS sized for matching only | `make size` takes the least JVGS from a reduced NS pulse at cold, against CIN's upper bound | done |
+| R7 JVT and JVB loading the match | `make size` holds them as a fixed shunt at RFIN before the match | done |
+| R8 noise budget set at tt | `make size` holds targets at slow too; the noise bench at every corner | done |
+| R9 HBTs outside the model's valid range | every powered bench prints Q1's and Q2's VBE, VCE and current per emitter (table above) | done: inside at every corner |
+| R10 CB2's return inductance hides instability | LW at the lna level, never under 50 pH; RSH and Q2 of four; K at every corner on the extraction; ring bench | done at LW 50 pH; LW doubled misses (Crossings, pending) |
+| R11 silent transient operating point | nodesets in every powered bench deck; the post step rejects a transient fallback (pytest); the sizing deck uses rshunt instead (notes) | done |
+| R12 mirror mismatch | QREF two instances, Q1 four; the three mismatch rows, 30 samples | done |
 | R13 figures printed more than once | each bench prints each figure once; sweeps go to files | done |
+| D1 no room at slow for the drawing | LES at the lna level; corners closed with the K fix, S21 at slow at least 13 dB on the schematic's wire loads; wire loads at 0.5 and 1.5 times, LW and LES doubled (Crossings) | done, but for LW and LES doubled (pending) |
+| D2 input-to-output coupling pulls K under 1 near 1 GHz | coupling capacitors in the wire loads; ROUT; 8 um separation in the drawing, which the script checks; K from 1 GHz at every corner on the extraction | done |
+| D3 the penalty bench cannot run on the extraction | the bench reads the schematics whatever level the rows get, says so, and stops on a missing device; `tests/test_penalty.py` feeds it a netlist without CIN | done |
+| D4 a model that misses or cannot fail | the model bench | not built (pending) |
+| D5 remove_jvgs not caught once drawn | the fault patches the schematic and the layout script and builds with `make netlist extract`; the layout fault jvgs_strap_open fails LVS in `signoff/lna_core.toml` | done: both caught in the run above |
 
-R2's second check: on a copy with the reference current at 0.8 mA instead of 0.65 mA, `signoff
-sim signoff/hacvar.toml esd_penalty --corner tt` (2026-12-22, commit 7554112's sources) re-sized
-another reference: NF 1.63 dB, S21 14.54 dB, S11 -12.0 dB (1915 runs, converged), against
-1.62 dB, 13.34 dB and -12.0 dB at 0.65 mA; the penalty read 0.46 dB.
+The cases of the second review as the project ran them are in `doc/design_review.rst`.
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built yet, each with its best figure and reason;
-CI prints it. Not built yet: the drawn and extracted core (`make layout extract`) and the
-Verilog-A model with its check (`make model-check`). The clamp's power-up test has a listed miss
+`signoff/pending` lists what is not met or not built yet, each with its best figure and reason,
+and CI prints it. The Verilog-A model and its check (`make model-check`) are not built. The LW
+and LES doubled crossing misses K. The clamp's power-up test has a listed miss
 (`tests/test_esd_clamp.py`).
