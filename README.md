@@ -181,14 +181,14 @@ With lna_core's extraction:
 | fast_lw_les_x2 | 18.62 | -9.596 | -0.3701 | 0.04191 | 1.447 |  |  |
 | slow_lw_les_x2 | 14.37 | -14.81 | 0.3074 | 0.2163 | 3.319 |  |  |
 
-Every case holds every row but one. With LW and LES both doubled (100 pH and 20 pH), K falls
-under 1 at fast and at slow, on the schematic and on the extraction. The drawn straps are
-estimated at 3.0 pH and 2.2 pH, far under the floors, so the floors hold every corner, but the
-ground beyond the B2R pin belongs to the level above. A base network that holds K at 1.05 with
-LW doubled was searched by the sizing script (CB2 0.19 pF, RDMP 16 ohm) and left S21 at slow at
-12.2 dB, under the 13 dB corner target. The case stays on the pending list, and users must keep
-CB2's return under 100 pH. The other thin case is S11 at fast with every wire load halved
-(-8.24 dB against -8 dB).
+Every case holds every row but one. With LW and LES both doubled (100 pH and 20 pH), K falls under
+1 at fast and at slow, on the schematic and on the extraction. The drawn straps are estimated at
+3.0 pH and 2.2 pH, far under the floors, so the floors hold every corner, but the ground beyond
+the B2R pin belongs to the level above. Three attempts at a base network that holds K with LW
+doubled (notes) left S21 at slow at 12.2 dB (8.5 mA) and 12.7 dB (10.5 mA, more power than the
+mismatch row allows), under the 13 dB corner target. The case stays on the pending list, and users
+must keep CB2's return under 100 pH. The other thin case is S11 at fast with every wire load
+halved (-8.24 dB against -8 dB).
 
 ## Running it
 
@@ -258,7 +258,7 @@ The plan's review found R1 to R13, and its second round D1 to D5. Each changed t
 | R8 noise budget set at tt | `make size` holds targets at slow too; the noise bench at every corner | done |
 | R9 HBTs outside the model's valid range | every powered bench prints Q1's and Q2's VBE, VCE and current per emitter (table above) | done: inside at every corner |
 | R10 CB2's return inductance hides instability | LW at the lna level, never under 50 pH; RSH and Q2 of four; K at every corner on the extraction; ring bench | done at LW 50 pH; LW doubled misses (Crossings, pending) |
-| R11 silent transient operating point | nodesets in every powered bench deck; the post step rejects a transient fallback (pytest); the sizing deck uses rshunt instead (notes) | done |
+| R11 silent transient operating point | nodesets and rshunt in every powered bench deck; the post step rejects a transient fallback (pytest); the sizing deck has rshunt without nodesets (notes) | done |
 | R12 mirror mismatch | QREF two instances, Q1 four; the three mismatch rows, 30 samples | done |
 | R13 figures printed more than once | each bench prints each figure once; sweeps go to files | done |
 | D1 no room at slow for the drawing | LES at the lna level; corners closed with the K fix, S21 at slow at least 13 dB on the schematic's wire loads; wire loads at 0.5 and 1.5 times, LW and LES doubled (Crossings) | done, but for LW and LES doubled (pending) |

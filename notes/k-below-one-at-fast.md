@@ -26,8 +26,17 @@ The S21 that RSH costs was bought back with current (6.5 to 8.5 mA in Q1, about 
 figures of the closed corners are in the README, each with its run.
 
 **Open: LW doubled.** With LW and LES doubled (100 pH and 20 pH) K falls under 1 again at fast
-and at slow (make crossings). One attempt to hold it: the sizing search with CB2 and RDMP free
-and a fourth corner, fast with LW doubled, held to K 1.05. It ended with CB2 0.19 pF and RDMP
-16 ohm, K 1.05 there, and S21 at slow 12.2 dB, under the 13 dB corner target, at the same 8.5
-mA. The design keeps the larger CB2, which holds every corner at LW's floor of 50 pH, and the
-case stands on the pending list.
+and at slow (make crossings). Three attempts to hold it, all on the schematic with its wire loads
+(2026-12-22, runs outside the repository's CI):
+1. A sweep on the product's sizes at fast with LW at 100 pH: RSH near 1 kohm, RDMP 5 to 60 um
+   wide, CB2 8 to 20 um square. K ranged from -0.92 to 1.47; the settings with K above 1 (CB2 of
+   10.5 um or less) left S21 at slow 10.5 to 12.2 dB before re-matching.
+2. The sizing search with CB2 and RDMP free and a fourth corner, fast with LW doubled, held to K
+   1.05, at 8.5 mA: K 1.05 there, CB2 0.19 pF, RDMP 16 ohm, and S21 at slow 12.2 dB.
+3. The same search at 10.5 mA (about 17 mW, which the 30-sample power row would not hold, since
+   its samples reach 13 % over the nominal): S21 at slow 12.7 dB.
+
+A base network robust to a doubled LW costs 1 to 1.5 dB of S21 at slow, which the 13 dB corner
+target and the power limit do not leave. The design keeps the larger CB2, which holds every
+corner at LW's floor of 50 pH (the drawn return is estimated at 3.0 pH), and the case stands on
+the pending list. Users must keep CB2's return under 100 pH.
