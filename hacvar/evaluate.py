@@ -1,11 +1,4 @@
-"""One small-signal evaluation of a sized LNA: operating point, S-parameters and NF at a few frequencies.
-
-The sizing script and the ESD-penalty bench call this; it writes the deck, runs
-ngspice on the kit's models and returns the figures. Its S-parameters come from
-two AC sweeps with each port driven in turn, and its NF from .noise with
-noiseless 50 ohm terminations and the source's noise at 290 K, as in the
-benches (hacvar.rf holds the equations).
-"""
+"""One small-signal evaluation of a sized LNA: operating point, S-parameters and NF at 24 GHz."""
 
 import math
 import re

@@ -1,9 +1,4 @@
-"""Running ngspice on the kit's models, for the sizing script and the command benches.
-
-A run is one deck in one folder, one thread, and its log. Any ngspice error, a
-missing output or a transient operating-point fallback raises SimulationError:
-nothing that failed is ever read as a figure.
-"""
+"""Running ngspice on the kit's models, one deck a folder; any failure raises SimulationError."""
 
 import os
 import re

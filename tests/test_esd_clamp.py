@@ -1,20 +1,4 @@
-"""esd_clamp: the RC-inverter-triggered supply clamp with its rail capacitor.
-
-Netlists cells/esd_clamp.sch with xschem into a temporary folder, wraps it as
-a subcircuit and runs the jig decks of tests/cases/clamp_*.sp in ngspice:
-
-  clamp_ps    the PS event (0.5 A into the RF pad through diodevdd_4kv,
-              macro unpowered): VDD rail peak, clamp gate at the peak and
-              at 1.5 ns, at tt and at the slow, cold and fast corners
-  clamp_hold  the same event with the flat stretched: how long the trigger
-              holds the clamp gate above threshold
-  clamp_ramp  a 1 us power-up to 1.58 V: the clamp must not fire
-  clamp_leak  steady 1.58 V: supply current at 27 C and 125 C
-  clamp_vth   the clamp unit's threshold (the model's own vth)
-
-A check that cannot run fails: a missing tool or file, an ngspice error or a
-value that does not parse raises.
-"""
+"""esd_clamp on its own jig decks (tests/cases/clamp_*.sp): the PS event, hold time, power-up, leakage, threshold."""
 
 import os
 import re

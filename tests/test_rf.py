@@ -1,31 +1,4 @@
-"""hacvar.rf and the post step (python3 -m hacvar.post BENCH) on networks whose answer is known.
-
-Every test runs the decks it needs from tests/cases/ with ngspice in a
-temporary folder of its own (a .spiceinit there sets one thread), with stdout
-and stderr both captured into run.log, as hacvar.rf's contract asks; then it
-runs the post step with SIGNOFF_DIR set to that folder, or calls hacvar.rf
-directly.
-
-  pad           rf_pad6_*.cir, a 50 ohm pi pad of voltage loss L = 2: S21 and
-                S12 = -20 log10 2, S11 and S22 nil, K = (L^2 + L^-2) / 2,
-                B1 = 1 - L^-4; NF = 1 + (L^2 - 1) T / 290 K at the simulation
-                temperature T (the loss, 6.02 dB, at 290 K; more at 400 K,
-                where the pad is hotter than the 290 K source)
-  swap          rf_asym_fwd.cir and rf_asym_rev.cir, an asymmetric network
-                and its reverse: S11 <-> S22 and S21 <-> S12
-  ngspice .sp   rf_asym_ngsp.cir, ngspice's own S-parameter analysis of the
-                same network on the same grid
-  power         power_rload.cir, 1.5 V into 150 ohm and 0.5 mA of iref:
-                15.75 mW; power_negvdd.cir and power_light_flipped.cir carry
-                a wrong sign and must fail
-  run.log       log_optran_latch.cir falls back to a transient operating
-                point and must fail; power_rload.cir's clean log passes
-  strict        a truncated file, a NaN, a missing file or a short grid (each
-                made from a good run in its temporary folder) must fail
-
-A check that cannot run fails: a missing tool or file, an ngspice error, a
-time-out or a line of the post step's output that does not parse.
-"""
+"""The S-parameter, noise-figure and power extraction against cases with known answers."""
 
 from __future__ import annotations
 

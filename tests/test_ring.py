@@ -1,24 +1,4 @@
-"""The ring bench's post step (python3 -m hacvar.post ring) on a tank whose answer is known.
-
-benches/ring.sp runs as it stands, but with the macro replaced by a parallel
-RLC tank on X (100 fF, 25.33 pH: 100 GHz; B2 joined to it through 1 ohm and
-1 fF; X and B2 inner nets of xcore, as the deck probes them) whose resistor R sets the decay rate sigma = -1 / (2 R C): R = 2.5 kohm
-decays at 1.98 /ns, R = -2.5 kohm grows at the same rate.  The operating
-point and nodeset includes, which name the macro's transistors, are left out.
-Each deck runs with ngspice in a temporary folder of its own (a .spiceinit
-there sets one thread), stdout and stderr both into run.log; then the post
-step runs with SIGNOFF_DIR set to that folder.
-
-  decay     ring_decay_ratio = exp(sigma 1.395 ns) within 5 %, and
-            ring_damping_per_ns and ring_freq_ghz within 2 % of the tank's
-  growth    the same tank with -R: the same, the ratio above 10, the damping negative
-  strict    a missing record, a truncated row, a NaN, a wrong header, a step
-            over 0.5 ps, an error in run.log or a kick that is missing (each
-            made from a good run) must exit 1 and print no figure
-
-A check that cannot run fails: a missing tool or file, an ngspice error, a
-time-out or a line of the post step's output that does not parse.
-"""
+"""The ring bench's post step on a tank of known decay, and its strict reading of the record."""
 
 from __future__ import annotations
 

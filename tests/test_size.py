@@ -1,19 +1,4 @@
-"""The product holds the sizes that `make size` chose.
-
-Reads build/size/sizes.json (written by `make size`; `make test` runs it first), the schematic's
-netlist build/netlist/lna_core.spice (`make netlist`) and the level above, spice/hacvar.spice.
-
-  core      every device that hacvar.core writes for the chosen sizes is in the schematic's
-            netlist, on the same nets, with the same model, each number (w, l, Nx, m) within
-            1 % (the schematic rounds to three or four figures); and the netlist has no device
-            that the writer does not
-  above     LG, LE and LD in spice/hacvar.spice within 1 % of the chosen ones, LW and the
-            reference current equal within 0.1 %
-  catches   the comparison finds a CIN of another size, a device on another net and a device
-            the writer does not have (each made from the schematic's own netlist)
-
-A missing file fails: the test never passes on nothing.
-"""
+"""The product holds the sizes that make size chose (schematic and levels above)."""
 
 from __future__ import annotations
 
