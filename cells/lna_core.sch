@@ -105,7 +105,7 @@ C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=COUT model=cap_cmim w=9.83e-06 l=9.
 C {lab_pin.sym} 300 570 0 1 {name=lc21 lab=C2}
 C {lab_pin.sym} 300 630 0 1 {name=lc22 lab=RFOUT}
 T {CB2 14.1 x 14.1 um (about 0.3 pF): its series resonance with LW (50 pH) lies above 40 GHz,
-so Q2's base stays capacitive over most of the sweep and K stays above 1.5 (R10)} 460 480 0 0 0.2 0.2 {}
+so Q2's base stays capacitive over most of the sweep; with RSH and Q2 of four, K holds above 1.4 at fast (R10)} 460 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=CB2 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 570 0 1 {name=lc31 lab=B2D}
 C {lab_pin.sym} 500 630 0 1 {name=lc32 lab=B2R}

@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import post, rf, spice
+from .penalty import NetlistError, read_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = Path("build/crossings")
@@ -32,9 +33,7 @@ def cells(loads, netlists, extracted=None):
     text = ""
     for cell in ("lna_core", "esd_clamp"):
         path = Path(extracted) if extracted and cell == "lna_core" else Path(netlists, f"{cell}.spice")
-        body = path.read_text()
-        body = body.replace("**.subckt", ".subckt").replace("**.ends", ".ends")
-        body = re.sub(r"(?m)^\.end\s*$", "", body)
+        body = read_cell(path, cell)
         body = re.sub(r"(?im)^(x\S+\s+\S+\s+\S+\s+cparasitic\s+C=)(\S+)",
                       lambda m: f"{m[1]}{spice.number(m[2]) * loads:.4g}", body)
         text += body
@@ -91,6 +90,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, rf.ContractError, KeyError) as error:
+    except (spice.SimulationError, rf.ContractError, NetlistError, KeyError) as error:
         print(f"make crossings: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import size, spice
 from .core import CMIM_F_PER_M2, ESD_DEVICES, WIRE_LOADS, cmim_side, rppd_length, rppd_ohms, rppd_width
-from .evaluate import IND_Q15, simulate
+from .evaluate import IND_Q15, simulate, top
 
 ROOT = Path(__file__).resolve().parent.parent
 HACVAR = ROOT / "spice" / "hacvar.spice"
@@ -162,13 +162,6 @@ def reference_core(reference, t):
     return "\n".join(lines) + "\n"
 
 
-def reference_top(t):
-    return "\n".join([".subckt hacvar_eval RFIN RFOUT VDD VSS IREF",
-                      "xcore RFIN G E1 C2 RFOUT IREF B2R VDD VSS lna_ref",
-                      f"xlg RFIN G ind_q15 L={t['lg']:.6g}", f"LES E1 E1S {t['les']:.6g}", f"xle E1S VSS ind_q15 L={t['le']:.6g}",
-                      f"xld VDD C2 ind_q15 L={t['ld']:.6g}", f"LW B2R VSS {t['lw']:.6g}", ".ends hacvar_eval", ""])
-
-
 # the product's level above
 
 def level_above():
@@ -213,7 +206,7 @@ def main():
     rsh = parameters(devices(core)["XRSH"])
     start = dict(size.DEFAULTS, **above, cin=cin, cout=cout, cex=40e-15,
                  rsh=rppd_ohms(spice.number(rsh["l"]), spice.number(rsh["w"])))
-    build = lambda t: reference_core(reference, t) + IND_Q15.read_text() + reference_top(t)
+    build = lambda t: reference_core(reference, t) + IND_Q15.read_text() + top(t, core_name="lna_ref")
     ref, fig, how = size.match(start, header, vdd, folder / "reference", esd=False, build=build, evaluations=REF_EVALUATIONS, restarts=REF_ROUNDS,
                                floor=dict(s21_db=S21_LIMIT + 0.5, s11_db=S11_LIMIT - 0.5))
     (folder / "reference.spice").write_text(build(ref))
