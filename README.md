@@ -135,11 +135,12 @@ extracts under it. The pairs that carry none are the bias nets A and IREF (up to
 2.3 fF and 1.2 fF to B1), VDD, and CB2's own plates B2D and B2R (3.5 fF across CB2, 4.9 fF from B2R
 to VSS).
 
-The extraction sees no inductance, so the straps that carry RF current have their own
-inductors at the lna level, each with its estimate beside it in `spice/lna.spice`. Q1's emitter
-plate (TopMetal1, 16.8 um long and 82 um wide) comes to about 2.2 pH with its via stacks, under
-LES's floor of 10 pH. CB2's return to B2R (Metal5, 12.4 um long and 15.3 um wide) comes to 3.0
-pH, under LW's floor of 50 pH. Both stay at their floors.
+The extraction sees no inductance, so the straps that carry RF current have their own inductors at
+the lna level. The strip sizes are those that `make layout` prints for the drawn core
+(`build/layout/magic.log`), and each partial-inductance estimate is worked beside its value in
+`spice/lna.spice`. Q1's emitter plate (TopMetal1, 16.8 um long and 82 um wide) comes to about 2.2
+pH with its via stacks, under LES's floor of 10 pH. CB2's return to B2R (Metal5, 12.4 um long and
+15.3 um wide) comes to 3.0 pH, under LW's floor of 50 pH. Both stay at their floors.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
