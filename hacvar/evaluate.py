@@ -1,7 +1,6 @@
 """One small-signal evaluation of a sized LNA: operating point, S-parameters and NF at 24 GHz."""
 
 import math
-import re
 from pathlib import Path
 
 import numpy as np

@@ -12,7 +12,7 @@ from scipy.optimize import minimize
 
 from . import spice
 from .core import core
-from .evaluate import IND_Q15, K_BOLTZMANN, evaluate, simulate, top
+from .evaluate import IND_Q15, K_BOLTZMANN, simulate, top
 
 OUT = Path("build/size")
 
