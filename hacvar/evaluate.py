@@ -6,7 +6,6 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .core import core
 
 IND_Q15 = Path(__file__).resolve().parent.parent / "spice" / "ind_q15.spice"
 
@@ -69,11 +68,6 @@ print inoise_spectrum
 def _read(path):
     data = np.loadtxt(path, skiprows=1)
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
-
-
-def evaluate(s, header, vdd, folder, esd=True, name="eval", **sweep):
-    """Figures of one sizing: idd, node voltages, S-parameters on the grid, NF at 24 GHz."""
-    return simulate(core(s, esd=esd) + IND_Q15.read_text() + top(s), s["iref"], header, vdd, folder, name=name, **sweep)
 
 
 def simulate(circuit, iref, header, vdd, folder, name="eval", **sweep):
