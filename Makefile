@@ -1,9 +1,11 @@
 # hacvar: netlists, sizing, benches and sign-off.
 #   make               netlist, size, every bench at tt, then the table of results
-#   make test          make size, the drawn core and its extraction, the tests, then signoff run of both configurations
+#   make test          make size, the drawn core and its extraction, the model, the tests, then signoff run of both configurations
 #   make sparams CORNER=slow   one bench at one corner (tt, slow, cold, fast; default tt)
 #   make layout extract   Magic draws lna_core; the project's extracted netlist
 #   make crossings     outside CI: the shortest benches at the crossings of the ranges
+#   make model         OpenVAF compiles model/hacvar.va; make model-check CORNER=slow fits and checks it
+#   make linearity     outside CI: IIP3 and P1dB from 20 to 28 GHz on the model at tt, slow and fast
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -75,11 +77,15 @@ table:
 	@set -- build/signoff/hacvar.sim.*/spec/table.md; [ -e "$$1" ] || { echo "make: no bench has run yet" >&2; exit 1; }; \
 	  head -n 2 "$$1"; for f in "$$@"; do tail -n +3 "$$f"; done
 
-plots: netlist
+# the datasheet's plots: sparams and noise at every corner, the ESD pulses at tt, each run in its own folder
+plots: netlist extract
+	@for b in sparams noise; do for c in $(CORNERS); do \
+	  $(SIM) $$b --corner $$c --samples 0 --out build/plots/$$b.$$c >/dev/null || exit 1; done; done
+	@for b in esd_ns esd_ps; do $(SIM) $$b --corner tt --out build/plots/$$b.tt >/dev/null || exit 1; done
 	$(PYTHON) -m hacvar.plots
 
 # every configuration is run, and the first failure sets the exit status
-test: netlist size extract
+test: netlist size extract model
 	$(PYTHON) -m pytest -q tests; rc=$$?; [ $$rc -eq 0 ] || exit $$rc
 	status=0; for config in signoff/lna_core.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
@@ -93,7 +99,22 @@ PYTHON_EXE ?= $(PYTHON)
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LVS_NETLIST := build/netlist/lvs/lna_core.spice
 
-.PHONY: layout extract layout-plot
+.PHONY: layout extract layout-plot model model-check linearity
+
+# The Verilog-A model: compiled by OpenVAF; the model bench fits it to the transistors at one corner
+model: build/model/hacvar.osdi
+
+build/model/hacvar.osdi: model/hacvar.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+model-check: netlist extract model
+	$(SIM) model --corner $(CORNER)
+
+# outside CI: the model bench at tt, slow and fast, then the model's IIP3 and P1dB across the band (hacvar.linearity)
+linearity: netlist extract model
+	@for c in tt slow fast; do $(SIM) model --corner $$c --out build/linearity/fit.$$c >/dev/null || exit 1; done
+	$(PYTHON) -m hacvar.linearity
 
 layout:
 	@mkdir -p build/layout

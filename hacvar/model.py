@@ -1,0 +1,296 @@
+"""The model command bench: fit the Verilog-A two-port to the transistors at one corner, then simulate both.
+
+At the corner that signoff gives, the transistors ($SIGNOFF_NETLIST: the extracted core and the clamp's
+schematic, under the product's levels above) run an AC bench over 20 to 28 GHz with the input noise at
+24 GHz, and a two-tone transient at two powers. The full Y matrix (from the whole S matrix) is vector-fitted,
+the noise current is sized from NF, and c3, the cubic of the forward current, from the intercept. The
+compiled model then runs in the same AC and two-tone benches; s21_diff_db is the model's simulated S21 at
+24 GHz minus the transistors', and iip3_dbm the model's simulated intercept. Any failed simulation, fit or
+check exits non-zero.
+"""
+
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import rf, spice, twotone, vfit
+from .evaluate import IND_Q15
+from .penalty import level_above, product_top
+
+ROOT = Path(__file__).resolve().parent.parent
+VA = ROOT / "model" / "hacvar.va"
+OSDI = ROOT / "build" / "model" / "hacvar.osdi"
+
+F0 = 24e9
+FIT_BAND = (19e9, 29e9, 101)  # Hz: 100 MHz apart, 24 GHz among them
+PAIRS = 2  # pole pairs shared by the four entries: over 20 to 28 GHz the fit misses by at most 0.2% (tt)
+FIT_TOLERANCE = 0.01  # worst error of an entry over the band, against that entry's largest value
+# two tones 400 MHz apart about 24 GHz; a 5 ns window holds two beats, after 1 ns for the tuned
+# networks to settle (the bias holds: the operating point is solved first)
+F1, F2 = 23.8e9, 24.2e9
+T_SETTLE, T_STOP, T_STEP = 1e-9, 6e-9, 0.5e-12
+# per tone, available: IM3 some 50 dB down at -25 dBm, and -30 dBm checks that it falls 3 dB for each dB
+PIN_DBM, PIN_CHECK_DBM = -25.0, -30.0
+SLOPE_TOLERANCE_DB = 1.0  # the intercepts read at the two powers may differ by this much
+# the model's simulated intercept is trimmed to the transistors' within this, in at most this many two-tone runs
+IIP3_MATCH_DB, MODEL_TONE_RUNS = 0.1, 4
+# with ngspice's default reltol of 1e-3 the -30 dBm products read up to 10 dB off; 1e-5 agrees with 1e-6
+TRAN_OPTIONS = ".option reltol=1e-5"
+NODESETS = (ROOT / "spice" / "nodesets.spice").read_text()
+TRANSISTORS_DUT = "xdut rfin rfout vdd 0 iref hacvar"
+MODEL_DUT = "ndut rfin rfout vdd 0 iref hacvar_fit"
+MODEL_NAME = "hacvar_fit"
+
+
+class ModelError(RuntimeError):
+    """A fit or a check of the model bench failed."""
+
+
+# the benches: one text for the transistors and for the model, which differ in the device under test
+
+def ac_deck(header, circuit, dut, vdd, iref, extra=""):
+    """Both ports driven in turn over the fit band, and the input-referred noise at 24 GHz."""
+    lo, hi, points = FIT_BAND
+    return f"""* hacvar model bench: AC from {lo:.3g} to {hi:.3g} Hz and noise at 24 GHz
+{header}
+{circuit}
+Vdd vdd 0 dc {vdd}
+Iref 0 iref dc {iref:.6g}
+vp1 ep1 0 dc 0 ac 1
+rp1 ep1 rfin 50 noisy=0
+vp2 ep2 0 dc 0 ac 0
+rp2 ep2 rfout 50 noisy=0
+{dut}
+{extra}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let idd_a = -i(vdd)
+let viref_v = v(iref)
+print idd_a viref_v
+ac lin {points} {lo:.6g} {hi:.6g}
+wrdata sp_port1.txt v(rfin) v(rfout)
+alter vp1 acmag=0
+alter vp2 acmag=1
+ac lin {points} {lo:.6g} {hi:.6g}
+wrdata sp_port2.txt v(rfin) v(rfout)
+alter vp1 acmag=1
+alter vp2 acmag=0
+noise v(rfout) vp1 lin 1 {F0:.6g} {F0:.6g}
+print inoise_spectrum
+.endc
+"""
+
+
+def tone_deck(header, circuit, dut, vdd, iref, pin_dbm, extra="", f1=F1, f2=F2, t_stop=T_STOP, t_step=T_STEP):
+    """Two tones of pin_dbm each (available) from a 50 ohm source, into a 50 ohm load."""
+    emf = twotone.emf_for(pin_dbm)
+    return f"""* hacvar model bench: two tones of {pin_dbm:g} dBm at {f1:.6g} and {f2:.6g} Hz
+{header}
+{circuit}
+Vdd vdd 0 dc {vdd}
+Iref 0 iref dc {iref:.6g}
+vt1 ep1 em dc 0 sin(0 {emf:.9g} {f1:.9g})
+vt2 em 0 dc 0 sin(0 {emf:.9g} {f2:.9g})
+rp1 ep1 rfin 50
+rp2 rfout 0 50
+{dut}
+{extra}
+{TRAN_OPTIONS}
+.control
+set wr_singlescale
+set wr_vecnames
+tran {t_step:.6g} {t_stop:.6g} 0 {t_step:.6g}
+wrdata tones.txt v(rfin) v(rfout)
+.endc
+"""
+
+
+def osdi_control(osdi):
+    return f".control\npre_osdi {osdi}\n.endc\n"
+
+
+def model_card(params, name=MODEL_NAME):
+    """A .model line for the compiled module (no parentheses: ngspice then drops the first parameter)."""
+    words = [f"+ {key}={value:.12g}" for key, value in params.items()]
+    return "\n".join([f".model {name} hacvar"] + words) + "\n"
+
+
+def transistors_circuit(netlist):
+    """The macro as the product's levels above build it, on the given cells (core and clamp)."""
+    return netlist + IND_Q15.read_text() + product_top()
+
+
+# running and reading
+
+def run_ac(folder, header, circuit, dut, vdd, iref, extra=""):
+    """{f, S, nf_db, idd_a, viref_v} of one AC bench run."""
+    log = spice.run(ac_deck(header, circuit, dut, vdd, iref, extra), folder, "ac")
+    values = spice.printed(log)
+    for name in ("inoise_spectrum", "idd_a", "viref_v"):
+        if name not in values or not math.isfinite(values[name]):
+            raise ModelError(f"{folder}: the AC bench printed no {name}")
+    f, va = rf.read_wrdata(Path(folder) / "sp_port1.txt", rf.SP_VECTORS, complex_=True)
+    f2, vb = rf.read_wrdata(Path(folder) / "sp_port2.txt", rf.SP_VECTORS, complex_=True)
+    if len(f) != FIT_BAND[2] or np.any(f != f2):
+        raise ModelError(f"{folder}: the AC bench wrote {len(f)} and {len(f2)} points, not {FIT_BAND[2]}")
+    S = rf.sparams_from_ports(va, vb)
+    nf = float(10 * math.log10(rf.noise_factor(values["inoise_spectrum"])))
+    return dict(f=f, S=S, nf_db=nf, idd_a=values["idd_a"], viref_v=values["viref_v"])
+
+
+def run_tones(folder, header, circuit, dut, vdd, iref, pin_dbm, extra="", f1=F1, f2=F2):
+    """The two-tone figures of one transient: phasors at the ports, and the intercept of each side."""
+    spice.run(tone_deck(header, circuit, dut, vdd, iref, pin_dbm, extra, f1, f2), folder, "tones")
+    t, (v1, v2) = twotone.read_tran(Path(folder) / "tones.txt")
+    freqs = twotone.products(f1, f2)
+    p1 = twotone.phasors(t, v1, freqs, T_SETTLE, T_STOP)
+    p2 = twotone.phasors(t, v2, freqs, T_SETTLE, T_STOP)
+    intercept = twotone.iip3(pin_dbm, abs(p2["f1"]), abs(p2["f2"]), abs(p2["im3_lo"]), abs(p2["im3_hi"]))
+    return dict(intercept, pin_dbm=pin_dbm, v1=p1, v2=p2)
+
+
+def s21_db(f, S):
+    return float(rf.db20(rf.value_at(f, S[:, 1, 0], F0)))
+
+
+# the fit
+
+def parameters(f, S, nf_db, idd_a, viref_v, iref):
+    """The model's linear, noise and supply parameters from the transistors' AC bench (c3 comes later)."""
+    Y = vfit.s_to_y(S)
+    poles, coef = vfit.fit(f, Y, F0, PAIRS)
+    miss = np.abs(vfit.evaluate(f, poles, coef, F0) - Y).reshape(len(f), 4)
+    worst = float(np.max(miss.max(axis=0) / np.abs(Y).reshape(len(f), 4).max(axis=0)))
+    if worst > FIT_TOLERANCE:
+        raise ModelError(f"the Y fit misses an entry by {worst:.2%} of its largest value (at most {FIT_TOLERANCE:.0%})")
+    natural = vfit.terminated_poles(poles, coef)
+    if np.any(natural.real >= 0):
+        raise ModelError(f"the fitted two-port on 50 ohm has a natural frequency at {natural[natural.real >= 0][0]:.4g} (unstable)")
+    p = dict(f0=F0)
+    for k, pole in enumerate(poles, start=1):
+        p[f"p{k}_re"], p[f"p{k}_im"] = pole.real, pole.imag
+    for row, entry in zip(coef, ("y11", "y12", "y21", "y22")):
+        for k in range(PAIRS):
+            p[f"{entry}_a{k + 1}"], p[f"{entry}_b{k + 1}"] = row[2 * k], row[2 * k + 1]
+        p[f"{entry}_d"], p[f"{entry}_e"] = row[2 * PAIRS], row[2 * PAIRS + 1]
+    p["c3"] = 0.0
+    p["sn"] = noise_current(vfit.evaluate([F0], poles, coef, F0)[0], nf_db)
+    p["idd"] = idd_a
+    p["riref"] = viref_v / iref
+    return p, worst
+
+
+def forward_admittance(params, f):
+    """Y21 (S) of a model card's parameters at frequency f."""
+    s = np.array([1j * f / params["f0"]])
+    poles = [complex(params[f"p{k}_re"], params[f"p{k}_im"]) for k in range(1, PAIRS + 1)]
+    row = [params[f"y21_{part}{k}"] for k in range(1, PAIRS + 1) for part in "ab"] + [params["y21_d"], params["y21_e"]]
+    X = np.column_stack([vfit.basis(s, poles), np.ones(1), s])
+    return complex((X @ np.array(row))[0])
+
+
+def noise_current(Y, nf_db, r=rf.R0):
+    """The white output noise current (A^2/Hz) that gives a two-port of admittance Y this NF between r and r.
+
+    With both ports on 1/r, Z = (Y + I/r)^-1: the source's noise current 4 k T0 / r reaches the output through
+    Z21 and the model's own current through Z22, so (F - 1) = Sn |Z22|^2 / (4 k T0 / r |Z21|^2).
+    """
+    Z = np.linalg.inv(np.asarray(Y) + np.eye(2) / r)
+    excess = 10 ** (nf_db / 10) - 1
+    if not excess >= 0:
+        raise ModelError(f"NF of {nf_db} dB is negative")
+    return float(excess * 4 * rf.K_BOLTZMANN * rf.T0 / r * abs(Z[1, 0]) ** 2 / abs(Z[1, 1]) ** 2)
+
+
+def level_of(netlist):
+    """What $SIGNOFF_NETLIST holds for lna_core, from the comment that signoff writes above each cell."""
+    head = netlist[:netlist.lower().find(".subckt lna_core")] if ".subckt lna_core" in netlist.lower() else ""
+    if not head:
+        raise ModelError("$SIGNOFF_NETLIST holds no lna_core")
+    return "extracted" if "lna_core, extracted" in head else "schematic"
+
+
+def check_osdi(osdi=OSDI, va=VA):
+    if not osdi.is_file():
+        raise ModelError(f"no compiled model {osdi}: run make model")
+    if osdi.stat().st_mtime < va.stat().st_mtime:
+        raise ModelError(f"{osdi} is older than {va}: run make model")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    iref = level_above()["iref"]
+    check_osdi()
+    level = level_of(netlist)
+    transistors = transistors_circuit(netlist)
+
+    ac = run_ac(folder / "transistors_ac", header, transistors, TRANSISTORS_DUT, vdd, iref, NODESETS)
+    tones = run_tones(folder / "transistors_tones", header, transistors, TRANSISTORS_DUT, vdd, iref, PIN_DBM, NODESETS)
+    check = run_tones(folder / "transistors_tones_check", header, transistors, TRANSISTORS_DUT, vdd, iref, PIN_CHECK_DBM, NODESETS)
+    if abs(check["iip3_dbm"] - tones["iip3_dbm"]) > SLOPE_TOLERANCE_DB:
+        raise ModelError(f"the transistors' intercept reads {tones['iip3_dbm']:.2f} dBm at {PIN_DBM:g} dBm and "
+                         f"{check['iip3_dbm']:.2f} dBm at {PIN_CHECK_DBM:g} dBm: the products are not third-order")
+
+    params, fit_miss = parameters(ac["f"], ac["S"], ac["nf_db"], ac["idd_a"], ac["viref_v"], iref)
+    worst_tone, f_tone = ("f1", F1) if tones["worst"] == "lo" else ("f2", F2)
+    i_forward = abs(forward_admittance(params, f_tone)) * abs(tones["v1"][worst_tone])
+    params["c3"] = twotone.cubic_for_intercept(i_forward, PIN_DBM, tones["iip3_dbm"])
+
+    # c3 from the transistors' intercept; then the model's own two-tone run sets its sign and trims its size,
+    # since the model's product leaves at the output port where the transistors' passes their own path from Q1
+    model = osdi_control(OSDI)
+    for attempt in range(MODEL_TONE_RUNS):
+        card = model_card(params)
+        mt = run_tones(folder / f"model_tones_{attempt + 1}", header, card, MODEL_DUT, vdd, iref, PIN_DBM, model)
+        side = "im3_" + tones["worst"]
+        if (tones["v2"][side] / mt["v2"][side]).real < 0:
+            params["c3"] = -params["c3"]  # the model's product must lie within 90 degrees of the transistors'
+            continue
+        miss = mt["iip3_dbm"] - tones["iip3_dbm"]
+        if abs(miss) <= IIP3_MATCH_DB:
+            break
+        params["c3"] *= 10 ** (miss / 10)  # the intercept's power goes as 1 / |c3|
+    else:
+        raise ModelError(f"after {MODEL_TONE_RUNS} two-tone runs the model's intercept is {mt['iip3_dbm']:.2f} dBm "
+                         f"against the transistors' {tones['iip3_dbm']:.2f} dBm")
+    ma = run_ac(folder / "model_ac", header, card, MODEL_DUT, vdd, iref, model)
+    (folder / "hacvar_fit.lib").write_text(f"* hacvar's model card at corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
+                                            f"written by the model bench (python3 -m hacvar.model)\n" + card)
+    (folder / "model.json").write_text(json.dumps(dict(parameters=params, level=level, fit_miss=fit_miss,
+                                                       transistors=dict(nf_db=ac["nf_db"], s21_db=s21_db(ac["f"], ac["S"]),
+                                                                        iip3=tones, iip3_check=check),
+                                                       model=dict(nf_db=ma["nf_db"], s21_db=s21_db(ma["f"], ma["S"]), iip3=mt)),
+                                                  indent=1, default=lambda x: [x.real, x.imag] if isinstance(x, complex) else float(x)))
+
+    s21_tr, s21_model = s21_db(ac["f"], ac["S"]), s21_db(ma["f"], ma["S"])
+    print(f"model: transistors on lna_core {level} with the clamp's schematic; the model's S21, NF and IIP3 "
+          f"are simulated on {OSDI.relative_to(ROOT)} with the parameters below")
+    print(f"s21_transistors_db = {s21_tr:.4f}")
+    print(f"s21_model_db = {s21_model:.4f}")
+    print(f"s21_diff_db = {s21_model - s21_tr:.4f}")
+    print(f"nf_transistors_db = {ac['nf_db']:.4f}")
+    print(f"nf_model_db = {ma['nf_db']:.4f}")
+    print(f"iip3_transistors_dbm = {tones['iip3_dbm']:.3f}")
+    print(f"iip3_transistors_check_dbm = {check['iip3_dbm']:.3f}")
+    print(f"iip3_dbm = {mt['iip3_dbm']:.3f}")
+    print(f"fit_miss = {fit_miss:.5f}")
+    for key, value in params.items():
+        print(f"par_{key} = {value:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ModelError, vfit.FitError, twotone.MeasureError, rf.ContractError, spice.SimulationError, KeyError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

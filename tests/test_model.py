@@ -1,0 +1,242 @@
+"""The model bench's measurements: two-tone intercept, worst side, the Y fit, and the agreement row's power to fail."""
+
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hacvar import model, spice, twotone, vfit
+from hacvar.penalty import SCHEMATICS, read_cell
+
+ROOT = Path(__file__).resolve().parent.parent
+F1, F2 = model.F1, model.F2
+
+
+def uneven_time(t_stop=6e-9, seed=7):
+    """A time axis with uneven steps of 0.2 to 0.5 ps, as ngspice's would be."""
+    steps = np.random.default_rng(seed).uniform(0.2e-12, 0.5e-12, int(t_stop / 0.2e-12))
+    t = np.concatenate([[0.0], np.cumsum(steps)])
+    return np.append(t[t < t_stop - 0.1e-12], t_stop)
+
+
+def cubic_output(t, amplitude, a3, gain=3.0):
+    x = amplitude * (np.cos(2 * np.pi * F1 * t) + np.cos(2 * np.pi * F2 * t))
+    return gain * (x + a3 * x ** 3)
+
+
+def read_intercept(t, y, pin_dbm):
+    p = twotone.phasors(t, y, twotone.products(F1, F2), model.T_SETTLE, model.T_STOP)
+    return twotone.iip3(pin_dbm, abs(p["f1"]), abs(p["f2"]), abs(p["im3_lo"]), abs(p["im3_hi"]))
+
+
+# a memoryless cubic with a known intercept
+
+def test_memoryless_cubic_reads_its_intercept():
+    pin, known = -35.0, -5.0
+    amplitude = twotone.emf_for(pin) / 2  # the port's voltage when a 50 ohm source meets a 50 ohm input
+    a3 = twotone.cubic_for_intercept(amplitude, pin, known)
+    t = uneven_time()
+    got = read_intercept(t, cubic_output(t, amplitude, a3), pin)
+    assert abs(got["iip3_dbm"] - known) < 0.1
+    assert abs(got["iip3_lo_dbm"] - got["iip3_hi_dbm"]) < 0.02
+
+
+def test_cubic_twice_as_strong_reads_3_db_lower():
+    pin, amplitude = -35.0, twotone.emf_for(-35.0) / 2
+    a3 = twotone.cubic_for_intercept(amplitude, pin, -5.0)
+    t = uneven_time()
+    got = read_intercept(t, cubic_output(t, amplitude, 2 * a3), pin)
+    assert abs(got["iip3_dbm"] - (-5.0 - 10 * math.log10(2))) < 0.1
+
+
+def test_cubic_for_intercept_formula():
+    # x = A (cos w1 t + cos w2 t): fundamental A, product 3/4 |a3| A^3; equal at A^2 = 4 / (3 |a3|)
+    a3 = twotone.cubic_for_intercept(0.1, -20.0, 0.0)
+    assert a3 < 0
+    assert abs(0.1 ** 2 * 10 ** 2.0 - 4 / (3 * abs(a3))) < 1e-12
+
+
+def test_phasor_amplitude_and_phase():
+    t = uneven_time()
+    v = 0.3 * np.cos(2 * np.pi * F1 * t + 0.5) + 0.02 * np.cos(2 * np.pi * (2 * F1 - F2) * t - 1.0) + 0.1
+    p = twotone.phasors(t, v, twotone.products(F1, F2), model.T_SETTLE, model.T_STOP)
+    assert abs(p["f1"] - 0.3 * np.exp(0.5j)) < 1e-6
+    assert abs(p["im3_lo"] - 0.02 * np.exp(-1.0j)) < 1e-6
+    assert abs(p["dc"] - 0.1) < 1e-9
+    assert abs(p["f2"]) < 1e-6
+
+
+# a worst side picked in both orders
+
+@pytest.mark.parametrize("im3_lo, im3_hi, worst", [(2e-3, 1e-3, "lo"), (1e-3, 2e-3, "hi")])
+def test_worst_side_in_both_orders(im3_lo, im3_hi, worst):
+    got = twotone.iip3(-25.0, 0.1, 0.1, im3_lo, im3_hi)
+    assert got["worst"] == worst
+    assert got["iip3_dbm"] == min(got["iip3_lo_dbm"], got["iip3_hi_dbm"])
+    # the side with the larger product is 3 dB (half of 6 dB) lower
+    assert abs(abs(got["iip3_lo_dbm"] - got["iip3_hi_dbm"]) - 10 * math.log10(2)) < 1e-9
+
+
+def test_worst_side_with_unequal_fundamentals():
+    got = twotone.iip3(-25.0, 0.05, 0.1, 1e-3, 1e-3)
+    assert got["worst"] == "lo"
+    got = twotone.iip3(-25.0, 0.1, 0.05, 1e-3, 1e-3)
+    assert got["worst"] == "hi"
+
+
+# the Y fit
+
+def known_two_port(f):
+    poles = [complex(-0.03, 0.77), complex(-0.25, 0.88)]
+    coef = np.array([[4e-3, -1.4e-3, 5e-3, 3e-3, 6e-4, 2.3e-2],
+                     [2e-4, -4e-5, -2e-4, -9e-5, -2e-4, -1.4e-4],
+                     [4.6e-2, 1e-2, -5.9e-2, -2.5e-2, 6e-3, -7e-4],
+                     [1.6e-3, 7e-4, 2.3e-3, 4e-4, 2e-3, 1.1e-2]])
+    return poles, coef, vfit.evaluate(f, poles, coef)
+
+
+def test_fit_recovers_a_known_two_port():
+    f = np.linspace(20e9, 28e9, 81)
+    poles, coef, Y = known_two_port(f)
+    got_poles, got_coef = vfit.fit(f, Y)
+    assert np.allclose(sorted(got_poles, key=lambda p: p.imag), poles, atol=1e-6)
+    assert np.max(np.abs(vfit.evaluate(f, got_poles, got_coef) - Y)) < 1e-9
+
+
+def test_forward_admittance_reads_the_card():
+    f = np.linspace(20e9, 28e9, 5)
+    poles, coef, Y = known_two_port(f)
+    params = dict(f0=24e9)
+    for k, pole in enumerate(poles, start=1):
+        params[f"p{k}_re"], params[f"p{k}_im"] = pole.real, pole.imag
+    for name, value in zip(("a1", "b1", "a2", "b2", "d", "e"), coef[2]):
+        params[f"y21_{name}"] = value
+    assert np.allclose([model.forward_admittance(params, x) for x in f], Y[:, 1, 0])
+
+
+def test_s_and_y_are_inverse():
+    f = np.linspace(20e9, 28e9, 5)
+    Y = known_two_port(f)[2]
+    assert np.allclose(vfit.s_to_y(vfit.y_to_s(Y)), Y)
+
+
+def test_s_to_y_uses_the_whole_matrix():
+    # a reverse term changes Y11 taken from the whole S, where S11 alone would not see it
+    S = np.array([[[0.2, 0.0], [3.0, 0.1]]], complex)
+    S_fed = S.copy()
+    S_fed[0, 0, 1] = 0.1
+    assert abs(vfit.s_to_y(S)[0, 0, 0] - vfit.s_to_y(S_fed)[0, 0, 0]) > 1e-3
+
+
+@pytest.mark.parametrize("garble", ["nan", "shape", "order", "few"])
+def test_fit_refuses_garbled_data(garble):
+    f = np.linspace(20e9, 28e9, 81)
+    Y = known_two_port(f)[2]
+    if garble == "nan":
+        Y[10, 1, 0] = np.nan
+    elif garble == "shape":
+        Y = Y[:, 0, :]
+    elif garble == "order":
+        f = f[::-1].copy()
+    else:
+        f, Y = f[:3], Y[:3]
+    with pytest.raises(vfit.FitError):
+        vfit.fit(f, Y)
+
+
+# missing or garbled inputs of the bench
+
+@pytest.mark.parametrize("text", ["", "time v(rfin) v(rfout)\n1e-12 0.1\n", "time v(rfin) v(rfout)\n1e-12 0.1 x\n2e-12 0.1 0.2\n",
+                                  "time v(rfin) v(rfout)\n2e-12 0.1 0.2\n1e-12 0.1 0.2\n3e-12 0 0\n",
+                                  "frequency v(rfin) v(rfout)\n1 2 3\n2 3 4\n3 4 5\n"])
+def test_garbled_transient_fails(tmp_path, text):
+    path = tmp_path / "tones.txt"
+    path.write_text(text)
+    with pytest.raises(twotone.MeasureError):
+        twotone.read_tran(path)
+
+
+def test_missing_transient_fails(tmp_path):
+    with pytest.raises(twotone.MeasureError):
+        twotone.read_tran(tmp_path / "tones.txt")
+
+
+def test_short_or_coarse_waveform_fails():
+    t = uneven_time(3e-9)
+    with pytest.raises(twotone.MeasureError):
+        read_intercept(t, cubic_output(t, 0.01, -10.0), -25.0)
+    t = np.linspace(0, 6e-9, 600)
+    with pytest.raises(twotone.MeasureError):
+        read_intercept(t, cubic_output(t, 0.01, -10.0), -25.0)
+
+
+def test_netlist_without_the_core_fails():
+    with pytest.raises(model.ModelError):
+        model.level_of("* cells\n.subckt esd_clamp VDD VSS\n.ends\n")
+    assert model.level_of("* lna_core, extracted by the project\n.subckt lna_core A\n.ends\n") == "extracted"
+
+
+def test_missing_compiled_model_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.check_osdi(tmp_path / "hacvar.osdi")
+
+
+# the compiled model in the bench's own decks
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    if shutil.which("openvaf") is None:
+        pytest.fail("openvaf is not on PATH")
+    out = tmp_path_factory.mktemp("osdi") / "hacvar.osdi"
+    subprocess.run(["openvaf", str(model.VA), "-o", str(out)], check=True, capture_output=True)
+    return out
+
+
+def test_compiled_memoryless_cubic_reads_its_intercept(osdi, tmp_path):
+    """The Verilog-A with Y21 a plain conductance and c3 set: the two-tone bench reads the intercept that c3 gives.
+
+    At the bench's -25 dBm, 30 dB under this intercept, the cubic's own share of the fundamental reads it 0.013 dB
+    low; 20 dB under, 0.13 dB.
+    """
+    pin, known, y21 = model.PIN_DBM, 5.0, -0.2
+    # the input is matched: v1 = EMF / 2, and the forward current is |Y21| v1
+    c3 = twotone.cubic_for_intercept(abs(y21) * twotone.emf_for(pin) / 2, pin, known)
+    params = dict(y11_d=0.02, y21_d=y21, y22_d=0.02, c3=c3)
+    got = model.run_tones(tmp_path, spice.header("tt"), model.model_card(params), model.MODEL_DUT, 1.5, 1e-3, pin,
+                          model.osdi_control(osdi))
+    assert abs(got["iip3_dbm"] - known) < 0.1
+
+
+@pytest.fixture(scope="module")
+def transistors_tt(tmp_path_factory):
+    """The schematic's AC bench at tt and the model's parameters fitted to it."""
+    netlist = read_cell(SCHEMATICS["lna_core"], "lna_core") + read_cell(SCHEMATICS["esd_clamp"], "esd_clamp")
+    header, iref = spice.header("tt"), model.level_above()["iref"]
+    folder = tmp_path_factory.mktemp("transistors")
+    ac = model.run_ac(folder, header, model.transistors_circuit(netlist), model.TRANSISTORS_DUT, 1.5, iref, model.NODESETS)
+    params, _ = model.parameters(ac["f"], ac["S"], ac["nf_db"], ac["idd_a"], ac["viref_v"], iref)
+    return header, iref, ac, params
+
+
+def model_s21_diff(osdi, folder, transistors, params):
+    header, iref, ac, _ = transistors
+    got = model.run_ac(folder, header, model.model_card(params), model.MODEL_DUT, 1.5, iref, model.osdi_control(osdi))
+    return model.s21_db(got["f"], got["S"]) - model.s21_db(ac["f"], ac["S"]), got
+
+
+def test_fitted_model_agrees(osdi, tmp_path, transistors_tt):
+    diff, got = model_s21_diff(osdi, tmp_path, transistors_tt, transistors_tt[3])
+    assert abs(diff) < 0.05
+    assert abs(got["nf_db"] - transistors_tt[2]["nf_db"]) < 0.05
+
+
+def test_gm_30_percent_high_fails_the_row(osdi, tmp_path, transistors_tt):
+    """The specification's agreement is within 1 dB: a forward transconductance 30% high must read outside it."""
+    params = dict(transistors_tt[3])
+    for key in [k for k in params if k.startswith("y21_")]:
+        params[key] *= 1.3
+    diff, _ = model_s21_diff(osdi, tmp_path, transistors_tt, params)
+    assert diff > 1.0

@@ -1,0 +1,219 @@
+# hacvar datasheet
+
+hacvar is a 24 GHz low-noise amplifier hard macro for a short-range automotive radar receiver on
+IHP SG13G2. It is an npn13G2 cascode with inductive emitter degeneration. A diode-connected
+npn13G2 (JVGS) sits across the input transistor Q1 with its cathode on Q1's base and its anode on
+Q1's emitter. In operation it is reverse-biased and adds to Q1's base-emitter capacitance, which
+lets the input reach the noise match and the power match together at 8.2 mA. When a
+charged-device discharge pulls RFIN below ground, JVGS conducts and keeps Q1's base-emitter
+junction out of reverse breakdown. Dual diodes at RFIN and an RC-triggered supply clamp complete
+the protection.
+
+The drawn core (lna_core, 161 x 68 um) holds every transistor, resistor and capacitor of the RF
+path and the bias. The inductors are lumped models with a Q of 15 and sit outside it, at the
+level above.
+
+## Pins
+
+The macro, `hacvar RFIN RFOUT VDD VSS IREF`:
+
+| pin | direction | description |
+|---|---|---|
+| RFIN | input | RF input, 50 ohm, AC-coupled inside (CIN); protected by JVT to VDD, JVB from VSS and JVGS |
+| RFOUT | output | RF output, 50 ohm, DC-blocked inside (COUT) |
+| VDD | supply | 1.43 to 1.58 V |
+| VSS | ground | ground of the core, the clamp and the inductors' returns |
+| IREF | input | bias reference: 0.708 mA driven into the pin sets Q1's current through a 1:12 mirror |
+
+The drawn core, `lna_core RFIN G E1 C2 RFOUT IREF B2R VDD VSS`, adds the inductors' pins:
+
+| pin | connects to |
+|---|---|
+| G | LG (372 pH) from RFIN: the input's series inductor |
+| E1 | Q1's emitters; LES (the strap, 10 pH) and LE (14.75 pH) to VSS |
+| C2 | the cascode's collector; LD (225.7 pH) to VDD |
+| B2R | the return of CB2, the cascode base's decoupling; LW (50 pH, at most 100 pH) to VSS |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 1.43 | 1.50 | 1.58 | V |
+| temperature | -40 | 27 | 125 | C |
+| IREF | | 0.708 | | mA |
+| source and load impedance | | 50 | | ohm |
+| supply current (tt) | | 8.2 | | mA |
+| CB2's return inductance (LW) | 50 | | 100 | pH |
+
+The corners combine them as follows. The 30 mismatch samples are taken at tt.
+
+| corner | MOS | resistors, capacitors, HBTs | VDD | temperature |
+|---|---|---|---|---|
+| tt | tt | typical | 1.50 V | 27 C |
+| slow | ss | worst case | 1.43 V | 125 C |
+| cold | ss | worst case | 1.43 V | -40 C |
+| fast | ff | best case | 1.58 V | -40 C |
+
+## Block diagram
+
+```
+                                        X
+ RFIN ──┬── LG ── G ──┤├── B1 ──┬── Q1 ─────── Q2 ── C2 ──┤├── RFOUT ──┐
+        │             CIN       │   │ E1       │ B2   │    COUT       ROUT
+   JVT to VDD                 JVGS  │       RDMP      LD to VDD,      │
+   JVB from VSS        cathode B1,  LES     │ B2D  RSH across it     VSS
+                        anode E1    LE      CB2
+                                    │        │
+                                   VSS      B2R ── LW ── VSS
+
+ IREF ── RREF ── A: QREF (two npn13G2), diode-connected; A ── RBAL ── B1
+ VDD ── RB2 ── B2
+ VDD ── esd_clamp ── VSS: rail capacitor CDD, RC trigger, sg13_hv inverter and clamp NMOS
+```
+
+| block | devices |
+|---|---|
+| input stage Q1 | four npn13G2 of Nx = 6 in parallel, emitter degeneration LE |
+| cascode Q2 | four npn13G2 of Nx = 8; base held by RB2 and decoupled by CB2 (14.1 um cap_cmim) with RDMP |
+| JVGS | two npn13G2 of Nx = 2, base and collector on E1, emitter on B1 |
+| JVT, JVB | the kit's diodevdd_4kv and diodevss_4kv |
+| bias | QREF (two npn13G2 of Nx = 1) with RREF and RBAL (rppd) |
+| output | LD with RSH across it, COUT, ROUT to VSS |
+| esd_clamp | CDD 1.0 pF, RT 2.1 kohm with CT 12 pF, inverter MP/MN, clamp MCL 2200 um, all sg13_hv |
+
+## Electrical characteristics
+
+The figures below come from one run: @RUN@. Its `signoff run signoff/hacvar.toml` simulated
+lna_core from its extraction (capacitance only, the project's Magic script) and esd_clamp from its
+schematic with its wire loads, with the lumped inductors at the level above. The level column
+says what each figure was simulated on: "extracted" is that netlist, "schematic" both cells'
+schematics with their wire loads, and "model" the compiled Verilog-A model fitted in the same run.
+
+| parameter | level | limit | tt | slow | cold | fast | unit |
+|---|---|---|---|---|---|---|---|
+| S21 at 24 GHz | extracted | at least 12 | @S21@ | dB |
+| NF at 24 GHz, source at 290 K | extracted | at most 4.5 | @NF@ | dB |
+| S11, worst of 23 to 25 GHz | extracted | at most -8 | @S11@ | dB |
+| S22 at 24 GHz | extracted | | @S22@ | dB |
+| S12 at 24 GHz | extracted | | @S12@ | dB |
+| Rollett K, least of 1 to 60 GHz | extracted | above 1 | @K@ | |
+| B1, least of 1 to 60 GHz | extracted | above 0 | @B1@ | |
+| supply power | extracted | at most 19 (tt) | @POWER@ | mW |
+| IIP3 at 24 GHz (two tones, worst side) | model | at least -12 (stretch) | @IIP3@ | dBm |
+| IIP3 at 24 GHz, the transistors the model was fitted to | extracted | | @IIP3T@ | dBm |
+| model minus transistors, S21 at 24 GHz | model | within 1 | @DIFF@ | dB |
+| NS pulse: Q1 base-emitter reverse voltage | extracted, unpowered | below 1.5 | @NS@ | V |
+| PS pulse: VDD rail peak | extracted, unpowered | below 3.0 | @PS@ | V |
+| PS pulse: Q1 base-emitter reverse voltage | extracted, unpowered | below 1.5 | @PSVBE@ | V |
+| NF penalty of the ESD network | schematic | at most 1.0 (tt) | @PENALTY@ | dB |
+
+At tt, 30 seeded mismatch samples gave @MISMATCH@.
+
+The 1 dB compression point and IIP3 across the band come from the model, and at 20, 24 and
+28 GHz from the transistors too (Linearity below).
+
+## Curves
+
+S-parameters, Rollett K and B1 from 1 to 60 GHz at the four corners, on the extraction (`make
+plots`, hacvar.plots):
+
+![S-parameters and stability](sparams.png)
+
+Noise figure from 20 to 28 GHz at the four corners, on the extraction (`make plots`):
+
+![Noise figure](nf.png)
+
+The 0.5 A pulses into RFIN with the part unpowered and VSS grounded, 0.2 ns rise and 1 ns width,
+at tt (`make plots`):
+
+![ESD pulses](esd_pulses_tt.png)
+
+The drawn core (`make layout-plot`, layout/plot.py):
+
+![lna_core](lna_core_layout.png)
+
+## Linearity
+
+`make linearity` fits the model at tt, slow and fast, then runs it with two tones 400 MHz apart
+(IIP3) and with one tone whose power a bisection sets to 1 dB of compression (input P1dB), from
+20 to 28 GHz. It runs the transistors the same way at 20, 24 and 28 GHz. The table it writes is
+in the [linearity records](linearity.md), with its run and date.
+
+![IIP3 and P1dB](linearity.png)
+
+@LINEARITY@
+
+## ESD network and its noise cost
+
+JVT (diodevdd_4kv, RFIN to VDD) and JVB (diodevss_4kv, VSS to RFIN) take the direct pulses. JVGS
+takes a negative pulse's current past Q1's base-emitter junction, from E1 to B1, so Q1 sees
+JVGS's forward drop in reverse (@NSTT@ V at tt) instead of its own breakdown. A positive pulse
+reaches VDD through JVT and the clamp, whose rail capacitor CDD holds the unpowered rail under
+3 V until the clamp's gate is up.
+
+The diodes' capacitance and JVGS are part of the input match, so the network's noise cost is
+measured against the same LNA re-sized without it. The esd_penalty bench re-sizes that reference
+(the product's schematic less JVT, JVB and JVGS, with a cap_cmim in JVGS's place where the search
+wants one) for the least NF under the same S21 and S11 limits, inside every sign-off run. In
+@RUN@, the product gave NF @NFPROD@ dB on its schematic and the re-sized reference
+@NFREF@ dB, a penalty of @PENALTY1@ dB.
+
+## Behavioural model
+
+`model/hacvar.va` is a two-port in Verilog-A, compiled by OpenVAF (`make model`). With
+v1 = V(RFIN, VSS) and v2 = V(RFOUT, VSS), it gives
+
+    I1 = Y11(s) v1 + Y12(s) v2
+    I2 = Y21(s) u + Y22(s) v2,    u = v1 + a3 v1^3
+
+where each Yij(s) is a constant, a term in s and two pole pairs shared by the four entries. The
+model bench (`make model-check CORNER=...`) fits these to the Y matrix of the transistors, converted
+from their whole S matrix, over 20 to 28 GHz at the same corner. It sets a3 from the transistors'
+two-tone intercept at 24 GHz, and sizes a white noise current at RFOUT so that the model's NF at
+24 GHz is the transistors'. The model draws the supply current that the transistors drew and
+shows IREF as a resistor. The model's figures in the table above come from simulating the
+compiled model in the same benches as the transistors, never from the fit.
+
+The model leaves out:
+
+- any dependence on VDD, IREF or temperature: each corner has its own fit;
+- compression beyond the cubic, the bias shift under a large signal, and the Kirk effect (the
+  npn13G2 model has none either); it holds up to about 6 dB under its IIP3;
+- @MODELBAND@;
+- noise that is not white, and the correlation between input and output noise;
+- the ESD network's behaviour under a pulse, and the start-up of the bias.
+
+## What changed from the 90 nm CMOS design, and why
+
+hacvar ports the design of "A 24 GHz Low-Noise Amplifier Using RF Junction Varactors for Noise
+Optimization and CDM ESD Protection in 90 nm CMOS" (Tsai and Hsu). Its section II.A (Co-Design of
+LNA and ESD Protection Network) puts a gate-source junction varactor across the input MOSFET, both
+to reach power-constrained simultaneous noise and input matching and to carry the CDM current
+from VSS to RFIN. Its section III (Measured Results and Discussion) reports 15.2 dB of gain,
+2.9 dB NF, 9.1 mW, P1dB of -15.1 dBm and IIP3 of -5.3 dBm at 24 GHz.
+
+| 90 nm CMOS design | hacvar | why |
+|---|---|---|
+| MOS cascode with source degeneration | npn13G2 cascode with emitter degeneration | at 24 GHz the kit's HBTs are far faster than its MOS devices, so they give the gain and the low noise |
+| gate-source junction varactor JVGS | base-emitter junction of a diode-connected npn13G2, cathode on B1, anode on E1 | the kit's HBT junction is the one that is reverse-biased in operation across Q1 and conducts when the base is pulled below the emitter |
+| gate biased through the input network | AC-coupled input (CIN) with the base fed from the mirror through RBAL | an HBT's base draws current and sets its collector current exponentially, so its bias comes from a mirror, not from the RF pin |
+| RC-inverter-triggered NMOS clamp | the same clamp in sg13_hv MOS, with a 1 pF rail capacitor | 1.5 V exceeds the low-voltage oxide; the capacitor keeps the unpowered rail under 3 V while the clamp's gate rises |
+| cascode gate at AC ground | cascode base decoupled by CB2 with RDMP, through its own return LW | with an inductive base return the common-base stage shows a negative real part at X, and K fell to -3.6 on a lossless return; a small CB2 moves the return's resonance above 40 GHz, RDMP damps it, and LW is brought out so that the level above models it |
+
+At tt hacvar reaches @S21TT@ dB and NF @NFTT@ dB at @POWERTT@ mW, against the letter's 15.2 dB
+and 2.9 dB at 9.1 mW. That compares our simulation with their measurement, and the letter's
+figures include its pads.
+
+## What was not simulated
+
+- The RF pads, the bond wires or bumps, and the package: RFIN and RFOUT are driven straight from
+  50 ohm.
+- The inductors' own layout: LG, LE, LD and LW are lumped with a Q of 15 at every frequency, with
+  no capacitance of their own and no coupling between them. LES and LW stand in for the drawn
+  straps at the floors of 10 pH and 50 pH.
+- The clamp's layout: esd_clamp is simulated from its schematic with estimated wire loads.
+- The extraction is capacitance only. The wiring's resistance and inductance inside the core are
+  not in it.
+- The charged-device discharge itself: the benches drive 0.5 A pulses into RFIN, which is what
+  the specification asks for, not a package's discharge.
+- Aging, and any temperature outside -40 to 125 C.
