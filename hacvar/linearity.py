@@ -27,8 +27,8 @@ CENTRES = [f * 1e9 for f in range(20, 29)]
 HALF_SPACING = 0.2e9  # Hz: the tones sit 200 MHz either side of the centre, as in the model bench
 P_SMALL = -40.0  # dBm: the small-signal reference
 # The bisection's upper bound lies 7 dB under the intercept. A cubic's fundamental goes as
-# 1 - 3/4 |c3| A^2: 1 dB down at 9.6 dB under the intercept, 1.9 dB down at 7 dB under it. From 6 dB
-# under it the peaks pass the cubic's turning point (1 + 3 c3 i^2 = 0), where the model's slope changes
+# 1 - 3/4 |a3| A^2: 1 dB down at 9.6 dB under the intercept, 1.9 dB down at 7 dB under it. From 6 dB
+# under it the peaks pass the cubic's turning point (1 + 3 a3 x^2 = 0), where the model's slope changes
 # sign; there, and at 3 dB under it, ngspice's time step collapsed. The bracket starts 13 dB under that.
 # Near the band's edges the two sides' intercepts differ by up to 4 dB (20 GHz at fast), and a single
 # tone compresses as the better side says, so the bound steps up 1 dB at a time from 7 dB under the
@@ -139,12 +139,12 @@ def plot(rows, path):
             ax.plot(f, [r["iip3_dbm"] for r in mine], color="C0", ls=line, marker=marker, ms=3, label=f"IIP3 {label}" if label else None)
             ax.plot(f, [r["p1db_dbm"] for r in mine], color="C3", ls=line, marker=marker, ms=3, label=f"P1dB {label}" if label else None)
     ax.axhline(-12, color="grey", lw=0.8)
-    ax.text(20.1, -11.6, "stretch row: IIP3 at least -12 dBm", fontsize=7, color="grey")
+    ax.text(24.2, -11.6, "stretch row: IIP3 at least -12 dBm", fontsize=7, color="grey")
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("input power (dBm, available)")
     ax.set_title("hacvar: IIP3 and input P1dB, model (lines) and transistors (dots); make linearity", fontsize=8)
     ax.grid(alpha=0.3)
-    ax.legend(fontsize=7, ncol=3, loc="lower center")
+    ax.legend(fontsize=7, ncol=2, loc="upper left")
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
@@ -174,11 +174,9 @@ def main():
         f"The model's parameters were fitted by the model bench at each corner to lna_core {' and '.join(sorted(levels))} "
         "with the clamp's schematic; the transistors are the same netlist. IIP3: two tones 400 MHz apart about each "
         f"frequency at {model.PIN_DBM:g} dBm each, worst side. P1dB: one tone, input power (available) at 1 dB of gain "
-        f"compression, by bisection to {P_RESOLUTION} dB. Gain: transducer gain at {P_SMALL:g} dBm. The model's c3 is set at "
-        "24 GHz only, on the forward current Y21 v1. That current follows Q1's base-emitter voltage across the "
-        "input's resonance, but it also carries the output match's current transfer, which the model's cubic cubes "
-        "while the transistors' product, made at Q1, passes it once; away from 24 GHz that can part the two "
-        "intercepts. The transistors ran at 20, 24 and 28 GHz only "
+        f"compression, by bisection to {P_RESOLUTION} dB. Gain: transducer gain at {P_SMALL:g} dBm. The model's k3 is set at "
+        "24 GHz only, on Q1's base-emitter voltage, so away from 24 GHz its IIP3 follows the linear network but not "
+        "Q1's charge, which the model leaves out. The transistors ran at 20, 24 and 28 GHz only "
         "(a high-power transient of theirs takes up to a minute).",
         "",
         "| corner | GHz | gain, model (dB) | gain, transistors (dB) | IIP3, model (dBm) | IIP3, transistors (dBm) | P1dB, model (dBm) | P1dB, transistors (dBm) |",

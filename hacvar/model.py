@@ -1,12 +1,12 @@
 """The model command bench: fit the Verilog-A two-port to the transistors at one corner, then simulate both.
 
 At the corner that signoff gives, the transistors ($SIGNOFF_NETLIST: the extracted core and the clamp's
-schematic, under the product's levels above) run an AC bench over 20 to 28 GHz with the input noise at
-24 GHz, and a two-tone transient at two powers. The full Y matrix (from the whole S matrix) is vector-fitted,
-the noise current is sized from NF, and c3, the cubic of the forward current, from the intercept. The
-compiled model then runs in the same AC and two-tone benches; s21_diff_db is the model's simulated S21 at
-24 GHz minus the transistors', and iip3_dbm the model's simulated intercept. Any failed simulation, fit or
-check exits non-zero.
+schematic, under the product's levels above) run an AC bench over 19 to 29 GHz with the input noise at
+24 GHz, and a two-tone transient at two powers. The full Y matrix (from the whole S matrix) is vector-fitted
+together with Q1's transfers, which carry the cubic (a third AC run drives a current beside Q1's collector
+current); the noise current is sized from NF, and k3 from the intercept. The compiled model then runs in the
+same AC and two-tone benches; s21_diff_db is the model's simulated S21 at 24 GHz minus the transistors', and
+iip3_dbm the model's simulated intercept. Any failed simulation, fit or check exits non-zero.
 """
 
 import json
@@ -22,12 +22,14 @@ from .evaluate import IND_Q15
 from .penalty import level_above, product_top
 
 ROOT = Path(__file__).resolve().parent.parent
+INNER = ("h1", "h2", "t1", "t2")  # Q1's transfers, as named on the model card
 VA = ROOT / "model" / "hacvar.va"
 OSDI = ROOT / "build" / "model" / "hacvar.osdi"
 
 F0 = 24e9
-FIT_BAND = (19e9, 29e9, 101)  # Hz: 100 MHz apart, 24 GHz among them
-PAIRS = 2  # pole pairs shared by the four entries: over 20 to 28 GHz the fit misses by at most 0.2% (tt)
+# 20 to 28 GHz and the two-tone products about its edges (19.4 and 28.6 GHz); 100 MHz apart, 24 GHz among them
+FIT_BAND = (19e9, 29e9, 101)
+PAIRS = 3  # pole pairs shared by every transfer: with two, the nine missed by up to 1% (tt); with three, 0.01%
 FIT_TOLERANCE = 0.01  # worst error of an entry over the band, against that entry's largest value
 # two tones 400 MHz apart about 24 GHz; a 5 ns window holds two beats, after 1 ns for the tuned
 # networks to settle (the bias holds: the operating point is solved first)
@@ -44,6 +46,10 @@ NODESETS = (ROOT / "spice" / "nodesets.spice").read_text()
 TRANSISTORS_DUT = "xdut rfin rfout vdd 0 iref hacvar"
 MODEL_DUT = "ndut rfin rfout vdd 0 iref hacvar_fit"
 MODEL_NAME = "hacvar_fit"
+# Q1 in the transistors' netlist, as the levels above name its nodes: its base-emitter voltage, and a
+# current source beside its collector current for the third AC run
+Q1_VBE = "v(xdut.xlna.xcore.b1) - v(xdut.xlna.e1)"
+Q1_SOURCE = "iq1 xdut.xlna.xcore.x xdut.xlna.e1 dc 0 ac 0"
 
 
 class ModelError(RuntimeError):
@@ -52,9 +58,19 @@ class ModelError(RuntimeError):
 
 # the benches: one text for the transistors and for the model, which differ in the device under test
 
-def ac_deck(header, circuit, dut, vdd, iref, extra=""):
-    """Both ports driven in turn over the fit band, and the input-referred noise at 24 GHz."""
+def ac_deck(header, circuit, dut, vdd, iref, extra="", inner=False):
+    """Both ports driven in turn over the fit band, and the input-referred noise at 24 GHz.
+
+    With inner, the port-driven runs also write Q1's base-emitter voltage, and a third run drives a current
+    beside Q1's collector current with both ports on 50 ohm.
+    """
     lo, hi, points = FIT_BAND
+    keep = [f"let vbe = {Q1_VBE}\nwrdata vbe_{run}.txt vbe" if inner else "" for run in ("port1", "port2")]
+    third = f"""alter vp2 acmag=0
+alter iq1 acmag=1
+ac lin {points} {lo:.6g} {hi:.6g}
+wrdata q1_source.txt v(rfin) v(rfout)
+alter iq1 acmag=0""" if inner else "alter vp2 acmag=0"
     return f"""* hacvar model bench: AC from {lo:.3g} to {hi:.3g} Hz and noise at 24 GHz
 {header}
 {circuit}
@@ -65,6 +81,7 @@ rp1 ep1 rfin 50 noisy=0
 vp2 ep2 0 dc 0 ac 0
 rp2 ep2 rfout 50 noisy=0
 {dut}
+{Q1_SOURCE if inner else ""}
 {extra}
 .control
 set wr_singlescale
@@ -75,12 +92,14 @@ let viref_v = v(iref)
 print idd_a viref_v
 ac lin {points} {lo:.6g} {hi:.6g}
 wrdata sp_port1.txt v(rfin) v(rfout)
+{keep[0]}
 alter vp1 acmag=0
 alter vp2 acmag=1
 ac lin {points} {lo:.6g} {hi:.6g}
 wrdata sp_port2.txt v(rfin) v(rfout)
+{keep[1]}
+{third}
 alter vp1 acmag=1
-alter vp2 acmag=0
 noise v(rfout) vp1 lin 1 {F0:.6g} {F0:.6g}
 print inoise_spectrum
 .endc
@@ -128,9 +147,9 @@ def transistors_circuit(netlist):
 
 # running and reading
 
-def run_ac(folder, header, circuit, dut, vdd, iref, extra=""):
-    """{f, S, nf_db, idd_a, viref_v} of one AC bench run."""
-    log = spice.run(ac_deck(header, circuit, dut, vdd, iref, extra), folder, "ac")
+def run_ac(folder, header, circuit, dut, vdd, iref, extra="", inner=False):
+    """{f, S, nf_db, idd_a, viref_v} of one AC bench run; with inner, Q1's transfers too (inner_transfers)."""
+    log = spice.run(ac_deck(header, circuit, dut, vdd, iref, extra, inner), folder, "ac")
     values = spice.printed(log)
     for name in ("inoise_spectrum", "idd_a", "viref_v"):
         if name not in values or not math.isfinite(values[name]):
@@ -141,7 +160,33 @@ def run_ac(folder, header, circuit, dut, vdd, iref, extra=""):
         raise ModelError(f"{folder}: the AC bench wrote {len(f)} and {len(f2)} points, not {FIT_BAND[2]}")
     S = rf.sparams_from_ports(va, vb)
     nf = float(10 * math.log10(rf.noise_factor(values["inoise_spectrum"])))
-    return dict(f=f, S=S, nf_db=nf, idd_a=values["idd_a"], viref_v=values["viref_v"])
+    result = dict(f=f, S=S, nf_db=nf, idd_a=values["idd_a"], viref_v=values["viref_v"])
+    if inner:
+        runs = [rf.read_wrdata(Path(folder) / name, ("vbe",), complex_=True) for name in ("vbe_port1.txt", "vbe_port2.txt")]
+        fc, vc = rf.read_wrdata(Path(folder) / "q1_source.txt", rf.SP_VECTORS, complex_=True)
+        if any(np.any(fr != f) for fr, _ in runs) or np.any(fc != f):
+            raise ModelError(f"{folder}: the runs inside Q1 are not on the S-parameters' frequencies")
+        result["inner"] = inner_transfers(vfit.s_to_y(S), va, vb, runs[0][1]["vbe"], runs[1][1]["vbe"], vc)
+    return result
+
+
+def inner_transfers(Y, va, vb, xa, xb, vc, r=rf.R0):
+    """H1, H2, T1 and T2 (points, 4) with both ports shorted, from the three AC runs.
+
+    Q1's base-emitter voltage is x = H1 v1 + H2 v2 when nothing but the ports drives it, and with a current i
+    beside Q1's collector current the currents into the ports are Ik = Yk1 v1 + Yk2 v2 + Tk i. The port-driven
+    runs (a, b) read x and give H1 and H2; the third (i = 1, both ports on r and undriven, so Ik = -vk / r)
+    gives T1 and T2.
+    """
+    v1a, v2a, v1b, v2b = va["v(rfin)"], va["v(rfout)"], vb["v(rfin)"], vb["v(rfout)"]
+    det = v1a * v2b - v2a * v1b
+    if np.any(np.abs(det) < 1e-12):
+        raise ModelError("the two driven runs do not separate Q1's transfers")
+    h1, h2 = (xa * v2b - xb * v2a) / det, (v1a * xb - v1b * xa) / det
+    v1, v2 = vc["v(rfin)"], vc["v(rfout)"]
+    t1 = -v1 / r - Y[:, 0, 0] * v1 - Y[:, 0, 1] * v2
+    t2 = -v2 / r - Y[:, 1, 0] * v1 - Y[:, 1, 1] * v2
+    return np.column_stack([h1, h2, t1, t2])
 
 
 def run_tones(folder, header, circuit, dut, vdd, iref, pin_dbm, extra="", f1=F1, f2=F2):
@@ -161,38 +206,57 @@ def s21_db(f, S):
 
 # the fit
 
-def parameters(f, S, nf_db, idd_a, viref_v, iref):
-    """The model's linear, noise and supply parameters from the transistors' AC bench (c3 comes later)."""
+def parameters(f, S, nf_db, idd_a, viref_v, iref, inner=None):
+    """The model's linear, noise and supply parameters from the transistors' AC bench (k3 comes later).
+
+    One set of pole pairs serves every transfer, since all are the same network's with its ports shorted: the
+    Y matrix's four entries and, when inner is given, Q1's H1, H2, T1 and T2.
+    """
     Y = vfit.s_to_y(S)
-    poles, coef = vfit.fit(f, Y, F0, PAIRS)
-    miss = np.abs(vfit.evaluate(f, poles, coef, F0) - Y).reshape(len(f), 4)
-    worst = float(np.max(miss.max(axis=0) / np.abs(Y).reshape(len(f), 4).max(axis=0)))
+    columns, names = Y.reshape(len(f), 4), ["y11", "y12", "y21", "y22"]
+    if inner is not None:
+        columns, names = np.column_stack([columns, inner]), names + list(INNER)
+    # Q1's transfers are fitted without a term in s: with one in H2 and in T2, x and RFOUT fed each other's
+    # derivatives through the cubic, and the transient stopped
+    poles, coef = vfit.fit_entries(f, columns, F0, PAIRS, slopes=[name.startswith("y") for name in names])
+    miss = np.abs(vfit.evaluate_entries(f, poles, coef, F0) - columns)
+    worst = float(np.max(miss.max(axis=0) / np.abs(columns).max(axis=0)))
     if worst > FIT_TOLERANCE:
-        raise ModelError(f"the Y fit misses an entry by {worst:.2%} of its largest value (at most {FIT_TOLERANCE:.0%})")
-    natural = vfit.terminated_poles(poles, coef)
+        raise ModelError(f"the fit misses an entry by {worst:.2%} of its largest value (at most {FIT_TOLERANCE:.0%})")
+    natural = vfit.terminated_poles(poles, coef[:4])
     if np.any(natural.real >= 0):
         raise ModelError(f"the fitted two-port on 50 ohm has a natural frequency at {natural[natural.real >= 0][0]:.4g} (unstable)")
     p = dict(f0=F0)
     for k, pole in enumerate(poles, start=1):
         p[f"p{k}_re"], p[f"p{k}_im"] = pole.real, pole.imag
-    for row, entry in zip(coef, ("y11", "y12", "y21", "y22")):
+    for row, entry in zip(coef, names):
         for k in range(PAIRS):
             p[f"{entry}_a{k + 1}"], p[f"{entry}_b{k + 1}"] = row[2 * k], row[2 * k + 1]
-        p[f"{entry}_d"], p[f"{entry}_e"] = row[2 * PAIRS], row[2 * PAIRS + 1]
-    p["c3"] = 0.0
-    p["sn"] = noise_current(vfit.evaluate([F0], poles, coef, F0)[0], nf_db)
+        p[f"{entry}_d"] = row[2 * PAIRS]
+        if entry.startswith("y"):
+            p[f"{entry}_e"] = row[2 * PAIRS + 1]
+    p["k3"] = 0.0
+    p["sn"] = noise_current(vfit.evaluate([F0], poles, coef[:4], F0)[0], nf_db)
     p["idd"] = idd_a
     p["riref"] = viref_v / iref
     return p, worst
 
 
-def forward_admittance(params, f):
-    """Y21 (S) of a model card's parameters at frequency f."""
-    s = np.array([1j * f / params["f0"]])
-    poles = [complex(params[f"p{k}_re"], params[f"p{k}_im"]) for k in range(1, PAIRS + 1)]
-    row = [params[f"y21_{part}{k}"] for k in range(1, PAIRS + 1) for part in "ab"] + [params["y21_d"], params["y21_e"]]
-    X = np.column_stack([vfit.basis(s, poles), np.ones(1), s])
-    return complex((X @ np.array(row))[0])
+def card_transfer(params, entry, f):
+    """One fitted transfer of a model card (y21, h1, t2, ...) at frequency f."""
+    pairs = range(1, 1 + sum(1 for key in params if key.startswith("p") and key.endswith("_re")))
+    poles = [complex(params[f"p{k}_re"], params[f"p{k}_im"]) for k in pairs]
+    row = [params[f"{entry}_{part}{k}"] for k in pairs for part in "ab"] + [params[f"{entry}_d"], params.get(f"{entry}_e", 0.0)]
+    return complex(vfit.evaluate_entries([f], poles, np.array([row]), params["f0"])[0, 0])
+
+
+def cubic_for_q1(params, tones, pin_dbm=PIN_DBM):
+    """A size for k3 (A/V^3) from the transistors' two-tone run: the cubic of x that gives their intercept, times
+    Q1's transconductance as the fit sees it (Y21 / (T2 H1))."""
+    worst_tone, f_tone = ("f1", F1) if tones["worst"] == "lo" else ("f2", F2)
+    x = card_transfer(params, "h1", f_tone) * tones["v1"][worst_tone] + card_transfer(params, "h2", f_tone) * tones["v2"][worst_tone]
+    gm = card_transfer(params, "y21", f_tone) / (card_transfer(params, "t2", f_tone) * card_transfer(params, "h1", f_tone))
+    return twotone.cubic_for_intercept(abs(x), pin_dbm, tones["iip3_dbm"]) * abs(gm) * np.sign(gm.real)
 
 
 def noise_current(Y, nf_db, r=rf.R0):
@@ -233,32 +297,31 @@ def main():
     level = level_of(netlist)
     transistors = transistors_circuit(netlist)
 
-    ac = run_ac(folder / "transistors_ac", header, transistors, TRANSISTORS_DUT, vdd, iref, NODESETS)
+    ac = run_ac(folder / "transistors_ac", header, transistors, TRANSISTORS_DUT, vdd, iref, NODESETS, inner=True)
     tones = run_tones(folder / "transistors_tones", header, transistors, TRANSISTORS_DUT, vdd, iref, PIN_DBM, NODESETS)
     check = run_tones(folder / "transistors_tones_check", header, transistors, TRANSISTORS_DUT, vdd, iref, PIN_CHECK_DBM, NODESETS)
     if abs(check["iip3_dbm"] - tones["iip3_dbm"]) > SLOPE_TOLERANCE_DB:
         raise ModelError(f"the transistors' intercept reads {tones['iip3_dbm']:.2f} dBm at {PIN_DBM:g} dBm and "
                          f"{check['iip3_dbm']:.2f} dBm at {PIN_CHECK_DBM:g} dBm: the products are not third-order")
 
-    params, fit_miss = parameters(ac["f"], ac["S"], ac["nf_db"], ac["idd_a"], ac["viref_v"], iref)
-    worst_tone, f_tone = ("f1", F1) if tones["worst"] == "lo" else ("f2", F2)
-    i_forward = abs(forward_admittance(params, f_tone)) * abs(tones["v1"][worst_tone])
-    params["c3"] = twotone.cubic_for_intercept(i_forward, PIN_DBM, tones["iip3_dbm"])
+    params, fit_miss = parameters(ac["f"], ac["S"], ac["nf_db"], ac["idd_a"], ac["viref_v"], iref, ac["inner"])
 
-    # c3 from the transistors' intercept; then the model's own two-tone run sets its sign and trims its size,
-    # since the model's product leaves at the output port where the transistors' passes their own path from Q1
+    params["k3"] = cubic_for_q1(params, tones)
+
+    # k3 from the transistors' intercept; then the model's own two-tone run sets its sign and trims its size,
+    # since the transistors' product also holds Q1's charge and the cascode's own
     model = osdi_control(OSDI)
     for attempt in range(MODEL_TONE_RUNS):
         card = model_card(params)
         mt = run_tones(folder / f"model_tones_{attempt + 1}", header, card, MODEL_DUT, vdd, iref, PIN_DBM, model)
         side = "im3_" + tones["worst"]
         if (tones["v2"][side] / mt["v2"][side]).real < 0:
-            params["c3"] = -params["c3"]  # the model's product must lie within 90 degrees of the transistors'
+            params["k3"] = -params["k3"]  # the model's product must lie within 90 degrees of the transistors'
             continue
         miss = mt["iip3_dbm"] - tones["iip3_dbm"]
         if abs(miss) <= IIP3_MATCH_DB:
             break
-        params["c3"] *= 10 ** (miss / 10)  # the intercept's power goes as 1 / |c3|
+        params["k3"] *= 10 ** (miss / 10)  # the intercept's power goes as 1 / |k3|
     else:
         raise ModelError(f"after {MODEL_TONE_RUNS} two-tone runs the model's intercept is {mt['iip3_dbm']:.2f} dBm "
                          f"against the transistors' {tones['iip3_dbm']:.2f} dBm")
@@ -272,11 +335,13 @@ def main():
                                                   indent=1, default=lambda x: [x.real, x.imag] if isinstance(x, complex) else float(x)))
 
     s21_tr, s21_model = s21_db(ac["f"], ac["S"]), s21_db(ma["f"], ma["S"])
+    s_band_miss = float(np.max(np.abs(ma["S"] - ac["S"])))
     print(f"model: transistors on lna_core {level} with the clamp's schematic; the model's S21, NF and IIP3 "
           f"are simulated on {OSDI.relative_to(ROOT)} with the parameters below")
     print(f"s21_transistors_db = {s21_tr:.4f}")
     print(f"s21_model_db = {s21_model:.4f}")
     print(f"s21_diff_db = {s21_model - s21_tr:.4f}")
+    print(f"s_band_miss = {s_band_miss:.5f}")
     print(f"nf_transistors_db = {ac['nf_db']:.4f}")
     print(f"nf_model_db = {ma['nf_db']:.4f}")
     print(f"iip3_transistors_dbm = {tones['iip3_dbm']:.3f}")

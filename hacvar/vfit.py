@@ -1,4 +1,4 @@
-"""Vector fitting of a two-port's Y matrix: shared stable pole pairs, then each entry's d, e and residues."""
+"""Vector fitting of a two-port's Y matrix, or of any set of transfers: shared stable pole pairs, then each entry's d, e and residues."""
 
 import numpy as np
 
@@ -51,18 +51,17 @@ def _lstsq(A, b):
     return x / scale
 
 
-def _relocate(s, F, poles):
+def _relocate(s, F, poles, slopes):
     """One pole relocation: the zeros of sigma(s) = 1 + sum c_k basis_k(s), with sigma F fitted by every entry."""
     points, entries = F.shape
     phi = basis(s, poles)
     n = phi.shape[1]
-    X = np.column_stack([phi, np.ones(points), s])
-    k = X.shape[1]
+    k = n + 2
     A = np.zeros((points * entries, entries * k + n), complex)
     b = np.zeros(points * entries, complex)
     for j in range(entries):
         rows = slice(j * points, (j + 1) * points)
-        A[rows, j * k:(j + 1) * k] = X
+        A[rows, j * k:(j + 1) * k] = np.column_stack([phi, np.ones(points), s if slopes[j] else np.zeros(points)])
         A[rows, entries * k:] = -F[:, j:j + 1] * phi
         b[rows] = F[:, j]
     c = _lstsq(A, b)[entries * k:]
@@ -70,9 +69,45 @@ def _relocate(s, F, poles):
     zeros = np.linalg.eigvals(Am - np.outer(Bm, c))
     # keep one of each pair; a zero in the right half-plane is mirrored (stable poles only)
     new = [complex(-abs(z.real), z.imag) for z in zeros if z.imag > 1e-9]
+    # Real zeros come in twos. The model holds complex pairs only, so each two become one pair with their
+    # mean as its real part and half their spread as its imaginary part; the next relocation and the final
+    # residues make up the difference, and the caller's tolerance judges the result.
+    real = sorted(-abs(z.real) for z in zeros if abs(z.imag) <= 1e-9)
+    new += [complex((a + b) / 2, max(abs(a - b) / 2, 1e-3)) for a, b in zip(real[::2], real[1::2])]
     if len(new) != len(poles):
-        raise FitError(f"pole relocation gave {len(new)} pairs, not {len(poles)} (a real pole came out)")
+        raise FitError(f"pole relocation gave {len(new)} pairs, not {len(poles)}")
     return sorted(new, key=lambda p: p.imag)
+
+
+def fit_entries(f, F, f0=24e9, pairs=2, iterations=12, slopes=None):
+    """Poles shared by the columns of F (points, entries) and each column's [a1, b1, a2, b2, ..., d, e].
+
+    slopes says for each column whether it may have the term e s; e is 0 where it may not (a proper transfer).
+    """
+    f = np.asarray(f, float)
+    F = np.asarray(F, complex)
+    if f.ndim != 1 or F.ndim != 2 or F.shape[0] != len(f):
+        raise FitError(f"the data must be (points, entries) at {len(f)} frequencies, not {F.shape}")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(F))):
+        raise FitError("a frequency or an entry is not finite")
+    if np.any(np.diff(f) <= 0):
+        raise FitError("frequencies do not rise strictly")
+    entries = F.shape[1]
+    slopes = [True] * entries if slopes is None else list(slopes)
+    if len(slopes) != entries:
+        raise FitError(f"{len(slopes)} slope flags for {entries} entries")
+    unknowns = entries * (2 * pairs + 2) + 2 * pairs
+    if 2 * entries * len(f) < 2 * unknowns:
+        raise FitError(f"{len(f)} frequencies are too few for {pairs} pole pairs")
+    s = 1j * f / f0
+    lo, hi = f[0] / f0, f[-1] / f0
+    poles = [complex(-w / 100, w) for w in np.linspace(lo, hi, pairs)]
+    for _ in range(iterations):
+        poles = _relocate(s, F, poles, slopes)
+    X = np.column_stack([basis(s, poles), np.ones(len(f)), s])
+    coef = np.array([_lstsq(X, F[:, j]) if slopes[j] else np.append(_lstsq(X[:, :-1], F[:, j]), 0.0)
+                     for j in range(entries)])
+    return poles, coef
 
 
 def fit(f, Y, f0=24e9, pairs=2, iterations=12):
@@ -80,33 +115,22 @@ def fit(f, Y, f0=24e9, pairs=2, iterations=12):
 
     Y is (points, 2, 2) at frequencies f. Raises FitError on garbled data.
     """
-    f = np.asarray(f, float)
     Y = np.asarray(Y, complex)
-    if f.ndim != 1 or Y.shape != (len(f), 2, 2):
-        raise FitError(f"Y must be (points, 2, 2) at {len(f)} frequencies, not {Y.shape}")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(Y))):
-        raise FitError("a frequency or a Y entry is not finite")
-    if np.any(np.diff(f) <= 0):
-        raise FitError("frequencies do not rise strictly")
-    unknowns = 4 * (2 * pairs + 2) + 2 * pairs
-    if 2 * 4 * len(f) < 2 * unknowns:
-        raise FitError(f"{len(f)} frequencies are too few for {pairs} pole pairs")
-    s = 1j * f / f0
-    F = Y.reshape(len(f), 4)
-    lo, hi = f[0] / f0, f[-1] / f0
-    poles = [complex(-w / 100, w) for w in np.linspace(lo, hi, pairs)]
-    for _ in range(iterations):
-        poles = _relocate(s, F, poles)
-    X = np.column_stack([basis(s, poles), np.ones(len(f)), s])
-    coef = np.array([_lstsq(X, F[:, j]) for j in range(4)])
-    return poles, coef
+    if Y.ndim != 3 or Y.shape[1:] != (2, 2) or Y.shape[0] != len(np.atleast_1d(f)):
+        raise FitError(f"Y must be (points, 2, 2) at {len(np.atleast_1d(f))} frequencies, not {Y.shape}")
+    return fit_entries(f, Y.reshape(len(Y), 4), f0, pairs, iterations)
+
+
+def evaluate_entries(f, poles, coef, f0=24e9):
+    """The fitted columns (points, entries) at frequencies f."""
+    s = 1j * np.asarray(f, float) / f0
+    X = np.column_stack([basis(s, poles), np.ones(len(s)), s])
+    return X @ np.asarray(coef).T
 
 
 def evaluate(f, poles, coef, f0=24e9):
     """Y (points, 2, 2) of a fitted model at frequencies f."""
-    s = 1j * np.asarray(f, float) / f0
-    X = np.column_stack([basis(s, poles), np.ones(len(s)), s])
-    return (X @ np.asarray(coef).T).reshape(len(s), 2, 2)
+    return evaluate_entries(f, poles, coef, f0).reshape(len(np.atleast_1d(f)), 2, 2)
 
 
 def terminated_poles(poles, coef, g0=0.02):

@@ -1,20 +1,24 @@
 // hacvar: the 24 GHz LNA macro as a behavioural two-port, for records too long for transistors.
 // Its parameters come from the transistors at one corner (make model-check); none is a default to use.
 //
-// Port currents, with v1 = V(rfin, vss), v2 = V(rfout, vss) and s normalised to w0 = 2 pi f0:
-//   I1 = Y11(s) v1 + Y12(s) v2                       input admittance and reverse term
-//   I2 = i_f + c3 i_f^3 + Y22(s) v2,  i_f = Y21(s) v1   forward current on a cubic, output admittance
-//   Yij(s) = dij + eij s + sum over pole pairs k of [aij_k phi_k(s) + bij_k psi_k(s)]
+// With v1 = V(rfin, vss), v2 = V(rfout, vss), s normalised to w0 = 2 pi f0, and q the third-order part of
+// Q1's collector current:
+//   I1 = Y11(s) v1 + Y12(s) v2 + T1(s) q              input admittance, reverse term
+//   I2 = Y21(s) v1 + Y22(s) v2 + T2(s) q              forward transconductance, output admittance
+//   x  = H1(s) v1 + H2(s) v2                          Q1's base-emitter voltage
+//   q  = k3 x^3
+// Every transfer F is taken with both ports shorted, and all share three pole pairs (one vector fit):
+//   F(s) = d + e s + sum over pairs k of [a_k phi_k(s) + b_k psi_k(s)],   e = 0 for H and T
 //   phi_k(s) = 1/(s - pk) + 1/(s - pk*),  psi_k(s) = j/(s - pk) - j/(s - pk*),  pk = pk_re + j pk_im
-// The four entries share the two pole pairs (vector fitting of the full Y matrix over 20 to 28 GHz).
-// The cubic sits on the forward short-circuit current, which follows Q1's base-emitter voltage across the
-// input's series resonance where v1 does not; it also carries the output match's transfer, which the
-// transistors' product passes only once, so the intercept holds best near f0, where c3 is set.
-// Each port i holds two states (xr, xi) for each pair k, driven by the port voltages v1, v2:
-//   tau dxr/dt =  pk_re xr + pk_im xi + 2 (ai1_k v1 + ai2_k v2)
-//   tau dxi/dt = -pk_im xr + pk_re xi - 2 (bi1_k v1 + bi2_k v2),   tau = 1/w0,
-// so that xr carries the pair's share of Ii: sum over j of (aij_k phi_k(s) + bij_k psi_k(s)) vj.
-// Two more states per pair, driven by v1 with Y21's residues alone, carry i_f's share; node forward holds i_f.
+// The cubic sits where the transistors' does, so its products leave through T1 and T2, and x takes its
+// share from v2 (as large as v1's near 20 GHz). Two paths are left out. Q1's charge nonlinearity: with a
+// ddt of x^3 in q, the ports and x held nonlinear capacitances of either sign and the transient stopped.
+// The products' own return into x (the emitter degeneration's): the fitted H3's constant term made
+// x = ... + H3 k3 x^3 fold at some 70 mV, and for the products that return is fifth-order (notes).
+// Each of I1, I2 and x holds two states (xr, xi) for each pair k, driven by its inputs w (v1, v2 and q):
+//   tau dxr/dt =  pk_re xr + pk_im xi + 2 sum_j a_jk w_j
+//   tau dxi/dt = -pk_im xr + pk_re xi - 2 sum_j b_jk w_j,   tau = 1/w0,
+// so that the sum of xr over k is the pole part of the row.
 // Noise: a white current at the output, sized so that NF at 24 GHz is the transistors' (source at 290 K).
 // Supply: a constant current idd from vdd to vss; iref sees the reference leg as a resistor riref.
 // Only ddt is used: OpenVAF compiles no cross, timer, transition, idtmod or absdelay correctly.
@@ -23,63 +27,72 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
+// the two states of one pole pair (pr + j pi), driven by da (real part) and db (imaginary part)
+`define POLE_PAIR(xr, xi, pr, pi, da, db) \
+    I(xr) <+ tau * ddt(V(xr)) - (pr * V(xr) + pi * V(xi) + 2 * (da)); \
+    I(xi) <+ tau * ddt(V(xi)) - (-pi * V(xr) + pr * V(xi) - 2 * (db));
+
 module hacvar(rfin, rfout, vdd, vss, iref);
     inout rfin, rfout, vdd, vss, iref;
     electrical rfin, rfout, vdd, vss, iref;
-    // states of port 1 (s1) and port 2 (s2), for pole pairs 1 and 2
-    electrical s1p1r, s1p1i, s1p2r, s1p2i, s2p1r, s2p1i, s2p2r, s2p2i;
-    // states of the forward current (sf) for pole pairs 1 and 2, and the current itself (A as V)
-    electrical sfp1r, sfp1i, sfp2r, sfp2i, forward;
+    // states of I1 (s1), I2 (s2) and x (sx) for pole pairs 1 to 3, and x itself
+    electrical s1p1r, s1p1i, s1p2r, s1p2i, s1p3r, s1p3i;
+    electrical s2p1r, s2p1i, s2p2r, s2p2i, s2p3r, s2p3i;
+    electrical sxp1r, sxp1i, sxp2r, sxp2i, sxp3r, sxp3i, vbe;
 
     parameter real f0 = 24e9 from (0:inf);          // Hz, the frequency that normalises s
-    parameter real p1_re = -0.1 from (-inf:0);       // pole pair 1 (stable: real part below 0)
-    parameter real p1_im = 0.8 from (0:inf);
-    parameter real p2_re = -0.3 from (-inf:0);       // pole pair 2
-    parameter real p2_im = 0.9 from (0:inf);
+    // pole pairs (stable: real parts below 0)
+    parameter real p1_re = -0.1 from (-inf:0), p1_im = 0.8 from (0:inf);
+    parameter real p2_re = -0.3 from (-inf:0), p2_im = 0.9 from (0:inf);
+    parameter real p3_re = -2 from (-inf:0), p3_im = 3 from (0:inf);
     // Y11, input admittance (S)
-    parameter real y11_d = 0.02, y11_e = 0, y11_a1 = 0, y11_b1 = 0, y11_a2 = 0, y11_b2 = 0;
+    parameter real y11_d = 0.02, y11_e = 0, y11_a1 = 0, y11_b1 = 0, y11_a2 = 0, y11_b2 = 0, y11_a3 = 0, y11_b3 = 0;
     // Y12, reverse term (S)
-    parameter real y12_d = 0, y12_e = 0, y12_a1 = 0, y12_b1 = 0, y12_a2 = 0, y12_b2 = 0;
+    parameter real y12_d = 0, y12_e = 0, y12_a1 = 0, y12_b1 = 0, y12_a2 = 0, y12_b2 = 0, y12_a3 = 0, y12_b3 = 0;
     // Y21, forward transconductance (S)
-    parameter real y21_d = 0, y21_e = 0, y21_a1 = 0, y21_b1 = 0, y21_a2 = 0, y21_b2 = 0;
+    parameter real y21_d = 0, y21_e = 0, y21_a1 = 0, y21_b1 = 0, y21_a2 = 0, y21_b2 = 0, y21_a3 = 0, y21_b3 = 0;
     // Y22, output admittance (S)
-    parameter real y22_d = 0.02, y22_e = 0, y22_a1 = 0, y22_b1 = 0, y22_a2 = 0, y22_b2 = 0;
-    parameter real c3 = 0;                           // 1/A^2, cubic of the forward current (compressive below 0)
+    parameter real y22_d = 0.02, y22_e = 0, y22_a1 = 0, y22_b1 = 0, y22_a2 = 0, y22_b2 = 0, y22_a3 = 0, y22_b3 = 0;
+    // H1, H2 (V/V): Q1's base-emitter voltage per port voltage
+    parameter real h1_d = 1, h1_a1 = 0, h1_b1 = 0, h1_a2 = 0, h1_b2 = 0, h1_a3 = 0, h1_b3 = 0;
+    parameter real h2_d = 0, h2_a1 = 0, h2_b1 = 0, h2_a2 = 0, h2_b2 = 0, h2_a3 = 0, h2_b3 = 0;
+    // T1, T2 (A/A): port currents per ampere of q
+    parameter real t1_d = 0, t1_a1 = 0, t1_b1 = 0, t1_a2 = 0, t1_b2 = 0, t1_a3 = 0, t1_b3 = 0;
+    parameter real t2_d = 0, t2_a1 = 0, t2_b1 = 0, t2_a2 = 0, t2_b2 = 0, t2_a3 = 0, t2_b3 = 0;
+    parameter real k3 = 0;                           // A/V^3, cubic of Q1's collector current in x
     parameter real sn = 0 from [0:inf);              // A^2/Hz, white output noise current
     parameter real idd = 0 from [0:inf);             // A, supply current
     parameter real riref = 1e3 from (0:inf);         // ohm, the reference pin's operating point
 
-    real tau, v1, v2;
+    real tau, v1, v2, q;
 
     analog begin
         tau = 1 / (2 * `M_PI * f0);
         v1 = V(rfin, vss);
         v2 = V(rfout, vss);
+        q = k3 * V(vbe) * V(vbe) * V(vbe);
 
-        // port 1: pole pairs 1 and 2, driven by v1 (Y11) and v2 (Y12)
-        I(s1p1r) <+ tau * ddt(V(s1p1r)) - (p1_re * V(s1p1r) + p1_im * V(s1p1i) + 2 * (y11_a1 * v1 + y12_a1 * v2));
-        I(s1p1i) <+ tau * ddt(V(s1p1i)) - (-p1_im * V(s1p1r) + p1_re * V(s1p1i) - 2 * (y11_b1 * v1 + y12_b1 * v2));
-        I(s1p2r) <+ tau * ddt(V(s1p2r)) - (p2_re * V(s1p2r) + p2_im * V(s1p2i) + 2 * (y11_a2 * v1 + y12_a2 * v2));
-        I(s1p2i) <+ tau * ddt(V(s1p2i)) - (-p2_im * V(s1p2r) + p2_re * V(s1p2i) - 2 * (y11_b2 * v1 + y12_b2 * v2));
-        // port 2: driven by v1 (Y21) and v2 (Y22)
-        I(s2p1r) <+ tau * ddt(V(s2p1r)) - (p1_re * V(s2p1r) + p1_im * V(s2p1i) + 2 * (y21_a1 * v1 + y22_a1 * v2));
-        I(s2p1i) <+ tau * ddt(V(s2p1i)) - (-p1_im * V(s2p1r) + p1_re * V(s2p1i) - 2 * (y21_b1 * v1 + y22_b1 * v2));
-        I(s2p2r) <+ tau * ddt(V(s2p2r)) - (p2_re * V(s2p2r) + p2_im * V(s2p2i) + 2 * (y21_a2 * v1 + y22_a2 * v2));
-        I(s2p2i) <+ tau * ddt(V(s2p2i)) - (-p2_im * V(s2p2r) + p2_re * V(s2p2i) - 2 * (y21_b2 * v1 + y22_b2 * v2));
-        // forward current: driven by v1 (Y21)
-        I(sfp1r) <+ tau * ddt(V(sfp1r)) - (p1_re * V(sfp1r) + p1_im * V(sfp1i) + 2 * y21_a1 * v1);
-        I(sfp1i) <+ tau * ddt(V(sfp1i)) - (-p1_im * V(sfp1r) + p1_re * V(sfp1i) - 2 * y21_b1 * v1);
-        I(sfp2r) <+ tau * ddt(V(sfp2r)) - (p2_re * V(sfp2r) + p2_im * V(sfp2i) + 2 * y21_a2 * v1);
-        I(sfp2i) <+ tau * ddt(V(sfp2i)) - (-p2_im * V(sfp2r) + p2_re * V(sfp2i) - 2 * y21_b2 * v1);
-        I(forward) <+ V(forward) - (y21_d * v1 + y21_e * tau * ddt(V(rfin, vss)) + V(sfp1r) + V(sfp2r));
+        // I1: Y11 v1 + Y12 v2 + T1 q
+        `POLE_PAIR(s1p1r, s1p1i, p1_re, p1_im, y11_a1 * v1 + y12_a1 * v2 + t1_a1 * q, y11_b1 * v1 + y12_b1 * v2 + t1_b1 * q)
+        `POLE_PAIR(s1p2r, s1p2i, p2_re, p2_im, y11_a2 * v1 + y12_a2 * v2 + t1_a2 * q, y11_b2 * v1 + y12_b2 * v2 + t1_b2 * q)
+        `POLE_PAIR(s1p3r, s1p3i, p3_re, p3_im, y11_a3 * v1 + y12_a3 * v2 + t1_a3 * q, y11_b3 * v1 + y12_b3 * v2 + t1_b3 * q)
+        // I2: Y21 v1 + Y22 v2 + T2 q
+        `POLE_PAIR(s2p1r, s2p1i, p1_re, p1_im, y21_a1 * v1 + y22_a1 * v2 + t2_a1 * q, y21_b1 * v1 + y22_b1 * v2 + t2_b1 * q)
+        `POLE_PAIR(s2p2r, s2p2i, p2_re, p2_im, y21_a2 * v1 + y22_a2 * v2 + t2_a2 * q, y21_b2 * v1 + y22_b2 * v2 + t2_b2 * q)
+        `POLE_PAIR(s2p3r, s2p3i, p3_re, p3_im, y21_a3 * v1 + y22_a3 * v2 + t2_a3 * q, y21_b3 * v1 + y22_b3 * v2 + t2_b3 * q)
+        // x: H1 v1 + H2 v2
+        `POLE_PAIR(sxp1r, sxp1i, p1_re, p1_im, h1_a1 * v1 + h2_a1 * v2, h1_b1 * v1 + h2_b1 * v2)
+        `POLE_PAIR(sxp2r, sxp2i, p2_re, p2_im, h1_a2 * v1 + h2_a2 * v2, h1_b2 * v1 + h2_b2 * v2)
+        `POLE_PAIR(sxp3r, sxp3i, p3_re, p3_im, h1_a3 * v1 + h2_a3 * v2, h1_b3 * v1 + h2_b3 * v2)
 
-        // I1 = Y11 v1 + Y12 v2
-        I(rfin, vss) <+ y11_d * v1 + y11_e * tau * ddt(V(rfin, vss)) + y12_d * v2 + y12_e * tau * ddt(V(rfout, vss))
-                      + V(s1p1r) + V(s1p2r);
-        // I2 = Y21 v1 + Y22 v2, then the cubic of the forward current
-        I(rfout, vss) <+ y21_d * v1 + y21_e * tau * ddt(V(rfin, vss)) + y22_d * v2 + y22_e * tau * ddt(V(rfout, vss))
-                       + V(s2p1r) + V(s2p2r);
-        I(rfout, vss) <+ c3 * V(forward) * V(forward) * V(forward);
+        I(rfin, vss) <+ y11_d * v1 + y12_d * v2 + t1_d * q
+                      + tau * ddt(y11_e * V(rfin, vss) + y12_e * V(rfout, vss))
+                      + V(s1p1r) + V(s1p2r) + V(s1p3r);
+        I(rfout, vss) <+ y21_d * v1 + y22_d * v2 + t2_d * q
+                       + tau * ddt(y21_e * V(rfin, vss) + y22_e * V(rfout, vss))
+                       + V(s2p1r) + V(s2p2r) + V(s2p3r);
+        I(vbe) <+ V(vbe) - (h1_d * v1 + h2_d * v2
+                            + V(sxp1r) + V(sxp2r) + V(sxp3r));
         I(rfout, vss) <+ white_noise(sn, "output");
 
         I(vdd, vss) <+ idd;

@@ -106,7 +106,18 @@ def test_fit_recovers_a_known_two_port():
     assert np.max(np.abs(vfit.evaluate(f, got_poles, got_coef) - Y)) < 1e-9
 
 
-def test_forward_admittance_reads_the_card():
+def test_fit_with_two_real_poles():
+    """Two real poles beside a resonance: the fit holds them as one damped pair and still meets 1%."""
+    f = np.linspace(19e9, 29e9, 101)
+    s = 1j * f / 24e9
+    resonance = 0.05 / (s - complex(-0.03, 0.77)) + 0.05 / (s - complex(-0.03, -0.77))
+    F = (resonance + 0.3 / (s + 1.5) + 0.2 / (s + 3.0) + 0.01)[:, None]
+    poles, coef = vfit.fit_entries(f, F, 24e9, 2)
+    assert np.max(np.abs(vfit.evaluate_entries(f, poles, coef) - F)) < 0.01 * np.max(np.abs(F))
+    assert min(abs(p - complex(-0.03, 0.77)) for p in poles) < 1e-6
+
+
+def test_card_transfer_reads_the_fit():
     f = np.linspace(20e9, 28e9, 5)
     poles, coef, Y = known_two_port(f)
     params = dict(f0=24e9)
@@ -114,7 +125,23 @@ def test_forward_admittance_reads_the_card():
         params[f"p{k}_re"], params[f"p{k}_im"] = pole.real, pole.imag
     for name, value in zip(("a1", "b1", "a2", "b2", "d", "e"), coef[2]):
         params[f"y21_{name}"] = value
-    assert np.allclose([model.forward_admittance(params, x) for x in f], Y[:, 1, 0])
+    assert np.allclose([model.card_transfer(params, "y21", x) for x in f], Y[:, 1, 0])
+
+
+def test_inner_transfers_from_three_runs():
+    """Runs made from known H1, H2, T1 and T2 (two driven ports, then a current beside Q1) give them back."""
+    f = np.linspace(20e9, 28e9, 5)
+    Y = known_two_port(f)[2]
+    rng = np.random.default_rng(3)
+    known = rng.normal(size=(len(f), 4)) + 1j * rng.normal(size=(len(f), 4))
+    h1, h2, t1, t2 = known.T
+    va = {"v(rfin)": rng.normal(size=len(f)) + 0.5, "v(rfout)": rng.normal(size=len(f)) * 1j + 2}
+    vb = {"v(rfin)": rng.normal(size=len(f)) * 0.1j, "v(rfout)": rng.normal(size=len(f)) + 0.4}
+    xa, xb = (h1 * v["v(rfin)"] + h2 * v["v(rfout)"] for v in (va, vb))
+    # the third run: both ports on 50 ohm, one ampere beside Q1
+    v = np.array([np.linalg.solve(y + np.eye(2) / 50, -np.array([a, b])) for y, a, b in zip(Y, t1, t2)])
+    vc = {"v(rfin)": v[:, 0], "v(rfout)": v[:, 1]}
+    assert np.allclose(model.inner_transfers(Y, va, vb, xa, xb, vc), known)
 
 
 def test_s_and_y_are_inverse():
@@ -196,15 +223,14 @@ def osdi(tmp_path_factory):
 
 
 def test_compiled_memoryless_cubic_reads_its_intercept(osdi, tmp_path):
-    """The Verilog-A with Y21 a plain conductance and c3 set: the two-tone bench reads the intercept that c3 gives.
+    """The Verilog-A with Y21 a plain conductance, x = v1 and q = k3 x^3 at the output: the bench reads the intercept.
 
     At the bench's -25 dBm, 30 dB under this intercept, the cubic's own share of the fundamental reads it 0.013 dB
     low; 20 dB under, 0.13 dB.
     """
     pin, known, y21 = model.PIN_DBM, 5.0, -0.2
-    # the input is matched: v1 = EMF / 2, and the forward current is |Y21| v1
-    c3 = twotone.cubic_for_intercept(abs(y21) * twotone.emf_for(pin) / 2, pin, known)
-    params = dict(y11_d=0.02, y21_d=y21, y22_d=0.02, c3=c3)
+    a3 = twotone.cubic_for_intercept(twotone.emf_for(pin) / 2, pin, known)  # the input is matched: v1 = EMF / 2
+    params = dict(y11_d=0.02, y21_d=y21, y22_d=0.02, h1_d=1.0, t2_d=1.0, k3=y21 * a3)
     got = model.run_tones(tmp_path, spice.header("tt"), model.model_card(params), model.MODEL_DUT, 1.5, 1e-3, pin,
                           model.osdi_control(osdi))
     assert abs(got["iip3_dbm"] - known) < 0.1

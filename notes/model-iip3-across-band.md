@@ -1,23 +1,38 @@
-# Model: IIP3 across the band missed the transistors by 8 dB at 20 GHz
+# Model: IIP3 across the band missed the transistors by up to 8 dB
 
 **Seen.** `make linearity` at tt with the first model, whose cubic sat on the input port voltage
 (u = v1 + a3 v1^3, a3 set at 24 GHz), gave IIP3 of +6.75 dBm at 20 GHz and -3.20 dBm at 28 GHz,
 where the transistors gave -1.58 dBm and +1.80 dBm. At 24 GHz both read -0.53 dBm.
 
-**Cause.** the transistors' third-order products come from Q1's base-emitter voltage, which the
-input's series resonance (LG, CIN, Q1 and JVGS) raises above the pad voltage v1 by a ratio that
-changes across the band. A cubic on v1 does not see that ratio. Probing Q1's base-emitter voltage
-in the transistors' two-tone runs, their intercept referred to it was nearly flat (200, 183 and
-185 mV at 20, 24 and 28 GHz).
+**Cause.** the transistors' third-order products come from Q1, whose base-emitter voltage the
+input's series resonance raises above v1 by a ratio that changes across the band. A probe of that
+voltage in the transistors' AC bench also showed that the output's share of it (through the
+reverse path) is as large as the input's near 20 GHz.
 
-**Fix.** the cubic now acts on the forward short-circuit current i_f = Y21(s) v1, which follows
-Q1's collector current and so its base-emitter voltage: I2 = i_f + c3 i_f^3 + Y22(s) v2. Four more
-states carry i_f; the linear response is unchanged. At tt the model's IIP3 is -1.60, -0.59 and
-+3.40 dBm at 20, 24 and 28 GHz against the transistors' -1.58, -0.53 and +1.80 dBm (runs of the
-model and transistors two-tone benches at each frequency, 2026-12-23).
+**Attempts.** IIP3 error of the model against the transistors (dB, model minus transistors) at
+20 and 28 GHz, each from a model bench run and two-tone runs of the model at those frequencies on
+2026-12-23:
 
-**Left.** at 28 GHz the model is still 1.6 dB optimistic. i_f also carries the cascode's and the
-output match's current transfer from Q1 to the shorted port (386 to 313 mS per volt of Q1's
-base-emitter voltage from 24 to 28 GHz, 1.8 dB), which the model's cubic takes cubed and the
-transistors' product passes once. A cubic on Q1's base-emitter voltage, with that voltage's
-transfer from v1 fitted from a probe in the AC bench, would remove it; it is not built.
+| cubic on | tt 20 / 28 | slow 20 / 28 | fast 20 / 28 |
+|---|---|---|---|
+| v1, the input port voltage | +8.3 / -5.0 | not run | not run |
+| the forward short-circuit current Y21 v1 | 0.0 / +1.6 | -0.6 / +2.2 | -5.4 / +0.5 |
+| Q1's base-emitter voltage, the product leaving through Q1's own transfers and returning into x | -2.2 / +0.7 | -1.8 / +0.2 | -2.4 / +1.3 |
+| the same without the return into x, Q1's transfers without a term in s (the model now) | -1.7 / +0.5 | -1.5 / 0.0 | -1.9 / +0.9 |
+
+The forward current carries the output match's resonance with the output shorted (a pole pair
+near 19 GHz at fast), which the cubic then takes cubed. The last two forms add a third AC run to
+the model bench, a current beside Q1's collector current, and fit Q1's base-emitter voltage per
+volt at each port and the port currents per ampere of that current (one vector fit with the Y
+matrix, three pole pairs). With the products' return into x (H3, the emitter degeneration's),
+the fitted H3's constant term made x = ... + H3 k3 x^3 fold at some 70 mV, and `make linearity`
+stopped at 20 GHz (timestep too small). Without it, terms in s in H2 and T2 fed x and RFOUT each
+other's derivatives through the cubic, and the model's own two-tone run stopped at tt and fast;
+fitted without them, the nine transfers still miss by under 0.04%.
+
+**Left.** the model is about 2 dB pessimistic at 20 GHz and up to 1.3 dB optimistic at 28 GHz at
+every corner, which is what Q1's charge nonlinearity would do (its products grow with frequency).
+A fourth attempt added a charge term, q = k3 x^3 + kq d(x^3)/dt, set from the magnitude and phase
+of the transistors' product: the transient stopped (timestep too small) at RFIN and at x, because
+the term puts nonlinear capacitances of either sign on those nodes; rolling the derivative off at
+240 GHz did not help. The datasheet gives the model's IIP3 across the band with this error.
