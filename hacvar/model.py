@@ -29,7 +29,7 @@ OSDI = ROOT / "build" / "model" / "hacvar.osdi"
 F0 = 24e9
 # 20 to 28 GHz and the two-tone products about its edges (19.4 and 28.6 GHz); 100 MHz apart, 24 GHz among them
 FIT_BAND = (19e9, 29e9, 101)
-PAIRS = 3  # pole pairs shared by every transfer: with two, the nine missed by up to 1% (tt); with three, 0.01%
+PAIRS = 3  # pole pairs shared by every transfer: with two they missed by up to 1% (tt), with three by 0.03%
 FIT_TOLERANCE = 0.01  # worst error of an entry over the band, against that entry's largest value
 # two tones 400 MHz apart about 24 GHz; a 5 ns window holds two beats, after 1 ns for the tuned
 # networks to settle (the bias holds: the operating point is solved first)

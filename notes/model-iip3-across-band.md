@@ -28,7 +28,7 @@ matrix, three pole pairs). With the products' return into x (H3, the emitter deg
 the fitted H3's constant term made x = ... + H3 k3 x^3 fold at some 70 mV, and `make linearity`
 stopped at 20 GHz (timestep too small). Without it, terms in s in H2 and T2 fed x and RFOUT each
 other's derivatives through the cubic, and the model's own two-tone run stopped at tt and fast;
-fitted without them, the nine transfers still miss by under 0.04%.
+fitted without them, the eight transfers still miss by under 0.04%.
 
 **Left.** the model is about 2 dB pessimistic at 20 GHz and up to 1.3 dB optimistic at 28 GHz at
 every corner, which is what Q1's charge nonlinearity would do (its products grow with frequency).
