@@ -152,7 +152,9 @@ def plot(rows, path):
 
 def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    sources = ["cells", "layout", "spice", "benches", "model", "hacvar", "signoff", "Makefile"]
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--"] + sources, cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
     when = datetime.date.today().isoformat()
     rows, levels = [], set()
     # one worker a corner, each in its own folders, each ngspice run on one thread
