@@ -27,7 +27,9 @@ CMOS", Tsai and Hsu). What changed, and why:
 
 The core (lna_core) is drawn by one Magic script and extracted. Every row of the specification is
 judged on that extraction with the clamp's schematic around it, except the NF penalty, which the
-specification sets on the schematics. The Verilog-A model is not built yet; see "Open items".
+specification sets on the schematics. A Verilog-A model, fitted to the transistors at each corner
+inside the same sign-off run, serves records too long for transistors (The model). The datasheet
+is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
 
@@ -191,19 +193,69 @@ mismatch row allows), under the 13 dB corner target. The case stays on the pendi
 must keep CB2's return under 100 pH. The other thin case is S11 at fast with every wire load
 halved (-8.24 dB against -8 dB).
 
+## The model
+
+`model/hacvar.va` is hacvar as a Verilog-A two-port, for records too long for transistors (`make
+linearity`). OpenVAF compiles it (`make model`). Its linear part is the full Y matrix, converted
+from the whole S matrix and vector-fitted from 19 to 29 GHz. Its nonlinearity is a cubic current
+q = k3 x^3 beside Q1's collector current, where x is Q1's base-emitter voltage. Both x (per volt
+at each port) and the port currents that q drives (per ampere of q) are fitted from the same AC
+bench, which adds a third run with a current source beside Q1. The output carries a white noise
+current sized so that the model's NF at 24 GHz is the transistors'.
+
+The model bench (`signoff sim signoff/hacvar.toml model --corner slow`, or `make model-check
+CORNER=slow`) does all of this at the corner it is given, on the same netlists as the other rows.
+It fits the model, sets k3 from the transistors' intercept, then simulates the compiled model in
+the same AC and two-tone benches and prints the model's figures from those runs. `s21_diff_db` is
+the model's S21 at 24 GHz minus the transistors'. `iip3_dbm` is the model's input-referred
+third-order intercept: two tones 400 MHz apart about 24 GHz at -25 dBm each (available power from
+a 50 ohm source), the fundamental's output power extrapolated at 1 dB per dB and the third-order
+product's at 3 dB per dB to where they meet, read on each side (2 f1 - f2 and 2 f2 - f1), worst
+side. Read this way a pure cubic 24 dB under its intercept reads it some 0.05 dB low. The bench
+also reads the transistors' intercept at -30 dBm and fails if the two readings differ by more than
+1 dB, so the products it fits are third-order. `tests/test_model.py` checks the measurement on a
+memoryless cubic of known intercept, and that a model with its forward transconductance 30% high
+reads s21_diff_db of more than 1 dB.
+
+@MODELRUN@
+
+Across the band the model's IIP3 is within about 2 dB of the transistors' (`make linearity`, the
+[linearity records](doc/linearity.md)): some 1.5 to 1.9 dB low at 20 GHz and up to 0.9 dB high at
+28 GHz, since the model leaves Q1's charge nonlinearity out. Its P1dB reads 1 to 2.3 dB high
+against the transistors', which also compress through their bias shift. The notes keep the forms
+that were tried.
+
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project. It rebuilds the copy
+and runs the row the fault must fail.
+
+| fault | configuration | what the patch does | must fail |
+|---|---|---|---|
+| remove_jvgs | hacvar | removes JVGS from the schematic and the layout script | esd_ns_vbe |
+| cut_clamp_trigger | hacvar | takes CT, the trigger's timing capacitor, out of esd_clamp | esd_ps_vdd |
+| long_b2_return | hacvar | raises LW, CB2's return, from 50 pH to 300 pH | ring_decay |
+| one_qref | hacvar | builds the mirror's reference of one QREF instead of two | power_mismatch |
+| jvgs_strap_open | lna_core | drops the Metal3 strap from JVGS's emitters to B1 in the layout | LVS |
+
+@FAULTRUN@
+
 ## Running it
 
 With `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`:
 
     make          # netlists, make size, every bench at tt, then the table of results
-    make test     # make size, the drawn core and its extraction, the tests, then signoff run
-                  # of signoff/lna_core.toml and signoff/hacvar.toml
+    make test     # make size, the drawn core and its extraction, the model, the tests, then
+                  # signoff run of signoff/lna_core.toml and signoff/hacvar.toml
 
 One bench at one corner while designing: `make sparams CORNER=slow` (also `noise`, `power`,
 `esd-pulse`, `ring`, and `core` for the drawn core alone; `penalty` runs at tt). These skip the
 30 mismatch samples unless `SAMPLES=30` is given. `signoff sim signoff/hacvar.toml BENCH --corner tt`
-does the same. `make layout extract` draws and extracts the core. `make plots` redraws the
-plots. `.ci/run` installs what the project uses and runs `make test` from a clean clone.
+does the same. `make layout extract` draws and extracts the core. `make model` compiles the
+Verilog-A model and `make model-check CORNER=slow` runs the model bench. Outside CI, `make
+linearity` (some 5 minutes on 3 cores) writes the model's IIP3 and P1dB across the band with the
+transistors beside it at 20, 24 and 28 GHz, and `make plots` redraws the datasheet's plots.
+`.ci/run` installs what the project uses and runs `make test` from a clean clone.
 
 The benches and their post steps (`python3 -m hacvar.post BENCH`) share these files in the
 run's folder:
@@ -221,8 +273,9 @@ as well as stdout. Any breach prints one message on stderr, no figure, and exits
 ## Tools it needs
 
 - the IHP SG13G2 kit (`ihp-sg13g2` under `$PDK_ROOT`), with its xschem and Magic setup;
-- xschem (netlists the leaf cells), ngspice (every bench), Magic (draws and extracts the core)
-  and KLayout's Python module (the npn13G2 PCells, the GDS steps and the plot);
+- xschem (netlists the leaf cells), ngspice (every bench), Magic (draws and extracts the core),
+  KLayout's Python module (the npn13G2 PCells, the GDS steps and the plot) and OpenVAF (compiles
+  the Verilog-A model for ngspice);
 - `signoff`, the project's sign-off command: `signoff run signoff/lna_core.toml` judges the drawn
   core (DRC, LVS, extraction and its S21 at every corner), and `signoff run signoff/hacvar.toml`
   judges every row of the specification and the project's own rows at every corner, and the
@@ -237,11 +290,12 @@ as well as stdout. Any breach prints one message on stderr, no figure, and exits
 | `layout/` | the Magic script that draws lna_core, its PCell, GDS, extraction and plot steps |
 | `spice/` | the levels above (lna, the macro, the Q = 15 inductor), nodesets, the operating-point block |
 | `benches/` | ngspice decks: sparams, core, noise, power, esd_ns, esd_ps, ring |
-| `hacvar/` | Python: sizing (`make size`), S-parameter and NF extraction, the benches' post steps, the penalty bench, crossings, plots |
+| `model/` | the Verilog-A model |
+| `hacvar/` | Python: sizing (`make size`), S-parameter and NF extraction, the benches' post steps, the penalty and model benches, the two-tone measurement and the vector fit, crossings, linearity, plots |
 | `signoff/` | the two sign-off configurations, the equal copies of the locked limits, the pending list |
 | `tests/` | pytest tests; `cases/` the inputs the project wrote, `faults/` the planted faults |
 | `notes/` | each design failure met: cause and fix |
-| `doc/` | plots and the design review's cases |
+| `doc/` | the datasheet, its plots, the linearity records and the design review's cases |
 
 ## Design review
 
@@ -265,7 +319,7 @@ The plan's review found R1 to R13, and its second round D1 to D5. Each changed t
 | D1 no room at slow for the drawing | LES at the lna level; corners closed with the K fix, S21 at slow at least 13 dB on the schematic's wire loads; wire loads at 0.5 and 1.5 times, LW and LES doubled (Crossings) | done, but for LW and LES doubled (pending) |
 | D2 input-to-output coupling pulls K under 1 near 1 GHz | coupling capacitors in the wire loads; ROUT; 8 um separation in the drawing, which the script checks; K from 1 GHz at every corner on the extraction | done |
 | D3 the penalty bench cannot run on the extraction | the bench reads the schematics whatever level the rows get, says so, and stops on a missing device; `tests/test_penalty.py` feeds it a netlist without CIN | done |
-| D4 a model that misses or cannot fail | the model bench | not built (pending) |
+| D4 a model that misses or cannot fail | the model bench fits the whole Y matrix and simulates the compiled model; `tests/test_model.py` shows a gm 30% high reading a failing s21_diff_db; fault one_qref moves the model's figures (`tests/test_model_fault.py`) | done: model_s21 met at every corner in the run above |
 | D5 remove_jvgs not caught once drawn | the fault patches the schematic and the layout script and builds with `make netlist extract`; the layout fault jvgs_strap_open fails LVS in `signoff/lna_core.toml` | done: both caught in the run above |
 
 The cases of the second review as the project ran them are in `doc/design_review.rst`.
@@ -273,6 +327,7 @@ The cases of the second review as the project ran them are in `doc/design_review
 ## Open items
 
 `signoff/pending` lists what is not met or not built yet, each with its best figure and reason,
-and CI prints it. The Verilog-A model and its check (`make model-check`) are not built. The LW
-and LES doubled crossing misses K. The clamp's power-up test has a listed miss
-(`tests/test_esd_clamp.py`).
+and CI prints it. No row of the specification is on it. The LW and LES doubled crossing misses K.
+The clamp's power-up test has a listed miss (`tests/test_esd_clamp.py`). The penalty bench's
+reference search is local. The model's IIP3 away from 24 GHz and its P1dB carry the errors given
+in The model.

@@ -109,7 +109,7 @@ schematics with their wire loads, and "model" the compiled Verilog-A model fitte
 
 At tt, 30 seeded mismatch samples gave @MISMATCH@.
 
-The 1 dB compression point and IIP3 across the band come from the model, and at 20, 24 and
+IIP3 and the 1 dB compression point across the band come from the model, and at 20, 24 and
 28 GHz from the transistors too (Linearity below).
 
 ## Curves
@@ -160,28 +160,38 @@ wants one) for the least NF under the same S21 and S11 limits, inside every sign
 
 ## Behavioural model
 
-`model/hacvar.va` is a two-port in Verilog-A, compiled by OpenVAF (`make model`). With
+`model/hacvar.va` is a Verilog-A two-port, compiled by OpenVAF (`make model`). With
 v1 = V(RFIN, VSS) and v2 = V(RFOUT, VSS), it gives
 
-    I1 = Y11(s) v1 + Y12(s) v2
-    I2 = Y21(s) u + Y22(s) v2,    u = v1 + a3 v1^3
+    I1 = Y11(s) v1 + Y12(s) v2 + T1(s) q
+    I2 = Y21(s) v1 + Y22(s) v2 + T2(s) q
+    x  = H1(s) v1 + H2(s) v2
+    q  = k3 x^3
 
-where each Yij(s) is a constant, a term in s and two pole pairs shared by the four entries. The
-model bench (`make model-check CORNER=...`) fits these to the Y matrix of the transistors, converted
-from their whole S matrix, over 20 to 28 GHz at the same corner. It sets a3 from the transistors'
-two-tone intercept at 24 GHz, and sizes a white noise current at RFOUT so that the model's NF at
-24 GHz is the transistors'. The model draws the supply current that the transistors drew and
-shows IREF as a resistor. The model's figures in the table above come from simulating the
-compiled model in the same benches as the transistors, never from the fit.
+where x is Q1's base-emitter voltage and q the third-order part of Q1's collector current. Each
+transfer is a constant, a term in s (the Y entries only) and three pole pairs, shared by all of
+them. The model bench (`make model-check CORNER=...`) fits them at the corner it is given to the
+transistors' AC bench from 19 to 29 GHz: the Y matrix from their whole S matrix, H1 and H2 from a
+probe of Q1's base-emitter voltage, and T1 and T2 from a third run that drives a current beside
+Q1's collector current. It sets k3 from the transistors' two-tone intercept at 24 GHz, and sizes
+a white noise current at RFOUT so that the model's NF at 24 GHz is the transistors'. The model
+draws the supply current that the transistors drew, and IREF sees a resistor at the transistors'
+operating point. The model's figures in the table above come from simulating the compiled model
+in the same benches as the transistors, never from the fit.
 
 The model leaves out:
 
-- any dependence on VDD, IREF or temperature: each corner has its own fit;
-- compression beyond the cubic, the bias shift under a large signal, and the Kirk effect (the
-  npn13G2 model has none either); it holds up to about 6 dB under its IIP3;
-- @MODELBAND@;
-- noise that is not white, and the correlation between input and output noise;
-- the ESD network's behaviour under a pulse, and the start-up of the bias.
+- any dependence on VDD, IREF or temperature, since each corner has its own fit;
+- Q1's charge nonlinearity, so its IIP3 is some 1.5 to 1.9 dB low at 20 GHz and up to 0.9 dB high
+  at 28 GHz (Linearity above);
+- compression beyond the cubic (the bias shift under a large signal, the Kirk effect, which the
+  npn13G2 model lacks as well), so its P1dB reads 1 to 2.3 dB high, and it holds only up to some
+  6 dB under its IIP3;
+- the products' return into x through the emitter degeneration, a fifth-order effect;
+- noise that is not white, and any correlation between input and output noise;
+- everything outside 19 to 29 GHz, where the fitted transfers are extrapolations (no DC path, no
+  stability out of band);
+- the ESD network's behaviour under a pulse, and the bias's start-up.
 
 ## What changed from the 90 nm CMOS design, and why
 
