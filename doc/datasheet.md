@@ -4,7 +4,7 @@ hacvar is a 24 GHz low-noise amplifier hard macro for a short-range automotive r
 IHP SG13G2. It is an npn13G2 cascode with inductive emitter degeneration. A diode-connected
 npn13G2 (JVGS) sits across the input transistor Q1 with its cathode on Q1's base and its anode on
 Q1's emitter. In operation it is reverse-biased and adds to Q1's base-emitter capacitance, which
-lets the input reach the noise match and the power match together at 8.2 mA. When a
+lets the input reach the noise match and the power match together at the power budget. When a
 charged-device discharge pulls RFIN below ground, JVGS conducts and keeps Q1's base-emitter
 junction out of reverse breakdown. Dual diodes at RFIN and an RC-triggered supply clamp complete
 the protection.
@@ -32,7 +32,7 @@ The drawn core, `lna_core RFIN G E1 C2 RFOUT IREF B2R VDD VSS`, adds the inducto
 | G | LG (372 pH) from RFIN: the input's series inductor |
 | E1 | Q1's emitters; LES (the strap, 10 pH) and LE (14.75 pH) to VSS |
 | C2 | the cascode's collector; LD (225.7 pH) to VDD |
-| B2R | the return of CB2, the cascode base's decoupling; LW (50 pH, at most 100 pH) to VSS |
+| B2R | the return of CB2, the cascode base's decoupling; LW (at least 50 pH, under 100 pH) to VSS |
 
 ## Operating conditions
 
@@ -43,7 +43,7 @@ The drawn core, `lna_core RFIN G E1 C2 RFOUT IREF B2R VDD VSS`, adds the inducto
 | IREF | | 0.708 | | mA |
 | source and load impedance | | 50 | | ohm |
 | supply current (tt) | | 8.2 | | mA |
-| CB2's return inductance (LW) | 50 | | 100 | pH |
+| CB2's return inductance (LW) | 50 | | under 100 | pH |
 
 The corners combine them as follows. The 30 mismatch samples are taken at tt.
 
