@@ -71,7 +71,9 @@ D2        0.2 fF from G to RFOUT takes K at fast      high      coupling in the 
 D3        the penalty bench cannot find its devices   high      both sides on the schematics, whatever  esd_penalty at tt; tests/test_penalty.py
           in the extraction                                     level the rows get; stops on a missing  (a netlist without CIN)
                                                                 device
-D4        a model that misses by 3 dB or cannot fail  high      the model bench                         not built yet (pending)
+D4        a model that misses by 3 dB or cannot fail  high      the model bench fits the whole Y        model_s21 at every corner; tests/test_model.py
+                                                                matrix and simulates the compiled       (gm 30% high fails); tests/test_model_fault.py
+                                                                model                                   (one_qref moves the model)
 D5        remove_jvgs stops being caught once drawn   medium    the fault patches schematic and layout  signoff run catches remove_jvgs and
                                                                 script; a layout fault fails LVS        jvgs_strap_open
 ========  ==========================================  ========  ======================================  ==========================================

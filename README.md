@@ -66,14 +66,15 @@ Once drawn, lna_core is simulated from its extraction and its wire loads go.
 
 ## Results
 
-All figures below come from one run: `.ci/run` on a clean clone of commit 9d7ab79 with an empty
-HOME on 2026-12-22, which took 11.4 minutes on this machine's 8 cores. Its `signoff run
+All figures below come from one run: `.ci/run` on a clean clone of commit bc24fb4 with an empty
+HOME on 2026-12-23, which took 12.2 minutes on this machine's 8 cores. Its `signoff run
 signoff/hacvar.toml` simulated lna_core from its extraction (the project's, checked by `signoff
 extract`) and esd_clamp from its schematic with its wire loads, so signoff labels each row 'on the
-schematic', the lowest level in the netlist. The figures are that run's own (its `values.csv` and
-the benches' logs), rounded here. It ended SIGNOFF OPEN, with every row met but the model row,
-which is not built (pending). Its `signoff run signoff/lna_core.toml` ended SIGNOFF PASS. All four
-planted faults were caught.
+schematic', the lowest level in the netlist. The model rows are the compiled model's, fitted in
+the same run. The figures are that run's own (its `values.csv` and the benches' logs), rounded
+here. Both `signoff run signoff/hacvar.toml` and `signoff run signoff/lna_core.toml` ended SIGNOFF
+PASS, and all five planted faults were caught. Its pytest run gave 97 passed and the one listed
+miss (xfail).
 
 | Row | Limit | tt | slow | cold | fast |
 |---|---|---|---|---|---|
@@ -87,6 +88,9 @@ planted faults were caught.
 | PS pulse: VDD rail peak | below 3.0 V | 2.24 | 2.49 | 2.29 | 2.08 |
 | PS pulse: Q1 base-emitter reverse voltage (project row) | below 1.5 V | 1.01 | 0.99 | 1.09 | 0.94 |
 | Ring after a kick into X or B2, late over early (project row) | at most 0.5 | 2.5e-06 | 3.0e-06 | 2.6e-06 | 2.0e-06 |
+| Model minus transistors, S21 at 24 GHz | within 1 dB | -0.0003 | -0.0003 | -0.0002 | -0.0002 |
+| Stretch: IIP3 at 24 GHz on the model | at least -12 dBm | -0.55 | -0.74 | -0.68 | -0.86 |
+| IIP3 at 24 GHz, the transistors (model bench) | | -0.53 | -0.74 | -0.68 | -0.77 |
 | Stretch: S11 at most -10 dB |  | -11.75 | -12.02 | -11.47 | -10.41 |
 | NF penalty of the ESD network (schematics) | at most 1.0 dB | 0.11 |  |  |  |
 | Supply power | at most 19 mW | 13.36 |  |  |  |
@@ -217,13 +221,19 @@ also reads the transistors' intercept at -30 dBm and fails if the two readings d
 memoryless cubic of known intercept, and that a model with its forward transconductance 30% high
 reads s21_diff_db of more than 1 dB.
 
-@MODELRUN@
+In the run above the model met model_s21 at every corner with S21 within 0.0003 dB of the
+transistors'. Run again alone at each corner on 2026-12-23 (`signoff sim signoff/hacvar.toml model
+--corner C` on the sources of bc24fb4), the bench gave the same S21 and IIP3 figures, its worst
+S-parameter miss from 19 to 29 GHz (s_band_miss, linear) was 0.00065 to 0.00121, and the model's
+NF equalled the transistors' to the printed four decimals; each run took 11 to 15 seconds. The
+model's intercept is trimmed to within 0.1 dB of the transistors' in at most four two-tone runs.
 
 Across the band the model's IIP3 is within about 2 dB of the transistors' (`make linearity`, the
 [linearity records](doc/linearity.md)): some 1.5 to 1.9 dB low at 20 GHz and up to 0.9 dB high at
-28 GHz, since the model leaves Q1's charge nonlinearity out. Its P1dB reads 1 to 2.3 dB high
-against the transistors', which also compress through their bias shift. The notes keep the forms
-that were tried.
+28 GHz, the pattern that Q1's charge nonlinearity, which the model leaves out, would give. Its
+P1dB reads 1 to 2.3 dB high against the transistors', which compress faster than a cubic does
+(their P1dB lies 10.6 to 10.7 dB under their IIP3 at 24 GHz, a cubic's 9.6 dB). The notes keep the
+forms that were tried.
 
 ## Planted faults
 
@@ -238,7 +248,16 @@ and runs the row the fault must fail.
 | one_qref | hacvar | builds the mirror's reference of one QREF instead of two | power_mismatch |
 | jvgs_strap_open | lna_core | drops the Metal3 strap from JVGS's emitters to B1 in the layout | LVS |
 
-@FAULTRUN@
+In the run above all five were caught. one_qref also moves the model's figures. On a clone of
+commit 0768674 (whose model and benches are those of the run above) with the patch applied and
+built by `make netlist extract model`, on 2026-12-23, `signoff sim signoff/hacvar.toml power
+--corner tt --samples 30` gave 18.86 mW at tt (the tt row still holds) and 16.86 to 21.85 mW over
+the 30 samples, 13 of them over 19 mW, against 12.31 to 15.04 mW without the fault. `signoff sim
+signoff/hacvar.toml model --corner tt` on the same clone gave the model a supply current of
+11.87 mA against 8.20 mA, S21 of 17.71 dB against 16.85 dB and IIP3 of +0.80 dBm against
+-0.55 dBm, the figures without the fault being the run above's. The model still followed the
+faulty transistors (s21_diff_db -0.0002). `tests/test_model_fault.py` repeats the model's part in
+every CI run.
 
 ## Running it
 

@@ -83,52 +83,56 @@ The corners combine them as follows. The 30 mismatch samples are taken at tt.
 
 ## Electrical characteristics
 
-The figures below come from one run: @RUN@. Its `signoff run signoff/hacvar.toml` simulated
-lna_core from its extraction (capacitance only, the project's Magic script) and esd_clamp from its
+The figures below come from one run: `.ci/run` on a clean clone of commit bc24fb4 with an empty
+HOME on 2026-12-23, which took 12.2 minutes on 8 cores. Its `signoff run` of both configurations
+ended SIGNOFF PASS. Its `signoff run signoff/hacvar.toml` simulated lna_core from its extraction (capacitance only, the project's Magic script) and esd_clamp from its
 schematic with its wire loads, with the lumped inductors at the level above. The level column
 says what each figure was simulated on: "extracted" is that netlist, "schematic" both cells'
 schematics with their wire loads, and "model" the compiled Verilog-A model fitted in the same run.
 
 | parameter | level | limit | tt | slow | cold | fast | unit |
 |---|---|---|---|---|---|---|---|
-| S21 at 24 GHz | extracted | at least 12 | @S21@ | dB |
-| NF at 24 GHz, source at 290 K | extracted | at most 4.5 | @NF@ | dB |
-| S11, worst of 23 to 25 GHz | extracted | at most -8 | @S11@ | dB |
-| S22 at 24 GHz | extracted | | @S22@ | dB |
-| S12 at 24 GHz | extracted | | @S12@ | dB |
-| Rollett K, least of 1 to 60 GHz | extracted | above 1 | @K@ | |
-| B1, least of 1 to 60 GHz | extracted | above 0 | @B1@ | |
-| supply power | extracted | at most 19 (tt) | @POWER@ | mW |
-| IIP3 at 24 GHz (two tones, worst side) | model | at least -12 (stretch) | @IIP3@ | dBm |
-| IIP3 at 24 GHz, the transistors the model was fitted to | extracted | | @IIP3T@ | dBm |
-| model minus transistors, S21 at 24 GHz | model | within 1 | @DIFF@ | dB |
-| NS pulse: Q1 base-emitter reverse voltage | extracted, unpowered | below 1.5 | @NS@ | V |
-| PS pulse: VDD rail peak | extracted, unpowered | below 3.0 | @PS@ | V |
-| PS pulse: Q1 base-emitter reverse voltage | extracted, unpowered | below 1.5 | @PSVBE@ | V |
-| NF penalty of the ESD network | schematic | at most 1.0 (tt) | @PENALTY@ | dB |
+| S21 at 24 GHz | extracted | at least 12 | 16.85 | 13.97 | 16.62 | 18.92 | dB |
+| NF at 24 GHz, source at 290 K | extracted | at most 4.5 | 2.15 | 3.31 | 1.89 | 1.45 | dB |
+| S11, worst of 23 to 25 GHz | extracted | at most -8 | -11.75 | -12.02 | -11.47 | -10.41 | dB |
+| S22 at 24 GHz | extracted | | -9.67 | -9.05 | -9.21 | -10.81 | dB |
+| S12 at 24 GHz | extracted | | -27.7 | -27.1 | -27.1 | -28.2 | dB |
+| Rollett K, least of 1 to 60 GHz | extracted | above 1 | 1.56 | 1.85 | 1.46 | 1.41 | |
+| B1, least of 1 to 60 GHz | extracted | above 0 | 0.240 | 0.218 | 0.224 | 0.260 | |
+| supply power | extracted | at most 19 (tt) | 13.36 |  |  |  | mW |
+| IIP3 at 24 GHz (two tones, worst side) | model | at least -12 (stretch) | -0.55 | -0.74 | -0.68 | -0.86 | dBm |
+| IIP3 at 24 GHz, the transistors the model was fitted to | extracted | | -0.53 | -0.74 | -0.68 | -0.77 | dBm |
+| model minus transistors, S21 at 24 GHz | model | within 1 | -0.0003 | -0.0003 | -0.0002 | -0.0002 | dB |
+| NS pulse: Q1 base-emitter reverse voltage | extracted, unpowered | below 1.5 | 0.99 | 0.93 | 1.08 | 1.01 | V |
+| PS pulse: VDD rail peak | extracted, unpowered | below 3.0 | 2.24 | 2.49 | 2.29 | 2.08 | V |
+| PS pulse: Q1 base-emitter reverse voltage | extracted, unpowered | below 1.5 | 1.01 | 0.99 | 1.09 | 0.94 | V |
+| NF penalty of the ESD network | schematic | at most 1.0 (tt) | 0.11 |  |  |  | dB |
 
-At tt, 30 seeded mismatch samples gave @MISMATCH@.
+At tt, 30 seeded mismatch samples gave S21 of 16.35 to 17.13 dB, NF of 2.12 to 2.18 dB and a
+supply power of 12.31 to 15.04 mW (the specification's limit on each sample: 12 dB, 4.5 dB and
+19 mW).
 
 IIP3 and the 1 dB compression point across the band come from the model, and at 20, 24 and
 28 GHz from the transistors too (Linearity below).
 
 ## Curves
 
-S-parameters, Rollett K and B1 from 1 to 60 GHz at the four corners, on the extraction (`make
-plots`, hacvar.plots):
+The plots below were drawn by `make plots` (hacvar.plots) on 2026-12-23 from the sources of commit
+bc24fb4, on lna_core's extraction with the clamp's schematic. First the S-parameters, Rollett K and
+B1 from 1 to 60 GHz at the four corners:
 
 ![S-parameters and stability](sparams.png)
 
-Noise figure from 20 to 28 GHz at the four corners, on the extraction (`make plots`):
+Noise figure from 20 to 28 GHz at the four corners:
 
 ![Noise figure](nf.png)
 
 The 0.5 A pulses into RFIN with the part unpowered and VSS grounded, 0.2 ns rise and 1 ns width,
-at tt (`make plots`):
+at tt:
 
 ![ESD pulses](esd_pulses_tt.png)
 
-The drawn core (`make layout-plot`, layout/plot.py):
+The drawn core, as `make layout` draws it (plotted by `make layout-plot`, layout/plot.py):
 
 ![lna_core](lna_core_layout.png)
 
@@ -141,22 +145,27 @@ in the [linearity records](linearity.md), with its run and date.
 
 ![IIP3 and P1dB](linearity.png)
 
-@LINEARITY@
+In that run (2026-12-23, the sources of commit d9e1e86), at 24 GHz and tt, the model gives IIP3 of
+-0.55 dBm and P1dB of -9.3 dBm, and the transistors -0.53 dBm and -11.2 dBm. Across the band the
+model's IIP3 is some 1.5 to 1.9 dB low at 20 GHz and up to 0.9 dB high at 28 GHz, and its P1dB 1
+to 2.3 dB high (Behavioural model). The 90 nm design's measured P1dB and IIP3 were -15.1 and -5.3
+dBm (see What changed).
 
 ## ESD network and its noise cost
 
 JVT (diodevdd_4kv, RFIN to VDD) and JVB (diodevss_4kv, VSS to RFIN) take the direct pulses. JVGS
 takes a negative pulse's current past Q1's base-emitter junction, from E1 to B1, so Q1 sees
-JVGS's forward drop in reverse (@NSTT@ V at tt) instead of its own breakdown. A positive pulse
+JVGS's forward drop in reverse (0.99 V at tt) instead of its own breakdown. A positive pulse
 reaches VDD through JVT and the clamp, whose rail capacitor CDD holds the unpowered rail under
 3 V until the clamp's gate is up.
 
 The diodes' capacitance and JVGS are part of the input match, so the network's noise cost is
 measured against the same LNA re-sized without it. The esd_penalty bench re-sizes that reference
 (the product's schematic less JVT, JVB and JVGS, with a cap_cmim in JVGS's place where the search
-wants one) for the least NF under the same S21 and S11 limits, inside every sign-off run. In
-@RUN@, the product gave NF @NFPROD@ dB on its schematic and the re-sized reference
-@NFREF@ dB, a penalty of @PENALTY1@ dB.
+wants one) for the least NF, with S21 and S11 held 0.5 dB inside the specification's limits,
+inside every sign-off run. In the run above the product gave NF 2.15 dB on its schematic and the
+re-sized reference 2.05 dB, a penalty of 0.11 dB. The reference's own S21 was 12.5 dB and its
+S11 -11.6 dB, after 1668 evaluations of its search.
 
 ## Behavioural model
 
@@ -182,10 +191,9 @@ in the same benches as the transistors, never from the fit.
 The model leaves out:
 
 - any dependence on VDD, IREF or temperature, since each corner has its own fit;
-- Q1's charge nonlinearity, so its IIP3 is some 1.5 to 1.9 dB low at 20 GHz and up to 0.9 dB high
-  at 28 GHz (Linearity above);
-- compression beyond the cubic (the bias shift under a large signal, the Kirk effect, which the
-  npn13G2 model lacks as well), so its P1dB reads 1 to 2.3 dB high, and it holds only up to some
+- Q1's charge nonlinearity; its IIP3 is some 1.5 to 1.9 dB low at 20 GHz and up to 0.9 dB high
+  at 28 GHz (Linearity above), the pattern that this would give;
+- compression beyond the cubic, so its P1dB reads 1 to 2.3 dB high, and it holds only up to some
   6 dB under its IIP3;
 - the products' return into x through the emitter degeneration, a fifth-order effect;
 - noise that is not white, and any correlation between input and output noise;
@@ -195,8 +203,8 @@ The model leaves out:
 
 ## What changed from the 90 nm CMOS design, and why
 
-hacvar ports the design of "A 24 GHz Low-Noise Amplifier Using RF Junction Varactors for Noise
-Optimization and CDM ESD Protection in 90 nm CMOS" (Tsai and Hsu). Its section II.A (Co-Design of
+hacvar ports the design of the letter "A 24 GHz Low-Noise Amplifier Using RF Junction Varactors for
+Noise Optimization and CDM ESD Protection in 90 nm CMOS" (Tsai and Hsu). Its section II.A (Co-Design of
 LNA and ESD Protection Network) puts a gate-source junction varactor across the input MOSFET, both
 to reach power-constrained simultaneous noise and input matching and to carry the CDM current
 from VSS to RFIN. Its section III (Measured Results and Discussion) reports 15.2 dB of gain,
@@ -206,21 +214,20 @@ from VSS to RFIN. Its section III (Measured Results and Discussion) reports 15.2
 |---|---|---|
 | MOS cascode with source degeneration | npn13G2 cascode with emitter degeneration | at 24 GHz the kit's HBTs are far faster than its MOS devices, so they give the gain and the low noise |
 | gate-source junction varactor JVGS | base-emitter junction of a diode-connected npn13G2, cathode on B1, anode on E1 | the kit's HBT junction is the one that is reverse-biased in operation across Q1 and conducts when the base is pulled below the emitter |
-| gate biased through the input network | AC-coupled input (CIN) with the base fed from the mirror through RBAL | an HBT's base draws current and sets its collector current exponentially, so its bias comes from a mirror, not from the RF pin |
+| a MOS gate, which draws no DC current | AC-coupled input (CIN), with Q1's base fed from the mirror through RBAL | an HBT's base draws current and its collector current is exponential in VBE, so Q1's bias comes from a mirror that tracks it, and CIN keeps that bias off RFIN and its diodes |
 | RC-inverter-triggered NMOS clamp | the same clamp in sg13_hv MOS, with a 1 pF rail capacitor | 1.5 V exceeds the low-voltage oxide; the capacitor keeps the unpowered rail under 3 V while the clamp's gate rises |
 | cascode gate at AC ground | cascode base decoupled by CB2 with RDMP, through its own return LW | with an inductive base return the common-base stage shows a negative real part at X, and K fell to -3.6 on a lossless return; a small CB2 moves the return's resonance above 40 GHz, RDMP damps it, and LW is brought out so that the level above models it |
 
-At tt hacvar reaches @S21TT@ dB and NF @NFTT@ dB at @POWERTT@ mW, against the letter's 15.2 dB
-and 2.9 dB at 9.1 mW. That compares our simulation with their measurement, and the letter's
-figures include its pads.
+At tt hacvar reaches 16.85 dB and NF 2.15 dB at 13.4 mW, against the letter's 15.2 dB and 2.9 dB
+at 9.1 mW. That compares our simulation with their on-wafer measurement, which includes the pads.
 
 ## What was not simulated
 
 - The RF pads, the bond wires or bumps, and the package: RFIN and RFOUT are driven straight from
   50 ohm.
-- The inductors' own layout: LG, LE, LD and LW are lumped with a Q of 15 at every frequency, with
-  no capacitance of their own and no coupling between them. LES and LW stand in for the drawn
-  straps at the floors of 10 pH and 50 pH.
+- The inductors' own layout: LG, LE and LD are lumped with a Q of 15 at every frequency, with no
+  capacitance of their own and no coupling between them. LES and LW are ideal and stand in for the
+  drawn straps at their floors of 10 pH and 50 pH.
 - The clamp's layout: esd_clamp is simulated from its schematic with estimated wire loads.
 - The extraction is capacitance only. The wiring's resistance and inductance inside the core are
   not in it.

@@ -30,8 +30,9 @@ stopped at 20 GHz (timestep too small). Without it, terms in s in H2 and T2 fed 
 other's derivatives through the cubic, and the model's own two-tone run stopped at tt and fast;
 fitted without them, the eight transfers still miss by under 0.04%.
 
-**Left.** the model is about 2 dB pessimistic at 20 GHz and up to 1.3 dB optimistic at 28 GHz at
-every corner, which is what Q1's charge nonlinearity would do (its products grow with frequency).
+**Left.** the model is 1.5 to 1.9 dB pessimistic at 20 GHz and up to 0.9 dB optimistic at 28 GHz
+at the corners run (the last row above), which is what Q1's charge nonlinearity would do (its
+products grow with frequency).
 A fourth attempt added a charge term, q = k3 x^3 + kq d(x^3)/dt, set from the magnitude and phase
 of the transistors' product: the transient stopped (timestep too small) at RFIN and at x, because
 the term puts nonlinear capacitances of either sign on those nodes; rolling the derivative off at
