@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
+from .rf import noise_factor
 
 IND_Q15 = Path(__file__).resolve().parent.parent / "spice" / "ind_q15.spice"
 
@@ -21,9 +22,6 @@ def top(s, name="hacvar_eval", core_name="lna_core"):
         f"xld VDD C2 ind_q15 L={s['ld']:.6g}",
         f"LW B2R VSS {s['lw']:.6g}",
         f".ends {name}", ""])
-
-
-K_BOLTZMANN = 1.380649e-23
 
 
 def deck(iref, header, circuit, vdd, dut="hacvar_eval", f1=1e9, f2=60e9, points=60, level="xdut"):
@@ -79,5 +77,5 @@ def simulate(circuit, iref, header, vdd, folder, name="eval", **sweep):
     S = np.empty((len(f), 2, 2), complex)
     S[:, 0, 0], S[:, 1, 0] = 2 * v11 - 1, 2 * v21
     S[:, 0, 1], S[:, 1, 1] = 2 * v12, 2 * v22 - 1
-    nf = 10 * math.log10(1 + values["inoise_spectrum"] ** 2 / (4 * K_BOLTZMANN * 290 * 50))
+    nf = 10 * math.log10(noise_factor(values["inoise_spectrum"]))
     return dict(values, f=f, S=S, nf_db=nf)

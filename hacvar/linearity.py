@@ -11,12 +11,9 @@ import concurrent.futures
 import csv
 import datetime
 import json
-import math
 import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 from . import model, spice, twotone
 
@@ -39,33 +36,10 @@ P_RESOLUTION = 0.2  # dB: the bisection stops when its bracket is this narrow (b
 TRANSISTOR_CENTRES = [20e9, 24e9, 28e9]
 
 
-def single_tone_deck(header, circuit, dut, vdd, iref, pin_dbm, f, extra=""):
-    """One tone of pin_dbm (available) from a 50 ohm source into the DUT, loaded by 50 ohm."""
-    emf = twotone.emf_for(pin_dbm)
-    return f"""* hacvar linearity: one tone of {pin_dbm:g} dBm at {f:.6g} Hz
-{header}
-{circuit}
-Vdd vdd 0 dc {vdd}
-Iref 0 iref dc {iref:.6g}
-vt1 ep1 0 dc 0 sin(0 {emf:.9g} {f:.9g})
-rp1 ep1 rfin 50
-rp2 rfout 0 50
-{dut}
-{extra}
-{model.TRAN_OPTIONS}
-.control
-set wr_singlescale
-set wr_vecnames
-tran {model.T_STEP:.6g} {model.T_STOP:.6g} 0 {model.T_STEP:.6g}
-wrdata tones.txt v(rfin) v(rfout)
-.endc
-"""
-
-
 def gain_db(folder, setup, pin_dbm, f):
     """Transducer gain (output power over available power) of one single-tone run."""
     header, circuit, dut, vdd, iref, extra = setup
-    spice.run(single_tone_deck(header, circuit, dut, vdd, iref, pin_dbm, f, extra), folder, "tone")
+    spice.run(model.tone_deck(header, circuit, dut, vdd, iref, pin_dbm, extra, (f,)), folder, "tone")
     t, (_, v2) = twotone.read_tran(Path(folder) / "tones.txt")
     freqs = dict(dc=0.0, h1=f, h2=2 * f, h3=3 * f, h4=4 * f, h5=5 * f)
     p = twotone.phasors(t, v2, freqs, model.T_SETTLE, model.T_STOP)

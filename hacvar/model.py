@@ -106,16 +106,17 @@ print inoise_spectrum
 """
 
 
-def tone_deck(header, circuit, dut, vdd, iref, pin_dbm, extra="", f1=F1, f2=F2, t_stop=T_STOP, t_step=T_STEP):
-    """Two tones of pin_dbm each (available) from a 50 ohm source, into a 50 ohm load."""
+def tone_deck(header, circuit, dut, vdd, iref, pin_dbm, extra="", tones=(F1, F2), t_stop=T_STOP, t_step=T_STEP):
+    """Tones of pin_dbm each (available) at the frequencies tones, in series in one 50 ohm source, into a 50 ohm load."""
     emf = twotone.emf_for(pin_dbm)
-    return f"""* hacvar model bench: two tones of {pin_dbm:g} dBm at {f1:.6g} and {f2:.6g} Hz
+    nodes = ["ep1"] + [f"em{k}" for k in range(1, len(tones))] + ["0"]
+    sources = "\n".join(f"vt{k + 1} {nodes[k]} {nodes[k + 1]} dc 0 sin(0 {emf:.9g} {f:.9g})" for k, f in enumerate(tones))
+    return f"""* hacvar: {len(tones)} tone(s) of {pin_dbm:g} dBm each at {", ".join(f"{f:.6g}" for f in tones)} Hz
 {header}
 {circuit}
 Vdd vdd 0 dc {vdd}
 Iref 0 iref dc {iref:.6g}
-vt1 ep1 em dc 0 sin(0 {emf:.9g} {f1:.9g})
-vt2 em 0 dc 0 sin(0 {emf:.9g} {f2:.9g})
+{sources}
 rp1 ep1 rfin 50
 rp2 rfout 0 50
 {dut}
@@ -191,7 +192,7 @@ def inner_transfers(Y, va, vb, xa, xb, vc, r=rf.R0):
 
 def run_tones(folder, header, circuit, dut, vdd, iref, pin_dbm, extra="", f1=F1, f2=F2):
     """The two-tone figures of one transient: phasors at the ports, and the intercept of each side."""
-    spice.run(tone_deck(header, circuit, dut, vdd, iref, pin_dbm, extra, f1, f2), folder, "tones")
+    spice.run(tone_deck(header, circuit, dut, vdd, iref, pin_dbm, extra, (f1, f2)), folder, "tones")
     t, (v1, v2) = twotone.read_tran(Path(folder) / "tones.txt")
     freqs = twotone.products(f1, f2)
     p1 = twotone.phasors(t, v1, freqs, T_SETTLE, T_STOP)

@@ -12,7 +12,8 @@ from scipy.optimize import minimize
 
 from . import spice
 from .core import core
-from .evaluate import IND_Q15, K_BOLTZMANN, simulate, top
+from .evaluate import IND_Q15, simulate, top
+from .rf import K_BOLTZMANN
 
 OUT = Path("build/size")
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-R0 = 50.0  # ohm, source and load
+from .rf import R0  # ohm, source and load
 
 
 class MeasureError(ValueError):
@@ -83,11 +83,6 @@ def dbm(amplitude, r=R0):
     if not amplitude > 0:
         raise MeasureError(f"amplitude {amplitude!r} is not positive")
     return 10 * math.log10(amplitude ** 2 / (2 * r) / 1e-3)
-
-
-def available_dbm(emf, r=R0):
-    """Available power of a source of that peak EMF (V) and resistance r, in dBm."""
-    return dbm(emf / 2, r)
 
 
 def emf_for(pin_dbm, r=R0):
