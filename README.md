@@ -66,8 +66,8 @@ Once drawn, lna_core is simulated from its extraction and its wire loads go.
 
 ## Results
 
-All figures below come from one run: `.ci/run` on a clean clone of commit bc24fb4 with an empty
-HOME on 2026-12-23, which took 12.2 minutes on this machine's 8 cores. Its `signoff run
+All figures below come from one run: `.ci/run` on a clean clone of commit 49c026d with an empty
+HOME on 2026-12-23, which took 13.9 minutes on this machine's 8 cores. Its `signoff run
 signoff/hacvar.toml` simulated lna_core from its extraction (the project's, checked by `signoff
 extract`) and esd_clamp from its schematic with its wire loads, so signoff labels each row 'on the
 schematic', the lowest level in the netlist. The model rows are the compiled model's, fitted in
@@ -223,7 +223,7 @@ reads s21_diff_db of more than 1 dB.
 
 In the run above the model met model_s21 at every corner with S21 within 0.0003 dB of the
 transistors'. Run again alone at each corner on 2026-12-23 (`signoff sim signoff/hacvar.toml model
---corner C` on the sources of bc24fb4), the bench gave the same S21 and IIP3 figures, its worst
+--corner C` on the sources of 49c026d), the bench gave the same S21 and IIP3 figures, its worst
 S-parameter miss from 19 to 29 GHz (s_band_miss, linear) was 0.00065 to 0.00121, and the model's
 NF equalled the transistors' to the printed four decimals; each run took 11 to 15 seconds. The
 model's intercept is trimmed to within 0.1 dB of the transistors' in at most four two-tone runs.
@@ -248,14 +248,13 @@ and runs the row the fault must fail.
 | one_qref | hacvar | builds the mirror's reference of one QREF instead of two | power_mismatch |
 | jvgs_strap_open | lna_core | drops the Metal3 strap from JVGS's emitters to B1 in the layout | LVS |
 
-In the run above all five were caught. one_qref also moves the model's figures. On a clone of
-commit 0768674 (whose model and benches are those of the run above) with the patch applied and
-built by `make netlist extract model`, on 2026-12-23, `signoff sim signoff/hacvar.toml power
---corner tt --samples 30` gave 18.86 mW at tt (the tt row still holds) and 16.86 to 21.85 mW over
-the 30 samples, 13 of them over 19 mW, against 12.31 to 15.04 mW without the fault. `signoff sim
-signoff/hacvar.toml model --corner tt` on the same clone gave the model a supply current of
-11.87 mA against 8.20 mA, S21 of 17.71 dB against 16.85 dB and IIP3 of +0.80 dBm against
--0.55 dBm, the figures without the fault being the run above's. The model still followed the
+In the run above all five were caught. one_qref also moves the model's figures. On a clone of commit
+49c026d with the patch applied and built by `make netlist extract model`, on 2026-12-23, `signoff
+sim signoff/hacvar.toml power --corner tt --samples 30` gave 18.86 mW at tt (the tt row still holds)
+and 16.86 to 21.85 mW over the 30 samples, 13 of them over 19 mW, against 12.31 to 15.04 mW without
+the fault. `signoff sim signoff/hacvar.toml model --corner tt` on the same clone gave the model a
+supply current of 11.87 mA against 8.20 mA, S21 of 17.71 dB against 16.85 dB and IIP3 of +0.80 dBm
+against -0.55 dBm, the figures without the fault being the run above's. The model still followed the
 faulty transistors (s21_diff_db -0.0002). `tests/test_model_fault.py` repeats the model's part in
 every CI run.
 

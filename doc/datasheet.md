@@ -83,8 +83,8 @@ The corners combine them as follows. The 30 mismatch samples are taken at tt.
 
 ## Electrical characteristics
 
-The figures below come from one run: `.ci/run` on a clean clone of commit bc24fb4 with an empty
-HOME on 2026-12-23, which took 12.2 minutes on 8 cores. Its `signoff run` of both configurations
+The figures below come from one run: `.ci/run` on a clean clone of commit 49c026d with an empty
+HOME on 2026-12-23, which took 13.9 minutes on 8 cores. Its `signoff run` of both configurations
 ended SIGNOFF PASS. Its `signoff run signoff/hacvar.toml` simulated lna_core from its extraction (capacitance only, the project's Magic script) and esd_clamp from its
 schematic with its wire loads, with the lumped inductors at the level above. The level column
 says what each figure was simulated on: "extracted" is that netlist, "schematic" both cells'
