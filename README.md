@@ -137,9 +137,10 @@ drawing. `signoff extract` checks it against the schematic and Magic's own capac
 In the same run `signoff run signoff/lna_core.toml` found no DRC error and an LVS match; the cell
 is 11027 um2 with 342 fF of wiring capacitance in its extraction, and the core alone held S21 at
 every corner (the table's core row). Every net pair that carries a wire load in the schematic
-extracts under it. The pairs that carry none are the bias nets A and IREF (up to 21 fF to VSS, and
-2.3 fF and 1.2 fF to B1), VDD, and CB2's own plates B2D and B2R (3.5 fF across CB2, 4.9 fF from B2R
-to VSS).
+extracts under it. Of the pairs that carry none, those over 1 fF are the bias nets A and IREF (up
+to 21 fF to VSS, 3.3 fF from IREF to E1, 2.3 fF and 1.2 fF to B1), VDD to VSS (47 fF), and CB2's
+plates (3.5 fF across CB2, 4.9 fF from B2R to VSS, 2.1 fF from B2D to B2 across RDMP); the others
+extract under 0.7 fF each (the largest C2 to VDD).
 
 The extraction sees no inductance, so the straps that carry RF current have their own inductors at
 the lna level. The strip sizes are those that `make layout` prints for the drawn core
