@@ -44,7 +44,7 @@ build/netlist/lvs/%.spice: cells/%.sch cells/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_ignore 1' -o build/netlist/lvs $<
 	@test -s $@ || { echo "make: xschem wrote no $@" >&2; exit 1; }
 
-size:
+size: netlist
 	$(PYTHON) -m hacvar.size
 
 sparams noise power: netlist

@@ -1,6 +1,9 @@
-* core: S-parameters of lna (the drawn core with its lumped inductors, no clamp), 1 to 60 GHz
+* core: S-parameters of lna (the drawn core with its lumped inductors, no clamp), 0.1 to 60 GHz
 .include ../spice/lna.spice
-Vdd vdd 0 dc {vdd}
+* VDD through the level above's supply line, with no decoupling outside the macro
+.include ../spice/supply.spice
+Vdd src 0 dc {vdd}
+xsupply src vdd supply_line
 Iref 0 iref dc {iref_bias}
 vp1 ep1 0 dc 0 ac 1
 rp1 ep1 rfin 50
@@ -22,5 +25,14 @@ alter vp1 acmag=0
 alter vp2 acmag=1
 ac lin 1181 1e9 60e9
 wrdata sp_port2.txt v(rfin) v(rfout)
+* below the band, where the supply line resonates with the macro's own capacitors
+alter vp1 acmag=1
+alter vp2 acmag=0
+ac dec 200 0.1e9 1e9
+wrdata sp_sub_port1.txt v(rfin) v(rfout)
+alter vp1 acmag=0
+alter vp2 acmag=1
+ac dec 200 0.1e9 1e9
+wrdata sp_sub_port2.txt v(rfin) v(rfout)
 .endc
 .end

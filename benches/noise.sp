@@ -3,7 +3,10 @@
 * post step (hacvar.post noise) counts the source at 290 K whatever the corner's temperature and
 * prints nf_db once. The operating point it ran on is printed first (R9, R11).
 .include ../spice/hacvar.spice
-Vdd vdd 0 dc {vdd}
+* VDD through the level above's supply line, with no decoupling outside the macro
+.include ../spice/supply.spice
+Vdd src 0 dc {vdd}
+xsupply src vdd supply_line
 Iref 0 iref dc {iref_bias}
 vin ein 0 dc 0 ac 1
 rsrc ein rfin 50 noisy=0

@@ -3,7 +3,10 @@
 * steps; the supply current is averaged from 1 to 2 ns. The post step (hacvar.post power)
 * prints power_mw = VDD * (Idd + Iref) once. The operating point is printed first (R9, R11).
 .include ../spice/hacvar.spice
-Vdd vdd 0 dc {vdd}
+* VDD through the level above's supply line, with no decoupling outside the macro
+.include ../spice/supply.spice
+Vdd src 0 dc {vdd}
+xsupply src vdd supply_line
 Iref 0 iref dc {iref_bias}
 rp1 rfin 0 50
 rp2 rfout 0 50

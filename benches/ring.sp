@@ -10,7 +10,10 @@
 * worst late over early of the four), the least-damped ring's ring_freq_ghz and
 * ring_damping_per_ns (matrix-pencil fit of the early response), and ring_kick_pp_mv.
 .include ../spice/hacvar.spice
-Vdd vdd 0 dc {vdd}
+* VDD through the level above's supply line, with no decoupling outside the macro
+.include ../spice/supply.spice
+Vdd src 0 dc {vdd}
+xsupply src vdd supply_line
 Iref 0 iref dc {iref_bias}
 * the ports: 50 ohm to ground through zero-volt sources, as in the S-parameter bench
 Vs1 s1 0 dc 0

@@ -1,9 +1,13 @@
-* sparams: S-parameters of hacvar from 1 to 60 GHz, each port driven in turn from 50 ohm
-* Two AC sweeps of 1181 linear points (50 MHz apart); the post step (hacvar.post sparams)
-* builds the two-port, writes hacvar.s2p, and prints s21_db, s11_max_db, k_min, b1_min,
-* s22_db and s12_db, each once. The operating point it ran on is printed first (R9, R11).
+* sparams: S-parameters of hacvar from 0.1 to 60 GHz, each port driven in turn from 50 ohm
+* Two AC sweeps of 1181 linear points (50 MHz apart) from 1 to 60 GHz, then two of 200 points a
+* decade from 0.1 to 1 GHz; the post step (hacvar.post sparams) builds the two-port, writes
+* hacvar.s2p, and prints s21_db, s11_max_db, k_min, b1_min, s22_db, s12_db and k_min_sub_ghz,
+* each once. The operating point it ran on is printed first (R9, R11).
 .include ../spice/hacvar.spice
-Vdd vdd 0 dc {vdd}
+* VDD through the level above's supply line, with no decoupling outside the macro
+.include ../spice/supply.spice
+Vdd src 0 dc {vdd}
+xsupply src vdd supply_line
 Iref 0 iref dc {iref_bias}
 vp1 ep1 0 dc 0 ac 1
 rp1 ep1 rfin 50
@@ -21,5 +25,14 @@ alter vp1 acmag=0
 alter vp2 acmag=1
 ac lin 1181 1e9 60e9
 wrdata sp_port2.txt v(rfin) v(rfout)
+* below the band, where the supply line resonates with the macro's own capacitors
+alter vp1 acmag=1
+alter vp2 acmag=0
+ac dec 200 0.1e9 1e9
+wrdata sp_sub_port1.txt v(rfin) v(rfout)
+alter vp1 acmag=0
+alter vp2 acmag=1
+ac dec 200 0.1e9 1e9
+wrdata sp_sub_port2.txt v(rfin) v(rfout)
 .endc
 .end

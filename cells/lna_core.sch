@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {lna_core: the drawn core of hacvar, the 24 GHz npn13G2 cascode LNA (ports RFIN G E1 C2 RFOUT IREF B2R VDD VSS).
-LG (RFIN-G), LE (E1-VSS), LD (VDD-C2) and LW (B2R-VSS) are at the level above. Sizes from make size at tt (build/size/table.txt).} -300 -560 0 0 0.3 0.3 {}
+T {lna_core: the drawn core of hacvar, the 24 GHz npn13G2 cascode LNA (ports RFIN G E1 C2 RFOUT IREF B2R VDDL VDD VSS).
+LG (RFIN-G), LE (E1-VSS), LD (VDDL-C2) and LW (B2R-VSS) are at the level above. Sizes from make size at tt (build/size/table.txt).} -300 -560 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=RFIN}
 C {iopin.sym} -300 -370 0 0 {name=p2 lab=G}
 C {iopin.sym} -300 -340 0 0 {name=p3 lab=E1}
@@ -15,6 +15,7 @@ C {iopin.sym} -300 -250 0 0 {name=p6 lab=IREF}
 C {iopin.sym} -300 -220 0 0 {name=p7 lab=B2R}
 C {iopin.sym} -300 -190 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -300 -160 0 0 {name=p9 lab=VSS}
+C {iopin.sym} -300 -130 0 0 {name=p10 lab=VDDL}
 T {Q2: 4 x Nx=8 = 32 emitters, about 0.27 mA each: a lower current density than Q1's, so VBE2 stays low
 and Q1's VCE = VDD - VBE2 stays above 0.4 V at cold (R9); with three instances K at fast fell under 1
 at 54 GHz, with four it stays above 1.3 (notes, K at fast)} -120 -430 0 0 0.2 0.2 {}
@@ -128,16 +129,28 @@ where the base turns inductive (K above 1.5 to 60 GHz at tt)} 1260 480 0 0 0.2 0
 C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=RDMP w=20e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 570 0 1 {name=lr61 lab=B2}
 C {lab_pin.sym} 1300 630 0 1 {name=lr62 lab=B2D}
-T {RSH 11.1 um x 1 um (about 2.9 kohm, make size), across LD: loads the output above the band,
+T {RSH 11.1 um x 1 um (about 2.9 kohm, make size), across LD (VDDL to C2): loads the output above the band,
 where Q2's base return through CB2 and LW turns inductive and K at fast fell under 1 (notes, K at fast)} 1460 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RSH w=1e-6 l=1.108e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 570 0 1 {name=lr71 lab=VDD}
+C {lab_pin.sym} 1500 570 0 1 {name=lr71 lab=VDDL}
 C {lab_pin.sym} 1500 630 0 1 {name=lr72 lab=C2}
 T {ROUT 2.65 um x 0.5 um (about 1.5 kohm) at RFOUT: gives the output port loss below the band,
 where the input-output coupling meets two nearly lossless ports (K at 1 GHz, D2); about 0.1 dB of S21} 1660 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1700 600 0 0 {name=ROUT w=0.5e-6 l=2.645e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 570 0 1 {name=lr81 lab=RFOUT}
 C {lab_pin.sym} 1700 630 0 1 {name=lr82 lab=VSS}
+T {RFIL 30 um x 1.46 um (about 15 ohm, make size): feeds VDDL, LD's supply end, from VDD. With CFIL it keeps
+LD's RF current off VDD, whose supply line would close a loop through JVT to RFIN, and it damps that line's
+resonance with CFIL below 1 GHz (K from 0.1 GHz through 0.1 to 3 nH). Its 0.12 V drop comes out of Q2's VCE only,
+because RB2 stays on VDD and Q1's VCE (the tighter, 0.53 V at cold) keeps its room; 30 um wide for the 8.2 mA} 1860 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 600 0 0 {name=RFIL w=30e-6 l=1.462e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 570 0 1 {name=lr91 lab=VDD}
+C {lab_pin.sym} 1900 630 0 1 {name=lr92 lab=VDDL}
+T {CFIL 15 x 30 x 30 um (about 20 pF, make size): LD's RF ground at VDDL (0.33 ohm at 24 GHz);
+the least of the sizing's list that holds K above 1.5 from 0.1 GHz with RFIL} 2060 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=CFIL model=cap_cmim w=30e-6 l=30e-6 m=15 spiceprefix=X}
+C {lab_pin.sym} 2100 570 0 1 {name=lc41 lab=VDDL}
+C {lab_pin.sym} 2100 630 0 1 {name=lc42 lab=VSS}
 T {Wire loads (lvs_ignore=open: simulation only; once drawn, the extraction replaces them). Each is the first drawing's
 extraction of that net (capacitance only, Magic on the kit's rules), rounded up by about a tenth; the sketch's 2 to 12 fF per net
 had left out the metal of the transistors' own contact stacks, which couples base, emitter and collector strips (CC_B1_E1, CC_E1_X, CC_B2_X).

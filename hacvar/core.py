@@ -2,9 +2,11 @@
 
 import math
 
-PORTS = "RFIN G E1 C2 RFOUT IREF B2R VDD VSS"
+PORTS = "RFIN G E1 C2 RFOUT IREF B2R VDDL VDD VSS"
 F0 = 24e9
 CMIM_F_PER_M2 = 1.5e-3  # cap_cmim, about 1.5 fF/um2: only to turn a capacitance into a square's side
+CFIL_SIDE = 30e-6  # CFIL's unit: the largest square cap_cmim that Magic's generator draws
+RFIL_WIDTH = 30e-6  # RFIL carries the cascode's whole current, under 0.3 mA per um of rppd width
 
 
 def cmim_side(farads):
@@ -101,8 +103,11 @@ def core(s, esd=True, name="lna_core", loads=1.0):
     lines.append(f"XCB2 B2D B2R cap_cmim w={side:.4g} l={side:.4g} m=1")
     # RSH loads the output above the band, where Q2's inductive base return would make it negative;
     # ROUT gives the output port some loss below the band, where the input-output coupling meets two lossless ports
-    lines.append(f"XRSH VDD C2 VSS rppd w=1e-6 l={rppd_length(s['rsh'], 1e-6):.4g} m=1 b=0")
+    lines.append(f"XRSH VDDL C2 VSS rppd w=1e-6 l={rppd_length(s['rsh'], 1e-6):.4g} m=1 b=0")
     lines.append(f"XROUT RFOUT VSS VSS rppd w=0.5e-6 l={rppd_length(s['rout']):.4g} m=1 b=0")
+    # LD's supply end VDDL, filtered from VDD: RFIL damps the supply line's resonance with CFIL
+    lines.append(f"XRFIL VDD VDDL VSS rppd w={RFIL_WIDTH:.4g} l={rppd_length(s['rfil'], RFIL_WIDTH):.4g} m=1 b=0")
+    lines.append(f"XCFIL VDDL VSS cap_cmim w={CFIL_SIDE:.4g} l={CFIL_SIDE:.4g} m={s['cfil_units']}")
     if loads:
         lines += wire_loads(esd, loads)
     lines.append(f".ends {name}")

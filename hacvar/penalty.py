@@ -206,7 +206,7 @@ def main():
     rsh = parameters(devices(core)["XRSH"])
     start = dict(size.DEFAULTS, **above, cin=cin, cout=cout, cex=40e-15,
                  rsh=rppd_ohms(spice.number(rsh["l"]), spice.number(rsh["w"])))
-    build = lambda t: reference_core(reference, t) + IND_Q15.read_text() + top(t, core_name="lna_ref")
+    build = lambda t: reference_core(reference, t) + IND_Q15.read_text() + top(t, core_name="lna_ref", clamp=False)
     ref, fig, how = size.match(start, header, vdd, folder / "reference", esd=False, build=build, evaluations=REF_EVALUATIONS, restarts=REF_ROUNDS,
                                floor=dict(s21_db=S21_LIMIT + 0.5, s11_db=S11_LIMIT - 0.5))
     (folder / "reference.spice").write_text(build(ref))

@@ -24,6 +24,11 @@ def _sparams(folder: Path, env) -> dict:
     np.savetxt(folder / "stability.csv",
                np.column_stack([freq[full], rf.rollett_k(s[full]), rf.b1(s[full])]),
                delimiter=",", header="freq_hz,k,b1", comments="", fmt="%.9g")
+    sub_freq, sub_s = rf.read_sub_sparams(folder)
+    figures.update(rf.sub_ghz_figures(sub_freq, sub_s))
+    np.savetxt(folder / "stability_sub_ghz.csv",
+               np.column_stack([sub_freq, rf.rollett_k(sub_s), rf.b1(sub_s)]),
+               delimiter=",", header="freq_hz,k,b1", comments="", fmt="%.9g")
     return figures
 
 

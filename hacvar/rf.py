@@ -14,6 +14,8 @@ R0 = 50.0  # ohm, port reference impedance
 E_PORT = 1.0  # V, EMF of the driven port's source (its acmag)
 
 F_LO, F_HI = 1e9, 60e9  # Hz, the S-parameter grid must cover this
+SUB_LO, SUB_HI = 0.1e9, 1e9  # Hz, the sub-GHz grid must cover this
+MIN_SUB_POINTS = 100
 F_CENTER = 24e9  # Hz
 S11_BAND = (23e9, 25e9)  # Hz
 NOISE_BAND = (20e9, 28e9)  # Hz
@@ -21,6 +23,7 @@ MIN_SP_POINTS = 1000
 REL_F = 1e-6  # relative frequency tolerance for "at 24 GHz" and band edges
 
 SP_FILES = ("sp_port1.txt", "sp_port2.txt")
+SUB_FILES = ("sp_sub_port1.txt", "sp_sub_port2.txt")
 SP_VECTORS = ("v(rfin)", "v(rfout)")
 NOISE_24G = "noise_24g.txt"
 NOISE_SWEEP = "noise_sweep.txt"
@@ -134,19 +137,30 @@ def sparams_from_ports(v_port1: dict, v_port2: dict) -> np.ndarray:
     return s
 
 
-def read_sparams(folder: Path):
-    """(frequency, S) from sp_port1.txt and sp_port2.txt in folder."""
+def read_sparams(folder: Path, files=SP_FILES, band=(F_LO, F_HI), least=MIN_SP_POINTS):
+    """(frequency, S) from the two runs' files in folder (sp_port1.txt and sp_port2.txt unless given)."""
     folder = Path(folder)
-    f1, va = read_wrdata(folder / SP_FILES[0], SP_VECTORS, complex_=True)
-    f2, vb = read_wrdata(folder / SP_FILES[1], SP_VECTORS, complex_=True)
+    f1, va = read_wrdata(folder / files[0], SP_VECTORS, complex_=True)
+    f2, vb = read_wrdata(folder / files[1], SP_VECTORS, complex_=True)
     if len(f1) != len(f2) or np.any(np.abs(f1 - f2) > REL_F * np.abs(f1)):
-        raise ContractError("sp_port1.txt and sp_port2.txt have different frequency grids")
-    if len(f1) < MIN_SP_POINTS:
-        raise ContractError(f"S-parameter grid has {len(f1)} points, fewer than {MIN_SP_POINTS}")
-    if not _covers(f1, F_LO, F_HI):
+        raise ContractError(f"{files[0]} and {files[1]} have different frequency grids")
+    if len(f1) < least:
+        raise ContractError(f"S-parameter grid of {files[0]} has {len(f1)} points, fewer than {least}")
+    if not _covers(f1, *band):
         raise ContractError(
-            f"S-parameter grid {f1[0]:.6g} to {f1[-1]:.6g} Hz does not cover {F_LO:.6g} to {F_HI:.6g} Hz")
+            f"S-parameter grid of {files[0]} {f1[0]:.6g} to {f1[-1]:.6g} Hz does not cover {band[0]:.6g} to {band[1]:.6g} Hz")
     return f1, sparams_from_ports(va, vb)
+
+
+def read_sub_sparams(folder: Path):
+    """(frequency, S) of the sub-GHz runs, sp_sub_port1.txt and sp_sub_port2.txt."""
+    return read_sparams(folder, SUB_FILES, (SUB_LO, SUB_HI), MIN_SUB_POINTS)
+
+
+def sub_ghz_figures(freq: np.ndarray, s: np.ndarray) -> dict:
+    """K's least value from 0.1 to 1 GHz, where the supply line resonates with the macro's capacitors."""
+    band = (freq >= SUB_LO * (1 - REL_F)) & (freq <= SUB_HI * (1 + REL_F))
+    return {"k_min_sub_ghz": float(np.min(rollett_k(s[band])))}
 
 
 def delta(s: np.ndarray) -> np.ndarray:

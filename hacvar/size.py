@@ -11,9 +11,9 @@ import numpy as np
 from scipy.optimize import minimize
 
 from . import spice
-from .core import core
+from .core import CFIL_SIDE, CMIM_F_PER_M2, core
 from .evaluate import IND_Q15, simulate, top
-from .rf import K_BOLTZMANN
+from .rf import K_BOLTZMANN, rollett_k
 
 OUT = Path("build/size")
 
@@ -33,6 +33,7 @@ DEFAULTS = dict(
     les=10e-12,            # LES: Q1's emitter strap, in series with LE; the least estimate until the drawing gives one
     rsh=800.0,             # RSH across LD: loads the output where Q2's base return turns inductive (K at fast)
     rout=1500.0,           # ROUT at RFOUT: loss at the output port below the band, where the coupling meets lossless ports
+    rfil=15.0, cfil_units=15,  # RFIL and CFIL (30 um cap_cmim squares): the start of step 6, which keeps or replaces them
     cin=594e-15, cout=122e-15, lg=501e-12, le=29.6e-12, ld=219e-12,  # the search's start
     cex=0.0,               # only the ESD-free reference uses it
     iref=0.85e-3 / 1.2,    # IREF: a twelfth of the cascode branch (R12, Q1's 24 emitters on QREF's 2); about 8.5 mA in Q1
@@ -55,6 +56,14 @@ TARGETS = dict(s21_db=16.0, s11_db=-12.0, k_min=1.5)  # the architecture's tt ta
 # corner budget (S21 13 dB, K 1.2) plus margin, and the stretch S11 at slow
 CORNER_TARGETS = dict(slow=dict(s21_db=13.5, s11_db=-10.0), fast=dict(k_min=1.3))
 VBE_MAX, IC_MAX_PER_EMITTER = 0.96, 3e-3              # the npn13G2 model's valid range (R9)
+VCE_MIN = 0.4                                          # the same range's least VCE
+# Step 6, the supply filter, tried in this order: the least CFIL first (its area), then the least RFIL
+# (its drop comes out of Q2's VCE). Each pair is judged through LSUP of 0.1, 1 and 3 nH at every corner.
+CFIL_UNITS = (8, 12, 16, 20)                          # about 11, 16, 22 and 27 pF
+RFIL_OHMS = (5.0, 10.0, 15.0, 20.0)
+LSUP_CASES = (0.1e-9, 1e-9, 3e-9)
+FILTER_TARGETS = dict(k_sub=1.5, vce_margin=0.2)      # K from 0.1 to 1 GHz; Q2's VCE above VCE_MIN by this much
+CLAMP = Path("build/netlist/esd_clamp.spice")          # the clamp's schematic (make netlist): VDD's RF ground
 
 
 def _folder(*parts):
@@ -236,8 +245,12 @@ def figures(result):
     delta = S[:, 0, 0] * S[:, 1, 1] - S[:, 0, 1] * S[:, 1, 0]
     k = (1 - abs(S[:, 0, 0]) ** 2 - abs(S[:, 1, 1]) ** 2 + abs(delta) ** 2) / (2 * abs(S[:, 0, 1] * S[:, 1, 0]))
     i24 = int(np.argmin(abs(f - 24e9)))
-    return dict(nf_db=result["nf_db"], s21_db=20 * math.log10(abs(S[i24, 1, 0])),
-                s11_db=float(20 * np.log10(abs(S[band, 0, 0])).max()), k_min=float(k.min()), idd_ma=result["idd"] * 1e3)
+    out = dict(nf_db=result["nf_db"], s21_db=20 * math.log10(abs(S[i24, 1, 0])),
+               s11_db=float(20 * np.log10(abs(S[band, 0, 0])).max()), k_min=float(k.min()), idd_ma=result["idd"] * 1e3,
+               q2_vce=result["vc2"] - result["vx"])
+    if "S_sub" in result:
+        out["k_sub"] = float(rollett_k(result["S_sub"]).min())
+    return out
 
 
 def cost(fig, at=None):
@@ -269,7 +282,8 @@ def match(s, header, vdd, folder, esd=True, evaluations=600, build=None, corners
     start = dict(s)
     if not esd and start["cex"] <= 0:
         start["cex"] = 40e-15
-    build = build or (lambda t: core(t, esd=esd) + IND_Q15.read_text() + top(t))
+    clamp = clamp_cell() if build is None and esd else ""
+    build = build or (lambda t: core(t, esd=esd) + clamp + IND_Q15.read_text() + top(t, clamp=esd))
     x0 = np.log([start[k] for k in keys])
     box = [tuple(np.log(BOUNDS[k])) for k in keys]
     seen = {}
@@ -317,6 +331,59 @@ def match(s, header, vdd, folder, esd=True, evaluations=600, build=None, corners
     return best()[2], best()[1], dict(converged=converged, evaluations=len(seen), rounds=rounds, message=message)
 
 
+# ---- 6. the supply filter -------------------------------------------------------------------
+
+def clamp_cell():
+    """esd_clamp from its schematic's netlist, which the sizing's macro holds beside the core."""
+    from .penalty import NetlistError, read_cell
+    try:
+        return read_cell(CLAMP, "esd_clamp")
+    except NetlistError as error:
+        raise spice.SimulationError(f"{error} (run make netlist)") from None
+
+
+def filter_runs(s, folder):
+    """Figures of the sizes s at every corner and every LSUP_CASES, with the sub-GHz sweep (eight threads)."""
+    circuit = core(s) + clamp_cell() + IND_Q15.read_text() + top(s)
+    runs = [(name, lsup) for name in spice.CORNERS for lsup in LSUP_CASES]
+
+    def one(run):
+        name, lsup = run
+        where = Path(folder, f"{name}_lsup{lsup * 1e9:g}n")
+        return figures(simulate(circuit, s["iref"], spice.header(name), spice.corner(name)["vdd"], where,
+                                f1=1e9, f2=60e9, points=60, sub_ghz=True, lsup=lsup))
+
+    with ThreadPoolExecutor(8) as pool:
+        return dict(zip(runs, pool.map(one, runs)))
+
+
+def filter_misses(s, runs):
+    """What the supply filter misses: K from 0.1 GHz and Q2's headroom (the match holds the corner targets)."""
+    misses = []
+    for (name, lsup), fig in runs.items():
+        if fig["k_sub"] < FILTER_TARGETS["k_sub"]:
+            misses.append(f"{name} LSUP {lsup * 1e9:g} nH: K from 0.1 GHz {fig['k_sub']:.2f}")
+        if fig["q2_vce"] < VCE_MIN + FILTER_TARGETS["vce_margin"]:
+            misses.append(f"{name} LSUP {lsup * 1e9:g} nH: Q2's VCE {fig['q2_vce']:.3f} V")
+    return misses
+
+
+def supply_filter(s, folder):
+    """The least CFIL, then the least RFIL, that hold every target of filter_misses; with every pair tried."""
+    tried = []
+    for units in CFIL_UNITS:
+        for ohms in RFIL_OHMS:
+            t = dict(s, cfil_units=units, rfil=ohms)
+            runs = filter_runs(t, Path(folder, f"cfil{units}_rfil{ohms:g}"))
+            misses = filter_misses(t, runs)
+            worst = min(fig["k_sub"] for fig in runs.values())
+            tried.append(dict(cfil_units=units, rfil=ohms, k_sub_least=worst, misses=misses))
+            if not misses:
+                return units, ohms, runs, tried
+    raise spice.SimulationError("no supply filter in the lists holds its targets: "
+                                + "; ".join(f"{t['cfil_units']} x {t['rfil']:g} ohm: {t['misses'][0]}" for t in tried))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--reference", action="store_true", help="size the ESD-free reference too")
@@ -344,12 +411,27 @@ def main(argv=None):
     tt = spice.corner("tt")
     s, fig, how = match(s, spice.header("tt"), tt["vdd"], _folder("match"), corners=tuple(CORNER_TARGETS),
                         evaluations=3 * ROUND_EVALUATIONS_PER_SIZE * len(SEARCHED))
+    units, ohms, runs, tried = supply_filter(s, _folder("filter"))
+    if (units, ohms) != (s["cfil_units"], s["rfil"]):
+        # the match ran with another filter: match again from its result with the filter chosen, and check the filter
+        s, fig, how = match(dict(s, cfil_units=units, rfil=ohms), spice.header("tt"), tt["vdd"], _folder("match_again"),
+                            corners=tuple(CORNER_TARGETS), evaluations=3 * ROUND_EVALUATIONS_PER_SIZE * len(SEARCHED))
+        runs = filter_runs(s, _folder("filter", "check"))
+        misses = filter_misses(s, runs)
+        if misses:
+            raise spice.SimulationError(f"the supply filter misses after the second match: {misses[0]}")
+    report["filter"] = dict(tried=tried, runs={f"{name}_lsup{lsup * 1e9:g}n": f for (name, lsup), f in runs.items()})
     report["product"] = dict(sizes=s, tt=fig, search=how)
     slow = fig["corners"]["slow"]
     report["product"]["slow"] = slow
     table.append("match: " + ", ".join(f"{k} = {s[k] * 1e12:.4g} p" for k in SEARCHED if k != "rsh") + f", rsh = {s['rsh']:.0f} ohm")
     table.append("corners: " + "; ".join(f"{name} S21 {c['s21_db']:.2f} dB, S11 {c['s11_db']:.1f} dB, K {c['k_min']:.2f}, NF {c['nf_db']:.2f} dB"
                                         for name, c in fig["corners"].items()))
+    table.append(f"supply filter: CFIL {s['cfil_units']} x {CFIL_SIDE * 1e6:g} um squares (about "
+                 f"{s['cfil_units'] * CFIL_SIDE ** 2 * CMIM_F_PER_M2 * 1e12:.1f} pF), RFIL {s['rfil']:g} ohm; least K from 0.1 GHz "
+                 f"{min(f['k_sub'] for f in runs.values()):.2f} over every corner and LSUP of "
+                 + ", ".join(f"{lsup * 1e9:g}" for lsup in LSUP_CASES) + " nH; least Q2 VCE "
+                 f"{min(f['q2_vce'] for f in runs.values()):.3f} V ({len(tried)} pairs tried)")
     table.append(f"NF estimate: tt {fig['nf_db']:.2f} dB, slow {slow['nf_db']:.2f} dB; tt S21 {fig['s21_db']:.2f} dB, "
                  f"S11 {fig['s11_db']:.1f} dB, K {fig['k_min']:.2f}, Idd {fig['idd_ma']:.2f} mA ({how['evaluations']} runs)")
     if args.reference:

@@ -26,7 +26,8 @@ T0 = 290.0  # K, the source's noise temperature
 
 _NGSPICE_FAILED = re.compile(r"(?im)^\s*error\b|simulation\(s\) aborted|^\s*fatal\b")
 _FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
-SPARAM_NAMES = ["s21_db", "s11_max_db", "s22_db", "s12_db", "k_min", "b1_min"]
+SPARAM_NAMES = ["s21_db", "s11_max_db", "s22_db", "s12_db", "k_min", "b1_min", "k_min_sub_ghz"]
+L_PAD_SUB = 4.0  # rf_pad6_sparams.cir turns its pad into a 12.04 dB pad for the sub-GHz runs
 
 
 # ---------------------------------------------------------------- helpers
@@ -122,6 +123,8 @@ def test_pad_sparams(tmp_path):
     assert fig["s11_max_db"] < -100 and fig["s22_db"] < -100
     assert fig["k_min"] == pytest.approx(k_want, abs=1e-6)
     assert fig["b1_min"] == pytest.approx(b1_want, abs=1e-6)
+    # below 1 GHz the other pad: K from the sub-GHz files alone
+    assert fig["k_min_sub_ghz"] == pytest.approx((L_PAD_SUB**2 + L_PAD_SUB**-2) / 2, abs=1e-6)
 
     # The whole grid, from the files the post step wrote and from rf's reader.
     import skrf
@@ -181,6 +184,53 @@ def test_swapped_ports(tmp_path):
     assert gr["s12_db"] == pytest.approx(gf["s21_db"], abs=1e-6)
     assert gr["s22_db"] == pytest.approx(float(rf.db20(rf.value_at(ff, sf[:, 0, 0], rf.F_CENTER))), abs=1e-6)
     assert gr["k_min"] == pytest.approx(gf["k_min"], abs=1e-9)  # K is symmetric in the ports
+
+
+def asym_sparams(freq: np.ndarray) -> np.ndarray:
+    """S of rf_asym.lib's network from its nodal equations (nodes a, m, b; m eliminated), 50 ohm."""
+    w = 2 * np.pi * freq
+    s = np.empty((len(freq), 2, 2), dtype=complex)
+    for n, wk in enumerate(w):
+        ycm, ycf = 1j * wk * 0.15e-12, 1j * wk * 10e-15
+        # rows: currents into a, m, b; gm draws 40 mS v(m) out of b
+        y = np.array([[1 / 20, -1 / 20, 0],
+                      [-1 / 20, 1 / 20 + ycm + ycf, -ycf],
+                      [0, -ycf + 40e-3, 1 / 150 + ycf]])
+        yp = y[np.ix_([0, 2], [0, 2])] - np.outer(y[[0, 2], 1], y[1, [0, 2]]) / y[1, 1]
+        z0 = np.eye(2) * rf.R0
+        s[n] = (np.eye(2) - z0 @ yp) @ np.linalg.inv(np.eye(2) + z0 @ yp)
+    return s
+
+
+def test_sub_ghz_known_network(tmp_path):
+    """K from 0.1 to 1 GHz of the asymmetric network, against its nodal equations on the same grid."""
+    d = run_deck("rf_asym_fwd", tmp_path)
+    fig = figures(run_post("sparams", d), SPARAM_NAMES)
+    freq, s = rf.read_sub_sparams(d)
+    want = asym_sparams(freq)
+    assert np.max(np.abs(s - want)) < 1e-6
+    k = rf.rollett_k(want)
+    # K changes over the sweep, so a reading at one edge alone, or of the 1 to 60 GHz files, would show
+    assert abs(k[0] - k[-1]) > 0.1 * k.min()
+    # S12 is some 1e-4 here, so K carries ngspice's own rounding of S to about 1e-4 of itself
+    assert fig["k_min_sub_ghz"] == pytest.approx(k.min(), rel=1e-4)
+    assert fig["k_min_sub_ghz"] != pytest.approx(fig["k_min"], rel=1e-3)
+    stab = np.loadtxt(d / "stability_sub_ghz.csv", delimiter=",", skiprows=1)
+    assert stab.shape == (len(freq), 3) and np.allclose(stab[:, 1], k, rtol=1e-4)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_sub_ghz_least_either_order(rising):
+    """Matched pads whose loss runs either way across 0.1 to 1 GHz: the least K is the band's, whichever edge
+    holds it; points just outside the band, with a lower K, do not count."""
+    freq = np.array([0.05e9] + list(np.geomspace(0.1e9, 1e9, 11)) + [1.2e9])
+    loss = np.linspace(1.5, 3.0, len(freq))[:: 1 if rising else -1].copy()
+    loss[0] = loss[-1] = 1.05  # K 1.0012 outside the band
+    s = np.zeros((len(freq), 2, 2), dtype=complex)
+    s[:, 1, 0] = s[:, 0, 1] = 1 / loss
+    k = (loss**2 + loss**-2) / 2
+    assert rf.sub_ghz_figures(freq, s)["k_min_sub_ghz"] == pytest.approx(k[1:-1].min(), rel=1e-12)
+    assert k[1:-1].min() == pytest.approx(k[1] if rising else k[-2], rel=1e-12)
 
 
 # ---------------------------------------------------------------- 3. ngspice's own .sp
@@ -311,6 +361,10 @@ STRICT = {
     "power_missing": ("power_rload", "power", "power.txt", _delete, "power.txt: missing"),
     "log_missing": ("rf_pad6_sparams", "sparams", "run.log", _delete, "run.log: missing"),
     "sp_short_grid": ("rf_pad6_short", "sparams", None, None, "does not cover"),
+    "sub_short_grid": ("rf_pad6_sub_short", "sparams", None, None, "sp_sub_port1.txt 2e+08 to 9.909e+08 Hz does not cover 1e+08"),
+    "sub_missing": ("rf_pad6_sparams", "sparams", "sp_sub_port2.txt", _delete, "sp_sub_port2.txt: missing"),
+    "sub_rows_lost": ("rf_pad6_sparams", "sparams", "sp_sub_port1.txt", _keep_rows(150), "different frequency grids"),
+    "sub_nan": ("rf_pad6_sparams", "sparams", "sp_sub_port2.txt", _nan_at(100, 2), "not a finite number"),
 }
 
 

@@ -14,5 +14,13 @@ alter vp1 acmag=0
 alter vp2 acmag=1
 ac lin 1000 1e9 60e9
 wrdata sp_port2.txt v(rfin) v(rfout)
+alter vp1 acmag=1
+alter vp2 acmag=0
+ac dec 200 0.1e9 1e9
+wrdata sp_sub_port1.txt v(rfin) v(rfout)
+alter vp1 acmag=0
+alter vp2 acmag=1
+ac dec 200 0.1e9 1e9
+wrdata sp_sub_port2.txt v(rfin) v(rfout)
 .endc
 .end

@@ -1,4 +1,4 @@
-* 6.02 dB pi pad: S-parameters by the sparams contract (two AC sweeps)
+* 6.02 dB pi pad: S-parameters by the sparams contract (two AC sweeps, then two below 1 GHz)
 .include rf_pad6.lib
 x1 rfin rfout pad6
 vp1 ep1 0 dc 0 ac 1
@@ -14,5 +14,18 @@ alter vp1 acmag=0
 alter vp2 acmag=1
 ac lin 1000 1e9 60e9
 wrdata sp_port2.txt v(rfin) v(rfout)
+* below 1 GHz the pad is made a 12.04 dB pad (L = 4: shunt arms 83.333 ohm, series 93.75 ohm), so that the
+* sub-GHz figure can only come from the sub-GHz files: K = (L^2 + L^-2) / 2 = 8.03125 there, 2.125 above
+alter r.x1.rsh1 = 83.3333333333
+alter r.x1.rser = 93.75
+alter r.x1.rsh2 = 83.3333333333
+alter vp1 acmag=1
+alter vp2 acmag=0
+ac dec 200 0.1e9 1e9
+wrdata sp_sub_port1.txt v(rfin) v(rfout)
+alter vp1 acmag=0
+alter vp2 acmag=1
+ac dec 200 0.1e9 1e9
+wrdata sp_sub_port2.txt v(rfin) v(rfout)
 .endc
 .end
