@@ -1,11 +1,12 @@
 # hacvar: netlists, sizing, benches and sign-off.
 #   make               netlist, size, every bench at tt, then the table of results
-#   make test          make size, the drawn core and its extraction, the model, the tests, then signoff run of both configurations
+#   make test          make size, the drawn core and its extraction, the model, the tests, then signoff run of every configuration
 #   make sparams CORNER=slow   one bench at one corner (tt, slow, cold, fast; default tt)
 #   make layout extract   Magic draws lna_core; the project's extracted netlist
 #   make crossings     outside CI: the shortest benches at the crossings of the ranges
 #   make model         OpenVAF compiles model/hacvar.va; make model-check CORNER=slow fits and checks it
 #   make linearity     outside CI: IIP3 and P1dB from 20 to 28 GHz on the model at tt, slow and fast
+#   make model-wideband   outside CI: the model fitted at tt against the transistors from 1 to 60 GHz
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -29,7 +30,7 @@ endif
 
 .PHONY: all netlist size sparams noise esd-pulse power penalty ring core crossings benches table plots test clean
 
-all: netlist size benches table
+all: netlist size extract benches table
 
 netlist: $(NETLISTS)
 
@@ -47,17 +48,18 @@ build/netlist/lvs/%.spice: cells/%.sch cells/%.sym
 size: netlist
 	$(PYTHON) -m hacvar.size
 
-sparams noise power: netlist
+# every macro bench simulates lna_core from its extraction, so each builds it first
+sparams noise power: netlist extract
 	$(SIM) $@ --corner $(CORNER) --samples $(SAMPLES)
 
-esd-pulse: netlist
+esd-pulse: netlist extract
 	$(SIM) esd_ns --corner $(CORNER)
 	$(SIM) esd_ps --corner $(CORNER)
 
-penalty: netlist
+penalty: netlist extract
 	$(SIM) esd_penalty --corner tt
 
-ring: netlist
+ring: netlist extract
 	$(SIM) ring --corner $(CORNER) --samples $(SAMPLES)
 
 core: netlist extract
@@ -66,9 +68,9 @@ core: netlist extract
 # outside CI: the lna's and the clamp's shortest benches at the crossings of the ranges (hacvar.crossings)
 crossings: netlist extract
 	$(PYTHON) -m hacvar.crossings
-	$(PYTHON) -m hacvar.crossings --extracted build/extracted/lna_core_project.spice
+	$(PYTHON) -m hacvar.crossings --extracted build/extracted/lna_core_project.spice --ground
 
-benches: netlist
+benches: netlist extract
 	@for b in sparams noise power esd_ns esd_ps ring esd_penalty; do \
 	  $(SIM) $$b --corner tt --samples 0 || exit 1; done
 
@@ -87,7 +89,7 @@ plots: netlist extract
 # every configuration is run, and the first failure sets the exit status
 test: netlist size extract model
 	$(PYTHON) -m pytest -q tests; rc=$$?; [ $$rc -eq 0 ] || exit $$rc
-	status=0; for config in signoff/lna_core.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in signoff/lna_core.toml signoff/esd_clamp.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
@@ -99,7 +101,7 @@ PYTHON_EXE ?= $(PYTHON)
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LVS_NETLIST := build/netlist/lvs/lna_core.spice
 
-.PHONY: layout extract layout-plot model model-check linearity
+.PHONY: layout extract layout-plot model model-check model-wideband linearity
 
 # The Verilog-A model: compiled by OpenVAF; the model bench fits it to the transistors at one corner
 model: build/model/hacvar.osdi
@@ -115,6 +117,11 @@ model-check: netlist extract model
 linearity: netlist extract model
 	@for c in tt slow fast; do $(SIM) model --corner $$c --out build/linearity/fit.$$c >/dev/null || exit 1; done
 	$(PYTHON) -m hacvar.linearity
+
+# outside CI: the model fitted at tt against the transistors from 1 to 60 GHz (hacvar.wideband)
+model-wideband: netlist extract model
+	$(SIM) model --corner tt --out build/wideband/fit.tt >/dev/null
+	$(PYTHON) -m hacvar.wideband
 
 layout:
 	@mkdir -p build/layout

@@ -95,14 +95,14 @@ C {sg13g2_pr/diodevss_4kv.sym} 800 300 0 0 {name=JVB model=diodevss_4kv spicepre
 C {lab_pin.sym} 770 300 0 0 {name=ld21 lab=VDD}
 C {lab_pin.sym} 800 270 0 1 {name=ld22 lab=RFIN}
 C {lab_pin.sym} 800 330 0 1 {name=ld23 lab=VSS}
-T {CIN 19.98 x 19.98 um (about 0.60 pF): blocks the DC path from RFIN to Q1's base;
+T {CIN 20 x 20 um (about 0.60 pF): blocks the DC path from RFIN to Q1's base;
 part of the input match, from make size at the search's upper bound, which JVGS is sized against} 60 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CIN model=cap_cmim w=1.998e-05 l=1.998e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CIN model=cap_cmim w=2e-05 l=2e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 1 {name=lc11 lab=G}
 C {lab_pin.sym} 100 630 0 1 {name=lc12 lab=B1}
-T {COUT 9.83 x 9.83 um (about 0.14 pF):
+T {COUT 9.775 x 9.775 um (about 0.14 pF):
 series arm of the output match with LD, from make size} 260 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=COUT model=cap_cmim w=9.83e-06 l=9.83e-06 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=COUT model=cap_cmim w=9.775e-06 l=9.775e-06 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 570 0 1 {name=lc21 lab=C2}
 C {lab_pin.sym} 300 630 0 1 {name=lc22 lab=RFOUT}
 T {CB2 14.1 x 14.1 um (about 0.3 pF): its series resonance with LW (50 pH) lies above 40 GHz,
@@ -129,9 +129,9 @@ where the base turns inductive (K above 1.5 to 60 GHz at tt)} 1260 480 0 0 0.2 0
 C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=RDMP w=20e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 570 0 1 {name=lr61 lab=B2}
 C {lab_pin.sym} 1300 630 0 1 {name=lr62 lab=B2D}
-T {RSH 11.1 um x 1 um (about 2.9 kohm, make size), across LD (VDDL to C2): loads the output above the band,
+T {RSH 23.94 um x 1 um (about 6.3 kohm, make size), across LD (VDDL to C2): loads the output above the band,
 where Q2's base return through CB2 and LW turns inductive and K at fast fell under 1 (notes, K at fast)} 1460 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RSH w=1e-6 l=1.108e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RSH w=1e-6 l=2.394e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 570 0 1 {name=lr71 lab=VDDL}
 C {lab_pin.sym} 1500 630 0 1 {name=lr72 lab=C2}
 T {ROUT 2.65 um x 0.5 um (about 1.5 kohm) at RFOUT: gives the output port loss below the band,
@@ -143,12 +143,12 @@ T {RFIL 30 um x 1.46 um (about 15 ohm, make size): feeds VDDL, LD's supply end, 
 LD's RF current off VDD, whose supply line would close a loop through JVT to RFIN, and it damps that line's
 resonance with CFIL below 1 GHz (K from 0.1 GHz through 0.1 to 3 nH). Its 0.12 V drop comes out of Q2's VCE only,
 because RB2 stays on VDD and Q1's VCE (the tighter, 0.53 V at cold) keeps its room; 30 um wide for the 8.2 mA} 1860 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 600 0 0 {name=RFIL w=30e-6 l=1.462e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 600 0 0 {name=RFIL w=30e-6 l=1.46e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 570 0 1 {name=lr91 lab=VDD}
 C {lab_pin.sym} 1900 630 0 1 {name=lr92 lab=VDDL}
-T {CFIL 15 x 30 x 30 um (about 20 pF, make size): LD's RF ground at VDDL (0.33 ohm at 24 GHz);
-the least of the sizing's list that holds K above 1.5 from 0.1 GHz with RFIL} 2060 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=CFIL model=cap_cmim w=30e-6 l=30e-6 m=15 spiceprefix=X}
+T {CFIL 16 x 30 x 30 um (about 22 pF, make size): LD's RF ground at VDDL (0.3 ohm at 24 GHz);
+the least of the sizing's list that, with RFIL, holds K above 1.5 from 0.1 GHz for a supply line of 0.1 to 3 nH} 2060 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=CFIL model=cap_cmim w=30e-6 l=30e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 2100 570 0 1 {name=lc41 lab=VDDL}
 C {lab_pin.sym} 2100 630 0 1 {name=lc42 lab=VSS}
 T {Wire loads (lvs_ignore=open: simulation only; once drawn, the extraction replaces them). Each is the first drawing's
@@ -228,8 +228,7 @@ T {Q2's collectors to COUT, RSH and the pin} 1160 1490 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 1450 0 0 {name=CW_RFOUT model=cparasitic C=4f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1400 1420 0 0 {name=lw17a lab=RFOUT}
 C {lab_pin.sym} 1400 1480 0 0 {name=lw17b lab=VSS}
-T {COUT 9.83 x 9.83 um (about 0.14 pF):
-series arm of the output match with LD, from make size} 1420 1490 0 0 0.15 0.15 {}
+T {COUT's bottom plate to the pin} 1420 1490 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 100 1650 0 0 {name=CC_C2_RFOUT model=cparasitic C=1.2f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 100 1620 0 0 {name=lw18a lab=C2}
 C {lab_pin.sym} 100 1680 0 0 {name=lw18b lab=RFOUT}

@@ -12,9 +12,11 @@ from .penalty import NetlistError, read_cell
 ROOT = Path(__file__).resolve().parent.parent
 OUT = Path("build/crossings")
 
-# name: (corner parameters, wire-load scale, LW and LES scale, benches)
-# The lna's shortest benches are sparams and noise; the clamp's is esd_ps.
+# name: (corner parameters, wire-load scale, LW and LES scale, benches, LSUP, LGND)
+# The lna's shortest benches are sparams and noise; the clamp's is esd_ps. LSUP is the supply line's
+# inductance (spice/supply.spice holds 1 nH), LGND an inductor between the macro's VSS and the ports' ground.
 LNA = ("sparams", "noise")
+LSUP_NOMINAL = 1e-9
 CASES = {
     "ff_1v43_125c": (dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=1.43, temp=125.0), 1.0, 1.0, LNA + ("esd_ps",)),
     "tt_wcs_passives_bcs_hbt": (dict(process="tt", res="wcs", cap="wcs", hbt="bcs", vdd=1.50, temp=27.0), 1.0, 1.0, LNA + ("esd_ps",)),
@@ -25,6 +27,13 @@ for name in spice.CORNERS:
         CASES[f"{name}_wire_loads_x{scale:g}"] = (spice.CORNERS[name], scale, 1.0, LNA)
 for name in ("fast", "slow"):
     CASES[f"{name}_lw_les_x2"] = (spice.CORNERS[name], 1.0, 2.0, LNA)
+# the supply line from 0.1 to 3 nH, K read from 0.1 GHz: its resonance with CFIL falls under 1 GHz
+for lsup in (0.1e-9, 0.3e-9, 3e-9):
+    for name in spice.CORNERS:
+        CASES[f"{name}_lsup_{lsup * 1e9:g}n"] = (spice.CORNERS[name], 1.0, 1.0, ("sparams",), lsup)
+# the ground sweep: LGND from 1 pH up, every corner, until K or S11 fails (ground_sweep)
+LGND_STEPS = [k * 1e-12 for k in range(1, 21)]
+GROUND_LIMITS = dict(k_min=1.0, s11_max_db=-8.0)
 
 
 def cells(loads, netlists, extracted=None):
@@ -48,12 +57,33 @@ def levels(inductors):
     return (ROOT / "spice" / "ind_q15.spice").read_text() + lna + hacvar
 
 
-def run(case, bench, netlists, extracted=None):
-    corner, loads, inductors, _ = CASES[case]
+def supply(lsup):
+    """supply_line as spice/ holds it, with LSUP set to lsup."""
+    text = (ROOT / "spice" / "supply.spice").read_text()
+    changed = re.sub(r"(?im)^(LSUP\s+\S+\s+\S+\s+)(\S+)", lambda m: f"{m[1]}{lsup:.6g}", text)
+    if changed == text and lsup != LSUP_NOMINAL:
+        raise NetlistError("spice/supply.spice holds no LSUP line to change")
+    return changed
+
+
+def grounded(deck, lgnd):
+    """The deck with the macro's VSS taken to the ports' ground through LGND."""
+    changed = re.sub(r"(?im)^(xdut\s+rfin\s+rfout\s+vdd\s+)0(\s+iref\s+hacvar)", rf"\1vss_macro\2", deck)
+    if changed == deck:
+        raise NetlistError("the bench's xdut line is not 'xdut rfin rfout vdd 0 iref hacvar'")
+    return changed.replace("\n.control", f"\nLGND vss_macro 0 {lgnd:.6g}\n.control", 1)
+
+
+def run(case, bench, netlists, extracted=None, lgnd=0.0):
+    corner, loads, inductors, _, *more = CASES[case] if case in CASES else GROUND_CASES[case]
+    lsup = more[0] if more else LSUP_NOMINAL
     folder = OUT / ("extracted" if extracted else "schematic") / case / bench
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     deck = deck.replace(".include ../spice/hacvar.spice", cells(loads, netlists, extracted) + levels(inductors))
+    deck = deck.replace(".include ../spice/supply.spice", supply(lsup))
     deck = deck.replace(".include ../spice/", f".include {ROOT}/spice/")
+    if lgnd:
+        deck = grounded(deck, lgnd)
     title, rest = deck.split("\n", 1)
     log = spice.run(f"{title}\n{spice.header_for(corner)}{rest}", folder, "run", allow_fallback=True)
     (folder / rf.RUN_LOG).write_text(log)
@@ -63,11 +93,33 @@ def run(case, bench, netlists, extracted=None):
     return {key: printed[key] for key in ("vdd_peak", "vbe_rev_max")}
 
 
+GROUND_CASES = {f"{name}_lgnd_{step * 1e12:g}p": (spice.CORNERS[name], 1.0, 1.0, ("sparams",)) for name in spice.CORNERS
+                for step in LGND_STEPS}
+
+
+def ground_sweep(netlists, extracted, pool):
+    """The largest LGND of LGND_STEPS under which K and S11 hold at every corner, with every smaller step too."""
+    jobs = [(f"{name}_lgnd_{step * 1e12:g}p", step) for step in LGND_STEPS for name in spice.CORNERS]
+    results = dict(zip([case for case, _ in jobs],
+                       pool.map(lambda job: run(job[0], "sparams", netlists, extracted, lgnd=job[1]), jobs)))
+    largest, rows = 0.0, []
+    for step in LGND_STEPS:
+        figures = {name: results[f"{name}_lgnd_{step * 1e12:g}p"] for name in spice.CORNERS}
+        holds = all(f["k_min"] > GROUND_LIMITS["k_min"] and f["s11_max_db"] < GROUND_LIMITS["s11_max_db"] for f in figures.values())
+        rows.append((step, figures, holds))
+    for step, _, holds in rows:
+        if not holds:
+            break
+        largest = step
+    return largest, rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlists", default="build/netlist", help="folder of the leaf cells' simulation netlists")
     parser.add_argument("--extracted", help="lna_core's extracted netlist, in place of its schematic (no wire-load cases)")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--ground", action="store_true", help="also sweep LGND at every corner (sparams only)")
     args = parser.parse_args(argv)
     jobs = [(case, bench) for case, (_, loads, _, benches) in CASES.items() for bench in benches
             if not (args.extracted and loads != 1.0)]
@@ -76,10 +128,20 @@ def main(argv=None):
     rows = {}
     for (case, _), figures in zip(jobs, results):
         rows.setdefault(case, {}).update(figures)
-    names = ["s21_db", "s11_max_db", "k_min", "b1_min", "nf_db", "vdd_peak", "vbe_rev_max"]
+    names = ["s21_db", "s11_max_db", "k_min", "b1_min", "k_min_sub_ghz", "nf_db", "vdd_peak", "vbe_rev_max"]
     lines = ["| case | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
     for case, figures in rows.items():
         lines.append(f"| {case} | " + " | ".join(f"{figures[n]:.4g}" if n in figures else "" for n in names) + " |")
+    if args.ground:
+        with ThreadPoolExecutor(args.jobs) as pool:
+            largest, steps = ground_sweep(args.netlists, args.extracted, pool)
+        lines += ["", "| LGND (pH) | " + " | ".join(f"{name} K, S11 (dB)" for name in spice.CORNERS) + " | holds |",
+                  "|---" * (len(spice.CORNERS) + 2) + "|"]
+        for step, figures, holds in steps:
+            lines.append(f"| {step * 1e12:g} | " + " | ".join(f"{figures[name]['k_min']:.3f}, {figures[name]['s11_max_db']:.2f}"
+                                                          for name in spice.CORNERS) + f" | {'yes' if holds else 'no'} |")
+        lines.append(f"\nlargest LGND that holds K above {GROUND_LIMITS['k_min']:g} and S11 under {GROUND_LIMITS['s11_max_db']:g} dB "
+                     f"at every corner: {largest * 1e12:g} pH" + (" (the first step already fails)" if not largest else ""))
     table = OUT / ("extracted" if args.extracted else "schematic") / "table.md"
     table.parent.mkdir(parents=True, exist_ok=True)
     table.write_text("\n".join(lines) + "\n")

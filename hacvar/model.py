@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from . import rf, spice, twotone, vfit
-from .evaluate import IND_Q15
+from .evaluate import IND_Q15, SUPPLY
 from .penalty import level_above, product_top
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,13 +58,13 @@ class ModelError(RuntimeError):
 
 # the benches: one text for the transistors and for the model, which differ in the device under test
 
-def ac_deck(header, circuit, dut, vdd, iref, extra="", inner=False):
+def ac_deck(header, circuit, dut, vdd, iref, extra="", inner=False, band=FIT_BAND):
     """Both ports driven in turn over the fit band, and the input-referred noise at 24 GHz.
 
     With inner, the port-driven runs also write Q1's base-emitter voltage, and a third run drives a current
     beside Q1's collector current with both ports on 50 ohm.
     """
-    lo, hi, points = FIT_BAND
+    lo, hi, points = band
     keep = [f"let vbe = {Q1_VBE}\nwrdata vbe_{run}.txt vbe" if inner else "" for run in ("port1", "port2")]
     third = f"""alter vp2 acmag=0
 alter iq1 acmag=1
@@ -74,7 +74,8 @@ alter iq1 acmag=0""" if inner else "alter vp2 acmag=0"
     return f"""* hacvar model bench: AC from {lo:.3g} to {hi:.3g} Hz and noise at 24 GHz
 {header}
 {circuit}
-Vdd vdd 0 dc {vdd}
+{SUPPLY.read_text()}Vdd src 0 dc {vdd}
+xsupply src vdd supply_line
 Iref 0 iref dc {iref:.6g}
 vp1 ep1 0 dc 0 ac 1
 rp1 ep1 rfin 50 noisy=0
@@ -114,7 +115,8 @@ def tone_deck(header, circuit, dut, vdd, iref, pin_dbm, extra="", tones=(F1, F2)
     return f"""* hacvar: {len(tones)} tone(s) of {pin_dbm:g} dBm each at {", ".join(f"{f:.6g}" for f in tones)} Hz
 {header}
 {circuit}
-Vdd vdd 0 dc {vdd}
+{SUPPLY.read_text()}Vdd src 0 dc {vdd}
+xsupply src vdd supply_line
 Iref 0 iref dc {iref:.6g}
 {sources}
 rp1 ep1 rfin 50
@@ -148,17 +150,17 @@ def transistors_circuit(netlist):
 
 # running and reading
 
-def run_ac(folder, header, circuit, dut, vdd, iref, extra="", inner=False):
-    """{f, S, nf_db, idd_a, viref_v} of one AC bench run; with inner, Q1's transfers too (inner_transfers)."""
-    log = spice.run(ac_deck(header, circuit, dut, vdd, iref, extra, inner), folder, "ac")
+def run_ac(folder, header, circuit, dut, vdd, iref, extra="", inner=False, band=FIT_BAND):
+    """{f, S, nf_db, idd_a, viref_v} of one AC bench run over band; with inner, Q1's transfers too (inner_transfers)."""
+    log = spice.run(ac_deck(header, circuit, dut, vdd, iref, extra, inner, band), folder, "ac")
     values = spice.printed(log)
     for name in ("inoise_spectrum", "idd_a", "viref_v"):
         if name not in values or not math.isfinite(values[name]):
             raise ModelError(f"{folder}: the AC bench printed no {name}")
     f, va = rf.read_wrdata(Path(folder) / "sp_port1.txt", rf.SP_VECTORS, complex_=True)
     f2, vb = rf.read_wrdata(Path(folder) / "sp_port2.txt", rf.SP_VECTORS, complex_=True)
-    if len(f) != FIT_BAND[2] or np.any(f != f2):
-        raise ModelError(f"{folder}: the AC bench wrote {len(f)} and {len(f2)} points, not {FIT_BAND[2]}")
+    if len(f) != band[2] or np.any(f != f2):
+        raise ModelError(f"{folder}: the AC bench wrote {len(f)} and {len(f2)} points, not {band[2]}")
     S = rf.sparams_from_ports(va, vb)
     nf = float(10 * math.log10(rf.noise_factor(values["inoise_spectrum"])))
     result = dict(f=f, S=S, nf_db=nf, idd_a=values["idd_a"], viref_v=values["viref_v"])

@@ -33,7 +33,7 @@ DEFAULTS = dict(
     les=10e-12,            # LES: Q1's emitter strap, in series with LE; the least estimate until the drawing gives one
     rsh=800.0,             # RSH across LD: loads the output where Q2's base return turns inductive (K at fast)
     rout=1500.0,           # ROUT at RFOUT: loss at the output port below the band, where the coupling meets lossless ports
-    rfil=15.0, cfil_units=15,  # RFIL and CFIL (30 um cap_cmim squares): the start of step 6, which keeps or replaces them
+    rfil=15.0, cfil_units=16,  # RFIL and CFIL (30 um cap_cmim squares): the start of step 6, which keeps or replaces them
     cin=594e-15, cout=122e-15, lg=501e-12, le=29.6e-12, ld=219e-12,  # the search's start
     cex=0.0,               # only the ESD-free reference uses it
     iref=0.85e-3 / 1.2,    # IREF: a twelfth of the cascode branch (R12, Q1's 24 emitters on QREF's 2); about 8.5 mA in Q1

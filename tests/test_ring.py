@@ -51,7 +51,10 @@ def _deck(r: float) -> str:
             pytest.fail(f"benches/ring.sp has no line '{line.strip()}'; the test must follow the deck")
         text = text.replace(line, TANK.format(c=C_TANK, l=L_TANK, cb=C_B2, r=r)
                             if include.endswith("hacvar.spice") else "")
-    return text
+    supply = ".include ../spice/supply.spice\n"
+    if supply not in text:
+        pytest.fail("benches/ring.sp has no line '.include ../spice/supply.spice'; the test must follow the deck")
+    return text.replace(supply, f".include {ROOT / 'spice' / 'supply.spice'}\n")
 
 
 def _run(folder: Path, r: float) -> Path:
