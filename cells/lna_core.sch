@@ -100,9 +100,9 @@ part of the input match, from make size at the search's upper bound, which JVGS 
 C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CIN model=cap_cmim w=2e-05 l=2e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 1 {name=lc11 lab=G}
 C {lab_pin.sym} 100 630 0 1 {name=lc12 lab=B1}
-T {COUT 9.775 x 9.775 um (about 0.14 pF):
+T {COUT 9.335 x 9.335 um (about 0.13 pF):
 series arm of the output match with LD, from make size} 260 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=COUT model=cap_cmim w=9.775e-06 l=9.775e-06 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=COUT model=cap_cmim w=9.335e-06 l=9.335e-06 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 570 0 1 {name=lc21 lab=C2}
 C {lab_pin.sym} 300 630 0 1 {name=lc22 lab=RFOUT}
 T {CB2 14.1 x 14.1 um (about 0.3 pF): its series resonance with LW (50 pH) lies above 40 GHz,
@@ -129,9 +129,9 @@ where the base turns inductive (K above 1.5 to 60 GHz at tt)} 1260 480 0 0 0.2 0
 C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=RDMP w=20e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 570 0 1 {name=lr61 lab=B2}
 C {lab_pin.sym} 1300 630 0 1 {name=lr62 lab=B2D}
-T {RSH 23.94 um x 1 um (about 6.3 kohm, make size), across LD (VDDL to C2): loads the output above the band,
+T {RSH 21.31 um x 1 um (about 5.6 kohm, make size), across LD (VDDL to C2): loads the output above the band,
 where Q2's base return through CB2 and LW turns inductive and K at fast fell under 1 (notes, K at fast)} 1460 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RSH w=1e-6 l=2.394e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RSH w=1e-6 l=2.131e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 570 0 1 {name=lr71 lab=VDDL}
 C {lab_pin.sym} 1500 630 0 1 {name=lr72 lab=C2}
 T {ROUT 2.65 um x 0.5 um (about 1.5 kohm) at RFOUT: gives the output port loss below the band,

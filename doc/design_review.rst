@@ -80,3 +80,34 @@ D5        remove_jvgs stops being caught once drawn   medium    the fault patche
 
 LW and LES doubled (100 pH and 20 pH) still take K under 1 at fast and slow; the README's
 Crossings section and the pending list carry the figures.
+
+Third round: the real supply and the gain step
+----------------------------------------------
+
+The macro had been signed off on an ideal VDD at its pin. This round ran the signed-off decks
+with VDD behind a supply line, and the gain step with ideal switches. S1, S2 and S6 are built;
+S3 to S5 belong to the gain step, which is not built yet.
+
+========  ==========================================  ========  ======================================  ==========================================
+finding   failing case                                severity  fix                                     test or run that covers it
+========  ==========================================  ========  ======================================  ==========================================
+S1        VDD through 5 pH takes K to 0.18 at fast,   high      LD and RSH on VDDL, fed by RFIL and     every powered bench through supply_line
+          1 nH to -131; LD's current returns                    decoupled by CFIL inside the core;      (1 nH, 0.2 ohm) at every corner on the
+          through VDD and reaches RFIN through JVT              JVT stays on VDD; every powered bench   extraction; make crossings (LSUP 0.1,
+                                                                feeds VDD through supply_line           0.3, 3 nH; LGND sweep); fault ld_on_vdd
+                                                                                                        fails k_min
+S2        the filter alone leaves K under 1 below     high      RFIL damps LSUP's resonance with        project row k_min_sub_ghz at every
+          1 GHz (-46 at 0.72 GHz at fast, 1 nH,                 CFIL (Q about 0.45 at 1 nH); make size  corner; make crossings with LSUP at 0.1,
+          5 ohm, 20 pF), where k_min cannot see it              picks CFIL and RFIL for K from 0.1 GHz  0.3 and 3 nH
+                                                                with LSUP from 0.1 to 3 nH
+S3        QS off puts 185 fF on X: S21 at slow        high      not built yet (the gain step)           not built yet
+          12.3 to 13.0 dB, K at fast -1.14 with an
+          ideal return of BS's capacitor
+S4        the step is 9.8 to 10.6 dB, not 12; it      medium    not built yet (the gain step)           not built yet
+          moves 0.25 dB per mV between BS and B2
+S5        the low gain's NF is 8.7 to 8.9 dB at       medium    not built yet (the gain step)           not built yet
+          slow, over a 6 dB row
+S6        a .param vddd in a deck would hold every    low       vddd stands in the locked corners,      the locked files' copies (signoff's lock
+          corner at one value unseen                            copied into signoff/; no deck sets it   check in every run); the gainstep bench
+                                                                                                        that reads it is not built yet
+========  ==========================================  ========  ======================================  ==========================================
