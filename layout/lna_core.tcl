@@ -24,6 +24,10 @@ set rsh_w      1      ;# RSH rppd width (um): carries the shunt current across L
 set rsh_l      11.08  ;# RSH rppd length (um): about 2.2 kohm across LD, for K at fast (make size)
 set rout_w     0.5    ;# ROUT rppd width (um)
 set rout_l     2.645  ;# ROUT rppd length (um): 1.5 kohm, the output port's loss below the band
+set rfil_w     30     ;# RFIL rppd width (um): the cascode's whole 8.2 mA, under 0.3 mA per um
+set rfil_l     1.462  ;# RFIL rppd length (um): about 15 ohm, damps the supply line with CFIL (make size)
+set cfil_side  30     ;# CFIL unit, square cap_cmim side (um): the largest that Magic's generator draws
+set cfil_count 15     ;# CFIL units, 8 to 20 (make size): about 20 pF, LD's RF ground at VDDL
 
 # ---- Drawing clearances (um), from the kit's rules with margin ----
 set gap_npn    1.0    ;# pSD to pSD between npn13G2 instances in a row
@@ -107,12 +111,28 @@ proc rpads {b turned} {
                  [list [expr {$x0 + 0.02}] [expr {$y1 - 0.335}] [expr {$x1 - 0.02}] [expr {$y1 - 0.045}]]]
 }
 
-# Input-side and output-side metal, for the separation check at the end.
+# Input-side, output-side and VDDL metal, for the separation checks at the end.
 set input_boxes {}
 set output_boxes {}
+set vddl_boxes {}
 proc side {which b} {
-    global input_boxes output_boxes
+    global input_boxes output_boxes vddl_boxes
     lappend ${which}_boxes $b
+}
+
+# The least distance between any box of one list and any of another.
+proc apart {list_a list_b} {
+    set worst 1e9
+    foreach a $list_a {
+        foreach b $list_b {
+            lassign $a a0 a1 a2 a3
+            lassign $b b0 b1 b2 b3
+            set dx [expr {max($b0 - $a2, $a0 - $b2, 0)}]
+            set dy [expr {max($b1 - $a3, $a1 - $b3, 0)}]
+            set worst [expr {min($worst, hypot($dx, $dy))}]
+        }
+    }
+    return $worst
 }
 
 proc main {} {
@@ -130,12 +150,13 @@ proc main {} {
     set cap_cell(CIN)  [magic::gencell_makecell sg13g2::cap_cmim w $cin_side l $cin_side]
     set cap_cell(COUT) [magic::gencell_makecell sg13g2::cap_cmim w $cout_side l $cout_side]
     set cap_cell(CB2)  [magic::gencell_makecell sg13g2::cap_cmim w $cb2_side l $cb2_side]
-    foreach r {rref rbal rb2 rdmp rsh rout} {
+    set cap_cell(CFIL) [magic::gencell_makecell sg13g2::cap_cmim w $cfil_side l $cfil_side]
+    foreach r {rref rbal rb2 rdmp rsh rout rfil} {
         set res_cell($r) [magic::gencell_makecell sg13g2::rppd w [set ${r}_w] l [set ${r}_l] bar 0 guard 0 vias 0]
     }
     load lna_core
-    foreach c {CIN COUT CB2} { set cap_box($c) [outline $cap_cell($c)] }
-    foreach r {rref rbal rb2 rdmp rsh rout} { set res_box($r) [outline $res_cell($r)] }
+    foreach c {CIN COUT CB2 CFIL} { set cap_box($c) [outline $cap_cell($c)] }
+    foreach r {rref rbal rb2 rdmp rsh rout rfil} { set res_box($r) [outline $res_cell($r)] }
     # The kit's ESD diodes: their Metal1 ring is 14.32 x 37.05 um from the origin, ring 1.35 wide;
     # the RFIN (PAD) comb spine is Metal2 at x -2.3 to 1.3 (y 7.68 to 29.3); the other comb's
     # spine at x 11.86 to 15.46 (y 3.72 to 33.31): VDD in diodevdd, VSS in diodevss.
@@ -387,23 +408,37 @@ proc main {} {
     lassign $cout o0 o1 o2 o3
     side output $cout
 
-    # ROUT between RFOUT and the right VSS column; the cell's right edge
+    # ROUT between COUT's RFOUT plate and the VSS column at the right of the RF path
     lassign $res_box(rout) ux0 uy0 ux1 uy1
-    set W [expr {$col_x0 + $col_w + 2.5 + ($ux1 - $ux0) + 1.5 + $rail_w}]
-    set rout_x [expr {$W - $rail_w - 1.5 - $ux1}]
+    set vss_x1 [expr {$col_x0 + $col_w + 2.5 + ($ux1 - $ux0) + 1.5 + $rail_w}]
+    set rout_x [expr {$vss_x1 - $rail_w - 1.5 - $ux1}]
     set rb(rout) [place $res_cell(rout) XROUT $rout_x [expr {$cout_y - 2.0 - 1.6 - $uy1}]]
     set rp(rout) [rpads $rb(rout) 0]
-    R m5 [expr {$o2 - 0.5}] [expr {$cout_y - 2.0}] $W [expr {$cout_y + 2.0}]
-    L RFOUT m5 [expr {$W - 0.1}] $cout_y
     lassign [lindex $rp(rout) 1] px0 py0 px1 py1
+    set stub_x1 [expr {$px1 + 0.12}]
+    R m5 [expr {$o2 - 0.5}] [expr {$cout_y - 2.0}] $stub_x1 [expr {$cout_y + 2.0}]
     R m1 $px0 $py0 $px1 [expr {$cout_y - 0.4}]
     stack 1 5 $px0 [expr {$cout_y - 1.4}] $px1 [expr {$cout_y - 0.6}]
-    side output [list $o0 [expr {$cout_y - 2.0}] $W [expr {$cout_y + 2.0}]]
+    side output [list $o0 [expr {$cout_y - 2.0}] $stub_x1 [expr {$cout_y + 2.0}]]
     lassign [lindex $rp(rout) 0] px0 py0 px1 py1
     R m1 $px0 [expr {$py0 - 1.0}] $px1 $py1
-    R m1 $px0 [expr {$py0 - 1.0}] [expr {$W - 0.2}] [expr {$py0 - 0.2}]
-    stack 1 3 [expr {$W - $rail_w + 0.2}] [expr {$py0 - 0.93}] [expr {$W - 0.27}] [expr {$py0 - 0.27}]
+    R m1 $px0 [expr {$py0 - 1.0}] [expr {$vss_x1 - 0.2}] [expr {$py0 - 0.2}]
+    stack 1 3 [expr {$vss_x1 - $rail_w + 0.2}] [expr {$py0 - 0.93}] [expr {$vss_x1 - 0.27}] [expr {$py0 - 0.27}]
     set vssr_top [expr {$py0}]
+
+    # RFIL beside the VSS column, turned so that its current runs from VDD at the left to VDDL at the right;
+    # CFIL's array to the right of it, two rows of abutted units; the cell's right edge
+    lassign $res_box(rfil) fx0 fy0 fx1 fy1
+    set fil_x0 [expr {$vss_x1 + 2.0}]
+    set fil_len [expr {$fy1 - $fy0}]
+    lassign $cap_box(CFIL) fc0 fc1 fc2 fc3
+    set pitch [expr {$fc2 - $fc0}]
+    set cols [expr {($cfil_count + 1) / 2}]
+    set cols_top [expr {$cfil_count - $cols}]
+    set ax0 [expr {$fil_x0 + $fil_len + 4.0}]
+    set ay0 $rail_w
+    set W [expr {$ax0 + $cols * $pitch}]
+    set vdd_x1 [expr {$fil_x0 - 0.085}]
 
     # Q2's emitters down to the X band, bases to the B2 bar, collectors up to the C2 bar
     foreach item $q2_row {
@@ -439,8 +474,8 @@ proc main {} {
     L RFIN m2 [expr {($x_o + $x_b) / 2.0}] [expr {$H - 0.1}]
     side input [list [expr {$x_o - 10.3}] $y_d [expr {$x_b + 10.3}] $H]
     # VDD: the top rail, JVT's VDD comb and JVB's outer ring
-    R m3 0 [expr {$H - $rail_w}] $W $H
-    L VDD m3 [expr {$W / 2.0}] [expr {$H - 0.1}]
+    R m3 0 [expr {$H - $rail_w}] $vdd_x1 $H
+    L VDD m3 [expr {$vss_x1 / 2.0}] [expr {$H - 0.1}]
     R m2 [expr {$x_o - 15.3}] [expr {$y_d + 33.0}] [expr {$x_o - 12.1}] [expr {$H - 0.1}]
     stack 2 3 [expr {$x_o - 15.1}] [expr {$H - $rail_w + 0.3}] [expr {$x_o - 12.3}] [expr {$H - 0.3}]
     R m1 [expr {$x_b + 3.0}] [expr {$y_d + $d_h - 1.0}] [expr {$x_b + 11.0}] [expr {$H - 0.1}]
@@ -453,7 +488,7 @@ proc main {} {
     stack 1 3 [expr {$x_o - 10.0}] [expr {$y_d + 0.35}] [expr {$x_o - 4.0}] [expr {$y_d + 1.0}]
     R m3 [expr {$x_b + 12.2}] [expr {$y_d + 0.2}] [expr {$x_b + 15.2}] [expr {$y_d + 6.0}]
     stack 2 3 [expr {$x_b + 12.4}] [expr {$y_d + 4.2}] [expr {$x_b + 15.0}] [expr {$y_d + 5.8}]
-    R m3 [expr {$W - $rail_w}] 0 $W $vssr_top
+    R m3 [expr {$vss_x1 - $rail_w}] 0 $vss_x1 $vssr_top
     # substrate ties under the bottom rail
     set tx0 [expr {$rail_w + 1.0}]
     set tx1 [expr {$W - $rail_w - 1.0}]
@@ -463,18 +498,79 @@ proc main {} {
     R m2 [expr {$tx0 + 0.1}] 0.6 [expr {$tx1 - 0.1}] 1.4
     R via2 [expr {$tx0 + 0.2}] 0.7 [expr {$tx1 - 0.2}] 1.3
 
-    # ---- RSH: from the C2 bar up to the VDD rail ----
+    # ---- Supply filter: CFIL's array, RFIL, VDDL beside C2 at the top edge ----
+    if {$ay0 + 2 * $pitch > $H - $rail_w - 0.5} { error "CFIL's two rows of $cfil_side um do not fit under the VDD rail" }
+    for {set i 0} {$i < $cfil_count} {incr i} {
+        set ux [expr {$ax0 + ($i % $cols) * $pitch - $fc0}]
+        set uy [expr {$ay0 + ($i / $cols) * $pitch - $fc1}]
+        place $cap_cell(CFIL) XCFIL[expr {$i + 1}] $ux $uy
+    }
+    set plate_y0 [expr {$ay0 + $tm1_inset}]
+    set plate_y1 [expr {$ay0 + 2 * $pitch - $tm1_inset}]
+    set row_top [expr {$ay0 + $pitch - $tm1_inset}]
+    side vddl [list $ax0 0 $W [expr {$ay0 + 2 * $pitch}]]
+
+    # top plates: one TopMetal1 sheet over both rows; with an odd count the bottom row's last unit joins along its row
+    R m6 [expr {$ax0 + $tm1_inset}] $plate_y0 [expr {$ax0 + $cols_top * $pitch - $tm1_inset}] $plate_y1
+    R m6 [expr {$ax0 + $tm1_inset}] $plate_y0 [expr {$W - $tm1_inset}] $row_top
+
+    # bottom plates: Metal5 abutted, taken down to the VSS rail along the array
+    R m5 $ax0 0 $W [expr {$ay0 + 0.3}]
+    stack 3 5 [expr {$ax0 + 0.3}] 0.3 [expr {$W - 0.3}] [expr {$rail_w - 0.3}]
+
+    # CFIL's return: a Metal3 plate under CB2 from the array's via tab to beside E1's strap. It stays 1 um
+    # under RDMP's B2D stack; the B2R capacitance that it adds under CB2 sits across LW.
+    set ret_x0 [expr {$row_x1 + 2.0}]
+    set ret_y1 [expr {$dlo - 1.0}]
+    R m3 $ret_x0 0 $ax0 $ret_y1
+    R m5 [expr {$ax0 - 3.0}] 0 [expr {$ax0 + 0.3}] $ret_y1
+    stack 3 5 [expr {$ax0 - 2.8}] 0.3 [expr {$ax0 - 0.4}] [expr {$ret_y1 - 0.3}]
+
+    # RFIL on the top row's height
+    set rb(rfil) [place $res_cell(rfil) XRFIL [expr {$fil_x0 + $fil_len / 2.0}] [expr {$ay0 + 1.5 * $pitch}] 90]
+    set rp(rfil) [rpads $rb(rfil) 1]
+    side vddl $rb(rfil)
+
+    # RFIL's VDD end: Metal3 and Metal4 up into the rail, with a VDD label where the current enters
+    lassign [lindex $rp(rfil) 0] px0 py0 px1 py1
+    R m1 [expr {$px0 - 1.6}] $py0 $px1 $py1
+    stack 1 4 [expr {$px0 - 1.5}] [expr {$py0 + 0.1}] [expr {$px0 - 0.2}] [expr {$py1 - 0.1}]
+    set vdd_x0 [expr {$vdd_x1 - 3.9}]
+    R m3 $vdd_x0 [expr {$py0 + 0.03}] $vdd_x1 $H
+    R via3 [expr {$vdd_x0 + 0.1}] [expr {$py0 + 0.13}] [expr {$vdd_x1 - 0.1}] [expr {$H - 0.1}]
+    R m4 $vdd_x0 [expr {$py0 + 0.03}] $vdd_x1 $H
+    L VDD m3 [expr {($vdd_x0 + $vdd_x1) / 2.0}] [expr {$H - 0.1}]
+
+    # RFIL's VDDL end: a stack to TopMetal1 along the whole pad
+    lassign [lindex $rp(rfil) 1] px0 py0 px1 py1
+    R m1 $px0 $py0 [expr {$px1 + 1.6}] $py1
+    stack 1 6 [expr {$px1 + 0.2}] [expr {$py0 + 0.1}] [expr {$px1 + 1.5}] [expr {$py1 - 0.1}]
+
+    # VDDL: TopMetal1 from the first plate over RFIL to the pin column, clear of the RFOUT stub below it
+    set rsh_x [expr {$col_c + 4.0}]
+    set vddl_x0 [expr {$rsh_x + 3.0}]
+    set vddl_x1 [expr {$vddl_x0 + 6.0}]
+    set vddl_y0 [expr {$cout_y + 3.6}]
+    R m6 $vddl_x0 $vddl_y0 [expr {$ax0 + $tm1_inset + 1.0}] $plate_y1
+    R m6 $vddl_x0 $vddl_y0 $vddl_x1 $H
+    L VDDL m6 [expr {($vddl_x0 + $vddl_x1) / 2.0}] [expr {$H - 0.1}]
+    side vddl [list $vddl_x0 $vddl_y0 [expr {$ax0 + $tm1_inset + 1.0}] $H]
+
+    # ---- RSH across LD: between C2's pin strap and VDDL's, over COUT ----
     lassign $res_box(rsh) sx0 sy0 sx1 sy1
-    set rb(rsh) [place $res_cell(rsh) XRSH [expr {$q2_x1 - 4.0}] [expr {$c2_y1 + 0.6 - $sy0}]]
+    set rb(rsh) [place $res_cell(rsh) XRSH $rsh_x [expr {$o3 + 2.5 - $sy0}]]
     set rp(rsh) [rpads $rb(rsh) 0]
     lassign [lindex $rp(rsh) 0] px0 py0 px1 py1
-    R m1 $px0 [expr {$c2_y1 - 0.5}] $px1 $py1
+    R m1 $px0 [expr {$py0 - 1.2}] $px1 $py1
+    stack 1 6 [expr {$px0 + 0.07}] [expr {$py0 - 1.13}] [expr {$px1 - 0.07}] [expr {$py0 - 0.3}]
+    R m6 [expr {$col_c + 0.5}] [expr {$py0 - 1.58}] [expr {$px1 + 0.38}] [expr {$py0 + 0.15}]
+    set rsh_y0 [expr {$py0 - 1.58}]
     lassign [lindex $rp(rsh) 1] px0 py0 px1 py1
     R m1 $px0 $py0 $px1 [expr {$py1 + 1.2}]
-    stack 1 2 [expr {$px0 + 0.07}] [expr {$py1 + 0.3}] [expr {$px1 - 0.07}] [expr {$py1 + 1.13}]
-    R m2 $px0 [expr {$py1 + 0.23}] $px1 [expr {$H - 0.2}]
-    stack 2 3 [expr {$px0 + 0.07}] [expr {$H - $rail_w + 0.3}] [expr {$px1 - 0.07}] [expr {$H - 0.3}]
-    side output [list $px0 [expr {$c2_y1 - 0.5}] $px1 [expr {$py1 + 1.2}]]
+    stack 1 6 [expr {$px0 + 0.07}] [expr {$py1 + 0.3}] [expr {$px1 - 0.07}] [expr {$py1 + 1.13}]
+    R m6 [expr {$px0 - 0.38}] [expr {$py1 - 0.15}] [expr {$vddl_x0 + 0.5}] [expr {$py1 + 1.58}]
+    side output [list [expr {$col_c + 0.5}] $rsh_y0 [expr {$px1 + 0.38}] $py1]
+    side vddl [list [expr {$px0 - 0.38}] $py1 [expr {$vddl_x0 + 0.5}] [expr {$py1 + 1.58}]]
 
     # RB2's far end: Metal4 up to the VDD rail
     lassign [lindex $rp(rb2) 1] px0 py0 px1 py1
@@ -488,22 +584,25 @@ proc main {} {
     L C2 m6 $col_c [expr {$H - 0.1}]
     side output [list [expr {$col_c - 1.0}] $cout_y [expr {$col_c + 1.0}] $H]
 
+    # RFOUT's pin: Metal5 from COUT's bottom plate up to the top edge, on the far side of C2 from VDDL
+    R m5 $o0 [expr {$o3 - 0.5}] [expr {$o0 + 2.0}] $H
+    L RFOUT m5 [expr {$o0 + 1.0}] [expr {$H - 0.1}]
+    side output [list $o0 [expr {$o3 - 0.5}] [expr {$o0 + 2.0}] $H]
+
     # ---- Checks and output ----
-    set worst 1e9
-    foreach a $input_boxes {
-        foreach b $output_boxes {
-            lassign $a a0 a1 a2 a3
-            lassign $b b0 b1 b2 b3
-            set dx [expr {max($b0 - $a2, $a0 - $b2, 0)}]
-            set dy [expr {max($b1 - $a3, $a1 - $b3, 0)}]
-            set worst [expr {min($worst, hypot($dx, $dy))}]
-        }
-    }
+    set worst [apart $input_boxes $output_boxes]
     if {$worst < $sep_io} { error "input-side and output-side metal are $worst um apart, under $sep_io" }
-    puts "lna_core: input to output metal at least [format %.2f $worst] um apart"
-    puts "lna_core: cell [format %.2f $W] x [format %.2f $H] um"
+    set worst_vddl [apart $input_boxes $vddl_boxes]
+    if {$worst_vddl < $sep_io} { error "input-side and VDDL metal are $worst_vddl um apart, under $sep_io" }
+    if {$W * $H > 40000.0} { error "the cell is [format %.0f [expr {$W * $H}]] um2, over 40000" }
+    puts "lna_core: input to output metal at least [format %.2f $worst] um apart, to VDDL metal [format %.2f $worst_vddl] um"
+    puts "lna_core: cell [format %.2f $W] x [format %.2f $H] um, [format %.0f [expr {$W * $H}]] um2"
     puts "lna_core: E1 strap TopMetal1 [format %.2f [expr {$strap_x1 - $strap_x0}]] um wide, [format %.2f $y_q1] um from the emitters' line to the edge"
     puts "lna_core: B2R strap Metal5 [format %.2f [expr {$k2 - $k0}]] um wide, [format %.2f $k1] um from CB2's plate to the edge, plate [format %.2f [expr {$k3 - $k1}]] um"
+    puts "lna_core: CFIL $cfil_count units of $cfil_side um in $cols columns, RFIL $rfil_w x $rfil_l um"
+    puts "lna_core: VDDL strap TopMetal1 [format %.2f [expr {$plate_y1 - $vddl_y0}]] um wide, [format %.2f [expr {$ax0 + $tm1_inset - $vddl_x0}]] um from CFIL's first plate to the pin column,\
+ then [format %.2f [expr {$vddl_x1 - $vddl_x0}]] um wide, [format %.2f [expr {$H - $plate_y1}]] um to the edge"
+    puts "lna_core: CFIL return Metal3 [format %.2f $ret_y1] um wide, [format %.2f [expr {$ax0 - 1.6 - $strap_x1}]] um from the array's via tab to the E1 strap's side"
     select top cell
     gds write $build/lna_core.gds
     puts [exec -ignorestderr $python $root/layout/finish_gds.py $build/lna_core.gds]
