@@ -7,7 +7,7 @@ import klayout.lay as lay
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 
-def main(gds, png, width=1100):
+def main(gds, png, width=1800):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
