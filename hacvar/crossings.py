@@ -12,9 +12,11 @@ from .penalty import NetlistError, read_cell
 ROOT = Path(__file__).resolve().parent.parent
 OUT = Path("build/crossings")
 
-# name: (corner parameters, wire-load scale, LW and LES scale, benches, LSUP, LGND)
+# name: (corner parameters, wire-load scale, LW and LES scale, benches, LSUP, CFIL's return)
 # The lna's shortest benches are sparams and noise; the clamp's is esd_ps. LSUP is the supply line's
-# inductance (spice/supply.spice holds 1 nH), LGND an inductor between the macro's VSS and the ports' ground.
+# inductance (spice/supply.spice holds 1 nH); CFIL's return an inductor in series with CFIL, for the
+# drawn VDDL strap and return plate that a capacitance-only extraction leaves out. The ground case
+# (LGND, between the macro's VSS and the ports' ground) is swept apart (ground_sweep).
 LNA = ("sparams", "noise")
 LSUP_NOMINAL = 1e-9
 CASES = {
@@ -31,20 +33,30 @@ for name in ("fast", "slow"):
 for lsup in (0.1e-9, 0.3e-9, 3e-9):
     for name in spice.CORNERS:
         CASES[f"{name}_lsup_{lsup * 1e9:g}n"] = (spice.CORNERS[name], 1.0, 1.0, ("sparams",), lsup)
+# VDDL's strap (about 5 pH) and CFIL's Metal3 return to beside the E1 strap (about 16 pH), both in
+# series with CFIL, as `make layout` prints their sizes; and twice that
+for henries in (21e-12, 42e-12):
+    for name in spice.CORNERS:
+        CASES[f"{name}_cfil_return_{henries * 1e12:g}p"] = (spice.CORNERS[name], 1.0, 1.0, LNA, LSUP_NOMINAL, henries)
 # the ground sweep: LGND from 1 pH up, every corner, until K or S11 fails (ground_sweep)
 LGND_STEPS = [k * 1e-12 for k in range(1, 21)]
 GROUND_LIMITS = dict(k_min=1.0, s11_max_db=-8.0)
 
 
-def cells(loads, netlists, extracted=None):
+def cells(loads, netlists, extracted=None, cfil_return=0.0):
     """The leaf cells' netlists as subcircuits, every cparasitic wire load scaled by loads; lna_core from
-    its extraction where one is given."""
+    its extraction where one is given, with cfil_return henries between CFIL and VSS where that is not 0."""
     text = ""
     for cell in ("lna_core", "esd_clamp"):
         path = Path(extracted) if extracted and cell == "lna_core" else Path(netlists, f"{cell}.spice")
         body = read_cell(path, cell)
         body = re.sub(r"(?im)^(x\S+\s+\S+\s+\S+\s+cparasitic\s+C=)(\S+)",
                       lambda m: f"{m[1]}{spice.number(m[2]) * loads:.4g}", body)
+        if cfil_return and cell == "lna_core":
+            changed = re.sub(r"(?im)^(XCFIL\s+VDDL\s+)VSS(\s.*)$", rf"\1CFIL_RETURN\2\nLCFIL_RETURN CFIL_RETURN VSS {cfil_return:.6g}", body)
+            if changed == body:
+                raise NetlistError(f"{path}: no 'XCFIL VDDL VSS' line to give a return inductance")
+            body = changed
         text += body
     return text
 
@@ -76,10 +88,10 @@ def grounded(deck, lgnd):
 
 def run(case, bench, netlists, extracted=None, lgnd=0.0):
     corner, loads, inductors, _, *more = CASES[case] if case in CASES else GROUND_CASES[case]
-    lsup = more[0] if more else LSUP_NOMINAL
+    lsup, cfil_return = (list(more) + [LSUP_NOMINAL, 0.0][len(more):])[:2]
     folder = OUT / ("extracted" if extracted else "schematic") / case / bench
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    deck = deck.replace(".include ../spice/hacvar.spice", cells(loads, netlists, extracted) + levels(inductors))
+    deck = deck.replace(".include ../spice/hacvar.spice", cells(loads, netlists, extracted, cfil_return) + levels(inductors))
     deck = deck.replace(".include ../spice/supply.spice", supply(lsup))
     deck = deck.replace(".include ../spice/", f".include {ROOT}/spice/")
     if lgnd:
@@ -121,7 +133,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--ground", action="store_true", help="also sweep LGND at every corner (sparams only)")
     args = parser.parse_args(argv)
-    jobs = [(case, bench) for case, (_, loads, _, benches) in CASES.items() for bench in benches
+    jobs = [(case, bench) for case, (_, loads, _, benches, *_) in CASES.items() for bench in benches
             if not (args.extracted and loads != 1.0)]
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda job: run(*job, args.netlists, args.extracted), jobs))

@@ -124,11 +124,16 @@ def plot(rows, path):
     plt.close(fig)
 
 
-def main():
+def sources():
+    """The commit that a record's sources come from, said to carry uncommitted changes where they do."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip() or "unknown"
-    sources = ["cells", "layout", "spice", "benches", "model", "hacvar", "signoff", "Makefile"]
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--"] + sources, cwd=ROOT,
+    folders = ["cells", "layout", "spice", "benches", "model", "hacvar", "signoff", "Makefile"]
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--"] + folders, cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
+    return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+
+
+def main():
     when = datetime.date.today().isoformat()
     rows, levels = [], set()
     # one worker a corner, each in its own folders, each ngspice run on one thread
@@ -142,7 +147,7 @@ def main():
         writer.writeheader()
         writer.writerows(rows)
     plot(rows, ROOT / "doc" / "linearity.png")
-    source = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+    source = sources()
     lines = [
         "# hacvar linearity: the model against the transistors",
         "",

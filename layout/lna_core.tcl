@@ -9,8 +9,8 @@ set jvgs_count 2      ;# JVGS instances: the junction capacitance that PCSNIM as
 set jvgs_nx    2      ;# emitters per JVGS instance: under 3 mA per emitter in a pulse (R6)
 set qref_count 2      ;# QREF instances, fixed at 2: the row's order below assumes it
 set qref_nx    1      ;# QREF emitters: 2 against Q1's 24 set the 1:12 mirror
-set cin_side   19.98     ;# CIN, square cap_cmim side (um): the input match
-set cout_side  9.83  ;# COUT side (um): the output match and DC block
+set cin_side   20     ;# CIN, square cap_cmim side (um): the input match
+set cout_side  9.335  ;# COUT side (um): the output match and DC block
 set cb2_side   14.14  ;# CB2 side (um): Q2's base decoupling with RDMP
 set rref_w     0.5    ;# RREF rppd width (um): same as RBAL, for matching
 set rref_l     69.79  ;# RREF rppd length (um): sets IREF's drop with QREF
@@ -21,13 +21,13 @@ set rb2_l      1.675  ;# RB2 rppd length (um): Q2's base feed, under 30 mV drop
 set rdmp_w     20     ;# RDMP rppd width (um): wide and short, damps CB2's return
 set rdmp_l     0.5    ;# RDMP rppd length (um)
 set rsh_w      1      ;# RSH rppd width (um): carries the shunt current across LD
-set rsh_l      11.08  ;# RSH rppd length (um): about 2.2 kohm across LD, for K at fast (make size)
+set rsh_l      21.31  ;# RSH rppd length (um): about 5.6 kohm across LD, for K at fast (make size)
 set rout_w     0.5    ;# ROUT rppd width (um)
 set rout_l     2.645  ;# ROUT rppd length (um): 1.5 kohm, the output port's loss below the band
 set rfil_w     30     ;# RFIL rppd width (um): the cascode's whole 8.2 mA, under 0.3 mA per um
-set rfil_l     1.462  ;# RFIL rppd length (um): about 15 ohm, damps the supply line with CFIL (make size)
+set rfil_l     1.46   ;# RFIL rppd length (um): about 15 ohm, damps the supply line with CFIL (make size)
 set cfil_side  30     ;# CFIL unit, square cap_cmim side (um): the largest that Magic's generator draws
-set cfil_count 15     ;# CFIL units, 8 to 20 (make size): about 20 pF, LD's RF ground at VDDL
+set cfil_count 16     ;# CFIL units, 8 to 20 (make size): about 22 pF, LD's RF ground at VDDL
 
 # ---- Drawing clearances (um), from the kit's rules with margin ----
 set gap_npn    1.0    ;# pSD to pSD between npn13G2 instances in a row

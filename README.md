@@ -6,7 +6,8 @@ npn13G2 junction (JVGS) across the input transistor Q1 sets, with the input capa
 simultaneous noise and input match at the power budget, and it carries the charged-device
 discharge current when RFIN is driven below ground. The input also has dual-diode protection and
 the supply an RC-triggered clamp. Pins: `RFIN`, `RFOUT` (50 ohm, DC-blocked), `VDD` (1.43 to
-1.58 V), `VSS`, `IREF` (takes a 0.708 mA reference current).
+1.58 V), `VSS`, `IREF` (takes a 0.708 mA reference current). The macro brings its own supply
+decoupling and is judged with VDD fed through a 1 nH supply line, with no decoupling outside it.
 
 The design is ported from the published junction-varactor co-design ("A 24 GHz Low-Noise
 Amplifier Using RF Junction Varactors for Noise Optimization and CDM ESD Protection in 90 nm
@@ -24,6 +25,9 @@ CMOS", Tsai and Hsu). What changed, and why:
   macro brings out so that the level above models it.
 - RSH across LD and ROUT at RFOUT give the output loss above and below the band, where the
   cascode's inductive base return and the input-to-output coupling would take K under 1.
+- LD's supply end is a node of the core's own, VDDL, fed from VDD through RFIL and decoupled by
+  CFIL. Behind a real supply line, LD's RF current on VDD would reach RFIN through JVT and close a
+  loop around the amplifier; RFIL also damps the line's resonance with CFIL below 1 GHz.
 
 The core (lna_core) is drawn by one Magic script and extracted. Every row of the specification is
 judged on that extraction with the clamp's schematic around it, except the NF penalty, which the
@@ -39,7 +43,7 @@ is [doc/datasheet.md](doc/datasheet.md).
  RFIN ──┬── LG ── G ──┤├── B1 ──┬── Q1 ─────── Q2 ── C2 ──┤├── RFOUT ──┐
         │   Q15       CIN       │   │ E1       │ B2   │    COUT       ROUT
    JVT to VDD                 JVGS  │       RDMP      LD Q15          │
-   JVB from VSS        cathode B1,  LES     │ B2D  to VDD, with      VSS
+   JVB from VSS        cathode B1,  LES     │ B2D  to VDDL, with     VSS
                         anode E1    LE Q15   CB2    RSH across it
                                     │        │
                                    VSS      B2R ── LW ── VSS
@@ -47,16 +51,19 @@ is [doc/datasheet.md](doc/datasheet.md).
  Bias and supply
  IREF ── RREF ── A: QREF (2 instances), diode-connected npn13G2; IREF ── RBAL rppd ── B1
  VDD ── RB2 rppd ── B2
+ VDD ── RFIL rppd ── VDDL ── CFIL cap_cmim ── VSS   (LD's and RSH's supply end)
  VDD ── esd_clamp ── VSS   CDD rail capacitor, rppd-capacitor trigger,
                            sg13_hv inverter, sg13_hv NMOS
+ level above: supply ── supply_line (LSUP 1 nH, RSUP 0.2 ohm) ── VDD
 ```
 
 | cell | kind | holds |
 |---|---|---|
-| lna_core | xschem leaf, drawn (`layout/lna_core.tcl`) | Q1 (four npn13G2 of Nx=6), Q2 (four of Nx=8), JVGS, JVT, JVB, CIN, COUT, QREF, RREF, RBAL, RB2, CB2, RDMP, RSH, ROUT |
+| lna_core | xschem leaf, drawn (`layout/lna_core.tcl`) | Q1 (four npn13G2 of Nx=6), Q2 (four of Nx=8), JVGS, JVT, JVB, CIN, COUT, QREF, RREF, RBAL, RB2, CB2, RDMP, RSH, ROUT, RFIL, CFIL |
 | esd_clamp | xschem leaf | CDD, the RC trigger, the sg13_hv inverter and clamp NMOS |
-| lna (`spice/lna.spice`) | SPICE | lna_core with LG, LES and LE, LD (Q = 15, `spice/ind_q15.spice`) and LW |
+| lna (`spice/lna.spice`) | SPICE | lna_core with LG, LES and LE, LD (Q = 15, `spice/ind_q15.spice`, from VDDL to C2) and LW |
 | hacvar (`spice/hacvar.spice`) | SPICE, the macro `hacvar RFIN RFOUT VDD VSS IREF` | lna and esd_clamp |
+| supply_line (`spice/supply.spice`) | SPICE, the level above's feed | LSUP 1 nH in series with RSUP 0.2 ohm, no decoupling of its own; every powered bench feeds VDD through it |
 
 Each leaf schematic carries its wire loads as kit `cparasitic` instances marked `lvs_ignore=open`,
 so `make netlist` writes a simulation netlist with them (`build/netlist/`) and an LVS netlist
@@ -246,6 +253,7 @@ and runs the row the fault must fail.
 | remove_jvgs | hacvar | removes JVGS from the schematic and the layout script | esd_ns_vbe |
 | cut_clamp_trigger | hacvar | takes CT, the trigger's timing capacitor, out of esd_clamp | esd_ps_vdd |
 | long_b2_return | hacvar | raises LW, CB2's return, from 50 pH to 300 pH | ring_decay |
+| ld_on_vdd | hacvar | wires LD from C2 to VDD instead of to VDDL | k_min |
 | one_qref | hacvar | builds the mirror's reference of one QREF instead of two | power_mismatch |
 | jvgs_strap_open | lna_core | drops the Metal3 strap from JVGS's emitters to B1 in the layout | LVS |
 
@@ -268,12 +276,15 @@ With `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`:
                   # signoff run of signoff/lna_core.toml and signoff/hacvar.toml
 
 One bench at one corner while designing: `make sparams CORNER=slow` (also `noise`, `power`,
-`esd-pulse`, `ring`, and `core` for the drawn core alone; `penalty` runs at tt). These skip the
-30 mismatch samples unless `SAMPLES=30` is given. `signoff sim signoff/hacvar.toml BENCH --corner tt`
+`esd-pulse`, `ring`, and `core` for the drawn core alone; `penalty` runs at tt). Each builds the
+netlists and the core's extraction first, so any of them works as the first command in a fresh
+clone. These skip the 30 mismatch samples unless `SAMPLES=30` is given. `signoff sim signoff/hacvar.toml BENCH --corner tt`
 does the same. `make layout extract` draws and extracts the core. `make model` compiles the
 Verilog-A model and `make model-check CORNER=slow` runs the model bench. Outside CI, `make
 linearity` (some 5 minutes on 3 cores) writes the model's IIP3 and P1dB across the band with the
-transistors beside it at 20, 24 and 28 GHz, and `make plots` redraws the datasheet's plots.
+transistors beside it at 20, 24 and 28 GHz, `make model-wideband` compares the model fitted at tt
+with the transistors from 1 to 60 GHz (doc/model_wideband.md), and `make plots` redraws the
+datasheet's plots.
 `.ci/run` installs what the project uses and runs `make test` from a clean clone.
 
 The benches and their post steps (`python3 -m hacvar.post BENCH`) share these files in the
@@ -281,7 +292,7 @@ run's folder:
 
 | bench | deck writes | post step prints |
 |---|---|---|
-| sparams, core | `sp_port1.txt`, `sp_port2.txt` (port 1 driven, then port 2): frequency, Re and Im of v(rfin) and v(rfout), 1 to 60 GHz, at least 1000 points, the same grid in both | s21_db, s12_db, s22_db at 24 GHz, s11_max_db over 23 to 25 GHz, k_min and b1_min over 1 to 60 GHz; writes hacvar.s2p and stability.csv |
+| sparams, core | `sp_port1.txt`, `sp_port2.txt` (port 1 driven, then port 2): frequency, Re and Im of v(rfin) and v(rfout), 1 to 60 GHz, at least 1000 points, the same grid in both; `sp_sub_port1.txt`, `sp_sub_port2.txt`: the same from 0.1 to 1 GHz, at least 100 points | s21_db, s12_db, s22_db at 24 GHz, s11_max_db over 23 to 25 GHz, k_min and b1_min over 1 to 60 GHz, k_min_sub_ghz over 0.1 to 1 GHz; writes hacvar.s2p, stability.csv and stability_sub_ghz.csv |
 | noise | `noise_24g.txt` (one row at 24 GHz) and `noise_sweep.txt` (20 to 28 GHz): frequency, inoise_spectrum in V/sqrt(Hz) | nf_db at 24 GHz (source at 290 K); writes nf_sweep.csv |
 | power | `power.txt`: idd_mean, vdd_v, iref_a, one `name = number` line each | power_mw |
 | ring | `ring.txt`: time, v(xdut.xlna.xcore.x), v(xdut.xlna.xcore.b2), i(vkx), i(vkb), steps of at most 0.5 ps | ring_decay_ratio, ring_freq_ghz, ring_damping_per_ns, ring_kick_pp_mv; writes ring_poles.csv |
@@ -307,11 +318,11 @@ as well as stdout. Any breach prints one message on stderr, no figure, and exits
 |---|---|
 | `cells/` | leaf cells as xschem schematics and symbols, a reason beside every size |
 | `layout/` | the Magic script that draws lna_core, its PCell, GDS, extraction and plot steps |
-| `spice/` | the levels above (lna, the macro, the Q = 15 inductor), nodesets, the operating-point block |
+| `spice/` | the levels above (lna, the macro, the Q = 15 inductor), the level above's supply line, nodesets, the operating-point block |
 | `benches/` | ngspice decks: sparams, core, noise, power, esd_ns, esd_ps, ring |
 | `model/` | the Verilog-A model |
 | `hacvar/` | Python: sizing (`make size`), S-parameter and NF extraction, the benches' post steps, the penalty and model benches, the two-tone measurement and the vector fit, crossings, linearity, plots |
-| `signoff/` | the two sign-off configurations, the equal copies of the locked limits, the pending list |
+| `signoff/` | the sign-off configurations (hacvar, lna_core, esd_clamp), the equal copies of the locked limits, the pending list |
 | `tests/` | pytest tests; `cases/` the inputs the project wrote, `faults/` the planted faults |
 | `notes/` | each design failure met: cause and fix |
 | `doc/` | the datasheet, its plots, the linearity records and the design review's cases |
