@@ -95,14 +95,14 @@ C {sg13g2_pr/diodevss_4kv.sym} 800 300 0 0 {name=JVB model=diodevss_4kv spicepre
 C {lab_pin.sym} 770 300 0 0 {name=ld21 lab=VDD}
 C {lab_pin.sym} 800 270 0 1 {name=ld22 lab=RFIN}
 C {lab_pin.sym} 800 330 0 1 {name=ld23 lab=VSS}
-T {CIN 20 x 20 um (about 0.60 pF): blocks the DC path from RFIN to Q1's base;
+T {CIN 19.98 x 19.98 um (about 0.60 pF): blocks the DC path from RFIN to Q1's base;
 part of the input match, from make size at the search's upper bound, which JVGS is sized against} 60 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CIN model=cap_cmim w=2e-05 l=2e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CIN model=cap_cmim w=1.998e-05 l=1.998e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 1 {name=lc11 lab=G}
 C {lab_pin.sym} 100 630 0 1 {name=lc12 lab=B1}
-T {COUT 9.335 x 9.335 um (about 0.13 pF):
+T {COUT 9.445 x 9.445 um (about 0.13 pF):
 series arm of the output match with LD, from make size} 260 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=COUT model=cap_cmim w=9.335e-06 l=9.335e-06 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=COUT model=cap_cmim w=9.445e-06 l=9.445e-06 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 570 0 1 {name=lc21 lab=C2}
 C {lab_pin.sym} 300 630 0 1 {name=lc22 lab=RFOUT}
 T {CB2 14.1 x 14.1 um (about 0.3 pF): its series resonance with LW (50 pH) lies above 40 GHz,
@@ -129,9 +129,9 @@ where the base turns inductive (K above 1.5 to 60 GHz at tt)} 1260 480 0 0 0.2 0
 C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=RDMP w=20e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 570 0 1 {name=lr61 lab=B2}
 C {lab_pin.sym} 1300 630 0 1 {name=lr62 lab=B2D}
-T {RSH 21.31 um x 1 um (about 5.6 kohm, make size), across LD (VDDL to C2): loads the output above the band,
+T {RSH 26.34 um x 1 um (about 6.9 kohm, make size), across LD (VDDL to C2): loads the output above the band,
 where Q2's base return through CB2 and LW turns inductive and K at fast fell under 1 (notes, K at fast)} 1460 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RSH w=1e-6 l=2.131e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RSH w=1e-6 l=2.634e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 570 0 1 {name=lr71 lab=VDDL}
 C {lab_pin.sym} 1500 630 0 1 {name=lr72 lab=C2}
 T {ROUT 2.65 um x 0.5 um (about 1.5 kohm) at RFOUT: gives the output port loss below the band,
@@ -156,7 +156,8 @@ extraction of that net (capacitance only, Magic on the kit's rules), rounded up 
 had left out the metal of the transistors' own contact stacks, which couples base, emitter and collector strips (CC_B1_E1, CC_E1_X, CC_B2_X).
 Input to output (CC_G_*, CC_RFIN_*, CC_B1_*): input-side metal is kept over 8 um from output-side metal and never crosses it, so the
 drawing extracts none; each stands at the worst expected for parallel runs at that spacing (D2).
-Those named after JVT, JVB or JVGS are that device's own metal, which the ESD-free reference leaves out.} 80 800 0 0 0.2 0.2 {}
+Those named after JVT, JVB or JVGS are that device's own metal, which the ESD-free reference leaves out.
+CW_B2D, CW_RFOUT and CC_C2_RFOUT come from the drawing with CFIL beside the core, where RFOUT leaves at the top edge.} 80 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 100 1050 0 0 {name=CW_RFIN model=cparasitic C=3f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 100 1020 0 0 {name=lw0a lab=RFIN}
 C {lab_pin.sym} 100 1080 0 0 {name=lw0b lab=VSS}
@@ -217,7 +218,7 @@ C {sg13g2_pr/cap_cpara.sym} 620 1450 0 0 {name=CW_B2 model=cparasitic C=17f spic
 C {lab_pin.sym} 620 1420 0 0 {name=lw14a lab=B2}
 C {lab_pin.sym} 620 1480 0 0 {name=lw14b lab=VSS}
 T {Q2's bases to RB2, RDMP} 640 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 880 1450 0 0 {name=CW_B2D model=cparasitic C=11f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 880 1450 0 0 {name=CW_B2D model=cparasitic C=13f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 880 1420 0 0 {name=lw15a lab=B2D}
 C {lab_pin.sym} 880 1480 0 0 {name=lw15b lab=VSS}
 T {CB2's bottom plate and RDMP} 900 1490 0 0 0.15 0.15 {}
@@ -225,11 +226,11 @@ C {sg13g2_pr/cap_cpara.sym} 1140 1450 0 0 {name=CW_C2 model=cparasitic C=35f spi
 C {lab_pin.sym} 1140 1420 0 0 {name=lw16a lab=C2}
 C {lab_pin.sym} 1140 1480 0 0 {name=lw16b lab=VSS}
 T {Q2's collectors to COUT, RSH and the pin} 1160 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1450 0 0 {name=CW_RFOUT model=cparasitic C=4f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 1400 1450 0 0 {name=CW_RFOUT model=cparasitic C=5.5f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1400 1420 0 0 {name=lw17a lab=RFOUT}
 C {lab_pin.sym} 1400 1480 0 0 {name=lw17b lab=VSS}
 T {COUT's bottom plate to the pin} 1420 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1650 0 0 {name=CC_C2_RFOUT model=cparasitic C=1.2f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 100 1650 0 0 {name=CC_C2_RFOUT model=cparasitic C=1.9f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 100 1620 0 0 {name=lw18a lab=C2}
 C {lab_pin.sym} 100 1680 0 0 {name=lw18b lab=RFOUT}
 T {across COUT's plates' edges} 120 1690 0 0 0.15 0.15 {}

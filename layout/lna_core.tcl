@@ -9,8 +9,8 @@ set jvgs_count 2      ;# JVGS instances: the junction capacitance that PCSNIM as
 set jvgs_nx    2      ;# emitters per JVGS instance: under 3 mA per emitter in a pulse (R6)
 set qref_count 2      ;# QREF instances, fixed at 2: the row's order below assumes it
 set qref_nx    1      ;# QREF emitters: 2 against Q1's 24 set the 1:12 mirror
-set cin_side   20     ;# CIN, square cap_cmim side (um): the input match
-set cout_side  9.335  ;# COUT side (um): the output match and DC block
+set cin_side   19.98  ;# CIN, square cap_cmim side (um): the input match
+set cout_side  9.445  ;# COUT side (um): the output match and DC block
 set cb2_side   14.14  ;# CB2 side (um): Q2's base decoupling with RDMP
 set rref_w     0.5    ;# RREF rppd width (um): same as RBAL, for matching
 set rref_l     69.79  ;# RREF rppd length (um): sets IREF's drop with QREF
@@ -21,7 +21,7 @@ set rb2_l      1.675  ;# RB2 rppd length (um): Q2's base feed, under 30 mV drop
 set rdmp_w     20     ;# RDMP rppd width (um): wide and short, damps CB2's return
 set rdmp_l     0.5    ;# RDMP rppd length (um)
 set rsh_w      1      ;# RSH rppd width (um): carries the shunt current across LD
-set rsh_l      21.31  ;# RSH rppd length (um): about 5.6 kohm across LD, for K at fast (make size)
+set rsh_l      26.34  ;# RSH rppd length (um): about 6.9 kohm across LD, for K at fast (make size)
 set rout_w     0.5    ;# ROUT rppd width (um)
 set rout_l     2.645  ;# ROUT rppd length (um): 1.5 kohm, the output port's loss below the band
 set rfil_w     30     ;# RFIL rppd width (um): the cascode's whole 8.2 mA, under 0.3 mA per um
@@ -468,7 +468,10 @@ proc main {} {
     place diodevdd_4kv XJVT $x_o $y_d h
     place diodevss_4kv XJVB $x_b $y_d
     # RFIN: the two PAD combs joined in the gap and taken up to the top edge
-    set H [expr {$y_d + $d_h + 1.0 + $rail_w}]
+    # the diodes set the height, unless RSH, standing over COUT, needs more: its top pad's stack and
+    # TopMetal1 tab to VDDL, then clear of the VDD rail (Metal3) and of the top edge's pin strips
+    lassign $res_box(rsh) sx0 sy0 sx1 sy1
+    set H [expr {max($y_d + $d_h + 1.0 + $rail_w, $o3 + 2.5 + ($sy1 - $sy0) + 1.58 + 2.5)}]
     R m2 [expr {$x_o + 1.5}] [expr {$y_d + 7.8}] [expr {$x_b - 1.5}] [expr {$y_d + 29.1}]
     R m2 [expr {$x_o + 1.0}] [expr {$y_d + 7.8}] [expr {$x_b - 1.0}] $H
     L RFIN m2 [expr {($x_o + $x_b) / 2.0}] [expr {$H - 0.1}]

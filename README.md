@@ -73,58 +73,70 @@ Once drawn, lna_core is simulated from its extraction and its wire loads go.
 
 ## Results
 
-All figures below come from one run: `.ci/run` on a clean clone of commit 49c026d with an empty
-HOME on 2026-12-23, which took 13.9 minutes on this machine's 8 cores. Its `signoff run
+All figures below come from one run: `.ci/run` on a clean clone of commit 64cbba5 with an empty
+HOME on 2026-12-23, which took 10.6 minutes on this machine's 8 cores. That clone had no copy of
+the shared folder beside it, so its lock check had nothing to compare (N/A); the closing run on
+the final commit compared the lock. Every powered bench fed VDD through `supply_line` (1 nH in
+series with 0.2 ohm from the corner's supply, no decoupling outside the macro). Its `signoff run
 signoff/hacvar.toml` simulated lna_core from its extraction (the project's, checked by `signoff
 extract`) and esd_clamp from its schematic with its wire loads, so signoff labels each row 'on the
 schematic', the lowest level in the netlist. The model rows are the compiled model's, fitted in
 the same run. The figures are that run's own (its `values.csv` and the benches' logs), rounded
-here. Both `signoff run signoff/hacvar.toml` and `signoff run signoff/lna_core.toml` ended SIGNOFF
-PASS, and all five planted faults were caught. Its pytest run gave 97 passed and the one listed
-miss (xfail).
+here. `signoff run signoff/hacvar.toml` and `signoff run signoff/lna_core.toml` ended SIGNOFF PASS,
+and all six planted faults were caught. `signoff run signoff/esd_clamp.toml` ended SIGNOFF OPEN,
+with only its not yet drawn clamp row open. Its pytest run gave 110 passed and the two listed
+misses (xfail).
 
 | Row | Limit | tt | slow | cold | fast |
 |---|---|---|---|---|---|
-| S21 at 24 GHz | at least 12 dB | 16.85 | 13.97 | 16.62 | 18.92 |
-| NF at 24 GHz (source at 290 K) | at most 4.5 dB | 2.15 | 3.31 | 1.89 | 1.45 |
-| S11, worst of 23 to 25 GHz | at most -8 dB | -11.75 | -12.02 | -11.47 | -10.41 |
-| Rollett K, least of 1 to 60 GHz | above 1 | 1.56 | 1.85 | 1.46 | 1.41 |
-| B1, least of 1 to 60 GHz | above 0 | 0.24 | 0.218 | 0.224 | 0.26 |
-| Core alone: S21 at 24 GHz (lna, no clamp) | at least 12 dB | 16.85 | 13.97 | 16.62 | 18.92 |
+| S21 at 24 GHz | at least 12 dB | 16.86 | 13.84 | 16.57 | 18.98 |
+| NF at 24 GHz (source at 290 K) | at most 4.5 dB | 2.16 | 3.32 | 1.90 | 1.46 |
+| S11, worst of 23 to 25 GHz | at most -8 dB | -11.83 | -12.08 | -11.55 | -10.39 |
+| Rollett K, least of 1 to 60 GHz | above 1 | 1.55 | 1.84 | 1.46 | 1.41 |
+| B1, least of 1 to 60 GHz | above 0 | 0.234 | 0.213 | 0.216 | 0.253 |
+| Rollett K, least of 0.1 to 1 GHz (project row) | above 1 | 348 | 623 | 339 | 230 |
+| Core alone: S21 at 24 GHz (lna, no clamp) | at least 12 dB | 16.56 | 13.46 | 16.23 | 18.81 |
 | NS pulse: Q1 base-emitter reverse voltage | below 1.5 V | 0.99 | 0.93 | 1.08 | 1.01 |
-| PS pulse: VDD rail peak | below 3.0 V | 2.24 | 2.49 | 2.29 | 2.08 |
-| PS pulse: Q1 base-emitter reverse voltage (project row) | below 1.5 V | 1.01 | 0.99 | 1.09 | 0.94 |
-| Ring after a kick into X or B2, late over early (project row) | at most 0.5 | 2.5e-06 | 3.0e-06 | 2.6e-06 | 2.0e-06 |
-| Model minus transistors, S21 at 24 GHz | within 1 dB | -0.0003 | -0.0003 | -0.0002 | -0.0002 |
-| Stretch: IIP3 at 24 GHz on the model | at least -12 dBm | -0.55 | -0.74 | -0.68 | -0.86 |
-| IIP3 at 24 GHz, the transistors (model bench) | | -0.53 | -0.74 | -0.68 | -0.77 |
-| Stretch: S11 at most -10 dB |  | -11.75 | -12.02 | -11.47 | -10.41 |
-| NF penalty of the ESD network (schematics) | at most 1.0 dB | 0.11 |  |  |  |
-| Supply power | at most 19 mW | 13.36 |  |  |  |
-| S21, 30 mismatch samples at tt | | 16.35 to 17.13 (30 samples) | | | |
-| NF, 30 mismatch samples at tt | | 2.12 to 2.18 (30 samples) | | | |
-| Power, 30 mismatch samples at tt | | 12.31 to 15.04 (30 samples) | | | |
+| PS pulse: VDD rail peak | below 3.0 V | 2.05 | 2.27 | 2.11 | 1.90 |
+| PS pulse: Q1 base-emitter reverse voltage (project row) | below 1.5 V | 0.99 | 0.97 | 1.07 | 0.93 |
+| Ring after a kick into X or B2, late over early (project row) | at most 0.5 | 2.3e-06 | 2.8e-06 | 2.3e-06 | 1.9e-06 |
+| Model minus transistors, S21 at 24 GHz | within 1 dB | -0.0003 | -0.0004 | -0.0002 | -0.0002 |
+| Stretch: IIP3 at 24 GHz on the model | at least -12 dBm | -1.41 | -2.95 | -0.84 | -1.60 |
+| IIP3 at 24 GHz, the transistors (model bench) | | -1.39 | -2.95 | -0.84 | -1.60 |
+| Stretch: S11 at most -10 dB |  | -11.83 | -12.08 | -11.55 | -10.39 |
+| NF penalty of the ESD network (schematics) | at most 1.0 dB | 0.05 |  |  |  |
+| Supply power | at most 19 mW | 13.35 |  |  |  |
+| S21, 30 mismatch samples at tt | | 16.27 to 17.10 (30 samples) | | | |
+| NF, 30 mismatch samples at tt | | 2.13 to 2.19 (30 samples) | | | |
+| Power, 30 mismatch samples at tt | | 12.30 to 15.02 (30 samples) | | | |
+
+The core's own row (lna, no clamp) reads lower than the macro's S21 because without the clamp VDD
+has no RF ground of its own behind the supply line, and JVT's capacitance at RFIN then returns
+through RFIL. The supply power is the corner's supply times the current drawn from the source
+ahead of the supply line, plus the reference current, so it holds RSUP's 13 uW too.
 
 The NF penalty row compares the product's schematics with their wire loads against the ESD-free
 reference's schematic with the same wire loads less those of JVT, JVB and JVGS, re-matched inside
-the run (the specification sets the row at tt on the schematic). In the same run the product gave
-NF 2.15 dB and the reference 2.05 dB, a penalty of 0.11 dB; the reference's own S11 was -11.6 dB
-and S21 12.5 dB (1668 runs, converged). The reference's search holds S21 and S11 0.5 dB inside the
+the run (the specification sets the row at tt on the schematic); both sides take VDD through the
+supply line, and the reference has no clamp. In the same run the product gave NF 2.16 dB and the
+reference 2.11 dB, a penalty of 0.05 dB; the reference's own S11 was -11.4 dB and S21 12.5 dB
+(1319 runs, converged). The reference's search holds S21 and S11 0.5 dB inside the
 specification's limits. Without that floor, in a run of the same bench on 2026-12-22 (`signoff sim
 signoff/hacvar.toml esd_penalty --corner tt`, before the floor went in), it traded gain for K and
 reached NF 1.84 dB at S21 11.5 dB, which the bench refuses. Such a reference would have read a
-penalty of 0.32 dB.
+penalty of 0.32 dB. The penalty moves with the reference's local search: a run of the same bench
+on the sizes of an earlier `make size` of this day gave 0.10 dB.
 
 The npn13G2 model is valid for VBE 0.65 to 0.96 V, VCE 0.4 to 2 V and at most 3 mA per emitter,
 and has no Kirk effect. The operating points that the same run's sparams bench printed stay
-inside at every corner:
+inside at every corner. RFIL's drop (0.12 V) comes out of Q2's VCE, since RB2 stays on VDD:
 
 | corner | Q1 VBE | Q1 VCE | Q1 mA/emitter | Q2 VBE | Q2 VCE | Q2 mA/emitter | supply mA |
 |---|---|---|---|---|---|---|---|
-| tt | 0.830 | 0.669 | 0.342 | 0.819 | 0.811 | 0.256 | 8.20 |
-| slow | 0.753 | 0.656 | 0.336 | 0.739 | 0.755 | 0.251 | 8.06 |
-| cold | 0.896 | 0.533 | 0.340 | 0.885 | 0.877 | 0.254 | 8.15 |
-| fast | 0.878 | 0.706 | 0.339 | 0.870 | 0.854 | 0.254 | 8.14 |
+| tt | 0.830 | 0.667 | 0.341 | 0.820 | 0.689 | 0.256 | 8.19 |
+| slow | 0.753 | 0.654 | 0.336 | 0.740 | 0.624 | 0.251 | 8.05 |
+| cold | 0.896 | 0.531 | 0.339 | 0.886 | 0.745 | 0.254 | 8.15 |
+| fast | 0.878 | 0.704 | 0.339 | 0.870 | 0.742 | 0.254 | 8.13 |
 
 ## The drawn core
 
@@ -164,46 +176,121 @@ The plot is drawn by `make layout-plot` (`layout/plot.py`, KLayout).
 
 `make crossings` (outside CI) runs the lna's shortest benches (sparams and noise) and the clamp's
 (esd_ps) once at the crossings of the specification's ranges, on the schematics and again with
-lna_core's extraction. The tables come from one run of `make crossings` on 2026-12-22 with the
-sources of commit fd5b6cc, which has the present sizes (the benches' rshunt came later and moved
-NF at tt by under 0.001 dB).
+lna_core's extraction. It also runs the supply line at 0.1, 0.3 and 3 nH (sparams, K read from
+0.1 GHz), VDDL's strap and CFIL's return as an inductor in series with CFIL (21 pH, the drawing's
+estimate, and 42 pH), and, on the extraction, a sweep of LGND, an inductor between the macro's VSS
+and the ports' ground. The tables come from one run of `make crossings` in the clean clone of
+commit 64cbba5 after its `.ci/run` above (2026-12-23). Every case feeds VDD through the supply
+line; the LSUP cases change its inductance.
 
 On the schematics with their wire loads:
 
-| case | s21_db | s11_max_db | k_min | b1_min | nf_db | vdd_peak | vbe_rev_max |
-|---|---|---|---|---|---|---|---|
-| ff_1v43_125c | 16.5 | -10.68 | 1.528 | 0.2605 | 2.606 | 2.252 | 0.8955 |
-| tt_wcs_passives_bcs_hbt | 18 | -12 | 1.354 | 0.2253 | 1.919 | 2.215 | 0.9805 |
-| tt_bcs_passives_wcs_hbt | 15.14 | -11.7 | 1.656 | 0.2591 | 2.445 | 2.278 | 1.032 |
-| tt_wire_loads_x0.5 | 16.95 | -9.423 | 1.425 | 0.2409 | 2.012 |  |  |
-| tt_wire_loads_x1.5 | 15.99 | -12.68 | 1.571 | 0.241 | 2.303 |  |  |
-| slow_wire_loads_x0.5 | 14.17 | -10.74 | 1.703 | 0.2187 | 3.156 |  |  |
-| slow_wire_loads_x1.5 | 12.79 | -9.293 | 1.869 | 0.2193 | 3.601 |  |  |
-| cold_wire_loads_x0.5 | 16.76 | -9.523 | 1.364 | 0.2246 | 1.783 |  |  |
-| cold_wire_loads_x1.5 | 15.46 | -10.63 | 1.52 | 0.2245 | 2.062 |  |  |
-| fast_wire_loads_x0.5 | 18.91 | -8.237 | 1.29 | 0.2615 | 1.329 |  |  |
-| fast_wire_loads_x1.5 | 18.3 | -13.47 | 1.415 | 0.2612 | 1.534 |  |  |
-| fast_lw_les_x2 | 18.39 | -9.796 | -0.2361 | 0.1972 | 1.426 |  |  |
-| slow_lw_les_x2 | 14.03 | -14.9 | 0.4808 | 0.217 | 3.372 |  |  |
+| case | s21_db | s11_max_db | k_min | b1_min | k_min_sub_ghz | nf_db | vdd_peak | vbe_rev_max |
+|---|---|---|---|---|---|---|---|---|
+| ff_1v43_125c | 16.52 | -10.72 | 1.524 | 0.2553 | 173.1 | 2.616 | 2.02 | 0.8814 |
+| tt_wcs_passives_bcs_hbt | 18.02 | -12.08 | 1.349 | 0.2172 | 103.3 | 1.929 | 2.028 | 0.9801 |
+| tt_bcs_passives_wcs_hbt | 15.11 | -11.63 | 1.666 | 0.2547 | 215.1 | 2.455 | 2.064 | 1.012 |
+| tt_wire_loads_x0.5 | 17.01 | -9.312 | 1.42 | 0.2355 | 240.2 | 2.018 |  |  |
+| tt_wire_loads_x1.5 | 15.88 | -12.75 | 1.579 | 0.2336 | 105.4 | 2.317 |  |  |
+| slow_wire_loads_x0.5 | 14.14 | -10.74 | 1.693 | 0.2137 | 403.8 | 3.162 |  |  |
+| slow_wire_loads_x1.5 | 12.53 | -9.514 | 1.875 | 0.2129 | 171.5 | 3.617 |  |  |
+| cold_wire_loads_x0.5 | 16.78 | -9.444 | 1.36 | 0.2182 | 205.3 | 1.788 |  |  |
+| cold_wire_loads_x1.5 | 15.29 | -10.82 | 1.529 | 0.2162 | 87.51 | 2.074 |  |  |
+| fast_wire_loads_x0.5 | 18.99 | -8.01 | 1.283 | 0.2563 | 176.1 | 1.335 |  |  |
+| fast_wire_loads_x1.5 | 18.27 | -13.47 | 1.421 | 0.2533 | 75.45 | 1.545 |  |  |
+| fast_lw_les_x2 | 18.55 | -9.653 | -0.186 | 0.1905 | 115.5 | 1.434 |  |  |
+| slow_lw_les_x2 | 13.93 | -14.72 | 0.6296 | 0.2126 | 246.9 | 3.384 |  |  |
+| tt_lsup_0.1n | 16.61 | -12.04 | 1.503 | 0.2345 | 190.9 |  |  |  |
+| slow_lsup_0.1n | 13.52 | -11.49 | 1.789 | 0.2169 | 319.1 |  |  |  |
+| cold_lsup_0.1n | 16.21 | -12.34 | 1.449 | 0.2201 | 146.3 |  |  |  |
+| fast_lsup_0.1n | 18.77 | -9.944 | 1.355 | 0.2508 | 143.5 |  |  |  |
+| tt_lsup_0.3n | 16.62 | -12.04 | 1.502 | 0.233 | 179.9 |  |  |  |
+| slow_lsup_0.3n | 13.53 | -11.46 | 1.787 | 0.213 | 305.1 |  |  |  |
+| cold_lsup_0.3n | 16.21 | -12.31 | 1.447 | 0.2164 | 139.9 |  |  |  |
+| fast_lsup_0.3n | 18.77 | -9.938 | 1.354 | 0.2524 | 131.1 |  |  |  |
+| tt_lsup_3n | 16.62 | -12.03 | 1.501 | 0.2344 | 155.7 |  |  |  |
+| slow_lsup_3n | 13.53 | -11.45 | 1.786 | 0.2135 | 238.4 |  |  |  |
+| cold_lsup_3n | 16.21 | -12.3 | 1.446 | 0.2171 | 145.6 |  |  |  |
+| fast_lsup_3n | 18.78 | -9.936 | 1.353 | 0.2539 | 11.13 |  |  |  |
+| tt_cfil_return_21p | 16.52 | -12.7 | 1.352 | 0.2354 | 151.7 | 2.157 |  |  |
+| slow_cfil_return_21p | 13.29 | -11.21 | 1.613 | 0.2139 | 249.6 | 3.365 |  |  |
+| cold_cfil_return_21p | 16.03 | -11.95 | 1.308 | 0.218 | 126.6 | 1.92 |  |  |
+| fast_cfil_return_21p | 18.83 | -10.85 | 1.223 | 0.2559 | 113.4 | 1.433 |  |  |
+| tt_cfil_return_42p | 16.01 | -13.71 | 1.37 | 0.2362 | 155.5 | 2.157 |  |  |
+| slow_cfil_return_42p | 12.74 | -11.23 | 1.645 | 0.2145 | 256.2 | 3.366 |  |  |
+| cold_cfil_return_42p | 15.52 | -12.01 | 1.311 | 0.2188 | 129.9 | 1.919 |  |  |
+| fast_cfil_return_42p | 18.39 | -12.41 | 1.224 | 0.257 | 116.2 | 1.433 |  |  |
 
 With lna_core's extraction:
 
-| case | s21_db | s11_max_db | k_min | b1_min | nf_db | vdd_peak | vbe_rev_max |
-|---|---|---|---|---|---|---|---|
-| ff_1v43_125c | 16.61 | -11.02 | 1.619 | 0.2595 | 2.626 | 2.253 | 0.8969 |
-| tt_wcs_passives_bcs_hbt | 18.32 | -10.94 | 1.216 | 0.2241 | 1.883 | 2.217 | 0.9772 |
-| tt_bcs_passives_wcs_hbt | 15.25 | -12.13 | 1.733 | 0.2584 | 2.469 | 2.279 | 1.03 |
-| fast_lw_les_x2 | 18.62 | -9.596 | -0.3701 | 0.04191 | 1.447 |  |  |
-| slow_lw_les_x2 | 14.37 | -14.81 | 0.3074 | 0.2163 | 3.319 |  |  |
+| case | s21_db | s11_max_db | k_min | b1_min | k_min_sub_ghz | nf_db | vdd_peak | vbe_rev_max |
+|---|---|---|---|---|---|---|---|---|
+| ff_1v43_125c | 16.64 | -11.2 | 1.611 | 0.254 | 344 | 2.637 | 2.023 | 0.8833 |
+| tt_wcs_passives_bcs_hbt | 18.4 | -11.05 | 1.249 | 0.2163 | 299.8 | 1.891 | 2.03 | 0.978 |
+| tt_bcs_passives_wcs_hbt | 15.2 | -12.18 | 1.739 | 0.2537 | 406.4 | 2.479 | 2.066 | 1.008 |
+| fast_lw_les_x2 | 18.83 | -9.526 | -0.3766 | 0.007946 | 239 | 1.456 |  |  |
+| slow_lw_les_x2 | 14.32 | -14.88 | 0.3666 | 0.212 | 631.9 | 3.33 |  |  |
+| tt_lsup_0.1n | 16.85 | -11.84 | 1.555 | 0.2337 | 1749 |  |  |  |
+| slow_lsup_0.1n | 13.83 | -12.11 | 1.84 | 0.2161 | 2797 |  |  |  |
+| cold_lsup_0.1n | 16.57 | -11.55 | 1.464 | 0.2195 | 1426 |  |  |  |
+| fast_lsup_0.1n | 18.97 | -10.4 | 1.413 | 0.2495 | 1317 |  |  |  |
+| tt_lsup_0.3n | 16.86 | -11.83 | 1.553 | 0.2318 | 1010 |  |  |  |
+| slow_lsup_0.3n | 13.84 | -12.09 | 1.838 | 0.2123 | 1743 |  |  |  |
+| cold_lsup_0.3n | 16.57 | -11.55 | 1.462 | 0.2156 | 887.4 |  |  |  |
+| fast_lsup_0.3n | 18.98 | -10.4 | 1.411 | 0.2505 | 692.7 |  |  |  |
+| tt_lsup_3n | 16.86 | -11.83 | 1.552 | 0.2341 | 243.3 |  |  |  |
+| slow_lsup_3n | 13.84 | -12.08 | 1.837 | 0.2132 | 436 |  |  |  |
+| cold_lsup_3n | 16.58 | -11.55 | 1.461 | 0.2169 | 265.2 |  |  |  |
+| fast_lsup_3n | 18.98 | -10.39 | 1.411 | 0.2536 | 17.47 |  |  |  |
+| tt_cfil_return_21p | 16.74 | -12.55 | 1.387 | 0.2343 | 361.8 | 2.149 |  |  |
+| slow_cfil_return_21p | 13.6 | -11.87 | 1.663 | 0.2132 | 649.6 | 3.313 |  |  |
+| cold_cfil_return_21p | 16.39 | -12.08 | 1.305 | 0.2173 | 352.8 | 1.892 |  |  |
+| fast_cfil_return_21p | 19 | -11.46 | 1.232 | 0.2544 | 239.2 | 1.453 |  |  |
+| tt_cfil_return_42p | 16.11 | -13.85 | 1.416 | 0.2351 | 376.4 | 2.15 |  |  |
+| slow_cfil_return_42p | 12.96 | -11.97 | 1.723 | 0.2137 | 677.4 | 3.316 |  |  |
+| cold_cfil_return_42p | 15.79 | -12.69 | 1.323 | 0.218 | 367.8 | 1.892 |  |  |
+| fast_cfil_return_42p | 18.43 | -13.35 | 1.239 | 0.2555 | 248.8 | 1.454 |  |  |
 
-Every case holds every row but one. With LW and LES both doubled (100 pH and 20 pH), K falls under
-1 at fast and at slow, on the schematic and on the extraction. The drawn straps are estimated at
-3.0 pH and 2.2 pH, far under the floors, so the floors hold every corner, but the ground beyond
-the B2R pin belongs to the level above. Three attempts at a base network that holds K with LW
-doubled (notes) left S21 at slow at 12.2 dB (8.5 mA) and 12.7 dB (10.5 mA, more power than the
-mismatch row allows), under the 13 dB corner target. The case stays on the pending list, and users
-must keep CB2's return under 100 pH. The other thin case is S11 at fast with every wire load
-halved (-8.24 dB against -8 dB).
+Every case holds every row but LW and LES doubled. With both doubled (100 pH and 20 pH), K falls
+under 1 at fast and at slow, on the schematic and on the extraction. The drawn straps are
+estimated at 3.0 pH and 2.2 pH, far under the floors, so the floors hold every corner, but the
+ground beyond the B2R pin belongs to the level above. Three attempts at a base network that holds
+K with LW doubled (notes) left S21 at slow at 12.2 dB (8.5 mA) and 12.7 dB (10.5 mA, more power
+than the mismatch row allows), under the 13 dB corner target. The case stays on the pending list,
+and users must keep CB2's return under 100 pH. The thinnest of the others are S11 at fast with
+every wire load halved (-8.01 dB against -8 dB) and K from 0.1 GHz at fast with 3 nH of supply line
+(11 on the schematics and 17 on the extraction, where the other cases read 75 or more): below 1 GHz the input is almost
+lossless, and the supply's resonance with CFIL near 0.35 GHz takes it closest to |S11| of 1 there
+(notes, sub-GHz resonance).
+
+The ground sweep, on the extraction (K from 1 to 60 GHz, S11 worst of 23 to 25 GHz):
+
+| LGND (pH) | tt K, S11 (dB) | slow K, S11 (dB) | cold K, S11 (dB) | fast K, S11 (dB) | holds |
+|---|---|---|---|---|---|
+| 1 | 1.500, -12.09 | 1.765, -12.02 | 1.428, -11.76 | 1.371, -10.76 | yes |
+| 2 | 1.446, -12.34 | 1.692, -11.97 | 1.389, -11.97 | 1.329, -11.12 | yes |
+| 3 | 1.393, -12.57 | 1.621, -11.91 | 1.347, -12.16 | 1.288, -11.47 | yes |
+| 4 | 1.343, -12.79 | 1.556, -11.84 | 1.305, -12.35 | 1.249, -11.82 | yes |
+| 5 | 1.297, -13.01 | 1.495, -11.78 | 1.265, -12.52 | 1.213, -12.15 | yes |
+| 6 | 1.255, -13.21 | 1.441, -11.71 | 1.228, -12.51 | 1.179, -12.48 | yes |
+| 7 | 1.217, -13.39 | 1.392, -11.65 | 1.194, -12.45 | 1.149, -12.79 | yes |
+| 8 | 1.183, -13.56 | 1.347, -11.58 | 1.163, -12.38 | 1.121, -13.08 | yes |
+| 9 | 1.152, -13.71 | 1.307, -11.51 | 1.134, -12.31 | 1.096, -13.36 | yes |
+| 10 | 1.124, -13.71 | 1.271, -11.44 | 1.108, -12.23 | 1.025, -13.62 | yes |
+| 11 | 1.098, -13.56 | 1.238, -11.36 | 1.084, -12.15 | 0.937, -13.86 | no |
+| 12 | 1.075, -13.41 | 1.208, -11.29 | 1.063, -12.06 | 0.858, -14.07 | no |
+| 13 | 1.025, -13.25 | 1.181, -11.22 | 1.042, -11.97 | 0.786, -14.26 | no |
+| 14 | 0.959, -13.10 | 1.156, -11.14 | 1.024, -11.87 | 0.719, -14.42 | no |
+| 15 | 0.899, -12.94 | 1.133, -11.07 | 0.982, -11.78 | 0.656, -14.55 | no |
+| 16 | 0.843, -12.78 | 1.112, -10.99 | 0.920, -11.68 | 0.597, -14.65 | no |
+| 17 | 0.791, -12.63 | 1.092, -10.92 | 0.863, -11.58 | 0.541, -14.46 | no |
+| 18 | 0.742, -12.47 | 1.074, -10.84 | 0.810, -11.47 | 0.487, -14.18 | no |
+| 19 | 0.695, -12.32 | 1.057, -10.76 | 0.760, -11.37 | 0.436, -13.90 | no |
+| 20 | 0.651, -12.17 | 1.041, -10.69 | 0.713, -11.27 | 0.387, -13.63 | no |
+
+The largest LGND that holds K above 1 and S11 under -8 dB at every corner is 10 pH; at 11 pH K at
+fast falls to 0.94. LGND adds to LE (15.4 pH), so the level above must tie the macro's VSS to the
+ports' ground within 10 pH.
 
 ## The model
 
@@ -329,7 +416,8 @@ as well as stdout. Any breach prints one message on stderr, no figure, and exits
 
 ## Design review
 
-The plan's review found R1 to R13, and its second round D1 to D5. Each changed the plan.
+The plan's review found R1 to R13, its second round D1 to D5, and its third round (the real supply
+and the gain step) S1 to S6. Each changed the plan.
 
 | finding | covered by | status |
 |---|---|---|
@@ -352,7 +440,15 @@ The plan's review found R1 to R13, and its second round D1 to D5. Each changed t
 | D4 a model that misses or cannot fail | the model bench fits the whole Y matrix and simulates the compiled model; `tests/test_model.py` shows a gm 30% high reading a failing s21_diff_db; fault one_qref moves the model's figures (`tests/test_model_fault.py`) | done: model_s21 met at every corner in the run above |
 | D5 remove_jvgs not caught once drawn | the fault patches the schematic and the layout script and builds with `make netlist extract`; the layout fault jvgs_strap_open fails LVS in `signoff/lna_core.toml` | done: both caught in the run above |
 
-The cases of the second review as the project ran them are in `doc/design_review.rst`.
+| S1 the macro needs an ideal supply: LD's current on VDD reaches RFIN through JVT | LD and RSH on VDDL behind RFIL and CFIL; every powered bench through supply_line (1 nH, 0.2 ohm); fault ld_on_vdd fails k_min; make crossings (LSUP, LGND, CFIL's return) | done: every row met at every corner through the supply line in the run above |
+| S2 K under 1 below 1 GHz, where k_min cannot see it | project row k_min_sub_ghz (K from 0.1 to 1 GHz) at every corner; `make size` picks RFIL and CFIL for it with LSUP of 0.1, 1 and 3 nH; LSUP crossings | done |
+| S3 QS, off, costs the high gain S21 at slow and K at fast | the gain step | not built yet (pending: gain_step) |
+| S4 the step falls short of the area ratio and moves with the offset between BS and B2 | the gain step | not built yet (pending: gain_step) |
+| S5 the low gain's NF | the gain step | not built yet (pending: gain_step) |
+| S6 a deck's own vddd would hold every corner at one value | vddd stands in the locked corners, copied into `signoff/`; no deck sets it | done for the lock; the gainstep bench that reads it is not built yet |
+
+The cases of the second review as the project ran them, and the third round's table, are in
+`doc/design_review.rst`.
 
 ## Open items
 

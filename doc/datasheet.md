@@ -9,9 +9,10 @@ charged-device discharge pulls RFIN below ground, JVGS conducts and keeps Q1's b
 junction out of reverse breakdown. Dual diodes at RFIN and an RC-triggered supply clamp complete
 the protection.
 
-The drawn core (lna_core, 161 x 68 um) holds every transistor, resistor and capacitor of the RF
-path and the bias. The inductors are lumped models with a Q of 15 and sit outside it, at the
-level above.
+The drawn core (lna_core, 419 x 68 um) holds every transistor, resistor and capacitor of the RF
+path and the bias, and the macro's own supply decoupling: LD's supply end VDDL is fed from VDD
+through RFIL and decoupled by CFIL (about 22 pF). The inductors are lumped models with a Q of 15
+and sit outside it, at the level above. The macro needs no decoupling outside it (Integration).
 
 ## Pins
 
@@ -21,18 +22,19 @@ The macro, `hacvar RFIN RFOUT VDD VSS IREF`:
 |---|---|---|
 | RFIN | input | RF input, 50 ohm, AC-coupled inside (CIN); protected by JVT to VDD, JVB from VSS and JVGS |
 | RFOUT | output | RF output, 50 ohm, DC-blocked inside (COUT) |
-| VDD | supply | 1.43 to 1.58 V |
+| VDD | supply | 1.43 to 1.58 V, through a supply line of up to 3 nH (Integration) |
 | VSS | ground | ground of the core, the clamp and the inductors' returns |
 | IREF | input | bias reference: 0.708 mA driven into the pin sets Q1's current through a 1:12 mirror |
 
-The drawn core, `lna_core RFIN G E1 C2 RFOUT IREF B2R VDD VSS`, adds the inductors' pins:
+The drawn core, `lna_core RFIN G E1 C2 RFOUT IREF B2R VDDL VDD VSS`, adds the inductors' pins:
 
 | pin | connects to |
 |---|---|
 | G | LG (372 pH) from RFIN: the input's series inductor |
-| E1 | Q1's emitters; LES (the strap, 10 pH) and LE (14.75 pH) to VSS |
-| C2 | the cascode's collector; LD (225.7 pH) to VDD |
+| E1 | Q1's emitters; LES (the strap, 10 pH) and LE (15.39 pH) to VSS |
+| C2 | the cascode's collector; LD (228.9 pH) to VDDL |
 | B2R | the return of CB2, the cascode base's decoupling; LW (at least 50 pH, under 100 pH) to VSS |
+| VDDL | LD's supply end (core only): VDD through RFIL, decoupled to VSS by CFIL; carries the cascode's 8.2 mA |
 
 ## Operating conditions
 
@@ -54,20 +56,54 @@ The corners combine them as follows. The 30 mismatch samples are taken at tt.
 | cold | ss | worst case | 1.43 V | -40 C |
 | fast | ff | best case | 1.58 V | -40 C |
 
+## Integration
+
+The macro was judged with VDD fed from an ideal source through the level above's supply line,
+`supply_line` in `spice/supply.spice`: 1 nH in series with 0.2 ohm, with no decoupling outside
+the macro. Every row in the tables below was met that way at every corner. The macro carries its
+own decoupling. LD's supply end VDDL is fed from VDD through RFIL (15 ohm) and decoupled by CFIL
+(about 22 pF) inside the core, so LD's RF current does not flow on VDD, where it would reach RFIN
+through JVT. RFIL also damps the supply line's resonance with CFIL, which falls under 1 GHz, so K
+is read from 0.1 GHz as well as over the specification's 1 to 60 GHz.
+
+What the level above must provide:
+
+| item | requirement | what it rests on |
+|---|---|---|
+| supply line | 0.1 to 3 nH from a stiff supply, at least 0.2 ohm in series | every row at 1 nH; K from 0.1 GHz held at 0.1, 0.3 and 3 nH at every corner (table below) |
+| decoupling outside the macro | none needed | every row was met with none |
+| LW, CB2's return from B2R to VSS | 50 pH to under 100 pH | every corner holds at 50 pH; with LW and LES doubled K falls under 1 at fast and slow |
+| LGND, the macro's VSS to the ports' ground | at most 10 pH | the ground sweep below |
+| LE's ground | LE returns to the macro's VSS | LGND adds to LE |
+
+The supply line's crossings, run on the extraction with the clamp's schematic (`make crossings`,
+RUN_CROSSINGS):
+
+LSUP_TABLE
+
+The drawn VDDL strap and CFIL's return to VSS beside the E1 strap come to about 21 pH in series
+with CFIL, which the capacitance-only extraction does not see. With 21 pH and with 42 pH there
+(the same run), every row still held at every corner. The lowest figures were S21 at slow of 13.6
+and 12.96 dB, and K at fast of 1.23 and 1.24.
+
+The ground sweep holds K above 1 and S11 under -8 dB at every corner up to 10 pH of LGND, and at
+11 pH K at fast falls to 0.94 (same run).
+
 ## Block diagram
 
 ```
                                         X
  RFIN ──┬── LG ── G ──┤├── B1 ──┬── Q1 ─────── Q2 ── C2 ──┤├── RFOUT ──┐
         │             CIN       │   │ E1       │ B2   │    COUT       ROUT
-   JVT to VDD                 JVGS  │       RDMP      LD to VDD,      │
+   JVT to VDD                 JVGS  │       RDMP      LD to VDDL,     │
    JVB from VSS        cathode B1,  LES     │ B2D  RSH across it     VSS
                         anode E1    LE      CB2
                                     │        │
                                    VSS      B2R ── LW ── VSS
 
- IREF ── RREF ── A: QREF (two npn13G2), diode-connected; A ── RBAL ── B1
+ IREF ── RREF ── A: QREF (two npn13G2), diode-connected; IREF ── RBAL ── B1
  VDD ── RB2 ── B2
+ VDD ── RFIL ── VDDL ── CFIL ── VSS
  VDD ── esd_clamp ── VSS: rail capacitor CDD, RC trigger, sg13_hv inverter and clamp NMOS
 ```
 
@@ -79,6 +115,7 @@ The corners combine them as follows. The 30 mismatch samples are taken at tt.
 | JVT, JVB | the kit's diodevdd_4kv and diodevss_4kv |
 | bias | QREF (two npn13G2 of Nx = 1) with RREF and RBAL (rppd) |
 | output | LD with RSH across it, COUT, ROUT to VSS |
+| supply filter | RFIL (rppd, 30 x 1.46 um, 15 ohm) from VDD to VDDL, CFIL (16 cap_cmim of 30 x 30 um, about 22 pF) from VDDL to VSS |
 | esd_clamp | CDD 1.0 pF, RT 2.1 kohm with CT 12 pF, inverter MP/MN, clamp MCL 2200 um, all sg13_hv |
 
 ## Electrical characteristics
@@ -197,8 +234,13 @@ The model leaves out:
   6 dB under its IIP3;
 - the products' return into x through the emitter degeneration, a fifth-order effect;
 - noise that is not white, and any correlation between input and output noise;
-- everything outside 19 to 29 GHz, where the fitted transfers are extrapolations (no DC path, no
-  stability out of band);
+- accuracy outside 19 to 29 GHz, where the fitted transfers are extrapolations with no DC path.
+  `make model-wideband` compared the model fitted at tt with the same transistors from 1 to
+  60 GHz (WIDEBAND_RUN, [the wideband record](model_wideband.md)). From 10 to 40 GHz its S21 stayed
+  within WIDE_MID dB of the transistors' and no S-parameter missed by more than WIDE_MID_S. Below
+  10 GHz S21 missed by up to WIDE_LOW dB (at WIDE_LOW_F GHz), and from 40 to 60 GHz by up to
+  WIDE_HIGH dB with S errors up to WIDE_HIGH_S. K stayed above 1 on the model wherever it did on
+  the transistors, but the model is not a stability model outside the band;
 - the ESD network's behaviour under a pulse, and the bias's start-up.
 
 ## What changed from the 90 nm CMOS design, and why
