@@ -33,9 +33,11 @@ for name in ("fast", "slow"):
 for lsup in (0.1e-9, 0.3e-9, 3e-9):
     for name in spice.CORNERS:
         CASES[f"{name}_lsup_{lsup * 1e9:g}n"] = (spice.CORNERS[name], 1.0, 1.0, ("sparams",), lsup)
-# VDDL's strap (about 5 pH) and CFIL's Metal3 return to beside the E1 strap (about 16 pH), both in
-# series with CFIL, as `make layout` prints their sizes; and twice that
-for henries in (21e-12, 42e-12):
+# VDDL's TopMetal1 strap from the pin to CFIL (25.6 um wide over 18.6 um, then 6 um wide over 9.9 um:
+# about 4.5 and 3.2 pH) and CFIL's Metal3 return to beside the E1 strap (20.2 um wide, 40.6 um: 16.1 pH),
+# all in series with CFIL, as `make layout` prints their sizes, by the strip formula of LW in
+# spice/lna.spice; and twice that
+for henries in (24e-12, 48e-12):
     for name in spice.CORNERS:
         CASES[f"{name}_cfil_return_{henries * 1e12:g}p"] = (spice.CORNERS[name], 1.0, 1.0, LNA, LSUP_NOMINAL, henries)
 # the ground sweep: LGND from 1 pH up, every corner, until K or S11 fails (ground_sweep)

@@ -154,19 +154,28 @@ labelled nets, with the schematic's device lines, which the kit's LVS deck has m
 drawing. `signoff extract` checks it against the schematic and Magic's own capacitance.
 
 In the same run `signoff run signoff/lna_core.toml` found no DRC error and an LVS match; the cell
-is 11027 um2 with 342 fF of wiring capacitance in its extraction, and the core alone held S21 at
-every corner (the table's core row). Every net pair that carries a wire load in the schematic
-extracts under it. Of the pairs that carry none, those over 1 fF are the bias nets A and IREF (up
-to 21 fF to VSS, 3.3 fF from IREF to E1, 2.3 fF and 1.2 fF to B1), VDD to VSS (47 fF), and CB2's
-plates (3.5 fF across CB2, 4.9 fF from B2R to VSS, 2.1 fF from B2D to B2 across RDMP); the others
-extract under 0.7 fF each (the largest C2 to VDD).
+is 419.3 x 73.5 um (30829 um2) with 469 fF of wiring capacitance in its extraction, and the core
+alone held S21 at every corner (the table's core row). CFIL's sixteen 30 um squares stand in two
+rows to the right of the RF path, with RFIL between them and the output column. VDDL leaves at the
+top edge 10 um from C2, and RFOUT now leaves at the top edge too, on the far side of C2, since CFIL
+takes the right edge. Every net pair that carries a wire load in the schematic extracts under it;
+CW_B2D, CW_RFOUT and CC_C2_RFOUT were raised to this drawing's extraction plus about a tenth,
+because the first drawing with CFIL extracted 0.5 to 1 fF over them. Of the pairs that carry
+none, those over 1 fF are VDDL to VSS (92 fF, beside CFIL's 22 pF), VDD to VSS (60 fF), VDD to
+VDDL (9.6 fF, across RFIL), the bias nets A and IREF (up to 21 fF to VSS, 3.3 fF from IREF to E1,
+2.3 fF and 1.2 fF to B1), CB2's plates (9.3 fF from B2R to VSS, 3.1 fF across CB2, 2.1 fF from
+B2D to B2 across RDMP) and C2 to VDDL (1.3 fF, across LD); the others extract under 1 fF each.
 
 The extraction sees no inductance, so the straps that carry RF current have their own inductors at
 the lna level. The strip sizes are those that `make layout` prints for the drawn core
 (`build/layout/magic.log`), and each partial-inductance estimate is worked beside its value in
 `spice/lna.spice`. Q1's emitter plate (TopMetal1, 16.8 um long and 82 um wide) comes to about 2.2
 pH with its via stacks, under LES's floor of 10 pH. CB2's return to B2R (Metal5, 12.4 um long and
-15.3 um wide) comes to 3.0 pH, under LW's floor of 50 pH. Both stay at their floors.
+15.3 um wide) comes to 3.0 pH, under LW's floor of 50 pH. Both stay at their floors. LD's RF
+current returns through VDDL's TopMetal1 strap (25.6 um wide over 18.6 um, then 6 um wide over
+9.9 um to the pin, about 4.5 and 3.2 pH), CFIL and CFIL's Metal3 return plate to beside the E1
+strap (20.2 um wide and 40.6 um long, 16.1 pH). These 24 pH have no inductor of their own; the
+crossings below hold every row with 24 and 48 pH in series with CFIL.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
