@@ -99,13 +99,26 @@ def run(case, bench, netlists, extracted=None, lgnd=0.0):
     if lgnd:
         deck = grounded(deck, lgnd)
     title, rest = deck.split("\n", 1)
-    log = spice.run(f"{title}\n{spice.header_for(corner)}{rest}", folder, "run", allow_fallback=True)
+    text = f"{title}\n{spice.header_for(corner)}{rest}"
+    try:
+        log = spice.run(text, folder, "run", allow_fallback=True)
+    except spice.SimulationError:
+        # The nodesets are only a start for Newton's iteration: at slow with the wire loads halved, they led
+        # it to NaN and the transient operating point failed, where a start from zero converges by gmin
+        # stepping. The rest of the deck (and rshunt) is kept, and the case is marked in the table.
+        nodesets = f".include {ROOT}/spice/nodesets.spice"
+        if nodesets not in text:
+            raise
+        log = spice.run(text.replace(nodesets, ".option rshunt=1e10"), folder, "run", allow_fallback=True)
+        RETRIED.add(case)
     (folder / rf.RUN_LOG).write_text(log)
     if bench in post.RUNNERS:
         return post.run(bench, {"SIGNOFF_DIR": str(folder)})
     printed = spice.printed(log)
     return {key: printed[key] for key in ("vdd_peak", "vbe_rev_max")}
 
+
+RETRIED = set()  # cases whose operating point was found only without the nodesets
 
 GROUND_CASES = {f"{name}_lgnd_{step * 1e12:g}p": (spice.CORNERS[name], 1.0, 1.0, ("sparams",)) for name in spice.CORNERS
                 for step in LGND_STEPS}
@@ -145,7 +158,7 @@ def main(argv=None):
     names = ["s21_db", "s11_max_db", "k_min", "b1_min", "k_min_sub_ghz", "nf_db", "vdd_peak", "vbe_rev_max"]
     lines = ["| case | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
     for case, figures in rows.items():
-        lines.append(f"| {case} | " + " | ".join(f"{figures[n]:.4g}" if n in figures else "" for n in names) + " |")
+        lines.append(f"| {case}{' (no nodesets)' if case in RETRIED else ''} | " + " | ".join(f"{figures[n]:.4g}" if n in figures else "" for n in names) + " |")
     if args.ground:
         with ThreadPoolExecutor(args.jobs) as pool:
             largest, steps = ground_sweep(args.netlists, args.extracted, pool)
@@ -156,6 +169,8 @@ def main(argv=None):
                                                           for name in spice.CORNERS) + f" | {'yes' if holds else 'no'} |")
         lines.append(f"\nlargest LGND that holds K above {GROUND_LIMITS['k_min']:g} and S11 under {GROUND_LIMITS['s11_max_db']:g} dB "
                      f"at every corner: {largest * 1e12:g} pH" + (" (the first step already fails)" if not largest else ""))
+    if RETRIED:
+        lines.append("\noperating point found only without the nodesets: " + ", ".join(sorted(RETRIED)))
     table = OUT / ("extracted" if args.extracted else "schematic") / "table.md"
     table.parent.mkdir(parents=True, exist_ok=True)
     table.write_text("\n".join(lines) + "\n")

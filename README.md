@@ -73,59 +73,60 @@ Once drawn, lna_core is simulated from its extraction and its wire loads go.
 
 ## Results
 
-All figures below come from one run: `.ci/run` on a clean clone of commit 64cbba5 with an empty
-HOME on 2026-12-23, which took 10.6 minutes on this machine's 8 cores. That clone had no copy of
-the shared folder beside it, so its lock check had nothing to compare (N/A); the closing run on
-the final commit compared the lock. Every powered bench fed VDD through `supply_line` (1 nH in
-series with 0.2 ohm from the corner's supply, no decoupling outside the macro). Its `signoff run
-signoff/hacvar.toml` simulated lna_core from its extraction (the project's, checked by `signoff
-extract`) and esd_clamp from its schematic with its wire loads, so signoff labels each row 'on the
-schematic', the lowest level in the netlist. The model rows are the compiled model's, fitted in
-the same run. The figures are that run's own (its `values.csv` and the benches' logs), rounded
-here. `signoff run signoff/hacvar.toml` and `signoff run signoff/lna_core.toml` ended SIGNOFF PASS,
-and all six planted faults were caught. `signoff run signoff/esd_clamp.toml` ended SIGNOFF OPEN,
-with only its not yet drawn clamp row open. Its pytest run gave 110 passed and the two listed
-misses (xfail).
+All figures below come from one run: `.ci/run` on a clean clone of commit d5859d8 with an empty
+HOME and a copy of the shared folder beside it, on 2026-12-23, which took 10.6 minutes on this
+machine's 8 cores. Every powered bench fed VDD through `supply_line` (1 nH in series with 0.2 ohm
+from the corner's supply, no decoupling outside the macro). Its `signoff run signoff/hacvar.toml`
+simulated lna_core from its extraction (the project's, checked by `signoff extract`) and
+esd_clamp from its schematic with its wire loads, so signoff labels each row 'on the schematic',
+the lowest level in the netlist. The model rows are the compiled model's, fitted in the same run.
+The figures are that run's own (its `values.csv` and the benches' logs), rounded here. `signoff
+run signoff/hacvar.toml` and `signoff run signoff/lna_core.toml` ended SIGNOFF PASS, and all six
+planted faults were caught. `signoff run signoff/esd_clamp.toml` ended SIGNOFF OPEN, with only
+the clamp's own row open, which waits for the clamp's drawing. Its pytest run gave 110 passed and
+the two listed misses (xfail).
 
 | Row | Limit | tt | slow | cold | fast |
 |---|---|---|---|---|---|
-| S21 at 24 GHz | at least 12 dB | 16.86 | 13.84 | 16.57 | 18.98 |
-| NF at 24 GHz (source at 290 K) | at most 4.5 dB | 2.16 | 3.32 | 1.90 | 1.46 |
-| S11, worst of 23 to 25 GHz | at most -8 dB | -11.83 | -12.08 | -11.55 | -10.39 |
+| S21 at 24 GHz | at least 12 dB | 16.83 | 13.82 | 16.55 | 18.95 |
+| NF at 24 GHz (source at 290 K) | at most 4.5 dB | 2.16 | 3.33 | 1.90 | 1.46 |
+| S11, worst of 23 to 25 GHz | at most -8 dB | -12.04 | -12.14 | -11.75 | -10.56 |
 | Rollett K, least of 1 to 60 GHz | above 1 | 1.55 | 1.84 | 1.46 | 1.41 |
 | B1, least of 1 to 60 GHz | above 0 | 0.234 | 0.213 | 0.216 | 0.253 |
-| Rollett K, least of 0.1 to 1 GHz (project row) | above 1 | 348 | 623 | 339 | 230 |
-| Core alone: S21 at 24 GHz (lna, no clamp) | at least 12 dB | 16.56 | 13.46 | 16.23 | 18.81 |
+| Rollett K, least of 0.1 to 1 GHz (project row) | above 1 | 332 | 595 | 323 | 220 |
+| Core alone: S21 at 24 GHz (lna, no clamp) | at least 12 dB | 16.53 | 13.44 | 16.20 | 18.77 |
 | NS pulse: Q1 base-emitter reverse voltage | below 1.5 V | 0.99 | 0.93 | 1.08 | 1.01 |
-| PS pulse: VDD rail peak | below 3.0 V | 2.05 | 2.27 | 2.11 | 1.90 |
+| PS pulse: VDD rail peak | below 3.0 V | 2.05 | 2.27 | 2.11 | 1.91 |
 | PS pulse: Q1 base-emitter reverse voltage (project row) | below 1.5 V | 0.99 | 0.97 | 1.07 | 0.93 |
 | Ring after a kick into X or B2, late over early (project row) | at most 0.5 | 2.3e-06 | 2.8e-06 | 2.3e-06 | 1.9e-06 |
 | Model minus transistors, S21 at 24 GHz | within 1 dB | -0.0003 | -0.0004 | -0.0002 | -0.0002 |
-| Stretch: IIP3 at 24 GHz on the model | at least -12 dBm | -1.41 | -2.95 | -0.84 | -1.60 |
-| IIP3 at 24 GHz, the transistors (model bench) | | -1.39 | -2.95 | -0.84 | -1.60 |
-| Stretch: S11 at most -10 dB |  | -11.83 | -12.08 | -11.55 | -10.39 |
-| NF penalty of the ESD network (schematics) | at most 1.0 dB | 0.05 |  |  |  |
+| Stretch: IIP3 at 24 GHz on the model | at least -12 dBm | -1.33 | -2.86 | -0.81 | -1.51 |
+| IIP3 at 24 GHz, the transistors (model bench) | | -1.31 | -2.86 | -0.81 | -1.51 |
+| Stretch: S11 at most -10 dB |  | -12.04 | -12.14 | -11.75 | -10.56 |
+| NF penalty of the ESD network (schematics) | at most 1.0 dB | 0.19 |  |  |  |
 | Supply power | at most 19 mW | 13.35 |  |  |  |
-| S21, 30 mismatch samples at tt | | 16.27 to 17.10 (30 samples) | | | |
+| S21, 30 mismatch samples at tt | | 16.25 to 17.07 (30 samples) | | | |
 | NF, 30 mismatch samples at tt | | 2.13 to 2.19 (30 samples) | | | |
 | Power, 30 mismatch samples at tt | | 12.30 to 15.02 (30 samples) | | | |
 
-The core's own row (lna, no clamp) reads lower than the macro's S21 because without the clamp VDD
-has no RF ground of its own behind the supply line, and JVT's capacitance at RFIN then returns
-through RFIL. The supply power is the corner's supply times the current drawn from the source
-ahead of the supply line, plus the reference current, so it holds RSUP's 13 uW too.
+The core's own bench (lna, no clamp) reads some 0.3 dB under the macro's S21: without the clamp,
+VDD behind the supply line has no RF ground of its own, and JVT's capacitance at RFIN returns
+through RFIL (notes, the sizing's missing clamp). The supply power is the corner's supply times
+the current drawn from the source ahead of the supply line, plus the reference current, so it
+holds RSUP's 13 uW too.
 
 The NF penalty row compares the product's schematics with their wire loads against the ESD-free
 reference's schematic with the same wire loads less those of JVT, JVB and JVGS, re-matched inside
-the run (the specification sets the row at tt on the schematic); both sides take VDD through the
+the run (the specification sets the row at tt on the schematic). Both sides take VDD through the
 supply line, and the reference has no clamp. In the same run the product gave NF 2.16 dB and the
-reference 2.11 dB, a penalty of 0.05 dB; the reference's own S11 was -11.4 dB and S21 12.5 dB
-(1319 runs, converged). The reference's search holds S21 and S11 0.5 dB inside the
+reference 1.97 dB, a penalty of 0.19 dB; the reference's own S11 was -11.5 dB and S21 12.5 dB
+(1317 runs, converged). The reference's search holds S21 and S11 0.5 dB inside the
 specification's limits. Without that floor, in a run of the same bench on 2026-12-22 (`signoff sim
 signoff/hacvar.toml esd_penalty --corner tt`, before the floor went in), it traded gain for K and
 reached NF 1.84 dB at S21 11.5 dB, which the bench refuses. Such a reference would have read a
-penalty of 0.32 dB. The penalty moves with the reference's local search: a run of the same bench
-on the sizes of an earlier `make size` of this day gave 0.10 dB.
+penalty of 0.32 dB. The reference's search is local, and its result moves with the product's
+sizes: the same bench on the sizes of two earlier runs of `make size` this day gave 0.10 and
+0.05 dB.
 
 The npn13G2 model is valid for VBE 0.65 to 0.96 V, VCE 0.4 to 2 V and at most 3 mA per emitter,
 and has no Kirk effect. The operating points that the same run's sparams bench printed stay
@@ -135,8 +136,8 @@ inside at every corner. RFIL's drop (0.12 V) comes out of Q2's VCE, since RB2 st
 |---|---|---|---|---|---|---|---|
 | tt | 0.830 | 0.667 | 0.341 | 0.820 | 0.689 | 0.256 | 8.19 |
 | slow | 0.753 | 0.654 | 0.336 | 0.740 | 0.624 | 0.251 | 8.05 |
-| cold | 0.896 | 0.531 | 0.339 | 0.886 | 0.745 | 0.254 | 8.15 |
-| fast | 0.878 | 0.704 | 0.339 | 0.870 | 0.742 | 0.254 | 8.13 |
+| cold | 0.896 | 0.531 | 0.339 | 0.886 | 0.745 | 0.254 | 8.14 |
+| fast | 0.878 | 0.704 | 0.339 | 0.870 | 0.743 | 0.254 | 8.13 |
 
 ## The drawn core
 

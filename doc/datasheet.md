@@ -44,7 +44,7 @@ The drawn core, `lna_core RFIN G E1 C2 RFOUT IREF B2R VDDL VDD VSS`, adds the in
 | temperature | -40 | 27 | 125 | C |
 | IREF | | 0.708 | | mA |
 | source and load impedance | | 50 | | ohm |
-| supply current (tt) | | 8.2 | | mA |
+| supply current (tt) | | 8.19 | | mA |
 | CB2's return inductance (LW) | 50 | | under 100 | pH |
 
 The corners combine them as follows. The 30 mismatch samples are taken at tt.
@@ -120,33 +120,36 @@ The ground sweep holds K above 1 and S11 under -8 dB at every corner up to 10 pH
 
 ## Electrical characteristics
 
-The figures below come from one run: `.ci/run` on a clean clone of commit 49c026d with an empty
-HOME on 2026-12-23, which took 13.9 minutes on 8 cores. Its `signoff run` of both configurations
-ended SIGNOFF PASS. Its `signoff run signoff/hacvar.toml` simulated lna_core from its extraction (capacitance only, the project's Magic script) and esd_clamp from its
-schematic with its wire loads, with the lumped inductors at the level above. The level column
-says what each figure was simulated on: "extracted" is that netlist, "schematic" both cells'
-schematics with their wire loads, and "model" the compiled Verilog-A model fitted in the same run.
+The figures below come from one run: `.ci/run` on a clean clone of commit d5859d8 with an empty
+HOME on 2026-12-23, which took 10.6 minutes on 8 cores. Its `signoff run` of signoff/hacvar.toml
+and signoff/lna_core.toml ended SIGNOFF PASS. Every powered bench fed VDD through the 1 nH,
+0.2 ohm supply line (Integration). Its `signoff run signoff/hacvar.toml` simulated lna_core from
+its extraction (capacitance only, the project's Magic script) and esd_clamp from its schematic
+with its wire loads, with the lumped inductors at the level above. The level column says what
+each figure was simulated on: "extracted" is that netlist, "schematic" both cells' schematics
+with their wire loads, and "model" the compiled Verilog-A model fitted in the same run.
 
 | parameter | level | limit | tt | slow | cold | fast | unit |
 |---|---|---|---|---|---|---|---|
-| S21 at 24 GHz | extracted | at least 12 | 16.85 | 13.97 | 16.62 | 18.92 | dB |
-| NF at 24 GHz, source at 290 K | extracted | at most 4.5 | 2.15 | 3.31 | 1.89 | 1.45 | dB |
-| S11, worst of 23 to 25 GHz | extracted | at most -8 | -11.75 | -12.02 | -11.47 | -10.41 | dB |
-| S22 at 24 GHz | extracted | | -9.67 | -9.05 | -9.21 | -10.81 | dB |
-| S12 at 24 GHz | extracted | | -27.7 | -27.1 | -27.1 | -28.2 | dB |
-| Rollett K, least of 1 to 60 GHz | extracted | above 1 | 1.56 | 1.85 | 1.46 | 1.41 | |
-| B1, least of 1 to 60 GHz | extracted | above 0 | 0.240 | 0.218 | 0.224 | 0.260 | |
-| supply power | extracted | at most 19 (tt) | 13.36 |  |  |  | mW |
-| IIP3 at 24 GHz (two tones, worst side) | model | at least -12 (stretch) | -0.55 | -0.74 | -0.68 | -0.86 | dBm |
-| IIP3 at 24 GHz, the transistors the model was fitted to | extracted | | -0.53 | -0.74 | -0.68 | -0.77 | dBm |
-| model minus transistors, S21 at 24 GHz | model | within 1 | -0.0003 | -0.0003 | -0.0002 | -0.0002 | dB |
+| S21 at 24 GHz | extracted | at least 12 | 16.83 | 13.82 | 16.55 | 18.95 | dB |
+| NF at 24 GHz, source at 290 K | extracted | at most 4.5 | 2.16 | 3.33 | 1.90 | 1.46 | dB |
+| S11, worst of 23 to 25 GHz | extracted | at most -8 | -12.04 | -12.14 | -11.75 | -10.56 | dB |
+| S22 at 24 GHz | extracted | | -10.14 | -9.17 | -9.30 | -11.78 | dB |
+| S12 at 24 GHz | extracted | | -27.5 | -26.9 | -27.0 | -28.0 | dB |
+| Rollett K, least of 1 to 60 GHz | extracted | above 1 | 1.55 | 1.84 | 1.46 | 1.41 | |
+| B1, least of 1 to 60 GHz | extracted | above 0 | 0.234 | 0.213 | 0.216 | 0.253 | |
+| Rollett K, least of 0.1 to 1 GHz | extracted | above 1 | 332 | 595 | 323 | 220 | |
+| supply power | extracted | at most 19 (tt) | 13.35 |  |  |  | mW |
+| IIP3 at 24 GHz (two tones, worst side) | model | at least -12 (stretch) | -1.33 | -2.86 | -0.81 | -1.51 | dBm |
+| IIP3 at 24 GHz, the transistors the model was fitted to | extracted | | -1.31 | -2.86 | -0.81 | -1.51 | dBm |
+| model minus transistors, S21 at 24 GHz | model | within 1 | -0.0003 | -0.0004 | -0.0002 | -0.0002 | dB |
 | NS pulse: Q1 base-emitter reverse voltage | extracted, unpowered | below 1.5 | 0.99 | 0.93 | 1.08 | 1.01 | V |
-| PS pulse: VDD rail peak | extracted, unpowered | below 3.0 | 2.24 | 2.49 | 2.29 | 2.08 | V |
-| PS pulse: Q1 base-emitter reverse voltage | extracted, unpowered | below 1.5 | 1.01 | 0.99 | 1.09 | 0.94 | V |
-| NF penalty of the ESD network | schematic | at most 1.0 (tt) | 0.11 |  |  |  | dB |
+| PS pulse: VDD rail peak | extracted, unpowered | below 3.0 | 2.05 | 2.27 | 2.11 | 1.91 | V |
+| PS pulse: Q1 base-emitter reverse voltage | extracted, unpowered | below 1.5 | 0.99 | 0.97 | 1.07 | 0.93 | V |
+| NF penalty of the ESD network | schematic | at most 1.0 (tt) | 0.19 |  |  |  | dB |
 
-At tt, 30 seeded mismatch samples gave S21 of 16.35 to 17.13 dB, NF of 2.12 to 2.18 dB and a
-supply power of 12.31 to 15.04 mW (the specification's limit on each sample: 12 dB, 4.5 dB and
+At tt, 30 seeded mismatch samples gave S21 of 16.25 to 17.07 dB, NF of 2.13 to 2.19 dB and a
+supply power of 12.30 to 15.02 mW (the specification's limit on each sample: 12 dB, 4.5 dB and
 19 mW).
 
 IIP3 and the 1 dB compression point across the band come from the model, and at 20, 24 and
@@ -200,9 +203,9 @@ The diodes' capacitance and JVGS are part of the input match, so the network's n
 measured against the same LNA re-sized without it. The esd_penalty bench re-sizes that reference
 (the product's schematic less JVT, JVB and JVGS, with a cap_cmim in JVGS's place where the search
 wants one) for the least NF, with S21 and S11 held 0.5 dB inside the specification's limits,
-inside every sign-off run. In the run above the product gave NF 2.15 dB on its schematic and the
-re-sized reference 2.05 dB, a penalty of 0.11 dB. The reference's own S21 was 12.5 dB and its
-S11 -11.6 dB, after 1668 evaluations of its search.
+inside every sign-off run. In the run above the product gave NF 2.16 dB on its schematic and the
+re-sized reference 1.97 dB, a penalty of 0.19 dB. The reference's own S21 was 12.5 dB and its
+S11 -11.5 dB, after 1317 evaluations of its search.
 
 ## Behavioural model
 
@@ -260,7 +263,7 @@ from VSS to RFIN. Its section III (Measured Results and Discussion) reports 15.2
 | RC-inverter-triggered NMOS clamp | the same clamp in sg13_hv MOS, with a 1 pF rail capacitor | 1.5 V exceeds the low-voltage oxide; the capacitor keeps the unpowered rail under 3 V while the clamp's gate rises |
 | cascode gate at AC ground | cascode base decoupled by CB2 with RDMP, through its own return LW | with an inductive base return the common-base stage shows a negative real part at X, and K fell to -3.6 on a lossless return; a small CB2 moves the return's resonance above 40 GHz, RDMP damps it, and LW is brought out so that the level above models it |
 
-At tt hacvar reaches 16.85 dB and NF 2.15 dB at 13.4 mW, against the letter's 15.2 dB and 2.9 dB
+At tt hacvar reaches 16.83 dB and NF 2.16 dB at 13.3 mW, against the letter's 15.2 dB and 2.9 dB
 at 9.1 mW. That compares our simulation with their on-wafer measurement, which includes the pads.
 
 ## What was not simulated
