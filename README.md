@@ -187,79 +187,80 @@ The plot is drawn by `make layout-plot` (`layout/plot.py`, KLayout).
 `make crossings` (outside CI) runs the lna's shortest benches (sparams and noise) and the clamp's
 (esd_ps) once at the crossings of the specification's ranges, on the schematics and again with
 lna_core's extraction. It also runs the supply line at 0.1, 0.3 and 3 nH (sparams, K read from
-0.1 GHz), VDDL's strap and CFIL's return as an inductor in series with CFIL (21 pH, the drawing's
-estimate, and 42 pH), and, on the extraction, a sweep of LGND, an inductor between the macro's VSS
-and the ports' ground. The tables come from one run of `make crossings` in the clean clone of
-commit 64cbba5 after its `.ci/run` above (2026-12-23). Every case feeds VDD through the supply
+0.1 GHz), VDDL's strap and CFIL's return as an inductor in series with CFIL (24 pH, the drawing's
+estimate, and 48 pH), and, on the extraction, a sweep of LGND, an inductor between the macro's VSS
+and the ports' ground. The tables come from one run of `make crossings` in a clean clone of commit
+f32aa26 (2026-12-23), whose circuits are those of the run above. Every case feeds VDD through the supply
 line; the LSUP cases change its inductance.
 
-On the schematics with their wire loads:
+On the schematics with their wire loads (the slow cases marked "no nodesets" found their
+operating point only from zero, notes):
 
 | case | s21_db | s11_max_db | k_min | b1_min | k_min_sub_ghz | nf_db | vdd_peak | vbe_rev_max |
 |---|---|---|---|---|---|---|---|---|
-| ff_1v43_125c | 16.52 | -10.72 | 1.524 | 0.2553 | 173.1 | 2.616 | 2.02 | 0.8814 |
-| tt_wcs_passives_bcs_hbt | 18.02 | -12.08 | 1.349 | 0.2172 | 103.3 | 1.929 | 2.028 | 0.9801 |
-| tt_bcs_passives_wcs_hbt | 15.11 | -11.63 | 1.666 | 0.2547 | 215.1 | 2.455 | 2.064 | 1.012 |
-| tt_wire_loads_x0.5 | 17.01 | -9.312 | 1.42 | 0.2355 | 240.2 | 2.018 |  |  |
-| tt_wire_loads_x1.5 | 15.88 | -12.75 | 1.579 | 0.2336 | 105.4 | 2.317 |  |  |
-| slow_wire_loads_x0.5 | 14.14 | -10.74 | 1.693 | 0.2137 | 403.8 | 3.162 |  |  |
-| slow_wire_loads_x1.5 | 12.53 | -9.514 | 1.875 | 0.2129 | 171.5 | 3.617 |  |  |
-| cold_wire_loads_x0.5 | 16.78 | -9.444 | 1.36 | 0.2182 | 205.3 | 1.788 |  |  |
-| cold_wire_loads_x1.5 | 15.29 | -10.82 | 1.529 | 0.2162 | 87.51 | 2.074 |  |  |
-| fast_wire_loads_x0.5 | 18.99 | -8.01 | 1.283 | 0.2563 | 176.1 | 1.335 |  |  |
-| fast_wire_loads_x1.5 | 18.27 | -13.47 | 1.421 | 0.2533 | 75.45 | 1.545 |  |  |
-| fast_lw_les_x2 | 18.55 | -9.653 | -0.186 | 0.1905 | 115.5 | 1.434 |  |  |
-| slow_lw_les_x2 | 13.93 | -14.72 | 0.6296 | 0.2126 | 246.9 | 3.384 |  |  |
-| tt_lsup_0.1n | 16.61 | -12.04 | 1.503 | 0.2345 | 190.9 |  |  |  |
-| slow_lsup_0.1n | 13.52 | -11.49 | 1.789 | 0.2169 | 319.1 |  |  |  |
-| cold_lsup_0.1n | 16.21 | -12.34 | 1.449 | 0.2201 | 146.3 |  |  |  |
-| fast_lsup_0.1n | 18.77 | -9.944 | 1.355 | 0.2508 | 143.5 |  |  |  |
-| tt_lsup_0.3n | 16.62 | -12.04 | 1.502 | 0.233 | 179.9 |  |  |  |
-| slow_lsup_0.3n | 13.53 | -11.46 | 1.787 | 0.213 | 305.1 |  |  |  |
-| cold_lsup_0.3n | 16.21 | -12.31 | 1.447 | 0.2164 | 139.9 |  |  |  |
-| fast_lsup_0.3n | 18.77 | -9.938 | 1.354 | 0.2524 | 131.1 |  |  |  |
-| tt_lsup_3n | 16.62 | -12.03 | 1.501 | 0.2344 | 155.7 |  |  |  |
-| slow_lsup_3n | 13.53 | -11.45 | 1.786 | 0.2135 | 238.4 |  |  |  |
-| cold_lsup_3n | 16.21 | -12.3 | 1.446 | 0.2171 | 145.6 |  |  |  |
-| fast_lsup_3n | 18.78 | -9.936 | 1.353 | 0.2539 | 11.13 |  |  |  |
-| tt_cfil_return_21p | 16.52 | -12.7 | 1.352 | 0.2354 | 151.7 | 2.157 |  |  |
-| slow_cfil_return_21p | 13.29 | -11.21 | 1.613 | 0.2139 | 249.6 | 3.365 |  |  |
-| cold_cfil_return_21p | 16.03 | -11.95 | 1.308 | 0.218 | 126.6 | 1.92 |  |  |
-| fast_cfil_return_21p | 18.83 | -10.85 | 1.223 | 0.2559 | 113.4 | 1.433 |  |  |
-| tt_cfil_return_42p | 16.01 | -13.71 | 1.37 | 0.2362 | 155.5 | 2.157 |  |  |
-| slow_cfil_return_42p | 12.74 | -11.23 | 1.645 | 0.2145 | 256.2 | 3.366 |  |  |
-| cold_cfil_return_42p | 15.52 | -12.01 | 1.311 | 0.2188 | 129.9 | 1.919 |  |  |
-| fast_cfil_return_42p | 18.39 | -12.41 | 1.224 | 0.257 | 116.2 | 1.433 |  |  |
+| ff_1v43_125c | 16.5 | -10.78 | 1.523 | 0.2553 | 166.9 | 2.616 | 2.02 | 0.8812 |
+| tt_wcs_passives_bcs_hbt | 18 | -12.12 | 1.35 | 0.2172 | 99.93 | 1.929 | 2.028 | 0.9801 |
+| tt_bcs_passives_wcs_hbt | 15.11 | -11.71 | 1.665 | 0.2547 | 207.2 | 2.455 | 2.064 | 1.012 |
+| tt_wire_loads_x0.5 | 16.98 | -9.4 | 1.421 | 0.2355 | 231.5 | 2.019 |  |  |
+| tt_wire_loads_x1.5 | 15.89 | -12.79 | 1.578 | 0.2335 | 101.7 | 2.317 |  |  |
+| slow_wire_loads_x0.5 (no nodesets) | 14.12 | -10.81 | 1.695 | 0.2137 | 389.3 | 3.163 |  |  |
+| slow_wire_loads_x1.5 (no nodesets) | 12.55 | -9.497 | 1.876 | 0.2129 | 165.4 | 3.618 |  |  |
+| cold_wire_loads_x0.5 | 16.76 | -9.525 | 1.361 | 0.2182 | 198.2 | 1.789 |  |  |
+| cold_wire_loads_x1.5 | 15.31 | -10.82 | 1.529 | 0.2161 | 84.48 | 2.074 |  |  |
+| fast_wire_loads_x0.5 | 18.95 | -8.097 | 1.283 | 0.2563 | 169.6 | 1.335 |  |  |
+| fast_wire_loads_x1.5 | 18.27 | -13.5 | 1.42 | 0.2533 | 73.09 | 1.545 |  |  |
+| fast_lw_les_x2 | 18.51 | -9.65 | -0.1992 | 0.1845 | 111.4 | 1.435 |  |  |
+| slow_lw_les_x2 (no nodesets) | 13.93 | -14.76 | 0.6114 | 0.2126 | 238.4 | 3.385 |  |  |
+| tt_lsup_0.1n | 16.6 | -12.11 | 1.504 | 0.2343 | 185.8 |  |  |  |
+| slow_lsup_0.1n (no nodesets) | 13.53 | -11.5 | 1.791 | 0.2168 | 310.2 |  |  |  |
+| cold_lsup_0.1n | 16.21 | -12.39 | 1.45 | 0.22 | 142.3 |  |  |  |
+| fast_lsup_0.1n | 18.75 | -10 | 1.355 | 0.2504 | 139.8 |  |  |  |
+| tt_lsup_0.3n | 16.61 | -12.1 | 1.502 | 0.2328 | 175 |  |  |  |
+| slow_lsup_0.3n (no nodesets) | 13.53 | -11.47 | 1.788 | 0.213 | 296.4 |  |  |  |
+| cold_lsup_0.3n | 16.21 | -12.37 | 1.448 | 0.2163 | 136 |  |  |  |
+| fast_lsup_0.3n | 18.75 | -9.997 | 1.353 | 0.2522 | 127.6 |  |  |  |
+| tt_lsup_3n | 16.61 | -12.1 | 1.501 | 0.2345 | 149.5 |  |  |  |
+| slow_lsup_3n (no nodesets) | 13.54 | -11.46 | 1.787 | 0.2135 | 228.4 |  |  |  |
+| cold_lsup_3n | 16.21 | -12.36 | 1.447 | 0.2171 | 139.9 |  |  |  |
+| fast_lsup_3n | 18.76 | -9.995 | 1.353 | 0.2539 | 11.31 |  |  |  |
+| tt_cfil_return_24p | 16.46 | -12.93 | 1.347 | 0.2355 | 147 | 2.157 |  |  |
+| slow_cfil_return_24p (no nodesets) | 13.23 | -11.2 | 1.609 | 0.214 | 242 | 3.365 |  |  |
+| cold_cfil_return_24p | 15.97 | -11.99 | 1.302 | 0.2181 | 122.8 | 1.92 |  |  |
+| fast_cfil_return_24p | 18.78 | -11.13 | 1.216 | 0.256 | 109.9 | 1.433 |  |  |
+| tt_cfil_return_48p | 15.83 | -13.86 | 1.39 | 0.2364 | 151.3 | 2.158 |  |  |
+| slow_cfil_return_48p (no nodesets) | 12.57 | -11.26 | 1.678 | 0.2146 | 249.4 | 3.369 |  |  |
+| cold_cfil_return_48p | 15.36 | -12.1 | 1.325 | 0.219 | 126.5 | 1.92 |  |  |
+| fast_cfil_return_48p | 18.22 | -13 | 1.236 | 0.2572 | 113.1 | 1.434 |  |  |
 
 With lna_core's extraction:
 
 | case | s21_db | s11_max_db | k_min | b1_min | k_min_sub_ghz | nf_db | vdd_peak | vbe_rev_max |
 |---|---|---|---|---|---|---|---|---|
-| ff_1v43_125c | 16.64 | -11.2 | 1.611 | 0.254 | 344 | 2.637 | 2.023 | 0.8833 |
-| tt_wcs_passives_bcs_hbt | 18.4 | -11.05 | 1.249 | 0.2163 | 299.8 | 1.891 | 2.03 | 0.978 |
-| tt_bcs_passives_wcs_hbt | 15.2 | -12.18 | 1.739 | 0.2537 | 406.4 | 2.479 | 2.066 | 1.008 |
-| fast_lw_les_x2 | 18.83 | -9.526 | -0.3766 | 0.007946 | 239 | 1.456 |  |  |
-| slow_lw_les_x2 | 14.32 | -14.88 | 0.3666 | 0.212 | 631.9 | 3.33 |  |  |
-| tt_lsup_0.1n | 16.85 | -11.84 | 1.555 | 0.2337 | 1749 |  |  |  |
-| slow_lsup_0.1n | 13.83 | -12.11 | 1.84 | 0.2161 | 2797 |  |  |  |
-| cold_lsup_0.1n | 16.57 | -11.55 | 1.464 | 0.2195 | 1426 |  |  |  |
-| fast_lsup_0.1n | 18.97 | -10.4 | 1.413 | 0.2495 | 1317 |  |  |  |
-| tt_lsup_0.3n | 16.86 | -11.83 | 1.553 | 0.2318 | 1010 |  |  |  |
-| slow_lsup_0.3n | 13.84 | -12.09 | 1.838 | 0.2123 | 1743 |  |  |  |
-| cold_lsup_0.3n | 16.57 | -11.55 | 1.462 | 0.2156 | 887.4 |  |  |  |
-| fast_lsup_0.3n | 18.98 | -10.4 | 1.411 | 0.2505 | 692.7 |  |  |  |
-| tt_lsup_3n | 16.86 | -11.83 | 1.552 | 0.2341 | 243.3 |  |  |  |
-| slow_lsup_3n | 13.84 | -12.08 | 1.837 | 0.2132 | 436 |  |  |  |
-| cold_lsup_3n | 16.58 | -11.55 | 1.461 | 0.2169 | 265.2 |  |  |  |
-| fast_lsup_3n | 18.98 | -10.39 | 1.411 | 0.2536 | 17.47 |  |  |  |
-| tt_cfil_return_21p | 16.74 | -12.55 | 1.387 | 0.2343 | 361.8 | 2.149 |  |  |
-| slow_cfil_return_21p | 13.6 | -11.87 | 1.663 | 0.2132 | 649.6 | 3.313 |  |  |
-| cold_cfil_return_21p | 16.39 | -12.08 | 1.305 | 0.2173 | 352.8 | 1.892 |  |  |
-| fast_cfil_return_21p | 19 | -11.46 | 1.232 | 0.2544 | 239.2 | 1.453 |  |  |
-| tt_cfil_return_42p | 16.11 | -13.85 | 1.416 | 0.2351 | 376.4 | 2.15 |  |  |
-| slow_cfil_return_42p | 12.96 | -11.97 | 1.723 | 0.2137 | 677.4 | 3.316 |  |  |
-| cold_cfil_return_42p | 15.79 | -12.69 | 1.323 | 0.218 | 367.8 | 1.892 |  |  |
-| fast_cfil_return_42p | 18.43 | -13.35 | 1.239 | 0.2555 | 248.8 | 1.454 |  |  |
+| ff_1v43_125c | 16.61 | -11.38 | 1.611 | 0.254 | 328.6 | 2.641 | 2.023 | 0.8832 |
+| tt_wcs_passives_bcs_hbt | 18.35 | -11.21 | 1.241 | 0.2163 | 286.4 | 1.895 | 2.03 | 0.978 |
+| tt_bcs_passives_wcs_hbt | 15.18 | -12.41 | 1.739 | 0.2537 | 388.1 | 2.482 | 2.066 | 1.008 |
+| fast_lw_les_x2 | 18.78 | -9.583 | -0.3799 | 0.005213 | 228.4 | 1.459 |  |  |
+| slow_lw_les_x2 | 14.28 | -15.12 | 0.3612 | 0.212 | 603.4 | 3.334 |  |  |
+| tt_lsup_0.1n | 16.82 | -12.05 | 1.557 | 0.2337 | 1672 |  |  |  |
+| slow_lsup_0.1n | 13.81 | -12.18 | 1.843 | 0.2162 | 2673 |  |  |  |
+| cold_lsup_0.1n | 16.54 | -11.75 | 1.467 | 0.2196 | 1363 |  |  |  |
+| fast_lsup_0.1n | 18.94 | -10.57 | 1.414 | 0.2494 | 1259 |  |  |  |
+| tt_lsup_0.3n | 16.83 | -12.04 | 1.555 | 0.2318 | 965.1 |  |  |  |
+| slow_lsup_0.3n | 13.82 | -12.15 | 1.841 | 0.2124 | 1666 |  |  |  |
+| cold_lsup_0.3n | 16.55 | -11.75 | 1.465 | 0.2157 | 848.3 |  |  |  |
+| fast_lsup_0.3n | 18.95 | -10.56 | 1.412 | 0.2505 | 662.4 |  |  |  |
+| tt_lsup_3n | 16.83 | -12.04 | 1.554 | 0.2341 | 232.3 |  |  |  |
+| slow_lsup_3n | 13.82 | -12.14 | 1.84 | 0.2132 | 416.2 |  |  |  |
+| cold_lsup_3n | 16.55 | -11.75 | 1.464 | 0.2169 | 253.2 |  |  |  |
+| fast_lsup_3n | 18.95 | -10.56 | 1.411 | 0.2537 | 16.73 |  |  |  |
+| tt_cfil_return_24p | 16.64 | -12.96 | 1.382 | 0.2345 | 347.6 | 2.152 |  |  |
+| slow_cfil_return_24p | 13.5 | -11.92 | 1.663 | 0.2133 | 624 | 3.317 |  |  |
+| cold_cfil_return_24p | 16.29 | -12.42 | 1.295 | 0.2174 | 339 | 1.894 |  |  |
+| fast_cfil_return_24p | 18.91 | -11.94 | 1.216 | 0.2546 | 229.9 | 1.456 |  |  |
+| tt_cfil_return_48p | 15.86 | -14.54 | 1.454 | 0.2354 | 363.7 | 2.155 |  |  |
+| slow_cfil_return_48p | 12.72 | -12.07 | 1.775 | 0.2139 | 654.8 | 3.324 |  |  |
+| cold_cfil_return_48p | 15.56 | -12.93 | 1.359 | 0.2183 | 355.7 | 1.896 |  |  |
+| fast_cfil_return_48p | 18.17 | -14.26 | 1.273 | 0.2558 | 240.5 | 1.457 |  |  |
 
 Every case holds every row but LW and LES doubled. With both doubled (100 pH and 20 pH), K falls
 under 1 at fast and at slow, on the schematic and on the extraction. The drawn straps are
@@ -268,8 +269,8 @@ ground beyond the B2R pin belongs to the level above. Three attempts at a base n
 K with LW doubled (notes) left S21 at slow at 12.2 dB (8.5 mA) and 12.7 dB (10.5 mA, more power
 than the mismatch row allows), under the 13 dB corner target. The case stays on the pending list,
 and users must keep CB2's return under 100 pH. The thinnest of the others are S11 at fast with
-every wire load halved (-8.01 dB against -8 dB) and K from 0.1 GHz at fast with 3 nH of supply line
-(11 on the schematics and 17 on the extraction, where the other cases read 75 or more): below 1 GHz the input is almost
+every wire load halved (-8.10 dB against -8 dB) and K from 0.1 GHz at fast with 3 nH of supply line
+(11 on the schematics and 17 on the extraction, where the other cases read 73 or more): below 1 GHz the input is almost
 lossless, and the supply's resonance with CFIL near 0.35 GHz takes it closest to |S11| of 1 there
 (notes, sub-GHz resonance).
 
@@ -277,29 +278,29 @@ The ground sweep, on the extraction (K from 1 to 60 GHz, S11 worst of 23 to 25 G
 
 | LGND (pH) | tt K, S11 (dB) | slow K, S11 (dB) | cold K, S11 (dB) | fast K, S11 (dB) | holds |
 |---|---|---|---|---|---|
-| 1 | 1.500, -12.09 | 1.765, -12.02 | 1.428, -11.76 | 1.371, -10.76 | yes |
-| 2 | 1.446, -12.34 | 1.692, -11.97 | 1.389, -11.97 | 1.329, -11.12 | yes |
-| 3 | 1.393, -12.57 | 1.621, -11.91 | 1.347, -12.16 | 1.288, -11.47 | yes |
-| 4 | 1.343, -12.79 | 1.556, -11.84 | 1.305, -12.35 | 1.249, -11.82 | yes |
-| 5 | 1.297, -13.01 | 1.495, -11.78 | 1.265, -12.52 | 1.213, -12.15 | yes |
-| 6 | 1.255, -13.21 | 1.441, -11.71 | 1.228, -12.51 | 1.179, -12.48 | yes |
-| 7 | 1.217, -13.39 | 1.392, -11.65 | 1.194, -12.45 | 1.149, -12.79 | yes |
-| 8 | 1.183, -13.56 | 1.347, -11.58 | 1.163, -12.38 | 1.121, -13.08 | yes |
-| 9 | 1.152, -13.71 | 1.307, -11.51 | 1.134, -12.31 | 1.096, -13.36 | yes |
-| 10 | 1.124, -13.71 | 1.271, -11.44 | 1.108, -12.23 | 1.025, -13.62 | yes |
-| 11 | 1.098, -13.56 | 1.238, -11.36 | 1.084, -12.15 | 0.937, -13.86 | no |
-| 12 | 1.075, -13.41 | 1.208, -11.29 | 1.063, -12.06 | 0.858, -14.07 | no |
-| 13 | 1.025, -13.25 | 1.181, -11.22 | 1.042, -11.97 | 0.786, -14.26 | no |
-| 14 | 0.959, -13.10 | 1.156, -11.14 | 1.024, -11.87 | 0.719, -14.42 | no |
-| 15 | 0.899, -12.94 | 1.133, -11.07 | 0.982, -11.78 | 0.656, -14.55 | no |
-| 16 | 0.843, -12.78 | 1.112, -10.99 | 0.920, -11.68 | 0.597, -14.65 | no |
-| 17 | 0.791, -12.63 | 1.092, -10.92 | 0.863, -11.58 | 0.541, -14.46 | no |
-| 18 | 0.742, -12.47 | 1.074, -10.84 | 0.810, -11.47 | 0.487, -14.18 | no |
-| 19 | 0.695, -12.32 | 1.057, -10.76 | 0.760, -11.37 | 0.436, -13.90 | no |
-| 20 | 0.651, -12.17 | 1.041, -10.69 | 0.713, -11.27 | 0.387, -13.63 | no |
+| 1 | 1.502, -12.31 | 1.768, -12.09 | 1.431, -11.97 | 1.371, -10.94 | yes |
+| 2 | 1.448, -12.57 | 1.694, -12.03 | 1.391, -12.18 | 1.329, -11.32 | yes |
+| 3 | 1.394, -12.81 | 1.622, -11.97 | 1.349, -12.39 | 1.288, -11.69 | yes |
+| 4 | 1.343, -13.05 | 1.556, -11.90 | 1.307, -12.58 | 1.249, -12.05 | yes |
+| 5 | 1.297, -13.27 | 1.495, -11.84 | 1.266, -12.71 | 1.212, -12.40 | yes |
+| 6 | 1.254, -13.48 | 1.440, -11.77 | 1.229, -12.65 | 1.178, -12.74 | yes |
+| 7 | 1.216, -13.67 | 1.390, -11.70 | 1.194, -12.59 | 1.147, -13.07 | yes |
+| 8 | 1.182, -13.85 | 1.346, -11.63 | 1.163, -12.52 | 1.119, -13.39 | yes |
+| 9 | 1.150, -14.01 | 1.305, -11.56 | 1.134, -12.44 | 1.094, -13.69 | yes |
+| 10 | 1.122, -13.88 | 1.269, -11.48 | 1.108, -12.36 | 1.014, -13.97 | yes |
+| 11 | 1.096, -13.72 | 1.236, -11.41 | 1.084, -12.27 | 0.927, -14.22 | no |
+| 12 | 1.073, -13.56 | 1.206, -11.34 | 1.061, -12.18 | 0.848, -14.45 | no |
+| 13 | 1.015, -13.40 | 1.178, -11.26 | 1.041, -12.09 | 0.777, -14.66 | no |
+| 14 | 0.949, -13.24 | 1.153, -11.18 | 1.023, -11.99 | 0.710, -14.84 | no |
+| 15 | 0.889, -13.07 | 1.130, -11.11 | 0.973, -11.89 | 0.647, -14.98 | no |
+| 16 | 0.834, -12.91 | 1.109, -11.03 | 0.912, -11.78 | 0.588, -15.00 | no |
+| 17 | 0.782, -12.75 | 1.089, -10.95 | 0.855, -11.68 | 0.532, -14.69 | no |
+| 18 | 0.733, -12.59 | 1.071, -10.88 | 0.802, -11.57 | 0.479, -14.39 | no |
+| 19 | 0.687, -12.43 | 1.054, -10.80 | 0.753, -11.47 | 0.428, -14.11 | no |
+| 20 | 0.643, -12.28 | 1.038, -10.72 | 0.706, -11.36 | 0.379, -13.83 | no |
 
 The largest LGND that holds K above 1 and S11 under -8 dB at every corner is 10 pH; at 11 pH K at
-fast falls to 0.94. LGND adds to LE (15.4 pH), so the level above must tie the macro's VSS to the
+fast falls to 0.93. LGND adds to LE (15.4 pH), so the level above must tie the macro's VSS to the
 ports' ground within 10 pH.
 
 ## The model
@@ -326,19 +327,28 @@ also reads the transistors' intercept at -30 dBm and fails if the two readings d
 memoryless cubic of known intercept, and that a model with its forward transconductance 30% high
 reads s21_diff_db of more than 1 dB.
 
-In the run above the model met model_s21 at every corner with S21 within 0.0003 dB of the
-transistors'. Run again alone at each corner on 2026-12-23 (`signoff sim signoff/hacvar.toml model
---corner C` on the sources of 49c026d), the bench gave the same S21 and IIP3 figures, its worst
-S-parameter miss from 19 to 29 GHz (s_band_miss, linear) was 0.00065 to 0.00121, and the model's
-NF equalled the transistors' to the printed four decimals; each run took 11 to 15 seconds. The
-model's intercept is trimmed to within 0.1 dB of the transistors' in at most four two-tone runs.
+In the run above the model met model_s21 at every corner with S21 within 0.0004 dB of the
+transistors', its worst S-parameter miss from 19 to 29 GHz (s_band_miss, linear) was 0.00061 to
+0.00124, and the model's NF equalled the transistors' to the printed four decimals. The model's
+intercept is trimmed to within 0.1 dB of the transistors' in at most four two-tone runs. The
+transistors' intercept at 24 GHz reads 0.1 to 2.1 dB lower than in the earlier sign-off, which had
+an ideal supply and the earlier sizes (-1.31 against -0.53 dBm at tt, -2.86 against -0.74 dBm at
+slow); no run has separated the supply line's share from the sizes'.
 
-Across the band the model's IIP3 is within about 2 dB of the transistors' (`make linearity`, the
-[linearity records](doc/linearity.md)): some 1.5 to 1.9 dB low at 20 GHz and up to 0.9 dB high at
-28 GHz, the pattern that Q1's charge nonlinearity, which the model leaves out, would give. Its
-P1dB reads 1 to 2.3 dB high against the transistors', which compress faster than a cubic does
-(their P1dB lies 10.6 to 10.7 dB under their IIP3 at 24 GHz, a cubic's 9.6 dB). The notes keep the
-forms that were tried.
+Outside the fit band the model is an extrapolation. `make model-wideband` (outside CI) fits it at
+tt and runs it beside the same transistors from 1 to 60 GHz; its record is
+[doc/model_wideband.md](doc/model_wideband.md). In that run (a clean clone of commit abfa99f,
+2026-12-23), S21 stayed within 0.04 dB of the transistors' from 10 to 40 GHz, with no
+S-parameter off by more than 0.013. It missed by up to 5.5 dB below 10 GHz (worst at
+1.25 GHz) and by up to 1.4 dB from 40 to 60 GHz, where S errors reached 0.10.
+
+Across the band the model's IIP3 is within about 3 dB of the transistors' (`make linearity`, the
+[linearity records](doc/linearity.md), run in a clean clone of commit abfa99f): 2.4 to 2.7 dB low
+at 20 GHz, and from 0.9 dB low to 0.6 dB high at 28 GHz. Its P1dB reads from 1.3 dB low
+to 3.2 dB high against the transistors', whose P1dB lies 9.0 to 11.3 dB under their IIP3 at
+24 GHz (a cubic's 9.6 dB). Behind the supply line these errors are larger than with the ideal
+supply of the earlier records (1.5 to 1.9 dB low at 20 GHz, P1dB 1 to 2.3 dB high). The notes keep
+the forms that were tried.
 
 ## Planted faults
 
@@ -354,15 +364,20 @@ and runs the row the fault must fail.
 | one_qref | hacvar | builds the mirror's reference of one QREF instead of two | power_mismatch |
 | jvgs_strap_open | lna_core | drops the Metal3 strap from JVGS's emitters to B1 in the layout | LVS |
 
-In the run above all five were caught. one_qref also moves the model's figures. On a clone of commit
-49c026d with the patch applied and built by `make netlist extract model`, on 2026-12-23, `signoff
-sim signoff/hacvar.toml power --corner tt --samples 30` gave 18.86 mW at tt (the tt row still holds)
-and 16.86 to 21.85 mW over the 30 samples, 13 of them over 19 mW, against 12.31 to 15.04 mW without
-the fault. `signoff sim signoff/hacvar.toml model --corner tt` on the same clone gave the model a
-supply current of 11.87 mA against 8.20 mA, S21 of 17.71 dB against 16.85 dB and IIP3 of +0.80 dBm
-against -0.55 dBm, the figures without the fault being the run above's. The model still followed the
-faulty transistors (s21_diff_db -0.0002). `tests/test_model_fault.py` repeats the model's part in
-every CI run.
+In the run above all six were caught. ld_on_vdd reads K of -28 at tt and -84 at fast on the
+extraction (`signoff sim ... sparams` in a patched copy, on the sizes of an earlier `make size` of
+this day), since LD's RF current then returns through VDD and the supply line. one_qref also moves
+the model's figures. On a copy of commit abfa99f (the sources of the run above, with the crossings
+and the README changed) with the patch applied and built by `make netlist extract model`, on
+2026-12-23, `signoff sim signoff/hacvar.toml power --corner tt --samples 30` gave 18.84 mW at tt
+(the tt row still holds) and 16.84 to 21.83 mW over the 30 samples, 13 of them over 19 mW, against
+12.30 to 15.02 mW without the fault. `signoff sim signoff/hacvar.toml model --corner tt` on the
+same copy gave the model a supply current of 11.85 mA against 8.19 mA, S21 of 17.60 dB against
+16.83 dB and IIP3 of -1.66 dBm against -1.33 dBm, the figures without the fault being the run
+above's. The model still followed the faulty transistors (s21_diff_db -0.0002).
+`tests/test_model_fault.py` repeats the model's part in every CI run. Its case that the fault
+moves the model's IIP3 by more than 0.5 dB is a listed miss: behind the supply line it moves by
+some 0.3 to 0.4 dB, where with an ideal supply it moved 1.35 dB.
 
 ## Running it
 
@@ -404,9 +419,11 @@ as well as stdout. Any breach prints one message on stderr, no figure, and exits
   KLayout's Python module (the npn13G2 PCells, the GDS steps and the plot) and OpenVAF (compiles
   the Verilog-A model for ngspice);
 - `signoff`, the project's sign-off command: `signoff run signoff/lna_core.toml` judges the drawn
-  core (DRC, LVS, extraction and its S21 at every corner), and `signoff run signoff/hacvar.toml`
-  judges every row of the specification and the project's own rows at every corner, and the
-  planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off;
+  core (DRC, LVS, extraction and its S21 at every corner), `signoff run signoff/esd_clamp.toml`
+  judges the clamp alone under its own locked row (open until the clamp is drawn), and `signoff
+  run signoff/hacvar.toml` judges every row of the specification and the project's own rows at
+  every corner, and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is
+  signed off;
 - Python 3 with numpy, scipy, scikit-rf, matplotlib, klayout and pytest; make and patch.
 
 ## Folders
@@ -463,7 +480,9 @@ The cases of the second review as the project ran them, and the third round's ta
 ## Open items
 
 `signoff/pending` lists what is not met or not built yet, each with its best figure and reason,
-and CI prints it. No row of the specification is on it. The LW and LES doubled crossing misses K.
-The clamp's power-up test has a listed miss (`tests/test_esd_clamp.py`). The penalty bench's
-reference search is local. The model's IIP3 away from 24 GHz and its P1dB carry the errors given
-in The model.
+and CI prints it. No row of the macro's or the core's specification is on it. The clamp's own
+locked row waits for its drawing, and so does its configuration's layout; the gain step is not
+built yet. The LW and LES doubled crossing misses K. Two test cases are listed misses: the clamp's
+power-up gate margin (`tests/test_esd_clamp.py`) and the model intercept's move under one_qref
+(`tests/test_model_fault.py`). The penalty bench's reference search is local. The model's IIP3
+away from 24 GHz and its P1dB carry the errors given in The model.

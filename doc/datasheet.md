@@ -9,7 +9,7 @@ charged-device discharge pulls RFIN below ground, JVGS conducts and keeps Q1's b
 junction out of reverse breakdown. Dual diodes at RFIN and an RC-triggered supply clamp complete
 the protection.
 
-The drawn core (lna_core, 419 x 68 um) holds every transistor, resistor and capacitor of the RF
+The drawn core (lna_core, 419 x 74 um) holds every transistor, resistor and capacitor of the RF
 path and the bias, and the macro's own supply decoupling: LD's supply end VDDL is fed from VDD
 through RFIL and decoupled by CFIL (about 22 pF). The inductors are lumped models with a Q of 15
 and sit outside it, at the level above. The macro needs no decoupling outside it (Integration).
@@ -30,9 +30,9 @@ The drawn core, `lna_core RFIN G E1 C2 RFOUT IREF B2R VDDL VDD VSS`, adds the in
 
 | pin | connects to |
 |---|---|
-| G | LG (372 pH) from RFIN: the input's series inductor |
-| E1 | Q1's emitters; LES (the strap, 10 pH) and LE (15.39 pH) to VSS |
-| C2 | the cascode's collector; LD (228.9 pH) to VDDL |
+| G | LG (372.5 pH) from RFIN: the input's series inductor |
+| E1 | Q1's emitters; LES (the strap, 10 pH) and LE (15.58 pH) to VSS |
+| C2 | the cascode's collector; LD (227.4 pH) to VDDL |
 | B2R | the return of CB2, the cascode base's decoupling; LW (at least 50 pH, under 100 pH) to VSS |
 | VDDL | LD's supply end (core only): VDD through RFIL, decoupled to VSS by CFIL; carries the cascode's 8.2 mA |
 
@@ -70,24 +70,36 @@ What the level above must provide:
 
 | item | requirement | what it rests on |
 |---|---|---|
-| supply line | 0.1 to 3 nH from a stiff supply, at least 0.2 ohm in series | every row at 1 nH; K from 0.1 GHz held at 0.1, 0.3 and 3 nH at every corner (table below) |
+| supply line | 0.1 to 3 nH from a stiff supply | every row at 1 nH with 0.2 ohm in series; K held at 0.1, 0.3 and 3 nH at every corner (table below); less series resistance than 0.2 ohm was not run |
 | decoupling outside the macro | none needed | every row was met with none |
 | LW, CB2's return from B2R to VSS | 50 pH to under 100 pH | every corner holds at 50 pH; with LW and LES doubled K falls under 1 at fast and slow |
-| LGND, the macro's VSS to the ports' ground | at most 10 pH | the ground sweep below |
-| LE's ground | LE returns to the macro's VSS | LGND adds to LE |
+| LGND, the macro's VSS to the ports' ground | at most 10 pH | the ground sweep below; LGND adds to LE |
 
-The supply line's crossings, run on the extraction with the clamp's schematic (`make crossings`,
-RUN_CROSSINGS):
+The supply line's crossings, run on the extraction with the clamp's schematic (`make crossings` in
+a clean clone of commit f32aa26, 2026-12-23; at 1 nH the electrical characteristics below hold):
 
-LSUP_TABLE
+| LSUP | corner | K, least of 1 to 60 GHz | K, least of 0.1 to 1 GHz | S21 (dB) | S11 worst in band (dB) |
+|---|---|---|---|---|---|
+| 0.1 nH | tt | 1.56 | 1672 | 16.82 | -12.05 |
+| 0.1 nH | slow | 1.84 | 2673 | 13.81 | -12.18 |
+| 0.1 nH | cold | 1.47 | 1363 | 16.54 | -11.75 |
+| 0.1 nH | fast | 1.41 | 1259 | 18.94 | -10.57 |
+| 0.3 nH | tt | 1.55 | 965 | 16.83 | -12.04 |
+| 0.3 nH | slow | 1.84 | 1666 | 13.82 | -12.15 |
+| 0.3 nH | cold | 1.47 | 848 | 16.55 | -11.75 |
+| 0.3 nH | fast | 1.41 | 662 | 18.95 | -10.56 |
+| 3 nH | tt | 1.55 | 232 | 16.83 | -12.04 |
+| 3 nH | slow | 1.84 | 416 | 13.82 | -12.14 |
+| 3 nH | cold | 1.46 | 253 | 16.55 | -11.75 |
+| 3 nH | fast | 1.41 | 17 | 18.95 | -10.56 |
 
-The drawn VDDL strap and CFIL's return to VSS beside the E1 strap come to about 21 pH in series
-with CFIL, which the capacitance-only extraction does not see. With 21 pH and with 42 pH there
-(the same run), every row still held at every corner. The lowest figures were S21 at slow of 13.6
-and 12.96 dB, and K at fast of 1.23 and 1.24.
+The drawn VDDL strap and CFIL's return to VSS beside the E1 strap come to about 24 pH in series
+with CFIL, which the capacitance-only extraction does not see. With 24 pH and with 48 pH there
+(the same run), every row still held at every corner. The lowest figures were S21 at slow of 13.50
+and 12.72 dB, and K at fast of 1.22 and 1.27.
 
 The ground sweep holds K above 1 and S11 under -8 dB at every corner up to 10 pH of LGND, and at
-11 pH K at fast falls to 0.94 (same run).
+11 pH K at fast falls to 0.93 (same run).
 
 ## Block diagram
 
@@ -157,9 +169,9 @@ IIP3 and the 1 dB compression point across the band come from the model, and at 
 
 ## Curves
 
-The plots below were drawn by `make plots` (hacvar.plots) on 2026-12-23 from the sources of commit
-bc24fb4, on lna_core's extraction with the clamp's schematic. First the S-parameters, Rollett K and
-B1 from 1 to 60 GHz at the four corners:
+The plots below were drawn by `make plots` (hacvar.plots) on 2026-12-23 in a clean clone of commit
+abfa99f, on lna_core's extraction with the clamp's schematic, VDD through the supply line. First
+the S-parameters from 1 to 60 GHz, and Rollett K and B1 from 0.1 to 60 GHz, at the four corners:
 
 ![S-parameters and stability](sparams.png)
 
@@ -185,10 +197,10 @@ in the [linearity records](linearity.md), with its run and date.
 
 ![IIP3 and P1dB](linearity.png)
 
-In that run (2026-12-23, the sources of commit d9e1e86), at 24 GHz and tt, the model gives IIP3 of
--0.55 dBm and P1dB of -9.3 dBm, and the transistors -0.53 dBm and -11.2 dBm. Across the band the
-model's IIP3 is some 1.5 to 1.9 dB low at 20 GHz and up to 0.9 dB high at 28 GHz, and its P1dB 1
-to 2.3 dB high (Behavioural model). The 90 nm design's measured P1dB and IIP3 were -15.1 and -5.3
+In that run (2026-12-23, a clean clone of commit abfa99f), at 24 GHz and tt, the model gives IIP3
+of -1.33 dBm and P1dB of -10.1 dBm, and the transistors -1.31 dBm and -11.9 dBm. Across the band
+the model's IIP3 is 2.4 to 2.7 dB low at 20 GHz and from 0.9 dB low to 0.6 dB high at 28 GHz, and
+its P1dB from 1.3 dB low to 3.2 dB high (Behavioural model). The 90 nm design's measured P1dB and IIP3 were -15.1 and -5.3
 dBm (see What changed).
 
 ## ESD network and its noise cost
@@ -231,18 +243,18 @@ in the same benches as the transistors, never from the fit.
 The model leaves out:
 
 - any dependence on VDD, IREF or temperature, since each corner has its own fit;
-- Q1's charge nonlinearity; its IIP3 is some 1.5 to 1.9 dB low at 20 GHz and up to 0.9 dB high
-  at 28 GHz (Linearity above), the pattern that this would give;
-- compression beyond the cubic, so its P1dB reads 1 to 2.3 dB high, and it holds only up to some
-  6 dB under its IIP3;
+- Q1's charge nonlinearity; its IIP3 is 2.4 to 2.7 dB low at 20 GHz and from 0.9 dB low to
+  0.6 dB high at 28 GHz (Linearity above);
+- compression beyond the cubic, so its P1dB reads from 1.3 dB low to 3.2 dB high, and it holds
+  only up to some 6 dB under its IIP3;
 - the products' return into x through the emitter degeneration, a fifth-order effect;
 - noise that is not white, and any correlation between input and output noise;
 - accuracy outside 19 to 29 GHz, where the fitted transfers are extrapolations with no DC path.
   `make model-wideband` compared the model fitted at tt with the same transistors from 1 to
-  60 GHz (WIDEBAND_RUN, [the wideband record](model_wideband.md)). From 10 to 40 GHz its S21 stayed
-  within WIDE_MID dB of the transistors' and no S-parameter missed by more than WIDE_MID_S. Below
-  10 GHz S21 missed by up to WIDE_LOW dB (at WIDE_LOW_F GHz), and from 40 to 60 GHz by up to
-  WIDE_HIGH dB with S errors up to WIDE_HIGH_S. K stayed above 1 on the model wherever it did on
+  60 GHz (a clean clone of commit abfa99f, 2026-12-23, [the wideband record](model_wideband.md)). From 10 to 40 GHz its S21 stayed
+  within 0.04 dB of the transistors' and no S-parameter missed by more than 0.013. Below
+  10 GHz S21 missed by up to 5.5 dB (at 1.25 GHz), and from 40 to 60 GHz by up to
+  1.4 dB with S errors up to 0.10. K stayed above 1 on the model wherever it did on
   the transistors, but the model is not a stability model outside the band;
 - the ESD network's behaviour under a pulse, and the bias's start-up.
 
@@ -274,6 +286,8 @@ at 9.1 mW. That compares our simulation with their on-wafer measurement, which i
   capacitance of their own and no coupling between them. LES and LW are ideal and stand in for the
   drawn straps at their floors of 10 pH and 50 pH.
 - The clamp's layout: esd_clamp is simulated from its schematic with estimated wire loads.
+- The inductance of VDDL's strap and CFIL's return inside the core (about 24 pH in series with
+  CFIL, estimated from the drawn strips); the crossings hold every row with 24 and 48 pH there.
 - The extraction is capacitance only. The wiring's resistance and inductance inside the core are
   not in it.
 - The charged-device discharge itself: the benches drive 0.5 A pulses into RFIN, which is what

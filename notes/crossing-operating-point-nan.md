@@ -2,8 +2,9 @@
 
 **Seen.** `make crossings` on the final sizes stopped at slow with every wire load halved, on the
 schematics: "DC solution failed" with every node at NaN, then "Transient op failed, timestep too
-small". Every sign-off bench at the four corners, and the same case on the sizes before, found its
-operating point.
+small". Every sign-off bench at the four corners, on the extraction, found its operating point.
+Once the retry below was in, every slow case on the schematics took it, and none on the
+extraction did.
 
 **Cause.** The nodesets (spice/nodesets.spice) start Newton's iteration near the bias, and at
 125 C with this set of wire loads that start diverged. From zero, dynamic gmin stepping reached the
