@@ -22,7 +22,7 @@ The macro, `hacvar RFIN RFOUT VDD VSS IREF`:
 |---|---|---|
 | RFIN | input | RF input, 50 ohm, AC-coupled inside (CIN); protected by JVT to VDD, JVB from VSS and JVGS |
 | RFOUT | output | RF output, 50 ohm, DC-blocked inside (COUT) |
-| VDD | supply | 1.43 to 1.58 V, through a supply line of up to 3 nH (Integration) |
+| VDD | supply | 1.43 to 1.58 V, through a supply line of 0.1 to 3 nH (Integration) |
 | VSS | ground | ground of the core, the clamp and the inductors' returns |
 | IREF | input | bias reference: 0.708 mA driven into the pin sets Q1's current through a 1:12 mirror |
 
@@ -46,6 +46,8 @@ The drawn core, `lna_core RFIN G E1 C2 RFOUT IREF B2R VDDL VDD VSS`, adds the in
 | source and load impedance | | 50 | | ohm |
 | supply current (tt) | | 8.19 | | mA |
 | CB2's return inductance (LW) | 50 | | under 100 | pH |
+| supply line inductance, with 0.2 ohm | 0.1 | 1 | 3 | nH |
+| macro VSS to the ports' ground (LGND) | | | 10 | pH |
 
 The corners combine them as follows. The 30 mismatch samples are taken at tt.
 
