@@ -68,7 +68,8 @@ is [doc/datasheet.md](doc/datasheet.md).
 Each leaf schematic carries its wire loads as kit `cparasitic` instances marked `lvs_ignore=open`,
 so `make netlist` writes a simulation netlist with them (`build/netlist/`) and an LVS netlist
 without them (`build/netlist/lvs/`). The wire loads are the first drawing's extraction per net
-pair, rounded up by about a tenth, and the input-to-output coupling at its worst expected value.
+pair, rounded up by about a tenth (three of them from the drawing with CFIL), and the
+input-to-output coupling at its worst expected value.
 Once drawn, lna_core is simulated from its extraction and its wire loads go.
 
 ## Results
@@ -184,7 +185,7 @@ The plot is drawn by `make layout-plot` (`layout/plot.py`, KLayout).
 
 ## Crossings
 
-`make crossings` (outside CI) runs the lna's shortest benches (sparams and noise) and the clamp's
+`make crossings` (outside CI, about a minute on 4 threads) runs the lna's shortest benches (sparams and noise) and the clamp's
 (esd_ps) once at the crossings of the specification's ranges, on the schematics and again with
 lna_core's extraction. It also runs the supply line at 0.1, 0.3 and 3 nH (sparams, K read from
 0.1 GHz), VDDL's strap and CFIL's return as an inductor in series with CFIL (24 pH, the drawing's
@@ -383,9 +384,9 @@ some 0.3 to 0.4 dB, where with an ideal supply it moved 1.35 dB.
 
 With `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`:
 
-    make          # netlists, make size, every bench at tt, then the table of results
-    make test     # make size, the drawn core and its extraction, the model, the tests, then
-                  # signoff run of signoff/lna_core.toml and signoff/hacvar.toml
+    make          # netlists, make size, the drawn core's extraction, every bench at tt, then the table
+    make test     # make size, the drawn core and its extraction, the model, the tests, then signoff
+                  # run of signoff/lna_core.toml, signoff/esd_clamp.toml and signoff/hacvar.toml
 
 One bench at one corner while designing: `make sparams CORNER=slow` (also `noise`, `power`,
 `esd-pulse`, `ring`, and `core` for the drawn core alone; `penalty` runs at tt). Each builds the
