@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import post, rf, spice
+from .evaluate import supply_line
 from .penalty import NetlistError, read_cell
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -71,15 +72,6 @@ def levels(inductors):
     return (ROOT / "spice" / "ind_q15.spice").read_text() + lna + hacvar
 
 
-def supply(lsup):
-    """supply_line as spice/ holds it, with LSUP set to lsup."""
-    text = (ROOT / "spice" / "supply.spice").read_text()
-    changed = re.sub(r"(?im)^(LSUP\s+\S+\s+\S+\s+)(\S+)", lambda m: f"{m[1]}{lsup:.6g}", text)
-    if changed == text and lsup != LSUP_NOMINAL:
-        raise NetlistError("spice/supply.spice holds no LSUP line to change")
-    return changed
-
-
 def grounded(deck, lgnd):
     """The deck with the macro's VSS taken to the ports' ground through LGND."""
     changed = re.sub(r"(?im)^(xdut\s+rfin\s+rfout\s+vdd\s+)0(\s+iref\s+hacvar)", rf"\1vss_macro\2", deck)
@@ -94,7 +86,7 @@ def run(case, bench, netlists, extracted=None, lgnd=0.0):
     folder = OUT / ("extracted" if extracted else "schematic") / case / bench
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     deck = deck.replace(".include ../spice/hacvar.spice", cells(loads, netlists, extracted, cfil_return) + levels(inductors))
-    deck = deck.replace(".include ../spice/supply.spice", supply(lsup))
+    deck = deck.replace(".include ../spice/supply.spice", supply_line(lsup))
     deck = deck.replace(".include ../spice/", f".include {ROOT}/spice/")
     if lgnd:
         deck = grounded(deck, lgnd)

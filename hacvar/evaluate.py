@@ -1,6 +1,7 @@
 """One small-signal evaluation of a sized LNA: operating point, S-parameters and NF at 24 GHz."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -29,14 +30,23 @@ def top(s, name="hacvar_eval", core_name="lna_core", clamp=True):
         f".ends {name}", ""])
 
 
+def supply_line(lsup=None):
+    """supply_line as spice/supply.spice holds it, with LSUP set to lsup henries where that is given."""
+    text = SUPPLY.read_text()
+    if lsup is None:
+        return text
+    changed, count = re.subn(r"(?im)^(LSUP\s+\S+\s+\S+\s+)\S+", lambda m: f"{m[1]}{lsup:.6g}", text)
+    if count != 1:
+        raise spice.SimulationError(f"{SUPPLY} holds {count} LSUP lines, not one, so LSUP cannot be set")
+    return changed
+
+
 def deck(iref, header, circuit, vdd, dut="hacvar_eval", f1=1e9, f2=60e9, points=60, level="xdut", sub_ghz=False, lsup=None):
     """A deck that prints the operating point, writes both ports' AC sweeps and prints the input noise at 24 GHz.
 
     VDD comes through the level above's supply line (LSUP in place of its own where lsup is given); with
     sub_ghz, both ports are also swept over SUB_GHZ."""
-    supply = SUPPLY.read_text()
-    if lsup is not None:
-        supply = supply.replace("LSUP SRC M 1n", f"LSUP SRC M {lsup:.6g}")
+    supply = supply_line(lsup)
     lo, hi, per_decade = SUB_GHZ
     sub = f"""alter vs1 acmag=1
 alter vs2 acmag=0
