@@ -365,9 +365,9 @@ and runs the row the fault must fail.
 | one_qref | hacvar | builds the mirror's reference of one QREF instead of two | power_mismatch |
 | jvgs_strap_open | lna_core | drops the Metal3 strap from JVGS's emitters to B1 in the layout | LVS |
 
-In the run above all six were caught. ld_on_vdd reads K of -28 at tt and -84 at fast on the
-extraction (`signoff sim ... sparams` in a patched copy, on the sizes of an earlier `make size` of
-this day), since LD's RF current then returns through VDD and the supply line. one_qref also moves
+In the run above all six were caught. ld_on_vdd reads K of -32 at tt and -94 at fast on the
+extraction (`signoff sim signoff/hacvar.toml sparams` in a copy of commit bbefe89 with the patch
+applied, 2026-12-23), since LD's RF current then returns through VDD and the supply line. one_qref also moves
 the model's figures. On a copy of commit abfa99f (the sources of the run above, with the crossings
 and the README changed) with the patch applied and built by `make netlist extract model`, on
 2026-12-23, `signoff sim signoff/hacvar.toml power --corner tt --samples 30` gave 18.84 mW at tt

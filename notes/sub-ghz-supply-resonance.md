@@ -2,7 +2,8 @@
 
 **Seen.** With RFIL 5 ohm and CFIL 20 pF (ideal) on the signed-off extraction and 1 nH of supply
 line, K from 1 to 60 GHz held, but from 0.1 GHz it fell to -25 at fast near 0.72 GHz. With 3 nH
-it fell at every corner near 0.35 GHz for most pairs of RFIL and CFIL that were tried.
+at fast it fell under 1 near 0.35 GHz for 5 of the 12 pairs of RFIL (10, 15, 20 ohm) and CFIL (10, 15,
+20, 30 pF) that were tried on those decks.
 
 **Cause.** LSUP resonates with CFIL through RFIL. At the resonance VDD swings, JVT carries it to
 RFIN, and below 1 GHz the input is almost lossless (CIN blocks it, |S11| about 0.989 at 1 GHz),

@@ -14,6 +14,6 @@ CFIL to VSS; RSH moved to VDDL with it. JVT stays on VDD, the rail that the clam
 stays on VDD as well: with RB2 on VDDL, RFIL's drop would come out of Q1's VCE, the tighter one
 (0.53 V at cold), and S21 at slow fell from 13.79 to 13.56 dB on the signed-off extraction with
 ideal RFIL (15 ohm) and CFIL (20 pF). On the same decks with that filter and a 1 nH, 0.2 ohm
-supply line, K from 1 to 60 GHz came back to 1.47 at fast and 1.93 at slow. The planted fault
-ld_on_vdd puts LD back on VDD and must fail k_min (it read K -28 at tt and -84 at fast, on
-`signoff sim ... sparams` in a patched copy).
+supply line, K from 1 to 60 GHz came back to 1.44 at fast and 1.89 at slow. The planted fault
+ld_on_vdd puts LD back on VDD and must fail k_min (it read K -32 at tt and -94 at fast on the
+drawn core, `signoff sim ... sparams` in a patched copy of commit bbefe89).
