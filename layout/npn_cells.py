@@ -1,6 +1,15 @@
 """The npn13G2 cells that layout/lna_core.tcl places, one flat cell per Nx from the kit's PCells."""
+import atexit
 import os
+import shutil
 import sys
+import tempfile
+
+# The kit's PCell library preprocesses its modules into fixed file names in the temporary folder and
+# deletes them after use, so two layout builds at once (the planted faults' copies) removed each
+# other's files. Each run gets a temporary folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="npn_cells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KLAYOUT_PYTHON = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path[:0] = [KLAYOUT_PYTHON, os.path.join(KLAYOUT_PYTHON, "pycell4klayout-api/source/python")]
