@@ -20,30 +20,39 @@ OUT = Path("build/crossings")
 # (LGND, between the macro's VSS and the ports' ground) is swept apart (ground_sweep).
 LNA = ("sparams", "noise")
 LSUP_NOMINAL = 1e-9
+
+
+def crossing(corner, loads=1.0, inductors=1.0, benches=LNA, lsup=LSUP_NOMINAL, cfil_return=0.0):
+    return (corner, loads, inductors, benches, lsup, cfil_return)
+
+
 CASES = {
-    "ff_1v43_125c": (dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=1.43, temp=125.0), 1.0, 1.0, LNA + ("esd_ps",)),
-    "tt_wcs_passives_bcs_hbt": (dict(process="tt", res="wcs", cap="wcs", hbt="bcs", vdd=1.50, temp=27.0), 1.0, 1.0, LNA + ("esd_ps",)),
-    "tt_bcs_passives_wcs_hbt": (dict(process="tt", res="bcs", cap="bcs", hbt="wcs", vdd=1.50, temp=27.0), 1.0, 1.0, LNA + ("esd_ps",)),
+    "ff_1v43_125c": crossing(dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=1.43, temp=125.0), benches=LNA + ("esd_ps",)),
+    "tt_wcs_passives_bcs_hbt": crossing(dict(process="tt", res="wcs", cap="wcs", hbt="bcs", vdd=1.50, temp=27.0), benches=LNA + ("esd_ps",)),
+    "tt_bcs_passives_wcs_hbt": crossing(dict(process="tt", res="bcs", cap="bcs", hbt="wcs", vdd=1.50, temp=27.0), benches=LNA + ("esd_ps",)),
 }
 for name in spice.CORNERS:
     for scale in (0.5, 1.5):
-        CASES[f"{name}_wire_loads_x{scale:g}"] = (spice.CORNERS[name], scale, 1.0, LNA)
+        CASES[f"{name}_wire_loads_x{scale:g}"] = crossing(spice.CORNERS[name], loads=scale)
 for name in ("fast", "slow"):
-    CASES[f"{name}_lw_les_x2"] = (spice.CORNERS[name], 1.0, 2.0, LNA)
+    CASES[f"{name}_lw_les_x2"] = crossing(spice.CORNERS[name], inductors=2.0)
 # the supply line from 0.1 to 3 nH, K read from 0.1 GHz: its resonance with CFIL falls under 1 GHz
 for lsup in (0.1e-9, 0.3e-9, 3e-9):
     for name in spice.CORNERS:
-        CASES[f"{name}_lsup_{lsup * 1e9:g}n"] = (spice.CORNERS[name], 1.0, 1.0, ("sparams",), lsup)
+        CASES[f"{name}_lsup_{lsup * 1e9:g}n"] = crossing(spice.CORNERS[name], benches=("sparams",), lsup=lsup)
 # VDDL's TopMetal1 strap from the pin to CFIL (25.6 um wide over 18.6 um, then 6 um wide over 9.9 um:
 # about 4.5 and 3.2 pH) and CFIL's Metal3 return to beside the E1 strap (20.2 um wide, 40.6 um: 16.1 pH),
 # all in series with CFIL, as `make layout` prints their sizes, by the strip formula of LW in
 # spice/lna.spice; and twice that
 for henries in (24e-12, 48e-12):
     for name in spice.CORNERS:
-        CASES[f"{name}_cfil_return_{henries * 1e12:g}p"] = (spice.CORNERS[name], 1.0, 1.0, LNA, LSUP_NOMINAL, henries)
+        CASES[f"{name}_cfil_return_{henries * 1e12:g}p"] = crossing(spice.CORNERS[name], cfil_return=henries)
 # the ground sweep: LGND from 1 pH up, every corner, until K or S11 fails (ground_sweep)
 LGND_STEPS = [k * 1e-12 for k in range(1, 21)]
 GROUND_LIMITS = dict(k_min=1.0, s11_max_db=-8.0)
+GROUND_CASES = {f"{name}_lgnd_{step * 1e12:g}p": crossing(spice.CORNERS[name], benches=("sparams",)) for name in spice.CORNERS
+                for step in LGND_STEPS}
+RETRIED = set()  # cases whose operating point was found only without the nodesets
 
 
 def cells(loads, netlists, extracted=None, cfil_return=0.0):
@@ -81,8 +90,7 @@ def grounded(deck, lgnd):
 
 
 def run(case, bench, netlists, extracted=None, lgnd=0.0):
-    corner, loads, inductors, _, *more = CASES[case] if case in CASES else GROUND_CASES[case]
-    lsup, cfil_return = (list(more) + [LSUP_NOMINAL, 0.0][len(more):])[:2]
+    corner, loads, inductors, _, lsup, cfil_return = CASES[case] if case in CASES else GROUND_CASES[case]
     folder = OUT / ("extracted" if extracted else "schematic") / case / bench
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     deck = deck.replace(".include ../spice/hacvar.spice", cells(loads, netlists, extracted, cfil_return) + levels(inductors))
@@ -95,8 +103,8 @@ def run(case, bench, netlists, extracted=None, lgnd=0.0):
     try:
         log = spice.run(text, folder, "run", allow_fallback=True)
     except spice.SimulationError:
-        # The nodesets are only a start for Newton's iteration: at slow with the wire loads halved, they led
-        # it to NaN and the transient operating point failed, where a start from zero converges by gmin
+        # The nodesets are only a start for Newton's iteration: at slow on the schematics they led it to
+        # NaN and the transient operating point failed, where a start from zero converges by gmin
         # stepping. The rest of the deck (and rshunt) is kept, and the case is marked in the table.
         nodesets = f".include {ROOT}/spice/nodesets.spice"
         if nodesets not in text:
@@ -108,12 +116,6 @@ def run(case, bench, netlists, extracted=None, lgnd=0.0):
         return post.run(bench, {"SIGNOFF_DIR": str(folder)})
     printed = spice.printed(log)
     return {key: printed[key] for key in ("vdd_peak", "vbe_rev_max")}
-
-
-RETRIED = set()  # cases whose operating point was found only without the nodesets
-
-GROUND_CASES = {f"{name}_lgnd_{step * 1e12:g}p": (spice.CORNERS[name], 1.0, 1.0, ("sparams",)) for name in spice.CORNERS
-                for step in LGND_STEPS}
 
 
 def ground_sweep(netlists, extracted, pool):
@@ -140,7 +142,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--ground", action="store_true", help="also sweep LGND at every corner (sparams only)")
     args = parser.parse_args(argv)
-    jobs = [(case, bench) for case, (_, loads, _, benches, *_) in CASES.items() for bench in benches
+    jobs = [(name, bench) for name, (_, loads, _, benches, _, _) in CASES.items() for bench in benches
             if not (args.extracted and loads != 1.0)]
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda job: run(*job, args.netlists, args.extracted), jobs))

@@ -357,7 +357,7 @@ def filter_runs(s, folder):
         return dict(zip(runs, pool.map(one, runs)))
 
 
-def filter_misses(s, runs):
+def filter_misses(runs):
     """What the supply filter misses: K from 0.1 GHz and Q2's headroom (the match holds the corner targets)."""
     misses = []
     for (name, lsup), fig in runs.items():
@@ -369,13 +369,13 @@ def filter_misses(s, runs):
 
 
 def supply_filter(s, folder):
-    """The least CFIL, then the least RFIL, that hold every target of filter_misses; with every pair tried."""
+    """The least CFIL, then the least RFIL, that hold every target of filter_misses, and every pair tried."""
     tried = []
     for units in CFIL_UNITS:
         for ohms in RFIL_OHMS:
             t = dict(s, cfil_units=units, rfil=ohms)
             runs = filter_runs(t, Path(folder, f"cfil{units}_rfil{ohms:g}"))
-            misses = filter_misses(t, runs)
+            misses = filter_misses(runs)
             worst = min(fig["k_sub"] for fig in runs.values())
             tried.append(dict(cfil_units=units, rfil=ohms, k_sub_least=worst, misses=misses))
             if not misses:
@@ -417,7 +417,7 @@ def main(argv=None):
         s, fig, how = match(dict(s, cfil_units=units, rfil=ohms), spice.header("tt"), tt["vdd"], _folder("match_again"),
                             corners=tuple(CORNER_TARGETS), evaluations=3 * ROUND_EVALUATIONS_PER_SIZE * len(SEARCHED))
         runs = filter_runs(s, _folder("filter", "check"))
-        misses = filter_misses(s, runs)
+        misses = filter_misses(runs)
         if misses:
             raise spice.SimulationError(f"the supply filter misses after the second match: {misses[0]}")
     report["filter"] = dict(tried=tried, runs={f"{name}_lsup{lsup * 1e9:g}n": f for (name, lsup), f in runs.items()})

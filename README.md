@@ -126,8 +126,9 @@ specification's limits. Without that floor, in a run of the same bench on 2026-1
 signoff/hacvar.toml esd_penalty --corner tt`, before the floor went in), it traded gain for K and
 reached NF 1.84 dB at S21 11.5 dB, which the bench refuses. Such a reference would have read a
 penalty of 0.32 dB. The reference's search is local, and its result moves with the product's
-sizes: the same bench on the sizes of two earlier runs of `make size` this day gave 0.10 and
-0.05 dB.
+sizes: on the sizes of two earlier runs of `make size` this day the same bench gave 0.10 dB
+(`signoff sim signoff/hacvar.toml esd_penalty --corner tt` in the working tree, with a hand-edited
+extraction of the earlier drawing) and 0.05 dB (`.ci/run` on a clean clone of commit 64cbba5).
 
 The npn13G2 model is valid for VBE 0.65 to 0.96 V, VCE 0.4 to 2 V and at most 3 mA per emitter,
 and has no Kirk effect. The operating points that the same run's sparams bench printed stay
