@@ -127,8 +127,8 @@ signoff/hacvar.toml esd_penalty --corner tt`, before the floor went in), it trad
 reached NF 1.84 dB at S21 11.5 dB, which the bench refuses. Such a reference would have read a
 penalty of 0.32 dB. The reference's search is local, and its result moves with the product's
 sizes: on the sizes of two earlier runs of `make size` this day the same bench gave 0.10 dB
-(`signoff sim signoff/hacvar.toml esd_penalty --corner tt` in the working tree, with a hand-edited
-extraction of the earlier drawing) and 0.05 dB (`.ci/run` on a clean clone of commit 64cbba5).
+(`signoff sim signoff/hacvar.toml esd_penalty --corner tt` in the working tree of commit 2be5216,
+which holds those sizes) and 0.05 dB (`.ci/run` on a clean clone of commit 64cbba5).
 
 The npn13G2 model is valid for VBE 0.65 to 0.96 V, VCE 0.4 to 2 V and at most 3 mA per emitter,
 and has no Kirk effect. The operating points that the same run's sparams bench printed stay
