@@ -10,10 +10,13 @@ rp1 ep1 rfin 50
 vp2 ep2 0 dc 0 ac 0
 rp2 ep2 rfout 50
 * the same probe paths as the macro's benches, so the nodesets and the operating-point block serve here too
-.subckt lna_bench RFIN RFOUT VDD VSS IREF
-xlna RFIN RFOUT VDD VSS IREF lna
+.subckt lna_bench RFIN RFOUT VDD VSS IREF GLO
+xlna RFIN RFOUT VDD VSS IREF GLO lna
 .ends lna_bench
-xdut rfin rfout vdd 0 iref lna_bench
+* GLO held low through 1 kohm, as a core-logic driver would: the high gain, which the specification's rows judge
+Vglo eglo 0 dc 0
+Rglo eglo glo 1k
+xdut rfin rfout vdd 0 iref glo lna_bench
 .include ../spice/nodesets.spice
 .include ../spice/oppoint.spice
 .control

@@ -8,7 +8,10 @@ Ipulse 0 rfin pwl(0 0 0.2n -0.5 1.2n -0.5 1.4n 0)
 Rvdd vdd 0 1e9
 Riref iref 0 1e9
 Rout rfout 0 1e9
-xdut rfin rfout vdd 0 iref hacvar
+* GLO held low through 1 kohm, as a core-logic driver would: the high gain, which the specification's rows judge
+Vglo eglo 0 dc 0
+Rglo eglo glo 1k
+xdut rfin rfout vdd 0 iref glo hacvar
 .option method=gear reltol=1e-4
 .save v(rfin) v(vdd) v(xdut.xlna.e1) v(xdut.xlna.xcore.b1)
 .control

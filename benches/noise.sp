@@ -11,7 +11,10 @@ Iref 0 iref dc {iref_bias}
 vin ein 0 dc 0 ac 1
 rsrc ein rfin 50 noisy=0
 rload rfout 0 50 noisy=0
-xdut rfin rfout vdd 0 iref hacvar
+* GLO held low through 1 kohm, as a core-logic driver would: the high gain, which the specification's rows judge
+Vglo eglo 0 dc 0
+Rglo eglo glo 1k
+xdut rfin rfout vdd 0 iref glo hacvar
 .include ../spice/nodesets.spice
 .include ../spice/oppoint.spice
 .control

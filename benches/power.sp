@@ -10,7 +10,10 @@ xsupply src vdd supply_line
 Iref 0 iref dc {iref_bias}
 rp1 rfin 0 50
 rp2 rfout 0 50
-xdut rfin rfout vdd 0 iref hacvar
+* GLO held low through 1 kohm, as a core-logic driver would: the high gain, which the specification's rows judge
+Vglo eglo 0 dc 0
+Rglo eglo glo 1k
+xdut rfin rfout vdd 0 iref glo hacvar
 .include ../spice/nodesets.spice
 .include ../spice/oppoint.spice
 .control

@@ -28,7 +28,10 @@ Ikx 0 kx dc 0 pulse(0 0.3m 20p 1p 1p 1p)
 Vkx kx xdut.xlna.xcore.x dc 0
 Ikb 0 kb dc 0 pulse(0 0.3m 1530p 1p 1p 1p)
 Vkb kb xdut.xlna.xcore.b2 dc 0
-xdut rfin rfout vdd 0 iref hacvar
+* GLO held low through 1 kohm, as a core-logic driver would: the high gain, which the specification's rows judge
+Vglo eglo 0 dc 0
+Rglo eglo glo 1k
+xdut rfin rfout vdd 0 iref glo hacvar
 .include ../spice/nodesets.spice
 * trapezoidal integration: it neither damps nor excites a mode (its map keeps |z| < 1 exactly
 * when Re(s) < 0), so the record decays or grows as the circuit does; Gear 2 would damp a

@@ -13,7 +13,10 @@ vp1 ep1 0 dc 0 ac 1
 rp1 ep1 rfin 50
 vp2 ep2 0 dc 0 ac 0
 rp2 ep2 rfout 50
-xdut rfin rfout vdd 0 iref hacvar
+* GLO held low through 1 kohm, as a core-logic driver would: the high gain, which the specification's rows judge
+Vglo eglo 0 dc 0
+Rglo eglo glo 1k
+xdut rfin rfout vdd 0 iref glo hacvar
 .include ../spice/nodesets.spice
 .include ../spice/oppoint.spice
 .control

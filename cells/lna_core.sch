@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {lna_core: the drawn core of hacvar, the 24 GHz npn13G2 cascode LNA (ports RFIN G E1 C2 RFOUT IREF B2R VDDL VDD VSS).
-LG (RFIN-G), LE (E1-VSS), LD (VDDL-C2) and LW (B2R-VSS) are at the level above. Sizes from make size at tt (build/size/table.txt).} -300 -560 0 0 0.3 0.3 {}
+T {lna_core: the drawn core of hacvar, the 24 GHz npn13G2 cascode LNA (ports RFIN G E1 C2 RFOUT IREF B2R VDDL BSR GLO VDD VSS).
+LG (RFIN-G), LE (E1-VSS), LD (VDDL-C2), LW (B2R-VSS) and LWS (BSR-VSS) are at the level above. Sizes from make size at tt (build/size/table.txt).} -300 -560 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=RFIN}
 C {iopin.sym} -300 -370 0 0 {name=p2 lab=G}
 C {iopin.sym} -300 -340 0 0 {name=p3 lab=E1}
@@ -16,14 +16,10 @@ C {iopin.sym} -300 -220 0 0 {name=p7 lab=B2R}
 C {iopin.sym} -300 -190 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -300 -160 0 0 {name=p9 lab=VSS}
 C {iopin.sym} -300 -130 0 0 {name=p10 lab=VDDL}
-T {Q2: 4 x Nx=8 = 32 emitters, about 0.27 mA each: a lower current density than Q1's, so VBE2 stays low
-and Q1's VCE = VDD - VBE2 stays above 0.4 V at cold (R9); with three instances K at fast fell under 1
-at 54 GHz, with four it stays above 1.3 (notes, K at fast)} -120 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -100 -300 0 0 {name=Q24 model=npn13G2 spiceprefix=X Nx=8}
-C {lab_pin.sym} -80 -330 0 1 {name=l241 lab=C2}
-C {lab_pin.sym} -120 -300 0 0 {name=l242 lab=B2}
-C {lab_pin.sym} -80 -270 0 1 {name=l243 lab=X}
-C {lab_pin.sym} -80 -300 0 1 {name=l244 lab=VSS}
+C {iopin.sym} -300 -100 0 0 {name=p11 lab=BSR}
+C {iopin.sym} -300 -70 0 0 {name=p12 lab=GLO}
+T {Q2: 2 x Nx=8 = 16 emitters, a quarter of the cascode area that it shares with QS (6 x Nx=8): the 1:3 split gives
+the low gain's step of about 12 dB. One instance raised VBE2 and NF at slow (4.2 dB) and took K at fast under 1} -120 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 -300 0 0 {name=Q21 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 120 -330 0 1 {name=l211 lab=C2}
 C {lab_pin.sym} 80 -300 0 0 {name=l212 lab=B2}
@@ -34,11 +30,6 @@ C {lab_pin.sym} 320 -330 0 1 {name=l221 lab=C2}
 C {lab_pin.sym} 280 -300 0 0 {name=l222 lab=B2}
 C {lab_pin.sym} 320 -270 0 1 {name=l223 lab=X}
 C {lab_pin.sym} 320 -300 0 1 {name=l224 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 500 -300 0 0 {name=Q23 model=npn13G2 spiceprefix=X Nx=8}
-C {lab_pin.sym} 520 -330 0 1 {name=l231 lab=C2}
-C {lab_pin.sym} 480 -300 0 0 {name=l232 lab=B2}
-C {lab_pin.sym} 520 -270 0 1 {name=l233 lab=X}
-C {lab_pin.sym} 520 -300 0 1 {name=l234 lab=VSS}
 T {JVGS: 2 x Nx=2, diode-connected (cathode = emitter on B1, anode = base and collector on E1):
 the least that holds Q1's reverse VBE under 1.2 V and 3 mA per emitter in the NS pulse at cold (R6);
 its junction adds to Q1's base-emitter capacitance for the noise and input match (PCSNIM)} 680 -430 0 0 0.2 0.2 {}
@@ -52,7 +43,7 @@ C {lab_pin.sym} 920 -330 0 1 {name=lj21 lab=E1}
 C {lab_pin.sym} 880 -300 0 0 {name=lj22 lab=E1}
 C {lab_pin.sym} 920 -270 0 1 {name=lj23 lab=B1}
 C {lab_pin.sym} 920 -300 0 1 {name=lj24 lab=VSS}
-T {Q1: 4 x Nx=6 = 24 emitters at 8.5 mA (0.35 mA each): the fewest emitters within 0.05 dB of the least NFmin at slow,
+T {Q1: 4 x Nx=6 = 24 emitters at 10 mA (0.42 mA each): the fewest emitters within 0.05 dB of the least NFmin at slow,
 with VBE at cold under 0.93 V (R8, R9); 4 separate instances average the kit's per-instance area mismatch (R12)} 80 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 120 -30 0 1 {name=l111 lab=X}
@@ -74,7 +65,7 @@ C {lab_pin.sym} 720 -30 0 1 {name=l141 lab=X}
 C {lab_pin.sym} 680 0 0 0 {name=l142 lab=B1}
 C {lab_pin.sym} 720 30 0 1 {name=l143 lab=E1}
 C {lab_pin.sym} 720 0 0 1 {name=l144 lab=VSS}
-T {QREF: 2 x Nx=1, separate instances (R12): with Q1's 24 emitters a 1:12 mirror, IREF 0.708 mA} 80 190 0 0 0.2 0.2 {}
+T {QREF: 2 x Nx=1, separate instances (R12): with Q1's 24 emitters a 1:12 mirror, IREF 0.833 mA} 80 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 300 0 0 {name=QREF1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 120 270 0 1 {name=lr11 lab=IREF}
 C {lab_pin.sym} 80 300 0 0 {name=lr12 lab=A}
@@ -95,19 +86,19 @@ C {sg13g2_pr/diodevss_4kv.sym} 800 300 0 0 {name=JVB model=diodevss_4kv spicepre
 C {lab_pin.sym} 770 300 0 0 {name=ld21 lab=VDD}
 C {lab_pin.sym} 800 270 0 1 {name=ld22 lab=RFIN}
 C {lab_pin.sym} 800 330 0 1 {name=ld23 lab=VSS}
-T {CIN 19.98 x 19.98 um (about 0.60 pF): blocks the DC path from RFIN to Q1's base;
+T {CIN 20.0 x 20.0 um (about 0.60 pF): blocks the DC path from RFIN to Q1's base;
 part of the input match, from make size at the search's upper bound, which JVGS is sized against} 60 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CIN model=cap_cmim w=1.998e-05 l=1.998e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CIN model=cap_cmim w=1.9995e-05 l=1.9995e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 1 {name=lc11 lab=G}
 C {lab_pin.sym} 100 630 0 1 {name=lc12 lab=B1}
-T {COUT 9.445 x 9.445 um (about 0.13 pF):
+T {COUT 6.075 x 6.075 um (about 0.055 pF):
 series arm of the output match with LD, from make size} 260 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=COUT model=cap_cmim w=9.445e-06 l=9.445e-06 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=COUT model=cap_cmim w=6.075e-06 l=6.075e-06 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 570 0 1 {name=lc21 lab=C2}
 C {lab_pin.sym} 300 630 0 1 {name=lc22 lab=RFOUT}
-T {CB2 14.1 x 14.1 um (about 0.3 pF): its series resonance with LW (50 pH) lies above 40 GHz,
-so Q2's base stays capacitive over most of the sweep; with RSH and Q2 of four, K holds above 1.4 at fast (R10)} 460 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=CB2 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
+T {CB2 13.05 x 13.05 um (about 0.26 pF, make size): Q2's base decoupling through LW (R10). It trades gain for K at fast:
+a larger CB2 returns more of the cascode's regeneration, so make size searches it with the match} 460 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=CB2 model=cap_cmim w=1.305e-05 l=1.305e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 570 0 1 {name=lc31 lab=B2D}
 C {lab_pin.sym} 500 630 0 1 {name=lc32 lab=B2R}
 T {RREF 69.8 um x 0.5 um (about 36 kohm, 12 times RBAL): carries QREF's base current and so drops
@@ -120,18 +111,14 @@ stays small against the source seen there} 860 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=RBAL w=0.5e-6 l=5.565e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 570 0 1 {name=lr41 lab=IREF}
 C {lab_pin.sym} 900 630 0 1 {name=lr42 lab=B1}
-T {RB2 1.7 um x 0.5 um (about 1 kohm): Q2's base current drops under 30 mV} 1060 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1100 600 0 0 {name=RB2 w=0.5e-6 l=1.675e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1100 570 0 1 {name=lr51 lab=VDD}
-C {lab_pin.sym} 1100 630 0 1 {name=lr52 lab=B2}
 T {RDMP 20 um x 0.5 um (about 10 ohm): damps Q2's base return above CB2's resonance with LW,
 where the base turns inductive (K above 1.5 to 60 GHz at tt)} 1260 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=RDMP w=20e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 570 0 1 {name=lr61 lab=B2}
 C {lab_pin.sym} 1300 630 0 1 {name=lr62 lab=B2D}
-T {RSH 26.34 um x 1 um (about 6.9 kohm, make size), across LD (VDDL to C2): loads the output above the band,
+T {RSH 7.41 um x 1 um (about 2 kohm, make size), across LD (VDDL to C2): loads the output above the band,
 where Q2's base return through CB2 and LW turns inductive and K at fast fell under 1 (notes, K at fast)} 1460 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RSH w=1e-6 l=2.634e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RSH w=1e-6 l=7.41e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 570 0 1 {name=lr71 lab=VDDL}
 C {lab_pin.sym} 1500 630 0 1 {name=lr72 lab=C2}
 T {ROUT 2.65 um x 0.5 um (about 1.5 kohm) at RFOUT: gives the output port loss below the band,
@@ -139,11 +126,11 @@ where the input-output coupling meets two nearly lossless ports (K at 1 GHz, D2)
 C {sg13g2_pr/rppd.sym} 1700 600 0 0 {name=ROUT w=0.5e-6 l=2.645e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 570 0 1 {name=lr81 lab=RFOUT}
 C {lab_pin.sym} 1700 630 0 1 {name=lr82 lab=VSS}
-T {RFIL 30 um x 1.46 um (about 15 ohm, make size): feeds VDDL, LD's supply end, from VDD. With CFIL it keeps
+T {RFIL 36 um x 2.5 um (about 20 ohm, make size): feeds VDDL, LD's supply end, from VDD. With CFIL it keeps
 LD's RF current off VDD, whose supply line would close a loop through JVT to RFIN, and it damps that line's
-resonance with CFIL below 1 GHz (K from 0.1 GHz through 0.1 to 3 nH). Its 0.12 V drop comes out of Q2's VCE only,
-because RB2 stays on VDD and Q1's VCE (the tighter, 0.53 V at cold) keeps its room; 30 um wide for the 8.2 mA} 1860 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 600 0 0 {name=RFIL w=30e-6 l=1.46e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+resonance with CFIL below 1 GHz (K from 0.1 GHz through 0.1 to 3 nH). Its 0.2 V drop comes out of Q2's VCE only,
+because RB2 stays on VDD and Q1's VCE (the tighter, 0.53 V at cold) keeps its room; 36 um wide for the 10 mA} 1860 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 600 0 0 {name=RFIL w=3.6e-05 l=2.5e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 570 0 1 {name=lr91 lab=VDD}
 C {lab_pin.sym} 1900 630 0 1 {name=lr92 lab=VDDL}
 T {CFIL 16 x 30 x 30 um (about 22 pF, make size): LD's RF ground at VDDL (0.3 ohm at 24 GHz);
@@ -157,7 +144,8 @@ had left out the metal of the transistors' own contact stacks, which couples bas
 Input to output (CC_G_*, CC_RFIN_*, CC_B1_*): input-side metal is kept over 8 um from output-side metal and never crosses it, so the
 drawing extracts none; each stands at the worst expected for parallel runs at that spacing (D2).
 Those named after JVT, JVB or JVGS are that device's own metal, which the ESD-free reference leaves out.
-CW_B2D, CW_RFOUT and CC_C2_RFOUT come from the drawing with CFIL beside the core, where RFOUT leaves at the top edge.} 80 800 0 0 0.2 0.2 {}
+CW_B2D, CW_RFOUT and CC_C2_RFOUT come from the drawing with CFIL beside the core, where RFOUT leaves at the top edge.
+CW_X, CC_B2_X, CC_C2_X and CW_B2 are scaled for the row of two Q2 and six QS instances.} 80 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 100 1050 0 0 {name=CW_RFIN model=cparasitic C=3f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 100 1020 0 0 {name=lw0a lab=RFIN}
 C {lab_pin.sym} 100 1080 0 0 {name=lw0b lab=VSS}
@@ -202,22 +190,22 @@ C {sg13g2_pr/cap_cpara.sym} 1140 1250 0 0 {name=CC_E1_X model=cparasitic C=16f s
 C {lab_pin.sym} 1140 1220 0 0 {name=lw10a lab=E1}
 C {lab_pin.sym} 1140 1280 0 0 {name=lw10b lab=X}
 T {Q1's emitter and collector stacks} 1160 1290 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1250 0 0 {name=CW_X model=cparasitic C=17f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 1400 1250 0 0 {name=CW_X model=cparasitic C=30f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1400 1220 0 0 {name=lw11a lab=X}
 C {lab_pin.sym} 1400 1280 0 0 {name=lw11b lab=VSS}
-T {Q1's collectors to Q2's emitters} 1420 1290 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1450 0 0 {name=CC_B2_X model=cparasitic C=23f spiceprefix=X lvs_ignore=open}
+T {Q1's collectors to Q2's and QS's emitters} 1420 1290 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 100 1450 0 0 {name=CC_B2_X model=cparasitic C=12f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 100 1420 0 0 {name=lw12a lab=B2}
 C {lab_pin.sym} 100 1480 0 0 {name=lw12b lab=X}
 T {Q2's base and emitter strips} 120 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 360 1450 0 0 {name=CC_C2_X model=cparasitic C=8f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 360 1450 0 0 {name=CC_C2_X model=cparasitic C=4f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 360 1420 0 0 {name=lw13a lab=C2}
 C {lab_pin.sym} 360 1480 0 0 {name=lw13b lab=X}
 T {Q2's collector and emitter strips} 380 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 620 1450 0 0 {name=CW_B2 model=cparasitic C=17f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 620 1450 0 0 {name=CW_B2 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 620 1420 0 0 {name=lw14a lab=B2}
 C {lab_pin.sym} 620 1480 0 0 {name=lw14b lab=VSS}
-T {Q2's bases to RB2, RDMP} 640 1490 0 0 0.15 0.15 {}
+T {Q2's bases to RB2, RDMP (two instances now)} 640 1490 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 880 1450 0 0 {name=CW_B2D model=cparasitic C=13f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 880 1420 0 0 {name=lw15a lab=B2D}
 C {lab_pin.sym} 880 1480 0 0 {name=lw15b lab=VSS}
@@ -258,3 +246,152 @@ C {sg13g2_pr/cap_cpara.sym} 100 1850 0 0 {name=CC_B1_RFOUT model=cparasitic C=0.
 C {lab_pin.sym} 100 1820 0 0 {name=lw24a lab=B1}
 C {lab_pin.sym} 100 1880 0 0 {name=lw24b lab=RFOUT}
 T {coupling, worst expected} 120 1890 0 0 0.15 0.15 {}
+T {QS1 to QS6: 6 x Nx=8 = 48 emitters, three times Q2, from X to VDDL. With BS at B2's level they take three quarters
+of Q1's signal current away from the load (the low gain); with BS at VSS they are off and only their junctions load X} -120 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -100 2100 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} -80 2070 0 1 {name=lg1 lab=VDDL}
+C {lab_pin.sym} -120 2100 0 0 {name=lg2 lab=BS}
+C {lab_pin.sym} -80 2130 0 1 {name=lg3 lab=X}
+C {lab_pin.sym} -80 2100 0 1 {name=lg4 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 100 2100 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 120 2070 0 1 {name=lg5 lab=VDDL}
+C {lab_pin.sym} 80 2100 0 0 {name=lg6 lab=BS}
+C {lab_pin.sym} 120 2130 0 1 {name=lg7 lab=X}
+C {lab_pin.sym} 120 2100 0 1 {name=lg8 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 300 2100 0 0 {name=QS3 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 320 2070 0 1 {name=lg9 lab=VDDL}
+C {lab_pin.sym} 280 2100 0 0 {name=lg10 lab=BS}
+C {lab_pin.sym} 320 2130 0 1 {name=lg11 lab=X}
+C {lab_pin.sym} 320 2100 0 1 {name=lg12 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 500 2100 0 0 {name=QS4 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 520 2070 0 1 {name=lg13 lab=VDDL}
+C {lab_pin.sym} 480 2100 0 0 {name=lg14 lab=BS}
+C {lab_pin.sym} 520 2130 0 1 {name=lg15 lab=X}
+C {lab_pin.sym} 520 2100 0 1 {name=lg16 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 700 2100 0 0 {name=QS5 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 720 2070 0 1 {name=lg17 lab=VDDL}
+C {lab_pin.sym} 680 2100 0 0 {name=lg18 lab=BS}
+C {lab_pin.sym} 720 2130 0 1 {name=lg19 lab=X}
+C {lab_pin.sym} 720 2100 0 1 {name=lg20 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 900 2100 0 0 {name=QS6 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} 920 2070 0 1 {name=lg21 lab=VDDL}
+C {lab_pin.sym} 880 2100 0 0 {name=lg22 lab=BS}
+C {lab_pin.sym} 920 2130 0 1 {name=lg23 lab=X}
+C {lab_pin.sym} 920 2100 0 1 {name=lg24 lab=VSS}
+T {MPF and RB2 feed B2; MPSW and RBS feed BS as their replica at three times the width and a third of the
+resistance, for three times the base current, so BS sits within a fraction of a mV of B2 in the low gain
+and the link between them carries no base current (the step moves 0.25 dB per mV)} -120 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 2400 0 0 {name=MPF l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 2370 0 1 {name=lg25 lab=VDD}
+C {lab_pin.sym} -120 2400 0 0 {name=lg26 lab=VSS}
+C {lab_pin.sym} -80 2430 0 1 {name=lg27 lab=B2F}
+C {lab_pin.sym} -80 2400 0 1 {name=lg28 lab=VDD}
+T {MPF 20 um in 4 fingers, always on:
+the on-resistance that MPSW copies} -140 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 150 2400 0 0 {name=RB2 w=0.5e-6 l=1.675e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 150 2370 0 1 {name=lg29 lab=B2F}
+C {lab_pin.sym} 150 2430 0 1 {name=lg30 lab=B2}
+T {RB2 1.7 um x 0.5 um (about 1 kohm):
+Q2's base current drops under 30 mV} 120 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 350 2400 0 0 {name=MPSW l=0.45u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 370 2370 0 1 {name=lg31 lab=VDD}
+C {lab_pin.sym} 330 2400 0 0 {name=lg32 lab=N}
+C {lab_pin.sym} 370 2430 0 1 {name=lg33 lab=BSF}
+C {lab_pin.sym} 370 2400 0 1 {name=lg34 lab=VDD}
+T {MPSW 60 um in 12 fingers:
+three MPFs, on when N is low} 310 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 2400 0 0 {name=RBS w=1.5e-6 l=1.675e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 2370 0 1 {name=lg35 lab=BSF}
+C {lab_pin.sym} 600 2430 0 1 {name=lg36 lab=BS}
+T {RBS 1.7 um x 1.5 um (about 340 ohm):
+a third of RB2} 570 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2400 0 0 {name=MNSW l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2370 0 1 {name=lg37 lab=BS}
+C {lab_pin.sym} 780 2400 0 0 {name=lg38 lab=N}
+C {lab_pin.sym} 820 2430 0 1 {name=lg39 lab=VSS}
+C {lab_pin.sym} 820 2400 0 1 {name=lg40 lab=VSS}
+T {MNSW 4 um: holds BS at VSS in the high gain,
+under 1 mV with MPSW's leakage} 760 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1050 2400 0 0 {name=RDS w=20e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1050 2370 0 1 {name=lg41 lab=BS}
+C {lab_pin.sym} 1050 2430 0 1 {name=lg42 lab=BSD}
+T {RDS 20 um x 0.5 um (about 10 ohm):
+damps BS's return as RDMP does B2's} 1020 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1250 2400 0 0 {name=CBS model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1250 2370 0 1 {name=lg43 lab=BSD}
+C {lab_pin.sym} 1250 2430 0 1 {name=lg44 lab=BSR}
+T {CBS 14.14 um (about 0.3 pF): BS's RF ground
+through its own pin BSR and LWS, like CB2's} 1220 2450 0 0 0.2 0.2 {}
+T {GLO input (sg13_hv): a ratioed first stage switches fully from the core logic's 1.08 V, then two inverters
+on VDD drive N, the switch's gate (N high: high gain)} -120 2580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -100 2700 0 0 {name=MNPD l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 2670 0 1 {name=lg45 lab=GLO}
+C {lab_pin.sym} -120 2700 0 0 {name=lg46 lab=VDD}
+C {lab_pin.sym} -80 2730 0 1 {name=lg47 lab=VSS}
+C {lab_pin.sym} -80 2700 0 1 {name=lg48 lab=VSS}
+T {MNPD 0.3 um x 10 um: weak pull-down,
+GLO open selects the high gain (a few uA)} -140 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 2700 0 0 {name=MNIN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2670 0 1 {name=lg49 lab=N1}
+C {lab_pin.sym} 180 2700 0 0 {name=lg50 lab=GLO}
+C {lab_pin.sym} 220 2730 0 1 {name=lg51 lab=VSS}
+C {lab_pin.sym} 220 2700 0 1 {name=lg52 lab=VSS}
+T {MNIN 2 um: overpowers MPLD
+from GLO at 1.0 V} 160 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 450 2700 0 0 {name=MPLD l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 2670 0 1 {name=lg53 lab=VDD}
+C {lab_pin.sym} 430 2700 0 0 {name=lg54 lab=VSS}
+C {lab_pin.sym} 470 2730 0 1 {name=lg55 lab=N1}
+C {lab_pin.sym} 470 2700 0 1 {name=lg56 lab=VDD}
+T {MPLD 0.5 um x 2 um: the weak load;
+its few uA flow only in the low gain} 410 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 2700 0 0 {name=MPI1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 2670 0 1 {name=lg57 lab=VDD}
+C {lab_pin.sym} 680 2700 0 0 {name=lg58 lab=N1}
+C {lab_pin.sym} 720 2730 0 1 {name=lg59 lab=N2}
+C {lab_pin.sym} 720 2700 0 1 {name=lg60 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 2850 0 0 {name=MNI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 2820 0 1 {name=lg61 lab=N2}
+C {lab_pin.sym} 680 2850 0 0 {name=lg62 lab=N1}
+C {lab_pin.sym} 720 2880 0 1 {name=lg63 lab=VSS}
+C {lab_pin.sym} 720 2850 0 1 {name=lg64 lab=VSS}
+T {MPI1, MNI1: restores N1's
+ratioed low level} 660 2900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 950 2700 0 0 {name=MPI2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 970 2670 0 1 {name=lg65 lab=VDD}
+C {lab_pin.sym} 930 2700 0 0 {name=lg66 lab=N2}
+C {lab_pin.sym} 970 2730 0 1 {name=lg67 lab=N}
+C {lab_pin.sym} 970 2700 0 1 {name=lg68 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 950 2850 0 0 {name=MNI2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 970 2820 0 1 {name=lg69 lab=N}
+C {lab_pin.sym} 930 2850 0 0 {name=lg70 lab=N2}
+C {lab_pin.sym} 970 2880 0 1 {name=lg71 lab=VSS}
+C {lab_pin.sym} 970 2850 0 1 {name=lg72 lab=VSS}
+T {MPI2, MNI2: drive MPSW's and
+MNSW's gates (about 60 fF)} 910 2900 0 0 0.2 0.2 {}
+T {Wire loads of the gain step's nets (lvs_ignore=open), estimated for the row of eight cascode instances
+before its drawing: BS's strips run beside X's over QS's length} 80 3000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 3100 0 0 {name=CC_BS_X model=cparasitic C=35f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 100 3070 0 0 {name=lg73 lab=BS}
+C {lab_pin.sym} 100 3130 0 0 {name=lg74 lab=X}
+T {QS's base and emitter strips} 120 3140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 360 3100 0 0 {name=CW_BS model=cparasitic C=25f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 360 3070 0 0 {name=lg75 lab=BS}
+C {lab_pin.sym} 360 3130 0 0 {name=lg76 lab=VSS}
+T {QS's bases to MNSW, RBS, RDS} 380 3140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 620 3100 0 0 {name=CC_VDDL_X model=cparasitic C=12f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 620 3070 0 0 {name=lg77 lab=VDDL}
+C {lab_pin.sym} 620 3130 0 0 {name=lg78 lab=X}
+T {QS's collector and emitter strips} 640 3140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 880 3100 0 0 {name=CW_BSD model=cparasitic C=13f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 880 3070 0 0 {name=lg79 lab=BSD}
+C {lab_pin.sym} 880 3130 0 0 {name=lg80 lab=VSS}
+T {CBS's bottom plate and RDS} 900 3140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1140 3100 0 0 {name=CW_N model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1140 3070 0 0 {name=lg81 lab=N}
+C {lab_pin.sym} 1140 3130 0 0 {name=lg82 lab=VSS}
+T {the switch's gates} 1160 3140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 3100 0 0 {name=CW_GLO model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1400 3070 0 0 {name=lg83 lab=GLO}
+C {lab_pin.sym} 1400 3130 0 0 {name=lg84 lab=VSS}
+T {GLO pin to MNIN} 1420 3140 0 0 0.15 0.15 {}

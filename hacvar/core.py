@@ -2,11 +2,11 @@
 
 import math
 
-PORTS = "RFIN G E1 C2 RFOUT IREF B2R VDDL VDD VSS"
+PORTS = "RFIN G E1 C2 RFOUT IREF B2R VDDL BSR GLO VDD VSS"
 F0 = 24e9
 CMIM_F_PER_M2 = 1.5e-3  # cap_cmim, about 1.5 fF/um2: only to turn a capacitance into a square's side
 CFIL_SIDE = 30e-6  # CFIL's unit: the largest square cap_cmim that Magic's generator draws
-RFIL_WIDTH = 30e-6  # RFIL carries the cascode's whole current, under 0.3 mA per um of rppd width
+RFIL_WIDTH = 36e-6  # RFIL carries the cascode's whole current, under 0.3 mA per um of rppd width
 
 
 def cmim_side(farads):
@@ -47,10 +47,10 @@ WIRE_LOADS = {
     "CW_E1": ("E1", "VSS", 22e-15),
     "CW_JVGS_E1": ("E1", "VSS", 4e-15),
     "CC_E1_X": ("E1", "X", 16e-15),
-    "CW_X": ("X", "VSS", 17e-15),
-    "CC_B2_X": ("B2", "X", 23e-15),
-    "CC_C2_X": ("C2", "X", 8e-15),
-    "CW_B2": ("B2", "VSS", 17e-15),
+    "CW_X": ("X", "VSS", 30e-15),
+    "CC_B2_X": ("B2", "X", 12e-15),
+    "CC_C2_X": ("C2", "X", 4e-15),
+    "CW_B2": ("B2", "VSS", 10e-15),
     "CW_B2D": ("B2D", "VSS", 13e-15),
     "CW_C2": ("C2", "VSS", 35e-15),
     "CW_RFOUT": ("RFOUT", "VSS", 5.5e-15),
@@ -61,6 +61,12 @@ WIRE_LOADS = {
     "CC_RFIN_C2": ("RFIN", "C2", 0.1e-15),
     "CC_B1_C2": ("B1", "C2", 0.5e-15),
     "CC_B1_RFOUT": ("B1", "RFOUT", 0.2e-15),
+    "CC_BS_X": ("BS", "X", 35e-15),
+    "CW_BS": ("BS", "VSS", 25e-15),
+    "CC_VDDL_X": ("VDDL", "X", 12e-15),
+    "CW_BSD": ("BSD", "VSS", 13e-15),
+    "CW_N": ("N", "VSS", 5e-15),
+    "CW_GLO": ("GLO", "VSS", 5e-15),
 }
 ESD_DEVICES = ("JVT", "JVB", "JVGS")
 
@@ -75,11 +81,39 @@ def _npn(name, c, b, e, nx, count):
     return [f"X{name}{i} {c} {b} {e} VSS npn13G2 Nx={nx}" for i in range(1, count + 1)]
 
 
+def _mos(name, kind, d, g, src, w, l, ng=1):
+    body = "VDD" if kind == "pmos" else "VSS"
+    return f"X{name} {d} {g} {src} {body} sg13_hv_{kind} w={w} l={l} ng={ng} m=1"
+
+
+def gain_step(s):
+    """The low gain's switch: BS fed as a replica of B2's feed, held at VSS in the high gain; GLO's input stage."""
+    # RBS: RB2's length at three times its width, for QS's three times Q2's base current
+    length = rppd_length(s["rb2"])
+    return [
+        _mos("MPF", "pmos", "B2F", "VSS", "VDD", 20e-6, 0.45e-6, 4),
+        f"XRB2 B2F B2 VSS rppd w=0.5e-6 l={length:.4g} m=1 b=0",
+        _mos("MPSW", "pmos", "BSF", "N", "VDD", 60e-6, 0.45e-6, 12),
+        f"XRBS BSF BS VSS rppd w=1.5e-6 l={length:.4g} m=1 b=0",
+        _mos("MNSW", "nmos", "BS", "N", "VSS", 4e-6, 0.45e-6),
+        "XRDS BS BSD VSS rppd w=20e-6 l=0.5e-6 m=1 b=0",
+        "XCBS BSD BSR cap_cmim w=14.14e-6 l=14.14e-6 m=1",
+        _mos("MNPD", "nmos", "GLO", "VDD", "VSS", 0.3e-6, 10e-6),
+        _mos("MNIN", "nmos", "N1", "GLO", "VSS", 2e-6, 0.45e-6),
+        _mos("MPLD", "pmos", "N1", "VSS", "VDD", 0.5e-6, 2e-6),
+        _mos("MPI1", "pmos", "N2", "N1", "VDD", 1e-6, 0.45e-6),
+        _mos("MNI1", "nmos", "N2", "N1", "VSS", 0.5e-6, 0.45e-6),
+        _mos("MPI2", "pmos", "N", "N2", "VDD", 4e-6, 0.45e-6),
+        _mos("MNI2", "nmos", "N", "N2", "VSS", 2e-6, 0.45e-6),
+    ]
+
+
 def core(s, esd=True, name="lna_core", loads=1.0):
     """The core's subcircuit for the sizes s (a dict, see size.DEFAULTS), its wire loads scaled by loads."""
     lines = [f".subckt {name} {PORTS}"]
     lines += _npn("Q1", "X", "B1", "E1", s["q1_nx"], s["q1_n"])
     lines += _npn("Q2", "C2", "B2", "X", s["q2_nx"], s["q2_n"])
+    lines += _npn("QS", "VDDL", "BS", "X", s["qs_nx"], s["qs_n"])
     if esd:
         lines += _npn("JVGS", "E1", "E1", "B1", s["jvgs_nx"], s["jvgs_n"])  # diode: cathode (emitter) on B1, anode on E1
         lines += [f"XJVT VDD RFIN VSS diodevdd_4kv m={s['jvt_m']}", f"XJVB VDD RFIN VSS diodevss_4kv m={s['jvb_m']}"]
@@ -96,7 +130,7 @@ def core(s, esd=True, name="lna_core", loads=1.0):
     ratio = s["q1_nx"] * s["q1_n"] / s["qref_n"]  # the mirror's emitter ratio
     lines.append(f"XRREF IREF A VSS rppd w=0.5e-6 l={rppd_length(s['rbal'] * ratio):.4g} m=1 b=0")
     lines.append(f"XRBAL IREF B1 VSS rppd w=0.5e-6 l={rppd_length(s['rbal']):.4g} m=1 b=0")
-    lines.append(f"XRB2 VDD B2 VSS rppd w=0.5e-6 l={rppd_length(s['rb2']):.4g} m=1 b=0")
+    lines += gain_step(s)
     side = cmim_side(s["cb2"])
     # RDMP damps Q2's base return above CB2's series resonance with LW, where Q2's base turns inductive
     lines.append(f"XRDMP B2 B2D VSS rppd w={rppd_width(s['rdmp']):.4g} l=0.5e-6 m=1 b=0")

@@ -83,9 +83,9 @@ def levels(inductors):
 
 def grounded(deck, lgnd):
     """The deck with the macro's VSS taken to the ports' ground through LGND."""
-    changed = re.sub(r"(?im)^(xdut\s+rfin\s+rfout\s+vdd\s+)0(\s+iref\s+hacvar)", rf"\1vss_macro\2", deck)
+    changed = re.sub(r"(?im)^(xdut\s+rfin\s+rfout\s+vdd\s+)0(\s+iref\s+glo\s+hacvar)", rf"\1vss_macro\2", deck)
     if changed == deck:
-        raise NetlistError("the bench's xdut line is not 'xdut rfin rfout vdd 0 iref hacvar'")
+        raise NetlistError("the bench's xdut line is not 'xdut rfin rfout vdd 0 iref glo hacvar'")
     return changed.replace("\n.control", f"\nLGND vss_macro 0 {lgnd:.6g}\n.control", 1)
 
 

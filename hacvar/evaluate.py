@@ -19,13 +19,14 @@ def top(s, name="hacvar_eval", core_name="lna_core", clamp=True):
 
     The clamp's rail capacitance is VDD's only RF ground behind the supply line, and JVT returns through it."""
     return "\n".join([
-        f".subckt {name} RFIN RFOUT VDD VSS IREF",
-        f"xcore RFIN G E1 C2 RFOUT IREF B2R VDDL VDD VSS {core_name}",
+        f".subckt {name} RFIN RFOUT VDD VSS IREF GLO",
+        f"xcore RFIN G E1 C2 RFOUT IREF B2R VDDL BSR GLO VDD VSS {core_name}",
         f"xlg RFIN G ind_q15 L={s['lg']:.6g}",
         f"LES E1 E1S {s['les']:.6g}",
         f"xle E1S VSS ind_q15 L={s['le']:.6g}",
         f"xld VDDL C2 ind_q15 L={s['ld']:.6g}",
         f"LW B2R VSS {s['lw']:.6g}",
+        f"LWS BSR VSS {s['lws']:.6g}",
         "xclamp VDD VSS esd_clamp" if clamp else "",
         f".ends {name}", ""])
 
@@ -67,7 +68,10 @@ Vs1 s1 0 dc 0 ac 1
 Rs1 s1 rfin 50 noisy=0
 Vs2 s2 0 dc 0 ac 0
 Rs2 s2 rfout 50 noisy=0
-xdut rfin rfout vdd 0 iref {dut}
+xdut rfin rfout vdd 0 iref 0 {dut}
+* the high gain's switch and bias: without these Newton stalled at slow on the sizes with QS
+.nodeset v({level}.xcore.b1)=0.8 v({level}.xcore.x)=0.6 v({level}.xcore.b2)=1.4 v({level}.xcore.bs)=0
++ v({level}.xcore.n)=1.4 v({level}.xcore.n1)=1.4 v({level}.xcore.n2)=0
 * 10 Gohm from every node to ground: without it Newton and gmin stepping stalled at slow on some sizes
 .option rshunt=1e10
 .control

@@ -43,7 +43,7 @@ IIP3_MATCH_DB, MODEL_TONE_RUNS = 0.1, 4
 # with ngspice's default reltol of 1e-3 the -30 dBm products read up to 10 dB off; 1e-5 agrees with 1e-6
 TRAN_OPTIONS = ".option reltol=1e-5"
 NODESETS = (ROOT / "spice" / "nodesets.spice").read_text()
-TRANSISTORS_DUT = "xdut rfin rfout vdd 0 iref hacvar"
+TRANSISTORS_DUT = "Vglo eglo 0 dc 0\nRglo eglo glo 1k\nxdut rfin rfout vdd 0 iref glo hacvar"
 MODEL_DUT = "ndut rfin rfout vdd 0 iref hacvar_fit"
 MODEL_NAME = "hacvar_fit"
 # Q1 in the transistors' netlist, as the levels above name its nodes: its base-emitter voltage, and a

@@ -20,32 +20,33 @@ OUT = Path("build/size")
 # Fixed choices, each with its reason; the search moves only the matching elements.
 DEFAULTS = dict(
     q1_n=4, q1_nx=6,       # Q1: picked in step 1 from CANDIDATES; several instances for mismatch (R12)
-    q2_n=4, q2_nx=8,       # Q2: 32 emitters; a lower current density than Q1's so VBE2 and Q1's VCE hold at cold (R9), and
-                           # its larger capacitance at X keeps the cascode's inductive-base resonance under the band's K limit
+    q2_n=2, q2_nx=8,       # Q2: 16 emitters, a quarter of the cascode area it shares with QS; one instance failed NF at slow and K
+    qs_n=6, qs_nx=8,       # QS: three times Q2, the low gain's 1:3 split (about 12 dB)
     qref_n=2,              # QREF: two 1-emitter instances (R12); the mirror ratio is Q1's emitters / 2
     jvgs_n=2, jvgs_nx=2,   # JVGS: the least from step 3 (R6)
     jvt_m=1, jvb_m=1,      # JVT, JVB: the kit's 4 kV diodes, one each (their 0.5 A paths, R7)
     rbal=3000.0,           # RBAL: its noise current at B1 stays small against the source seen there
-    rb2=1000.0,            # RB2: Q2's base current drops under 30 mV across it (the architecture's headroom)
-    cb2=0.3e-12,           # CB2: its series resonance with LW lies above 40 GHz, so Q2's base stays capacitive (R10)
+    rb2=1000.0,            # RB2: Q2's base current drops under 30 mV across it (the architecture's headroom); RBS a third
+    cb2=0.18e-12,          # CB2: searched with the match; a larger one buys gain with K at fast
     rdmp=10.0,             # RDMP: damps Q2's base return above that resonance (K above 1.5 to 60 GHz)
     lw=50e-12,             # LW: the architecture's least estimate of CB2's return (R10)
+    lws=50e-12,            # LWS: BS's decoupling return, the same floor
     les=10e-12,            # LES: Q1's emitter strap, in series with LE; the least estimate until the drawing gives one
     rsh=800.0,             # RSH across LD: loads the output where Q2's base return turns inductive (K at fast)
     rout=1500.0,           # ROUT at RFOUT: loss at the output port below the band, where the coupling meets lossless ports
     rfil=15.0, cfil_units=16,  # RFIL and CFIL (30 um cap_cmim squares): the start of step 6, which keeps or replaces them
     cin=594e-15, cout=122e-15, lg=501e-12, le=29.6e-12, ld=219e-12,  # the search's start
     cex=0.0,               # only the ESD-free reference uses it
-    iref=0.85e-3 / 1.2,    # IREF: a twelfth of the cascode branch (R12, Q1's 24 emitters on QREF's 2); about 8.5 mA in Q1
+    iref=10e-3 / 12,       # IREF: a twelfth of the cascode branch (R12, Q1's 24 emitters on QREF's 2); about 10 mA in Q1
 )
 CANDIDATES = [(5, 4), (4, 5), (4, 6), (5, 6)]  # Q1 as instances x Nx: several instances (R12), 20 emitters or more
 # so that two 1-emitter QREFs give a mirror of 1:10 at least (the reference a tenth of the branch at most)
-IC_TARGET = 8.5e-3  # Q1's current: gain at slow for the drawing's losses and RSH; about 14 mW with the reference
+IC_TARGET = 10e-3  # Q1's current: gain at slow with QS's junctions on X; about 16.5 mW with the reference
 NF_TOLERANCE_DB = 0.05  # candidates within this of the least NFmin at slow count as equal; the fewest emitters wins
 RESTARTS = 8  # Nelder-Mead rounds at most, each a fresh simplex from the best point so far
 ROUND_EVALUATIONS_PER_SIZE = 40  # runs a round may take for each searched size
 COST_TOLERANCE = 0.01  # dB: a round that gains less than this ends the search as converged
-SEARCHED = ("lg", "le", "ld", "cout", "cin", "rsh")
+SEARCHED = ("lg", "le", "ld", "cout", "cin", "rsh", "cb2")
 # Bounds of the search. CIN's upper bound is also the CIN that JVGS is sized against (its displacement
 # current in the negative pulse grows with it); left free, the search drove CIN to hundreds of pF.
 # CEX's lower bound is the smallest cap_cmim that cmim_side draws (5 um square).

@@ -1,6 +1,6 @@
 * The operating point that a powered bench runs on, printed before its analysis (R9, R11):
 * supply current, and Q1's and Q2's VBE, VCE and collector current per emitter (first instance
-* of each: Q1 is four npn13G2 of Nx=6, Q2 four of Nx=8, as lna_core's schematic draws them).
+* of each: Q1 is four npn13G2 of Nx=6, Q2 two of Nx=8, as lna_core's schematic draws them).
 * Needs the bench's supply named Vdd and its instance xdut; runs as the deck's first .control block.
 .control
 op

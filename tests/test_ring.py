@@ -36,7 +36,7 @@ c2 b2 vss {cb}
 .subckt lna vss r=2.5k
 xcore vss tank r={{r}}
 .ends lna
-.subckt hacvar rfin rfout vdd vss iref
+.subckt hacvar rfin rfout vdd vss iref glo
 xlna vss lna r={r}
 riref iref vss 1k
 .ends hacvar
