@@ -312,16 +312,17 @@ C {lab_pin.sym} 820 2430 0 1 {name=lg39 lab=VSS}
 C {lab_pin.sym} 820 2400 0 1 {name=lg40 lab=VSS}
 T {MNSW 4 um: holds BS at VSS in the high gain,
 under 1 mV with MPSW's leakage} 760 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1050 2400 0 0 {name=RDS w=20e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1050 2400 0 0 {name=RDS w=40e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1050 2370 0 1 {name=lg41 lab=BS}
 C {lab_pin.sym} 1050 2430 0 1 {name=lg42 lab=BSD}
-T {RDS 20 um x 0.5 um (about 10 ohm):
+T {RDS 40 um x 0.5 um (about 5 ohm):
 damps BS's return as RDMP does B2's} 1020 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1250 2400 0 0 {name=CBS model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1250 2400 0 0 {name=CBS model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1250 2370 0 1 {name=lg43 lab=BSD}
 C {lab_pin.sym} 1250 2430 0 1 {name=lg44 lab=BSR}
-T {CBS 14.14 um (about 0.3 pF): BS's RF ground
-through its own pin BSR and LWS, like CB2's} 1220 2450 0 0 0.2 0.2 {}
+T {CBS 20 um (about 0.6 pF): BS's RF ground through its own pin BSR
+and LWS. At 0.3 pF, 20 fF more at X took K at fast to 0.92;
+at 0.6 pF K held 1.34 to 1.39 with 0 to 50 fF more (notes, gain-step cost)} 1220 2450 0 0 0.2 0.2 {}
 T {GLO input (sg13_hv): a ratioed first stage switches fully from the core logic's 1.08 V, then two inverters
 on VDD drive N, the switch's gate (N high: high gain)} -120 2580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -100 2700 0 0 {name=MNPD l=10u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -69,7 +69,7 @@ Rs1 s1 rfin 50 noisy=0
 Vs2 s2 0 dc 0 ac 0
 Rs2 s2 rfout 50 noisy=0
 xdut rfin rfout vdd 0 iref 0 {dut}
-* the high gain's switch and bias: without these Newton stalled at slow on the sizes with QS
+* Newton's start in the high gain: BS at VSS, N high
 .nodeset v({level}.xcore.b1)=0.8 v({level}.xcore.x)=0.6 v({level}.xcore.b2)=1.4 v({level}.xcore.bs)=0
 + v({level}.xcore.n)=1.4 v({level}.xcore.n1)=1.4 v({level}.xcore.n2)=0
 * 10 Gohm from every node to ground: without it Newton and gmin stepping stalled at slow on some sizes
