@@ -37,10 +37,11 @@ def envelope(t, v, f0: float, periods: int = 1):
     """The amplitude of the tone at f0 over time, as (times, amplitudes).
 
     The record is resampled uniformly at SAMPLES_PER_PERIOD points a period
-    (a cubic spline: linear interpolation on a solver's 30 points a period
-    reads the tone 0.2% low) and demodulated into I and Q. Each is averaged over a window of whole periods,
-    which removes the 2 f0 product and any DC exactly, so a steady tone of
-    amplitude A reads A. Times are the windows' centres.
+    through a cubic spline, because linear interpolation on a solver's 30
+    points a period reads the tone 0.2% low. It is then demodulated into I and
+    Q, and each is averaged twice over a window of whole periods (a triangle).
+    That removes the 2 f0 product, any DC and a linear drift of the baseline,
+    so a steady tone of amplitude A reads A. Times are the windows' centres.
     """
     if not (math.isfinite(f0) and f0 > 0):
         raise SettleError(f"tone frequency {f0!r} is not a positive number")
