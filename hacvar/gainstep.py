@@ -118,7 +118,10 @@ def edges(t: np.ndarray, glo: np.ndarray, vddd: float):
 
 def transient_figures(folder: Path, vddd: float) -> dict:
     t, out, glo = read_tran(folder)
-    up, down = edges(t, glo, vddd)
+    try:
+        up, down = edges(t, glo, vddd)
+    except rf.ContractError as e:
+        raise rf.ContractError(f"{TRAN_FILE}: {e}") from None
     try:
         te, env = settle.envelope(t, out, rf.F_CENTER)
         first = te < down - EDGE_GUARD
