@@ -28,7 +28,7 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown CORNER '$(CORNER)': use one of $(CORNERS))
 endif
 
-.PHONY: all netlist size sparams noise esd-pulse power penalty ring core crossings benches table plots test clean
+.PHONY: all netlist size sparams noise esd-pulse power gainstep gainstep_ac penalty ring core crossings benches table plots test clean
 
 all: netlist size extract benches table
 
@@ -49,7 +49,7 @@ size: netlist
 	$(PYTHON) -m hacvar.size
 
 # every macro bench simulates lna_core from its extraction, so each builds it first
-sparams noise power: netlist extract
+sparams noise power gainstep gainstep_ac: netlist extract
 	$(SIM) $@ --corner $(CORNER) --samples $(SAMPLES)
 
 esd-pulse: netlist extract
@@ -71,7 +71,7 @@ crossings: netlist extract
 	$(PYTHON) -m hacvar.crossings --extracted build/extracted/lna_core_project.spice --ground
 
 benches: netlist extract
-	@for b in sparams noise power esd_ns esd_ps ring esd_penalty; do \
+	@for b in sparams noise power gainstep esd_ns esd_ps ring esd_penalty; do \
 	  $(SIM) $$b --corner tt --samples 0 || exit 1; done
 
 # one header, then each bench's rows (each signoff sim writes its own table.md)

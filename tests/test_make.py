@@ -16,6 +16,7 @@ FIRST_COMMANDS = {
     "make": ["xschem", "hacvar.size", "magic", "layout/extracted.py", "signoff extract"],
     "make sparams CORNER=slow": ["xschem", "magic", "layout/extracted.py", "signoff extract"],
     "make noise CORNER=fast": ["xschem", "magic", "layout/extracted.py", "signoff extract"],
+    "make gainstep CORNER=cold": ["xschem", "magic", "layout/extracted.py", "signoff extract"],
     "make esd-pulse": ["xschem", "magic", "layout/extracted.py", "signoff extract"],
     "make model-check CORNER=slow": ["xschem", "magic", "layout/extracted.py", "signoff extract", "openvaf"],
 }
@@ -58,7 +59,8 @@ def test_builds_before_it_simulates(clone, command):
 def test_catches_a_missing_step(clone):
     """The same check on a Makefile whose sparams target lost its extraction: it must fail."""
     makefile = (clone / "Makefile").read_text()
-    broken = makefile.replace("sparams noise power: netlist extract", "sparams noise power: netlist")
+    broken = makefile.replace("sparams noise power gainstep gainstep_ac: netlist extract",
+                              "sparams noise power gainstep gainstep_ac: netlist")
     assert broken != makefile, "the sparams rule is no longer written as the test expects"
     (clone / "Makefile.broken").write_text(broken)
     lines = dry_run(clone, "make -f Makefile.broken sparams CORNER=slow")
