@@ -1,6 +1,5 @@
-* The gain step's circuit and its two small-signal states, shared by gainstep.sp and gainstep_ac.sp.
-* The deck that includes this defines the port sources vp1 (port 1, with acmag 1) and vp2 (port 2)
-* and the state source vsel (0 for the high gain, 1 for the low gain).
+* The gain step's circuit and both states' small-signal runs, shared by gainstep and gainstep_ac.
+* The including deck defines the port sources vp1 and vp2 and the state source vsel (1 selects the low gain).
 .include ../spice/hacvar.spice
 * VDD through the level above's supply line, with no decoupling outside the macro
 .include ../spice/supply.spice
@@ -8,18 +7,17 @@ Vdd src 0 dc {vdd}
 xsupply src vdd supply_line
 Iref 0 iref dc {iref_bias}
 
-* ports
+* ports, noiseless: the post step counts the source at 290 K
 rp1 ep1 rfin 50 noisy=0
 rp2 ep2 rfout 50 noisy=0
 
-* GLO from a core-logic driver at {vddd} through 1 kohm. The driver follows vsel, so the control
-* blocks switch the state by altering a plain number, which they can, where {vddd} is a parameter.
+* GLO from a core-logic driver at {vddd} through 1 kohm. The driver is a VCVS of gain {vddd} on vsel,
+* because a control block can alter a source's value but cannot read a parameter.
 eglo eglo 0 sel 0 {vddd}
 Rglo eglo glo 1k
 xdut rfin rfout vdd 0 iref glo hacvar
 
-* The nodesets hold the high gain's switch (BS at VSS). The low gain's operating point starts
-* from them too and converges once they are released.
+* The nodesets hold the high gain's switch (BS at VSS), and the low gain's operating point starts from them as well.
 .include ../spice/nodesets.spice
 .include ../spice/oppoint.spice
 
