@@ -69,31 +69,8 @@ def read_op(folder: Path) -> dict:
 
 def read_tran(folder: Path):
     """(time, v(rfout), v(eglo)) from gs_tran.txt."""
-    path = Path(folder) / TRAN_FILE
-    lines = rf._read_lines(path)
-    head = [h.lower() for h in lines[0].split()]
-    if head != list(TRAN_HEADER):
-        raise rf.ContractError(f"{TRAN_FILE}: header {lines[0].split()} is not {list(TRAN_HEADER)}")
-    if len(lines) < 3:
-        raise rf.ContractError(f"{TRAN_FILE}: too few data rows")
-    data = np.empty((len(lines) - 1, len(TRAN_HEADER)))
-    for i, ln in enumerate(lines[1:], start=2):
-        words = ln.split()
-        if len(words) != len(TRAN_HEADER):
-            raise rf.ContractError(
-                f"{TRAN_FILE}: line {i} has {len(words)} columns, not {len(TRAN_HEADER)} (truncated?)")
-        data[i - 2] = [rf._number(w, f"{TRAN_FILE}: line {i}") for w in words]
-    t = data[:, 0]
-    step = np.diff(t)
-    if t[0] != 0.0:
-        raise rf.ContractError(f"{TRAN_FILE}: time starts at {t[0]:g} s, not 0")
-    if np.any(step <= 0):
-        raise rf.ContractError(f"{TRAN_FILE}: time does not rise strictly")
-    if step.max() > MAX_STEP * (1 + 1e-6):
-        k = int(step.argmax())
-        raise rf.ContractError(
-            f"{TRAN_FILE}: a step of {step.max() * 1e12:.4g} ps at {t[k] * 1e9:.4g} ns exceeds {MAX_STEP * 1e12:g} ps")
-    return t, data[:, 1], data[:, 2]
+    data = rf.read_record(Path(folder) / TRAN_FILE, TRAN_HEADER, MAX_STEP)
+    return data[:, 0], data[:, 1], data[:, 2]
 
 
 def edges(t: np.ndarray, glo: np.ndarray, vddd: float):

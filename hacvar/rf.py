@@ -106,6 +106,36 @@ def read_wrdata(path: Path, vectors: tuple[str, ...], complex_: bool):
     return freq, out
 
 
+def read_record(path: Path, header: tuple[str, ...], max_step: float) -> np.ndarray:
+    """A transient's wrdata file as rows under header, time first: from 0, rising, steps at most max_step."""
+    path = Path(path)
+    lines = _read_lines(path)
+    head = [h.lower() for h in lines[0].split()]
+    if head != list(header):
+        raise ContractError(f"{path.name}: header {lines[0].split()} is not {list(header)}")
+    if len(lines) < 3:
+        raise ContractError(f"{path.name}: too few data rows")
+    data = np.empty((len(lines) - 1, len(header)))
+    for i, ln in enumerate(lines[1:], start=2):
+        words = ln.split()
+        if len(words) != len(header):
+            raise ContractError(
+                f"{path.name}: line {i} has {len(words)} columns, not {len(header)} (truncated?)")
+        data[i - 2] = [_number(w, f"{path.name}: line {i}") for w in words]
+    t = data[:, 0]
+    if t[0] != 0.0:
+        raise ContractError(f"{path.name}: time starts at {t[0]:g} s, not 0")
+    step = np.diff(t)
+    if np.any(step <= 0):
+        raise ContractError(f"{path.name}: time does not rise strictly")
+    if step.max() > max_step * (1 + 1e-6):
+        k = int(step.argmax())
+        raise ContractError(
+            f"{path.name}: a step of {step.max() * 1e12:.4g} ps at {t[k] * 1e9:.4g} ns exceeds "
+            f"{max_step * 1e12:g} ps")
+    return data
+
+
 def check_log(path: Path) -> None:
     """Fail when run.log is missing or shows a transient-op fallback or an error."""
     path = Path(path)

@@ -34,36 +34,7 @@ F_MIN = 5e9  # Hz, the lowest frequency that counts as a ring
 
 def read_ring(path: Path) -> np.ndarray:
     """The record as an array of rows (time, v(x), v(b2), i(vkx), i(vkb))."""
-    path = Path(path)
-    if not path.is_file():
-        raise rf.ContractError(f"{path.name}: missing")
-    lines = [ln for ln in path.read_text(errors="replace").splitlines() if ln.strip()]
-    if not lines:
-        raise rf.ContractError(f"{path.name}: empty")
-    head = [h.lower() for h in lines[0].split()]
-    if head != list(HEADER):
-        raise rf.ContractError(f"{path.name}: header {lines[0].split()} is not {list(HEADER)}")
-    if len(lines) < 3:
-        raise rf.ContractError(f"{path.name}: too few data rows")
-    data = np.empty((len(lines) - 1, len(HEADER)))
-    for i, ln in enumerate(lines[1:], start=2):
-        words = ln.split()
-        if len(words) != len(HEADER):
-            raise rf.ContractError(
-                f"{path.name}: line {i} has {len(words)} columns, not {len(HEADER)} (truncated?)")
-        data[i - 2] = [rf._number(w, f"{path.name}: line {i}") for w in words]
-    t = data[:, 0]
-    if t[0] != 0.0:
-        raise rf.ContractError(f"{path.name}: time starts at {t[0]:g} s, not 0")
-    step = np.diff(t)
-    if np.any(step <= 0):
-        raise rf.ContractError(f"{path.name}: time does not rise strictly")
-    if step.max() > MAX_STEP * (1 + 1e-6):
-        k = int(step.argmax())
-        raise rf.ContractError(
-            f"{path.name}: a step of {step.max() * 1e12:.4g} ps at {t[k] * 1e9:.4g} ns exceeds "
-            f"{MAX_STEP * 1e12:g} ps")
-    return data
+    return rf.read_record(path, HEADER, MAX_STEP)
 
 
 def kick_time(t: np.ndarray, i: np.ndarray, name: str) -> float:

@@ -18,8 +18,8 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from hacvar import gainstep, rf  # noqa: E402
+from test_rf import run_deck  # noqa: E402
 
-NGSPICE_TIMEOUT = 60  # s, one deck
 POST_TIMEOUT = 60  # s, one post step
 K_BOLTZMANN = 1.380649e-23
 T_CIRCUIT = 300.15  # K, ngspice's default 27 C for the case's resistors
@@ -43,26 +43,6 @@ VDD, R_DD, IREF, VDDD = 1.5, 150.0, 0.833333e-3, 1.2
 def _tools():
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice not found on PATH")
-
-
-def run_deck(case: str, folder: Path) -> Path:
-    """Run tests/cases/<case>.cir in folder (both streams into run.log); return folder."""
-    deck = CASES / f"{case}.cir"
-    folder.mkdir(parents=True, exist_ok=True)
-    for path in (deck, CASES / "gainstep_ideal.lib"):
-        shutil.copy(path, folder / path.name)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    env = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
-    env.pop("SPICE_USERINIT_DIR", None)
-    with open(folder / rf.RUN_LOG, "w") as log:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                                  stdout=log, stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT)
-        except subprocess.TimeoutExpired:
-            pytest.fail(f"ngspice took over {NGSPICE_TIMEOUT} s on {deck.name}")
-    if done.returncode != 0:
-        pytest.fail(f"ngspice failed on {deck.name} (exit {done.returncode})")
-    return folder
 
 
 def run_post(folder: Path, *args: str, **extra) -> subprocess.CompletedProcess:
