@@ -2,11 +2,14 @@
 
 At the corner that signoff gives, the transistors ($SIGNOFF_NETLIST: the extracted core and the clamp's
 schematic, under the product's levels above) run an AC bench over 19 to 29 GHz with the input noise at
-24 GHz, and a two-tone transient at two powers. The full Y matrix (from the whole S matrix) is vector-fitted
-together with Q1's transfers, which carry the cubic (a third AC run drives a current beside Q1's collector
-current); the noise current is sized from NF, and k3 from the intercept. The compiled model then runs in the
-same AC and two-tone benches; s21_diff_db is the model's simulated S21 at 24 GHz minus the transistors', and
-iip3_dbm the model's simulated intercept. Any failed simulation, fit or check exits non-zero.
+24 GHz in each gain state, and a two-tone transient at two powers in the high gain. In each state the full
+Y matrix (from the whole S matrix) is vector-fitted together with Q1's transfers, which carry the cubic (a
+third AC run drives a current beside Q1's collector current); the noise current is sized from NF, and k3
+from the intercept. The compiled model then runs in the same AC benches in both states and in the two-tone
+bench; s21_diff_db and s21_diff_low_db are the model's simulated S21 at 24 GHz minus the transistors', and
+iip3_dbm the model's simulated intercept. Last, GLO steps up and down under a tone on the transistors, and
+each edge's lag is fitted so that the model settles as they do. Any failed simulation, fit or check exits
+non-zero.
 """
 
 import json
@@ -17,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import rf, spice, twotone, vfit
+from . import rf, settle, spice, twotone, vfit
 from .evaluate import IND_Q15, SUPPLY
 from .penalty import level_above, product_top
 
@@ -35,16 +38,27 @@ FIT_TOLERANCE = 0.01  # worst error of an entry over the band, against that entr
 # networks to settle (the bias holds: the operating point is solved first)
 F1, F2 = 23.8e9, 24.2e9
 T_SETTLE, T_STOP, T_STEP = 1e-9, 6e-9, 0.5e-12
-# per tone, available: IM3 some 50 dB down at -25 dBm, and -30 dBm checks that it falls 3 dB for each dB
-PIN_DBM, PIN_CHECK_DBM = -25.0, -30.0
+# Per tone, available: IM3 some 65 dB down at -40 dBm, and -45 dBm checks that it falls 3 dB for each dB.
+# The sizes with the gain step (LE 5 pH) were no longer third-order at -25 and -30 dBm (notes).
+PIN_DBM, PIN_CHECK_DBM = -40.0, -45.0
 SLOPE_TOLERANCE_DB = 1.0  # the intercepts read at the two powers may differ by this much
 # the model's simulated intercept is trimmed to the transistors' within this, in at most this many two-tone runs
 IIP3_MATCH_DB, MODEL_TONE_RUNS = 0.1, 4
 # with ngspice's default reltol of 1e-3 the -30 dBm products read up to 10 dB off; 1e-5 agrees with 1e-6
 TRAN_OPTIONS = ".option reltol=1e-5"
+# GLO's step: a -40 dBm tone and GLO from vddd through 1 kohm with 100 ps edges, as the gainstep bench applies them
+STEP_DBM, GLO_EDGE = -40.0, 100e-12
+# 25 ns after each edge, so that a settling up to 20 ns still leaves the final fifth for the final value; 1.5 ps
+# steps read the settle times of 1 ps steps within 3 ps (slow, the schematic)
+STEP_TIMES = dict(up=1e-9, down=26e-9, stop=51e-9, step=1.5e-12)
+# Each edge's lag: a first-order lag brings a 12 dB step within 0.5 dB in 3.9 tau when the gain falls (GLO up)
+# and 2.6 tau when it rises (the design review, G2); these only start the fit
+LAG_PERIODS = dict(up=3.9, down=2.6)
+LAG_RUNS, LAG_MATCH, LAG_FLOOR = 4, 0.05e-9, 1e-12
+BLEND_STEPS = 21  # values of g, from 0 to 1, at which the blended two-port's stability is checked
 NODESETS = (ROOT / "spice" / "nodesets.spice").read_text()
-TRANSISTORS_DUT = "Vglo eglo 0 dc 0\nRglo eglo glo 1k\nxdut rfin rfout vdd 0 iref glo hacvar"
-MODEL_DUT = "ndut rfin rfout vdd 0 iref hacvar_fit"
+TRANSISTORS_DUT = "xdut rfin rfout vdd 0 iref glo hacvar"
+MODEL_DUT = "ndut rfin rfout vdd 0 iref glo hacvar_fit"
 MODEL_NAME = "hacvar_fit"
 # Q1 in the transistors' netlist, as the levels above name its nodes: its base-emitter voltage, and a
 # current source beside its collector current for the third AC run
@@ -58,8 +72,13 @@ class ModelError(RuntimeError):
 
 # the benches: one text for the transistors and for the model, which differ in the device under test
 
-def ac_deck(header, circuit, dut, vdd, iref, extra="", inner=False, band=FIT_BAND):
-    """Both ports driven in turn over the fit band, and the input-referred noise at 24 GHz.
+def glo_source(glo):
+    """GLO held at glo volts through 1 kohm, as a core-logic driver would hold it (0: the high gain)."""
+    return f"Vglo eglo 0 dc {glo:.6g}\nRglo eglo glo 1k"
+
+
+def ac_deck(header, circuit, dut, vdd, iref, extra="", inner=False, band=FIT_BAND, glo=0.0):
+    """Both ports driven in turn over the fit band, and the input-referred noise at 24 GHz, with GLO at glo.
 
     With inner, the port-driven runs also write Q1's base-emitter voltage, and a third run drives a current
     beside Q1's collector current with both ports on 50 ohm.
@@ -81,6 +100,7 @@ vp1 ep1 0 dc 0 ac 1
 rp1 ep1 rfin 50 noisy=0
 vp2 ep2 0 dc 0 ac 0
 rp2 ep2 rfout 50 noisy=0
+{glo_source(glo)}
 {dut}
 {Q1_SOURCE if inner else ""}
 {extra}
@@ -108,7 +128,8 @@ print inoise_spectrum
 
 
 def tone_deck(header, circuit, dut, vdd, iref, pin_dbm, extra="", tones=(F1, F2), t_stop=T_STOP, t_step=T_STEP):
-    """Tones of pin_dbm each (available) at the frequencies tones, in series in one 50 ohm source, into a 50 ohm load."""
+    """Tones of pin_dbm each (available) at the frequencies tones, in series in one 50 ohm source, into a 50 ohm
+    load, in the high gain."""
     emf = twotone.emf_for(pin_dbm)
     nodes = ["ep1"] + [f"em{k}" for k in range(1, len(tones))] + ["0"]
     sources = "\n".join(f"vt{k + 1} {nodes[k]} {nodes[k + 1]} dc 0 sin(0 {emf:.9g} {f:.9g})" for k, f in enumerate(tones))
@@ -121,6 +142,7 @@ Iref 0 iref dc {iref:.6g}
 {sources}
 rp1 ep1 rfin 50
 rp2 rfout 0 50
+{glo_source(0.0)}
 {dut}
 {extra}
 {TRAN_OPTIONS}
@@ -129,6 +151,34 @@ set wr_singlescale
 set wr_vecnames
 tran {t_step:.6g} {t_stop:.6g} 0 {t_step:.6g}
 wrdata tones.txt v(rfin) v(rfout)
+.endc
+"""
+
+
+def step_deck(header, circuit, dut, vdd, iref, vddd, extra="", times=None):
+    """A tone of STEP_DBM (available) at 24 GHz from 50 ohm into a 50 ohm load, while GLO steps from 0 to vddd
+    and back through 1 kohm with GLO_EDGE edges, their midpoints at the times' up and down."""
+    up, down, stop, step = (times or STEP_TIMES).values()
+    emf = twotone.emf_for(STEP_DBM)
+    start = up - GLO_EDGE / 2
+    return f"""* hacvar: GLO up at {up:.6g} s and down at {down:.6g} s under a {STEP_DBM:g} dBm tone at {F0:.6g} Hz
+{header}
+{circuit}
+{SUPPLY.read_text()}Vdd src 0 dc {vdd}
+xsupply src vdd supply_line
+Iref 0 iref dc {iref:.6g}
+vt1 ep1 0 dc 0 sin(0 {emf:.9g} {F0:.9g})
+rp1 ep1 rfin 50
+rp2 rfout 0 50
+Vglo eglo 0 dc 0 pulse(0 {vddd:.6g} {start:.6g} {GLO_EDGE:.6g} {GLO_EDGE:.6g} {down - up - GLO_EDGE:.6g} 1)
+Rglo eglo glo 1k
+{dut}
+{extra}
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step:.6g} {stop:.6g} 0 {step:.6g}
+wrdata step.txt v(rfout) v(glo)
 .endc
 """
 
@@ -150,9 +200,10 @@ def transistors_circuit(netlist):
 
 # running and reading
 
-def run_ac(folder, header, circuit, dut, vdd, iref, extra="", inner=False, band=FIT_BAND):
-    """{f, S, nf_db, idd_a, viref_v} of one AC bench run over band; with inner, Q1's transfers too (inner_transfers)."""
-    log = spice.run(ac_deck(header, circuit, dut, vdd, iref, extra, inner, band), folder, "ac")
+def run_ac(folder, header, circuit, dut, vdd, iref, extra="", inner=False, band=FIT_BAND, glo=0.0):
+    """{f, S, nf_db, idd_a, viref_v} of one AC bench run over band with GLO at glo; with inner, Q1's transfers
+    too (inner_transfers)."""
+    log = spice.run(ac_deck(header, circuit, dut, vdd, iref, extra, inner, band, glo), folder, "ac")
     values = spice.printed(log)
     for name in ("inoise_spectrum", "idd_a", "viref_v"):
         if name not in values or not math.isfinite(values[name]):
@@ -207,6 +258,39 @@ def s21_db(f, S):
     return float(rf.db20(rf.value_at(f, S[:, 1, 0], F0)))
 
 
+def edge_settles(t, v, times=None):
+    """settle.settle_time of the output tone after GLO's rise (up) and after its fall (down), in seconds."""
+    up, down = (times or STEP_TIMES)["up"], (times or STEP_TIMES)["down"]
+    centres, env = settle.envelope(t, v, F0)
+    # the envelope's window spans two periods, so the rise's record ends that much before the fall
+    before = centres < down - 2 / F0
+    after = centres >= down
+    return dict(up=settle.settle_time(centres[before], env[before], up),
+                down=settle.settle_time(centres[after], env[after], down))
+
+
+def run_step(folder, header, circuit, dut, vdd, iref, vddd, extra=""):
+    """The settle times of one GLO step transient (edge_settles)."""
+    spice.run(step_deck(header, circuit, dut, vdd, iref, vddd, extra), folder, "step")
+    t, (v, _) = twotone.read_tran(Path(folder) / "step.txt")
+    return edge_settles(t, v)
+
+
+def fit_lag(measure, targets, runs=LAG_RUNS, match=LAG_MATCH):
+    """Each edge's time constant ({up, down}, s) such that measure(taus, run) gives the targets' settle times.
+
+    The first guess is G2's first-order lag; then each tau is scaled by the ratio of the times, since a lag's
+    settling grows in proportion to its tau. Returns the last taus and what they gave, matched or not: the
+    row on settle_diff_ns judges them.
+    """
+    taus = {edge: targets[edge] / LAG_PERIODS[edge] for edge in ("up", "down")}
+    for run in range(runs):
+        got = measure(taus, run)
+        if all(abs(got[edge] - targets[edge]) <= match for edge in taus) or run == runs - 1:
+            return taus, got, run + 1
+        taus = {edge: taus[edge] * targets[edge] / max(got[edge], LAG_FLOOR) for edge in taus}
+
+
 # the fit
 
 def parameters(f, S, nf_db, idd_a, viref_v, iref, inner=None):
@@ -253,6 +337,33 @@ def card_transfer(params, entry, f):
     return complex(vfit.evaluate_entries([f], poles, np.array([row]), params["f0"])[0, 0])
 
 
+def low_gain(params):
+    """The low gain's set as the card names it: every fitted value but the shared f0 and k3, prefixed lo_."""
+    return {f"lo_{key}": value for key, value in params.items() if key not in ("f0", "k3")}
+
+
+def card_two_port(params, prefix=""):
+    """The poles and the Y matrix's rows [a1, b1, ..., d, e] of one state of a model card."""
+    pairs = range(1, 1 + sum(1 for key in params if key.startswith(f"{prefix}p") and key.endswith("_re")))
+    poles = [complex(params[f"{prefix}p{k}_re"], params[f"{prefix}p{k}_im"]) for k in pairs]
+    coef = np.array([[params[f"{prefix}{entry}_{part}{k}"] for k in pairs for part in "ab"]
+                     + [params[f"{prefix}{entry}_d"], params[f"{prefix}{entry}_e"]] for entry in ("y11", "y12", "y21", "y22")])
+    return poles, coef
+
+
+def check_blend(params, steps=BLEND_STEPS):
+    """Fail when the two states blended, (1 - g) Y_hi + g Y_lo on 50 ohm, have a natural frequency in the right
+    half-plane at some g from 0 to 1: GLO's edges pass through every g."""
+    high, low = card_two_port(params), card_two_port(params, "lo_")
+    n, m = 2 * len(high[0]), 2 * len(low[0])
+    for g in np.linspace(0, 1, steps):
+        coef = np.column_stack([(1 - g) * high[1][:, :n], g * low[1][:, :m], (1 - g) * high[1][:, n:] + g * low[1][:, m:]])
+        natural = vfit.terminated_poles(high[0] + low[0], coef)
+        if np.any(natural.real >= 0):
+            raise ModelError(f"the states blended at g = {g:.2f} have a natural frequency at "
+                             f"{natural[natural.real >= 0][0]:.4g} on 50 ohm (unstable)")
+
+
 def cubic_for_q1(params, tones, pin_dbm=PIN_DBM):
     """A size for k3 (A/V^3) from the transistors' two-tone run: the cubic of x that gives their intercept, times
     Q1's transconductance as the fit sees it (Y21 / (T2 H1))."""
@@ -295,19 +406,28 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
     vdd = float(os.environ["SIGNOFF_VDD"])
+    vddd = float(os.environ["SIGNOFF_VDDD"])
     iref = level_above()["iref"]
     check_osdi()
     level = level_of(netlist)
     transistors = transistors_circuit(netlist)
 
+    # the transistors in both gain states
     ac = run_ac(folder / "transistors_ac", header, transistors, TRANSISTORS_DUT, vdd, iref, NODESETS, inner=True)
+    ac_low = run_ac(folder / "transistors_ac_low", header, transistors, TRANSISTORS_DUT, vdd, iref, NODESETS, inner=True,
+                    glo=vddd)
     tones = run_tones(folder / "transistors_tones", header, transistors, TRANSISTORS_DUT, vdd, iref, PIN_DBM, NODESETS)
     check = run_tones(folder / "transistors_tones_check", header, transistors, TRANSISTORS_DUT, vdd, iref, PIN_CHECK_DBM, NODESETS)
     if abs(check["iip3_dbm"] - tones["iip3_dbm"]) > SLOPE_TOLERANCE_DB:
         raise ModelError(f"the transistors' intercept reads {tones['iip3_dbm']:.2f} dBm at {PIN_DBM:g} dBm and "
                          f"{check['iip3_dbm']:.2f} dBm at {PIN_CHECK_DBM:g} dBm: the products are not third-order")
+    settles = run_step(folder / "transistors_step", header, transistors, TRANSISTORS_DUT, vdd, iref, vddd, NODESETS)
 
     params, fit_miss = parameters(ac["f"], ac["S"], ac["nf_db"], ac["idd_a"], ac["viref_v"], iref, ac["inner"])
+    low, fit_miss_low = parameters(ac_low["f"], ac_low["S"], ac_low["nf_db"], ac_low["idd_a"], ac_low["viref_v"], iref,
+                                   ac_low["inner"])
+    params.update(low_gain(low))
+    check_blend(params)
 
     params["k3"] = cubic_for_q1(params, tones)
 
@@ -329,28 +449,58 @@ def main():
         raise ModelError(f"after {MODEL_TONE_RUNS} two-tone runs the model's intercept is {mt['iip3_dbm']:.2f} dBm "
                          f"against the transistors' {tones['iip3_dbm']:.2f} dBm")
     ma = run_ac(folder / "model_ac", header, card, MODEL_DUT, vdd, iref, model)
+    ma_low = run_ac(folder / "model_ac_low", header, card, MODEL_DUT, vdd, iref, model, glo=vddd)
+
+    # each edge's lag, so that the model's settle times are the transistors'
+    def measure(taus, run):
+        params.update(tau_rise=taus["up"], tau_fall=taus["down"])
+        return run_step(folder / f"model_step_{run + 1}", header, model_card(params), MODEL_DUT, vdd, iref, vddd, model)
+
+    _, model_settles, lag_runs = fit_lag(measure, settles)
+    card = model_card(params)
+    misses = {edge: model_settles[edge] - settles[edge] for edge in settles}
+    settle_diff = max(misses.values(), key=abs)
+
     (folder / "hacvar_fit.lib").write_text(f"* hacvar's model card at corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
                                             f"written by the model bench (python3 -m hacvar.model)\n" + card)
-    (folder / "model.json").write_text(json.dumps(dict(parameters=params, level=level, fit_miss=fit_miss,
-                                                       transistors=dict(nf_db=ac["nf_db"], s21_db=s21_db(ac["f"], ac["S"]),
-                                                                        iip3=tones, iip3_check=check),
-                                                       model=dict(nf_db=ma["nf_db"], s21_db=s21_db(ma["f"], ma["S"]), iip3=mt)),
-                                                  indent=1, default=lambda x: [x.real, x.imag] if isinstance(x, complex) else float(x)))
+    record = dict(parameters=params, level=level, fit_miss=fit_miss, fit_miss_low=fit_miss_low, vddd=vddd,
+                  transistors=dict(nf_db=ac["nf_db"], s21_db=s21_db(ac["f"], ac["S"]), iip3=tones, iip3_check=check,
+                                   nf_low_db=ac_low["nf_db"], s21_low_db=s21_db(ac_low["f"], ac_low["S"]), settle_s=settles),
+                  model=dict(nf_db=ma["nf_db"], s21_db=s21_db(ma["f"], ma["S"]), iip3=mt,
+                             nf_low_db=ma_low["nf_db"], s21_low_db=s21_db(ma_low["f"], ma_low["S"]),
+                             settle_s=model_settles, lag_runs=lag_runs))
+    (folder / "model.json").write_text(json.dumps(record, indent=1,
+                                                  default=lambda x: [x.real, x.imag] if isinstance(x, complex) else float(x)))
 
     s21_tr, s21_model = s21_db(ac["f"], ac["S"]), s21_db(ma["f"], ma["S"])
-    s_band_miss = float(np.max(np.abs(ma["S"] - ac["S"])))
-    print(f"model: transistors on lna_core {level} with the clamp's schematic; the model's S21, NF and IIP3 "
-          f"are simulated on {OSDI.relative_to(ROOT)} with the parameters below")
+    s21_tr_low, s21_model_low = s21_db(ac_low["f"], ac_low["S"]), s21_db(ma_low["f"], ma_low["S"])
+    print(f"model: transistors on lna_core {level} with the clamp's schematic; the model's S21, NF, IIP3 and settle "
+          f"times are simulated on {OSDI.relative_to(ROOT)} with the parameters below; GLO high is {vddd:g} V")
     print(f"s21_transistors_db = {s21_tr:.4f}")
     print(f"s21_model_db = {s21_model:.4f}")
     print(f"s21_diff_db = {s21_model - s21_tr:.4f}")
-    print(f"s_band_miss = {s_band_miss:.5f}")
+    print(f"s_band_miss = {float(np.max(np.abs(ma['S'] - ac['S']))):.5f}")
+    print(f"s21_transistors_low_db = {s21_tr_low:.4f}")
+    print(f"s21_model_low_db = {s21_model_low:.4f}")
+    print(f"s21_diff_low_db = {s21_model_low - s21_tr_low:.4f}")
+    print(f"s_band_miss_low = {float(np.max(np.abs(ma_low['S'] - ac_low['S']))):.5f}")
+    print(f"step_transistors_db = {s21_tr - s21_tr_low:.4f}")
+    print(f"step_model_db = {s21_model - s21_model_low:.4f}")
     print(f"nf_transistors_db = {ac['nf_db']:.4f}")
     print(f"nf_model_db = {ma['nf_db']:.4f}")
+    print(f"nf_transistors_low_db = {ac_low['nf_db']:.4f}")
+    print(f"nf_model_low_db = {ma_low['nf_db']:.4f}")
     print(f"iip3_transistors_dbm = {tones['iip3_dbm']:.3f}")
     print(f"iip3_transistors_check_dbm = {check['iip3_dbm']:.3f}")
     print(f"iip3_dbm = {mt['iip3_dbm']:.3f}")
+    print(f"settle_up_ns = {settles['up'] * 1e9:.3f}")
+    print(f"settle_down_ns = {settles['down'] * 1e9:.3f}")
+    print(f"settle_model_up_ns = {model_settles['up'] * 1e9:.3f}")
+    print(f"settle_model_down_ns = {model_settles['down'] * 1e9:.3f}")
+    print(f"settle_diff_ns = {settle_diff * 1e9:.3f}")
+    print(f"lag_runs = {lag_runs}")
     print(f"fit_miss = {fit_miss:.5f}")
+    print(f"fit_miss_low = {fit_miss_low:.5f}")
     for key, value in params.items():
         print(f"par_{key} = {value:.9g}")
     return 0
@@ -359,6 +509,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ModelError, vfit.FitError, twotone.MeasureError, rf.ContractError, spice.SimulationError, KeyError, OSError) as error:
+    except (ModelError, vfit.FitError, twotone.MeasureError, settle.SettleError, rf.ContractError, spice.SimulationError,
+            KeyError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

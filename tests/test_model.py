@@ -225,10 +225,10 @@ def osdi(tmp_path_factory):
 def test_compiled_memoryless_cubic_reads_its_intercept(osdi, tmp_path):
     """The Verilog-A with Y21 a plain conductance, x = v1 and q = k3 x^3 at the output: the bench reads the intercept.
 
-    At the bench's -25 dBm, 30 dB under this intercept, the cubic's own share of the fundamental reads it 0.013 dB
-    low; 20 dB under, 0.13 dB.
+    At -25 dBm, 30 dB under this intercept, the cubic's own share of the fundamental reads it 0.013 dB low; 20 dB
+    under, 0.13 dB.
     """
-    pin, known, y21 = model.PIN_DBM, 5.0, -0.2
+    pin, known, y21 = -25.0, 5.0, -0.2
     a3 = twotone.cubic_for_intercept(twotone.emf_for(pin) / 2, pin, known)  # the input is matched: v1 = EMF / 2
     params = dict(y11_d=0.02, y21_d=y21, y22_d=0.02, h1_d=1.0, t2_d=1.0, k3=y21 * a3)
     got = model.run_tones(tmp_path, spice.header("tt"), model.model_card(params), model.MODEL_DUT, 1.5, 1e-3, pin,
