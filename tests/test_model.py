@@ -1,8 +1,10 @@
-"""The model bench's measurements: two-tone intercept, worst side, the Y fit, and the agreement row's power to fail."""
+"""The model bench's measurements: two-tone intercept, worst side, the Y fit, the gain states and GLO's lag, and the
+agreement rows' power to fail."""
 
 import math
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -266,3 +268,105 @@ def test_gm_30_percent_high_fails_the_row(osdi, tmp_path, transistors_tt):
         params[key] *= 1.3
     diff, _ = model_s21_diff(osdi, tmp_path, transistors_tt, params)
     assert diff > 1.0
+
+
+# the gain step: both states, and the lag of each edge
+
+TT_VDDD = next(c["params"]["vddd"] for c in tomllib.loads((ROOT / "signoff" / "hacvar.limits.toml").read_text())["corner"]
+               if c["name"] == "tt")
+
+
+@pytest.fixture(scope="module")
+def low_tt(tmp_path_factory, transistors_tt):
+    """The schematic's AC bench at tt with GLO high, and the card of both states fitted to the two benches."""
+    header, iref, _, params = transistors_tt
+    netlist = read_cell(SCHEMATICS["lna_core"], "lna_core") + read_cell(SCHEMATICS["esd_clamp"], "esd_clamp")
+    folder = tmp_path_factory.mktemp("transistors_low")
+    ac = model.run_ac(folder, header, model.transistors_circuit(netlist), model.TRANSISTORS_DUT, 1.5, iref, model.NODESETS,
+                      glo=TT_VDDD)
+    low, _ = model.parameters(ac["f"], ac["S"], ac["nf_db"], ac["idd_a"], ac["viref_v"], iref)
+    return ac, low, {**params, **model.low_gain(low)}
+
+
+def model_s21(osdi, folder, transistors, params, glo):
+    header, iref = transistors[:2]
+    got = model.run_ac(folder, header, model.model_card(params), model.MODEL_DUT, 1.5, iref, model.osdi_control(osdi), glo=glo)
+    return model.s21_db(got["f"], got["S"])
+
+
+def test_glo_changes_the_model_s21_by_the_fitted_step(osdi, tmp_path, transistors_tt, low_tt):
+    ac, ac_low, both = transistors_tt[2], low_tt[0], low_tt[2]
+    step = model.s21_db(ac["f"], ac["S"]) - model.s21_db(ac_low["f"], ac_low["S"])
+    assert step > 6.0
+    high = model_s21(osdi, tmp_path / "high", transistors_tt, both, 0.0)
+    low = model_s21(osdi, tmp_path / "low", transistors_tt, both, TT_VDDD)
+    assert abs(high - model.s21_db(ac["f"], ac["S"])) < 0.05
+    assert abs((high - low) - step) < 0.05
+
+
+@pytest.mark.parametrize("fitted", ["high", "low"])
+def test_model_fitted_in_one_state_fails_the_other_states_row(osdi, tmp_path, transistors_tt, low_tt, fitted):
+    """A card whose two sets are both one state's fit, judged in the other state: outside the row's 1 dB."""
+    one = transistors_tt[3] if fitted == "high" else low_tt[1]
+    card = {**one, **model.low_gain(one)}
+    judged, glo = (low_tt[0], TT_VDDD) if fitted == "high" else (transistors_tt[2], 0.0)
+    diff = model_s21(osdi, tmp_path, transistors_tt, card, glo) - model.s21_db(judged["f"], judged["S"])
+    assert abs(diff) > 1.0
+
+
+def lag_record(taus, high=0.02, low=0.005, times=model.STEP_TIMES, delay=0.0):
+    """A 24 GHz tone whose amplitude follows a first-order lag of each edge's tau, delay after each of GLO's edges."""
+    t = np.arange(0.0, times["stop"], times["step"])
+    up, down = times["up"] + delay, times["down"] + delay
+    fall = low + (high - low) * np.exp(-np.clip(t - up, 0, None) / taus["up"])
+    at_down = low + (high - low) * np.exp(-(down - up) / taus["up"])
+    rise = high + (at_down - high) * np.exp(-np.clip(t - down, 0, None) / taus["down"])
+    amplitude = np.where(t < up, high, np.where(t < down, fall, rise))
+    return t, amplitude * np.sin(2 * np.pi * model.F0 * t + 0.3)
+
+
+def lag_settle(before, after, tau, tol_db=0.5):
+    """A first-order lag's settle time from amplitude before to after, within tol_db."""
+    if after < before:
+        return tau * math.log((before / after - 1) / (10 ** (tol_db / 20) - 1))
+    return tau * math.log((1 - before / after) / (1 - 10 ** (-tol_db / 20)))
+
+
+def test_lag_settle_is_not_its_tau():
+    """G2: for a 12 dB step a lag settles in about 3.9 tau when the gain falls and 2.6 tau when it rises."""
+    t, v = lag_record(dict(up=1e-9, down=1e-9))
+    got = model.edge_settles(t, v)
+    assert abs(got["up"] - lag_settle(1, 0.25, 1e-9)) < 0.05e-9
+    assert abs(got["down"] - lag_settle(0.25, 1, 1e-9)) < 0.05e-9
+    assert abs(got["up"] / 1e-9 - 3.9) < 0.1 and abs(got["down"] / 1e-9 - 2.6) < 0.1
+
+
+@pytest.mark.parametrize("delay", [0.0, 1.5e-9])
+def test_lag_fit_recovers_a_known_tau(delay):
+    """Settle times from a known lag, then the fit from its first guess: it finds each edge's tau again. With a
+    delay in the targets only (as the transistors' input stage gives), it still matches their settle times."""
+    known = dict(up=1.3e-9, down=2.1e-9)
+    targets = model.edge_settles(*lag_record(known, delay=delay))
+    runs = []
+
+    def measure(taus, run):
+        runs.append(run)
+        return model.edge_settles(*lag_record(taus))
+
+    taus, got, count = model.fit_lag(measure, targets)
+    assert count == len(runs) <= model.LAG_RUNS
+    assert all(abs(got[edge] - targets[edge]) <= model.LAG_MATCH for edge in known)
+    if delay == 0:
+        assert all(abs(taus[edge] / known[edge] - 1) < 0.02 for edge in known)
+
+
+def test_compiled_lag_settles_as_a_first_order_lag(osdi, tmp_path):
+    """The Verilog-A's two states differ only in Y21 (12 dB apart, ports matched): each edge settles in its own tau."""
+    taus = dict(up=1e-9, down=2e-9)
+    params = dict(y11_d=0.02, y22_d=0.02, y21_d=-0.2, lo_y11_d=0.02, lo_y22_d=0.02, lo_y21_d=-0.05,
+                  tau_rise=taus["up"], tau_fall=taus["down"])
+    got = model.run_step(tmp_path, spice.header("tt"), model.model_card(params), model.MODEL_DUT, 1.5, 1e-3, TT_VDDD,
+                         model.osdi_control(osdi))
+    # GLO's 100 ps edge and the smoothstep start the lag up to some 50 ps late
+    assert abs(got["up"] - lag_settle(1, 0.25, taus["up"])) < 0.1e-9
+    assert abs(got["down"] - lag_settle(0.25, 1, taus["down"])) < 0.1e-9
