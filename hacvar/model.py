@@ -38,9 +38,10 @@ FIT_TOLERANCE = 0.01  # worst error of an entry over the band, against that entr
 # networks to settle (the bias holds: the operating point is solved first)
 F1, F2 = 23.8e9, 24.2e9
 T_SETTLE, T_STOP, T_STEP = 1e-9, 6e-9, 0.5e-12
-# Per tone, available: IM3 some 65 dB down at -40 dBm, and -45 dBm checks that it falls 3 dB for each dB.
-# The sizes with the gain step (LE 5 pH) were no longer third-order at -25 and -30 dBm (notes).
-PIN_DBM, PIN_CHECK_DBM = -40.0, -45.0
+# Per tone, available: IM3 some 55 dB down at -30 dBm, and -35 dBm checks that it falls 3 dB for each dB. With the
+# gain step's sizes the products were 2.5 dB off third-order between -25 and -30 dBm at tt; under -35 dBm they
+# sink to where reltol moves them by 1 dB (notes).
+PIN_DBM, PIN_CHECK_DBM = -30.0, -35.0
 SLOPE_TOLERANCE_DB = 1.0  # the intercepts read at the two powers may differ by this much
 # the model's simulated intercept is trimmed to the transistors' within this, in at most this many two-tone runs
 IIP3_MATCH_DB, MODEL_TONE_RUNS = 0.1, 4

@@ -320,14 +320,39 @@ CORNER=slow`) does all of this at the corner it is given, on the same netlists a
 It fits the model, sets k3 from the transistors' intercept, then simulates the compiled model in
 the same AC and two-tone benches and prints the model's figures from those runs. `s21_diff_db` is
 the model's S21 at 24 GHz minus the transistors'. `iip3_dbm` is the model's input-referred
-third-order intercept: two tones 400 MHz apart about 24 GHz at -25 dBm each (available power from
+third-order intercept: two tones 400 MHz apart about 24 GHz at -30 dBm each (available power from
 a 50 ohm source), the fundamental's output power extrapolated at 1 dB per dB and the third-order
 product's at 3 dB per dB to where they meet, read on each side (2 f1 - f2 and 2 f2 - f1), worst
 side. Read this way a pure cubic 24 dB under its intercept reads it some 0.05 dB low. The bench
-also reads the transistors' intercept at -30 dBm and fails if the two readings differ by more than
+also reads the transistors' intercept at -35 dBm and fails if the two readings differ by more than
 1 dB, so the products it fits are third-order. `tests/test_model.py` checks the measurement on a
 memoryless cubic of known intercept, and that a model with its forward transconductance 30% high
 reads s21_diff_db of more than 1 dB.
+
+The model has both gain states. Every fitted value but f0 and k3 has a low-gain twin (`lo_...`),
+fitted from the same AC bench with GLO at `{vddd}`, and each state keeps its own pole states. The
+gain state g blends the two: the port currents are (1 - g) times the high gain's plus g times the
+low gain's, and so are the noise power, the supply current and IREF's conductance. k3 is shared,
+since Q1's bias does not move with the gain. g follows a smoothstep of V(GLO) from 0.1 to 0.98 V
+(the lowest vddd less 0.1 V) through a first-order lag, with its own time constant for each edge
+(tau_rise while GLO rises, tau_fall while it falls). GLO itself draws only a 1 Gohm leak. The bench
+checks that the blended two-port is stable on 50 ohm at every g from 0 to 1 in steps of 0.05, and
+prints s21_diff_low_db, the model's S21 minus the transistors' with GLO high, beside s21_diff_db.
+
+The lag's time constants are fitted, not taken from the transistors' settle time. A first-order
+lag brings a 12 dB step within 0.5 dB in about 3.9 tau when the gain falls and 2.6 tau when it
+rises. So the bench runs the gainstep bench's transient on the transistors (a -40 dBm tone at
+24 GHz, GLO up at 1 ns and down at 26 ns from `{vddd}` through 1 kohm with 100 ps edges) and
+reads settle_up_ns and settle_down_ns with `hacvar.settle`, from the midpoint of each GLO edge to
+where the output tone's envelope stays within 0.5 dB of its final value. The compiled model then
+runs the same transient. Each tau starts at the transistors' time over 3.9 or 2.6 and is scaled by
+the ratio of the two times until they agree within 0.05 ns, in at most four runs. settle_diff_ns is
+the worse edge's model-minus-transistors difference. Most of the transistors' settling is the delay
+of GLO's input stage. The lag has no delay, so the model's tone starts to move at once and reaches
+the band at the same time as the transistors'. `tests/test_model.py` checks that the compiled
+lag settles as a first-order lag of each edge's time constant, that the fit finds a known time
+constant again, that GLO moves the compiled model's S21 by the fitted step, and that a card with
+one state's fit in both sets misses the other state's S21 by more than 1 dB.
 
 In the run above the model met model_s21 at every corner with S21 within 0.0004 dB of the
 transistors', its worst S-parameter miss from 19 to 29 GHz (s_band_miss, linear) was 0.00061 to
