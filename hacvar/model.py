@@ -159,7 +159,8 @@ wrdata tones.txt v(rfin) v(rfout)
 def step_deck(header, circuit, dut, vdd, iref, vddd, extra="", times=None):
     """A tone of STEP_DBM (available) at 24 GHz from 50 ohm into a 50 ohm load, while GLO steps from 0 to vddd
     and back through 1 kohm with GLO_EDGE edges, their midpoints at the times' up and down."""
-    up, down, stop, step = (times or STEP_TIMES).values()
+    times = times or STEP_TIMES
+    up, down, stop, step = times["up"], times["down"], times["stop"], times["step"]
     emf = twotone.emf_for(STEP_DBM)
     start = up - GLO_EDGE / 2
     return f"""* hacvar: GLO up at {up:.6g} s and down at {down:.6g} s under a {STEP_DBM:g} dBm tone at {F0:.6g} Hz
@@ -402,12 +403,9 @@ def check_osdi(osdi=OSDI, va=VA):
         raise ModelError(f"{osdi} is older than {va}: run make model")
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vddd = float(os.environ["SIGNOFF_VDDD"])
+def fit(folder, header, netlist, vdd, vddd):
+    """The model card's parameters fitted to the transistors of netlist at one corner, and the record of the
+    runs that fitted and checked them (model.json)."""
     iref = level_above()["iref"]
     check_osdi()
     level = level_of(netlist)
@@ -458,50 +456,59 @@ def main():
         return run_step(folder / f"model_step_{run + 1}", header, model_card(params), MODEL_DUT, vdd, iref, vddd, model)
 
     _, model_settles, lag_runs = fit_lag(measure, settles)
-    card = model_card(params)
-    misses = {edge: model_settles[edge] - settles[edge] for edge in settles}
-    settle_diff = max(misses.values(), key=abs)
+    return params, dict(level=level, fit_miss=fit_miss, fit_miss_low=fit_miss_low, vddd=vddd,
+                        transistors=dict(nf_db=ac["nf_db"], s21_db=s21_db(ac["f"], ac["S"]), iip3=tones, iip3_check=check,
+                                         nf_low_db=ac_low["nf_db"], s21_low_db=s21_db(ac_low["f"], ac_low["S"]),
+                                         settle_s=settles),
+                        model=dict(nf_db=ma["nf_db"], s21_db=s21_db(ma["f"], ma["S"]), iip3=mt,
+                                   nf_low_db=ma_low["nf_db"], s21_low_db=s21_db(ma_low["f"], ma_low["S"]),
+                                   settle_s=model_settles, lag_runs=lag_runs),
+                        s_band_miss=float(np.max(np.abs(ma["S"] - ac["S"]))),
+                        s_band_miss_low=float(np.max(np.abs(ma_low["S"] - ac_low["S"]))))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    params, record = fit(folder, header, netlist, float(os.environ["SIGNOFF_VDD"]), vddd)
 
     (folder / "hacvar_fit.lib").write_text(f"* hacvar's model card at corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
-                                            f"written by the model bench (python3 -m hacvar.model)\n" + card)
-    record = dict(parameters=params, level=level, fit_miss=fit_miss, fit_miss_low=fit_miss_low, vddd=vddd,
-                  transistors=dict(nf_db=ac["nf_db"], s21_db=s21_db(ac["f"], ac["S"]), iip3=tones, iip3_check=check,
-                                   nf_low_db=ac_low["nf_db"], s21_low_db=s21_db(ac_low["f"], ac_low["S"]), settle_s=settles),
-                  model=dict(nf_db=ma["nf_db"], s21_db=s21_db(ma["f"], ma["S"]), iip3=mt,
-                             nf_low_db=ma_low["nf_db"], s21_low_db=s21_db(ma_low["f"], ma_low["S"]),
-                             settle_s=model_settles, lag_runs=lag_runs))
-    (folder / "model.json").write_text(json.dumps(record, indent=1,
+                                            f"written by the model bench (python3 -m hacvar.model)\n" + model_card(params))
+    (folder / "model.json").write_text(json.dumps(dict(parameters=params, **record), indent=1,
                                                   default=lambda x: [x.real, x.imag] if isinstance(x, complex) else float(x)))
 
-    s21_tr, s21_model = s21_db(ac["f"], ac["S"]), s21_db(ma["f"], ma["S"])
-    s21_tr_low, s21_model_low = s21_db(ac_low["f"], ac_low["S"]), s21_db(ma_low["f"], ma_low["S"])
-    print(f"model: transistors on lna_core {level} with the clamp's schematic; the model's S21, NF, IIP3 and settle "
-          f"times are simulated on {OSDI.relative_to(ROOT)} with the parameters below; GLO high is {vddd:g} V")
-    print(f"s21_transistors_db = {s21_tr:.4f}")
-    print(f"s21_model_db = {s21_model:.4f}")
-    print(f"s21_diff_db = {s21_model - s21_tr:.4f}")
-    print(f"s_band_miss = {float(np.max(np.abs(ma['S'] - ac['S']))):.5f}")
-    print(f"s21_transistors_low_db = {s21_tr_low:.4f}")
-    print(f"s21_model_low_db = {s21_model_low:.4f}")
-    print(f"s21_diff_low_db = {s21_model_low - s21_tr_low:.4f}")
-    print(f"s_band_miss_low = {float(np.max(np.abs(ma_low['S'] - ac_low['S']))):.5f}")
-    print(f"step_transistors_db = {s21_tr - s21_tr_low:.4f}")
-    print(f"step_model_db = {s21_model - s21_model_low:.4f}")
-    print(f"nf_transistors_db = {ac['nf_db']:.4f}")
-    print(f"nf_model_db = {ma['nf_db']:.4f}")
-    print(f"nf_transistors_low_db = {ac_low['nf_db']:.4f}")
-    print(f"nf_model_low_db = {ma_low['nf_db']:.4f}")
-    print(f"iip3_transistors_dbm = {tones['iip3_dbm']:.3f}")
-    print(f"iip3_transistors_check_dbm = {check['iip3_dbm']:.3f}")
-    print(f"iip3_dbm = {mt['iip3_dbm']:.3f}")
+    transistors, model = record["transistors"], record["model"]
+    settles, model_settles = transistors["settle_s"], model["settle_s"]
+    settle_diff = max((model_settles[edge] - settles[edge] for edge in settles), key=abs)
+    print(f"model: transistors on lna_core {record['level']} with the clamp's schematic; the model's S21, NF, IIP3 and "
+          f"settle times are simulated on {OSDI.relative_to(ROOT)} with the parameters below; GLO high is {vddd:g} V")
+    print(f"s21_transistors_db = {transistors['s21_db']:.4f}")
+    print(f"s21_model_db = {model['s21_db']:.4f}")
+    print(f"s21_diff_db = {model['s21_db'] - transistors['s21_db']:.4f}")
+    print(f"s_band_miss = {record['s_band_miss']:.5f}")
+    print(f"s21_transistors_low_db = {transistors['s21_low_db']:.4f}")
+    print(f"s21_model_low_db = {model['s21_low_db']:.4f}")
+    print(f"s21_diff_low_db = {model['s21_low_db'] - transistors['s21_low_db']:.4f}")
+    print(f"s_band_miss_low = {record['s_band_miss_low']:.5f}")
+    print(f"step_transistors_db = {transistors['s21_db'] - transistors['s21_low_db']:.4f}")
+    print(f"step_model_db = {model['s21_db'] - model['s21_low_db']:.4f}")
+    print(f"nf_transistors_db = {transistors['nf_db']:.4f}")
+    print(f"nf_model_db = {model['nf_db']:.4f}")
+    print(f"nf_transistors_low_db = {transistors['nf_low_db']:.4f}")
+    print(f"nf_model_low_db = {model['nf_low_db']:.4f}")
+    print(f"iip3_transistors_dbm = {transistors['iip3']['iip3_dbm']:.3f}")
+    print(f"iip3_transistors_check_dbm = {transistors['iip3_check']['iip3_dbm']:.3f}")
+    print(f"iip3_dbm = {model['iip3']['iip3_dbm']:.3f}")
     print(f"settle_up_ns = {settles['up'] * 1e9:.3f}")
     print(f"settle_down_ns = {settles['down'] * 1e9:.3f}")
     print(f"settle_model_up_ns = {model_settles['up'] * 1e9:.3f}")
     print(f"settle_model_down_ns = {model_settles['down'] * 1e9:.3f}")
     print(f"settle_diff_ns = {settle_diff * 1e9:.3f}")
-    print(f"lag_runs = {lag_runs}")
-    print(f"fit_miss = {fit_miss:.5f}")
-    print(f"fit_miss_low = {fit_miss_low:.5f}")
+    print(f"lag_runs = {model['lag_runs']}")
+    print(f"fit_miss = {record['fit_miss']:.5f}")
+    print(f"fit_miss_low = {record['fit_miss_low']:.5f}")
     for key, value in params.items():
         print(f"par_{key} = {value:.9g}")
     return 0

@@ -370,3 +370,21 @@ def test_compiled_lag_settles_as_a_first_order_lag(osdi, tmp_path):
     # GLO's 100 ps edge and the smoothstep start the lag up to some 50 ps late
     assert abs(got["up"] - lag_settle(1, 0.25, taus["up"])) < 0.1e-9
     assert abs(got["down"] - lag_settle(0.25, 1, taus["down"])) < 0.1e-9
+
+
+def one_port_card(y11_d, y11_e, prefix=""):
+    """A card state whose only terms are the input's conductance and capacitance (e s), with one idle pole pair."""
+    card = {f"{prefix}p1_re": -0.1, f"{prefix}p1_im": 0.8}
+    for entry in ("y11", "y12", "y21", "y22"):
+        card.update({f"{prefix}{entry}_{part}": 0.0 for part in ("a1", "b1", "d", "e")})
+    card.update({f"{prefix}y11_d": y11_d, f"{prefix}y11_e": y11_e})
+    return card
+
+
+def test_blend_check_fails_an_unstable_middle():
+    """On 50 ohm the input's natural frequency is s = -(d + 0.02) / e. The second pair of states is stable alone
+    (s = -2 and -4), but blended, with the low gain's negative conductance and capacitance, s lies in the right
+    half-plane from g = 0.5 to 0.67."""
+    model.check_blend({**one_port_card(0.02, 0.02), **one_port_card(0.01, 0.01, "lo_")})
+    with pytest.raises(model.ModelError):
+        model.check_blend({**one_port_card(0.02, 0.02), **one_port_card(-0.06, -0.01, "lo_")})
