@@ -18,8 +18,8 @@ C {iopin.sym} -300 -160 0 0 {name=p9 lab=VSS}
 C {iopin.sym} -300 -130 0 0 {name=p10 lab=VDDL}
 C {iopin.sym} -300 -100 0 0 {name=p11 lab=BSR}
 C {iopin.sym} -300 -70 0 0 {name=p12 lab=GLO}
-T {Q2: 2 x Nx=8 = 16 emitters, a quarter of the cascode area that it shares with QS (6 x Nx=8): the 1:3 split gives
-the low gain's step of about 12 dB. One instance raised VBE2 and NF at slow (4.2 dB) and took K at fast under 1} -120 -430 0 0 0.2 0.2 {}
+T {Q2: 2 x Nx=8 = 16 emitters, two sevenths of the cascode area that it shares with QS (4 x Nx=10).
+One instance raised NF at slow (4.3 dB) and S11 at fast (-6.8 dB)} -120 -430 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 -300 0 0 {name=Q21 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 120 -330 0 1 {name=l211 lab=C2}
 C {lab_pin.sym} 80 -300 0 0 {name=l212 lab=B2}
@@ -86,19 +86,19 @@ C {sg13g2_pr/diodevss_4kv.sym} 800 300 0 0 {name=JVB model=diodevss_4kv spicepre
 C {lab_pin.sym} 770 300 0 0 {name=ld21 lab=VDD}
 C {lab_pin.sym} 800 270 0 1 {name=ld22 lab=RFIN}
 C {lab_pin.sym} 800 330 0 1 {name=ld23 lab=VSS}
-T {CIN 20.0 x 20.0 um (about 0.60 pF): blocks the DC path from RFIN to Q1's base;
+T {CIN 19.96 x 19.96 um (about 0.60 pF): blocks the DC path from RFIN to Q1's base;
 part of the input match, from make size at the search's upper bound, which JVGS is sized against} 60 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CIN model=cap_cmim w=1.9995e-05 l=1.9995e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CIN model=cap_cmim w=1.996e-05 l=1.996e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 1 {name=lc11 lab=G}
 C {lab_pin.sym} 100 630 0 1 {name=lc12 lab=B1}
-T {COUT 6.075 x 6.075 um (about 0.055 pF):
+T {COUT 5.775 x 5.775 um (about 0.05 pF):
 series arm of the output match with LD, from make size} 260 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=COUT model=cap_cmim w=6.075e-06 l=6.075e-06 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=COUT model=cap_cmim w=5.775e-06 l=5.775e-06 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 570 0 1 {name=lc21 lab=C2}
 C {lab_pin.sym} 300 630 0 1 {name=lc22 lab=RFOUT}
-T {CB2 13.05 x 13.05 um (about 0.26 pF, make size): Q2's base decoupling through LW (R10). It trades gain for K at fast:
+T {CB2 14.53 x 14.53 um (about 0.32 pF, make size): Q2's base decoupling through LW (R10). It trades gain for K at fast:
 a larger CB2 returns more of the cascode's regeneration, so make size searches it with the match} 460 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=CB2 model=cap_cmim w=1.305e-05 l=1.305e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=CB2 model=cap_cmim w=1.453e-05 l=1.453e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 570 0 1 {name=lc31 lab=B2D}
 C {lab_pin.sym} 500 630 0 1 {name=lc32 lab=B2R}
 T {RREF 69.8 um x 0.5 um (about 36 kohm, 12 times RBAL): carries QREF's base current and so drops
@@ -116,9 +116,9 @@ where the base turns inductive (K above 1.5 to 60 GHz at tt)} 1260 480 0 0 0.2 0
 C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=RDMP w=20e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 570 0 1 {name=lr61 lab=B2}
 C {lab_pin.sym} 1300 630 0 1 {name=lr62 lab=B2D}
-T {RSH 7.41 um x 1 um (about 2 kohm, make size), across LD (VDDL to C2): loads the output above the band,
+T {RSH 4.29 um x 1 um (about 1.2 kohm, make size), across LD (VDDL to C2): loads the output above the band,
 where Q2's base return through CB2 and LW turns inductive and K at fast fell under 1 (notes, K at fast)} 1460 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RSH w=1e-6 l=7.41e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RSH w=1e-6 l=4.29e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 570 0 1 {name=lr71 lab=VDDL}
 C {lab_pin.sym} 1500 630 0 1 {name=lr72 lab=C2}
 T {ROUT 2.65 um x 0.5 um (about 1.5 kohm) at RFOUT: gives the output port loss below the band,
@@ -126,11 +126,11 @@ where the input-output coupling meets two nearly lossless ports (K at 1 GHz, D2)
 C {sg13g2_pr/rppd.sym} 1700 600 0 0 {name=ROUT w=0.5e-6 l=2.645e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 570 0 1 {name=lr81 lab=RFOUT}
 C {lab_pin.sym} 1700 630 0 1 {name=lr82 lab=VSS}
-T {RFIL 36 um x 2.5 um (about 20 ohm, make size): feeds VDDL, LD's supply end, from VDD. With CFIL it keeps
+T {RFIL 36 um x 1.81 um (about 15 ohm, make size): feeds VDDL, LD's supply end, from VDD. With CFIL it keeps
 LD's RF current off VDD, whose supply line would close a loop through JVT to RFIN, and it damps that line's
-resonance with CFIL below 1 GHz (K from 0.1 GHz through 0.1 to 3 nH). Its 0.2 V drop comes out of Q2's VCE only,
+resonance with CFIL below 1 GHz (K from 0.1 GHz through 0.1 to 3 nH). Its 0.15 V drop comes out of Q2's VCE only,
 because RB2 stays on VDD and Q1's VCE (the tighter, 0.53 V at cold) keeps its room; 36 um wide for the 10 mA} 1860 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 600 0 0 {name=RFIL w=3.6e-05 l=2.5e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 600 0 0 {name=RFIL w=3.6e-05 l=1.81e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 570 0 1 {name=lr91 lab=VDD}
 C {lab_pin.sym} 1900 630 0 1 {name=lr92 lab=VDDL}
 T {CFIL 16 x 30 x 30 um (about 22 pF, make size): LD's RF ground at VDDL (0.3 ohm at 24 GHz);
@@ -145,7 +145,7 @@ Input to output (CC_G_*, CC_RFIN_*, CC_B1_*): input-side metal is kept over 8 um
 drawing extracts none; each stands at the worst expected for parallel runs at that spacing (D2).
 Those named after JVT, JVB or JVGS are that device's own metal, which the ESD-free reference leaves out.
 CW_B2D, CW_RFOUT and CC_C2_RFOUT come from the drawing with CFIL beside the core, where RFOUT leaves at the top edge.
-CW_X, CC_B2_X, CC_C2_X and CW_B2 are scaled for the row of two Q2 and six QS instances.} 80 800 0 0 0.2 0.2 {}
+CW_X, CC_B2_X, CC_C2_X, CW_B2 and CW_C2 come from the drawing of the row of two Q2 and six QS instances.} 80 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 100 1050 0 0 {name=CW_RFIN model=cparasitic C=3f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 100 1020 0 0 {name=lw0a lab=RFIN}
 C {lab_pin.sym} 100 1080 0 0 {name=lw0b lab=VSS}
@@ -194,7 +194,7 @@ C {sg13g2_pr/cap_cpara.sym} 1400 1250 0 0 {name=CW_X model=cparasitic C=30f spic
 C {lab_pin.sym} 1400 1220 0 0 {name=lw11a lab=X}
 C {lab_pin.sym} 1400 1280 0 0 {name=lw11b lab=VSS}
 T {Q1's collectors to Q2's and QS's emitters} 1420 1290 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1450 0 0 {name=CC_B2_X model=cparasitic C=12f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 100 1450 0 0 {name=CC_B2_X model=cparasitic C=23f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 100 1420 0 0 {name=lw12a lab=B2}
 C {lab_pin.sym} 100 1480 0 0 {name=lw12b lab=X}
 T {Q2's base and emitter strips} 120 1490 0 0 0.15 0.15 {}
@@ -202,7 +202,7 @@ C {sg13g2_pr/cap_cpara.sym} 360 1450 0 0 {name=CC_C2_X model=cparasitic C=4f spi
 C {lab_pin.sym} 360 1420 0 0 {name=lw13a lab=C2}
 C {lab_pin.sym} 360 1480 0 0 {name=lw13b lab=X}
 T {Q2's collector and emitter strips} 380 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 620 1450 0 0 {name=CW_B2 model=cparasitic C=10f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 620 1450 0 0 {name=CW_B2 model=cparasitic C=22f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 620 1420 0 0 {name=lw14a lab=B2}
 C {lab_pin.sym} 620 1480 0 0 {name=lw14b lab=VSS}
 T {Q2's bases to RB2, RDMP (two instances now)} 640 1490 0 0 0.15 0.15 {}
@@ -210,7 +210,7 @@ C {sg13g2_pr/cap_cpara.sym} 880 1450 0 0 {name=CW_B2D model=cparasitic C=13f spi
 C {lab_pin.sym} 880 1420 0 0 {name=lw15a lab=B2D}
 C {lab_pin.sym} 880 1480 0 0 {name=lw15b lab=VSS}
 T {CB2's bottom plate and RDMP} 900 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 1450 0 0 {name=CW_C2 model=cparasitic C=35f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 1140 1450 0 0 {name=CW_C2 model=cparasitic C=17f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1140 1420 0 0 {name=lw16a lab=C2}
 C {lab_pin.sym} 1140 1480 0 0 {name=lw16b lab=VSS}
 T {Q2's collectors to COUT, RSH and the pin} 1160 1490 0 0 0.15 0.15 {}
@@ -246,40 +246,31 @@ C {sg13g2_pr/cap_cpara.sym} 100 1850 0 0 {name=CC_B1_RFOUT model=cparasitic C=0.
 C {lab_pin.sym} 100 1820 0 0 {name=lw24a lab=B1}
 C {lab_pin.sym} 100 1880 0 0 {name=lw24b lab=RFOUT}
 T {coupling, worst expected} 120 1890 0 0 0.15 0.15 {}
-T {QS1 to QS6: 6 x Nx=8 = 48 emitters, three times Q2, from X to VDDL. With BS at B2's level they take three quarters
-of Q1's signal current away from the load (the low gain); with BS at VSS they are off and only their junctions load X} -120 1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -100 2100 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=8}
+T {QS1 to QS4: 4 x Nx=10 = 40 emitters, 2.5 times Q2, from X to VDDL, two on each side of Q2. With BS at B2's level they
+take five sevenths of Q1's signal current away from the load (the low gain, a step of about 12 dB at tt); with BS at VSS they
+are off and only their junctions load X. Three times Q2 put the step at fast over 14 dB (notes, gain-step cost)} -120 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -100 2100 0 0 {name=QS1 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} -80 2070 0 1 {name=lg1 lab=VDDL}
 C {lab_pin.sym} -120 2100 0 0 {name=lg2 lab=BS}
 C {lab_pin.sym} -80 2130 0 1 {name=lg3 lab=X}
 C {lab_pin.sym} -80 2100 0 1 {name=lg4 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 100 2100 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 100 2100 0 0 {name=QS2 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 120 2070 0 1 {name=lg5 lab=VDDL}
 C {lab_pin.sym} 80 2100 0 0 {name=lg6 lab=BS}
 C {lab_pin.sym} 120 2130 0 1 {name=lg7 lab=X}
 C {lab_pin.sym} 120 2100 0 1 {name=lg8 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 300 2100 0 0 {name=QS3 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 300 2100 0 0 {name=QS3 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 320 2070 0 1 {name=lg9 lab=VDDL}
 C {lab_pin.sym} 280 2100 0 0 {name=lg10 lab=BS}
 C {lab_pin.sym} 320 2130 0 1 {name=lg11 lab=X}
 C {lab_pin.sym} 320 2100 0 1 {name=lg12 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 500 2100 0 0 {name=QS4 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 500 2100 0 0 {name=QS4 model=npn13G2 spiceprefix=X Nx=10}
 C {lab_pin.sym} 520 2070 0 1 {name=lg13 lab=VDDL}
 C {lab_pin.sym} 480 2100 0 0 {name=lg14 lab=BS}
 C {lab_pin.sym} 520 2130 0 1 {name=lg15 lab=X}
 C {lab_pin.sym} 520 2100 0 1 {name=lg16 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 700 2100 0 0 {name=QS5 model=npn13G2 spiceprefix=X Nx=8}
-C {lab_pin.sym} 720 2070 0 1 {name=lg17 lab=VDDL}
-C {lab_pin.sym} 680 2100 0 0 {name=lg18 lab=BS}
-C {lab_pin.sym} 720 2130 0 1 {name=lg19 lab=X}
-C {lab_pin.sym} 720 2100 0 1 {name=lg20 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 900 2100 0 0 {name=QS6 model=npn13G2 spiceprefix=X Nx=8}
-C {lab_pin.sym} 920 2070 0 1 {name=lg21 lab=VDDL}
-C {lab_pin.sym} 880 2100 0 0 {name=lg22 lab=BS}
-C {lab_pin.sym} 920 2130 0 1 {name=lg23 lab=X}
-C {lab_pin.sym} 920 2100 0 1 {name=lg24 lab=VSS}
 T {MPF and RB2 feed B2; MPSW and RBS feed BS as their replica at three times the width and a third of the
-resistance, for three times the base current, so BS sits within a fraction of a mV of B2 in the low gain
+resistance, for about three times the base current (2.5 times by area), so BS sits within a fraction of a mV of B2 in the low gain
 and the link between them carries no base current (the step moves 0.25 dB per mV)} -120 2260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 2400 0 0 {name=MPF l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 2370 0 1 {name=lg25 lab=VDD}
@@ -370,13 +361,13 @@ C {lab_pin.sym} 970 2880 0 1 {name=lg71 lab=VSS}
 C {lab_pin.sym} 970 2850 0 1 {name=lg72 lab=VSS}
 T {MPI2, MNI2: drive MPSW's and
 MNSW's gates (about 60 fF)} 910 2900 0 0 0.2 0.2 {}
-T {Wire loads of the gain step's nets (lvs_ignore=open), estimated for the row of eight cascode instances
-before its drawing: BS's strips run beside X's over QS's length} 80 3000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 3100 0 0 {name=CC_BS_X model=cparasitic C=35f spiceprefix=X lvs_ignore=open}
+T {Wire loads of the gain step's nets (lvs_ignore=open): the first drawing of the row of eight cascode instances,
+extracted and rounded up by about a tenth. BS's strips run beside X's over QS's length} 80 3000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 3100 0 0 {name=CC_BS_X model=cparasitic C=47f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 100 3070 0 0 {name=lg73 lab=BS}
 C {lab_pin.sym} 100 3130 0 0 {name=lg74 lab=X}
 T {QS's base and emitter strips} 120 3140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 360 3100 0 0 {name=CW_BS model=cparasitic C=25f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 360 3100 0 0 {name=CW_BS model=cparasitic C=29f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 360 3070 0 0 {name=lg75 lab=BS}
 C {lab_pin.sym} 360 3130 0 0 {name=lg76 lab=VSS}
 T {QS's bases to MNSW, RBS, RDS} 380 3140 0 0 0.15 0.15 {}
@@ -388,7 +379,7 @@ C {sg13g2_pr/cap_cpara.sym} 880 3100 0 0 {name=CW_BSD model=cparasitic C=13f spi
 C {lab_pin.sym} 880 3070 0 0 {name=lg79 lab=BSD}
 C {lab_pin.sym} 880 3130 0 0 {name=lg80 lab=VSS}
 T {CBS's bottom plate and RDS} 900 3140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 3100 0 0 {name=CW_N model=cparasitic C=5f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 1140 3100 0 0 {name=CW_N model=cparasitic C=9f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1140 3070 0 0 {name=lg81 lab=N}
 C {lab_pin.sym} 1140 3130 0 0 {name=lg82 lab=VSS}
 T {the switch's gates} 1160 3140 0 0 0.15 0.15 {}
@@ -396,3 +387,7 @@ C {sg13g2_pr/cap_cpara.sym} 1400 3100 0 0 {name=CW_GLO model=cparasitic C=5f spi
 C {lab_pin.sym} 1400 3070 0 0 {name=lg83 lab=GLO}
 C {lab_pin.sym} 1400 3130 0 0 {name=lg84 lab=VSS}
 T {GLO pin to MNIN} 1420 3140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1660 3100 0 0 {name=CC_B2_BS model=cparasitic C=8f spiceprefix=X lvs_ignore=open}
+C {lab_pin.sym} 1660 3070 0 0 {name=lg9001 lab=B2}
+C {lab_pin.sym} 1660 3130 0 0 {name=lg9002 lab=BS}
+T {Q2's and QS's base strips side by side} 1680 3140 0 0 0.15 0.15 {}

@@ -1,29 +1,35 @@
 """make crossings: each block's shortest benches once at the crossings of the specification's ranges."""
 
 import argparse
+from collections import namedtuple
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import post, rf, spice
+from . import gainstep, post, rf, spice
 from .evaluate import supply_line
 from .penalty import NetlistError, read_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = Path("build/crossings")
 
-# name: (corner parameters, wire-load scale, LW and LES scale, benches, LSUP, CFIL's return)
+# name: (corner parameters, wire-load scale, LW and LES scale, benches, LSUP, CFIL's return, LWS scale,
+# an offset forced between BS and B2, GLO left open)
 # The lna's shortest benches are sparams and noise; the clamp's is esd_ps. LSUP is the supply line's
 # inductance (spice/supply.spice holds 1 nH); CFIL's return an inductor in series with CFIL, for the
 # drawn VDDL strap and return plate that a capacitance-only extraction leaves out. The ground case
 # (LGND, between the macro's VSS and the ports' ground) is swept apart (ground_sweep).
+# gainstep_ac gives the step and the low gain's figures.
 LNA = ("sparams", "noise")
+LOW = "gainstep_ac"
 LSUP_NOMINAL = 1e-9
+Crossing = namedtuple("Crossing", "corner loads inductors benches lsup cfil_return lws bs_offset glo_open")
 
 
-def crossing(corner, loads=1.0, inductors=1.0, benches=LNA, lsup=LSUP_NOMINAL, cfil_return=0.0):
-    return (corner, loads, inductors, benches, lsup, cfil_return)
+def crossing(corner, loads=1.0, inductors=1.0, benches=LNA, lsup=LSUP_NOMINAL, cfil_return=0.0, lws=1.0, bs_offset=0.0,
+             glo_open=False):
+    return Crossing(corner, loads, inductors, benches, lsup, cfil_return, lws, bs_offset, glo_open)
 
 
 CASES = {
@@ -39,23 +45,31 @@ for name in ("fast", "slow"):
 # the supply line from 0.1 to 3 nH, K read from 0.1 GHz: its resonance with CFIL falls under 1 GHz
 for lsup in (0.1e-9, 0.3e-9, 3e-9):
     for name in spice.CORNERS:
-        CASES[f"{name}_lsup_{lsup * 1e9:g}n"] = crossing(spice.CORNERS[name], benches=("sparams",), lsup=lsup)
+        CASES[f"{name}_lsup_{lsup * 1e9:g}n"] = crossing(spice.CORNERS[name], benches=("sparams", LOW), lsup=lsup)
 # VDDL's TopMetal1 strap from the pin to CFIL (25.6 um wide over 18.6 um, then 6 um wide over 9.9 um:
 # about 4.5 and 3.2 pH) and CFIL's Metal3 return to beside the E1 strap (20.2 um wide, 40.6 um: 16.1 pH),
 # all in series with CFIL, as `make layout` prints their sizes, by the strip formula of LW in
 # spice/lna.spice; and twice that
 for henries in (24e-12, 48e-12):
     for name in spice.CORNERS:
-        CASES[f"{name}_cfil_return_{henries * 1e12:g}p"] = crossing(spice.CORNERS[name], cfil_return=henries)
+        CASES[f"{name}_cfil_return_{henries * 1e12:g}p"] = crossing(spice.CORNERS[name], benches=LNA + (LOW,), cfil_return=henries)
+# the gain step: LWS at half and twice its value in both states, 5 mV forced between BS and B2 (in series
+# with RBS, schematics only: the extraction renames the devices), and GLO open, which must leave the high gain
+for name in spice.CORNERS:
+    for scale in (0.5, 2.0):
+        CASES[f"{name}_lws_x{scale:g}"] = crossing(spice.CORNERS[name], benches=("sparams", LOW), lws=scale)
+    CASES[f"{name}_bs_offset_5mv"] = crossing(spice.CORNERS[name], benches=(LOW,), bs_offset=5e-3)
+    CASES[f"{name}_glo_open"] = crossing(spice.CORNERS[name], glo_open=True)
 # the ground sweep: LGND from 1 pH up, every corner, until K or S11 fails (ground_sweep)
 LGND_STEPS = [k * 1e-12 for k in range(1, 21)]
 GROUND_LIMITS = dict(k_min=1.0, s11_max_db=-8.0)
 GROUND_CASES = {f"{name}_lgnd_{step * 1e12:g}p": crossing(spice.CORNERS[name], benches=("sparams",)) for name in spice.CORNERS
                 for step in LGND_STEPS}
+LOW_NAMES = ("s11_max_db", "k_min", "b1_min", "k_min_sub_ghz", "nf_db")
 RETRIED = set()  # cases whose operating point was found only without the nodesets
 
 
-def cells(loads, netlists, extracted=None, cfil_return=0.0):
+def cells(loads, netlists, extracted=None, cfil_return=0.0, bs_offset=0.0):
     """The leaf cells' netlists as subcircuits, every cparasitic wire load scaled by loads; lna_core from
     its extraction where one is given, with cfil_return henries between CFIL and VSS where that is not 0."""
     text = ""
@@ -69,14 +83,22 @@ def cells(loads, netlists, extracted=None, cfil_return=0.0):
             if changed == body:
                 raise NetlistError(f"{path}: no 'XCFIL VDDL VSS' line to give a return inductance")
             body = changed
+        if bs_offset and cell == "lna_core":
+            changed = re.sub(r"(?im)^(XRBS\s+BSF\s+)BS(\s.*)$", rf"\1BS_OFFSET\2\nVBS_OFFSET BS_OFFSET BS {bs_offset:.6g}", body)
+            if changed == body:
+                raise NetlistError(f"{path}: no 'XRBS BSF BS' line to put an offset in series with")
+            body = changed
         text += body
     return text
 
 
-def levels(inductors):
-    """lna and hacvar as spice/ holds them, with LW and LES scaled by inductors."""
+def levels(inductors, lws=1.0):
+    """lna and hacvar as spice/ holds them, with LW and LES scaled by inductors and LWS by lws."""
     lna = (ROOT / "spice" / "lna.spice").read_text().replace(".include ind_q15.spice", "")
     lna = re.sub(r"(?im)^(L(?:W|ES)\s+\S+\s+\S+\s+)(\S+)", lambda m: f"{m[1]}{spice.number(m[2]) * inductors:.4g}", lna)
+    lna, count = re.subn(r"(?im)^(LWS\s+\S+\s+\S+\s+)(\S+)", lambda m: f"{m[1]}{spice.number(m[2]) * lws:.4g}", lna)
+    if count != 1:
+        raise NetlistError(f"spice/lna.spice holds {count} LWS lines, not one")
     hacvar = (ROOT / "spice" / "hacvar.spice").read_text().replace(".include lna.spice", "")
     return (ROOT / "spice" / "ind_q15.spice").read_text() + lna + hacvar
 
@@ -90,16 +112,23 @@ def grounded(deck, lgnd):
 
 
 def run(case, bench, netlists, extracted=None, lgnd=0.0):
-    corner, loads, inductors, _, lsup, cfil_return = CASES[case] if case in CASES else GROUND_CASES[case]
+    c = CASES[case] if case in CASES else GROUND_CASES[case]
     folder = OUT / ("extracted" if extracted else "schematic") / case / bench
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    deck = deck.replace(".include ../spice/hacvar.spice", cells(loads, netlists, extracted, cfil_return) + levels(inductors))
-    deck = deck.replace(".include ../spice/supply.spice", supply_line(lsup))
+    deck = deck.replace(".include gainstep_states.spice", (ROOT / "benches" / "gainstep_states.spice").read_text())
+    deck = deck.replace(".include ../spice/hacvar.spice", cells(c.loads, netlists, extracted, c.cfil_return, c.bs_offset)
+                        + levels(c.inductors, c.lws))
+    if c.glo_open:
+        changed = re.sub(r"(?im)^(Rglo\s+eglo\s+glo\s+)1k\s*$", r"\g<1>1e12", deck)
+        if changed == deck:
+            raise NetlistError(f"benches/{bench}.sp: no 'Rglo eglo glo 1k' line to open")
+        deck = changed
+    deck = deck.replace(".include ../spice/supply.spice", supply_line(c.lsup))
     deck = deck.replace(".include ../spice/", f".include {ROOT}/spice/")
     if lgnd:
         deck = grounded(deck, lgnd)
     title, rest = deck.split("\n", 1)
-    text = f"{title}\n{spice.header_for(corner)}{rest}"
+    text = f"{title}\n{spice.header_for(c.corner)}{rest}"
     try:
         log = spice.run(text, folder, "run", allow_fallback=True)
     except spice.SimulationError:
@@ -112,6 +141,9 @@ def run(case, bench, netlists, extracted=None, lgnd=0.0):
         log = spice.run(text.replace(nodesets, ".option rshunt=1e10"), folder, "run", allow_fallback=True)
         RETRIED.add(case)
     (folder / rf.RUN_LOG).write_text(log)
+    if bench == LOW:
+        found = gainstep.figures(folder, {}, transient=False)
+        return {"step_db": found["step_db"], **{f"low_{key}": found[key] for key in LOW_NAMES}}
     if bench in post.RUNNERS:
         return post.run(bench, {"SIGNOFF_DIR": str(folder)})
     printed = spice.printed(log)
@@ -142,14 +174,15 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--ground", action="store_true", help="also sweep LGND at every corner (sparams only)")
     args = parser.parse_args(argv)
-    jobs = [(name, bench) for name, (_, loads, _, benches, _, _) in CASES.items() for bench in benches
-            if not (args.extracted and loads != 1.0)]
+    jobs = [(name, bench) for name, c in CASES.items() for bench in c.benches
+            if not (args.extracted and (c.loads != 1.0 or c.bs_offset))]
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda job: run(*job, args.netlists, args.extracted), jobs))
     rows = {}
     for (case, _), figures in zip(jobs, results):
         rows.setdefault(case, {}).update(figures)
-    names = ["s21_db", "s11_max_db", "k_min", "b1_min", "k_min_sub_ghz", "nf_db", "vdd_peak", "vbe_rev_max"]
+    names = ["s21_db", "s11_max_db", "k_min", "b1_min", "k_min_sub_ghz", "nf_db", "vdd_peak", "vbe_rev_max", "step_db"]
+    names += [f"low_{key}" for key in LOW_NAMES]
     lines = ["| case | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
     for case, figures in rows.items():
         lines.append(f"| {case}{' (no nodesets)' if case in RETRIED else ''} | " + " | ".join(f"{figures[n]:.4g}" if n in figures else "" for n in names) + " |")

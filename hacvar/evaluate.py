@@ -42,12 +42,15 @@ def supply_line(lsup=None):
     return changed
 
 
-def deck(iref, header, circuit, vdd, dut="hacvar_eval", f1=1e9, f2=60e9, points=60, level="xdut", sub_ghz=False, lsup=None):
+def deck(iref, header, circuit, vdd, dut="hacvar_eval", f1=1e9, f2=60e9, points=60, level="xdut", sub_ghz=False, lsup=None,
+         nodesets=False):
     """A deck that prints the operating point, writes both ports' AC sweeps and prints the input noise at 24 GHz.
 
     VDD comes through the level above's supply line (LSUP in place of its own where lsup is given); with
-    sub_ghz, both ports are also swept over SUB_GHZ."""
+    sub_ghz, both ports are also swept over SUB_GHZ. With nodesets, Newton starts from the high gain's bias."""
     supply = supply_line(lsup)
+    start = (f".nodeset v({level}.xcore.b1)=0.8 v({level}.xcore.x)=0.6 v({level}.xcore.b2)=1.4 v({level}.xcore.bs)=0\n"
+             f"+ v({level}.xcore.n)=1.4 v({level}.xcore.n1)=1.4 v({level}.xcore.n2)=0")
     lo, hi, per_decade = SUB_GHZ
     sub = f"""alter vs1 acmag=1
 alter vs2 acmag=0
@@ -69,9 +72,7 @@ Rs1 s1 rfin 50 noisy=0
 Vs2 s2 0 dc 0 ac 0
 Rs2 s2 rfout 50 noisy=0
 xdut rfin rfout vdd 0 iref 0 {dut}
-* Newton's start in the high gain: BS at VSS, N high
-.nodeset v({level}.xcore.b1)=0.8 v({level}.xcore.x)=0.6 v({level}.xcore.b2)=1.4 v({level}.xcore.bs)=0
-+ v({level}.xcore.n)=1.4 v({level}.xcore.n1)=1.4 v({level}.xcore.n2)=0
+{start if nodesets else ""}
 * 10 Gohm from every node to ground: without it Newton and gmin stepping stalled at slow on some sizes
 .option rshunt=1e10
 .control
@@ -116,7 +117,14 @@ def _sparams(folder, first, second):
 
 def simulate(circuit, iref, header, vdd, folder, name="eval", **sweep):
     """The same figures for any circuit text that defines the device under test (hacvar_eval, or dut=...)."""
-    log = spice.run(deck(iref, header, circuit, vdd, **sweep), folder, name)
+    # Newton from zero first, then from the high gain's bias. With QS in place the nodesets' start failed at
+    # tt on one of the search's sizes, which differed from the others only in the inductors' series resistance.
+    try:
+        log = spice.run(deck(iref, header, circuit, vdd, **sweep), folder, name)
+    except spice.SimulationError as error:
+        if "operating point" not in str(error) and "timestep too small" not in str(error):
+            raise
+        log = spice.run(deck(iref, header, circuit, vdd, nodesets=True, **sweep), folder, name)
     values = spice.printed(log)
     f, S = _sparams(folder, "sp_port1.txt", "sp_port2.txt")
     nf = 10 * math.log10(noise_factor(values["inoise_spectrum"]))

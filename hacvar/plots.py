@@ -1,4 +1,4 @@
-"""The datasheet's plots from the runs that make plots leaves in build/plots: S-parameters and NF at every corner, ESD at tt."""
+"""The datasheet's plots from the runs that make plots leaves in build/plots."""
 
 import sys
 from pathlib import Path
@@ -27,6 +27,49 @@ def wrdata(path):
     lines = Path(path).read_text().splitlines()
     names = lines[0].split()
     return names, np.array([[float(w) for w in ln.split()] for ln in lines[1:] if ln.strip()])
+
+
+def gain_states(plt):
+    """S21 and S11 in both gain states at every corner, and GLO's transient at tt (gainstep runs)."""
+    from . import gainstep, rf, settle
+
+    fig, (a, b) = plt.subplots(2, 1, figsize=(7, 6.5), sharex=True)
+    for k, corner in enumerate(CORNERS):
+        folder = run_folder("gainstep", corner)
+        for ax, state in ((a, "high"), (b, "low")):
+            f, S = rf.read_sparams(folder, (f"gs_{state}_port1.txt", f"gs_{state}_port2.txt"))
+            ax.plot(f / 1e9, 20 * np.log10(np.abs(S[:, 1, 0])), c=f"C{k}", label=f"S21 {corner}")
+            ax.plot(f / 1e9, 20 * np.log10(np.abs(S[:, 0, 0])), c=f"C{k}", ls="--", label=f"S11 {corner}")
+    for ax, state in ((a, "high gain (GLO low)"), (b, "low gain (GLO high)")):
+        ax.axvspan(23, 25, color="0.9")
+        ax.axhline(-8, ls=":", c="k", lw=0.8)
+        ax.set_ylim(-30, 25)
+        ax.set_ylabel("dB")
+        ax.set_title(f"hacvar S21 (solid) and S11 (dashed), {state}; S11 limit -8 dB, band shaded", fontsize=8)
+        ax.legend(ncol=4, fontsize=6)
+        ax.grid(alpha=0.3)
+    b.set_xlabel("frequency (GHz)")
+    fig.text(0.01, 0.005, source("gainstep", "tt, slow, cold and fast"), fontsize=6)
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
+    fig.savefig(DOC / "gain_states.png", dpi=90)
+    plt.close(fig)
+
+    folder = run_folder("gainstep", "tt")
+    t, out, glo = gainstep.read_tran(folder)
+    te, envelope = settle.envelope(t, out, rf.F_CENTER)
+    fig, (a, b) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, gridspec_kw=dict(height_ratios=(1, 2)))
+    a.plot(t * 1e9, glo, c="C1")
+    a.set_ylabel("GLO driver (V)")
+    a.grid(alpha=0.3)
+    b.plot(te * 1e9, 20 * np.log10(envelope / 1e-3), c="C0")
+    b.set_ylabel("output tone (dBmV peak)")
+    b.set_xlabel("time (ns)")
+    b.grid(alpha=0.3)
+    a.set_title("hacvar at tt: -40 dBm at 24 GHz into RFIN while GLO steps up and down through 1 kohm", fontsize=8)
+    fig.text(0.01, 0.005, source("gainstep", "tt"), fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(DOC / "glo_transient_tt.png", dpi=90)
+    plt.close(fig)
 
 
 def main():
@@ -103,7 +146,8 @@ def main():
     fig.tight_layout(rect=(0, 0.02, 1, 1))
     fig.savefig(DOC / "esd_pulses_tt.png", dpi=90)
     plt.close(fig)
-    for name in ("sparams.png", "nf.png", "esd_pulses_tt.png"):
+    gain_states(plt)
+    for name in ("sparams.png", "nf.png", "esd_pulses_tt.png", "gain_states.png", "glo_transient_tt.png"):
         print(f"wrote doc/{name}")
     return 0
 

@@ -21,7 +21,7 @@ OUT = Path("build/size")
 DEFAULTS = dict(
     q1_n=4, q1_nx=6,       # Q1: picked in step 1 from CANDIDATES; several instances for mismatch (R12)
     q2_n=2, q2_nx=8,       # Q2: 16 emitters, a quarter of the cascode area it shares with QS; one instance failed NF at slow and K
-    qs_n=6, qs_nx=8,       # QS: three times Q2, the low gain's 1:3 split (about 12 dB)
+    qs_n=4, qs_nx=10,      # QS: 2.5 times Q2 (two instances on each side of it); three times put the step at fast over 14 dB
     qref_n=2,              # QREF: two 1-emitter instances (R12); the mirror ratio is Q1's emitters / 2
     jvgs_n=2, jvgs_nx=2,   # JVGS: the least from step 3 (R6)
     jvt_m=1, jvb_m=1,      # JVT, JVB: the kit's 4 kV diodes, one each (their 0.5 A paths, R7)
@@ -49,8 +49,10 @@ COST_TOLERANCE = 0.01  # dB: a round that gains less than this ends the search a
 SEARCHED = ("lg", "le", "ld", "cout", "cin", "rsh", "cb2")
 # Bounds of the search. CIN's upper bound is also the CIN that JVGS is sized against (its displacement
 # current in the negative pulse grows with it); left free, the search drove CIN to hundreds of pF.
-# CEX's lower bound is the smallest cap_cmim that cmim_side draws (5 um square).
-BOUNDS = dict(lg=(100e-12, 1.5e-9), le=(5e-12, 200e-12), ld=(50e-12, 1e-9), cout=(50e-15, 1e-12), cin=(100e-15, 600e-15),
+# CEX's lower bound is the smallest cap_cmim that cmim_side draws (5 um square). LE's lower bound keeps the
+# degeneration that holds Q1 third-order: at the bound of 5 pH the intercept fell from -1.3 to about -10 dBm at tt
+# and the model bench's two tone powers read intercepts up to 3.5 dB apart (notes, model two-tone power).
+BOUNDS = dict(lg=(100e-12, 1.5e-9), le=(15e-12, 200e-12), ld=(50e-12, 1e-9), cout=(50e-15, 1e-12), cin=(100e-15, 600e-15),
               rsh=(300.0, 20e3), cex=(37.5e-15, 500e-15), cb2=(100e-15, 2e-12), rdmp=(1.0, 100.0))
 TARGETS = dict(s21_db=16.0, s11_db=-12.0, k_min=1.5)  # the architecture's tt targets
 # Corner targets on the schematic with its wire loads, with room for the drawing: the architecture's

@@ -9,10 +9,10 @@ KIT = "ihp-sg13g2"
 
 # The corners of the specification (its check, "Corners"): MOS, passives and HBTs, supply, temperature.
 CORNERS = {
-    "tt": dict(process="tt", res="typ", cap="typ", hbt="typ", vdd=1.50, temp=27.0),
-    "slow": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", vdd=1.43, temp=125.0),
-    "cold": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", vdd=1.43, temp=-40.0),
-    "fast": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=1.58, temp=-40.0),
+    "tt": dict(process="tt", res="typ", cap="typ", hbt="typ", vdd=1.50, vddd=1.20, temp=27.0),
+    "slow": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", vdd=1.43, vddd=1.08, temp=125.0),
+    "cold": dict(process="ss", res="wcs", cap="wcs", hbt="wcs", vdd=1.43, vddd=1.08, temp=-40.0),
+    "fast": dict(process="ff", res="bcs", cap="bcs", hbt="bcs", vdd=1.58, vddd=1.32, temp=-40.0),
 }
 
 _ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
@@ -52,7 +52,8 @@ def header_for(c, mismatch=False):
     sections = [("MOSlv", f"mos_{c['process']}{end}"), ("MOShv", f"mos_{c['process']}{end}"), ("RES", f"res_{c['res']}{end}"),
                 ("CAP", f"cap_{c['cap']}{end}"), ("HBT", f"hbt_{c['hbt']}{end}"), ("DIO", f"dio_{dio}")]
     lines = [f".lib {folder}/corner{part}.lib {section}" for part, section in sections]
-    return "\n".join(lines + [f".temp {c['temp']}", f".param vdd={c['vdd']}"]) + "\n"
+    params = [f".param vdd={c['vdd']}"] + ([f".param vddd={c['vddd']}"] if "vddd" in c else [])
+    return "\n".join(lines + [f".temp {c['temp']}"] + params) + "\n"
 
 
 def spiceinit(folder):

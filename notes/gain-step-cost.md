@@ -25,3 +25,9 @@ resistance of the common-base pair near 60 GHz (notes, K at fast).
 **Fix.** CBS went from 0.3 pF to 0.6 pF (20 um square) and RDS from 10 to 5 ohm. On the same deck
 K at fast then held 1.34, 1.36 and 1.39 with 0, 20 and 50 fF more at X, for about 0.2 dB of S21 at
 slow, which `make size` searched back with CB2 in its list of sizes.
+
+**The step's window.** With QS three times Q2 and LE held at 15 pH (below), `make size` gave a step of
+11.05 dB at slow and 14.18 dB at fast, over the window's 14 dB, because the high gain's S21 spreads
+more over the corners (13.5 to 20.2 dB) than the low gain's. QS of 2.5 times Q2 put the step at 10.53
+to 13.86 dB with S21 at slow 13.92 dB and K at fast 1.34 (a second `make size` with five QS of Nx=8).
+Four QS of Nx=10 read the same to 0.01 dB and sit two on each side of Q2, so QS is that.

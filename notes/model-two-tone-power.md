@@ -31,3 +31,6 @@ It passes at tt. At slow and fast the check still stops the bench, as it should,
 cubic cannot follow products that are not third-order. With the LVS schematic (no wire loads) the
 bench read -11.05 and -12.95 dBm at slow, and -13.13 and -9.61 dBm at fast. Open: the circuit's
 linearity at slow and fast, or what the check should ask of it.
+
+**Then.** The cause was the sizing's: its search had driven LE to its lower bound of 5 pH. LE's lower bound
+is now 15 pH (about the 15.6 pH of the sizes before the gain step, whose intercept was -1.3 dBm at tt).

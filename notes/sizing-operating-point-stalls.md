@@ -19,3 +19,9 @@ The same stall met the benches once: in the clean-clone CI run of 2026-12-22 the
 mismatch sample 26 at tt found no operating point with the shared nodesets. With rshunt in
 `spice/nodesets.spice` (kept with the nodesets, which R11 asks for) it converged, and NF at tt
 read the same to 0.001 dB.
+
+**Again with QS in place.** The first `make size --quick` with the drawing's wire loads for QS stopped
+at tt on the same message, on a trial whose DC circuit differed from the others only in the
+inductors' series resistances (2026-12-23). That deck had nodesets for the new switch (BS at VSS,
+N high); without them the same deck converged. The sizing deck now starts Newton from zero and, only
+when that fails, runs again with the high gain's nodesets.
