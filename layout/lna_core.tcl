@@ -3,31 +3,52 @@
 # ---- Sizes: the schematic's (cells/lna_core.sch); edit here when they move ----
 set q1_count   4      ;# Q1 instances: separate draws keep Q1's current within 15% (R12)
 set q1_nx      6      ;# emitters per Q1 instance, from make size's fT and NFmin sweep
-set q2_count   4      ;# Q2 instances: the cascode carries Q1's current at lower density
-set q2_nx      8      ;# emitters per Q2 instance (lower VBE2 keeps Q1's VCE at cold)
+set q2_count   2      ;# Q2 instances, in the middle of the cascode row
+set qs_count   6      ;# QS instances, half on each side of Q2 in its row: X stays short and symmetric
+set casc_nx    8      ;# emitters per Q2 and QS instance
 set jvgs_count 2      ;# JVGS instances: the junction capacitance that PCSNIM asks for
 set jvgs_nx    2      ;# emitters per JVGS instance: under 3 mA per emitter in a pulse (R6)
 set qref_count 2      ;# QREF instances, fixed at 2: the row's order below assumes it
 set qref_nx    1      ;# QREF emitters: 2 against Q1's 24 set the 1:12 mirror
-set cin_side   19.98  ;# CIN, square cap_cmim side (um): the input match
-set cout_side  9.445  ;# COUT side (um): the output match and DC block
-set cb2_side   14.14  ;# CB2 side (um): Q2's base decoupling with RDMP
+set cin_side   19.995 ;# CIN, square cap_cmim side (um): the input match
+set cout_side  6.075  ;# COUT side (um): the output match and DC block
+set cb2_side   13.05  ;# CB2 side (um): Q2's base decoupling with RDMP
+set cbs_side   14.14  ;# CBS side (um): QS's base decoupling with RDS, returned through BSR
 set rref_w     0.5    ;# RREF rppd width (um): same as RBAL, for matching
 set rref_l     69.79  ;# RREF rppd length (um): sets IREF's drop with QREF
 set rbal_w     0.5    ;# RBAL rppd width (um): same as RREF
 set rbal_l     5.565  ;# RBAL rppd length (um): RREF/RBAL = 12 carries Q1's base-current drop
 set rb2_w      0.5    ;# RB2 rppd width (um)
-set rb2_l      1.675  ;# RB2 rppd length (um): Q2's base feed, under 30 mV drop
+set rb2_l      1.675  ;# RB2 rppd length (um): Q2's base feed from MPF, under 30 mV drop
+set rbs_w      1.5    ;# RBS rppd width (um): a third of RB2, for QS's three times the base current
+set rbs_l      1.675  ;# RBS rppd length (um)
 set rdmp_w     20     ;# RDMP rppd width (um): wide and short, damps CB2's return
 set rdmp_l     0.5    ;# RDMP rppd length (um)
+set rds_w      20     ;# RDS rppd width (um): damps CBS's return as RDMP does CB2's
+set rds_l      0.5    ;# RDS rppd length (um)
 set rsh_w      1      ;# RSH rppd width (um): carries the shunt current across LD
-set rsh_l      26.34  ;# RSH rppd length (um): about 6.9 kohm across LD, for K at fast (make size)
+set rsh_l      7.41   ;# RSH rppd length (um): about 2 kohm across LD, for K at fast (make size)
 set rout_w     0.5    ;# ROUT rppd width (um)
 set rout_l     2.645  ;# ROUT rppd length (um): 1.5 kohm, the output port's loss below the band
-set rfil_w     30     ;# RFIL rppd width (um): the cascode's whole 8.2 mA, under 0.3 mA per um
-set rfil_l     1.46   ;# RFIL rppd length (um): about 15 ohm, damps the supply line with CFIL (make size)
+set rfil_w     36     ;# RFIL rppd width (um): the cascode's whole 10 mA, under 0.3 mA per um
+set rfil_l     2.5    ;# RFIL rppd length (um): about 20 ohm, damps the supply line with CFIL (make size)
 set cfil_side  30     ;# CFIL unit, square cap_cmim side (um): the largest that Magic's generator draws
 set cfil_count 16     ;# CFIL units, 8 to 20 (make size): about 22 pF, LD's RF ground at VDDL
+
+# The gain step's sg13_hv MOS: name, type, one finger's width and the length (um), fingers.
+# Magic's generator takes w for each finger, the schematic the whole width.
+set mos_list {
+    MPF  pmos 5   0.45 4
+    MPSW pmos 5   0.45 12
+    MNSW nmos 4   0.45 1
+    MNPD nmos 0.3 10   1
+    MNIN nmos 2   0.45 1
+    MPLD pmos 0.5 2    1
+    MPI1 pmos 1   0.45 1
+    MNI1 nmos 0.5 0.45 1
+    MPI2 pmos 4   0.45 1
+    MNI2 nmos 2   0.45 1
+}
 
 # ---- Drawing clearances (um), from the kit's rules with margin ----
 set gap_npn    1.0    ;# pSD to pSD between npn13G2 instances in a row
@@ -35,11 +56,14 @@ set gap_block  2.0    ;# between blocks (caps, rows, resistors)
 set rail_w     2.0    ;# VSS and VDD rails (Metal3)
 set bus_w      2.0    ;# B1 bus (Metal3)
 set band_w     1.5    ;# X band (Metal2 and Metal3)
-set bar_w      0.8    ;# B2 bar (Metal1)
-set c2_w       2.0    ;# C2 bar (Metal1 to Metal3)
+set bar_w      0.8    ;# B2 and BS tracks (Metal1)
+set c2_w       2.0    ;# C2 and VDDL bars over the cascode row (Metal1 to Metal3)
 set sep_io     8.5    ;# input-side to output-side metal, more than Magic's 8 um side halo
+set sep_glo    8.5    ;# GLO's metal to the input side's
 set diode_gap  5.0    ;# between JVT's and JVB's rings, their RFIN combs meet in it
 set tm1_inset  0.8    ;# cap_cmim's TopMetal1 plate inside its Metal5 plate (the generator's)
+set gap_mos    1.6    ;# between thick-oxide diffusions: their ThickGateOx marks stay 0.86 apart
+set tap_w      1.0    ;# substrate and well tap strips
 
 # ---- Set-up ----
 set root  [file dirname [file dirname [file normalize [info script]]]]
@@ -63,6 +87,23 @@ proc stack {lo hi x0 y0 x1 y1} {
         R [lindex $metals $level] [expr {$x0 - $g}] [expr {$y0 - $g}] [expr {$x1 + $g}] [expr {$y1 + $g}]
         if {$level < $hi} { R [lindex $vias $level] $x0 $y0 $x1 $y1 }
     }
+}
+
+# One cut of each via from metal level lo to hi (at most 5) at a point, in 0.29 um pads.
+proc dot {lo hi x y} {
+    set vias {- via1 via2 via3 via4}
+    set metals {- m1 m2 m3 m4 m5}
+    for {set level $lo} {$level <= $hi} {incr level} {
+        R [lindex $metals $level] [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+        if {$level < $hi} { R [lindex $vias $level] [expr {$x - 0.095}] [expr {$y - 0.095}] [expr {$x + 0.095}] [expr {$y + 0.095}] }
+    }
+}
+
+# A wire of width w from one point to another: along x first, then along y.
+proc wire {layer w x0 y0 x1 y1} {
+    set h [expr {$w / 2.0}]
+    R $layer [expr {min($x0, $x1) - $h}] [expr {$y0 - $h}] [expr {max($x0, $x1) + $h}] [expr {$y0 + $h}]
+    R $layer [expr {$x1 - $h}] [expr {min($y0, $y1) - $h}] [expr {$x1 + $h}] [expr {max($y0, $y1) + $h}]
 }
 
 # A label on a layer at a point.
@@ -111,12 +152,60 @@ proc rpads {b turned} {
                  [list [expr {$x0 + 0.02}] [expr {$y1 - 0.335}] [expr {$x1 - 0.02}] [expr {$y1 - 0.045}]]]
 }
 
-# Input-side, output-side and VDDL metal, for the separation checks at the end.
+# A placed MOS's geometry (box, diff, g, or the list sd) in the parent's um.
+proc mosgeo {name key} {
+    global mos mos_at
+    lassign $mos_at($name) dx dy
+    if {$key eq "sd"} {
+        return [lmap b $mos($name,sd) { shift $b $dx $dy }]
+    }
+    return [shift $mos($name,$key) $dx $dy]
+}
+
+# A Via1 on a source or drain strip, its Metal2 pad reaching 0.4 um further away from the gate
+# (dir -1 below an nmos strip, +1 above a pmos one), where a Via2 can land. A strip shorter than
+# the via's enclosure grows away from the gate. Returns that landing point.
+proc sdvia {b dir} {
+    lassign $b x0 y0 x1 y1
+    if {$y1 - $y0 < 0.31} {
+        if {$dir < 0} { set y0 [expr {$y1 - 0.31}] } else { set y1 [expr {$y0 + 0.31}] }
+        R m1 $x0 $y0 $x1 $y1
+    }
+    set x [expr {($x0 + $x1) / 2.0}]
+    set y [expr {($y0 + $y1) / 2.0}]
+    set far [expr {$y + $dir * 0.4}]
+    R via1 [expr {$x - 0.095}] [expr {$y - 0.095}] [expr {$x + 0.095}] [expr {$y + 0.095}]
+    R m2 [expr {$x - 0.145}] [expr {min($y, $far) - 0.145}] [expr {$x + 0.145}] [expr {max($y, $far) + 0.145}]
+    return [list $x $far]
+}
+
+# A Via1 on a gate strap at x, on a Metal1 patch that grows away from the diffusion (dir +1 above an
+# nmos, -1 below a pmos), its Metal2 pad reaching 0.4 um further. Returns the pad's far point.
+proc gvia {b dir x} {
+    lassign $b x0 y0 x1 y1
+    if {$dir > 0} {
+        set py0 $y0
+        set py1 [expr {$y0 + 0.31}]
+    } else {
+        set py0 [expr {$y1 - 0.31}]
+        set py1 $y1
+    }
+    R m1 [expr {$x - 0.2}] $py0 [expr {$x + 0.2}] $py1
+    set y [expr {($py0 + $py1) / 2.0}]
+    set far [expr {$y + $dir * 0.4}]
+    R via1 [expr {$x - 0.095}] [expr {$y - 0.095}] [expr {$x + 0.095}] [expr {$y + 0.095}]
+    R m2 [expr {$x - 0.145}] [expr {min($y, $far) - 0.145}] [expr {$x + 0.145}] [expr {max($y, $far) + 0.145}]
+    return [list $x $far]
+}
+
+# Input-side, output-side, VDDL and GLO metal, for the separation checks at the end.
 set input_boxes {}
 set output_boxes {}
 set vddl_boxes {}
+set glo_boxes {}
+set e1_boxes {}
 proc side {which b} {
-    global input_boxes output_boxes vddl_boxes
+    global input_boxes output_boxes vddl_boxes glo_boxes e1_boxes
     lappend ${which}_boxes $b
 }
 
@@ -135,10 +224,28 @@ proc apart {list_a list_b} {
     return $worst
 }
 
+# The landing point of a single-finger MOS's drain (its right strip), with a Via2 on it.
+proc drain {name} {
+    global mos_type
+    set dir [expr {$mos_type($name) eq "nmos" ? -1 : 1}]
+    lassign [sdvia [lindex [mosgeo $name sd] 1] $dir] x y
+    R via2 [expr {$x - 0.095}] [expr {$y - 0.095}] [expr {$x + 0.095}] [expr {$y + 0.095}]
+    return [list $x $y]
+}
+
+# The landing point of a MOS's gate, at its strap's centre or at x.
+proc gate {name {x ""}} {
+    global mos_type
+    set dir [expr {$mos_type($name) eq "nmos" ? 1 : -1}]
+    set g [mosgeo $name g]
+    if {$x eq ""} { set x [expr {([lindex $g 0] + [lindex $g 2]) / 2.0}] }
+    return [gvia $g $dir $x]
+}
+
 proc main {} {
     uplevel #0 {
     # ---- Cells ----
-    set nx_list [lsort -integer -unique [list $q1_nx $q2_nx $jvgs_nx $qref_nx]]
+    set nx_list [lsort -integer -unique [list $q1_nx $casc_nx $jvgs_nx $qref_nx]]
     file mkdir $build
     puts [exec -ignorestderr $python $root/layout/npn_cells.py $build {*}$nx_list]
     source $build/npn_cells.tcl
@@ -147,20 +254,35 @@ proc main {} {
     foreach nx $nx_list { gds read $build/npn13G2_nx$nx.gds }
     source $kit/diodevdd_4kv.tcl
     source $kit/diodevss_4kv.tcl
-    set cap_cell(CIN)  [magic::gencell_makecell sg13g2::cap_cmim w $cin_side l $cin_side]
-    set cap_cell(COUT) [magic::gencell_makecell sg13g2::cap_cmim w $cout_side l $cout_side]
-    set cap_cell(CB2)  [magic::gencell_makecell sg13g2::cap_cmim w $cb2_side l $cb2_side]
-    set cap_cell(CFIL) [magic::gencell_makecell sg13g2::cap_cmim w $cfil_side l $cfil_side]
-    foreach r {rref rbal rb2 rdmp rsh rout rfil} {
+    foreach c {CIN COUT CB2 CBS CFIL} s [list $cin_side $cout_side $cb2_side $cbs_side $cfil_side] {
+        set cap_cell($c) [magic::gencell_makecell sg13g2::cap_cmim w $s l $s]
+    }
+    set resistors {rref rbal rb2 rbs rdmp rds rsh rout rfil}
+    foreach r $resistors {
         set res_cell($r) [magic::gencell_makecell sg13g2::rppd w [set ${r}_w] l [set ${r}_l] bar 0 guard 0 vias 0]
     }
+    # MOS without guard rings: each row shares one tap strip, and the gate contacts face the channel between the rows
+    set mos_files {}
+    foreach {name type w l nf} $mos_list {
+        set contacts [expr {$type eq "pmos" ? {topc 0 botc 1} : {topc 1 botc 0}}]
+        set mos_cell($name) [magic::gencell_makecell sg13g2::sg13_hv_$type w $w l $l nf $nf guard 0 \
+            viasrc 0 viadrn 0 viagate 0 conn_gates [expr {$nf > 1}] {*}$contacts]
+        set mos_type($name) $type
+        load $mos_cell($name)
+        gds write $build/mos_$name.gds
+        lappend mos_files $name=$build/mos_$name.gds
+    }
+    puts [exec -ignorestderr $python $root/layout/mos_cells.py $build {*}$mos_files]
+    source $build/mos_cells.tcl
     load lna_core
-    foreach c {CIN COUT CB2 CFIL} { set cap_box($c) [outline $cap_cell($c)] }
-    foreach r {rref rbal rb2 rdmp rsh rout rfil} { set res_box($r) [outline $res_cell($r)] }
+    foreach c {CIN COUT CB2 CBS CFIL} { set cap_box($c) [outline $cap_cell($c)] }
+    foreach r $resistors { set res_box($r) [outline $res_cell($r)] }
     # The kit's ESD diodes: their Metal1 ring is 14.32 x 37.05 um from the origin, ring 1.35 wide;
     # the RFIN (PAD) comb spine is Metal2 at x -2.3 to 1.3 (y 7.68 to 29.3); the other comb's
     # spine at x 11.86 to 15.46 (y 3.72 to 33.31): VDD in diodevdd, VSS in diodevss.
     set d_w 14.32; set d_h 37.05; set d_ring 1.35
+    set x_o [expr {$rail_w + 1.0 + 15.505}]
+    set x_b [expr {$x_o + $diode_gap}]
 
     # ---- Heights of the bottom band, from the VSS rail up to the Q1 row ----
     set iref_y0 [expr {$rail_w + 0.8}]
@@ -174,63 +296,87 @@ proc main {} {
     set y_q1    [expr {$b1_y1 + 1.0 - [lindex $npn($q1_nx,box) 1]}]
     set q1_top  [expr {$y_q1 + [lindex $npn($q1_nx,box) 3]}]
     set base_y  [expr {$y_q1 + ([lindex $npn($q1_nx,b) 1] + [lindex $npn($q1_nx,b) 3]) / 2.0}]
+
+    # ---- Between the rows: the X band, then B2's track, then BS's ----
     set x_y0    [expr {$q1_top + 1.8}]
     set x_y1    [expr {$x_y0 + $band_w}]
     set b2_y0   [expr {$x_y1 + 0.5}]
     set b2_y1   [expr {$b2_y0 + $bar_w}]
-    set y_q2    [expr {$b2_y1 + 0.5 - [lindex $npn($q2_nx,box) 1]}]
-    set q2_top  [expr {$y_q2 + [lindex $npn($q2_nx,box) 3]}]
-    set c2_y0   [expr {$q2_top + 0.6}]
-    set c2_y1   [expr {$c2_y0 + $c2_w}]
+    set bs_y0   [expr {$b2_y1 + 0.4}]
+    set bs_y1   [expr {$bs_y0 + $bar_w}]
 
-    # ---- CIN at the left, its centre on Q1's base line; G from the left edge ----
+    # CIN sits low, on the VSS rail's margin, because QS's collectors (VDDL) pass over it
     lassign $cap_box(CIN) cx0 cy0 cx1 cy1
-    set cin_x [expr {$rail_w + 1.0 - $cx0}]
-    set cin [place $cap_cell(CIN) XCIN $cin_x $base_y]
-    lassign $cin cin_x0 cin_y0 cin_x1 cin_y1
-    if {$cin_y0 < $rail_w + 0.5} { error "CIN ($cin_side um) reaches the VSS rail: raise the bottom band" }
+    set cin_oy [expr {$rail_w + 0.5 - $cy0}]
+    set cin_top [expr {$cin_oy + $cy1}]
     set g_half 2.0
-    R m6 0 [expr {$base_y - $g_half}] [expr {$cin_x0 + 2.0}] [expr {$base_y + $g_half}]
-    L G m6 0.1 $base_y
-    side input [list 0 [expr {$base_y - $g_half}] $cin_x1 $cin_y1]
-    side input $cin
+    if {$base_y + $g_half > $cin_top - 1.0} { error "CIN ($cin_side um) does not reach Q1's base line" }
 
-    # ---- Q1 row: JVGS, then Q1 with QREF in common centroid ----
-    set half [expr {($q1_count - 1) / 2}]
+    # ---- The cascode row: QS, then Q2, then QS, clear of the diodes' RFIN metal at the left and of CIN below ----
+    set y_q2 [expr {max($bs_y1 + 0.5 - [lindex $npn($casc_nx,box) 1], $cin_top + $sep_io + 0.1 - [lindex $npn($casc_nx,c) 1])}]
+    set q2_top [expr {$y_q2 + [lindex $npn($casc_nx,box) 3]}]
+    set cb_y0 [expr {$q2_top + 0.6}]
+    set cb_y1 [expr {$cb_y0 + $c2_w}]
+    set half [expr {$qs_count / 2}]
+    set casc_order {}
+    for {set i 1} {$i <= $half} {incr i} { lappend casc_order [list QS XQS$i] }
+    for {set i 1} {$i <= $q2_count} {incr i} { lappend casc_order [list Q2 XQ2$i] }
+    for {set i [expr {$half + 1}]} {$i <= $qs_count} {incr i} { lappend casc_order [list QS XQS$i] }
+    set casc_x0 [expr {$x_b + 10.3 + $sep_io + 0.5}]
+    set cursor $casc_x0
+    set casc_row {}
+    foreach item $casc_order {
+        lassign $item kind name
+        set ox [expr {$cursor - [lindex $npn($casc_nx,box) 0]}]
+        place npn13G2_nx$casc_nx $name $ox $y_q2
+        lappend casc_row [list $kind $name $ox]
+        set cursor [expr {$ox + [lindex $npn($casc_nx,box) 2] + $gap_npn}]
+    }
+    set casc_x1 [expr {$cursor - $gap_npn}]
+    set q2_ox {}
+    foreach item $casc_row { if {[lindex $item 0] eq "Q2"} { lappend q2_ox [lindex $item 2] } }
+    set x_c [expr {([lindex $q2_ox 0] + [lindex $q2_ox end] + [lindex $npn($casc_nx,box) 0] + [lindex $npn($casc_nx,box) 2]) / 2.0}]
+
+    # ---- Q1 row: JVGS, then Q1 with QREF in common centroid, Q1's centre under Q2's ----
+    set half1 [expr {($q1_count - 1) / 2}]
     set order {}
     for {set i 1} {$i <= $jvgs_count} {incr i} { lappend order [list JVGS XJVGS$i $jvgs_nx] }
     set n 1
-    for {set i 0} {$i < $half} {incr i} { lappend order [list Q1 XQ1$n $q1_nx]; incr n }
+    for {set i 0} {$i < $half1} {incr i} { lappend order [list Q1 XQ1$n $q1_nx]; incr n }
     lappend order [list QREF XQREF1 $qref_nx]
-    for {set i 0} {$i < $q1_count - 2 * $half} {incr i} { lappend order [list Q1 XQ1$n $q1_nx]; incr n }
+    for {set i 0} {$i < $q1_count - 2 * $half1} {incr i} { lappend order [list Q1 XQ1$n $q1_nx]; incr n }
     lappend order [list QREF XQREF2 $qref_nx]
-    for {set i 0} {$i < $half} {incr i} { lappend order [list Q1 XQ1$n $q1_nx]; incr n }
-    set cursor [expr {$cin_x1 + $gap_block}]
-    set row_x0 $cursor
+    for {set i 0} {$i < $half1} {incr i} { lappend order [list Q1 XQ1$n $q1_nx]; incr n }
+    set cursor 0.0
+    set centres {}
+    foreach item $order {
+        lassign $item kind name nx
+        set ox [expr {$cursor - [lindex $npn($nx,box) 0]}]
+        if {$kind eq "Q1"} { lappend centres [expr {$ox + ([lindex $npn($nx,box) 0] + [lindex $npn($nx,box) 2]) / 2.0}] }
+        set cursor [expr {$ox + [lindex $npn($nx,box) 2] + $gap_npn}]
+    }
+    set row_x0 [expr {$x_c - [tcl::mathop::+ {*}$centres] / [llength $centres]}]
+
+    # ---- CIN just left of the row, its top plate G taken to the left edge on TopMetal1 ----
+    set cin [place $cap_cell(CIN) XCIN [expr {$row_x0 - $gap_block - $cx1}] $cin_oy]
+    lassign $cin cin_x0 cin_y0 cin_x1 cin_y1
+    if {$cin_x0 < $rail_w + 1.0} { error "CIN ($cin_side um) reaches the left edge: the Q1 row cannot sit under Q2" }
+    R m6 0 [expr {$base_y - $g_half}] [expr {$cin_x0 + 2.0}] [expr {$base_y + $g_half}]
+    L G m6 0.1 $base_y
+    side input [list 0 [expr {$base_y - $g_half}] $cin_x1 [expr {$base_y + $g_half}]]
+    side input $cin
+
+    set cursor $row_x0
     set q1_first {}
     foreach item $order {
         lassign $item kind name nx
         set ox [expr {$cursor - [lindex $npn($nx,box) 0]}]
-        set b [place npn13G2_nx$nx $name $ox $y_q1]
+        place npn13G2_nx$nx $name $ox $y_q1
         lappend q1_row [list $kind $name $nx $ox [shift $npn($nx,box) $ox $y_q1]]
         if {$kind eq "Q1" && $q1_first eq ""} { set q1_first [expr {$cursor}] }
         set cursor [expr {$ox + [lindex $npn($nx,box) 2] + $gap_npn}]
     }
     set row_x1 [expr {$cursor - $gap_npn}]
-
-    # ---- Q2 row above Q1's transistors, clear of the diodes' RFIN metal at the top left ----
-    set x_o [expr {$rail_w + 1.0 + 15.505}]
-    set x_b [expr {$x_o + $diode_gap}]
-    set cursor [expr {max($q1_first, $x_b + 10.3 + $sep_io + 0.5)}]
-    set q2_row {}
-    for {set i 1} {$i <= $q2_count} {incr i} {
-        set ox [expr {$cursor - [lindex $npn($q2_nx,box) 0]}]
-        place npn13G2_nx$q2_nx XQ2$i $ox $y_q2
-        lappend q2_row [list $ox [shift $npn($q2_nx,box) $ox $y_q2]]
-        set cursor [expr {$ox + [lindex $npn($q2_nx,box) 2] + $gap_npn}]
-    }
-    set q2_x0 [expr {max($q1_first, $x_b + 10.3 + $sep_io + 0.5)}]
-    set q2_x1 [expr {$cursor - $gap_npn}]
 
     # ---- Resistors RREF and RBAL: side by side, same width and direction, IREF ends aligned ----
     set r0 [expr {$row_x0 + 1.0}]
@@ -243,8 +389,10 @@ proc main {} {
 
     # ---- Nets of the Q1 row ----
     set b1_x0 [expr {$cin_x1 - 3.0}]
-    set x_x0 $q1_first
-    set x_x1 [expr {max($row_x1, $q2_x1)}]
+    set ex0_casc [expr {[lindex $npn($casc_nx,e) 0] - [lindex $npn($casc_nx,box) 0]}]
+    set ex1_casc [expr {[lindex $npn($casc_nx,box) 2] - [lindex $npn($casc_nx,e) 2]}]
+    set x_x0 [expr {min($q1_first, $casc_x0 + $ex0_casc + 0.3)}]
+    set x_x1 [expr {max($row_x1, $casc_x1 - $ex1_casc - 0.3)}]
     set a_x {}
     foreach item $q1_row {
         lassign $item kind name nx ox obox
@@ -313,6 +461,7 @@ proc main {} {
     R m6 $strap_x0 0 $strap_x1 [expr {$e1_y0 + 1.0}]
     L E1 m6 [expr {($strap_x0 + $strap_x1) / 2.0}] 0.1
     set e1_strap [list $strap_x0 0 $strap_x1 $y_q1]
+    side e1 [list $row_x0 0 $row_x1 $q1_top]
 
     # B1 bus: Metal3 from CIN's bottom plate to the last Q1 base; a Metal5 tab on CIN
     lassign [lindex $q1_row end 4] lx0 ly0 lx1 ly1
@@ -335,9 +484,9 @@ proc main {} {
     R m1 $px0 $py0 [expr {$px1 + 1.0}] $py1
     R m1 [expr {$px1 + 0.3}] $py0 [expr {$px1 + 1.0}] [expr {$a_y1 - 0.05}]
     stack 1 2 [expr {$px1 + 0.37}] [expr {$a_y0 + 0.12}] [expr {$px1 + 0.93}] [expr {$a_y1 - 0.12}]
-    set ax0 [expr {min([tcl::mathfunc::min {*}$a_x], $px1 + 0.3)}]
-    set ax1 [expr {max([tcl::mathfunc::max {*}$a_x], $px1 + 1.0)}]
-    R m2 $ax0 $a_y0 $ax1 $a_y1
+    set a_bx0 [expr {min([tcl::mathfunc::min {*}$a_x], $px1 + 0.3)}]
+    set a_bx1 [expr {max([tcl::mathfunc::max {*}$a_x], $px1 + 1.0)}]
+    R m2 $a_bx0 $a_y0 $a_bx1 $a_y1
     L A m2 [expr {$px1 + 0.65}] [expr {($a_y0 + $a_y1) / 2.0}]
 
     # IREF: the near ends of RREF and RBAL joined, the IREF line (Metal3), the pin at the bottom
@@ -356,129 +505,414 @@ proc main {} {
     R m4 [expr {$pin_x0 - 0.07}] 0 [expr {$pin_x1 + 0.07}] [expr {$iref_y1 - 0.13}]
     L IREF m4 [expr {($pin_x0 + $pin_x1) / 2.0}] 0.1
 
-    # X band: Metal2 and Metal3 between the rows
+    # X band: Metal2 and Metal3 between the rows, under every cascode emitter
     R m2 $x_x0 $x_y0 $x_x1 $x_y1
     R via2 [expr {$x_x0 + 0.1}] [expr {$x_y0 + 0.2}] [expr {$x_x1 - 0.1}] [expr {$x_y1 - 0.2}]
     R m3 $x_x0 $x_y0 $x_x1 $x_y1
-    L X m3 [expr {$x_x0 + 1.0}] [expr {($x_y0 + $x_y1) / 2.0}]
+    L X m3 [expr {$x_c}] [expr {($x_y0 + $x_y1) / 2.0}]
 
-    # ---- Right column: RB2 beside Q2, then RDMP over CB2 and COUT with RFOUT at the edge ----
-    lassign $res_box(rb2) rx0 ry0 rx1 ry1
-    set rb2_x [expr {$q2_x1 + 1.5 - $rx0}]
-    set rb(rb2) [place $res_cell(rb2) XRB2 $rb2_x [expr {$b2_y1 + 0.6 - $ry0}]]
-    set rp(rb2) [rpads $rb(rb2) 0]
-    set col_x0 [expr {max([lindex $rb(rb2) 2], $row_x1) + 6.0}]
-    lassign $cap_box(CB2) kx0 ky0 kx1 ky1
-    lassign $cap_box(COUT) ox0 oy0 ox1 oy1
-    lassign $res_box(rdmp) dx0 dy0 dx1 dy1
-    set col_w [expr {max($kx1 - $kx0, $ox1 - $ox0, $dx1 - $dx0)}]
-    set col_c [expr {$col_x0 + $col_w / 2.0}]
+    # ---- Cascode row: emitters down to the X band, bases to their tracks, collectors up to their bars ----
+    set casc_e {}
+    foreach item $casc_row {
+        lassign $item kind name ox
+        lassign [shift $npn($casc_nx,c) $ox $y_q2] cx0 cy0 cx1 cy1
+        lassign [shift $npn($casc_nx,b) $ox $y_q2] bx0 by0 bx1 by1
+        lassign [shift $npn($casc_nx,e) $ox $y_q2] ex0 ey0 ex1 ey1
+        R m2 [expr {$ex0 + 0.3}] $x_y0 [expr {$ex1 - 0.3}] [expr {$ey0 + 0.5}]
+        lappend casc_e [list [expr {$ex0 + 0.3}] [expr {$ex1 - 0.3}]]
+        R m1 [expr {$cx0 + 0.1}] $cy0 [expr {$cx1 - 0.1}] $cb_y1
+        if {$kind eq "Q2"} {
+            R m1 [expr {$bx0 + 0.1}] $b2_y0 [expr {$bx1 - 0.1}] $by1
+            side output [list $cx0 $cy0 $cx1 $cb_y1]
+        } else {
+            R m1 [expr {$bx0 + 0.1}] $bs_y0 [expr {$bx1 - 0.1}] $by1
+            side vddl [list $cx0 $cy0 $cx1 $cb_y1]
+        }
+        set at($name) [list $bx0 $bx1 $cx0 $cx1 $ox]
+    }
+    set last_q2 XQ2$q2_count
+    set first_qs_r XQS[expr {$half + 1}]
 
-    # B2 bar (Metal1): Q2's bases to RB2 and RDMP
-    set rd_y [expr {$b2_y0 - 0.3 - $dy1}]
-    set rb(rdmp) [place $res_cell(rdmp) XRDMP $col_c $rd_y]
-    set rp(rdmp) [rpads $rb(rdmp) 0]
-    lassign [lindex $rp(rdmp) 1] px0 py0 px1 py1
-    R m1 $q2_x0 $b2_y0 $px1 $b2_y1
-    R m1 $px0 $py0 $px1 $b2_y1
-    lassign [lindex $rp(rb2) 0] px0 py0 px1 py1
-    R m1 $px0 $b2_y0 $px1 $py1
-    L B2 m1 [expr {$q2_x1 + 0.7}] [expr {($b2_y0 + $b2_y1) / 2.0}]
+    # BS: track A under each QS group, the two joined over Q2's emitters on Metal3 from stacks in the gaps
+    # between emitters; its riser at the row's right end, B2's just beyond
+    set e_x0 [lindex $npn($casc_nx,e) 0]
+    set e_x1 [lindex $npn($casc_nx,e) 2]
+    set jl [expr {([lindex $at(XQS$half) 4] + $e_x1 - 0.3 + [lindex $at(XQ21) 4] + $e_x0 + 0.3) / 2.0}]
+    set jr [expr {([lindex $at($last_q2) 4] + $e_x1 - 0.3 + [lindex $at($first_qs_r) 4] + $e_x0 + 0.3) / 2.0}]
+    set bs_rx [expr {$casc_x1 + 0.6}]
+    set b2_rx [expr {$bs_rx + 1.6}]
+    R m1 [expr {[lindex $at(XQS1) 0] + 0.1}] $bs_y0 [expr {$jl + 0.6}] $bs_y1
+    R m1 [expr {$jr - 0.6}] $bs_y0 [expr {$bs_rx + 1.0}] $bs_y1
+    foreach j [list $jl $jr] {
+        stack 1 3 [expr {$j - 0.4}] [expr {$bs_y0 + 0.12}] [expr {$j + 0.4}] [expr {$bs_y1 - 0.12}]
+    }
+    R m3 [expr {$jl - 0.47}] [expr {$bs_y0 + 0.05}] [expr {$jr + 0.47}] [expr {$bs_y1 - 0.05}]
+    L BS m1 [expr {[lindex $at(XQS1) 0] + 0.6}] [expr {($bs_y0 + $bs_y1) / 2.0}]
 
-    # CB2 under RDMP; its bottom plate is B2R, brought straight down to the bottom edge
-    lassign [lindex $rp(rdmp) 0] px0 py0 px1 py1
-    set dlo [expr {[lindex $rb(rdmp) 1] - 1.6}]
-    R m1 $px0 $dlo $px1 $py1
-    stack 1 6 [expr {$px0 + 0.5}] [expr {$dlo + 0.15}] [expr {$px1 - 0.5}] [expr {$dlo + 1.05}]
-    set cb2_top [expr {$dlo - 0.12 - 1.0}]
-    set cb2_y [expr {$cb2_top - $ky1}]
-    set cb2 [place $cap_cell(CB2) XCB2 $col_c $cb2_y]
-    lassign $cb2 k0 k1 k2 k3
-    if {$k1 < 1.0} { error "CB2 ($cb2_side um) does not fit under Q2's bases: move the rows up" }
-    R m6 [expr {$k0 + $tm1_inset}] [expr {($k1 + $k3) / 2.0}] [expr {$k2 - $tm1_inset}] [expr {$dlo + 1.5}]
-    if {$px0 > $k0 + $tm1_inset || $px1 < $k2 - $tm1_inset} { error "RDMP ($rdmp_w um) is narrower than CB2's plate: widen the B2D link" }
-    L B2D m6 $col_c [expr {$dlo + 0.6}]
-    R m5 $k0 0 $k2 [expr {$k1 + 1.0}]
-    L B2R m5 $col_c 0.1
-    set b2r_strap [list $k0 0 $k2 $k1]
+    # B2: both tracks under Q2's bases, then track B out to its riser
+    R m1 [expr {[lindex $at(XQ21) 0] + 0.1}] $b2_y0 [expr {[lindex $at($last_q2) 1] - 0.1}] $bs_y1
+    R m1 [expr {[lindex $at(XQ21) 0] + 0.1}] $b2_y0 [expr {$b2_rx + 1.0}] $b2_y1
+    L B2 m1 [expr {$b2_rx + 0.5}] [expr {($b2_y0 + $b2_y1) / 2.0}]
 
-    # COUT at C2's height, over the B2 bar; RFOUT to the right edge
-    set cout_y [expr {max(($c2_y0 + $c2_y1) / 2.0, $b2_y1 + 1.5 - $oy0)}]
-    set cout [place $cap_cell(COUT) XCOUT $col_c $cout_y]
-    lassign $cout o0 o1 o2 o3
-    side output $cout
+    # Collector bars: VDDL over each QS group (Metal1 to Metal3) and C2 over Q2 (Metal1 and Metal2);
+    # a Metal4 line over the whole row joins the two VDDL bars across C2's
+    set qs_l0 [lindex $at(XQS1) 2]
+    set qs_l1 [lindex $at(XQS$half) 3]
+    set qs_r0 [lindex $at($first_qs_r) 2]
+    set qs_r1 [expr {$casc_x1 - 0.5}]
+    foreach {x0 x1} [list $qs_l0 $qs_l1 $qs_r0 $qs_r1] {
+        R m1 $x0 $cb_y0 $x1 $cb_y1
+        foreach via {via1 via2 via3} { R $via [expr {$x0 + 0.1}] [expr {$cb_y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$cb_y1 - 0.1}] }
+        R m2 $x0 $cb_y0 $x1 $cb_y1
+        R m3 $x0 $cb_y0 $x1 $cb_y1
+    }
+    R m4 $qs_l0 $cb_y0 $qs_r1 $cb_y1
+    side vddl [list $qs_l0 $cb_y0 $qs_r1 $cb_y1]
+    set c2_x0 [lindex $at(XQ21) 2]
+    set c2_x1 [lindex $at($last_q2) 3]
+    R m1 $c2_x0 $cb_y0 $c2_x1 $cb_y1
+    R via1 [expr {$c2_x0 + 0.1}] [expr {$cb_y0 + 0.1}] [expr {$c2_x1 - 0.1}] [expr {$cb_y1 - 0.1}]
+    R m2 $c2_x0 $cb_y0 $c2_x1 $cb_y1
+    side output [list $c2_x0 $cb_y0 $c2_x1 $cb_y1]
+    # VDDL's bars up to TopMetal1 at the row's right end
+    stack 4 6 [expr {$casc_x1 - 6.5}] [expr {$cb_y0 + 0.25}] [expr {$casc_x1 - 1.0}] [expr {$cb_y1 - 0.25}]
+    set vb_x0 [expr {$casc_x1 - 6.95}]
 
-    # ROUT between COUT's RFOUT plate and the VSS column at the right of the RF path
-    lassign $res_box(rout) ux0 uy0 ux1 uy1
-    set vss_x1 [expr {$col_x0 + $col_w + 2.5 + ($ux1 - $ux0) + 1.5 + $rail_w}]
-    set rout_x [expr {$vss_x1 - $rail_w - 1.5 - $ux1}]
-    set rb(rout) [place $res_cell(rout) XROUT $rout_x [expr {$cout_y - 2.0 - 1.6 - $uy1}]]
-    set rp(rout) [rpads $rb(rout) 0]
-    lassign [lindex $rp(rout) 1] px0 py0 px1 py1
-    set stub_x1 [expr {$px1 + 0.12}]
-    R m5 [expr {$o2 - 0.5}] [expr {$cout_y - 2.0}] $stub_x1 [expr {$cout_y + 2.0}]
-    R m1 $px0 $py0 $px1 [expr {$cout_y - 0.4}]
-    stack 1 5 $px0 [expr {$cout_y - 1.4}] $px1 [expr {$cout_y - 0.6}]
-    side output [list $o0 [expr {$cout_y - 2.0}] $stub_x1 [expr {$cout_y + 2.0}]]
-    lassign [lindex $rp(rout) 0] px0 py0 px1 py1
-    R m1 $px0 [expr {$py0 - 1.0}] $px1 $py1
-    R m1 $px0 [expr {$py0 - 1.0}] [expr {$vss_x1 - 0.2}] [expr {$py0 - 0.2}]
-    stack 1 3 [expr {$vss_x1 - $rail_w + 0.2}] [expr {$py0 - 0.93}] [expr {$vss_x1 - 0.27}] [expr {$py0 - 0.27}]
-    set vssr_top [expr {$py0}]
+    # ---- CBS and CB2 under the row's right end, each under its damping resistor; their bottom plates
+    # BSR and B2R go straight down to the bottom edge ----
+    lassign $res_box(rds) dx0 dy0 dx1 dy1
+    set rd_w [expr {$dx1 - $dx0}]
+    set rd_top [expr {$x_y0 - 0.6}]
+    set cap_x0 [expr {$row_x1 + $gap_block}]
+    set dlo_min 1e9
+    foreach r {rds rdmp} c {CBS CB2} net {BS B2} x0 [list $cap_x0 [expr {$cap_x0 + $rd_w + 1.0}]] {
+        set rb($r) [place $res_cell($r) X[string toupper $r] [expr {$x0 - $dx0}] [expr {$rd_top - $dy1}]]
+        set rp($r) [rpads $rb($r) 0]
+        lassign [lindex $rp($r) 0] px0 py0 px1 py1
+        set dlo [expr {[lindex $rb($r) 1] - 1.6}]
+        set dlo_min [expr {min($dlo_min, $dlo)}]
+        R m1 $px0 $dlo $px1 $py1
+        stack 1 6 [expr {$px0 + 0.5}] [expr {$dlo + 0.15}] [expr {$px1 - 0.5}] [expr {$dlo + 1.05}]
+        lassign $cap_box($c) kx0 ky0 kx1 ky1
+        set ccx [expr {($px0 + $px1) / 2.0}]
+        set k [place $cap_cell($c) X$c [expr {$ccx - ($kx0 + $kx1) / 2.0}] [expr {$dlo - 1.12 - $ky1}]]
+        lassign $k k0 k1 k2 k3
+        if {$k1 < 1.0} { error "$c does not fit under the cascode row: raise the rows" }
+        R m6 [expr {$k0 + $tm1_inset}] [expr {($k1 + $k3) / 2.0}] [expr {$k2 - $tm1_inset}] [expr {$dlo + 1.5}]
+        if {$px0 > $k0 + $tm1_inset || $px1 < $k2 - $tm1_inset} { error "[string toupper $r] is narrower than $c's plate" }
+        L ${net}D m6 $ccx [expr {$dlo + 0.6}]
+        R m5 $k0 0 $k2 [expr {$k1 + 1.0}]
+        L ${net}R m5 $ccx 0.1
+        set cap_at($c) $k
+        set top_pad($net) [lindex $rp($r) 1]
+    }
 
-    # RFIL beside the VSS column, turned so that its current runs from VDD at the left to VDDL at the right;
-    # CFIL's array to the right of it, two rows of abutted units; the cell's right edge
-    lassign $res_box(rfil) fx0 fy0 fx1 fy1
-    set fil_x0 [expr {$vss_x1 + 2.0}]
-    set fil_len [expr {$fy1 - $fy0}]
+    # B2 down to RDMP on Metal1 under the X band; BS down to RDS on Metal4 over track B and the X band,
+    # from a stack in a gap between two QS emitters
+    lassign $top_pad(B2) px0 py0 px1 py1
+    set lx [expr {($px0 + $px1) / 2.0}]
+    R m1 [expr {$lx - 1.0}] $py0 [expr {$lx + 1.0}] $b2_y1
+    lassign $top_pad(BS) px0 py0 px1 py1
+    set lx {}
+    for {set i 0} {$i < [llength $casc_e] - 1} {incr i} {
+        set w0 [lindex $casc_e $i 1]
+        set w1 [lindex $casc_e [expr {$i + 1}] 0]
+        set wc [expr {($w0 + $w1) / 2.0}]
+        if {$w1 - $w0 > 1.8 && $wc - 1.0 > $px0 && $wc + 1.0 < $px1} { set lx $wc }
+    }
+    if {$lx eq ""} { error "no gap between QS emitters lies over RDS" }
+    R m1 [expr {$lx - 0.6}] $py0 [expr {$lx + 0.6}] [expr {$rd_top + 0.3}]
+    stack 1 4 [expr {$lx - 0.4}] [expr {$rd_top - 0.25}] [expr {$lx + 0.4}] [expr {$rd_top + 0.15}]
+    stack 1 4 [expr {$lx - 0.4}] [expr {$bs_y0 + 0.12}] [expr {$lx + 0.4}] [expr {$bs_y1 - 0.12}]
+    R m4 [expr {$lx - 0.47}] [expr {$rd_top - 0.32}] [expr {$lx + 0.47}] [expr {$bs_y1 - 0.05}]
+
+    # ---- Heights of the top band: the diodes, CFIL's two rows, or the switch's two MOS rows ----
+    set y_d [expr {max($cin_y1, $q1_top) + $gap_block}]
     lassign $cap_box(CFIL) fc0 fc1 fc2 fc3
     set pitch [expr {$fc2 - $fc0}]
     set cols [expr {($cfil_count + 1) / 2}]
     set cols_top [expr {$cfil_count - $cols}]
-    set ax0 [expr {$fil_x0 + $fil_len + 4.0}]
     set ay0 $rail_w
-    set W [expr {$ax0 + $cols * $pitch}]
-    set vdd_x1 [expr {$fil_x0 - 0.085}]
-
-    # Q2's emitters down to the X band, bases to the B2 bar, collectors up to the C2 bar
-    foreach item $q2_row {
-        lassign $item ox obox
-        lassign [shift $npn($q2_nx,c) $ox $y_q2] cx0 cy0 cx1 cy1
-        lassign [shift $npn($q2_nx,b) $ox $y_q2] bx0 by0 bx1 by1
-        lassign [shift $npn($q2_nx,e) $ox $y_q2] ex0 ey0 ex1 ey1
-        R m2 [expr {$ex0 + 0.3}] $x_y0 [expr {$ex1 - 0.3}] [expr {$ey0 + 0.5}]
-        R m1 [expr {$bx0 + 0.1}] $b2_y0 [expr {$bx1 - 0.1}] $by1
-        R m1 [expr {$cx0 + 0.1}] $cy0 [expr {$cx1 - 0.1}] $c2_y1
-        side output [list $cx0 $cy0 $cx1 $c2_y1]
+    set vss_y0 [expr {$cb_y1 + 1.2}]
+    set vss_y1 [expr {$vss_y0 + $tap_w}]
+    set nm_y [expr {$vss_y1 + $gap_mos}]
+    set nm_h 0.0
+    set pm_h 0.0
+    set pm_d 0.0
+    foreach {name type w l nf} $mos_list {
+        lassign $mos($name,diff) d0 d1 d2 d3
+        lassign $mos($name,g) g0 g1 g2 g3
+        if {$type eq "nmos"} {
+            set nm_h [expr {max($nm_h, $g1 - $d1 + 0.7)}]
+        } else {
+            set pm_h [expr {max($pm_h, $d3 - $g3 + 0.7)}]
+            set pm_d [expr {max($pm_d, $d3 - $d1)}]
+        }
     }
-    # C2 bar: Metal1 to Metal3 over the Q2 row, to a stack up to COUT's top plate
-    set c2_x1 [expr {$col_x0 - 1.0}]
-    R m1 $q2_x0 $c2_y0 $c2_x1 $c2_y1
-    R via1 [expr {$q2_x0 + 0.1}] [expr {$c2_y0 + 0.1}] [expr {$c2_x1 - 0.1}] [expr {$c2_y1 - 0.1}]
-    R via2 [expr {$q2_x0 + 0.1}] [expr {$c2_y0 + 0.1}] [expr {$c2_x1 - 0.1}] [expr {$c2_y1 - 0.1}]
-    R m2 $q2_x0 $c2_y0 $c2_x1 $c2_y1
-    R m3 $q2_x0 $c2_y0 $c2_x1 $c2_y1
-    stack 3 6 [expr {$c2_x1 - 1.6}] [expr {$c2_y0 + 0.3}] [expr {$c2_x1 - 0.6}] [expr {$c2_y1 - 0.3}]
-    R m6 [expr {$c2_x1 - 2.05}] [expr {$cout_y - 1.0}] [expr {$o0 + 2.0}] [expr {$cout_y + 1.0}]
-    R m6 [expr {$c2_x1 - 2.05}] [expr {$c2_y0 - 0.15}] [expr {$c2_x1 - 0.15}] [expr {$c2_y1 + 0.15}]
-    side output [list $q2_x0 $c2_y0 $o2 $c2_y1]
+    set H [expr {max($y_d + $d_h + 1.0 + $rail_w, $ay0 + 2 * $pitch + 0.5 + $rail_w,
+                     $nm_y + $nm_h + 4.0 + $pm_h + $gap_mos + $tap_w + 0.4 + $rail_w)}]
 
-    # ---- Diodes at the top left, over CIN ----
-    set y_d [expr {max($cin_y1, $q1_top) + $gap_block}]
+    # ---- COUT over Q2, C2 brought up to its top plate beside it; RSH across LD, ROUT to VSS ----
+    lassign $cap_box(COUT) ox0 oy0 ox1 oy1
+    set cout [place $cap_cell(COUT) XCOUT [expr {$x_c - ($ox0 + $ox1) / 2.0}] [expr {$cb_y1 + 2.0 - $oy0}]]
+    lassign $cout o0 o1 o2 o3
+    set cout_m [expr {($o1 + $o3) / 2.0}]
+    side output $cout
+    set s_x0 [expr {$o0 - 2.4}]
+    set s_x1 [expr {$o0 - 1.0}]
+    R m2 [expr {$s_x0 - 0.07}] $cb_y0 [expr {$s_x1 + 0.07}] [expr {$cout_m + 0.5}]
+    stack 2 6 $s_x0 [expr {$cout_m - 0.6}] $s_x1 [expr {$cout_m + 0.6}]
+    R m6 [expr {$s_x0 - 0.45}] [expr {$cout_m - 1.0}] [expr {$o0 + 2.0}] [expr {$cout_m + 1.0}]
+    side output [list [expr {$s_x0 - 0.45}] $cb_y0 $o0 [expr {$cout_m + 1.0}]]
+
+    # C2's pin: TopMetal1 from COUT's top plate to the top edge; RFOUT's: Metal5 from its bottom plate
+    R m6 [expr {$x_c - 1.0}] $cout_m [expr {$x_c + 1.0}] $H
+    L C2 m6 $x_c [expr {$H - 0.1}]
+    side output [list [expr {$x_c - 1.0}] $cout_m [expr {$x_c + 1.0}] $H]
+    R m5 $o0 [expr {$o3 - 0.5}] [expr {$o0 + 2.0}] $H
+    L RFOUT m5 [expr {$o0 + 1.0}] [expr {$H - 0.1}]
+    side output [list $o0 [expr {$o3 - 0.5}] [expr {$o0 + 2.0}] $H]
+
+    # RSH beside COUT: its lower end onto the VDDL line (Metal4), its upper end to C2's pin on TopMetal1
+    lassign $res_box(rsh) sx0 sy0 sx1 sy1
+    set rsh_x [expr {$o2 + 2.5}]
+    set rb(rsh) [place $res_cell(rsh) XRSH [expr {$rsh_x - ($sx0 + $sx1) / 2.0}] [expr {$cb_y1 + 2.5 - $sy0}]]
+    set rp(rsh) [rpads $rb(rsh) 0]
+    lassign [lindex $rp(rsh) 0] px0 py0 px1 py1
+    R m1 $px0 [expr {$cb_y1 + 0.25}] $px1 $py1
+    stack 1 4 [expr {$px0 + 0.07}] [expr {$cb_y1 + 0.32}] [expr {$px1 - 0.07}] [expr {$cb_y1 + 1.0}]
+    R m4 $px0 $cb_y0 $px1 [expr {$cb_y1 + 1.0}]
+    side vddl [list $px0 $cb_y0 $px1 [expr {$cb_y1 + 1.07}]]
+    lassign [lindex $rp(rsh) 1] px0 py0 px1 py1
+    R m1 $px0 $py0 $px1 [expr {$py1 + 1.2}]
+    stack 1 6 [expr {$px0 + 0.07}] [expr {$py1 + 0.3}] [expr {$px1 - 0.07}] [expr {$py1 + 1.13}]
+    R m6 [expr {$x_c - 1.0}] [expr {$py1 - 0.15}] [expr {$px1 + 0.38}] [expr {$py1 + 1.58}]
+    side output [list [expr {$x_c - 1.0}] $py0 [expr {$px1 + 0.38}] [expr {$py1 + 1.58}]]
+
+    # ROUT beside RSH, from the VSS strip up to a Metal5 stub off COUT's bottom plate
+    lassign $res_box(rout) ux0 uy0 ux1 uy1
+    set rout_x [expr {$rsh_x + 3.0}]
+    set rb(rout) [place $res_cell(rout) XROUT [expr {$rout_x - ($ux0 + $ux1) / 2.0}] [expr {$vss_y1 + 0.6 - $uy0}]]
+    set rp(rout) [rpads $rb(rout) 0]
+    lassign [lindex $rp(rout) 0] px0 py0 px1 py1
+    R m1 $px0 [expr {$vss_y1 - 0.2}] $px1 $py1
+    lassign [lindex $rp(rout) 1] px0 py0 px1 py1
+    R m1 $px0 $py0 $px1 [expr {$py1 + 0.5}]
+    stack 1 5 [expr {$px0 + 0.07}] [expr {$py1 + 0.05}] [expr {$px1 - 0.07}] [expr {$py1 + 0.35}]
+    set stub [list [expr {$o2 - 0.5}] [expr {min($cout_m - 1.0, $py1 - 0.1)}] [expr {$px1 + 0.12}] [expr {max($cout_m + 1.0, $py1 + 0.5)}]]
+    R m5 {*}$stub
+    side output $stub
+
+    # ---- The switch and GLO's input: nmos over a VSS tap strip, pmos under a VDD tap strip, one column
+    # for each gate line (an inverter's two MOS share one) ----
+    set vdd_t1 [expr {$H - $rail_w - 0.4}]
+    set vdd_t0 [expr {$vdd_t1 - $tap_w}]
+    set pm_y1 [expr {$vdd_t0 - $gap_mos}]
+    set y_bs [expr {$nm_y + 0.8}]
+    set y_b2 [expr {$nm_y + 2.4}]
+    set columns {{MNPD {}} {MNIN {}} {{} MPLD} {MNI1 MPI1} {MNI2 MPI2} {MNSW MPSW} RBS {{} MPF} RB2}
+    set cl_x0 [expr {$rout_x + 0.5 + $gap_mos}]
+    set cursor $cl_x0
+    foreach col $columns {
+        if {[llength $col] == 1} {
+            set r [string tolower $col]
+            lassign $res_box($r) rx0 ry0 rx1 ry1
+            set y [expr {$r eq "rbs" ? $y_bs : $y_b2}]
+            set rb($r) [place $res_cell($r) X$col [expr {$cursor - $rx0}] [expr {$y - 0.19 - $ry0}]]
+            set rp($r) [rpads $rb($r) 0]
+            set cursor [expr {$cursor + $rx1 - $rx0 + $gap_mos}]
+            continue
+        }
+        set left 0.0
+        set right 0.0
+        foreach dev $col {
+            if {$dev eq ""} continue
+            lassign $mos($dev,g) g0 g1 g2 g3
+            lassign $mos($dev,diff) d0 d1 d2 d3
+            set gx [expr {($g0 + $g2) / 2.0}]
+            set left [expr {max($left, $gx - $d0)}]
+            set right [expr {max($right, $d2 - $gx)}]
+        }
+        set col_x [expr {$cursor + $left}]
+        foreach dev $col {
+            if {$dev eq ""} continue
+            lassign $mos($dev,g) g0 g1 g2 g3
+            lassign $mos($dev,diff) d0 d1 d2 d3
+            set ox [expr {$col_x - ($g0 + $g2) / 2.0}]
+            set oy [expr {$mos_type($dev) eq "nmos" ? $nm_y - $d1 : $pm_y1 - $d3}]
+            place $mos_cell($dev) X$dev $ox $oy
+            set mos_at($dev) [list $ox $oy]
+        }
+        set cursor [expr {$col_x + $right + $gap_mos}]
+    }
+    set cl_x1 [expr {$cursor - $gap_mos}]
+    if {$cl_x1 > $casc_x1 - 1.0} { error "the switch's MOS reach past the cascode row's end" }
+    set nm_top [expr {$nm_y + $nm_h}]
+    foreach k {0 1 2 3} { set ch$k [expr {$nm_top + 0.8 + 0.8 * $k}] }
+    if {$ch3 + 1.0 > $pm_y1 - $pm_h} { error "no room between the MOS rows for their wiring" }
+
+    # taps: the VSS strip from ROUT to the row's end, fed from CFIL's bottom plates on Metal5; the VDD strip
+    # in one NWell with the pmos, taken up into the rail
+    set vss_x0 [expr {$rout_x - 0.8}]
+    set vss_x1 [expr {$casc_x1 - 0.5}]
+    R hvpsubdiffcont $vss_x0 $vss_y0 $vss_x1 $vss_y1
+    stack 1 5 [expr {$vss_x1 - 2.0}] [expr {$vss_y0 + 0.15}] [expr {$vss_x1 - 0.4}] [expr {$vss_y1 - 0.15}]
+    set pm_lo [expr {$pm_y1 - $pm_d}]
+    R nwell [expr {$cl_x0 - 1.5}] [expr {$pm_lo - 1.0}] [expr {$cl_x1 + 1.5}] [expr {$vdd_t1 + 0.8}]
+    R hvnsubdiffcont [expr {$cl_x0 - 0.5}] $vdd_t0 [expr {$cl_x1 + 0.5}] $vdd_t1
+    R m1 [expr {$cl_x0 - 0.5}] $vdd_t0 [expr {$cl_x1 + 0.5}] [expr {$H - 0.3}]
+    stack 1 3 [expr {$cl_x0 - 0.3}] [expr {$H - $rail_w + 0.3}] [expr {$cl_x1 + 0.3}] [expr {$H - 0.4}]
+
+    # sources: nmos down to the VSS strip, pmos (every odd strip of a multi-finger one) up to the VDD strip
+    foreach {name type w l nf} $mos_list {
+        set strips [mosgeo $name sd]
+        if {$type eq "nmos"} {
+            lassign [lindex $strips 0] x0 y0 x1 y1
+            R m1 $x0 [expr {$vss_y1 - 0.2}] $x1 [expr {$y0 + 0.05}]
+            continue
+        }
+        for {set i [expr {$nf > 1 ? 1 : 0}]} {$i < [llength $strips]} {incr i 2} {
+            lassign [lindex $strips $i] x0 y0 x1 y1
+            R m1 $x0 [expr {$y1 - 0.05}] $x1 [expr {$vdd_t0 + 0.2}]
+        }
+    }
+
+    # GLO: MNPD's drain (the pull-down) to MNIN's gate, and up to the pin at the top edge on Metal4
+    lassign [drain MNPD] xa ya
+    lassign [gate MNIN] xg yg
+    wire m3 0.29 $xa $ya $xa $ch0
+    wire m3 0.29 $xa $ch0 $xg $ch0
+    wire m2 0.29 $xg $yg $xg $ch0
+    R via2 [expr {$xg - 0.095}] [expr {$ch0 - 0.095}] [expr {$xg + 0.095}] [expr {$ch0 + 0.095}]
+    dot 3 4 $xa $ch0
+    R m4 [expr {$xa - 0.15}] $ch0 [expr {$xa + 0.15}] $H
+    L GLO m4 $xa [expr {$H - 0.1}]
+    side glo [list [expr {$xa - 0.5}] [expr {$ya - 0.5}] [expr {$xg + 0.5}] $H]
+
+    # N1, N2 and N: each stage's drains to the next stage's gate line, on Metal3 along the channel
+    foreach {nd pd ng pg y net} [list MNIN MPLD MNI1 MPI1 $ch1 N1 MNI1 MPI1 MNI2 MPI2 $ch2 N2 MNI2 MPI2 MNSW MPSW $ch3 N] {
+        lassign [drain $nd] xa ya
+        lassign [drain $pd] xb yb
+        lassign [gate $ng] xg yg
+        lassign [gate $pg $xg] xh yh
+        wire m2 0.29 $xg $yg $xg $yh
+        wire m3 0.29 $xa $ya $xa $y
+        wire m3 0.29 $xb $yb $xb $y
+        wire m3 0.29 $xa $y $xg $y
+        R via2 [expr {$xg - 0.095}] [expr {$y - 0.095}] [expr {$xg + 0.095}] [expr {$y + 0.095}]
+        L $net m3 [expr {($xa + $xg) / 2.0}] $y
+    }
+
+    # gates held: MNPD's at VDD, MPLD's and MPF's at VSS
+    lassign [gate MNPD] x y
+    wire m2 0.29 $x $y $x [expr {($vdd_t0 + $vdd_t1) / 2.0}]
+    dot 1 2 $x [expr {($vdd_t0 + $vdd_t1) / 2.0}]
+    foreach name {MPLD MPF} {
+        lassign [gate $name] x y
+        wire m2 0.29 $x $y $x [expr {($vss_y0 + $vss_y1) / 2.0}]
+        dot 1 2 $x [expr {($vss_y0 + $vss_y1) / 2.0}]
+    }
+
+    # B2F and BSF: each pmos's drains on a Metal2 bar across its middle, over to the top of its resistor
+    foreach {name r net} {MPSW rbs BSF MPF rb2 B2F} {
+        set strips [mosgeo $name sd]
+        set ys [expr {([lindex $strips 0 1] + [lindex $strips 0 3]) / 2.0}]
+        for {set i 0} {$i < [llength $strips]} {incr i 2} {
+            lassign [lindex $strips $i] x0 y0 x1 y1
+            set x [expr {($x0 + $x1) / 2.0}]
+            R via1 [expr {$x - 0.095}] [expr {$ys - 0.095}] [expr {$x + 0.095}] [expr {$ys + 0.095}]
+        }
+        lassign [lindex $rp($r) 1] tx0 ty0 tx1 ty1
+        set tx [expr {($tx0 + $tx1) / 2.0}]
+        set ty [expr {($ty0 + $ty1) / 2.0}]
+        set x_first [expr {([lindex $strips 0 0] + [lindex $strips 0 2]) / 2.0}]
+        R m2 [expr {$x_first - 0.145}] [expr {$ys - 0.15}] [expr {$tx + 0.15}] [expr {$ys + 0.15}]
+        R m2 [expr {$tx - 0.15}] [expr {$ty - 0.145}] [expr {$tx + 0.15}] [expr {$ys + 0.15}]
+        R via1 [expr {$tx - 0.095}] [expr {$ty - 0.095}] [expr {$tx + 0.095}] [expr {$ty + 0.095}]
+        L $net m2 $tx $ys
+    }
+
+    # BS: MNSW's drain, RBS's lower end and BS's riser from track A, on Metal3
+    lassign [drain MNSW] xa ya
+    wire m3 0.29 $xa $ya $xa $y_bs
+    R m3 [expr {$xa - 0.145}] [expr {$y_bs - 0.145}] [expr {$bs_rx + 0.645}] [expr {$y_bs + 0.145}]
+    lassign [lindex $rp(rbs) 0] x0 y0 x1 y1
+    dot 1 3 [expr {($x0 + $x1) / 2.0}] $y_bs
+    dot 1 3 [expr {$bs_rx + 0.5}] $y_bs
+    R m1 $bs_rx $bs_y0 [expr {$bs_rx + 1.0}] [expr {$y_bs + 0.3}]
+    # B2: its riser from track B over to RB2's lower end on Metal1
+    lassign [lindex $rp(rb2) 0] x0 y0 x1 y1
+    R m1 $b2_rx $b2_y0 [expr {$b2_rx + 1.0}] [expr {$y_b2 + 0.145}]
+    R m1 [expr {($x0 + $x1) / 2.0}] [expr {$y_b2 - 0.3}] [expr {$b2_rx + 1.0}] [expr {$y_b2 + 0.145}]
+
+    # ---- CFIL's array right of the channel, two rows of abutted units ----
+    set ax0 [expr {max($b2_rx + 2.5, [lindex $rb(rdmp) 2] + 0.6, [lindex $cap_at(CB2) 2] + 1.0)}]
+    set W_arr [expr {$ax0 + $cols * $pitch}]
+    if {$ay0 + 2 * $pitch > $H - $rail_w - 0.5} { error "CFIL's two rows of $cfil_side um do not fit under the VDD rail" }
+    for {set i 0} {$i < $cfil_count} {incr i} {
+        set ux [expr {$ax0 + ($i % $cols) * $pitch - $fc0}]
+        set uy [expr {$ay0 + ($i / $cols) * $pitch - $fc1}]
+        place $cap_cell(CFIL) XCFIL[expr {$i + 1}] $ux $uy
+    }
+    set plate_y0 [expr {$ay0 + $tm1_inset}]
+    set plate_y1 [expr {$ay0 + 2 * $pitch - $tm1_inset}]
+    set row_top [expr {$ay0 + $pitch - $tm1_inset}]
+    side vddl [list $ax0 0 $W_arr [expr {$ay0 + 2 * $pitch}]]
+
+    # top plates: one TopMetal1 sheet over both rows; with an odd count the bottom row's last unit joins along its row
+    R m6 [expr {$ax0 + $tm1_inset}] $plate_y0 [expr {$ax0 + $cols_top * $pitch - $tm1_inset}] $plate_y1
+    R m6 [expr {$ax0 + $tm1_inset}] $plate_y0 [expr {$W_arr - $tm1_inset}] $row_top
+
+    # bottom plates: Metal5 abutted, taken down to the VSS rail along the array; the VSS strip's feed
+    R m5 $ax0 0 $W_arr [expr {$ay0 + 0.3}]
+    stack 3 5 [expr {$ax0 + 0.3}] 0.3 [expr {$W_arr - 0.3}] [expr {$rail_w - 0.3}]
+    R m5 [expr {$vss_x1 - 2.2}] [expr {$vss_y0 - 0.1}] [expr {$ax0 + 0.5}] [expr {$vss_y1 + 0.1}]
+
+    # CFIL's return: a Metal3 plate under CBS and CB2 from the array's via tab to beside E1's strap. It stays
+    # 1 um under their resistors' stacks; the B2R and BSR capacitance that it adds sits across LW and LWS.
+    set ret_x0 [expr {$row_x1 + 2.0}]
+    set ret_y1 [expr {$dlo_min - 1.0}]
+    R m3 $ret_x0 0 $ax0 $ret_y1
+    R m5 [expr {$ax0 - 3.0}] 0 [expr {$ax0 + 0.3}] $ret_y1
+    stack 3 5 [expr {$ax0 - 2.8}] 0.3 [expr {$ax0 - 0.4}] [expr {$ret_y1 - 0.3}]
+
+    # VDDL: the QS bars' TopMetal1 joined to CFIL's plate, and the pin column beside the array
+    R m6 $vb_x0 [expr {$cb_y0 - 0.2}] [expr {$ax0 + $tm1_inset + 1.0}] $plate_y1
+    R m6 $vb_x0 $plate_y1 [expr {$vb_x0 + 6.0}] $H
+    L VDDL m6 [expr {$vb_x0 + 3.0}] [expr {$H - 0.1}]
+    side vddl [list $vb_x0 [expr {$cb_y0 - 0.2}] [expr {$ax0 + $tm1_inset + 1.0}] $H]
+
+    # ---- RFIL at the right edge, turned so that its current runs from CFIL's plate at the left to VDD ----
+    lassign $res_box(rfil) fx0 fy0 fx1 fy1
+    set fil_len [expr {$fy1 - $fy0}]
+    set fil_x0 [expr {$W_arr + 2.0}]
+    set rb(rfil) [place $res_cell(rfil) XRFIL [expr {$fil_x0 + $fil_len / 2.0}] [expr {$ay0 + $pitch}] 90]
+    set rp(rfil) [rpads $rb(rfil) 1]
+    side vddl $rb(rfil)
+    lassign [lindex $rp(rfil) 0] px0 py0 px1 py1
+    R m1 [expr {$px0 - 1.6}] $py0 $px1 $py1
+    stack 1 6 [expr {$px0 - 1.5}] [expr {$py0 + 0.1}] [expr {$px0 - 0.2}] [expr {$py1 - 0.1}]
+    R m6 [expr {$W_arr - $tm1_inset - 1.0}] $plate_y0 [expr {$px0 + 0.25}] $plate_y1
+    lassign [lindex $rp(rfil) 1] px0 py0 px1 py1
+    R m1 $px0 $py0 [expr {$px1 + 1.6}] $py1
+    stack 1 4 [expr {$px1 + 0.2}] [expr {$py0 + 0.1}] [expr {$px1 + 1.5}] [expr {$py1 - 0.1}]
+    R m3 [expr {$px1 + 0.13}] [expr {$py0 + 0.03}] [expr {$px1 + 1.57}] $H
+    R via3 [expr {$px1 + 0.23}] [expr {$py0 + 0.13}] [expr {$px1 + 1.47}] [expr {$H - 0.1}]
+    R m4 [expr {$px1 + 0.13}] [expr {$py0 + 0.03}] [expr {$px1 + 1.57}] $H
+    L VDD m3 [expr {$px1 + 0.85}] [expr {$H - 0.1}]
+    set W [expr {$px1 + 2.6}]
+
+    # ---- Diodes at the top left, over CIN's left edge ----
     place diodevdd_4kv XJVT $x_o $y_d h
     place diodevss_4kv XJVB $x_b $y_d
     # RFIN: the two PAD combs joined in the gap and taken up to the top edge
-    # the diodes set the height, unless RSH, standing over COUT, needs more: its top pad's stack and
-    # TopMetal1 tab to VDDL, then clear of the VDD rail (Metal3) and of the top edge's pin strips
-    lassign $res_box(rsh) sx0 sy0 sx1 sy1
-    set H [expr {max($y_d + $d_h + 1.0 + $rail_w, $o3 + 2.5 + ($sy1 - $sy0) + 1.58 + 2.5)}]
     R m2 [expr {$x_o + 1.5}] [expr {$y_d + 7.8}] [expr {$x_b - 1.5}] [expr {$y_d + 29.1}]
     R m2 [expr {$x_o + 1.0}] [expr {$y_d + 7.8}] [expr {$x_b - 1.0}] $H
     L RFIN m2 [expr {($x_o + $x_b) / 2.0}] [expr {$H - 0.1}]
     side input [list [expr {$x_o - 10.3}] $y_d [expr {$x_b + 10.3}] $H]
     # VDD: the top rail, JVT's VDD comb and JVB's outer ring
-    R m3 0 [expr {$H - $rail_w}] $vdd_x1 $H
-    L VDD m3 [expr {$vss_x1 / 2.0}] [expr {$H - 0.1}]
+    R m3 0 [expr {$H - $rail_w}] $W $H
+    L VDD m3 [expr {$x_b + 20.0}] [expr {$H - 0.1}]
     R m2 [expr {$x_o - 15.3}] [expr {$y_d + 33.0}] [expr {$x_o - 12.1}] [expr {$H - 0.1}]
     stack 2 3 [expr {$x_o - 15.1}] [expr {$H - $rail_w + 0.3}] [expr {$x_o - 12.3}] [expr {$H - 0.3}]
     R m1 [expr {$x_b + 3.0}] [expr {$y_d + $d_h - 1.0}] [expr {$x_b + 11.0}] [expr {$H - 0.1}]
@@ -491,7 +925,6 @@ proc main {} {
     stack 1 3 [expr {$x_o - 10.0}] [expr {$y_d + 0.35}] [expr {$x_o - 4.0}] [expr {$y_d + 1.0}]
     R m3 [expr {$x_b + 12.2}] [expr {$y_d + 0.2}] [expr {$x_b + 15.2}] [expr {$y_d + 6.0}]
     stack 2 3 [expr {$x_b + 12.4}] [expr {$y_d + 4.2}] [expr {$x_b + 15.0}] [expr {$y_d + 5.8}]
-    R m3 [expr {$vss_x1 - $rail_w}] 0 $vss_x1 $vssr_top
     # substrate ties under the bottom rail
     set tx0 [expr {$rail_w + 1.0}]
     set tx1 [expr {$W - $rail_w - 1.0}]
@@ -501,110 +934,25 @@ proc main {} {
     R m2 [expr {$tx0 + 0.1}] 0.6 [expr {$tx1 - 0.1}] 1.4
     R via2 [expr {$tx0 + 0.2}] 0.7 [expr {$tx1 - 0.2}] 1.3
 
-    # ---- Supply filter: CFIL's array, RFIL, VDDL beside C2 at the top edge ----
-    if {$ay0 + 2 * $pitch > $H - $rail_w - 0.5} { error "CFIL's two rows of $cfil_side um do not fit under the VDD rail" }
-    for {set i 0} {$i < $cfil_count} {incr i} {
-        set ux [expr {$ax0 + ($i % $cols) * $pitch - $fc0}]
-        set uy [expr {$ay0 + ($i / $cols) * $pitch - $fc1}]
-        place $cap_cell(CFIL) XCFIL[expr {$i + 1}] $ux $uy
-    }
-    set plate_y0 [expr {$ay0 + $tm1_inset}]
-    set plate_y1 [expr {$ay0 + 2 * $pitch - $tm1_inset}]
-    set row_top [expr {$ay0 + $pitch - $tm1_inset}]
-    side vddl [list $ax0 0 $W [expr {$ay0 + 2 * $pitch}]]
-
-    # top plates: one TopMetal1 sheet over both rows; with an odd count the bottom row's last unit joins along its row
-    R m6 [expr {$ax0 + $tm1_inset}] $plate_y0 [expr {$ax0 + $cols_top * $pitch - $tm1_inset}] $plate_y1
-    R m6 [expr {$ax0 + $tm1_inset}] $plate_y0 [expr {$W - $tm1_inset}] $row_top
-
-    # bottom plates: Metal5 abutted, taken down to the VSS rail along the array
-    R m5 $ax0 0 $W [expr {$ay0 + 0.3}]
-    stack 3 5 [expr {$ax0 + 0.3}] 0.3 [expr {$W - 0.3}] [expr {$rail_w - 0.3}]
-
-    # CFIL's return: a Metal3 plate under CB2 from the array's via tab to beside E1's strap. It stays 1 um
-    # under RDMP's B2D stack; the B2R capacitance that it adds under CB2 sits across LW.
-    set ret_x0 [expr {$row_x1 + 2.0}]
-    set ret_y1 [expr {$dlo - 1.0}]
-    R m3 $ret_x0 0 $ax0 $ret_y1
-    R m5 [expr {$ax0 - 3.0}] 0 [expr {$ax0 + 0.3}] $ret_y1
-    stack 3 5 [expr {$ax0 - 2.8}] 0.3 [expr {$ax0 - 0.4}] [expr {$ret_y1 - 0.3}]
-
-    # RFIL on the top row's height
-    set rb(rfil) [place $res_cell(rfil) XRFIL [expr {$fil_x0 + $fil_len / 2.0}] [expr {$ay0 + 1.5 * $pitch}] 90]
-    set rp(rfil) [rpads $rb(rfil) 1]
-    side vddl $rb(rfil)
-
-    # RFIL's VDD end: Metal3 and Metal4 up into the rail, with a VDD label where the current enters
-    lassign [lindex $rp(rfil) 0] px0 py0 px1 py1
-    R m1 [expr {$px0 - 1.6}] $py0 $px1 $py1
-    stack 1 4 [expr {$px0 - 1.5}] [expr {$py0 + 0.1}] [expr {$px0 - 0.2}] [expr {$py1 - 0.1}]
-    set vdd_x0 [expr {$vdd_x1 - 3.9}]
-    R m3 $vdd_x0 [expr {$py0 + 0.03}] $vdd_x1 $H
-    R via3 [expr {$vdd_x0 + 0.1}] [expr {$py0 + 0.13}] [expr {$vdd_x1 - 0.1}] [expr {$H - 0.1}]
-    R m4 $vdd_x0 [expr {$py0 + 0.03}] $vdd_x1 $H
-    L VDD m3 [expr {($vdd_x0 + $vdd_x1) / 2.0}] [expr {$H - 0.1}]
-
-    # RFIL's VDDL end: a stack to TopMetal1 along the whole pad
-    lassign [lindex $rp(rfil) 1] px0 py0 px1 py1
-    R m1 $px0 $py0 [expr {$px1 + 1.6}] $py1
-    stack 1 6 [expr {$px1 + 0.2}] [expr {$py0 + 0.1}] [expr {$px1 + 1.5}] [expr {$py1 - 0.1}]
-
-    # VDDL: TopMetal1 from the first plate over RFIL to the pin column, clear of the RFOUT stub below it
-    set rsh_x [expr {$col_c + 4.0}]
-    set vddl_x0 [expr {$rsh_x + 3.0}]
-    set vddl_x1 [expr {$vddl_x0 + 6.0}]
-    set vddl_y0 [expr {$cout_y + 3.6}]
-    R m6 $vddl_x0 $vddl_y0 [expr {$ax0 + $tm1_inset + 1.0}] $plate_y1
-    R m6 $vddl_x0 $vddl_y0 $vddl_x1 $H
-    L VDDL m6 [expr {($vddl_x0 + $vddl_x1) / 2.0}] [expr {$H - 0.1}]
-    side vddl [list $vddl_x0 $vddl_y0 [expr {$ax0 + $tm1_inset + 1.0}] $H]
-
-    # ---- RSH across LD: between C2's pin strap and VDDL's, over COUT ----
-    lassign $res_box(rsh) sx0 sy0 sx1 sy1
-    set rb(rsh) [place $res_cell(rsh) XRSH $rsh_x [expr {$o3 + 2.5 - $sy0}]]
-    set rp(rsh) [rpads $rb(rsh) 0]
-    lassign [lindex $rp(rsh) 0] px0 py0 px1 py1
-    R m1 $px0 [expr {$py0 - 1.2}] $px1 $py1
-    stack 1 6 [expr {$px0 + 0.07}] [expr {$py0 - 1.13}] [expr {$px1 - 0.07}] [expr {$py0 - 0.3}]
-    R m6 [expr {$col_c + 0.5}] [expr {$py0 - 1.58}] [expr {$px1 + 0.38}] [expr {$py0 + 0.15}]
-    set rsh_y0 [expr {$py0 - 1.58}]
-    lassign [lindex $rp(rsh) 1] px0 py0 px1 py1
-    R m1 $px0 $py0 $px1 [expr {$py1 + 1.2}]
-    stack 1 6 [expr {$px0 + 0.07}] [expr {$py1 + 0.3}] [expr {$px1 - 0.07}] [expr {$py1 + 1.13}]
-    R m6 [expr {$px0 - 0.38}] [expr {$py1 - 0.15}] [expr {$vddl_x0 + 0.5}] [expr {$py1 + 1.58}]
-    side output [list [expr {$col_c + 0.5}] $rsh_y0 [expr {$px1 + 0.38}] $py1]
-    side vddl [list [expr {$px0 - 0.38}] $py1 [expr {$vddl_x0 + 0.5}] [expr {$py1 + 1.58}]]
-
-    # RB2's far end: Metal4 up to the VDD rail
-    lassign [lindex $rp(rb2) 1] px0 py0 px1 py1
-    R m1 $px0 $py0 $px1 [expr {$py1 + 1.2}]
-    stack 1 4 [expr {$px0 + 0.07}] [expr {$py1 + 0.3}] [expr {$px1 - 0.07}] [expr {$py1 + 1.13}]
-    R m4 $px0 [expr {$py1 + 0.23}] $px1 [expr {$H - 0.2}]
-    stack 3 4 [expr {$px0 + 0.07}] [expr {$H - $rail_w + 0.3}] [expr {$px1 - 0.07}] [expr {$H - 0.3}]
-
-    # C2's pin: TopMetal1 from COUT's top plate to the top edge
-    R m6 [expr {$col_c - 1.0}] [expr {$cout_y}] [expr {$col_c + 1.0}] $H
-    L C2 m6 $col_c [expr {$H - 0.1}]
-    side output [list [expr {$col_c - 1.0}] $cout_y [expr {$col_c + 1.0}] $H]
-
-    # RFOUT's pin: Metal5 from COUT's bottom plate up to the top edge, on the far side of C2 from VDDL
-    R m5 $o0 [expr {$o3 - 0.5}] [expr {$o0 + 2.0}] $H
-    L RFOUT m5 [expr {$o0 + 1.0}] [expr {$H - 0.1}]
-    side output [list $o0 [expr {$o3 - 0.5}] [expr {$o0 + 2.0}] $H]
-
     # ---- Checks and output ----
     set worst [apart $input_boxes $output_boxes]
     if {$worst < $sep_io} { error "input-side and output-side metal are $worst um apart, under $sep_io" }
     set worst_vddl [apart $input_boxes $vddl_boxes]
     if {$worst_vddl < $sep_io} { error "input-side and VDDL metal are $worst_vddl um apart, under $sep_io" }
+    set worst_glo [apart [concat $input_boxes $e1_boxes] $glo_boxes]
+    if {$worst_glo < $sep_glo} { error "GLO's metal is $worst_glo um from the input side, under $sep_glo" }
     if {$W * $H > 40000.0} { error "the cell is [format %.0f [expr {$W * $H}]] um2, over 40000" }
-    puts "lna_core: input to output metal at least [format %.2f $worst] um apart, to VDDL metal [format %.2f $worst_vddl] um"
+    lassign $cap_at(CB2) k0 k1 k2 k3
+    lassign $cap_at(CBS) j0 j1 j2 j3
+    puts "lna_core: input to output metal at least [format %.2f $worst] um apart, to VDDL metal [format %.2f $worst_vddl] um, to GLO metal [format %.2f $worst_glo] um"
     puts "lna_core: cell [format %.2f $W] x [format %.2f $H] um, [format %.0f [expr {$W * $H}]] um2"
+    puts "lna_core: cascode row [format %.2f [expr {$casc_x1 - $casc_x0}]] um, X band [format %.2f [expr {$x_x1 - $x_x0}]] um; Q1's centre under Q2's at [format %.2f $x_c] um"
     puts "lna_core: E1 strap TopMetal1 [format %.2f [expr {$strap_x1 - $strap_x0}]] um wide, [format %.2f $y_q1] um from the emitters' line to the edge"
     puts "lna_core: B2R strap Metal5 [format %.2f [expr {$k2 - $k0}]] um wide, [format %.2f $k1] um from CB2's plate to the edge, plate [format %.2f [expr {$k3 - $k1}]] um"
+    puts "lna_core: BSR strap Metal5 [format %.2f [expr {$j2 - $j0}]] um wide, [format %.2f $j1] um from CBS's plate to the edge, plate [format %.2f [expr {$j3 - $j1}]] um"
     puts "lna_core: CFIL $cfil_count units of $cfil_side um in $cols columns, RFIL $rfil_w x $rfil_l um"
-    puts "lna_core: VDDL strap TopMetal1 [format %.2f [expr {$plate_y1 - $vddl_y0}]] um wide, [format %.2f [expr {$ax0 + $tm1_inset - $vddl_x0}]] um from CFIL's first plate to the pin column,\
- then [format %.2f [expr {$vddl_x1 - $vddl_x0}]] um wide, [format %.2f [expr {$H - $plate_y1}]] um to the edge"
+    puts "lna_core: VDDL strap TopMetal1 6.00 um wide, [format %.2f [expr {$H - $plate_y1}]] um from CFIL's plate to the edge,\
+ joined to the plate over [format %.2f [expr {$plate_y1 - $cb_y0 + 0.2}]] um"
     puts "lna_core: CFIL return Metal3 [format %.2f $ret_y1] um wide, [format %.2f [expr {$ax0 - 1.6 - $strap_x1}]] um from the array's via tab to the E1 strap's side"
     select top cell
     gds write $build/lna_core.gds
