@@ -89,13 +89,13 @@ proc stack {lo hi x0 y0 x1 y1} {
     }
 }
 
-# One cut of each via from metal level lo to hi (at most 5) at a point, in 0.29 um pads.
+# One cut of each via from metal level lo to hi (at most 5) at a point, in 0.4 um pads.
 proc dot {lo hi x y} {
     set vias {- via1 via2 via3 via4}
     set metals {- m1 m2 m3 m4 m5}
     for {set level $lo} {$level <= $hi} {incr level} {
-        R [lindex $metals $level] [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-        if {$level < $hi} { R [lindex $vias $level] [expr {$x - 0.095}] [expr {$y - 0.095}] [expr {$x + 0.095}] [expr {$y + 0.095}] }
+        R [lindex $metals $level] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        if {$level < $hi} { R [lindex $vias $level] [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
     }
 }
 
@@ -167,14 +167,14 @@ proc mosgeo {name key} {
 # the via's enclosure grows away from the gate. Returns that landing point.
 proc sdvia {b dir} {
     lassign $b x0 y0 x1 y1
-    if {$y1 - $y0 < 0.31} {
-        if {$dir < 0} { set y0 [expr {$y1 - 0.31}] } else { set y1 [expr {$y0 + 0.31}] }
+    if {$y1 - $y0 < 0.36} {
+        if {$dir < 0} { set y0 [expr {$y1 - 0.36}] } else { set y1 [expr {$y0 + 0.36}] }
         R m1 $x0 $y0 $x1 $y1
     }
     set x [expr {($x0 + $x1) / 2.0}]
     set y [expr {($y0 + $y1) / 2.0}]
     set far [expr {$y + $dir * 0.4}]
-    R via1 [expr {$x - 0.095}] [expr {$y - 0.095}] [expr {$x + 0.095}] [expr {$y + 0.095}]
+    R via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     R m2 [expr {$x - 0.145}] [expr {min($y, $far) - 0.145}] [expr {$x + 0.145}] [expr {max($y, $far) + 0.145}]
     return [list $x $far]
 }
@@ -193,7 +193,7 @@ proc gvia {b dir x} {
     R m1 [expr {$x - 0.2}] $py0 [expr {$x + 0.2}] $py1
     set y [expr {($py0 + $py1) / 2.0}]
     set far [expr {$y + $dir * 0.4}]
-    R via1 [expr {$x - 0.095}] [expr {$y - 0.095}] [expr {$x + 0.095}] [expr {$y + 0.095}]
+    R via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     R m2 [expr {$x - 0.145}] [expr {min($y, $far) - 0.145}] [expr {$x + 0.145}] [expr {max($y, $far) + 0.145}]
     return [list $x $far]
 }
@@ -229,7 +229,7 @@ proc drain {name} {
     global mos_type
     set dir [expr {$mos_type($name) eq "nmos" ? -1 : 1}]
     lassign [sdvia [lindex [mosgeo $name sd] 1] $dir] x y
-    R via2 [expr {$x - 0.095}] [expr {$y - 0.095}] [expr {$x + 0.095}] [expr {$y + 0.095}]
+    R via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     return [list $x $y]
 }
 
@@ -585,7 +585,7 @@ proc main {} {
     set rd_top [expr {$x_y0 - 0.6}]
     set cap_x0 [expr {$row_x1 + $gap_block}]
     set dlo_min 1e9
-    foreach r {rds rdmp} c {CBS CB2} net {BS B2} x0 [list $cap_x0 [expr {$cap_x0 + $rd_w + 1.0}]] {
+    foreach r {rds rdmp} c {CBS CB2} net {BS B2} x0 [list $cap_x0 [expr {$cap_x0 + $rd_w + 2.0}]] {
         set rb($r) [place $res_cell($r) X[string toupper $r] [expr {$x0 - $dx0}] [expr {$rd_top - $dy1}]]
         set rp($r) [rpads $rb($r) 0]
         lassign [lindex $rp($r) 0] px0 py0 px1 py1
@@ -662,7 +662,7 @@ proc main {} {
     set s_x1 [expr {$o0 - 1.0}]
     R m2 [expr {$s_x0 - 0.07}] $cb_y0 [expr {$s_x1 + 0.07}] [expr {$cout_m + 0.5}]
     stack 2 6 $s_x0 [expr {$cout_m - 0.6}] $s_x1 [expr {$cout_m + 0.6}]
-    R m6 [expr {$s_x0 - 0.45}] [expr {$cout_m - 1.0}] [expr {$o0 + 2.0}] [expr {$cout_m + 1.0}]
+    R m6 [expr {$s_x0 - 0.45}] [expr {$o1 + $tm1_inset}] [expr {$o0 + 2.0}] [expr {$o3 - $tm1_inset}]
     side output [list [expr {$s_x0 - 0.45}] $cb_y0 $o0 [expr {$cout_m + 1.0}]]
 
     # C2's pin: TopMetal1 from COUT's top plate to the top edge; RFOUT's: Metal5 from its bottom plate
@@ -755,11 +755,14 @@ proc main {} {
     # in one NWell with the pmos, taken up into the rail
     set vss_x0 [expr {$rout_x - 0.8}]
     set vss_x1 [expr {$casc_x1 - 0.5}]
-    R hvpsubdiffcont $vss_x0 $vss_y0 $vss_x1 $vss_y1
+    R hvpsubdiff $vss_x0 $vss_y0 $vss_x1 $vss_y1
+    R hvpsubdiffcont [expr {$vss_x0 + 0.2}] [expr {$vss_y0 + 0.1}] [expr {$vss_x1 - 0.2}] [expr {$vss_y1 - 0.1}]
+    R m1 $vss_x0 $vss_y0 $vss_x1 $vss_y1
     stack 1 5 [expr {$vss_x1 - 2.0}] [expr {$vss_y0 + 0.15}] [expr {$vss_x1 - 0.4}] [expr {$vss_y1 - 0.15}]
     set pm_lo [expr {$pm_y1 - $pm_d}]
     R nwell [expr {$cl_x0 - 1.5}] [expr {$pm_lo - 1.0}] [expr {$cl_x1 + 1.5}] [expr {$vdd_t1 + 0.8}]
-    R hvnsubdiffcont [expr {$cl_x0 - 0.5}] $vdd_t0 [expr {$cl_x1 + 0.5}] $vdd_t1
+    R hvnsubdiff [expr {$cl_x0 - 0.5}] $vdd_t0 [expr {$cl_x1 + 0.5}] $vdd_t1
+    R hvnsubdiffcont [expr {$cl_x0 - 0.3}] [expr {$vdd_t0 + 0.1}] [expr {$cl_x1 + 0.3}] [expr {$vdd_t1 - 0.1}]
     R m1 [expr {$cl_x0 - 0.5}] $vdd_t0 [expr {$cl_x1 + 0.5}] [expr {$H - 0.3}]
     stack 1 3 [expr {$cl_x0 - 0.3}] [expr {$H - $rail_w + 0.3}] [expr {$cl_x1 + 0.3}] [expr {$H - 0.4}]
 
@@ -781,9 +784,10 @@ proc main {} {
     lassign [drain MNPD] xa ya
     lassign [gate MNIN] xg yg
     wire m3 0.29 $xa $ya $xa $ch0
-    wire m3 0.29 $xa $ch0 $xg $ch0
+    wire m3 0.29 $xa $ch0 [expr {$xg - 0.6}] $ch0
     wire m2 0.29 $xg $yg $xg $ch0
-    R via2 [expr {$xg - 0.095}] [expr {$ch0 - 0.095}] [expr {$xg + 0.095}] [expr {$ch0 + 0.095}]
+    wire m2 0.29 $xg $ch0 [expr {$xg - 0.6}] $ch0
+    R via2 [expr {$xg - 0.7}] [expr {$ch0 - 0.1}] [expr {$xg - 0.5}] [expr {$ch0 + 0.1}]
     dot 3 4 $xa $ch0
     R m4 [expr {$xa - 0.15}] $ch0 [expr {$xa + 0.15}] $H
     L GLO m4 $xa [expr {$H - 0.1}]
@@ -796,10 +800,11 @@ proc main {} {
         lassign [gate $ng] xg yg
         lassign [gate $pg $xg] xh yh
         wire m2 0.29 $xg $yg $xg $yh
+        wire m2 0.29 $xg $y [expr {$xg - 0.6}] $y
         wire m3 0.29 $xa $ya $xa $y
         wire m3 0.29 $xb $yb $xb $y
-        wire m3 0.29 $xa $y $xg $y
-        R via2 [expr {$xg - 0.095}] [expr {$y - 0.095}] [expr {$xg + 0.095}] [expr {$y + 0.095}]
+        wire m3 0.29 $xa $y [expr {$xg - 0.6}] $y
+        R via2 [expr {$xg - 0.7}] [expr {$y - 0.1}] [expr {$xg - 0.5}] [expr {$y + 0.1}]
         L $net m3 [expr {($xa + $xg) / 2.0}] $y
     }
 
@@ -820,7 +825,7 @@ proc main {} {
         for {set i 0} {$i < [llength $strips]} {incr i 2} {
             lassign [lindex $strips $i] x0 y0 x1 y1
             set x [expr {($x0 + $x1) / 2.0}]
-            R via1 [expr {$x - 0.095}] [expr {$ys - 0.095}] [expr {$x + 0.095}] [expr {$ys + 0.095}]
+            R via1 [expr {$x - 0.1}] [expr {$ys - 0.1}] [expr {$x + 0.1}] [expr {$ys + 0.1}]
         }
         lassign [lindex $rp($r) 1] tx0 ty0 tx1 ty1
         set tx [expr {($tx0 + $tx1) / 2.0}]
@@ -828,7 +833,8 @@ proc main {} {
         set x_first [expr {([lindex $strips 0 0] + [lindex $strips 0 2]) / 2.0}]
         R m2 [expr {$x_first - 0.145}] [expr {$ys - 0.15}] [expr {$tx + 0.15}] [expr {$ys + 0.15}]
         R m2 [expr {$tx - 0.15}] [expr {$ty - 0.145}] [expr {$tx + 0.15}] [expr {$ys + 0.15}]
-        R via1 [expr {$tx - 0.095}] [expr {$ty - 0.095}] [expr {$tx + 0.095}] [expr {$ty + 0.095}]
+        R m1 $tx0 $ty0 $tx1 $ty1
+        R via1 [expr {$tx - 0.1}] [expr {$ty - 0.1}] [expr {$tx + 0.1}] [expr {$ty + 0.1}]
         L $net m2 $tx $ys
     }
 
@@ -885,7 +891,7 @@ proc main {} {
     # ---- RFIL at the right edge, turned so that its current runs from CFIL's plate at the left to VDD ----
     lassign $res_box(rfil) fx0 fy0 fx1 fy1
     set fil_len [expr {$fy1 - $fy0}]
-    set fil_x0 [expr {$W_arr + 2.0}]
+    set fil_x0 [expr {$W_arr + 2.3}]
     set rb(rfil) [place $res_cell(rfil) XRFIL [expr {$fil_x0 + $fil_len / 2.0}] [expr {$ay0 + $pitch}] 90]
     set rp(rfil) [rpads $rb(rfil) 1]
     side vddl $rb(rfil)
