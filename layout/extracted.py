@@ -102,7 +102,7 @@ def schematic(path):
         raise SystemExit(f"extracted: {path} has no .subckt {TOP}")
     nets = set(ports)
     for line in devices:
-        nets.update(word for word in line.split()[1:] if "=" not in word and not re.match(r"(npn13G2|diodev|cap_|rppd)", word, re.I))
+        nets.update(word for word in line.split()[1:] if "=" not in word and not re.match(r"(npn13G2|diodev|cap_|rppd|sg13_hv_[np]mos)", word, re.I))
     return ports, devices, nets
 
 

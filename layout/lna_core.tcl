@@ -56,7 +56,8 @@ set gap_block  2.0    ;# between blocks (caps, rows, resistors)
 set rail_w     2.0    ;# VSS and VDD rails (Metal3)
 set bus_w      2.0    ;# B1 bus (Metal3)
 set band_w     1.5    ;# X band (Metal2 and Metal3)
-set bar_w      0.8    ;# B2 and BS tracks (Metal1)
+set finger_w   0.8    ;# the cascode's emitter fingers down to the X band (Metal2)
+set bar_w      0.6    ;# B2 and BS tracks (Metal1)
 set c2_w       2.0    ;# C2 and VDDL bars over the cascode row (Metal1 to Metal3)
 set sep_io     8.5    ;# input-side to output-side metal, more than Magic's 8 um side halo
 set sep_glo    8.5    ;# GLO's metal to the input side's
@@ -300,7 +301,7 @@ proc main {} {
     # ---- Between the rows: the X band, then B2's track, then BS's ----
     set x_y0    [expr {$q1_top + 1.8}]
     set x_y1    [expr {$x_y0 + $band_w}]
-    set b2_y0   [expr {$x_y1 + 0.5}]
+    set b2_y0   [expr {$x_y1 + 1.0}]
     set b2_y1   [expr {$b2_y0 + $bar_w}]
     set bs_y0   [expr {$b2_y1 + 0.4}]
     set bs_y1   [expr {$bs_y0 + $bar_w}]
@@ -518,14 +519,23 @@ proc main {} {
         lassign [shift $npn($casc_nx,c) $ox $y_q2] cx0 cy0 cx1 cy1
         lassign [shift $npn($casc_nx,b) $ox $y_q2] bx0 by0 bx1 by1
         lassign [shift $npn($casc_nx,e) $ox $y_q2] ex0 ey0 ex1 ey1
-        R m2 [expr {$ex0 + 0.3}] $x_y0 [expr {$ex1 - 0.3}] [expr {$ey0 + 0.5}]
+        # emitter and base go down in interleaved fingers, three of Metal2 and two of Metal1 between
+        # them: they overlap only where the emitter fingers cross the tracks, and X sees little substrate
+        set pitch_e [expr {($ex1 - $ex0 - 0.6 - $finger_w) / 2.0}]
+        foreach k {0 1 2} {
+            set fx [expr {$ex0 + 0.3 + $k * $pitch_e}]
+            R m2 $fx $x_y0 [expr {$fx + $finger_w}] [expr {$ey0 + 0.5}]
+        }
         lappend casc_e [list [expr {$ex0 + 0.3}] [expr {$ex1 - 0.3}]]
+        set track_y0 [expr {$kind eq "Q2" ? $b2_y0 : $bs_y0}]
+        foreach k {0 1} {
+            set fx [expr {$ex0 + 0.3 + ($k + 0.5) * $pitch_e + $finger_w / 2.0 - 0.3}]
+            R m1 $fx $track_y0 [expr {$fx + 0.6}] $by1
+        }
         R m1 [expr {$cx0 + 0.1}] $cy0 [expr {$cx1 - 0.1}] $cb_y1
         if {$kind eq "Q2"} {
-            R m1 [expr {$bx0 + 0.1}] $b2_y0 [expr {$bx1 - 0.1}] $by1
             side output [list $cx0 $cy0 $cx1 $cb_y1]
         } else {
-            R m1 [expr {$bx0 + 0.1}] $bs_y0 [expr {$bx1 - 0.1}] $by1
             side vddl [list $cx0 $cy0 $cx1 $cb_y1]
         }
         set at($name) [list $bx0 $bx1 $cx0 $cx1 $ox]
@@ -541,17 +551,16 @@ proc main {} {
     set jr [expr {([lindex $at($last_q2) 4] + $e_x1 - 0.3 + [lindex $at($first_qs_r) 4] + $e_x0 + 0.3) / 2.0}]
     set bs_rx [expr {$casc_x1 + 0.6}]
     set b2_rx [expr {$bs_rx + 1.6}]
-    R m1 [expr {[lindex $at(XQS1) 0] + 0.1}] $bs_y0 [expr {$jl + 0.6}] $bs_y1
+    R m1 [expr {[lindex $at(XQS1) 4] + $e_x0 + 3.0}] $bs_y0 [expr {$jl + 0.6}] $bs_y1
     R m1 [expr {$jr - 0.6}] $bs_y0 [expr {$bs_rx + 1.0}] $bs_y1
     foreach j [list $jl $jr] {
         stack 1 3 [expr {$j - 0.4}] [expr {$bs_y0 + 0.12}] [expr {$j + 0.4}] [expr {$bs_y1 - 0.12}]
     }
     R m3 [expr {$jl - 0.47}] [expr {$bs_y0 + 0.05}] [expr {$jr + 0.47}] [expr {$bs_y1 - 0.05}]
-    L BS m1 [expr {[lindex $at(XQS1) 0] + 0.6}] [expr {($bs_y0 + $bs_y1) / 2.0}]
+    L BS m1 [expr {[lindex $at(XQS1) 4] + $e_x0 + 3.5}] [expr {($bs_y0 + $bs_y1) / 2.0}]
 
-    # B2: both tracks under Q2's bases, then track B out to its riser
-    R m1 [expr {[lindex $at(XQ21) 0] + 0.1}] $b2_y0 [expr {[lindex $at($last_q2) 1] - 0.1}] $bs_y1
-    R m1 [expr {[lindex $at(XQ21) 0] + 0.1}] $b2_y0 [expr {$b2_rx + 1.0}] $b2_y1
+    # B2: track B from Q2's bases out to its riser
+    R m1 [expr {[lindex $at(XQ21) 4] + $e_x0 + 3.0}] $b2_y0 [expr {$b2_rx + 1.0}] $b2_y1
     L B2 m1 [expr {$b2_rx + 0.5}] [expr {($b2_y0 + $b2_y1) / 2.0}]
 
     # Collector bars: VDDL over each QS group (Metal1 to Metal3) and C2 over Q2 (Metal1 and Metal2);
