@@ -13,7 +13,7 @@ set qref_nx    1      ;# QREF emitters: 2 against Q1's 24 set the 1:12 mirror
 set cin_side   19.995 ;# CIN, square cap_cmim side (um): the input match
 set cout_side  6.075  ;# COUT side (um): the output match and DC block
 set cb2_side   13.05  ;# CB2 side (um): Q2's base decoupling with RDMP
-set cbs_side   14.14  ;# CBS side (um): QS's base decoupling with RDS, returned through BSR
+set cbs_side   20     ;# CBS side (um): QS's base decoupling with RDS, returned through BSR
 set rref_w     0.5    ;# RREF rppd width (um): same as RBAL, for matching
 set rref_l     69.79  ;# RREF rppd length (um): sets IREF's drop with QREF
 set rbal_w     0.5    ;# RBAL rppd width (um): same as RREF
@@ -24,7 +24,7 @@ set rbs_w      1.5    ;# RBS rppd width (um): a third of RB2, for QS's three tim
 set rbs_l      1.675  ;# RBS rppd length (um)
 set rdmp_w     20     ;# RDMP rppd width (um): wide and short, damps CB2's return
 set rdmp_l     0.5    ;# RDMP rppd length (um)
-set rds_w      20     ;# RDS rppd width (um): damps CBS's return as RDMP does CB2's
+set rds_w      40     ;# RDS rppd width (um): damps CBS's return as RDMP does CB2's
 set rds_l      0.5    ;# RDS rppd length (um)
 set rsh_w      1      ;# RSH rppd width (um): carries the shunt current across LD
 set rsh_l      7.41   ;# RSH rppd length (um): about 2 kohm across LD, for K at fast (make size)
@@ -513,7 +513,6 @@ proc main {} {
     L X m3 [expr {$x_c}] [expr {($x_y0 + $x_y1) / 2.0}]
 
     # ---- Cascode row: emitters down to the X band, bases to their tracks, collectors up to their bars ----
-    set casc_e {}
     foreach item $casc_row {
         lassign $item kind name ox
         lassign [shift $npn($casc_nx,c) $ox $y_q2] cx0 cy0 cx1 cy1
@@ -526,7 +525,6 @@ proc main {} {
             set fx [expr {$ex0 + 0.3 + $k * $pitch_e}]
             R m2 $fx $x_y0 [expr {$fx + $finger_w}] [expr {$ey0 + 0.5}]
         }
-        lappend casc_e [list [expr {$ex0 + 0.3}] [expr {$ex1 - 0.3}]]
         set track_y0 [expr {$kind eq "Q2" ? $b2_y0 : $bs_y0}]
         foreach k {0 1} {
             set fx [expr {$ex0 + 0.3 + ($k + 0.5) * $pitch_e + $finger_w / 2.0 - 0.3}]
@@ -587,53 +585,29 @@ proc main {} {
     stack 4 6 [expr {$casc_x1 - 6.5}] [expr {$cb_y0 + 0.25}] [expr {$casc_x1 - 1.0}] [expr {$cb_y1 - 0.25}]
     set vb_x0 [expr {$casc_x1 - 6.95}]
 
-    # ---- CBS and CB2 under the row's right end, each under its damping resistor; their bottom plates
-    # BSR and B2R go straight down to the bottom edge ----
-    lassign $res_box(rds) dx0 dy0 dx1 dy1
-    set rd_w [expr {$dx1 - $dx0}]
+    # ---- CB2 under the row's right end, below RDMP; its bottom plate B2R goes straight down to the bottom edge ----
+    lassign $res_box(rdmp) dx0 dy0 dx1 dy1
     set rd_top [expr {$x_y0 - 0.6}]
-    set cap_x0 [expr {$row_x1 + $gap_block}]
-    set dlo_min 1e9
-    foreach r {rds rdmp} c {CBS CB2} net {BS B2} x0 [list $cap_x0 [expr {$cap_x0 + $rd_w + 2.0}]] {
-        set rb($r) [place $res_cell($r) X[string toupper $r] [expr {$x0 - $dx0}] [expr {$rd_top - $dy1}]]
-        set rp($r) [rpads $rb($r) 0]
-        lassign [lindex $rp($r) 0] px0 py0 px1 py1
-        set dlo [expr {[lindex $rb($r) 1] - 1.6}]
-        set dlo_min [expr {min($dlo_min, $dlo)}]
-        R m1 $px0 $dlo $px1 $py1
-        stack 1 6 [expr {$px0 + 0.5}] [expr {$dlo + 0.15}] [expr {$px1 - 0.5}] [expr {$dlo + 1.05}]
-        lassign $cap_box($c) kx0 ky0 kx1 ky1
-        set ccx [expr {($px0 + $px1) / 2.0}]
-        set k [place $cap_cell($c) X$c [expr {$ccx - ($kx0 + $kx1) / 2.0}] [expr {$dlo - 1.12 - $ky1}]]
-        lassign $k k0 k1 k2 k3
-        if {$k1 < 1.0} { error "$c does not fit under the cascode row: raise the rows" }
-        R m6 [expr {$k0 + $tm1_inset}] [expr {($k1 + $k3) / 2.0}] [expr {$k2 - $tm1_inset}] [expr {$dlo + 1.5}]
-        if {$px0 > $k0 + $tm1_inset || $px1 < $k2 - $tm1_inset} { error "[string toupper $r] is narrower than $c's plate" }
-        L ${net}D m6 $ccx [expr {$dlo + 0.6}]
-        R m5 $k0 0 $k2 [expr {$k1 + 1.0}]
-        L ${net}R m5 $ccx 0.1
-        set cap_at($c) $k
-        set top_pad($net) [lindex $rp($r) 1]
-    }
+    set rb(rdmp) [place $res_cell(rdmp) XRDMP [expr {$row_x1 + $gap_block - $dx0}] [expr {$rd_top - $dy1}]]
+    set rp(rdmp) [rpads $rb(rdmp) 0]
+    lassign [lindex $rp(rdmp) 0] px0 py0 px1 py1
+    set dlo [expr {[lindex $rb(rdmp) 1] - 1.6}]
+    R m1 $px0 $dlo $px1 $py1
+    stack 1 6 [expr {$px0 + 0.5}] [expr {$dlo + 0.15}] [expr {$px1 - 0.5}] [expr {$dlo + 1.05}]
+    lassign $cap_box(CB2) kx0 ky0 kx1 ky1
+    set ccx [expr {($px0 + $px1) / 2.0}]
+    set cb2 [place $cap_cell(CB2) XCB2 [expr {$ccx - ($kx0 + $kx1) / 2.0}] [expr {$dlo - 1.12 - $ky1}]]
+    lassign $cb2 k0 k1 k2 k3
+    if {$k1 < 1.0} { error "CB2 ($cb2_side um) does not fit under the cascode row: raise the rows" }
+    R m6 [expr {$k0 + $tm1_inset}] [expr {($k1 + $k3) / 2.0}] [expr {$k2 - $tm1_inset}] [expr {$dlo + 1.5}]
+    if {$px0 > $k0 + $tm1_inset || $px1 < $k2 - $tm1_inset} { error "RDMP ($rdmp_w um) is narrower than CB2's plate" }
+    L B2D m6 $ccx [expr {$dlo + 0.6}]
+    R m5 $k0 0 $k2 [expr {$k1 + 1.0}]
+    L B2R m5 $ccx 0.1
 
-    # B2 down to RDMP on Metal1 under the X band; BS down to RDS on Metal4 over track B and the X band,
-    # from a stack in a gap between two QS emitters
-    lassign $top_pad(B2) px0 py0 px1 py1
-    set lx [expr {($px0 + $px1) / 2.0}]
-    R m1 [expr {$lx - 1.0}] $py0 [expr {$lx + 1.0}] $b2_y1
-    lassign $top_pad(BS) px0 py0 px1 py1
-    set lx {}
-    for {set i 0} {$i < [llength $casc_e] - 1} {incr i} {
-        set w0 [lindex $casc_e $i 1]
-        set w1 [lindex $casc_e [expr {$i + 1}] 0]
-        set wc [expr {($w0 + $w1) / 2.0}]
-        if {$w1 - $w0 > 1.8 && $wc - 1.0 > $px0 && $wc + 1.0 < $px1} { set lx $wc }
-    }
-    if {$lx eq ""} { error "no gap between QS emitters lies over RDS" }
-    R m1 [expr {$lx - 0.6}] $py0 [expr {$lx + 0.6}] [expr {$rd_top + 0.3}]
-    stack 1 4 [expr {$lx - 0.4}] [expr {$rd_top - 0.25}] [expr {$lx + 0.4}] [expr {$rd_top + 0.15}]
-    stack 1 4 [expr {$lx - 0.4}] [expr {$bs_y0 + 0.12}] [expr {$lx + 0.4}] [expr {$bs_y1 - 0.12}]
-    R m4 [expr {$lx - 0.47}] [expr {$rd_top - 0.32}] [expr {$lx + 0.47}] [expr {$bs_y1 - 0.05}]
+    # B2 down to RDMP's upper end on Metal1, under the X band
+    lassign [lindex $rp(rdmp) 1] px0 py0 px1 py1
+    R m1 [expr {$ccx - 1.0}] $py0 [expr {$ccx + 1.0}] $b2_y1
 
     # ---- Heights of the top band: the diodes, CFIL's two rows, or the switch's two MOS rows ----
     set y_d [expr {max($cin_y1, $q1_top) + $gap_block}]
@@ -660,6 +634,31 @@ proc main {} {
     }
     set H [expr {max($y_d + $d_h + 1.0 + $rail_w, $ay0 + 2 * $pitch + 0.5 + $rail_w,
                      $nm_y + $nm_h + 4.0 + $pm_h + $gap_mos + $tap_w + 0.4 + $rail_w)}]
+
+    # ---- RDS and CBS over the left QS group: BS comes up at the row's left end to RDS's lower end, CBS sits
+    # over RDS, and its bottom plate BSR goes straight up to the top edge ----
+    set bsl_x [expr {$casc_x0 - 3.0}]
+    R m1 $bsl_x $bs_y0 [expr {[lindex $at(XQS1) 4] + $e_x0 + 3.6}] $bs_y1
+    lassign $res_box(rds) dx0 dy0 dx1 dy1
+    set rds_cx [expr {($qs_l0 + $qs_l1) / 2.0}]
+    set rb(rds) [place $res_cell(rds) XRDS [expr {$rds_cx - ($dx0 + $dx1) / 2.0}] [expr {$cb_y1 + 1.0 - $dy0}]]
+    set rp(rds) [rpads $rb(rds) 0]
+    lassign [lindex $rp(rds) 0] px0 py0 px1 py1
+    R m1 $bsl_x $bs_y0 [expr {$bsl_x + 1.0}] $py1
+    R m1 $bsl_x $py0 $px1 $py1
+    lassign [lindex $rp(rds) 1] px0 py0 px1 py1
+    set dhi [expr {[lindex $rb(rds) 3] + 1.6}]
+    R m1 $px0 $py0 $px1 $dhi
+    stack 1 6 [expr {$px0 + 0.5}] [expr {$dhi - 1.05}] [expr {$px1 - 0.5}] [expr {$dhi - 0.15}]
+    lassign $cap_box(CBS) kx0 ky0 kx1 ky1
+    set cbs [place $cap_cell(CBS) XCBS [expr {$rds_cx - ($kx0 + $kx1) / 2.0}] [expr {$dhi + 1.12 - $ky0}]]
+    lassign $cbs j0 j1 j2 j3
+    if {$j3 > $H - 0.5} { error "CBS ($cbs_side um) does not fit over the left QS group" }
+    if {$px0 > $j0 + $tm1_inset || $px1 < $j2 - $tm1_inset} { error "RDS ($rds_w um) is narrower than CBS's plate" }
+    R m6 [expr {$j0 + $tm1_inset}] [expr {$dhi - 1.5}] [expr {$j2 - $tm1_inset}] [expr {($j1 + $j3) / 2.0}]
+    L BSD m6 $rds_cx [expr {$dhi - 0.6}]
+    R m5 $j0 [expr {$j3 - 1.0}] $j2 $H
+    L BSR m5 $rds_cx [expr {$H - 0.1}]
 
     # ---- COUT over Q2, C2 brought up to its top plate beside it; RSH across LD, ROUT to VSS ----
     lassign $cap_box(COUT) ox0 oy0 ox1 oy1
@@ -861,7 +860,7 @@ proc main {} {
     R m1 [expr {($x0 + $x1) / 2.0}] [expr {$y_b2 - 0.3}] [expr {$b2_rx + 1.0}] [expr {$y_b2 + 0.145}]
 
     # ---- CFIL's array right of the channel, two rows of abutted units ----
-    set ax0 [expr {max($b2_rx + 2.5, [lindex $rb(rdmp) 2] + 0.6, [lindex $cap_at(CB2) 2] + 1.0)}]
+    set ax0 [expr {max($b2_rx + 2.5, [lindex $rb(rdmp) 2] + 0.6, $k2 + 1.0)}]
     set W_arr [expr {$ax0 + $cols * $pitch}]
     if {$ay0 + 2 * $pitch > $H - $rail_w - 0.5} { error "CFIL's two rows of $cfil_side um do not fit under the VDD rail" }
     for {set i 0} {$i < $cfil_count} {incr i} {
@@ -883,10 +882,10 @@ proc main {} {
     stack 3 5 [expr {$ax0 + 0.3}] 0.3 [expr {$W_arr - 0.3}] [expr {$rail_w - 0.3}]
     R m5 [expr {$vss_x1 - 2.2}] [expr {$vss_y0 - 0.1}] [expr {$ax0 + 0.5}] [expr {$vss_y1 + 0.1}]
 
-    # CFIL's return: a Metal3 plate under CBS and CB2 from the array's via tab to beside E1's strap. It stays
-    # 1 um under their resistors' stacks; the B2R and BSR capacitance that it adds sits across LW and LWS.
+    # CFIL's return: a Metal3 plate under CB2 from the array's via tab to beside E1's strap. It stays
+    # 1 um under RDMP's stack; the B2R capacitance that it adds under CB2 sits across LW.
     set ret_x0 [expr {$row_x1 + 2.0}]
-    set ret_y1 [expr {$dlo_min - 1.0}]
+    set ret_y1 [expr {$dlo - 1.0}]
     R m3 $ret_x0 0 $ax0 $ret_y1
     R m5 [expr {$ax0 - 3.0}] 0 [expr {$ax0 + 0.3}] $ret_y1
     stack 3 5 [expr {$ax0 - 2.8}] 0.3 [expr {$ax0 - 0.4}] [expr {$ret_y1 - 0.3}]
@@ -957,14 +956,12 @@ proc main {} {
     set worst_glo [apart [concat $input_boxes $e1_boxes] $glo_boxes]
     if {$worst_glo < $sep_glo} { error "GLO's metal is $worst_glo um from the input side, under $sep_glo" }
     if {$W * $H > 40000.0} { error "the cell is [format %.0f [expr {$W * $H}]] um2, over 40000" }
-    lassign $cap_at(CB2) k0 k1 k2 k3
-    lassign $cap_at(CBS) j0 j1 j2 j3
     puts "lna_core: input to output metal at least [format %.2f $worst] um apart, to VDDL metal [format %.2f $worst_vddl] um, to GLO metal [format %.2f $worst_glo] um"
     puts "lna_core: cell [format %.2f $W] x [format %.2f $H] um, [format %.0f [expr {$W * $H}]] um2"
     puts "lna_core: cascode row [format %.2f [expr {$casc_x1 - $casc_x0}]] um, X band [format %.2f [expr {$x_x1 - $x_x0}]] um; Q1's centre under Q2's at [format %.2f $x_c] um"
     puts "lna_core: E1 strap TopMetal1 [format %.2f [expr {$strap_x1 - $strap_x0}]] um wide, [format %.2f $y_q1] um from the emitters' line to the edge"
     puts "lna_core: B2R strap Metal5 [format %.2f [expr {$k2 - $k0}]] um wide, [format %.2f $k1] um from CB2's plate to the edge, plate [format %.2f [expr {$k3 - $k1}]] um"
-    puts "lna_core: BSR strap Metal5 [format %.2f [expr {$j2 - $j0}]] um wide, [format %.2f $j1] um from CBS's plate to the edge, plate [format %.2f [expr {$j3 - $j1}]] um"
+    puts "lna_core: BSR strap Metal5 [format %.2f [expr {$j2 - $j0}]] um wide, [format %.2f [expr {$H - $j3}]] um from CBS's plate to the edge, plate [format %.2f [expr {$j3 - $j1}]] um"
     puts "lna_core: CFIL $cfil_count units of $cfil_side um in $cols columns, RFIL $rfil_w x $rfil_l um"
     puts "lna_core: VDDL strap TopMetal1 6.00 um wide, [format %.2f [expr {$H - $plate_y1}]] um from CFIL's plate to the edge,\
  joined to the plate over [format %.2f [expr {$plate_y1 - $cb_y0 + 0.2}]] um"
