@@ -311,7 +311,6 @@ proc main {} {
     set cin_oy [expr {$rail_w + 0.5 - $cy0}]
     set cin_top [expr {$cin_oy + $cy1}]
     set g_half 2.0
-    if {$base_y + $g_half > $cin_top - 1.0} { error "CIN ($cin_side um) does not reach Q1's base line" }
 
     # ---- The cascode row: QS, then Q2, then QS, clear of the diodes' RFIN metal at the left and of CIN below ----
     set y_q2 [expr {max($bs_y1 + 0.5 - [lindex $npn($casc_nx,box) 1], $cin_top + $sep_io + 0.1 - [lindex $npn($casc_nx,c) 1])}]
@@ -358,13 +357,15 @@ proc main {} {
     }
     set row_x0 [expr {$x_c - [tcl::mathop::+ {*}$centres] / [llength $centres]}]
 
-    # ---- CIN just left of the row, its top plate G taken to the left edge on TopMetal1 ----
+    # ---- CIN just left of the row; its top plate G goes straight down to the bottom edge on TopMetal1, so that
+    # the pin adds no strap to LG ----
     set cin [place $cap_cell(CIN) XCIN [expr {$row_x0 - $gap_block - $cx1}] $cin_oy]
     lassign $cin cin_x0 cin_y0 cin_x1 cin_y1
     if {$cin_x0 < $rail_w + 1.0} { error "CIN ($cin_side um) reaches the left edge: the Q1 row cannot sit under Q2" }
-    R m6 0 [expr {$base_y - $g_half}] [expr {$cin_x0 + 2.0}] [expr {$base_y + $g_half}]
-    L G m6 0.1 $base_y
-    side input [list 0 [expr {$base_y - $g_half}] $cin_x1 [expr {$base_y + $g_half}]]
+    set g_x [expr {($cin_x0 + $cin_x1) / 2.0}]
+    R m6 [expr {$g_x - $g_half}] 0 [expr {$g_x + $g_half}] [expr {$cin_y0 + 2.0}]
+    L G m6 $g_x 0.1
+    side input [list [expr {$g_x - $g_half}] 0 [expr {$g_x + $g_half}] $cin_y0]
     side input $cin
 
     set cursor $row_x0
