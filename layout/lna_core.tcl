@@ -542,20 +542,15 @@ proc main {} {
     set last_q2 XQ2$q2_count
     set first_qs_r XQS[expr {$half + 1}]
 
-    # BS: track A under each QS group, the two joined over Q2's emitters on Metal3 from stacks in the gaps
-    # between emitters; its riser at the row's right end, B2's just beyond
+    # BS: track A under each QS group; both go up in the gaps beside Q2 to RDS over the row, which joins
+    # them. A third riser at the row's right end feeds the switch, and B2's stands just beyond it.
     set e_x0 [lindex $npn($casc_nx,e) 0]
-    set e_x1 [lindex $npn($casc_nx,e) 2]
-    set jl [expr {([lindex $at(XQS$half) 4] + $e_x1 - 0.3 + [lindex $at(XQ21) 4] + $e_x0 + 0.3) / 2.0}]
-    set jr [expr {([lindex $at($last_q2) 4] + $e_x1 - 0.3 + [lindex $at($first_qs_r) 4] + $e_x0 + 0.3) / 2.0}]
+    set gl [expr {([lindex $at(XQS$half) 3] + [lindex $at(XQ21) 2]) / 2.0}]
+    set gr [expr {([lindex $at($last_q2) 3] + [lindex $at($first_qs_r) 2]) / 2.0}]
     set bs_rx [expr {$casc_x1 + 0.6}]
     set b2_rx [expr {$bs_rx + 1.6}]
-    R m1 [expr {[lindex $at(XQS1) 4] + $e_x0 + 3.0}] $bs_y0 [expr {$jl + 0.6}] $bs_y1
-    R m1 [expr {$jr - 0.6}] $bs_y0 [expr {$bs_rx + 1.0}] $bs_y1
-    foreach j [list $jl $jr] {
-        stack 1 3 [expr {$j - 0.4}] [expr {$bs_y0 + 0.12}] [expr {$j + 0.4}] [expr {$bs_y1 - 0.12}]
-    }
-    R m3 [expr {$jl - 0.47}] [expr {$bs_y0 + 0.05}] [expr {$jr + 0.47}] [expr {$bs_y1 - 0.05}]
+    R m1 [expr {[lindex $at(XQS1) 4] + $e_x0 + 3.0}] $bs_y0 [expr {$gl + 0.5}] $bs_y1
+    R m1 [expr {$gr - 0.5}] $bs_y0 [expr {$bs_rx + 1.0}] $bs_y1
     L BS m1 [expr {[lindex $at(XQS1) 4] + $e_x0 + 3.5}] [expr {($bs_y0 + $bs_y1) / 2.0}]
 
     # B2: track B from Q2's bases out to its riser
@@ -636,55 +631,57 @@ proc main {} {
     set H [expr {max($y_d + $d_h + 1.0 + $rail_w, $ay0 + 2 * $pitch + 0.5 + $rail_w,
                      $nm_y + $nm_h + 4.0 + $pm_h + $gap_mos + $tap_w + 0.4 + $rail_w)}]
 
-    # ---- RDS and CBS over the left QS group: BS comes up at the row's left end to RDS's lower end, CBS sits
-    # over RDS, and its bottom plate BSR goes straight up to the top edge ----
-    set bsl_x [expr {$casc_x0 - 3.0}]
-    R m1 $bsl_x $bs_y0 [expr {[lindex $at(XQS1) 4] + $e_x0 + 3.6}] $bs_y1
+    # ---- RDS and CBS over the gap between the left QS group and Q2: BS's two risers meet at RDS's lower
+    # end, CBS sits over RDS, and its bottom plate BSR goes straight up to the top edge. RDS's upper end is
+    # strapped along its width up to Metal5, and only CBS's width goes on to TopMetal1, clear of C2's. ----
     lassign $res_box(rds) dx0 dy0 dx1 dy1
-    set rds_cx [expr {($qs_l0 + $qs_l1) / 2.0}]
-    set rb(rds) [place $res_cell(rds) XRDS [expr {$rds_cx - ($dx0 + $dx1) / 2.0}] [expr {$cb_y1 + 1.0 - $dy0}]]
+    set rb(rds) [place $res_cell(rds) XRDS [expr {$gl - ($dx0 + $dx1) / 2.0}] [expr {$cb_y1 + 1.0 - $dy0}]]
     set rp(rds) [rpads $rb(rds) 0]
     lassign [lindex $rp(rds) 0] px0 py0 px1 py1
-    R m1 $bsl_x $bs_y0 [expr {$bsl_x + 1.0}] $py1
-    R m1 $bsl_x $py0 $px1 $py1
+    R m1 [expr {$gl - 0.5}] $bs_y0 [expr {$gl + 0.5}] $py1
+    R m1 [expr {$gr - 0.5}] $bs_y0 [expr {$gr + 0.5}] $py1
+    R m1 $px0 $py0 [expr {$gr + 0.5}] $py1
     lassign [lindex $rp(rds) 1] px0 py0 px1 py1
     set dhi [expr {[lindex $rb(rds) 3] + 1.6}]
     R m1 $px0 $py0 $px1 $dhi
-    stack 1 6 [expr {$px0 + 0.5}] [expr {$dhi - 1.05}] [expr {$px1 - 0.5}] [expr {$dhi - 0.15}]
+    stack 1 5 [expr {$px0 + 0.5}] [expr {$dhi - 1.05}] [expr {$px1 - 0.5}] [expr {$dhi - 0.15}]
     lassign $cap_box(CBS) kx0 ky0 kx1 ky1
-    set cbs [place $cap_cell(CBS) XCBS [expr {$rds_cx - ($kx0 + $kx1) / 2.0}] [expr {$dhi + 1.12 - $ky0}]]
+    set cbs [place $cap_cell(CBS) XCBS [expr {$gl - ($kx0 + $kx1) / 2.0}] [expr {$dhi + 1.12 - $ky0}]]
     lassign $cbs j0 j1 j2 j3
-    if {$j3 > $H - 0.5} { error "CBS ($cbs_side um) does not fit over the left QS group" }
+    if {$j3 > $H - 0.5} { error "CBS ($cbs_side um) does not fit over the cascode row" }
     if {$px0 > $j0 + $tm1_inset || $px1 < $j2 - $tm1_inset} { error "RDS ($rds_w um) is narrower than CBS's plate" }
+    stack 5 6 [expr {$j0 + $tm1_inset + 0.45}] [expr {$dhi - 1.05}] [expr {$j2 - $tm1_inset - 0.45}] [expr {$dhi - 0.15}]
     R m6 [expr {$j0 + $tm1_inset}] [expr {$dhi - 1.5}] [expr {$j2 - $tm1_inset}] [expr {($j1 + $j3) / 2.0}]
-    L BSD m6 $rds_cx [expr {$dhi - 0.6}]
+    L BSD m6 $gl [expr {$dhi - 0.6}]
     R m5 $j0 [expr {$j3 - 1.0}] $j2 $H
-    L BSR m5 $rds_cx [expr {$H - 0.1}]
+    L BSR m5 $gl [expr {$H - 0.1}]
 
-    # ---- COUT over Q2, C2 brought up to its top plate beside it; RSH across LD, ROUT to VSS ----
+    # ---- COUT over Q2 beside RDS, C2 brought up to its top plate on the near side; RSH across LD, ROUT to VSS ----
+    set s_x0 [expr {[lindex $rb(rds) 2] + 0.5}]
+    set s_x1 [expr {$s_x0 + 1.4}]
     lassign $cap_box(COUT) ox0 oy0 ox1 oy1
-    set cout [place $cap_cell(COUT) XCOUT [expr {$x_c - ($ox0 + $ox1) / 2.0}] [expr {$cb_y1 + 2.0 - $oy0}]]
+    set cout [place $cap_cell(COUT) XCOUT [expr {$s_x1 + 1.0 - $ox0}] [expr {$cb_y1 + 2.0 - $oy0}]]
     lassign $cout o0 o1 o2 o3
     set cout_m [expr {($o1 + $o3) / 2.0}]
+    set c2_pin [expr {($o0 + $o2) / 2.0}]
+    if {$s_x0 < [lindex $at(XQ21) 2] || $o0 + 2.0 > [lindex $at($last_q2) 3]} { error "COUT does not sit over Q2" }
     side output $cout
-    set s_x0 [expr {$o0 - 2.4}]
-    set s_x1 [expr {$o0 - 1.0}]
     R m2 [expr {$s_x0 - 0.07}] $cb_y0 [expr {$s_x1 + 0.07}] [expr {$cout_m + 0.5}]
     stack 2 6 $s_x0 [expr {$cout_m - 0.6}] $s_x1 [expr {$cout_m + 0.6}]
     R m6 [expr {$s_x0 - 0.45}] [expr {$o1 + $tm1_inset}] [expr {$o0 + 2.0}] [expr {$o3 - $tm1_inset}]
     side output [list [expr {$s_x0 - 0.45}] $cb_y0 $o0 [expr {$cout_m + 1.0}]]
 
     # C2's pin: TopMetal1 from COUT's top plate to the top edge; RFOUT's: Metal5 from its bottom plate
-    R m6 [expr {$x_c - 1.0}] $cout_m [expr {$x_c + 1.0}] $H
-    L C2 m6 $x_c [expr {$H - 0.1}]
-    side output [list [expr {$x_c - 1.0}] $cout_m [expr {$x_c + 1.0}] $H]
+    R m6 [expr {$c2_pin - 1.0}] $cout_m [expr {$c2_pin + 1.0}] $H
+    L C2 m6 $c2_pin [expr {$H - 0.1}]
+    side output [list [expr {$c2_pin - 1.0}] $cout_m [expr {$c2_pin + 1.0}] $H]
     R m5 $o0 [expr {$o3 - 0.5}] [expr {$o0 + 2.0}] $H
     L RFOUT m5 [expr {$o0 + 1.0}] [expr {$H - 0.1}]
     side output [list $o0 [expr {$o3 - 0.5}] [expr {$o0 + 2.0}] $H]
 
-    # RSH beside COUT: its lower end onto the VDDL line (Metal4), its upper end to C2's pin on TopMetal1
+    # RSH past BS's right riser: its lower end onto the VDDL line (Metal4), its upper end to C2's pin on TopMetal1
     lassign $res_box(rsh) sx0 sy0 sx1 sy1
-    set rsh_x [expr {$o2 + 2.5}]
+    set rsh_x [expr {max($o2 + 2.5, $gr + 1.55)}]
     set rb(rsh) [place $res_cell(rsh) XRSH [expr {$rsh_x - ($sx0 + $sx1) / 2.0}] [expr {$cb_y1 + 2.5 - $sy0}]]
     set rp(rsh) [rpads $rb(rsh) 0]
     lassign [lindex $rp(rsh) 0] px0 py0 px1 py1
@@ -695,8 +692,8 @@ proc main {} {
     lassign [lindex $rp(rsh) 1] px0 py0 px1 py1
     R m1 $px0 $py0 $px1 [expr {$py1 + 1.2}]
     stack 1 6 [expr {$px0 + 0.07}] [expr {$py1 + 0.3}] [expr {$px1 - 0.07}] [expr {$py1 + 1.13}]
-    R m6 [expr {$x_c - 1.0}] [expr {$py1 - 0.15}] [expr {$px1 + 0.38}] [expr {$py1 + 1.58}]
-    side output [list [expr {$x_c - 1.0}] $py0 [expr {$px1 + 0.38}] [expr {$py1 + 1.58}]]
+    R m6 [expr {$c2_pin - 1.0}] [expr {$py1 - 0.15}] [expr {$px1 + 0.38}] [expr {$py1 + 1.58}]
+    side output [list [expr {$c2_pin - 1.0}] $py0 [expr {$px1 + 0.38}] [expr {$py1 + 1.58}]]
 
     # ROUT beside RSH, from the VSS strip up to a Metal5 stub off COUT's bottom plate
     lassign $res_box(rout) ux0 uy0 ux1 uy1
