@@ -57,7 +57,7 @@ set rail_w     2.0    ;# VSS and VDD rails (Metal3)
 set bus_w      2.0    ;# B1 bus (Metal3)
 set band_w     1.5    ;# X band (Metal2 and Metal3)
 set finger_w   0.8    ;# the cascode's emitter fingers down to the X band (Metal2)
-set bar_w      0.6    ;# B2 and BS tracks (Metal1)
+set bar_w      1.0    ;# B2 and BS tracks (Metal1)
 set c2_w       2.0    ;# C2 and VDDL bars over the cascode row (Metal1 to Metal3)
 set sep_io     8.5    ;# input-side to output-side metal, more than Magic's 8 um side halo
 set sep_glo    8.5    ;# GLO's metal to the input side's
@@ -601,8 +601,9 @@ proc main {} {
     R m5 $k0 0 $k2 [expr {$k1 + 1.0}]
     L B2R m5 $ccx 0.1
 
-    # B2 down to RDMP's upper end on Metal1, under the X band
+    # B2 down to RDMP's upper end on Metal1, under the X band; the end strapped along its width
     lassign [lindex $rp(rdmp) 1] px0 py0 px1 py1
+    R m1 $px0 $py0 $px1 [expr {$rd_top + 0.25}]
     R m1 [expr {$ccx - 1.0}] $py0 [expr {$ccx + 1.0}] $b2_y1
 
     # ---- Heights of the top band: the diodes, CFIL's two rows, or the switch's two MOS rows ----
@@ -641,6 +642,8 @@ proc main {} {
     R m1 [expr {$gl - 0.5}] $bs_y0 [expr {$gl + 0.5}] $py1
     R m1 [expr {$gr - 0.5}] $bs_y0 [expr {$gr + 0.5}] $py1
     R m1 $px0 $py0 [expr {$gr + 0.5}] $py1
+    R m1 $px0 [expr {$cb_y1 + 0.4}] $px1 $py1
+    stack 1 2 [expr {$px0 + 0.3}] [expr {$cb_y1 + 0.55}] [expr {$px1 - 0.5}] [expr {$py1 - 0.15}]
     lassign [lindex $rp(rds) 1] px0 py0 px1 py1
     set dhi [expr {[lindex $rb(rds) 3] + 1.6}]
     R m1 $px0 $py0 $px1 $dhi
