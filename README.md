@@ -144,41 +144,54 @@ inside at every corner. RFIL's drop (0.12 V) comes out of Q2's VCE, since RB2 st
 ## The drawn core
 
 `make layout` runs `layout/lna_core.tcl` in Magic. It writes one npn13G2 cell for each Nx from
-the kit's KLayout PCells (`layout/npn_cells.py`), takes cap_cmim and rppd from Magic's own
-generators and the 4 kV diodes from the kit's Magic scripts, places and wires them, and writes
-`build/layout/lna_core.gds`. `layout/finish_gds.py` then adds the EXTBlock layer over each rppd
-and the ESD marker over each diode, which Magic leaves out. Q1's four instances and QREF's two
-share one row with QREF placed symmetrically among them, and input-side metal stays more than
-8 um from output-side metal (the script stops otherwise).
+the kit's KLayout PCells (`layout/npn_cells.py`), takes cap_cmim, rppd and the sg13_hv MOS from
+Magic's own generators (`layout/mos_cells.py` reads back each MOS's Metal1), and the 4 kV diodes
+from the kit's Magic scripts, places and wires them, and writes `build/layout/lna_core.gds`.
+`layout/finish_gds.py` then adds the EXTBlock layer over each rppd and the ESD marker over each
+diode, which Magic leaves out. The script stops if input-side metal comes within 8.5 um of
+output-side or VDDL metal, if GLO's metal comes within 8.5 um of the input side or E1, or if the
+cell grows past 0.04 mm2.
 
 Magic cannot extract the kit's ESD diodes, so `make extract` writes the project's extracted
 netlist (`layout/extracted.py`): Magic's capacitance-only extraction of the flattened GDS between
 labelled nets, with the schematic's device lines, which the kit's LVS deck has matched to the
 drawing. `signoff extract` checks it against the schematic and Magic's own capacitance.
 
-In the same run `signoff run signoff/lna_core.toml` found no DRC error and an LVS match; the cell
-is 419.3 x 73.5 um (30829 um2) with 469 fF of wiring capacitance in its extraction, and the core
-alone held S21 at every corner (the table's core row). CFIL's sixteen 30 um squares stand in two
-rows to the right of the RF path, with RFIL between them and the output column. VDDL leaves at the
-top edge 10 um from C2, and RFOUT now leaves at the top edge too, on the far side of C2, since CFIL
-takes the right edge. Every net pair that carries a wire load in the schematic extracts under it;
-CW_B2D, CW_RFOUT and CC_C2_RFOUT were raised to this drawing's extraction plus about a tenth,
-because the first drawing with CFIL extracted 0.5 to 1 fF over them. Of the pairs that carry
-none, those over 1 fF are VDDL to VSS (92 fF, beside CFIL's 22 pF), VDD to VSS (60 fF), VDD to
-VDDL (9.6 fF, across RFIL), the bias nets A and IREF (up to 21 fF to VSS, 3.3 fF from IREF to E1,
-2.3 fF and 1.2 fF to B1), CB2's plates (9.3 fF from B2R to VSS, 3.1 fF across CB2, 2.1 fF from
-B2D to B2 across RDMP) and C2 to VDDL (1.3 fF, across LD); the others extract under 1 fF each.
+The cascode row holds QS1 to QS3, Q21, Q22 and QS4 to QS6 in one orientation, and Q1's row sits
+under it with Q1's centre under Q2's, so that X is one Metal2 and Metal3 band between the rows.
+Each cascode instance reaches the band with three emitter fingers, and its base goes down between
+them to a 1 um track: BS's under each QS group, B2's under Q2 and out to the right. B2 crosses
+under the band's end to RDMP and CB2, which sit under the row's right end with B2R at the bottom
+edge. BS goes up in the two gaps beside Q2 to RDS and CBS over the row, and CBS's bottom plate BSR
+leaves at the top edge. COUT sits over Q2 beside them, with C2 and RFOUT at the top edge. The
+switch and GLO's input stand over the right QS group: nmos over a VSS tap strip, pmos in one NWell
+under the VDD rail, GLO's pin at the top edge 20 um from the nearest input-side metal. CIN sits
+left of the Q1 row and low, so that QS's collectors (VDDL) pass 8.6 um over it, and G's pin is on
+the bottom edge right under it. CFIL's sixteen 30 um squares stand in two rows to the right of the
+row, with RFIL at the right edge and VDDL's pin at the array's left edge.
+
+`signoff run signoff/lna_core.toml` on this drawing (2026-12-23) ended SIGNOFF PASS: no DRC error,
+an LVS match, and the core row at every corner. The cell is 469.5 x 66.9 um (31411 um2) with
+681 fF of wiring capacitance in its extraction. X extracts 92.8 fF (38.8 fF to VSS, 15.6 fF to
+E1, 12.4 fF to BS, 10.5 fF to VDDL, 8.8 fF to B2), under the 109 fF of its wire loads together,
+but X to VSS alone is over CW_X (30 fF). The other pairs over their wire loads are B2 to VSS
+(17.8 fF), BS to VSS (29.9 fF), BSD to VSS (15.9 fF) and C2 to RFOUT (2.3 fF); of the pairs that
+carry none, those over 3 fF are VDDL to VSS (140 fF), VDD to VSS (101 fF), the bias nets IREF and A
+(21 and 10 fF to VSS, 3.3 fF from IREF to E1), VDD to VDDL (9.1 fF), B2R and BSR to VSS (7.8 and
+5.3 fF), B2 to BS (6.2 fF), BS to VDDL (5.9 fF), N to VDD (5.6 fF), BS to BSD (5.3 fF), BSF to VDD
+(4.5 fF), BSD to BSR (4.3 fF) and BS to C2 (4.0 fF).
 
 The extraction sees no inductance, so the straps that carry RF current have their own inductors at
 the lna level. The strip sizes are those that `make layout` prints for the drawn core
 (`build/layout/magic.log`), and each partial-inductance estimate is worked beside its value in
 `spice/lna.spice`. Q1's emitter plate (TopMetal1, 16.8 um long and 82 um wide) comes to about 2.2
-pH with its via stacks, under LES's floor of 10 pH. CB2's return to B2R (Metal5, 12.4 um long and
-15.3 um wide) comes to 3.0 pH, under LW's floor of 50 pH. Both stay at their floors. LD's RF
-current returns through VDDL's TopMetal1 strap (25.6 um wide over 18.6 um, then 6 um wide over
-9.9 um to the pin, about 4.5 and 3.2 pH), CFIL and CFIL's Metal3 return plate to beside the E1
-strap (20.2 um wide and 40.6 um long, 16.1 pH). These 24 pH have no inductor of their own; the
-crossings below hold every row with 24 and 48 pH in series with CFIL.
+pH with its via stacks, under LES's floor of 10 pH. CB2's return to B2R (Metal5, 10.6 um long and
+14.3 um wide) comes to 2.5 pH, under LW's floor of 50 pH, and CBS's to BSR (13.6 um long and 21.2
+um wide) to 2.9 pH, under LWS's. All three stay at their floors. LD's RF current returns through
+VDDL's TopMetal1 pin column (6 um wide, 3.3 um to CFIL's plate, about 0.6 pH), CFIL and CFIL's
+Metal3 return plate to beside the E1 strap (17.9 um wide and 44.1 um long, 19.1 pH). These 20 pH
+have no inductor of their own; the crossings below put 24 and 48 pH in series with CFIL. The tracks from the bases to RDMP and RDS are not in any inductor either: up to 70 um
+of Metal1 from Q2's bases to RDMP and 55 um from a QS base to its riser, some 50 to 70 pH.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
