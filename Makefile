@@ -95,8 +95,8 @@ clean:
 	rm -rf build
 
 # The drawn core: Magic draws lna_core (layout/lna_core.tcl, which runs layout/npn_cells.py,
-# layout/mos_cells.py and layout/finish_gds.py), then the project's extracted netlist, which signoff extract checks and
-# copies to build/extracted/lna_core.spice. LVS_NETLIST is the core's LVS netlist (no wire loads).
+# layout/mos_cells.py and layout/finish_gds.py), then the project's extracted netlist, which
+# signoff extract checks and copies to build/extracted/lna_core.spice. LVS_NETLIST is the core's LVS netlist (no wire loads).
 PYTHON_EXE ?= $(PYTHON)
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LVS_NETLIST := build/netlist/lvs/lna_core.spice
