@@ -296,7 +296,6 @@ proc main {} {
     set b1_y1   [expr {$b1_y0 + $bus_w}]
     set y_q1    [expr {$b1_y1 + 1.0 - [lindex $npn($q1_nx,box) 1]}]
     set q1_top  [expr {$y_q1 + [lindex $npn($q1_nx,box) 3]}]
-    set base_y  [expr {$y_q1 + ([lindex $npn($q1_nx,b) 1] + [lindex $npn($q1_nx,b) 3]) / 2.0}]
 
     # ---- Between the rows: the X band, then B2's track, then BS's ----
     set x_y0    [expr {$q1_top + 1.8}]
