@@ -9,7 +9,7 @@ charged-device discharge pulls RFIN below ground, JVGS conducts and keeps Q1's b
 junction out of reverse breakdown. Dual diodes at RFIN and an RC-triggered supply clamp complete
 the protection.
 
-The drawn core (lna_core, 419 x 74 um) holds every transistor, resistor and capacitor of the RF
+The drawn core (lna_core, 470 x 67 um) holds every transistor, resistor and capacitor of the RF
 path and the bias, and the macro's own supply decoupling: LD's supply end VDDL is fed from VDD
 through RFIL and decoupled by CFIL (about 22 pF). The inductors are lumped models with a Q of 15
 and sit outside it, at the level above. The macro needs no decoupling outside it (Integration).
