@@ -572,38 +572,17 @@ proc main {} {
     side vddl [list $qs_l0 $cb_y0 $qs_r1 $cb_y1]
     set c2_x0 [lindex $at(XQ21) 2]
     set c2_x1 [lindex $at($last_q2) 3]
-    R m1 $c2_x0 $cb_y0 $c2_x1 $cb_y1
-    R via1 [expr {$c2_x0 + 0.1}] [expr {$cb_y0 + 0.1}] [expr {$c2_x1 - 0.1}] [expr {$cb_y1 - 0.1}]
+    foreach item $casc_row {
+        if {[lindex $item 0] ne "Q2"} continue
+        lassign $at([lindex $item 1]) bx0 bx1 cx0 cx1
+        R m1 $cx0 $cb_y0 $cx1 $cb_y1
+        R via1 [expr {$cx0 + 0.1}] [expr {$cb_y0 + 0.1}] [expr {$cx1 - 0.1}] [expr {$cb_y1 - 0.1}]
+    }
     R m2 $c2_x0 $cb_y0 $c2_x1 $cb_y1
     side output [list $c2_x0 $cb_y0 $c2_x1 $cb_y1]
     # VDDL's bars up to TopMetal1 at the row's right end
     stack 4 6 [expr {$casc_x1 - 6.5}] [expr {$cb_y0 + 0.25}] [expr {$casc_x1 - 1.0}] [expr {$cb_y1 - 0.25}]
     set vb_x0 [expr {$casc_x1 - 6.95}]
-
-    # ---- CB2 under the row's right end, below RDMP; its bottom plate B2R goes straight down to the bottom edge ----
-    lassign $res_box(rdmp) dx0 dy0 dx1 dy1
-    set rd_top [expr {$x_y0 - 0.6}]
-    set rb(rdmp) [place $res_cell(rdmp) XRDMP [expr {$row_x1 + $gap_block - $dx0}] [expr {$rd_top - $dy1}]]
-    set rp(rdmp) [rpads $rb(rdmp) 0]
-    lassign [lindex $rp(rdmp) 0] px0 py0 px1 py1
-    set dlo [expr {[lindex $rb(rdmp) 1] - 1.6}]
-    R m1 $px0 $dlo $px1 $py1
-    stack 1 6 [expr {$px0 + 0.5}] [expr {$dlo + 0.15}] [expr {$px1 - 0.5}] [expr {$dlo + 1.05}]
-    lassign $cap_box(CB2) kx0 ky0 kx1 ky1
-    set ccx [expr {($px0 + $px1) / 2.0}]
-    set cb2 [place $cap_cell(CB2) XCB2 [expr {$ccx - ($kx0 + $kx1) / 2.0}] [expr {$dlo - 1.12 - $ky1}]]
-    lassign $cb2 k0 k1 k2 k3
-    if {$k1 < 1.0} { error "CB2 ($cb2_side um) does not fit under the cascode row: raise the rows" }
-    R m6 [expr {$k0 + $tm1_inset}] [expr {($k1 + $k3) / 2.0}] [expr {$k2 - $tm1_inset}] [expr {$dlo + 1.5}]
-    if {$px0 > $k0 + $tm1_inset || $px1 < $k2 - $tm1_inset} { error "RDMP ($rdmp_w um) is narrower than CB2's plate" }
-    L B2D m6 $ccx [expr {$dlo + 0.6}]
-    R m5 $k0 0 $k2 [expr {$k1 + 1.0}]
-    L B2R m5 $ccx 0.1
-
-    # B2 down to RDMP's upper end on Metal1, under the X band; the end strapped along its width
-    lassign [lindex $rp(rdmp) 1] px0 py0 px1 py1
-    R m1 $px0 $py0 $px1 [expr {$rd_top + 0.25}]
-    R m1 [expr {$ccx - 1.0}] $py0 [expr {$ccx + 1.0}] $b2_y1
 
     # ---- Heights of the top band: the diodes, CFIL's two rows, or the switch's two MOS rows ----
     set y_d [expr {max($cin_y1, $q1_top) + $gap_block}]
@@ -631,16 +610,17 @@ proc main {} {
     set H [expr {max($y_d + $d_h + 1.0 + $rail_w, $ay0 + 2 * $pitch + 0.5 + $rail_w,
                      $nm_y + $nm_h + 4.0 + $pm_h + $gap_mos + $tap_w + 0.4 + $rail_w)}]
 
-    # ---- RDS and CBS over the gap between the left QS group and Q2: BS's two risers meet at RDS's lower
-    # end, CBS sits over RDS, and its bottom plate BSR goes straight up to the top edge. RDS's upper end is
-    # strapped along its width up to Metal5, and only CBS's width goes on to TopMetal1, clear of C2's. ----
+    # ---- RDS and CBS over the left QS group: BS comes up in both gaps beside Q2, joined over Q2 on Metal3, to
+    # RDS's lower end; CBS sits over RDS, and its bottom plate BSR goes straight up to the top edge ----
     lassign $res_box(rds) dx0 dy0 dx1 dy1
-    set rb(rds) [place $res_cell(rds) XRDS [expr {$gl - ($dx0 + $dx1) / 2.0}] [expr {$cb_y1 + 1.0 - $dy0}]]
+    set rb(rds) [place $res_cell(rds) XRDS [expr {$gl + 0.5 - $dx1}] [expr {$cb_y1 + 1.0 - $dy0}]]
     set rp(rds) [rpads $rb(rds) 0]
+    set rds_cx [expr {([lindex $rb(rds) 0] + [lindex $rb(rds) 2]) / 2.0}]
     lassign [lindex $rp(rds) 0] px0 py0 px1 py1
     R m1 [expr {$gl - 0.5}] $bs_y0 [expr {$gl + 0.5}] $py1
-    R m1 [expr {$gr - 0.5}] $bs_y0 [expr {$gr + 0.5}] $py1
-    R m1 $px0 $py0 [expr {$gr + 0.5}] $py1
+    R m1 [expr {$gr - 0.5}] $bs_y0 [expr {$gr + 0.5}] [expr {$cb_y1 + 0.97}]
+    foreach x [list $gl $gr] { stack 1 3 [expr {$x - 0.4}] [expr {$cb_y1 + 0.5}] [expr {$x + 0.4}] [expr {$cb_y1 + 0.9}] }
+    R m3 [expr {$gl - 0.47}] [expr {$cb_y1 + 0.43}] [expr {$gr + 0.47}] [expr {$cb_y1 + 0.97}]
     R m1 $px0 [expr {$cb_y1 + 0.4}] $px1 $py1
     stack 1 2 [expr {$px0 + 0.3}] [expr {$cb_y1 + 0.55}] [expr {$px1 - 0.5}] [expr {$py1 - 0.15}]
     lassign [lindex $rp(rds) 1] px0 py0 px1 py1
@@ -648,18 +628,46 @@ proc main {} {
     R m1 $px0 $py0 $px1 $dhi
     stack 1 5 [expr {$px0 + 0.5}] [expr {$dhi - 1.05}] [expr {$px1 - 0.5}] [expr {$dhi - 0.15}]
     lassign $cap_box(CBS) kx0 ky0 kx1 ky1
-    set cbs [place $cap_cell(CBS) XCBS [expr {$gl - ($kx0 + $kx1) / 2.0}] [expr {$dhi + 1.12 - $ky0}]]
+    set cbs [place $cap_cell(CBS) XCBS [expr {$rds_cx - ($kx0 + $kx1) / 2.0}] [expr {$dhi + 1.12 - $ky0}]]
     lassign $cbs j0 j1 j2 j3
     if {$j3 > $H - 0.5} { error "CBS ($cbs_side um) does not fit over the cascode row" }
     if {$px0 > $j0 + $tm1_inset || $px1 < $j2 - $tm1_inset} { error "RDS ($rds_w um) is narrower than CBS's plate" }
     stack 5 6 [expr {$j0 + $tm1_inset + 0.45}] [expr {$dhi - 1.05}] [expr {$j2 - $tm1_inset - 0.45}] [expr {$dhi - 0.15}]
     R m6 [expr {$j0 + $tm1_inset}] [expr {$dhi - 1.5}] [expr {$j2 - $tm1_inset}] [expr {($j1 + $j3) / 2.0}]
-    L BSD m6 $gl [expr {$dhi - 0.6}]
+    L BSD m6 $rds_cx [expr {$dhi - 0.6}]
     R m5 $j0 [expr {$j3 - 1.0}] $j2 $H
-    L BSR m5 $gl [expr {$H - 0.1}]
+    L BSR m5 $rds_cx [expr {$H - 0.1}]
 
-    # ---- COUT over Q2 beside RDS, C2 brought up to its top plate on the near side; RSH across LD, ROUT to VSS ----
-    set s_x0 [expr {[lindex $rb(rds) 2] + 0.5}]
+    # ---- RDMP and CB2 over Q2: B2 comes up between the two Q2 to RDMP's lower end, CB2 sits over RDMP, and
+    # its bottom plate B2R goes straight up to the top edge. Each resistor's upper end is strapped along its
+    # width up to Metal5; only the capacitor's width goes on to TopMetal1, clear of C2's stack. ----
+    set gq [expr {([lindex $at(XQ21) 3] + [lindex $at(XQ22) 2]) / 2.0}]
+    lassign $res_box(rdmp) dx0 dy0 dx1 dy1
+    set rb(rdmp) [place $res_cell(rdmp) XRDMP [expr {$gq + 2.0 - $dx1}] [expr {$cb_y1 + 1.0 - $dy0}]]
+    set rp(rdmp) [rpads $rb(rdmp) 0]
+    if {[lindex $rb(rdmp) 0] < $gl + 1.5} { error "RDMP ($rdmp_w um) meets BS's left riser" }
+    lassign [lindex $rp(rdmp) 0] px0 py0 px1 py1
+    R m1 [expr {$gq - 0.5}] $b2_y0 [expr {$gq + 0.5}] $py1
+    R m1 $px0 [expr {$cb_y1 + 0.4}] $px1 $py1
+    stack 1 2 [expr {$px0 + 0.3}] [expr {$cb_y1 + 0.55}] [expr {$px1 - 0.3}] [expr {$py1 - 0.15}]
+    lassign [lindex $rp(rdmp) 1] px0 py0 px1 py1
+    set dhi [expr {[lindex $rb(rdmp) 3] + 1.6}]
+    R m1 $px0 $py0 $px1 $dhi
+    stack 1 5 [expr {$px0 + 0.5}] [expr {$dhi - 1.05}] [expr {$px1 - 0.5}] [expr {$dhi - 0.15}]
+    lassign $cap_box(CB2) kx0 ky0 kx1 ky1
+    set ccx [expr {($px0 + $px1) / 2.0}]
+    set cb2 [place $cap_cell(CB2) XCB2 [expr {$ccx - ($kx0 + $kx1) / 2.0}] [expr {$dhi + 1.12 - $ky0}]]
+    lassign $cb2 k0 k1 k2 k3
+    if {$k3 > $H - 0.5} { error "CB2 ($cb2_side um) does not fit over the cascode row" }
+    if {$px0 > $k0 + $tm1_inset || $px1 < $k2 - $tm1_inset} { error "RDMP ($rdmp_w um) is narrower than CB2's plate" }
+    stack 5 6 [expr {$k0 + $tm1_inset + 0.45}] [expr {$dhi - 1.05}] [expr {$k2 - $tm1_inset - 0.45}] [expr {$dhi - 0.15}]
+    R m6 [expr {$k0 + $tm1_inset}] [expr {$dhi - 1.5}] [expr {$k2 - $tm1_inset}] [expr {($k1 + $k3) / 2.0}]
+    L B2D m6 $ccx [expr {$dhi - 0.6}]
+    R m5 $k0 [expr {$k3 - 1.0}] $k2 $H
+    L B2R m5 $ccx [expr {$H - 0.1}]
+
+    # ---- COUT over Q2 beside RDMP, C2 brought up to its top plate on the near side; RSH across LD, ROUT to VSS ----
+    set s_x0 [expr {[lindex $rb(rdmp) 2] + 0.5}]
     set s_x1 [expr {$s_x0 + 1.4}]
     lassign $cap_box(COUT) ox0 oy0 ox1 oy1
     set cout [place $cap_cell(COUT) XCOUT [expr {$s_x1 + 1.0 - $ox0}] [expr {$cb_y1 + 2.0 - $oy0}]]
@@ -860,7 +868,7 @@ proc main {} {
     R m1 [expr {($x0 + $x1) / 2.0}] [expr {$y_b2 - 0.3}] [expr {$b2_rx + 1.0}] [expr {$y_b2 + 0.145}]
 
     # ---- CFIL's array right of the channel, two rows of abutted units ----
-    set ax0 [expr {max($b2_rx + 2.5, [lindex $rb(rdmp) 2] + 0.6, $k2 + 1.0)}]
+    set ax0 [expr {$b2_rx + 2.5}]
     set W_arr [expr {$ax0 + $cols * $pitch}]
     if {$ay0 + 2 * $pitch > $H - $rail_w - 0.5} { error "CFIL's two rows of $cfil_side um do not fit under the VDD rail" }
     for {set i 0} {$i < $cfil_count} {incr i} {
@@ -882,10 +890,10 @@ proc main {} {
     stack 3 5 [expr {$ax0 + 0.3}] 0.3 [expr {$W_arr - 0.3}] [expr {$rail_w - 0.3}]
     R m5 [expr {$vss_x1 - 2.2}] [expr {$vss_y0 - 0.1}] [expr {$ax0 + 0.5}] [expr {$vss_y1 + 0.1}]
 
-    # CFIL's return: a Metal3 plate under CB2 from the array's via tab to beside E1's strap. It stays
-    # 1 um under RDMP's stack; the B2R capacitance that it adds under CB2 sits across LW.
+    # CFIL's return: a Metal3 plate under the cascode row's right end from the array's via tab to beside
+    # E1's strap, 2 um under the X band
     set ret_x0 [expr {$row_x1 + 2.0}]
-    set ret_y1 [expr {$dlo - 1.0}]
+    set ret_y1 [expr {$x_y0 - 2.0}]
     R m3 $ret_x0 0 $ax0 $ret_y1
     R m5 [expr {$ax0 - 3.0}] 0 [expr {$ax0 + 0.3}] $ret_y1
     stack 3 5 [expr {$ax0 - 2.8}] 0.3 [expr {$ax0 - 0.4}] [expr {$ret_y1 - 0.3}]
@@ -960,7 +968,7 @@ proc main {} {
     puts "lna_core: cell [format %.2f $W] x [format %.2f $H] um, [format %.0f [expr {$W * $H}]] um2"
     puts "lna_core: cascode row [format %.2f [expr {$casc_x1 - $casc_x0}]] um, X band [format %.2f [expr {$x_x1 - $x_x0}]] um; Q1's centre under Q2's at [format %.2f $x_c] um"
     puts "lna_core: E1 strap TopMetal1 [format %.2f [expr {$strap_x1 - $strap_x0}]] um wide, [format %.2f $y_q1] um from the emitters' line to the edge"
-    puts "lna_core: B2R strap Metal5 [format %.2f [expr {$k2 - $k0}]] um wide, [format %.2f $k1] um from CB2's plate to the edge, plate [format %.2f [expr {$k3 - $k1}]] um"
+    puts "lna_core: B2R strap Metal5 [format %.2f [expr {$k2 - $k0}]] um wide, [format %.2f [expr {$H - $k3}]] um from CB2's plate to the edge, plate [format %.2f [expr {$k3 - $k1}]] um"
     puts "lna_core: BSR strap Metal5 [format %.2f [expr {$j2 - $j0}]] um wide, [format %.2f [expr {$H - $j3}]] um from CBS's plate to the edge, plate [format %.2f [expr {$j3 - $j1}]] um"
     puts "lna_core: CFIL $cfil_count units of $cfil_side um in $cols columns, RFIL $rfil_w x $rfil_l um"
     puts "lna_core: VDDL strap TopMetal1 6.00 um wide, [format %.2f [expr {$H - $plate_y1}]] um from CFIL's plate to the edge,\
