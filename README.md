@@ -160,10 +160,10 @@ drawing. `signoff extract` checks it against the schematic and Magic's own capac
 The cascode row holds QS1 to QS3, Q21, Q22 and QS4 to QS6 in one orientation, and Q1's row sits
 under it with Q1's centre under Q2's, so that X is one Metal2 and Metal3 band between the rows.
 Each cascode instance reaches the band with three emitter fingers, and its base goes down between
-them to a 1 um track: BS's under each QS group, B2's under Q2 and out to the right. B2 crosses
-under the band's end to RDMP and CB2, which sit under the row's right end with B2R at the bottom
-edge. BS goes up in the two gaps beside Q2 to RDS and CBS over the row, and CBS's bottom plate BSR
-leaves at the top edge. COUT sits over Q2 beside them, with C2 and RFOUT at the top edge. The
+them to a 1 um track: BS's under each QS group, B2's under Q2 and out to the right. B2 comes up
+between the two Q2 to RDMP and CB2 over Q21, and BS in the two gaps beside Q2, joined over Q2 on
+Metal3, to RDS and CBS over the left QS group. CB2's and CBS's bottom plates leave at the top edge
+(B2R and BSR). COUT sits over Q22, with C2 and RFOUT at the top edge. The
 switch and GLO's input stand over the right QS group: nmos over a VSS tap strip, pmos in one NWell
 under the VDD rail, GLO's pin at the top edge 20 um from the nearest input-side metal. CIN sits
 left of the Q1 row and low, so that QS's collectors (VDDL) pass 8.6 um over it, and G's pin is on
@@ -185,13 +185,15 @@ The extraction sees no inductance, so the straps that carry RF current have thei
 the lna level. The strip sizes are those that `make layout` prints for the drawn core
 (`build/layout/magic.log`), and each partial-inductance estimate is worked beside its value in
 `spice/lna.spice`. Q1's emitter plate (TopMetal1, 16.8 um long and 82 um wide) comes to about 2.2
-pH with its via stacks, under LES's floor of 10 pH. CB2's return to B2R (Metal5, 10.6 um long and
-14.3 um wide) comes to 2.5 pH, under LW's floor of 50 pH, and CBS's to BSR (13.6 um long and 21.2
+pH with its via stacks, under LES's floor of 10 pH. CB2's return to B2R (Metal5, 17.0 um long and
+14.3 um wide) comes to 5.2 pH, under LW's floor of 50 pH, and CBS's to BSR (13.6 um long and 21.2
 um wide) to 2.9 pH, under LWS's. All three stay at their floors. LD's RF current returns through
 VDDL's TopMetal1 pin column (6 um wide, 3.3 um to CFIL's plate, about 0.6 pH), CFIL and CFIL's
-Metal3 return plate to beside the E1 strap (17.9 um wide and 44.1 um long, 19.1 pH). These 20 pH
-have no inductor of their own; the crossings below put 24 and 48 pH in series with CFIL. The tracks from the bases to RDMP and RDS are not in any inductor either: up to 70 um
-of Metal1 from Q2's bases to RDMP and 55 um from a QS base to its riser, some 50 to 70 pH.
+Metal3 return plate to beside the E1 strap (20.4 um wide and 44.1 um long, 18.0 pH). These 19 pH
+have no inductor of their own; the crossings below put 24 and 48 pH in series with CFIL. The
+bases' own way to their decoupling is in no inductor either: from a Q2 base to RDMP about 26 um
+of Metal1 (some 20 pH), from a QS base to RDS up to 67 um (left group) and 108 um (right group,
+over Q2 on Metal3), some 60 and 100 pH.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
