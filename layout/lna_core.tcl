@@ -613,16 +613,16 @@ proc main {} {
     # ---- RDS and CBS over the left QS group: BS comes up in both gaps beside Q2, joined over Q2 on Metal3, to
     # RDS's lower end; CBS sits over RDS, and its bottom plate BSR goes straight up to the top edge ----
     lassign $res_box(rds) dx0 dy0 dx1 dy1
-    set rb(rds) [place $res_cell(rds) XRDS [expr {$gl + 0.5 - $dx1}] [expr {$cb_y1 + 1.0 - $dy0}]]
+    set rb(rds) [place $res_cell(rds) XRDS [expr {$gl + 0.5 - $dx1}] [expr {$cb_y1 + 1.5 - $dy0}]]
     set rp(rds) [rpads $rb(rds) 0]
     set rds_cx [expr {([lindex $rb(rds) 0] + [lindex $rb(rds) 2]) / 2.0}]
     lassign [lindex $rp(rds) 0] px0 py0 px1 py1
     R m1 [expr {$gl - 0.5}] $bs_y0 [expr {$gl + 0.5}] $py1
-    R m1 [expr {$gr - 0.5}] $bs_y0 [expr {$gr + 0.5}] [expr {$cb_y1 + 0.97}]
-    foreach x [list $gl $gr] { stack 1 3 [expr {$x - 0.4}] [expr {$cb_y1 + 0.5}] [expr {$x + 0.4}] [expr {$cb_y1 + 0.9}] }
-    R m3 [expr {$gl - 0.47}] [expr {$cb_y1 + 0.43}] [expr {$gr + 0.47}] [expr {$cb_y1 + 0.97}]
-    R m1 $px0 [expr {$cb_y1 + 0.4}] $px1 $py1
-    stack 1 2 [expr {$px0 + 0.3}] [expr {$cb_y1 + 0.55}] [expr {$px1 - 0.5}] [expr {$py1 - 0.15}]
+    R m1 [expr {$gr - 0.5}] $bs_y0 [expr {$gr + 0.5}] [expr {$cb_y1 + 1.54}]
+    foreach x [list $gl $gr] { stack 1 3 [expr {$x - 0.4}] [expr {$cb_y1 + 1.07}] [expr {$x + 0.4}] [expr {$cb_y1 + 1.47}] }
+    R m3 [expr {$gl - 0.47}] [expr {$cb_y1 + 1.0}] [expr {$gr + 0.47}] [expr {$cb_y1 + 1.54}]
+    R m1 $px0 $py0 $px1 $py1
+    stack 1 2 [expr {$px0 + 0.3}] [expr {$py0 + 0.045}] [expr {$gl + 0.2}] [expr {$py1 - 0.045}]
     lassign [lindex $rp(rds) 1] px0 py0 px1 py1
     set dhi [expr {[lindex $rb(rds) 3] + 1.6}]
     R m1 $px0 $py0 $px1 $dhi
@@ -643,13 +643,13 @@ proc main {} {
     # width up to Metal5; only the capacitor's width goes on to TopMetal1, clear of C2's stack. ----
     set gq [expr {([lindex $at(XQ21) 3] + [lindex $at(XQ22) 2]) / 2.0}]
     lassign $res_box(rdmp) dx0 dy0 dx1 dy1
-    set rb(rdmp) [place $res_cell(rdmp) XRDMP [expr {$gq + 2.0 - $dx1}] [expr {$cb_y1 + 1.0 - $dy0}]]
+    set rb(rdmp) [place $res_cell(rdmp) XRDMP [expr {$gq + 2.0 - $dx1}] [expr {$cb_y1 + 1.5 - $dy0}]]
     set rp(rdmp) [rpads $rb(rdmp) 0]
     if {[lindex $rb(rdmp) 0] < $gl + 1.5} { error "RDMP ($rdmp_w um) meets BS's left riser" }
     lassign [lindex $rp(rdmp) 0] px0 py0 px1 py1
     R m1 [expr {$gq - 0.5}] $b2_y0 [expr {$gq + 0.5}] $py1
-    R m1 $px0 [expr {$cb_y1 + 0.4}] $px1 $py1
-    stack 1 2 [expr {$px0 + 0.3}] [expr {$cb_y1 + 0.55}] [expr {$px1 - 0.3}] [expr {$py1 - 0.15}]
+    R m1 $px0 $py0 $px1 $py1
+    stack 1 2 [expr {$px0 + 0.3}] [expr {$py0 + 0.045}] [expr {$px1 - 0.3}] [expr {$py1 - 0.045}]
     lassign [lindex $rp(rdmp) 1] px0 py0 px1 py1
     set dhi [expr {[lindex $rb(rdmp) 3] + 1.6}]
     R m1 $px0 $py0 $px1 $dhi
