@@ -185,9 +185,9 @@ The extraction sees no inductance, so the straps that carry RF current have thei
 the lna level. The strip sizes are those that `make layout` prints for the drawn core
 (`build/layout/magic.log`), and each partial-inductance estimate is worked beside its value in
 `spice/lna.spice`. Q1's emitter plate (TopMetal1, 16.8 um long and 82 um wide) comes to about 2.2
-pH with its via stacks, under LES's floor of 10 pH. CB2's return to B2R (Metal5, 17.0 um long and
-14.3 um wide) comes to 5.2 pH, under LW's floor of 50 pH, and CBS's to BSR (13.6 um long and 21.2
-um wide) to 2.9 pH, under LWS's. All three stay at their floors. LD's RF current returns through
+pH with its via stacks, under LES's floor of 10 pH. CB2's return to B2R (Metal5, 16.5 um long and
+14.3 um wide) comes to 5.0 pH, under LW's floor of 50 pH, and CBS's to BSR (13.1 um long and 21.2
+um wide) to 2.8 pH, under LWS's. All three stay at their floors. LD's RF current returns through
 VDDL's TopMetal1 pin column (6 um wide, 3.3 um to CFIL's plate, about 0.6 pH), CFIL and CFIL's
 Metal3 return plate to beside the E1 strap (20.4 um wide and 44.1 um long, 18.0 pH). These 19 pH
 have no inductor of their own; the crossings below put 24 and 48 pH in series with CFIL. The
