@@ -171,15 +171,15 @@ the bottom edge right under it. CFIL's sixteen 30 um squares stand in two rows t
 row, with RFIL at the right edge and VDDL's pin at the array's left edge.
 
 `signoff run signoff/lna_core.toml` on this drawing (2026-12-23) ended SIGNOFF PASS: no DRC error,
-an LVS match, and the core row at every corner. The cell is 469.5 x 66.9 um (31411 um2) with
-681 fF of wiring capacitance in its extraction. X extracts 92.8 fF (38.8 fF to VSS, 15.6 fF to
-E1, 12.4 fF to BS, 10.5 fF to VDDL, 8.8 fF to B2), under the 109 fF of its wire loads together,
-but X to VSS alone is over CW_X (30 fF). The other pairs over their wire loads are B2 to VSS
-(17.8 fF), BS to VSS (29.9 fF), BSD to VSS (15.9 fF) and C2 to RFOUT (2.3 fF); of the pairs that
-carry none, those over 3 fF are VDDL to VSS (140 fF), VDD to VSS (101 fF), the bias nets IREF and A
-(21 and 10 fF to VSS, 3.3 fF from IREF to E1), VDD to VDDL (9.1 fF), B2R and BSR to VSS (7.8 and
-5.3 fF), B2 to BS (6.2 fF), BS to VDDL (5.9 fF), N to VDD (5.6 fF), BS to BSD (5.3 fF), BSF to VDD
-(4.5 fF), BSD to BSR (4.3 fF) and BS to C2 (4.0 fF).
+an LVS match, the core row at every corner and the planted layout fault caught. The cell is 469.5
+x 66.9 um (31411 um2) with 675 fF of wiring capacitance in its extraction. X extracts 91.7 fF
+(40.2 fF to VSS, 15.6 fF to E1, 12.4 fF to BS, 10.5 fF to VDDL, 7.6 fF to B2, 3.3 fF to C2), under
+the 109 fF of its wire loads together, but X to VSS alone is over CW_X (30 fF). The other pairs
+over their wire loads are B2 to VSS (18.9 fF), BS to VSS (30.1 fF), BSD to VSS (16.0 fF) and C2 to
+RFOUT (2.3 fF). Of the pairs that carry none, those over 3 fF are VDDL to VSS (139 fF), VDD to VSS
+(101 fF), the bias nets IREF and A (21 and 10 fF to VSS, 3.3 fF from IREF to E1), VDD to VDDL (9.1
+fF), B2 to BS (6.9 fF), N to VDD (5.6 fF), BSR to VSS (5.2 fF), BS to BSD and to VDDL (5.2 and 4.9
+fF), BSF to VDD (4.5 fF), BSD to BSR (4.3 fF) and B2R to VSS (3.5 fF).
 
 The extraction sees no inductance, so the straps that carry RF current have their own inductors at
 the lna level. The strip sizes are those that `make layout` prints for the drawn core

@@ -10,7 +10,7 @@ device, laid over a Metal1 stub from the base strip to its track that was just a
 
 **Fix.** The emitter and the base come down in interleaved fingers, three of Metal2 (0.8 um) and
 two of Metal1 (0.6 um) between them, so X and the base nets overlap only where an emitter finger
-crosses a 1 um track. BS also lost its Metal3 jumper over Q2 when its two halves were taken up
-beside Q2 to RDS instead. The same drawing now extracts 92.8 fF at X (38.8 fF to VSS, 15.6 fF to
-E1, 12.4 fF to BS, 10.5 fF to VDDL, 8.8 fF to B2). X to VSS alone stays over its wire load CW_X
-(30 fF), because the fingers see the substrate where the sheets saw the stubs.
+crosses a 1 um track. BS's two halves are joined over the row, 1 um above C2's bar, not under it.
+The finished drawing extracts 91.7 fF at X (40.2 fF to VSS, 15.6 fF to E1, 12.4 fF to BS, 10.5 fF
+to VDDL, 7.6 fF to B2). X to VSS alone stays over its wire load CW_X (30 fF), because the fingers
+see the substrate where the sheets saw the stubs.
