@@ -14,5 +14,6 @@ over Q2 on Metal3, to RDS and CBS over the left QS group. CB2's and CBS's bottom
 up to B2R and BSR at the top edge (5.0 and 2.8 pH). Each resistor's far end is strapped along its
 width up to Metal5, and only the capacitor's width goes on to TopMetal1, which keeps it 1.64 um
 clear of C2's stack. The first cut of this, with each resistor's near end strapped down to 0.4 um
-over C2's bar, put 4 fF between B2 and C2 and cost 0.55 dB of S21 at tt on the core bench; the
-resistors now sit 1.5 um over the bars, and B2 to C2 is 1.7 fF.
+over C2's bar, put 4 fF between B2 and C2, and S21 at tt on the core bench (extraction, 2026-12-23)
+fell from 18.80 dB with CB2 under the row to 18.24 dB. With the resistors 1.5 um over the bars, B2
+to C2 is 1.7 fF and S21 18.66 dB.
