@@ -160,12 +160,12 @@ drawing. `signoff extract` checks it against the schematic and Magic's own capac
 The cascode row holds QS1 to QS3, Q21, Q22 and QS4 to QS6 in one orientation, and Q1's row sits
 under it with Q1's centre under Q2's, so that X is one Metal2 and Metal3 band between the rows.
 Each cascode instance reaches the band with three emitter fingers, and its base goes down between
-them to a 1 um track: BS's under each QS group, B2's under Q2 and out to the right. B2 comes up
-between the two Q2 to RDMP and CB2 over Q21, and BS in the two gaps beside Q2, joined over Q2 on
-Metal3, to RDS and CBS over the left QS group. CB2's and CBS's bottom plates leave at the top edge
-(B2R and BSR). COUT sits over Q22, with C2 and RFOUT at the top edge. The
-switch and GLO's input stand over the right QS group: nmos over a VSS tap strip, pmos in one NWell
-under the VDD rail, GLO's pin at the top edge 20 um from the nearest input-side metal. CIN sits
+them to a 1 um track: BS's under each QS group, B2's under Q2 and out to RB2 at the right. B2
+comes up between the two Q2 to RDMP and CB2 over Q21, and BS in the two gaps beside Q2, joined over
+Q2 on Metal3, to RDS and CBS over the left QS group. CB2's and CBS's bottom plates leave at the top
+edge (B2R and BSR). COUT sits over Q22, with C2 and RFOUT at the top edge. The switch and GLO's
+input stand over the right QS group: nmos over a VSS tap strip, pmos in one NWell under the VDD
+rail, GLO's pin at the top edge 20 um from the nearest input-side metal. CIN sits
 left of the Q1 row and low, so that QS's collectors (VDDL) pass 8.6 um over it, and G's pin is on
 the bottom edge right under it. CFIL's sixteen 30 um squares stand in two rows to the right of the
 row, with RFIL at the right edge and VDDL's pin at the array's left edge.
