@@ -58,7 +58,7 @@ set bus_w      2.0    ;# B1 bus (Metal3)
 set band_w     1.5    ;# X band (Metal2 and Metal3)
 set finger_w   0.8    ;# the cascode's emitter fingers down to the X band (Metal2)
 set bar_w      1.0    ;# B2 and BS tracks (Metal1)
-set c2_w       2.0    ;# C2 and VDDL bars over the cascode row (Metal1 to Metal3)
+set c2_w       2.0    ;# the collector bars over the cascode row (C2 and VDDL)
 set sep_io     8.5    ;# input-side to output-side metal, more than Magic's 8 um side halo
 set sep_glo    8.5    ;# GLO's metal to the input side's
 set diode_gap  5.0    ;# between JVT's and JVB's rings, their RFIN combs meet in it
@@ -541,8 +541,8 @@ proc main {} {
     set last_q2 XQ2$q2_count
     set first_qs_r XQS[expr {$half + 1}]
 
-    # BS: track A under each QS group; both go up in the gaps beside Q2 to RDS over the row, which joins
-    # them. A third riser at the row's right end feeds the switch, and B2's stands just beyond it.
+    # BS: track A under each QS group, each taken up in the gap beside Q2 (with RDS, below). A third riser
+    # at the row's right end feeds the switch, and B2's stands just beyond it.
     set e_x0 [lindex $npn($casc_nx,e) 0]
     set gl [expr {([lindex $at(XQS$half) 3] + [lindex $at(XQ21) 2]) / 2.0}]
     set gr [expr {([lindex $at($last_q2) 3] + [lindex $at($first_qs_r) 2]) / 2.0}]
