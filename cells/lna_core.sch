@@ -86,19 +86,19 @@ C {sg13g2_pr/diodevss_4kv.sym} 800 300 0 0 {name=JVB model=diodevss_4kv spicepre
 C {lab_pin.sym} 770 300 0 0 {name=ld21 lab=VDD}
 C {lab_pin.sym} 800 270 0 1 {name=ld22 lab=RFIN}
 C {lab_pin.sym} 800 330 0 1 {name=ld23 lab=VSS}
-T {CIN 19.96 x 19.96 um (about 0.60 pF): blocks the DC path from RFIN to Q1's base;
+T {CIN 20 x 20 um (about 0.60 pF): blocks the DC path from RFIN to Q1's base;
 part of the input match, from make size at the search's upper bound, which JVGS is sized against} 60 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CIN model=cap_cmim w=1.996e-05 l=1.996e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CIN model=cap_cmim w=2e-05 l=2e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 1 {name=lc11 lab=G}
 C {lab_pin.sym} 100 630 0 1 {name=lc12 lab=B1}
-T {COUT 5.775 x 5.775 um (about 0.05 pF):
-series arm of the output match with LD, from make size} 260 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=COUT model=cap_cmim w=5.775e-06 l=5.775e-06 m=1 spiceprefix=X}
+T {COUT 8.27 x 8.27 um (about 0.1 pF): series arm of the output match with LD, from make size,
+at its lower bound, which keeps C2's swing, and Q2's saturation, down (notes, output swing)} 260 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=COUT model=cap_cmim w=8.27e-06 l=8.27e-06 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 570 0 1 {name=lc21 lab=C2}
 C {lab_pin.sym} 300 630 0 1 {name=lc22 lab=RFOUT}
-T {CB2 14.53 x 14.53 um (about 0.32 pF, make size): Q2's base decoupling through LW (R10). It trades gain for K at fast:
+T {CB2 12.37 x 12.37 um (about 0.23 pF, make size): Q2's base decoupling through LW (R10). It trades gain for K at fast:
 a larger CB2 returns more of the cascode's regeneration, so make size searches it with the match} 460 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=CB2 model=cap_cmim w=1.453e-05 l=1.453e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=CB2 model=cap_cmim w=1.237e-05 l=1.237e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 570 0 1 {name=lc31 lab=B2D}
 C {lab_pin.sym} 500 630 0 1 {name=lc32 lab=B2R}
 T {RREF 69.8 um x 0.5 um (about 36 kohm, 12 times RBAL): carries QREF's base current and so drops
@@ -116,9 +116,9 @@ where the base turns inductive (K above 1.5 to 60 GHz at tt)} 1260 480 0 0 0.2 0
 C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=RDMP w=20e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 570 0 1 {name=lr61 lab=B2}
 C {lab_pin.sym} 1300 630 0 1 {name=lr62 lab=B2D}
-T {RSH 4.29 um x 1 um (about 1.2 kohm, make size), across LD (VDDL to C2): loads the output above the band,
+T {RSH 11.85 um x 1 um (about 3.1 kohm, make size), across LD (VDDL to C2): loads the output above the band,
 where Q2's base return through CB2 and LW turns inductive and K at fast fell under 1 (notes, K at fast)} 1460 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RSH w=1e-6 l=4.29e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RSH w=1e-6 l=1.185e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 570 0 1 {name=lr71 lab=VDDL}
 C {lab_pin.sym} 1500 630 0 1 {name=lr72 lab=C2}
 T {ROUT 2.65 um x 0.5 um (about 1.5 kohm) at RFOUT: gives the output port loss below the band,
@@ -126,11 +126,11 @@ where the input-output coupling meets two nearly lossless ports (K at 1 GHz, D2)
 C {sg13g2_pr/rppd.sym} 1700 600 0 0 {name=ROUT w=0.5e-6 l=2.645e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 570 0 1 {name=lr81 lab=RFOUT}
 C {lab_pin.sym} 1700 630 0 1 {name=lr82 lab=VSS}
-T {RFIL 36 um x 1.81 um (about 15 ohm, make size): feeds VDDL, LD's supply end, from VDD. With CFIL it keeps
+T {RFIL 36 um x 2.5 um (about 20 ohm, make size): feeds VDDL, LD's supply end, from VDD. With CFIL it keeps
 LD's RF current off VDD, whose supply line would close a loop through JVT to RFIN, and it damps that line's
-resonance with CFIL below 1 GHz (K from 0.1 GHz through 0.1 to 3 nH). Its 0.15 V drop comes out of Q2's VCE only,
+resonance with CFIL below 1 GHz (K from 0.1 GHz through 0.1 to 3 nH). Its 0.2 V drop comes out of Q2's VCE only,
 because RB2 stays on VDD and Q1's VCE (the tighter, 0.53 V at cold) keeps its room; 36 um wide for the 10 mA} 1860 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1900 600 0 0 {name=RFIL w=3.6e-05 l=1.81e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1900 600 0 0 {name=RFIL w=3.6e-05 l=2.5e-06 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 570 0 1 {name=lr91 lab=VDD}
 C {lab_pin.sym} 1900 630 0 1 {name=lr92 lab=VDDL}
 T {CFIL 16 x 30 x 30 um (about 22 pF, make size): LD's RF ground at VDDL (0.3 ohm at 24 GHz);
@@ -145,7 +145,7 @@ Input to output (CC_G_*, CC_RFIN_*, CC_B1_*): input-side metal is kept over 8 um
 drawing extracts none; each stands at the worst expected for parallel runs at that spacing (D2).
 Those named after JVT, JVB or JVGS are that device's own metal, which the ESD-free reference leaves out.
 CW_B2D, CW_RFOUT and CC_C2_RFOUT come from the drawing with CFIL beside the core, where RFOUT leaves at the top edge.
-CW_X, CC_B2_X, CC_C2_X, CW_B2 and CW_C2 come from the drawing of the row of two Q2 and six QS instances.} 80 800 0 0 0.2 0.2 {}
+CW_X, CC_E1_X, CC_B2_X, CC_C2_X, CW_B2, CW_B2D, CW_C2 and CC_C2_RFOUT come from the drawing with QS in the cascode row.} 80 800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 100 1050 0 0 {name=CW_RFIN model=cparasitic C=3f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 100 1020 0 0 {name=lw0a lab=RFIN}
 C {lab_pin.sym} 100 1080 0 0 {name=lw0b lab=VSS}
@@ -186,31 +186,31 @@ C {sg13g2_pr/cap_cpara.sym} 880 1250 0 0 {name=CW_JVGS_E1 model=cparasitic C=4f 
 C {lab_pin.sym} 880 1220 0 0 {name=lw9a lab=E1}
 C {lab_pin.sym} 880 1280 0 0 {name=lw9b lab=VSS}
 T {JVGS's base-collector strap} 900 1290 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 1250 0 0 {name=CC_E1_X model=cparasitic C=16f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 1140 1250 0 0 {name=CC_E1_X model=cparasitic C=17f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1140 1220 0 0 {name=lw10a lab=E1}
 C {lab_pin.sym} 1140 1280 0 0 {name=lw10b lab=X}
 T {Q1's emitter and collector stacks} 1160 1290 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 1250 0 0 {name=CW_X model=cparasitic C=30f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 1400 1250 0 0 {name=CW_X model=cparasitic C=38f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1400 1220 0 0 {name=lw11a lab=X}
 C {lab_pin.sym} 1400 1280 0 0 {name=lw11b lab=VSS}
 T {Q1's collectors to Q2's and QS's emitters} 1420 1290 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1450 0 0 {name=CC_B2_X model=cparasitic C=23f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 100 1450 0 0 {name=CC_B2_X model=cparasitic C=7.5f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 100 1420 0 0 {name=lw12a lab=B2}
 C {lab_pin.sym} 100 1480 0 0 {name=lw12b lab=X}
 T {Q2's base and emitter strips} 120 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 360 1450 0 0 {name=CC_C2_X model=cparasitic C=4f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 360 1450 0 0 {name=CC_C2_X model=cparasitic C=3.6f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 360 1420 0 0 {name=lw13a lab=C2}
 C {lab_pin.sym} 360 1480 0 0 {name=lw13b lab=X}
 T {Q2's collector and emitter strips} 380 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 620 1450 0 0 {name=CW_B2 model=cparasitic C=22f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 620 1450 0 0 {name=CW_B2 model=cparasitic C=19f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 620 1420 0 0 {name=lw14a lab=B2}
 C {lab_pin.sym} 620 1480 0 0 {name=lw14b lab=VSS}
 T {Q2's bases to RB2, RDMP (two instances now)} 640 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 880 1450 0 0 {name=CW_B2D model=cparasitic C=13f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 880 1450 0 0 {name=CW_B2D model=cparasitic C=8.9f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 880 1420 0 0 {name=lw15a lab=B2D}
 C {lab_pin.sym} 880 1480 0 0 {name=lw15b lab=VSS}
 T {CB2's bottom plate and RDMP} 900 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1140 1450 0 0 {name=CW_C2 model=cparasitic C=17f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 1140 1450 0 0 {name=CW_C2 model=cparasitic C=15f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1140 1420 0 0 {name=lw16a lab=C2}
 C {lab_pin.sym} 1140 1480 0 0 {name=lw16b lab=VSS}
 T {Q2's collectors to COUT, RSH and the pin} 1160 1490 0 0 0.15 0.15 {}
@@ -218,7 +218,7 @@ C {sg13g2_pr/cap_cpara.sym} 1400 1450 0 0 {name=CW_RFOUT model=cparasitic C=5.5f
 C {lab_pin.sym} 1400 1420 0 0 {name=lw17a lab=RFOUT}
 C {lab_pin.sym} 1400 1480 0 0 {name=lw17b lab=VSS}
 T {COUT's bottom plate to the pin} 1420 1490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 100 1650 0 0 {name=CC_C2_RFOUT model=cparasitic C=1.9f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 100 1650 0 0 {name=CC_C2_RFOUT model=cparasitic C=3.2f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 100 1620 0 0 {name=lw18a lab=C2}
 C {lab_pin.sym} 100 1680 0 0 {name=lw18b lab=RFOUT}
 T {across COUT's plates' edges} 120 1690 0 0 0.15 0.15 {}
@@ -361,9 +361,9 @@ C {lab_pin.sym} 970 2880 0 1 {name=lg71 lab=VSS}
 C {lab_pin.sym} 970 2850 0 1 {name=lg72 lab=VSS}
 T {MPI2, MNI2: drive MPSW's and
 MNSW's gates (about 60 fF)} 910 2900 0 0 0.2 0.2 {}
-T {Wire loads of the gain step's nets (lvs_ignore=open): the first drawing of the row of eight cascode instances,
-extracted and rounded up by about a tenth. BS's strips run beside X's over QS's length} 80 3000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 3100 0 0 {name=CC_BS_X model=cparasitic C=47f spiceprefix=X lvs_ignore=open}
+T {Wire loads of the gain step's nets (lvs_ignore=open): the drawing with QS, extracted and rounded up by about a tenth.
+BS's and B2's tracks run under the cascode row, crossed by its emitter fingers} 80 3000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 3100 0 0 {name=CC_BS_X model=cparasitic C=10.5f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 100 3070 0 0 {name=lg73 lab=BS}
 C {lab_pin.sym} 100 3130 0 0 {name=lg74 lab=X}
 T {QS's base and emitter strips} 120 3140 0 0 0.15 0.15 {}
@@ -371,11 +371,11 @@ C {sg13g2_pr/cap_cpara.sym} 360 3100 0 0 {name=CW_BS model=cparasitic C=29f spic
 C {lab_pin.sym} 360 3070 0 0 {name=lg75 lab=BS}
 C {lab_pin.sym} 360 3130 0 0 {name=lg76 lab=VSS}
 T {QS's bases to MNSW, RBS, RDS} 380 3140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 620 3100 0 0 {name=CC_VDDL_X model=cparasitic C=12f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 620 3100 0 0 {name=CC_VDDL_X model=cparasitic C=9.6f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 620 3070 0 0 {name=lg77 lab=VDDL}
 C {lab_pin.sym} 620 3130 0 0 {name=lg78 lab=X}
 T {QS's collector and emitter strips} 640 3140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 880 3100 0 0 {name=CW_BSD model=cparasitic C=13f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 880 3100 0 0 {name=CW_BSD model=cparasitic C=17.6f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 880 3070 0 0 {name=lg79 lab=BSD}
 C {lab_pin.sym} 880 3130 0 0 {name=lg80 lab=VSS}
 T {CBS's bottom plate and RDS} 900 3140 0 0 0.15 0.15 {}
@@ -387,7 +387,7 @@ C {sg13g2_pr/cap_cpara.sym} 1400 3100 0 0 {name=CW_GLO model=cparasitic C=5f spi
 C {lab_pin.sym} 1400 3070 0 0 {name=lg83 lab=GLO}
 C {lab_pin.sym} 1400 3130 0 0 {name=lg84 lab=VSS}
 T {GLO pin to MNIN} 1420 3140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1660 3100 0 0 {name=CC_B2_BS model=cparasitic C=8f spiceprefix=X lvs_ignore=open}
+C {sg13g2_pr/cap_cpara.sym} 1660 3100 0 0 {name=CC_B2_BS model=cparasitic C=6.8f spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 1660 3070 0 0 {name=lg9001 lab=B2}
 C {lab_pin.sym} 1660 3130 0 0 {name=lg9002 lab=BS}
 T {Q2's and QS's base strips side by side} 1680 3140 0 0 0.15 0.15 {}

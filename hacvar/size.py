@@ -51,8 +51,10 @@ SEARCHED = ("lg", "le", "ld", "cout", "cin", "rsh", "cb2")
 # current in the negative pulse grows with it); left free, the search drove CIN to hundreds of pF.
 # CEX's lower bound is the smallest cap_cmim that cmim_side draws (5 um square). LE's lower bound keeps the
 # degeneration that holds Q1 third-order: at the bound of 5 pH the intercept fell from -1.3 to about -10 dBm at tt
-# and the model bench's two tone powers read intercepts up to 3.5 dB apart (notes, model two-tone power).
-BOUNDS = dict(lg=(100e-12, 1.5e-9), le=(15e-12, 200e-12), ld=(50e-12, 1e-9), cout=(50e-15, 1e-12), cin=(100e-15, 600e-15),
+# and the model bench's two tone powers read intercepts up to 3.5 dB apart (notes, model two-tone power). COUT's
+# lower bound keeps C2's impedance down: at 50 fF the search matched into a C2 that swung 0.32 V a tone at -30 dBm
+# at fast, and two tones took Q2 into saturation (notes, output swing).
+BOUNDS = dict(lg=(100e-12, 1.5e-9), le=(15e-12, 200e-12), ld=(50e-12, 1e-9), cout=(100e-15, 1e-12), cin=(100e-15, 600e-15),
               rsh=(300.0, 20e3), cex=(37.5e-15, 500e-15), cb2=(100e-15, 2e-12), rdmp=(1.0, 100.0))
 TARGETS = dict(s21_db=16.0, s11_db=-12.0, k_min=1.5)  # the architecture's tt targets
 # Corner targets on the schematic with its wire loads, with room for the drawing: the architecture's

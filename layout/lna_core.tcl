@@ -4,15 +4,16 @@
 set q1_count   4      ;# Q1 instances: separate draws keep Q1's current within 15% (R12)
 set q1_nx      6      ;# emitters per Q1 instance, from make size's fT and NFmin sweep
 set q2_count   2      ;# Q2 instances, in the middle of the cascode row
-set qs_count   6      ;# QS instances, half on each side of Q2 in its row: X stays short and symmetric
-set casc_nx    8      ;# emitters per Q2 and QS instance
+set q2_nx      8      ;# emitters per Q2 instance
+set qs_count   4      ;# QS instances, half on each side of Q2 in its row: X stays short and symmetric
+set qs_nx      10     ;# emitters per QS instance: 2.5 times Q2's area in all, for the step
 set jvgs_count 2      ;# JVGS instances: the junction capacitance that PCSNIM asks for
 set jvgs_nx    2      ;# emitters per JVGS instance: under 3 mA per emitter in a pulse (R6)
 set qref_count 2      ;# QREF instances, fixed at 2: the row's order below assumes it
 set qref_nx    1      ;# QREF emitters: 2 against Q1's 24 set the 1:12 mirror
-set cin_side   19.995 ;# CIN, square cap_cmim side (um): the input match
-set cout_side  6.075  ;# COUT side (um): the output match and DC block
-set cb2_side   13.05  ;# CB2 side (um): Q2's base decoupling with RDMP
+set cin_side   20     ;# CIN, square cap_cmim side (um): the input match
+set cout_side  8.27   ;# COUT side (um): the output match and DC block
+set cb2_side   12.37  ;# CB2 side (um): Q2's base decoupling with RDMP
 set cbs_side   20     ;# CBS side (um): QS's base decoupling with RDS, returned through BSR
 set rref_w     0.5    ;# RREF rppd width (um): same as RBAL, for matching
 set rref_l     69.79  ;# RREF rppd length (um): sets IREF's drop with QREF
@@ -27,7 +28,7 @@ set rdmp_l     0.5    ;# RDMP rppd length (um)
 set rds_w      40     ;# RDS rppd width (um): damps CBS's return as RDMP does CB2's
 set rds_l      0.5    ;# RDS rppd length (um)
 set rsh_w      1      ;# RSH rppd width (um): carries the shunt current across LD
-set rsh_l      7.41   ;# RSH rppd length (um): about 2 kohm across LD, for K at fast (make size)
+set rsh_l      11.85  ;# RSH rppd length (um): about 3.1 kohm across LD, for K at fast (make size)
 set rout_w     0.5    ;# ROUT rppd width (um)
 set rout_l     2.645  ;# ROUT rppd length (um): 1.5 kohm, the output port's loss below the band
 set rfil_w     36     ;# RFIL rppd width (um): the cascode's whole 10 mA, under 0.3 mA per um
@@ -52,6 +53,7 @@ set mos_list {
 
 # ---- Drawing clearances (um), from the kit's rules with margin ----
 set gap_npn    1.0    ;# pSD to pSD between npn13G2 instances in a row
+set row_pad    5.0    ;# the cascode row's metal past its last QS, under the switch's MOS
 set gap_block  2.0    ;# between blocks (caps, rows, resistors)
 set rail_w     2.0    ;# VSS and VDD rails (Metal3)
 set bus_w      2.0    ;# B1 bus (Metal3)
@@ -246,7 +248,7 @@ proc gate {name {x ""}} {
 proc main {} {
     uplevel #0 {
     # ---- Cells ----
-    set nx_list [lsort -integer -unique [list $q1_nx $casc_nx $jvgs_nx $qref_nx]]
+    set nx_list [lsort -integer -unique [list $q1_nx $q2_nx $qs_nx $jvgs_nx $qref_nx]]
     file mkdir $build
     puts [exec -ignorestderr $python $root/layout/npn_cells.py $build {*}$nx_list]
     source $build/npn_cells.tcl
@@ -312,8 +314,9 @@ proc main {} {
     set g_half 2.0
 
     # ---- The cascode row: QS, then Q2, then QS, clear of the diodes' RFIN metal at the left and of CIN below ----
-    set y_q2 [expr {max($bs_y1 + 0.5 - [lindex $npn($casc_nx,box) 1], $cin_top + $sep_io + 0.1 - [lindex $npn($casc_nx,c) 1])}]
-    set q2_top [expr {$y_q2 + [lindex $npn($casc_nx,box) 3]}]
+    set y_q2 [expr {max($bs_y1 + 0.5 - min([lindex $npn($q2_nx,box) 1], [lindex $npn($qs_nx,box) 1]),
+                       $cin_top + $sep_io + 0.1 - min([lindex $npn($q2_nx,c) 1], [lindex $npn($qs_nx,c) 1]))}]
+    set q2_top [expr {$y_q2 + max([lindex $npn($q2_nx,box) 3], [lindex $npn($qs_nx,box) 3])}]
     set cb_y0 [expr {$q2_top + 0.6}]
     set cb_y1 [expr {$cb_y0 + $c2_w}]
     set half [expr {$qs_count / 2}]
@@ -326,15 +329,19 @@ proc main {} {
     set casc_row {}
     foreach item $casc_order {
         lassign $item kind name
-        set ox [expr {$cursor - [lindex $npn($casc_nx,box) 0]}]
-        place npn13G2_nx$casc_nx $name $ox $y_q2
-        lappend casc_row [list $kind $name $ox]
-        set cursor [expr {$ox + [lindex $npn($casc_nx,box) 2] + $gap_npn}]
+        set nx [expr {$kind eq "Q2" ? $q2_nx : $qs_nx}]
+        set ox [expr {$cursor - [lindex $npn($nx,box) 0]}]
+        place npn13G2_nx$nx $name $ox $y_q2
+        lappend casc_row [list $kind $name $ox $nx]
+        set cursor [expr {$ox + [lindex $npn($nx,box) 2] + $gap_npn}]
     }
-    set casc_x1 [expr {$cursor - $gap_npn}]
+    # The row's right end runs on past the last QS by row_pad, so that the switch's MOS fit over it; X's band stops
+    # at the last emitter
+    set casc_end [expr {$cursor - $gap_npn}]
+    set casc_x1 [expr {$casc_end + $row_pad}]
     set q2_ox {}
     foreach item $casc_row { if {[lindex $item 0] eq "Q2"} { lappend q2_ox [lindex $item 2] } }
-    set x_c [expr {([lindex $q2_ox 0] + [lindex $q2_ox end] + [lindex $npn($casc_nx,box) 0] + [lindex $npn($casc_nx,box) 2]) / 2.0}]
+    set x_c [expr {([lindex $q2_ox 0] + [lindex $q2_ox end] + [lindex $npn($q2_nx,box) 0] + [lindex $npn($q2_nx,box) 2]) / 2.0}]
 
     # ---- Q1 row: JVGS, then Q1 with QREF in common centroid, Q1's centre under Q2's ----
     set half1 [expr {($q1_count - 1) / 2}]
@@ -390,10 +397,10 @@ proc main {} {
 
     # ---- Nets of the Q1 row ----
     set b1_x0 [expr {$cin_x1 - 3.0}]
-    set ex0_casc [expr {[lindex $npn($casc_nx,e) 0] - [lindex $npn($casc_nx,box) 0]}]
-    set ex1_casc [expr {[lindex $npn($casc_nx,box) 2] - [lindex $npn($casc_nx,e) 2]}]
+    set ex0_casc [expr {[lindex $npn($qs_nx,e) 0] - [lindex $npn($qs_nx,box) 0]}]
+    set ex1_casc [expr {[lindex $npn($qs_nx,box) 2] - [lindex $npn($qs_nx,e) 2]}]
     set x_x0 [expr {min($q1_first, $casc_x0 + $ex0_casc + 0.3)}]
-    set x_x1 [expr {max($row_x1, $casc_x1 - $ex1_casc - 0.3)}]
+    set x_x1 [expr {max($row_x1, $casc_end - $ex1_casc - 0.3)}]
     set a_x {}
     foreach item $q1_row {
         lassign $item kind name nx ox obox
@@ -514,10 +521,10 @@ proc main {} {
 
     # ---- Cascode row: emitters down to the X band, bases to their tracks, collectors up to their bars ----
     foreach item $casc_row {
-        lassign $item kind name ox
-        lassign [shift $npn($casc_nx,c) $ox $y_q2] cx0 cy0 cx1 cy1
-        lassign [shift $npn($casc_nx,b) $ox $y_q2] bx0 by0 bx1 by1
-        lassign [shift $npn($casc_nx,e) $ox $y_q2] ex0 ey0 ex1 ey1
+        lassign $item kind name ox nx
+        lassign [shift $npn($nx,c) $ox $y_q2] cx0 cy0 cx1 cy1
+        lassign [shift $npn($nx,b) $ox $y_q2] bx0 by0 bx1 by1
+        lassign [shift $npn($nx,e) $ox $y_q2] ex0 ey0 ex1 ey1
         # emitter and base go down in interleaved fingers, three of Metal2 and two of Metal1 between
         # them: they overlap only where the emitter fingers cross the tracks, and X sees little substrate
         set pitch_e [expr {($ex1 - $ex0 - 0.6 - $finger_w) / 2.0}]
@@ -543,7 +550,8 @@ proc main {} {
 
     # BS: track A under each QS group, each taken up in the gap beside Q2 (with RDS, below). A third riser
     # at the row's right end feeds the switch, and B2's stands just beyond it.
-    set e_x0 [lindex $npn($casc_nx,e) 0]
+    set e_x0 [lindex $npn($qs_nx,e) 0]
+    set e2_x0 [lindex $npn($q2_nx,e) 0]
     set gl [expr {([lindex $at(XQS$half) 3] + [lindex $at(XQ21) 2]) / 2.0}]
     set gr [expr {([lindex $at($last_q2) 3] + [lindex $at($first_qs_r) 2]) / 2.0}]
     set bs_rx [expr {$casc_x1 + 0.6}]
@@ -553,7 +561,7 @@ proc main {} {
     L BS m1 [expr {[lindex $at(XQS1) 4] + $e_x0 + 3.5}] [expr {($bs_y0 + $bs_y1) / 2.0}]
 
     # B2: track B from Q2's bases out to its riser
-    R m1 [expr {[lindex $at(XQ21) 4] + $e_x0 + 3.0}] $b2_y0 [expr {$b2_rx + 1.0}] $b2_y1
+    R m1 [expr {[lindex $at(XQ21) 4] + $e2_x0 + 3.0}] $b2_y0 [expr {$b2_rx + 1.0}] $b2_y1
     L B2 m1 [expr {$b2_rx + 0.5}] [expr {($b2_y0 + $b2_y1) / 2.0}]
 
     # Collector bars: VDDL over each QS group (Metal1 to Metal3) and C2 over Q2 (Metal1 and Metal2);
@@ -762,7 +770,7 @@ proc main {} {
         set cursor [expr {$col_x + $right + $gap_mos}]
     }
     set cl_x1 [expr {$cursor - $gap_mos}]
-    if {$cl_x1 > $casc_x1 - 1.0} { error "the switch's MOS reach past the cascode row's end" }
+    if {$cl_x1 > $casc_x1 - 1.0} { error "the switch's MOS reach past the cascode row's end ($cl_x1 against $casc_x1)" }
     set nm_top [expr {$nm_y + $nm_h}]
     foreach k {0 1 2 3} { set ch$k [expr {$nm_top + 0.8 + 0.8 * $k}] }
     if {$ch3 + 1.0 > $pm_y1 - $pm_h} { error "no room between the MOS rows for their wiring" }
