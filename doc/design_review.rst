@@ -85,8 +85,7 @@ Third round: the real supply and the gain step
 ----------------------------------------------
 
 The macro had been signed off on an ideal VDD at its pin. This round ran the signed-off decks
-with VDD behind a supply line, and the gain step with ideal switches. S1, S2 and S6 are built;
-S3 to S5 belong to the gain step, which is not built yet.
+with VDD behind a supply line, and the gain step with ideal switches. All six are built.
 
 ========  ==========================================  ========  ======================================  ==========================================
 finding   failing case                                severity  fix                                     test or run that covers it
@@ -100,14 +99,19 @@ S2        the filter alone leaves K under 1 below     high      RFIL damps LSUP'
           1 GHz (-46 at 0.72 GHz at fast, 1 nH,                 CFIL (Q about 0.45 at 1 nH); make size  corner; make crossings with LSUP at 0.1,
           5 ohm, 20 pF), where k_min cannot see it              picks CFIL and RFIL for K from 0.1 GHz  0.3 and 3 nH
                                                                 with LSUP from 0.1 to 3 nH
-S3        QS off puts 185 fF on X: S21 at slow        high      not built yet (the gain step)           not built yet
-          12.3 to 13.0 dB, K at fast -1.14 with an
-          ideal return of BS's capacitor
-S4        the step is 9.8 to 10.6 dB, not 12; it      medium    not built yet (the gain step)           not built yet
-          moves 0.25 dB per mV between BS and B2
-S5        the low gain's NF is 8.7 to 8.9 dB at       medium    not built yet (the gain step)           not built yet
-          slow, over a 6 dB row
+S3        QS off puts 185 fF on X: S21 at slow        high      BS's decoupling CBS returns through     sparams and noise at every corner on the
+          12.3 to 13.0 dB, K at fast -1.14 with an              its own pin BSR and LWS; QS shares the  extraction with QS drawn; make crossings
+          ideal return of BS's capacitor                        cascode area with Q2 (Q2 two of Nx=8,   (LWS at half and twice its value, both
+                                                                QS four of Nx=10); CBS 0.6 pF; make     gains)
+                                                                size with QS in place
+S4        the step is 9.8 to 10.6 dB, not 12; it      medium    QS 2.5 times Q2, set by simulation at   gainstep at every corner (step_24g);
+          moves 0.25 dB per mV between BS and B2                every corner; BS fed by MPSW and RBS,   step_mismatch over 30 samples;
+                                                                a replica of B2's feed, so the link     crossing with 5 mV between BS and B2;
+                                                                carries no base current                 fault qs_collector_on_c2
+S5        the low gain's NF is 8.7 to 8.9 dB at       medium    the row at 10 dB (target 9 dB at slow)  gainstep's nf_db at every corner
+          slow, over a 6 dB row                                                                         (low_gain_nf_24g)
 S6        a .param vddd in a deck would hold every    low       vddd stands in the locked corners,      the locked files' copies (signoff's lock
-          corner at one value unseen                            copied into signoff/; no deck sets it   check in every run); the gainstep bench
-                                                                                                        that reads it is not built yet
+          corner at one value unseen                            copied into signoff/; no deck sets it   check in every run); the gainstep post
+                                                                                                        step prints vddd_v and fails when it
+                                                                                                        differs from the corner's
 ========  ==========================================  ========  ======================================  ==========================================

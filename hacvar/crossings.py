@@ -47,9 +47,9 @@ for lsup in (0.1e-9, 0.3e-9, 3e-9):
     for name in spice.CORNERS:
         CASES[f"{name}_lsup_{lsup * 1e9:g}n"] = crossing(spice.CORNERS[name], benches=("sparams", LOW), lsup=lsup)
 # VDDL's TopMetal1 pin column (6 um wide, 3.3 um from CFIL's plate to the pin: about 0.6 pH, then a join
-# to the plate 28 um wide) and CFIL's Metal3 return to beside the E1 strap (20.4 um wide, 44.1 um: 18.0 pH),
+# to the plate 28 um wide) and CFIL's Metal3 return to beside the E1 strap (20.4 um wide, 35.9 um: 13.4 pH),
 # all in series with CFIL, as `make layout` prints their sizes, by the strip formula of LW in
-# spice/lna.spice: about 20 pH, taken as 24 pH; and twice that
+# spice/lna.spice: about 14 pH, taken as 24 pH; and twice that
 for henries in (24e-12, 48e-12):
     for name in spice.CORNERS:
         CASES[f"{name}_cfil_return_{henries * 1e12:g}p"] = crossing(spice.CORNERS[name], benches=LNA + (LOW,), cfil_return=henries)

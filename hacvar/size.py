@@ -27,7 +27,8 @@ DEFAULTS = dict(
     jvt_m=1, jvb_m=1,      # JVT, JVB: the kit's 4 kV diodes, one each (their 0.5 A paths, R7)
     rbal=3000.0,           # RBAL: its noise current at B1 stays small against the source seen there
     rb2=1000.0,            # RB2: Q2's base current drops under 30 mV across it (the architecture's headroom); RBS a third
-    cb2=0.18e-12,          # CB2: searched with the match; a larger one buys gain with K at fast
+    cb2=0.17e-12,          # CB2: a larger one buys gain at slow with the cascode's regeneration, but from 0.19 pF on K at
+                           # fast fell under 1 near 60 GHz with LWS at half its value (notes, gain-step cost)
     rdmp=10.0,             # RDMP: damps Q2's base return above that resonance (K above 1.5 to 60 GHz)
     lw=50e-12,             # LW: the architecture's least estimate of CB2's return (R10)
     lws=50e-12,            # LWS: BS's decoupling return, the same floor
@@ -46,16 +47,17 @@ NF_TOLERANCE_DB = 0.05  # candidates within this of the least NFmin at slow coun
 RESTARTS = 8  # Nelder-Mead rounds at most, each a fresh simplex from the best point so far
 ROUND_EVALUATIONS_PER_SIZE = 40  # runs a round may take for each searched size
 COST_TOLERANCE = 0.01  # dB: a round that gains less than this ends the search as converged
-SEARCHED = ("lg", "le", "ld", "cout", "cin", "rsh", "cb2")
+SEARCHED = ("lg", "le", "ld", "cout", "cin", "rsh")
 # Bounds of the search. CIN's upper bound is also the CIN that JVGS is sized against (its displacement
 # current in the negative pulse grows with it); left free, the search drove CIN to hundreds of pF.
 # CEX's lower bound is the smallest cap_cmim that cmim_side draws (5 um square). LE's lower bound keeps the
 # degeneration that holds Q1 third-order: at the bound of 5 pH the intercept fell from -1.3 to about -10 dBm at tt
 # and the model bench's two tone powers read intercepts up to 3.5 dB apart (notes, model two-tone power). COUT's
 # lower bound keeps C2's impedance down: at 50 fF the search matched into a C2 that swung 0.32 V a tone at -30 dBm
-# at fast, and two tones took Q2 into saturation (notes, output swing).
+# at fast, and two tones took Q2 into saturation (notes, output swing). RSH's upper bound is the longest rppd of 1 um width
+# that its slot in the drawing holds (19 um).
 BOUNDS = dict(lg=(100e-12, 1.5e-9), le=(15e-12, 200e-12), ld=(50e-12, 1e-9), cout=(100e-15, 1e-12), cin=(100e-15, 600e-15),
-              rsh=(300.0, 20e3), cex=(37.5e-15, 500e-15), cb2=(100e-15, 2e-12), rdmp=(1.0, 100.0))
+              rsh=(300.0, 5e3), cex=(37.5e-15, 500e-15), cb2=(100e-15, 2e-12), rdmp=(1.0, 100.0))
 TARGETS = dict(s21_db=16.0, s11_db=-12.0, k_min=1.5)  # the architecture's tt targets
 # Corner targets on the schematic with its wire loads, with room for the drawing: the architecture's
 # corner budget (S21 13 dB, K 1.2) plus margin, and the stretch S11 at slow

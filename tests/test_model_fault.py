@@ -52,9 +52,6 @@ def test_fault_moves_the_model_gain(both):
     assert fault["model"]["s21_db"] - product["model"]["s21_db"] > 0.3
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with VDD behind the 1 nH supply line the fault moves the model's "
-                   "IIP3 at tt by some 0.3 to 0.4 dB, under the 0.5 dB this case asks; with an ideal supply it "
-                   "moved 1.35 dB")
 def test_fault_moves_the_model_intercept(both):
     product, fault = both
     assert abs(fault["model"]["iip3"]["iip3_dbm"] - product["model"]["iip3"]["iip3_dbm"]) > 0.5

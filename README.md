@@ -6,8 +6,9 @@ npn13G2 junction (JVGS) across the input transistor Q1 sets, with the input capa
 simultaneous noise and input match at the power budget, and it carries the charged-device
 discharge current when RFIN is driven below ground. The input also has dual-diode protection and
 the supply an RC-triggered clamp. Pins: `RFIN`, `RFOUT` (50 ohm, DC-blocked), `VDD` (1.43 to
-1.58 V), `VSS`, `IREF` (takes a 0.708 mA reference current). The macro brings its own supply
-decoupling and is judged with VDD fed through a 1 nH supply line, with no decoupling outside it.
+1.58 V), `VSS`, `IREF` (takes a 0.833 mA reference current) and `GLO` (high selects the low gain
+for close targets, about 12 dB less). The macro brings its own supply decoupling and is judged with
+VDD fed through a 1 nH supply line, with no decoupling outside it.
 
 The design is ported from the published junction-varactor co-design ("A 24 GHz Low-Noise
 Amplifier Using RF Junction Varactors for Noise Optimization and CDM ESD Protection in 90 nm
@@ -28,6 +29,10 @@ CMOS", Tsai and Hsu). What changed, and why:
 - LD's supply end is a node of the core's own, VDDL, fed from VDD through RFIL and decoupled by
   CFIL. Behind a real supply line, LD's RF current on VDD would reach RFIN through JVT and close a
   loop around the amplifier; RFIL also damps the line's resonance with CFIL below 1 GHz.
+- A gain step that the original lacks: QS, npn13G2 beside Q2 from X to VDDL, takes five sevenths
+  of Q1's signal current away from the load when GLO is high. Its base BS is held at VSS in the
+  high gain and fed as a replica of Q2's base in the low gain, and it is decoupled through its own
+  pin BSR. Q1's bias does not move, so the supply current stays the same in both gains.
 
 The core (lna_core) is drawn by one Magic script and extracted. Every row of the specification is
 judged on that extraction with the clamp's schematic around it, except the NF penalty, which the
@@ -40,17 +45,20 @@ is [doc/datasheet.md](doc/datasheet.md).
 ```
  RF path
                                         X
- RFIN ──┬── LG ── G ──┤├── B1 ──┬── Q1 ─────── Q2 ── C2 ──┤├── RFOUT ──┐
-        │   Q15       CIN       │   │ E1       │ B2   │    COUT       ROUT
-   JVT to VDD                 JVGS  │       RDMP      LD Q15          │
-   JVB from VSS        cathode B1,  LES     │ B2D  to VDDL, with     VSS
-                        anode E1    LE Q15   CB2    RSH across it
-                                    │        │
-                                   VSS      B2R ── LW ── VSS
+ RFIN ──┬── LG ── G ──┤├── B1 ──┬── Q1 ─────┬─ Q2 ── C2 ──┤├── RFOUT ──┐
+        │   Q15       CIN       │   │ E1     │  │ B2   │    COUT       ROUT
+   JVT to VDD                 JVGS  │        │ RDMP   LD Q15          │
+   JVB from VSS        cathode B1,  LES      │  │ B2D  to VDDL, with   VSS
+                        anode E1    LE Q15   │  CB2    RSH across it
+                                    │        │  │
+                                   VSS       │ B2R ── LW ── VSS
+                                             └─ QS ── VDDL  (base BS ── RDS ── CBS ── BSR ── LWS ── VSS)
 
  Bias and supply
  IREF ── RREF ── A: QREF (2 instances), diode-connected npn13G2; IREF ── RBAL rppd ── B1
- VDD ── RB2 rppd ── B2
+ VDD ── MPF ── B2F ── RB2 rppd ── B2
+ VDD ── MPSW (gate N) ── BSF ── RBS rppd ── BS;  BS ── MNSW (gate N) ── VSS
+ GLO ── MNIN ratioed with MPLD ── N1 ── inverter ── N2 ── inverter ── N;  GLO ── MNPD (weak) ── VSS
  VDD ── RFIL rppd ── VDDL ── CFIL cap_cmim ── VSS   (LD's and RSH's supply end)
  VDD ── esd_clamp ── VSS   CDD rail capacitor, rppd-capacitor trigger,
                            sg13_hv inverter, sg13_hv NMOS
@@ -59,17 +67,18 @@ is [doc/datasheet.md](doc/datasheet.md).
 
 | cell | kind | holds |
 |---|---|---|
-| lna_core | xschem leaf, drawn (`layout/lna_core.tcl`) | Q1 (four npn13G2 of Nx=6), Q2 (four of Nx=8), JVGS, JVT, JVB, CIN, COUT, QREF, RREF, RBAL, RB2, CB2, RDMP, RSH, ROUT, RFIL, CFIL |
+| lna_core | xschem leaf, drawn (`layout/lna_core.tcl`) | Q1 (four npn13G2 of Nx=6), Q2 (two of Nx=8), QS (four of Nx=10), JVGS, JVT, JVB, CIN, COUT, QREF, RREF, RBAL, MPF, RB2, CB2, RDMP, MPSW, RBS, MNSW, RDS, CBS, GLO's input stage (MNPD, MNIN, MPLD, two inverters), RSH, ROUT, RFIL, CFIL |
 | esd_clamp | xschem leaf | CDD, the RC trigger, the sg13_hv inverter and clamp NMOS |
-| lna (`spice/lna.spice`) | SPICE | lna_core with LG, LES and LE, LD (Q = 15, `spice/ind_q15.spice`, from VDDL to C2) and LW |
-| hacvar (`spice/hacvar.spice`) | SPICE, the macro `hacvar RFIN RFOUT VDD VSS IREF` | lna and esd_clamp |
+| lna (`spice/lna.spice`) | SPICE | lna_core with LG, LES and LE, LD (Q = 15, `spice/ind_q15.spice`, from VDDL to C2), LW and LWS |
+| hacvar (`spice/hacvar.spice`) | SPICE, the macro `hacvar RFIN RFOUT VDD VSS IREF GLO` | lna and esd_clamp |
 | supply_line (`spice/supply.spice`) | SPICE, the level above's feed | LSUP 1 nH in series with RSUP 0.2 ohm, no decoupling of its own; every powered bench feeds VDD through it |
 
 Each leaf schematic carries its wire loads as kit `cparasitic` instances marked `lvs_ignore=open`,
 so `make netlist` writes a simulation netlist with them (`build/netlist/`) and an LVS netlist
 without them (`build/netlist/lvs/`). The wire loads are the first drawing's extraction per net
-pair, rounded up by about a tenth (three of them from the drawing with CFIL), and the
-input-to-output coupling at its worst expected value.
+pair, rounded up by about a tenth (three of them from the drawing with CFIL, and those of X, B2,
+BS, C2 and the gain step's nets from the drawing with QS), and the input-to-output coupling at its
+worst expected value.
 Once drawn, lna_core is simulated from its extraction and its wire loads go.
 
 ## Results
@@ -404,6 +413,7 @@ and runs the row the fault must fail.
 | long_b2_return | hacvar | raises LW, CB2's return, from 50 pH to 300 pH | ring_decay |
 | ld_on_vdd | hacvar | wires LD from C2 to VDD instead of to VDDL | k_min |
 | one_qref | hacvar | builds the mirror's reference of one QREF instead of two | power_mismatch |
+| qs_collector_on_c2 | hacvar | ties QS's collectors to C2 instead of VDDL, in the schematic and the layout script | step_24g |
 | jvgs_strap_open | lna_core | drops the Metal3 strap from JVGS's emitters to B1 in the layout | LVS |
 
 In the run above all six were caught. ld_on_vdd reads K of -32 at tt and -94 at fast on the
@@ -430,7 +440,7 @@ With `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`:
                   # run of signoff/lna_core.toml, signoff/esd_clamp.toml and signoff/hacvar.toml
 
 One bench at one corner while designing: `make sparams CORNER=slow` (also `noise`, `power`,
-`esd-pulse`, `ring`, and `core` for the drawn core alone; `penalty` runs at tt). Each builds the
+`gainstep`, `gainstep_ac`, `esd-pulse`, `ring`, and `core` for the drawn core alone; `penalty` runs at tt). Each builds the
 netlists and the core's extraction first, so any of them works as the first command in a fresh
 clone. These skip the 30 mismatch samples unless `SAMPLES=30` is given. `signoff sim signoff/hacvar.toml BENCH --corner tt`
 does the same. `make layout extract` draws and extracts the core. `make model` compiles the
@@ -450,6 +460,7 @@ run's folder:
 | noise | `noise_24g.txt` (one row at 24 GHz) and `noise_sweep.txt` (20 to 28 GHz): frequency, inoise_spectrum in V/sqrt(Hz) | nf_db at 24 GHz (source at 290 K); writes nf_sweep.csv |
 | power | `power.txt`: idd_mean, vdd_v, iref_a, one `name = number` line each | power_mw |
 | ring | `ring.txt`: time, v(xdut.xlna.xcore.x), v(xdut.xlna.xcore.b2), i(vkx), i(vkb), steps of at most 0.5 ps | ring_decay_ratio, ring_freq_ghz, ring_damping_per_ns, ring_kick_pp_mv; writes ring_poles.csv |
+| gainstep, gainstep_ac (`python3 -m hacvar.gainstep`, `--ac`) | `gs_high_*` and `gs_low_*`: both ports' sweeps (1 to 60 GHz and 0.1 to 1 GHz) and the noise at 24 GHz in each gain state; `gs_low_op.txt`: vddd_v, vdd_v, idd_mean, iref_a, bs_b2_mv; gainstep only: `gs_tran.txt`, time, v(rfout) and the GLO driver v(eglo), steps of at most 1.5 ps | step_db, s21_high_db, s21_low_db, the low gain's s11_max_db, k_min, b1_min, k_min_sub_ghz and nf_db, nf_high_db, power_low_mw, bs_b2_mv, vddd_v; gainstep also settle_up_ns, settle_down_ns, settle_ns and step_tran_db |
 
 Every deck writes with `wr_singlescale` and `wr_vecnames`, and its `run.log` must hold stderr
 as well as stdout. Any breach prints one message on stderr, no figure, and exits 1.
@@ -475,7 +486,7 @@ as well as stdout. Any breach prints one message on stderr, no figure, and exits
 | `cells/` | leaf cells as xschem schematics and symbols, a reason beside every size |
 | `layout/` | the Magic script that draws lna_core, its PCell, GDS, extraction and plot steps |
 | `spice/` | the levels above (lna, the macro, the Q = 15 inductor), the level above's supply line, nodesets, the operating-point block |
-| `benches/` | ngspice decks: sparams, core, noise, power, esd_ns, esd_ps, ring |
+| `benches/` | ngspice decks: sparams, core, noise, power, gainstep, gainstep_ac, esd_ns, esd_ps, ring |
 | `model/` | the Verilog-A model |
 | `hacvar/` | Python: sizing (`make size`), S-parameter and NF extraction, the benches' post steps, the penalty and model benches, the two-tone measurement and the vector fit, crossings, linearity, plots |
 | `signoff/` | the sign-off configurations (hacvar, lna_core, esd_clamp), the equal copies of the locked limits, the pending list |
@@ -511,10 +522,10 @@ and the gain step) S1 to S6. Each changed the plan.
 
 | S1 the macro needs an ideal supply: LD's current on VDD reaches RFIN through JVT | LD and RSH on VDDL behind RFIL and CFIL; every powered bench through supply_line (1 nH, 0.2 ohm); fault ld_on_vdd fails k_min; make crossings (LSUP, LGND, CFIL's return) | done: every row met at every corner through the supply line in the run above |
 | S2 K under 1 below 1 GHz, where k_min cannot see it | project row k_min_sub_ghz (K from 0.1 to 1 GHz) at every corner; `make size` picks RFIL and CFIL for it with LSUP of 0.1, 1 and 3 nH; LSUP crossings | done |
-| S3 QS, off, costs the high gain S21 at slow and K at fast | the gain step | not built yet (pending: gain_step) |
-| S4 the step falls short of the area ratio and moves with the offset between BS and B2 | the gain step | not built yet (pending: gain_step) |
-| S5 the low gain's NF | the gain step | not built yet (pending: gain_step) |
-| S6 a deck's own vddd would hold every corner at one value | vddd stands in the locked corners, copied into `signoff/`; no deck sets it | done for the lock; the gainstep bench that reads it is not built yet |
+| S3 QS, off, costs the high gain S21 at slow and K at fast | CBS (0.6 pF) through its own pin BSR and LWS; QS shares the cascode area with Q2; `make size` with QS in place and the drawing's wire loads; sparams and noise at every corner on the extraction with QS drawn; crossings with LWS at half and twice its value | done: every row of the specification met in the high gain in the run above |
+| S4 the step falls short of the area ratio and moves with the offset between BS and B2 | QS 2.5 times Q2, chosen by simulation at every corner; BS fed as a replica of B2's feed (MPSW and RBS); rows step_24g at every corner and step_mismatch over 30 samples; a crossing with 5 mV between BS and B2; fault qs_collector_on_c2 | done |
+| S5 the low gain's NF | project row low_gain_nf_24g (at most 10 dB) at every corner | done |
+| S6 a deck's own vddd would hold every corner at one value | vddd stands in the locked corners, copied into `signoff/`; no deck sets it; the gainstep post step prints vddd_v and fails when it differs from the corner's | done |
 
 The cases of the second review as the project ran them, and the third round's table, are in
 `doc/design_review.rst`.
@@ -522,9 +533,10 @@ The cases of the second review as the project ran them, and the third round's ta
 ## Open items
 
 `signoff/pending` lists what is not met or not built yet, each with its best figure and reason,
-and CI prints it. No row of the macro's or the core's specification is on it. The clamp's own
-locked row waits for its drawing, and so does its configuration's layout; the gain step is not
-built yet. The LW and LES doubled crossing misses K. Two test cases are listed misses: the clamp's
-power-up gate margin (`tests/test_esd_clamp.py`) and the model intercept's move under one_qref
-(`tests/test_model_fault.py`). The penalty bench's reference search is local. The model's IIP3
-away from 24 GHz and its P1dB carry the errors given in The model.
+and CI prints it. Of the specification's rows only the gain controller's nine are on it, until the
+controller is built. The clamp's own locked row waits for its drawing, and so does its
+configuration's layout. The LW and LES doubled crossing misses K. One test case is a listed miss:
+the clamp's power-up gate margin (`tests/test_esd_clamp.py`). The case that one_qref moves the
+model's intercept by more than 0.5 dB, listed as a miss before the gain step, now passes. The
+penalty bench's reference search is local. The model's IIP3 away from 24 GHz and its P1dB carry the
+errors given in The model, from records made before the gain step.

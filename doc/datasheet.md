@@ -7,7 +7,9 @@ Q1's emitter. In operation it is reverse-biased and adds to Q1's base-emitter ca
 lets the input reach the noise match and the power match together at the power budget. When a
 charged-device discharge pulls RFIN below ground, JVGS conducts and keeps Q1's base-emitter
 junction out of reverse breakdown. Dual diodes at RFIN and an RC-triggered supply clamp complete
-the protection.
+the protection. For close targets, GLO selects a low gain about 12 dB under the normal one: QS,
+npn13G2 beside the cascode transistor Q2, then takes five sevenths of Q1's signal current to the
+supply, while Q1's bias and the supply current stay as they are.
 
 The drawn core (lna_core, 470 x 67 um) holds every transistor, resistor and capacitor of the RF
 path and the bias, and the macro's own supply decoupling: LD's supply end VDDL is fed from VDD
@@ -16,7 +18,7 @@ and sit outside it, at the level above. The macro needs no decoupling outside it
 
 ## Pins
 
-The macro, `hacvar RFIN RFOUT VDD VSS IREF`:
+The macro, `hacvar RFIN RFOUT VDD VSS IREF GLO`:
 
 | pin | direction | description |
 |---|---|---|
@@ -24,9 +26,10 @@ The macro, `hacvar RFIN RFOUT VDD VSS IREF`:
 | RFOUT | output | RF output, 50 ohm, DC-blocked inside (COUT) |
 | VDD | supply | 1.43 to 1.58 V, through a supply line of 0.1 to 3 nH (Integration) |
 | VSS | ground | ground of the core, the clamp and the inductors' returns |
-| IREF | input | bias reference: 0.708 mA driven into the pin sets Q1's current through a 1:12 mirror |
+| IREF | input | bias reference: 0.833 mA driven into the pin sets Q1's current through a 1:12 mirror |
+| GLO | input | gain select, sg13_hv CMOS: high (at least the core logic's supply less 0.1 V, 1.08 to 1.32 V, or VDD) selects the low gain; low or open selects the high gain through a weak pull-down; draws only leakage and the pull-down's few uA |
 
-The drawn core, `lna_core RFIN G E1 C2 RFOUT IREF B2R VDDL VDD VSS`, adds the inductors' pins:
+The drawn core, `lna_core RFIN G E1 C2 RFOUT IREF B2R VDDL BSR GLO VDD VSS`, adds the inductors' pins:
 
 | pin | connects to |
 |---|---|
@@ -34,7 +37,8 @@ The drawn core, `lna_core RFIN G E1 C2 RFOUT IREF B2R VDDL VDD VSS`, adds the in
 | E1 | Q1's emitters; LES (the strap, 10 pH) and LE (15.58 pH) to VSS |
 | C2 | the cascode's collector; LD (227.4 pH) to VDDL |
 | B2R | the return of CB2, the cascode base's decoupling; LW (at least 50 pH, under 100 pH) to VSS |
-| VDDL | LD's supply end (core only): VDD through RFIL, decoupled to VSS by CFIL; carries the cascode's 8.2 mA |
+| BSR | the return of CBS, QS's base decoupling; LWS (at least 50 pH) to VSS |
+| VDDL | LD's supply end (core only): VDD through RFIL, decoupled to VSS by CFIL; carries the cascode's 10 mA, and QS's share of it in the low gain |
 
 ## Operating conditions
 
@@ -42,10 +46,13 @@ The drawn core, `lna_core RFIN G E1 C2 RFOUT IREF B2R VDDL VDD VSS`, adds the in
 |---|---|---|---|---|
 | VDD | 1.43 | 1.50 | 1.58 | V |
 | temperature | -40 | 27 | 125 | C |
-| IREF | | 0.708 | | mA |
+| IREF | | 0.833 | | mA |
+| GLO high, low gain | vddd - 0.1 | | VDD | V |
+| GLO low, high gain | | 0 | 0.1 | V |
 | source and load impedance | | 50 | | ohm |
 | supply current (tt) | | 8.19 | | mA |
 | CB2's return inductance (LW) | 50 | | under 100 | pH |
+| CBS's return inductance (LWS) | 25 | 50 | 100 | pH |
 | supply line inductance, with 0.2 ohm | 0.1 | 1 | 3 | nH |
 | macro VSS to the ports' ground (LGND) | | | 10 | pH |
 
@@ -107,16 +114,18 @@ The ground sweep holds K above 1 and S11 under -8 dB at every corner up to 10 pH
 
 ```
                                         X
- RFIN ──┬── LG ── G ──┤├── B1 ──┬── Q1 ─────── Q2 ── C2 ──┤├── RFOUT ──┐
-        │             CIN       │   │ E1       │ B2   │    COUT       ROUT
-   JVT to VDD                 JVGS  │       RDMP      LD to VDDL,     │
-   JVB from VSS        cathode B1,  LES     │ B2D  RSH across it     VSS
-                        anode E1    LE      CB2
-                                    │        │
-                                   VSS      B2R ── LW ── VSS
+ RFIN ──┬── LG ── G ──┤├── B1 ──┬── Q1 ─────┬─ Q2 ── C2 ──┤├── RFOUT ──┐
+        │             CIN       │   │ E1     │  │ B2   │    COUT       ROUT
+   JVT to VDD                 JVGS  │        │ RDMP   LD to VDDL,      │
+   JVB from VSS        cathode B1,  LES      │  │ B2D  RSH across it   VSS
+                        anode E1    LE       │  CB2
+                                    │        │  │
+                                   VSS       │ B2R ── LW ── VSS
+                                             └─ QS ── VDDL  (base BS ── RDS ── CBS ── BSR ── LWS ── VSS)
 
  IREF ── RREF ── A: QREF (two npn13G2), diode-connected; IREF ── RBAL ── B1
- VDD ── RB2 ── B2
+ VDD ── MPF ── RB2 ── B2;  VDD ── MPSW ── RBS ── BS;  BS ── MNSW ── VSS (MPSW, MNSW gated by N)
+ GLO ── ratioed stage (MNIN, MPLD) ── two inverters ── N;  GLO ── MNPD, weak pull-down ── VSS
  VDD ── RFIL ── VDDL ── CFIL ── VSS
  VDD ── esd_clamp ── VSS: rail capacitor CDD, RC trigger, sg13_hv inverter and clamp NMOS
 ```
@@ -124,12 +133,14 @@ The ground sweep holds K above 1 and S11 under -8 dB at every corner up to 10 pH
 | block | devices |
 |---|---|
 | input stage Q1 | four npn13G2 of Nx = 6 in parallel, emitter degeneration LE |
-| cascode Q2 | four npn13G2 of Nx = 8; base held by RB2 and decoupled by CB2 (14.1 um cap_cmim) with RDMP |
+| cascode Q2 | two npn13G2 of Nx = 8; base fed by MPF and RB2 and decoupled by CB2 (10.65 um cap_cmim, 0.17 pF) with RDMP |
+| steering QS | four npn13G2 of Nx = 10 from X to VDDL, two on each side of Q2 in its row; base BS held at VSS by MNSW in the high gain, fed by MPSW and RBS (a replica of MPF and RB2 at three times the width) in the low gain, decoupled by CBS (20 um cap_cmim, 0.6 pF) with RDS |
+| GLO input | MNPD (0.3 x 10 um) pull-down; MNIN (2 um) against the weak load MPLD (0.5 x 2 um); two inverters drive N; all sg13_hv |
 | JVGS | two npn13G2 of Nx = 2, base and collector on E1, emitter on B1 |
 | JVT, JVB | the kit's diodevdd_4kv and diodevss_4kv |
 | bias | QREF (two npn13G2 of Nx = 1) with RREF and RBAL (rppd) |
 | output | LD with RSH across it, COUT, ROUT to VSS |
-| supply filter | RFIL (rppd, 30 x 1.46 um, 15 ohm) from VDD to VDDL, CFIL (16 cap_cmim of 30 x 30 um, about 22 pF) from VDDL to VSS |
+| supply filter | RFIL (rppd, 36 x 2.5 um, 20 ohm) from VDD to VDDL, CFIL (16 cap_cmim of 30 x 30 um, about 22 pF) from VDDL to VSS |
 | esd_clamp | CDD 1.0 pF, RT 2.1 kohm with CT 12 pF, inverter MP/MN, clamp MCL 2200 um, all sg13_hv |
 
 ## Electrical characteristics
@@ -275,6 +286,7 @@ from VSS to RFIN. Its section III (Measured Results and Discussion) reports 15.2
 | gate-source junction varactor JVGS | base-emitter junction of a diode-connected npn13G2, cathode on B1, anode on E1 | the kit's HBT junction is the one that is reverse-biased in operation across Q1 and conducts when the base is pulled below the emitter |
 | a MOS gate, which draws no DC current | AC-coupled input (CIN), with Q1's base fed from the mirror through RBAL | an HBT's base draws current and its collector current is exponential in VBE, so Q1's bias comes from a mirror that tracks it, and CIN keeps that bias off RFIN and its diodes |
 | RC-inverter-triggered NMOS clamp | the same clamp in sg13_hv MOS, with a 1 pF rail capacitor | 1.5 V exceeds the low-voltage oxide; the capacitor keeps the unpowered rail under 3 V while the clamp's gate rises |
+| one gain | a low gain selected by GLO: QS beside Q2 steers five sevenths of Q1's signal current to VDDL | close targets need less gain ahead of the mixer; Q1's bias does not move, so the input match and the supply current hold in both gains |
 | cascode gate at AC ground | cascode base decoupled by CB2 with RDMP, through its own return LW | with an inductive base return the common-base stage shows a negative real part at X, and K fell to -3.6 on a lossless return; a small CB2 moves the return's resonance above 40 GHz, RDMP damps it, and LW is brought out so that the level above models it |
 
 At tt hacvar reaches 16.83 dB and NF 2.16 dB at 13.3 mW, against the letter's 15.2 dB and 2.9 dB

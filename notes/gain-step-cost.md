@@ -31,3 +31,13 @@ slow, which `make size` searched back with CB2 in its list of sizes.
 more over the corners (13.5 to 20.2 dB) than the low gain's. QS of 2.5 times Q2 put the step at 10.53
 to 13.86 dB with S21 at slow 13.92 dB and K at fast 1.34 (a second `make size` with five QS of Nx=8).
 Four QS of Nx=10 read the same to 0.01 dB and sit two on each side of Q2, so QS is that.
+
+**LWS from half to twice.** With the drawing's wire loads and CB2 searched (0.23 pF), `make crossings`
+on the schematics (2026-12-23) held every row at LWS's 50 pH but not around it: K in the high gain fell
+to 0.03 at tt and 0.002 at fast with LWS at 25 pH, and to 0.94 at tt and 0.77 at cold at 100 pH, each
+between 52 and 60 GHz. The base networks of Q2 and QS both resonate there, and the search had tuned
+CB2 to where BS's reactance at LWS's floor happened to help. Neither MNSW (12 and 40 um), RDS (20 and
+50 ohm) nor CBS (0.3 and 1.2 pF) held K over LWS's range on the same deck, and RSH down to 800 ohm
+left K at 0.51 at fast with 25 pH. CB2 at 0.17 pF held K at 1.43 or more at fast and 1.61 or more
+at tt and cold over LWS of 25, 50 and 100 pH, with S21 at slow 12.64 dB before the match was run
+again, and 0.19 pF already gave 0.97 at fast. CB2 is therefore fixed at 0.17 pF and no longer searched.

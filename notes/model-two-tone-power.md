@@ -29,8 +29,9 @@ reading moves by up to 2.5 dB with reltol, so the lower powers cannot serve as t
 **Fix.** the bench's two tones are now -30 and -35 dBm, where reltol 1e-5 reads the same as 1e-7.
 It passes at tt. At slow and fast the check still stops the bench, as it should, since the model's
 cubic cannot follow products that are not third-order. With the LVS schematic (no wire loads) the
-bench read -11.05 and -12.95 dBm at slow, and -13.13 and -9.61 dBm at fast. Open: the circuit's
+bench read -11.05 and -12.95 dBm at slow, and -13.13 and -9.61 dBm at fast. That left open the circuit's
 linearity at slow and fast, or what the check should ask of it.
 
-**Then.** The cause was the sizing's: its search had driven LE to its lower bound of 5 pH. LE's lower bound
-is now 15 pH (about the 15.6 pH of the sizes before the gain step, whose intercept was -1.3 dBm at tt).
+**Then.** The cause was the sizing's. Its search had driven LE to its lower bound of 5 pH and COUT to
+0.05 pF, which put a large swing on C2. LE's lower bound is now 15 pH and COUT's 0.1 pF (notes, output
+swing), and the check passes at every corner with the tones kept at -30 and -35 dBm.
