@@ -18,7 +18,7 @@ both ports in 50 ohm and, in a trapezoidal transient with steps of at most 0.25 
 then B2 with a 0.6 fC current pulse. Its post step prints the worst ratio of the late swing
 (1.4 to 1.5 ns after a kick) to the early one, and the least-damped ring's frequency and
 damping from a matrix-pencil fit. The project's row ``ring_decay`` (at most 0.5) holds at every
-corner; a planted fault that lengthens LW to 300 pH must fail it.
+corner; a planted fault that lengthens LW to 1 nH must fail it.
 
 What was run: the ``signoff run`` in ``.ci/run`` on a clean clone of commit 7554112
 (2026-12-22, schematic) gave ring_decay 4.7e-6 at tt, 5.9e-6 at slow, 4.6e-6 at cold and 3.3e-6
@@ -27,7 +27,10 @@ with the sizes before (``signoff sim signoff/hacvar.toml ring --corner tt`` on c
 RDMP taken out of CB2's arm, as the plan had it, K was -3.6 at tt but the ring still decayed
 (4.7e-6), so there K's miss was a conditional instability, not a mode that grows with 50 ohm
 ports; with LW at 300 pH the ring grew (217, at 27 GHz; 285 with the present sizes, which is
-the planted fault). The 130 GHz mode of the case's estimate did not appear on this design. The
+the planted fault then). The 130 GHz mode of the case's estimate did not appear on this design.
+With CB2 at 0.17 pF for the gain step, LW at 300 pH left the ring decaying (5.7e-6 to 8.7e-6 in
+the fault's run of 2026-12-23), so the planted fault now puts 1 nH there, a return left on a bond
+wire; at tt the ring then grew (678, at 17.4 GHz, `signoff sim signoff/hacvar.toml ring` on a copy). The
 row now runs on lna_core's extraction (the README's results).
 
 A badly matched ESD-free reference makes the NF penalty pass

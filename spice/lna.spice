@@ -22,8 +22,8 @@ xle E1S VSS ind_q15 L=15p
 * Its supply end is VDDL, the core's filtered node: its RF current returns through CFIL, not through VDD
 xld VDDL C2 ind_q15 L=337.2p
 * LW 50 pH, ideal: CB2's return, which a capacitance-only extraction leaves out (R10). The drawing's return
-* is CB2's Metal5 bottom plate and strap, 16.9 um from the plate's centre to the B2R pin, 13.57 um wide,
-* 0.49 um thick: L = mu0 l / (2 pi) [ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l] = 5.3 pH. The ground
+* is CB2's Metal5 bottom plate and strap, 17.8 um from the plate's centre to the B2R pin, 11.85 um wide,
+* 0.49 um thick: L = mu0 l / (2 pi) [ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l] = 6.1 pH. The ground
 * beyond the pin is the level above's, unknown here, so LW stays at its floor of 50 pH.
 LW B2R VSS 50p
 * LWS 50 pH, ideal: BS's decoupling return through its own pin BSR. Shared with B2R, K at fast fell to 0.23 with QS

@@ -166,43 +166,38 @@ netlist (`layout/extracted.py`): Magic's capacitance-only extraction of the flat
 labelled nets, with the schematic's device lines, which the kit's LVS deck has matched to the
 drawing. `signoff extract` checks it against the schematic and Magic's own capacitance.
 
-The cascode row holds QS1 to QS3, Q21, Q22 and QS4 to QS6 in one orientation, and Q1's row sits
+The cascode row holds QS1, QS2, Q21, Q22, QS3 and QS4 in one orientation, and Q1's row sits
 under it with Q1's centre under Q2's, so that X is one Metal2 and Metal3 band between the rows.
 Each cascode instance reaches the band with three emitter fingers, and its base goes down between
 them to a 1 um track: BS's under each QS group, B2's under Q2 and out to RB2 at the right. B2
 comes up between the two Q2 to RDMP and CB2 over Q21, and BS in the two gaps beside Q2, joined over
 Q2 on Metal3, to RDS and CBS over the left QS group. CB2's and CBS's bottom plates leave at the top
 edge (B2R and BSR). COUT sits over Q22, with C2 and RFOUT at the top edge. The switch and GLO's
-input stand over the right QS group: nmos over a VSS tap strip, pmos in one NWell under the VDD
-rail, GLO's pin at the top edge 20 um from the nearest input-side metal. CIN sits
-left of the Q1 row and low, so that QS's collectors (VDDL) pass 8.6 um over it, and G's pin is on
-the bottom edge right under it. CFIL's sixteen 30 um squares stand in two rows to the right of the
-row, with RFIL at the right edge and VDDL's pin at the array's left edge.
+input stand over the right QS group and the row's metal beyond it: nmos over a VSS tap strip, pmos
+in one NWell under the VDD rail, GLO's pin at the top edge 20 um from the nearest input-side metal.
+CIN sits left of the Q1 row and low, so that QS's collectors (VDDL) pass 8.6 um over it, and G's
+pin is on the bottom edge right under it. CFIL's sixteen 30 um squares stand in two rows to the
+right of the row, with RFIL at the right edge and VDDL's pin at the array's left edge.
 
-`signoff run signoff/lna_core.toml` on this drawing (2026-12-23) ended SIGNOFF PASS: no DRC error,
-an LVS match, the core row at every corner and the planted layout fault caught. The cell is 469.5
-x 66.9 um (31411 um2) with 675 fF of wiring capacitance in its extraction. X extracts 91.7 fF
-(40.2 fF to VSS, 15.6 fF to E1, 12.4 fF to BS, 10.5 fF to VDDL, 7.6 fF to B2, 3.3 fF to C2), under
-the 109 fF of its wire loads together, but X to VSS alone is over CW_X (30 fF). The other pairs
-over their wire loads are B2 to VSS (18.9 fF), BS to VSS (30.1 fF), BSD to VSS (16.0 fF) and C2 to
-RFOUT (2.3 fF). Of the pairs that carry none, those over 3 fF are VDDL to VSS (139 fF), VDD to VSS
-(101 fF), the bias nets IREF and A (21 and 10 fF to VSS, 3.3 fF from IREF to E1), VDD to VDDL (9.1
-fF), B2 to BS (6.9 fF), N to VDD (5.6 fF), BSR to VSS (5.2 fF), BS to BSD and to VDDL (5.2 and 4.9
-fF), BSF to VDD (4.5 fF), BSD to BSR (4.3 fF) and B2R to VSS (3.5 fF).
+`signoff run signoff/lna_core.toml` on this drawing (commit 3daf331, 2026-12-23) ended SIGNOFF PASS:
+no DRC error, an LVS match, the core row at every corner (S21 13.20 dB at slow, 18.81 dB at the
+best corner) and the planted layout fault caught. The cell is 448.0 x 66.9 um (29973 um2) with
+643 fF of wiring capacitance in its extraction. X extracts 79.2 fF (34.2 fF to VSS, 15.6 fF to
+E1, 9.5 fF to BS, 8.7 fF to VDDL, 6.8 fF to B2, 3.3 fF to C2), B2 35.2 fF and BS 54.4 fF. The
+wire loads of these nets come from an earlier cut of the same drawing, rounded up by about a tenth.
 
 The extraction sees no inductance, so the straps that carry RF current have their own inductors at
 the lna level. The strip sizes are those that `make layout` prints for the drawn core
 (`build/layout/magic.log`), and each partial-inductance estimate is worked beside its value in
 `spice/lna.spice`. Q1's emitter plate (TopMetal1, 16.8 um long and 82 um wide) comes to about 2.2
-pH with its via stacks, under LES's floor of 10 pH. CB2's return to B2R (Metal5, 16.5 um long and
-14.3 um wide) comes to 5.0 pH, under LW's floor of 50 pH, and CBS's to BSR (13.1 um long and 21.2
+pH with its via stacks, under LES's floor of 10 pH. CB2's return to B2R (Metal5, 17.8 um long and
+11.85 um wide) comes to 6.1 pH, under LW's floor of 50 pH, and CBS's to BSR (13.1 um long and 21.2
 um wide) to 2.8 pH, under LWS's. All three stay at their floors. LD's RF current returns through
 VDDL's TopMetal1 pin column (6 um wide, 3.3 um to CFIL's plate, about 0.6 pH), CFIL and CFIL's
-Metal3 return plate to beside the E1 strap (20.4 um wide and 44.1 um long, 18.0 pH). These 19 pH
+Metal3 return plate to beside the E1 strap (20.4 um wide and 35.9 um long, 13.4 pH). These 14 pH
 have no inductor of their own; the crossings below put 24 and 48 pH in series with CFIL. The
-bases' own way to their decoupling is in no inductor either: from a Q2 base to RDMP about 26 um
-of Metal1 (some 20 pH), from a QS base to RDS up to 67 um (left group) and 108 um (right group,
-over Q2 on Metal3), some 60 and 100 pH.
+bases' own way to their decoupling is in no inductor either: from a Q2 base to RDMP some 26 um
+of Metal1, from a QS base to RDS up to some 100 um over Q2 on Metal3.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
@@ -410,7 +405,7 @@ and runs the row the fault must fail.
 |---|---|---|---|
 | remove_jvgs | hacvar | removes JVGS from the schematic and the layout script | esd_ns_vbe |
 | cut_clamp_trigger | hacvar | takes CT, the trigger's timing capacitor, out of esd_clamp | esd_ps_vdd |
-| long_b2_return | hacvar | raises LW, CB2's return, from 50 pH to 300 pH | ring_decay |
+| long_b2_return | hacvar | raises LW, CB2's return, from 50 pH to 1 nH | ring_decay |
 | ld_on_vdd | hacvar | wires LD from C2 to VDD instead of to VDDL | k_min |
 | one_qref | hacvar | builds the mirror's reference of one QREF instead of two | power_mismatch |
 | qs_collector_on_c2 | hacvar | ties QS's collectors to C2 instead of VDDL, in the schematic and the layout script | step_24g |
