@@ -269,8 +269,8 @@ C {lab_pin.sym} 520 2070 0 1 {name=lg13 lab=VDDL}
 C {lab_pin.sym} 480 2100 0 0 {name=lg14 lab=BS}
 C {lab_pin.sym} 520 2130 0 1 {name=lg15 lab=X}
 C {lab_pin.sym} 520 2100 0 1 {name=lg16 lab=VSS}
-T {MPF and RB2 feed B2; MPSW and RBS feed BS as their replica at three times the width and a third of the
-resistance, for about three times the base current (2.5 times by area), so BS sits within a fraction of a mV of B2 in the low gain
+T {MPF and RB2 feed B2; MPSW and RBS feed BS as their replica at 2.5 times the width and 1/2.5 of the
+resistance, for QS's 2.5 times the base current, so BS sits within a fraction of a mV of B2 in the low gain
 and the link between them carries no base current (the step moves 0.25 dB per mV)} -120 2260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 2400 0 0 {name=MPF l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 2370 0 1 {name=lg25 lab=VDD}
@@ -284,18 +284,18 @@ C {lab_pin.sym} 150 2370 0 1 {name=lg29 lab=B2F}
 C {lab_pin.sym} 150 2430 0 1 {name=lg30 lab=B2}
 T {RB2 1.7 um x 0.5 um (about 1 kohm):
 Q2's base current drops under 30 mV} 120 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 350 2400 0 0 {name=MPSW l=0.45u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 350 2400 0 0 {name=MPSW l=0.45u w=50u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 370 2370 0 1 {name=lg31 lab=VDD}
 C {lab_pin.sym} 330 2400 0 0 {name=lg32 lab=N}
 C {lab_pin.sym} 370 2430 0 1 {name=lg33 lab=BSF}
 C {lab_pin.sym} 370 2400 0 1 {name=lg34 lab=VDD}
-T {MPSW 60 um in 12 fingers:
-three MPFs, on when N is low} 310 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 2400 0 0 {name=RBS w=1.5e-6 l=1.675e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {MPSW 50 um in 10 fingers:
+2.5 MPFs, on when N is low} 310 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 2400 0 0 {name=RBS w=1.25e-6 l=1.675e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 2370 0 1 {name=lg35 lab=BSF}
 C {lab_pin.sym} 600 2430 0 1 {name=lg36 lab=BS}
-T {RBS 1.7 um x 1.5 um (about 340 ohm):
-a third of RB2} 570 2450 0 0 0.2 0.2 {}
+T {RBS 1.7 um x 1.25 um (about 400 ohm):
+RB2 over 2.5} 570 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 2400 0 0 {name=MNSW l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2370 0 1 {name=lg37 lab=BS}
 C {lab_pin.sym} 780 2400 0 0 {name=lg38 lab=N}

@@ -89,13 +89,13 @@ def _mos(name, kind, d, g, src, w, l, ng=1):
 
 def gain_step(s):
     """The low gain's switch: BS fed as a replica of B2's feed, held at VSS in the high gain; GLO's input stage."""
-    # RBS: RB2's length at three times its width, for QS's three times Q2's base current
+    # RBS: RB2's length at 2.5 times its width, for QS's 2.5 times Q2's base current
     length = rppd_length(s["rb2"])
     return [
         _mos("MPF", "pmos", "B2F", "VSS", "VDD", 20e-6, 0.45e-6, 4),
         f"XRB2 B2F B2 VSS rppd w=0.5e-6 l={length:.4g} m=1 b=0",
-        _mos("MPSW", "pmos", "BSF", "N", "VDD", 60e-6, 0.45e-6, 12),
-        f"XRBS BSF BS VSS rppd w=1.5e-6 l={length:.4g} m=1 b=0",
+        _mos("MPSW", "pmos", "BSF", "N", "VDD", 50e-6, 0.45e-6, 10),
+        f"XRBS BSF BS VSS rppd w=1.25e-6 l={length:.4g} m=1 b=0",
         _mos("MNSW", "nmos", "BS", "N", "VSS", 4e-6, 0.45e-6),
         "XRDS BS BSD VSS rppd w=40e-6 l=0.5e-6 m=1 b=0",
         "XCBS BSD BSR cap_cmim w=20e-6 l=20e-6 m=1",

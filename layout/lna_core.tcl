@@ -21,7 +21,7 @@ set rbal_w     0.5    ;# RBAL rppd width (um): same as RREF
 set rbal_l     5.565  ;# RBAL rppd length (um): RREF/RBAL = 12 carries Q1's base-current drop
 set rb2_w      0.5    ;# RB2 rppd width (um)
 set rb2_l      1.675  ;# RB2 rppd length (um): Q2's base feed from MPF, under 30 mV drop
-set rbs_w      1.5    ;# RBS rppd width (um): a third of RB2, for QS's three times the base current
+set rbs_w      1.25   ;# RBS rppd width (um): RB2's over 2.5, for QS's 2.5 times the base current
 set rbs_l      1.675  ;# RBS rppd length (um)
 set rdmp_w     20     ;# RDMP rppd width (um): wide and short, damps CB2's return
 set rdmp_l     0.5    ;# RDMP rppd length (um)
@@ -40,7 +40,7 @@ set cfil_count 16     ;# CFIL units, 8 to 20 (make size): about 22 pF, LD's RF g
 # Magic's generator takes w for each finger, the schematic the whole width.
 set mos_list {
     MPF  pmos 5   0.45 4
-    MPSW pmos 5   0.45 12
+    MPSW pmos 5   0.45 10
     MNSW nmos 4   0.45 1
     MNPD nmos 0.3 10   1
     MNIN nmos 2   0.45 1
