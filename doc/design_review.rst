@@ -118,3 +118,12 @@ S6        a .param vddd in a deck would hold every    low       vddd stands in t
                                                                                                         step prints vddd_v and fails when it
                                                                                                         differs from the corner's
 ========  ==========================================  ========  ======================================  ==========================================
+
+Fourth round: the gain controller
+---------------------------------
+
+Of G1 to G6 only G2 concerns what is built so far. The model's lag has a time constant for each
+edge, fitted so that the model's settle time, measured the same way as the transistors', matches
+theirs at the same corner; the model bench prints both, and the project's row ``model_settle``
+(within 5 ns) held at every corner in the README's run, the worst difference 0.03 ns at cold.
+G1 and G3 to G6 belong to the gain controller, which is not built yet.

@@ -83,41 +83,59 @@ Once drawn, lna_core is simulated from its extraction and its wire loads go.
 
 ## Results
 
-All figures below come from one run: `.ci/run` on a clean clone of commit d5859d8 with an empty
-HOME and a copy of the shared folder beside it, on 2026-12-23, which took 10.6 minutes on this
-machine's 8 cores. Every powered bench fed VDD through `supply_line` (1 nH in series with 0.2 ohm
-from the corner's supply, no decoupling outside the macro). Its `signoff run signoff/hacvar.toml`
-simulated lna_core from its extraction (the project's, checked by `signoff extract`) and
+All figures below come from one run: `signoff run signoff/hacvar.toml` in the working tree of
+commit 9164eb4 (the sources of that commit, built by `make netlist size extract model`), on
+2026-12-23, which took 9.8 minutes on this machine's 8 cores. Every powered bench fed VDD through
+`supply_line` (1 nH in series with 0.2 ohm from the corner's supply, no decoupling outside the
+macro). It simulated lna_core from its extraction (the project's, checked by `signoff extract`) and
 esd_clamp from its schematic with its wire loads, so signoff labels each row 'on the schematic',
 the lowest level in the netlist. The model rows are the compiled model's, fitted in the same run.
-The figures are that run's own (its `values.csv` and the benches' logs), rounded here. `signoff
-run signoff/hacvar.toml` and `signoff run signoff/lna_core.toml` ended SIGNOFF PASS, and all six
-planted faults were caught. `signoff run signoff/esd_clamp.toml` ended SIGNOFF OPEN, with only
-the clamp's own row open, which waits for the clamp's drawing. Its pytest run gave 110 passed and
-the two listed misses (xfail).
+The figures are that run's own (its `values.csv` and the benches' logs), rounded here. It ended
+SIGNOFF OPEN with only the gain controller's nine rows open, which are listed as not built, and
+all seven planted faults caught. `signoff run signoff/lna_core.toml` on the same tree ended
+SIGNOFF PASS, and pytest gave 173 passed and one listed miss (xfail). The specification's rows judge
+the high gain (GLO low); the rows marked low gain are the project's own, with GLO at the corner's
+`{vddd}`.
 
 | Row | Limit | tt | slow | cold | fast |
 |---|---|---|---|---|---|
-| S21 at 24 GHz | at least 12 dB | 16.83 | 13.82 | 16.55 | 18.95 |
-| NF at 24 GHz (source at 290 K) | at most 4.5 dB | 2.16 | 3.33 | 1.90 | 1.46 |
-| S11, worst of 23 to 25 GHz | at most -8 dB | -12.04 | -12.14 | -11.75 | -10.56 |
-| Rollett K, least of 1 to 60 GHz | above 1 | 1.55 | 1.84 | 1.46 | 1.41 |
-| B1, least of 1 to 60 GHz | above 0 | 0.234 | 0.213 | 0.216 | 0.253 |
-| Rollett K, least of 0.1 to 1 GHz (project row) | above 1 | 332 | 595 | 323 | 220 |
-| Core alone: S21 at 24 GHz (lna, no clamp) | at least 12 dB | 16.53 | 13.44 | 16.20 | 18.77 |
+| S21 at 24 GHz | at least 12 dB | 16.80 | 13.55 | 16.34 | 19.07 |
+| NF at 24 GHz (source at 290 K) | at most 4.5 dB | 2.39 | 3.84 | 2.18 | 1.56 |
+| S11, worst of 23 to 25 GHz | at most -8 dB | -18.05 | -14.75 | -15.92 | -17.12 |
+| Rollett K, least of 1 to 60 GHz | above 1 | 1.80 | 2.19 | 1.80 | 1.58 |
+| B1, least of 1 to 60 GHz | above 0 | 0.233 | 0.212 | 0.217 | 0.253 |
+| Rollett K, least of 0.1 to 1 GHz (project row) | above 1 | 760 | 1439 | 733 | 483 |
+| Core alone: S21 at 24 GHz (lna, no clamp) | at least 12 dB | 16.49 | 13.20 | 16.01 | 18.81 |
 | NS pulse: Q1 base-emitter reverse voltage | below 1.5 V | 0.99 | 0.93 | 1.08 | 1.01 |
-| PS pulse: VDD rail peak | below 3.0 V | 2.05 | 2.27 | 2.11 | 1.91 |
-| PS pulse: Q1 base-emitter reverse voltage (project row) | below 1.5 V | 0.99 | 0.97 | 1.07 | 0.93 |
-| Ring after a kick into X or B2, late over early (project row) | at most 0.5 | 2.3e-06 | 2.8e-06 | 2.3e-06 | 1.9e-06 |
-| Model minus transistors, S21 at 24 GHz | within 1 dB | -0.0003 | -0.0004 | -0.0002 | -0.0002 |
-| Stretch: IIP3 at 24 GHz on the model | at least -12 dBm | -1.33 | -2.86 | -0.81 | -1.51 |
-| IIP3 at 24 GHz, the transistors (model bench) | | -1.31 | -2.86 | -0.81 | -1.51 |
-| Stretch: S11 at most -10 dB |  | -12.04 | -12.14 | -11.75 | -10.56 |
-| NF penalty of the ESD network (schematics) | at most 1.0 dB | 0.19 |  |  |  |
-| Supply power | at most 19 mW | 13.35 |  |  |  |
-| S21, 30 mismatch samples at tt | | 16.25 to 17.07 (30 samples) | | | |
-| NF, 30 mismatch samples at tt | | 2.13 to 2.19 (30 samples) | | | |
-| Power, 30 mismatch samples at tt | | 12.30 to 15.02 (30 samples) | | | |
+| PS pulse: VDD rail peak | below 3.0 V | 2.08 | 2.30 | 2.15 | 1.94 |
+| PS pulse: Q1 base-emitter reverse voltage (project row) | below 1.5 V | 1.00 | 0.97 | 1.08 | 0.96 |
+| Ring after a kick into X or B2, late over early (project row) | at most 0.5 | 4.4e-06 | 5.7e-06 | 4.8e-06 | 3.0e-06 |
+| Model minus transistors, S21 at 24 GHz | within 1 dB | 0.0000 | 0.0001 | 0.0000 | -0.0001 |
+| Stretch: IIP3 at 24 GHz on the model | at least -12 dBm | -1.74 | -4.78 | 0.59 | -1.19 |
+| IIP3 at 24 GHz, the transistors (model bench) | | -1.73 | -4.78 | 0.59 | -1.17 |
+| Stretch: S11 at most -10 dB |  | -18.05 | -14.75 | -15.92 | -17.12 |
+| NF penalty of the ESD network (schematics) | at most 1.0 dB | 0.03 |  |  |  |
+| Supply power | at most 19 mW | 15.67 |  |  |  |
+| Low gain: step at 24 GHz (project row) | 10 to 14 dB | 12.36 | 10.92 | 12.18 | 13.76 |
+| Low gain: S21 at 24 GHz |  | 4.44 | 2.63 | 4.16 | 5.31 |
+| Low gain: S11, worst of 23 to 25 GHz (project row) | at most -8 dB | -10.43 | -12.95 | -11.30 | -8.42 |
+| Low gain: Rollett K, least of 1 to 60 GHz (project row) | above 1 | 13.5 | 23.0 | 12.2 | 12.8 |
+| Low gain: B1, least of 1 to 60 GHz (project row) | above 0 | 0.233 | 0.212 | 0.216 | 0.252 |
+| Low gain: K, least of 0.1 to 1 GHz (project row) | above 1 | 821 | 1494 | 794 | 543 |
+| Low gain: NF at 24 GHz (project row) | at most 10 dB | 7.54 | 9.20 | 7.68 | 6.32 |
+| GLO settling, worst edge (project row) | at most 20 ns | 6.4 | 9.9 | 7.7 | 4.5 |
+| GLO settling, GLO rising / falling |  | 5.3 / 6.4 | 6.5 / 9.9 | 6.4 / 7.7 | 4.5 / 4.0 |
+| BS less B2 in the low gain | within 3 mV | -0.04 | -0.11 | -0.05 | -0.01 |
+| Low gain: supply power (project row) | at most 19 mW | 15.71 |  |  |  |
+| Low gain: model minus transistors, S21 (project row) | within 1 dB | 0.0007 | 0.0009 | 0.0008 | 0.0005 |
+| Model minus transistors, settle time (project row) | within 5 ns | 0.008 | 0.005 | 0.025 | 0.005 |
+| S21, 30 mismatch samples at tt | | 16.18 to 17.40 (30 samples) | | | |
+| NF, 30 mismatch samples at tt | | 2.34 to 2.48 (30 samples) | | | |
+| Power, 30 mismatch samples at tt | | 13.78 to 17.09 (30 samples) | | | |
+| Step, 30 mismatch samples at tt (project row) | | 11.51 to 13.05 (30 samples) | | | |
+
+The low gain's S11 at fast (-8.42 dB) is inside its row but short of the -9 dB target that the
+plan set for it: with the gain the internal feedback shrinks, so the input match loosens (S4).
 
 The core's own bench (lna, no clamp) reads some 0.3 dB under the macro's S21: without the clamp,
 VDD behind the supply line has no RF ground of its own, and JVT's capacitance at RFIN returns
@@ -128,27 +146,24 @@ holds RSUP's 13 uW too.
 The NF penalty row compares the product's schematics with their wire loads against the ESD-free
 reference's schematic with the same wire loads less those of JVT, JVB and JVGS, re-matched inside
 the run (the specification sets the row at tt on the schematic). Both sides take VDD through the
-supply line, and the reference has no clamp. In the same run the product gave NF 2.16 dB and the
-reference 1.97 dB, a penalty of 0.19 dB; the reference's own S11 was -11.5 dB and S21 12.5 dB
-(1317 runs, converged). The reference's search holds S21 and S11 0.5 dB inside the
-specification's limits. Without that floor, in a run of the same bench on 2026-12-22 (`signoff sim
-signoff/hacvar.toml esd_penalty --corner tt`, before the floor went in), it traded gain for K and
-reached NF 1.84 dB at S21 11.5 dB, which the bench refuses. Such a reference would have read a
-penalty of 0.32 dB. The reference's search is local, and its result moves with the product's
-sizes: on the sizes of two earlier runs of `make size` this day the same bench gave 0.10 dB
-(`signoff sim signoff/hacvar.toml esd_penalty --corner tt` in the working tree of commit 2be5216,
-which holds those sizes) and 0.05 dB (`.ci/run` on a clean clone of commit 64cbba5).
+supply line, and the reference has no clamp. In the same run the product gave NF 2.40 dB and the
+reference 2.37 dB, a penalty of 0.03 dB; the reference's own S11 was -8.8 dB and S21 13.7 dB
+(1021 runs, converged). The reference's search holds S21 and S11 0.5 dB inside the
+specification's limits and shares the product's bounds, LE at least 15 pH and COUT at least
+0.1 pF among them. The search is local, and its result moves with the product's sizes: before
+the gain step the same bench read 0.19, 0.10 and 0.05 dB on three sets of sizes.
 
 The npn13G2 model is valid for VBE 0.65 to 0.96 V, VCE 0.4 to 2 V and at most 3 mA per emitter,
 and has no Kirk effect. The operating points that the same run's sparams bench printed stay
-inside at every corner. RFIL's drop (0.12 V) comes out of Q2's VCE, since RB2 stays on VDD:
+inside at every corner. RFIL's drop (0.19 V) comes out of Q2's VCE, since RB2 stays on VDD, and
+Q1's VCE is VDD less Q2's VBE, which Q2's higher current density (two instances now) raises:
 
 | corner | Q1 VBE | Q1 VCE | Q1 mA/emitter | Q2 VBE | Q2 VCE | Q2 mA/emitter | supply mA |
 |---|---|---|---|---|---|---|---|
-| tt | 0.830 | 0.667 | 0.341 | 0.820 | 0.689 | 0.256 | 8.19 |
-| slow | 0.753 | 0.654 | 0.336 | 0.740 | 0.624 | 0.251 | 8.05 |
-| cold | 0.896 | 0.531 | 0.339 | 0.886 | 0.745 | 0.254 | 8.14 |
-| fast | 0.878 | 0.704 | 0.339 | 0.870 | 0.743 | 0.254 | 8.13 |
+| tt | 0.836 | 0.623 | 0.400 | 0.853 | 0.649 | 0.600 | 9.61 |
+| slow | 0.762 | 0.567 | 0.394 | 0.783 | 0.620 | 0.589 | 9.46 |
+| cold | 0.902 | 0.488 | 0.399 | 0.917 | 0.698 | 0.598 | 9.58 |
+| fast | 0.883 | 0.676 | 0.396 | 0.895 | 0.695 | 0.594 | 9.51 |
 
 ## The drawn core
 
@@ -205,124 +220,154 @@ The plot is drawn by `make layout-plot` (`layout/plot.py`, KLayout).
 
 ## Crossings
 
-`make crossings` (outside CI, about a minute on 4 threads) runs the lna's shortest benches (sparams and noise) and the clamp's
-(esd_ps) once at the crossings of the specification's ranges, on the schematics and again with
-lna_core's extraction. It also runs the supply line at 0.1, 0.3 and 3 nH (sparams, K read from
-0.1 GHz), VDDL's strap and CFIL's return as an inductor in series with CFIL (24 pH, the drawing's
-estimate, and 48 pH), and, on the extraction, a sweep of LGND, an inductor between the macro's VSS
-and the ports' ground. The tables come from one run of `make crossings` in a clean clone of commit
-f32aa26 (2026-12-23), whose circuits are those of the run above. Every case feeds VDD through the supply
-line; the LSUP cases change its inductance.
+`make crossings` (outside CI) runs the lna's shortest benches (sparams and noise), the low gain's
+(gainstep_ac, whose figures are marked low and step) and the clamp's (esd_ps) once at the crossings
+of the specification's ranges, on the schematics and again with lna_core's extraction. It also runs
+the supply line at 0.1, 0.3 and 3 nH (K read from 0.1 GHz), VDDL's strap and CFIL's return as an
+inductor in series with CFIL (24 pH, over the drawing's estimate of 14 pH, and 48 pH), LWS at half
+and twice its value, 5 mV forced between BS and B2 (in series with RBS, schematics only), GLO left
+open, and, on the extraction, a sweep of LGND, an inductor between the macro's VSS and the ports'
+ground. The tables come from one run of `make crossings` in the working tree of commit 9164eb4
+(2026-12-23), the circuits of the run above. Every case feeds VDD through the supply line; the
+LSUP cases change its inductance.
 
-On the schematics with their wire loads (the slow cases marked "no nodesets" found their
-operating point only from zero, notes):
+On the schematics with their wire loads:
 
-| case | s21_db | s11_max_db | k_min | b1_min | k_min_sub_ghz | nf_db | vdd_peak | vbe_rev_max |
-|---|---|---|---|---|---|---|---|---|
-| ff_1v43_125c | 16.5 | -10.78 | 1.523 | 0.2553 | 166.9 | 2.616 | 2.02 | 0.8812 |
-| tt_wcs_passives_bcs_hbt | 18 | -12.12 | 1.35 | 0.2172 | 99.93 | 1.929 | 2.028 | 0.9801 |
-| tt_bcs_passives_wcs_hbt | 15.11 | -11.71 | 1.665 | 0.2547 | 207.2 | 2.455 | 2.064 | 1.012 |
-| tt_wire_loads_x0.5 | 16.98 | -9.4 | 1.421 | 0.2355 | 231.5 | 2.019 |  |  |
-| tt_wire_loads_x1.5 | 15.89 | -12.79 | 1.578 | 0.2335 | 101.7 | 2.317 |  |  |
-| slow_wire_loads_x0.5 (no nodesets) | 14.12 | -10.81 | 1.695 | 0.2137 | 389.3 | 3.163 |  |  |
-| slow_wire_loads_x1.5 (no nodesets) | 12.55 | -9.497 | 1.876 | 0.2129 | 165.4 | 3.618 |  |  |
-| cold_wire_loads_x0.5 | 16.76 | -9.525 | 1.361 | 0.2182 | 198.2 | 1.789 |  |  |
-| cold_wire_loads_x1.5 | 15.31 | -10.82 | 1.529 | 0.2161 | 84.48 | 2.074 |  |  |
-| fast_wire_loads_x0.5 | 18.95 | -8.097 | 1.283 | 0.2563 | 169.6 | 1.335 |  |  |
-| fast_wire_loads_x1.5 | 18.27 | -13.5 | 1.42 | 0.2533 | 73.09 | 1.545 |  |  |
-| fast_lw_les_x2 | 18.51 | -9.65 | -0.1992 | 0.1845 | 111.4 | 1.435 |  |  |
-| slow_lw_les_x2 (no nodesets) | 13.93 | -14.76 | 0.6114 | 0.2126 | 238.4 | 3.385 |  |  |
-| tt_lsup_0.1n | 16.6 | -12.11 | 1.504 | 0.2343 | 185.8 |  |  |  |
-| slow_lsup_0.1n (no nodesets) | 13.53 | -11.5 | 1.791 | 0.2168 | 310.2 |  |  |  |
-| cold_lsup_0.1n | 16.21 | -12.39 | 1.45 | 0.22 | 142.3 |  |  |  |
-| fast_lsup_0.1n | 18.75 | -10 | 1.355 | 0.2504 | 139.8 |  |  |  |
-| tt_lsup_0.3n | 16.61 | -12.1 | 1.502 | 0.2328 | 175 |  |  |  |
-| slow_lsup_0.3n (no nodesets) | 13.53 | -11.47 | 1.788 | 0.213 | 296.4 |  |  |  |
-| cold_lsup_0.3n | 16.21 | -12.37 | 1.448 | 0.2163 | 136 |  |  |  |
-| fast_lsup_0.3n | 18.75 | -9.997 | 1.353 | 0.2522 | 127.6 |  |  |  |
-| tt_lsup_3n | 16.61 | -12.1 | 1.501 | 0.2345 | 149.5 |  |  |  |
-| slow_lsup_3n (no nodesets) | 13.54 | -11.46 | 1.787 | 0.2135 | 228.4 |  |  |  |
-| cold_lsup_3n | 16.21 | -12.36 | 1.447 | 0.2171 | 139.9 |  |  |  |
-| fast_lsup_3n | 18.76 | -9.995 | 1.353 | 0.2539 | 11.31 |  |  |  |
-| tt_cfil_return_24p | 16.46 | -12.93 | 1.347 | 0.2355 | 147 | 2.157 |  |  |
-| slow_cfil_return_24p (no nodesets) | 13.23 | -11.2 | 1.609 | 0.214 | 242 | 3.365 |  |  |
-| cold_cfil_return_24p | 15.97 | -11.99 | 1.302 | 0.2181 | 122.8 | 1.92 |  |  |
-| fast_cfil_return_24p | 18.78 | -11.13 | 1.216 | 0.256 | 109.9 | 1.433 |  |  |
-| tt_cfil_return_48p | 15.83 | -13.86 | 1.39 | 0.2364 | 151.3 | 2.158 |  |  |
-| slow_cfil_return_48p (no nodesets) | 12.57 | -11.26 | 1.678 | 0.2146 | 249.4 | 3.369 |  |  |
-| cold_cfil_return_48p | 15.36 | -12.1 | 1.325 | 0.219 | 126.5 | 1.92 |  |  |
-| fast_cfil_return_48p | 18.22 | -13 | 1.236 | 0.2572 | 113.1 | 1.434 |  |  |
+| case | s21_db | s11_max_db | k_min | b1_min | k_min_sub_ghz | nf_db | vdd_peak | vbe_rev_max | step_db | low_s11_max_db | low_k_min | low_b1_min | low_k_min_sub_ghz | low_nf_db |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_1v43_125c | 16.72 | -16.65 | 1.722 | 0.2548 | 251.4 | 2.826 | 2.059 | 0.8811 |  |  |  |  |  |  |
+| tt_wcs_passives_bcs_hbt | 18.4 | -18.91 | 1.568 | 0.2169 | 137.1 | 2.087 | 2.065 | 0.9804 |  |  |  |  |  |  |
+| tt_bcs_passives_wcs_hbt | 15.05 | -15.6 | 1.975 | 0.2542 | 327.5 | 2.796 | 2.1 | 1.013 |  |  |  |  |  |  |
+| tt_wire_loads_x0.5 | 17.29 | -13.61 | 1.64 | 0.2353 | 376.3 | 2.215 |  |  |  |  |  |  |  |  |
+| tt_wire_loads_x1.5 | 16.18 | -13.85 | 1.845 | 0.2331 | 143 | 2.596 |  |  |  |  |  |  |  |  |
+| slow_wire_loads_x0.5 | 14.1 | -14.6 | 2.004 | 0.2127 | 666.6 | 3.628 |  |  |  |  |  |  |  |  |
+| slow_wire_loads_x1.5 | 12.74 | -11.14 | 2.294 | 0.2119 | 245.8 | 4.235 |  |  |  |  |  |  |  |  |
+| cold_wire_loads_x0.5 | 16.8 | -13.9 | 1.658 | 0.2182 | 312.4 | 2.035 |  |  |  |  |  |  |  |  |
+| cold_wire_loads_x1.5 | 15.57 | -12.19 | 1.865 | 0.216 | 116.5 | 2.417 |  |  |  |  |  |  |  |  |
+| fast_wire_loads_x0.5 | 19.47 | -11.55 | 1.438 | 0.2564 | 267.8 | 1.416 |  |  |  |  |  |  |  |  |
+| fast_wire_loads_x1.5 | 18.61 | -17.13 | 1.591 | 0.2531 | 102.6 | 1.667 |  |  |  |  |  |  |  |  |
+| fast_lw_les_x2 | 18.71 | -15.81 | -1.551 | -0.2378 | 159.6 | 1.552 |  |  |  |  |  |  |  |  |
+| slow_lw_les_x2 | 13.7 | -14.47 | -0.2387 | 0.1418 | 370.4 | 3.976 |  |  |  |  |  |  |  |  |
+| tt_lsup_0.1n | 16.81 | -16.78 | 1.75 | 0.2379 | 232.7 |  |  |  | 12.19 | -10.45 | 17.43 | 0.239 | 248.1 | 7.488 |
+| slow_lsup_0.1n | 13.5 | -13.59 | 2.159 | 0.2173 | 415.9 |  |  |  | 10.74 | -13.53 | 22.52 | 0.2175 | 413.5 | 9.183 |
+| cold_lsup_0.1n | 16.26 | -14.67 | 1.77 | 0.2225 | 181.4 |  |  |  | 11.92 | -11.54 | 14.15 | 0.2231 | 191.8 | 7.649 |
+| fast_lsup_0.1n | 19.1 | -14.91 | 1.52 | 0.2554 | 163.1 |  |  |  | 13.58 | -8.336 | 20.37 | 0.2574 | 187 | 6.23 |
+| tt_lsup_0.3n | 16.81 | -16.74 | 1.749 | 0.2337 | 225.6 |  |  |  | 12.19 | -10.45 | 17.4 | 0.2333 | 240 | 7.486 |
+| slow_lsup_0.3n | 13.5 | -13.56 | 2.157 | 0.213 | 406 |  |  |  | 10.74 | -13.55 | 22.5 | 0.2133 | 402.9 | 9.179 |
+| cold_lsup_0.3n | 16.26 | -14.63 | 1.768 | 0.2172 | 177.6 |  |  |  | 11.93 | -11.55 | 14.12 | 0.2173 | 187.2 | 7.646 |
+| fast_lsup_0.3n | 19.11 | -14.91 | 1.519 | 0.2537 | 155.6 |  |  |  | 13.59 | -8.334 | 20.36 | 0.2523 | 177.9 | 6.23 |
+| tt_lsup_3n | 16.81 | -16.72 | 1.748 | 0.2339 | 253.8 |  |  |  | 12.19 | -10.45 | 17.39 | 0.2334 | 270.6 | 7.486 |
+| slow_lsup_3n | 13.5 | -13.55 | 2.156 | 0.2124 | 367.6 |  |  |  | 10.74 | -13.55 | 22.49 | 0.2122 | 341.9 | 9.178 |
+| cold_lsup_3n | 16.27 | -14.62 | 1.768 | 0.2168 | 220.1 |  |  |  | 11.93 | -11.55 | 14.11 | 0.2163 | 227.3 | 7.646 |
+| fast_lsup_3n | 19.11 | -14.91 | 1.518 | 0.2536 | 97.48 |  |  |  | 13.59 | -8.333 | 20.35 | 0.253 | 128.8 | 6.229 |
+| tt_cfil_return_24p | 16.76 | -15.86 | 1.612 | 0.2351 | 214.8 | 2.397 |  |  | 10.44 | -10.36 | 5.248 | 0.2345 | 224.3 | 6.175 |
+| slow_cfil_return_24p | 13.37 | -13.27 | 1.987 | 0.213 | 373.8 | 3.914 |  |  | 8.979 | -13.33 | 10.06 | 0.2128 | 367.2 | 7.747 |
+| cold_cfil_return_24p | 16.17 | -14.11 | 1.636 | 0.218 | 175.5 | 2.216 |  |  | 10.21 | -11.37 | 4.531 | 0.2174 | 182.1 | 6.314 |
+| fast_cfil_return_24p | 19.15 | -15.9 | 1.404 | 0.256 | 156 | 1.535 |  |  | 11.86 | -8.354 | 3.17 | 0.2549 | 172.5 | 5.038 |
+| tt_cfil_return_48p | 16.43 | -15.38 | 1.592 | 0.2361 | 220 | 2.395 |  |  | 9.011 | -10.5 | 5.185 | 0.2354 | 230 | 5.23 |
+| slow_cfil_return_48p | 13.01 | -13.12 | 1.95 | 0.2136 | 383.3 | 3.912 |  |  | 7.575 | -13.35 | 9.547 | 0.2135 | 377.3 | 6.695 |
+| cold_cfil_return_48p | 15.86 | -13.83 | 1.611 | 0.219 | 179.8 | 2.214 |  |  | 8.76 | -11.41 | 3.986 | 0.2184 | 187 | 5.305 |
+| fast_cfil_return_48p | 18.87 | -17.25 | 1.389 | 0.2573 | 159.6 | 1.534 |  |  | 10.42 | -8.605 | 3.289 | 0.2562 | 176.7 | 4.196 |
+| tt_lws_x0.5 | 16.84 | -16.63 | 1.742 | 0.2341 | 209.8 |  |  |  | 11.85 | -10.64 | 19.67 | 0.2334 | 219 | 7.165 |
+| tt_lws_x2 | 16.71 | -17.04 | 1.763 | 0.2341 | 209.8 |  |  |  | 13.13 | -9.986 | 5.343 | 0.2334 | 219 | 8.443 |
+| tt_bs_offset_5mv |  |  |  |  |  |  |  |  | 11.71 | -10.52 | 16.59 | 0.2335 | 219.2 | 7.254 |
+| tt_glo_open | 16.81 | -16.73 | 1.748 | 0.2341 | 209.8 | 2.401 |  |  |  |  |  |  |  |  |
+| slow_lws_x0.5 | 13.56 | -13.44 | 2.146 | 0.2123 | 364.6 |  |  |  | 10.43 | -13.86 | 21.23 | 0.2121 | 357.7 | 8.844 |
+| slow_lws_x2 | 13.34 | -13.92 | 2.181 | 0.2123 | 364.6 |  |  |  | 11.59 | -12.75 | 7.299 | 0.2121 | 357.7 | 10.19 |
+| slow_bs_offset_5mv |  |  |  |  |  |  |  |  | 10.43 | -13.61 | 21.3 | 0.2122 | 358.2 | 9.03 |
+| slow_glo_open | 13.5 | -13.55 | 2.156 | 0.2123 | 364.6 | 3.92 |  |  |  |  |  |  |  |  |
+| cold_lws_x0.5 | 16.31 | -14.52 | 1.761 | 0.2171 | 171.4 |  |  |  | 11.56 | -11.78 | 19.64 | 0.2164 | 177.5 | 7.278 |
+| cold_lws_x2 | 16.13 | -15 | 1.786 | 0.2171 | 171.4 |  |  |  | 12.92 | -10.95 | 5.038 | 0.2164 | 177.5 | 8.754 |
+| cold_bs_offset_5mv |  |  |  |  |  |  |  |  | 11.44 | -11.63 | 13.39 | 0.2164 | 177.8 | 7.414 |
+| cold_glo_open | 16.27 | -14.62 | 1.768 | 0.2171 | 171.4 | 2.22 |  |  |  |  |  |  |  |  |
+| fast_lws_x0.5 | 19.13 | -14.81 | 1.515 | 0.2547 | 152.3 |  |  |  | 13.25 | -8.452 | 18.87 | 0.2535 | 168.4 | 5.946 |
+| fast_lws_x2 | 19.06 | -15.17 | 1.527 | 0.2547 | 152.3 |  |  |  | 14.49 | -8.04 | 4.625 | 0.2535 | 168.4 | 7.05 |
+| fast_bs_offset_5mv |  |  |  |  |  |  |  |  | 12.92 | -8.417 | 18.12 | 0.2536 | 168.4 | 5.91 |
+| fast_glo_open | 19.11 | -14.91 | 1.519 | 0.2547 | 152.3 | 1.538 |  |  |  |  |  |  |  |  |
 
 With lna_core's extraction:
 
-| case | s21_db | s11_max_db | k_min | b1_min | k_min_sub_ghz | nf_db | vdd_peak | vbe_rev_max |
-|---|---|---|---|---|---|---|---|---|
-| ff_1v43_125c | 16.61 | -11.38 | 1.611 | 0.254 | 328.6 | 2.641 | 2.023 | 0.8832 |
-| tt_wcs_passives_bcs_hbt | 18.35 | -11.21 | 1.241 | 0.2163 | 286.4 | 1.895 | 2.03 | 0.978 |
-| tt_bcs_passives_wcs_hbt | 15.18 | -12.41 | 1.739 | 0.2537 | 388.1 | 2.482 | 2.066 | 1.008 |
-| fast_lw_les_x2 | 18.78 | -9.583 | -0.3799 | 0.005213 | 228.4 | 1.459 |  |  |
-| slow_lw_les_x2 | 14.28 | -15.12 | 0.3612 | 0.212 | 603.4 | 3.334 |  |  |
-| tt_lsup_0.1n | 16.82 | -12.05 | 1.557 | 0.2337 | 1672 |  |  |  |
-| slow_lsup_0.1n | 13.81 | -12.18 | 1.843 | 0.2162 | 2673 |  |  |  |
-| cold_lsup_0.1n | 16.54 | -11.75 | 1.467 | 0.2196 | 1363 |  |  |  |
-| fast_lsup_0.1n | 18.94 | -10.57 | 1.414 | 0.2494 | 1259 |  |  |  |
-| tt_lsup_0.3n | 16.83 | -12.04 | 1.555 | 0.2318 | 965.1 |  |  |  |
-| slow_lsup_0.3n | 13.82 | -12.15 | 1.841 | 0.2124 | 1666 |  |  |  |
-| cold_lsup_0.3n | 16.55 | -11.75 | 1.465 | 0.2157 | 848.3 |  |  |  |
-| fast_lsup_0.3n | 18.95 | -10.56 | 1.412 | 0.2505 | 662.4 |  |  |  |
-| tt_lsup_3n | 16.83 | -12.04 | 1.554 | 0.2341 | 232.3 |  |  |  |
-| slow_lsup_3n | 13.82 | -12.14 | 1.84 | 0.2132 | 416.2 |  |  |  |
-| cold_lsup_3n | 16.55 | -11.75 | 1.464 | 0.2169 | 253.2 |  |  |  |
-| fast_lsup_3n | 18.95 | -10.56 | 1.411 | 0.2537 | 16.73 |  |  |  |
-| tt_cfil_return_24p | 16.64 | -12.96 | 1.382 | 0.2345 | 347.6 | 2.152 |  |  |
-| slow_cfil_return_24p | 13.5 | -11.92 | 1.663 | 0.2133 | 624 | 3.317 |  |  |
-| cold_cfil_return_24p | 16.29 | -12.42 | 1.295 | 0.2174 | 339 | 1.894 |  |  |
-| fast_cfil_return_24p | 18.91 | -11.94 | 1.216 | 0.2546 | 229.9 | 1.456 |  |  |
-| tt_cfil_return_48p | 15.86 | -14.54 | 1.454 | 0.2354 | 363.7 | 2.155 |  |  |
-| slow_cfil_return_48p | 12.72 | -12.07 | 1.775 | 0.2139 | 654.8 | 3.324 |  |  |
-| cold_cfil_return_48p | 15.56 | -12.93 | 1.359 | 0.2183 | 355.7 | 1.896 |  |  |
-| fast_cfil_return_48p | 18.17 | -14.26 | 1.273 | 0.2558 | 240.5 | 1.457 |  |  |
+| case | s21_db | s11_max_db | k_min | b1_min | k_min_sub_ghz | nf_db | vdd_peak | vbe_rev_max | step_db | low_s11_max_db | low_k_min | low_b1_min | low_k_min_sub_ghz | low_nf_db |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_1v43_125c | 16.59 | -18.64 | 1.799 | 0.2536 | 760.5 | 2.851 | 2.064 | 0.8824 |  |  |  |  |  |  |
+| tt_wcs_passives_bcs_hbt | 18.57 | -18.1 | 1.614 | 0.2162 | 627.3 | 2.041 | 2.069 | 0.9783 |  |  |  |  |  |  |
+| tt_bcs_passives_wcs_hbt | 14.88 | -16.45 | 2.047 | 0.2534 | 927.7 | 2.824 | 2.104 | 1.011 |  |  |  |  |  |  |
+| fast_lw_les_x2 | 18.73 | -16.69 | -1.595 | -0.2378 | 503.1 | 1.578 |  |  |  |  |  |  |  |  |
+| slow_lw_les_x2 | 13.78 | -16.23 | -0.4982 | 0.0953 | 1460 | 3.89 |  |  |  |  |  |  |  |  |
+| tt_lsup_0.1n | 16.79 | -18.11 | 1.806 | 0.2378 | 3394 |  |  |  | 12.36 | -10.43 | 13.53 | 0.2378 | 3777 | 7.544 |
+| slow_lsup_0.1n | 13.54 | -14.79 | 2.189 | 0.2166 | 5585 |  |  |  | 10.92 | -12.94 | 23.01 | 0.2165 | 6089 | 9.207 |
+| cold_lsup_0.1n | 16.33 | -15.96 | 1.801 | 0.2221 | 2817 |  |  |  | 12.18 | -11.29 | 12.23 | 0.2219 | 3128 | 7.682 |
+| fast_lsup_0.1n | 19.06 | -17.11 | 1.587 | 0.2552 | 2413 |  |  |  | 13.76 | -8.427 | 12.8 | 0.2561 | 2799 | 6.316 |
+| tt_lsup_0.3n | 16.8 | -18.07 | 1.804 | 0.2331 | 2035 |  |  |  | 12.36 | -10.43 | 13.51 | 0.2322 | 2317 | 7.542 |
+| slow_lsup_0.3n | 13.55 | -14.76 | 2.187 | 0.2126 | 3653 |  |  |  | 10.92 | -12.95 | 22.97 | 0.2125 | 4040 | 9.205 |
+| cold_lsup_0.3n | 16.34 | -15.93 | 1.8 | 0.2169 | 1807 |  |  |  | 12.18 | -11.29 | 12.21 | 0.2165 | 2063 | 7.68 |
+| fast_lsup_0.3n | 19.06 | -17.12 | 1.585 | 0.2524 | 1321 |  |  |  | 13.76 | -8.425 | 12.78 | 0.2507 | 1573 | 6.316 |
+| tt_lsup_3n | 16.8 | -18.05 | 1.803 | 0.2336 | 553.9 |  |  |  | 12.36 | -10.43 | 13.5 | 0.2331 | 598.6 | 7.541 |
+| slow_lsup_3n | 13.55 | -14.75 | 2.186 | 0.2122 | 880.8 |  |  |  | 10.92 | -12.95 | 22.96 | 0.2119 | 849.3 | 9.204 |
+| cold_lsup_3n | 16.34 | -15.91 | 1.799 | 0.2167 | 549.1 |  |  |  | 12.18 | -11.3 | 12.2 | 0.2161 | 572.6 | 7.68 |
+| fast_lsup_3n | 19.07 | -17.12 | 1.585 | 0.2533 | 213.7 |  |  |  | 13.76 | -8.424 | 12.77 | 0.2527 | 277.5 | 6.315 |
+| tt_cfil_return_24p | 16.67 | -17.18 | 1.667 | 0.2343 | 792.2 | 2.384 |  |  | 10.49 | -10.28 | 3.756 | 0.2335 | 855.8 | 6.174 |
+| slow_cfil_return_24p | 13.36 | -14.51 | 2.024 | 0.2124 | 1504 | 3.837 |  |  | 9.049 | -12.67 | 9.021 | 0.2121 | 1564 | 7.709 |
+| cold_cfil_return_24p | 16.19 | -15.46 | 1.674 | 0.2175 | 766 | 2.175 |  |  | 10.34 | -11.04 | 3.123 | 0.2167 | 830.3 | 6.293 |
+| fast_cfil_return_24p | 19.02 | -18.8 | 1.464 | 0.2547 | 502.6 | 1.56 |  |  | 11.91 | -8.401 | 1.695 | 0.2535 | 565.4 | 5.073 |
+| tt_cfil_return_48p | 16.18 | -16.68 | 1.667 | 0.2352 | 826.3 | 2.383 |  |  | 8.779 | -10.39 | 9.128 | 0.2344 | 893.3 | 5.076 |
+| slow_cfil_return_48p | 12.85 | -14.4 | 2.002 | 0.2131 | 1573 | 3.837 |  |  | 7.38 | -12.63 | 12.73 | 0.2128 | 1639 | 6.483 |
+| cold_cfil_return_48p | 15.72 | -15.26 | 1.668 | 0.2183 | 800.8 | 2.175 |  |  | 8.59 | -11.02 | 6.576 | 0.2176 | 869.6 | 5.113 |
+| fast_cfil_return_48p | 18.57 | -17.95 | 1.466 | 0.256 | 523.5 | 1.559 |  |  | 10.17 | -8.669 | 6.543 | 0.2548 | 588.8 | 4.095 |
+| tt_lws_x0.5 | 16.83 | -17.93 | 1.797 | 0.2333 | 759.9 |  |  |  | 12 | -10.61 | 28.48 | 0.2325 | 820.5 | 7.216 |
+| tt_lws_x2 | 16.68 | -18.48 | 1.82 | 0.2333 | 760 |  |  |  | 13.35 | -9.957 | 3.706 | 0.2325 | 820.7 | 8.535 |
+| tt_glo_open | 16.8 | -18.05 | 1.803 | 0.2333 | 760.1 | 2.389 |  |  |  |  |  |  |  |  |
+| slow_lws_x0.5 | 13.6 | -14.61 | 2.176 | 0.2118 | 1439 |  |  |  | 10.59 | -13.24 | 28.97 | 0.2115 | 1494 | 8.861 |
+| slow_lws_x2 | 13.36 | -15.23 | 2.212 | 0.2118 | 1439 |  |  |  | 11.82 | -12.2 | 6.063 | 0.2115 | 1495 | 10.26 |
+| slow_glo_open | 13.55 | -14.75 | 2.186 | 0.2118 | 1439 | 3.842 |  |  |  |  |  |  |  |  |
+| cold_lws_x0.5 | 16.39 | -15.77 | 1.792 | 0.2166 | 733.3 |  |  |  | 11.8 | -11.52 | 28.27 | 0.2158 | 793.5 | 7.305 |
+| cold_lws_x2 | 16.18 | -16.45 | 1.764 | 0.2166 | 733.3 |  |  |  | 13.24 | -10.71 | 3.682 | 0.2158 | 793.8 | 8.826 |
+| cold_glo_open | 16.34 | -15.92 | 1.799 | 0.2166 | 733.4 | 2.178 |  |  |  |  |  |  |  |  |
+| fast_lws_x0.5 | 19.09 | -16.99 | 1.281 | 0.2534 | 482.7 |  |  |  | 13.41 | -8.544 | 28.81 | 0.2522 | 543.2 | 6.03 |
+| fast_lws_x2 | 19 | -17.47 | 1.595 | 0.2534 | 482.7 |  |  |  | 14.73 | -8.122 | 2.701 | 0.2522 | 543.4 | 7.169 |
+| fast_glo_open | 19.07 | -17.12 | 1.585 | 0.2534 | 482.7 | 1.563 |  |  |  |  |  |  |  |  |
 
-Every case holds every row but LW and LES doubled. With both doubled (100 pH and 20 pH), K falls
-under 1 at fast and at slow, on the schematic and on the extraction. The drawn straps are
-estimated at 3.0 pH and 2.2 pH, far under the floors, so the floors hold every corner, but the
-ground beyond the B2R pin belongs to the level above. Three attempts at a base network that holds
-K with LW doubled (notes) left S21 at slow at 12.2 dB (8.5 mA) and 12.7 dB (10.5 mA, more power
-than the mismatch row allows), under the 13 dB corner target. The case stays on the pending list,
-and users must keep CB2's return under 100 pH. The thinnest of the others are S11 at fast with
-every wire load halved (-8.10 dB against -8 dB) and K from 0.1 GHz at fast with 3 nH of supply line
-(11 on the schematics and 17 on the extraction, where the other cases read 73 or more): below 1 GHz the input is almost
-lossless, and the supply's resonance with CFIL near 0.35 GHz takes it closest to |S11| of 1 there
-(notes, sub-GHz resonance).
+In the high gain every case holds every row but LW and LES doubled. With both doubled (100 pH and
+20 pH) K falls under 1 at fast and at slow, on the schematic and on the extraction. The drawn
+straps are estimated at 6.1 pH and 2.2 pH, far under the floors, so the floors hold every corner,
+but the ground beyond the B2R pin belongs to the level above, and users must keep CB2's return
+under 100 pH. The case stays on the pending list. GLO left open reads the high gain's figures, and
+5 mV between BS and B2 moves the step by about 0.6 dB (0.13 dB a mV).
+
+The low gain misses in three places, each outside its rows' own conditions and each on the pending
+list. CFIL's return carries QS's share of the signal current in the low gain, so an inductance
+there puts that current back on VDDL and through LD to the output: with 24 pH the step falls to
+9.0 dB at slow (48 pH: 7.4 dB), under the row's 10 dB, while the high gain holds. The drawing's
+14 pH has no inductor of its own in the benches. With LWS doubled the step at fast reads 14.5 to
+14.7 dB, over 14 dB, and the low gain's NF at slow 10.2 to 10.3 dB, over 10 dB.
 
 The ground sweep, on the extraction (K from 1 to 60 GHz, S11 worst of 23 to 25 GHz):
 
 | LGND (pH) | tt K, S11 (dB) | slow K, S11 (dB) | cold K, S11 (dB) | fast K, S11 (dB) | holds |
 |---|---|---|---|---|---|
-| 1 | 1.502, -12.31 | 1.768, -12.09 | 1.431, -11.97 | 1.371, -10.94 | yes |
-| 2 | 1.448, -12.57 | 1.694, -12.03 | 1.391, -12.18 | 1.329, -11.32 | yes |
-| 3 | 1.394, -12.81 | 1.622, -11.97 | 1.349, -12.39 | 1.288, -11.69 | yes |
-| 4 | 1.343, -13.05 | 1.556, -11.90 | 1.307, -12.58 | 1.249, -12.05 | yes |
-| 5 | 1.297, -13.27 | 1.495, -11.84 | 1.266, -12.71 | 1.212, -12.40 | yes |
-| 6 | 1.254, -13.48 | 1.440, -11.77 | 1.229, -12.65 | 1.178, -12.74 | yes |
-| 7 | 1.216, -13.67 | 1.390, -11.70 | 1.194, -12.59 | 1.147, -13.07 | yes |
-| 8 | 1.182, -13.85 | 1.346, -11.63 | 1.163, -12.52 | 1.119, -13.39 | yes |
-| 9 | 1.150, -14.01 | 1.305, -11.56 | 1.134, -12.44 | 1.094, -13.69 | yes |
-| 10 | 1.122, -13.88 | 1.269, -11.48 | 1.108, -12.36 | 1.014, -13.97 | yes |
-| 11 | 1.096, -13.72 | 1.236, -11.41 | 1.084, -12.27 | 0.927, -14.22 | no |
-| 12 | 1.073, -13.56 | 1.206, -11.34 | 1.061, -12.18 | 0.848, -14.45 | no |
-| 13 | 1.015, -13.40 | 1.178, -11.26 | 1.041, -12.09 | 0.777, -14.66 | no |
-| 14 | 0.949, -13.24 | 1.153, -11.18 | 1.023, -11.99 | 0.710, -14.84 | no |
-| 15 | 0.889, -13.07 | 1.130, -11.11 | 0.973, -11.89 | 0.647, -14.98 | no |
-| 16 | 0.834, -12.91 | 1.109, -11.03 | 0.912, -11.78 | 0.588, -15.00 | no |
-| 17 | 0.782, -12.75 | 1.089, -10.95 | 0.855, -11.68 | 0.532, -14.69 | no |
-| 18 | 0.733, -12.59 | 1.071, -10.88 | 0.802, -11.57 | 0.479, -14.39 | no |
-| 19 | 0.687, -12.43 | 1.054, -10.80 | 0.753, -11.47 | 0.428, -14.11 | no |
-| 20 | 0.643, -12.28 | 1.038, -10.72 | 0.706, -11.36 | 0.379, -13.83 | no |
+| 1 | 1.718, -17.59 | 2.074, -14.58 | 1.718, -15.64 | 1.522, -17.73 | yes |
+| 2 | 1.639, -17.15 | 1.971, -14.41 | 1.642, -15.38 | 1.463, -18.30 | yes |
+| 3 | 1.568, -16.73 | 1.878, -14.24 | 1.573, -15.11 | 1.409, -18.82 | yes |
+| 4 | 1.504, -16.33 | 1.796, -14.07 | 1.511, -14.85 | 1.360, -18.33 | yes |
+| 5 | 1.448, -15.96 | 1.722, -13.91 | 1.455, -14.60 | 1.317, -17.65 | yes |
+| 6 | 1.398, -15.60 | 1.657, -13.75 | 1.406, -14.35 | 1.278, -17.03 | yes |
+| 7 | 1.353, -15.25 | 1.598, -13.59 | 1.362, -14.10 | 1.243, -16.46 | yes |
+| 8 | 1.313, -14.93 | 1.546, -13.43 | 1.322, -13.87 | 1.211, -15.94 | yes |
+| 9 | 1.277, -14.62 | 1.499, -13.28 | 1.286, -13.64 | 1.183, -15.46 | yes |
+| 10 | 1.245, -14.32 | 1.456, -13.13 | 1.254, -13.41 | 1.157, -15.01 | yes |
+| 11 | 1.215, -14.03 | 1.418, -12.98 | 1.225, -13.19 | 1.133, -14.60 | yes |
+| 12 | 1.188, -13.76 | 1.383, -12.83 | 1.198, -12.98 | 1.065, -14.21 | yes |
+| 13 | 1.164, -13.50 | 1.350, -12.69 | 1.173, -12.77 | 0.994, -13.84 | no |
+| 14 | 1.141, -13.25 | 1.321, -12.55 | 1.151, -12.57 | 0.926, -13.50 | no |
+| 15 | 1.121, -13.01 | 1.294, -12.41 | 1.130, -12.38 | 0.860, -13.18 | no |
+| 16 | 1.082, -12.78 | 1.268, -12.28 | 1.111, -12.19 | 0.795, -12.87 | no |
+| 17 | 1.030, -12.55 | 1.245, -12.14 | 1.093, -12.00 | 0.733, -12.58 | no |
+| 18 | 0.980, -12.34 | 1.223, -12.01 | 1.062, -11.82 | 0.672, -12.31 | no |
+| 19 | 0.932, -12.13 | 1.203, -11.88 | 1.015, -11.65 | 0.612, -12.05 | no |
+| 20 | 0.885, -11.93 | 1.184, -11.76 | 0.969, -11.48 | 0.555, -11.80 | no |
 
-The largest LGND that holds K above 1 and S11 under -8 dB at every corner is 10 pH; at 11 pH K at
-fast falls to 0.93. LGND adds to LE (15.4 pH), so the level above must tie the macro's VSS to the
-ports' ground within 10 pH.
+The largest LGND that holds K above 1 and S11 under -8 dB at every corner is 12 pH. LGND adds to LE
+(15 pH), so the level above must tie the macro's VSS to the ports' ground within 12 pH.
 
 ## The model
 
@@ -373,13 +418,16 @@ lag settles as a first-order lag of each edge's time constant, that the fit find
 constant again, that GLO moves the compiled model's S21 by the fitted step, and that a card with
 one state's fit in both sets misses the other state's S21 by more than 1 dB.
 
-In the run above the model met model_s21 at every corner with S21 within 0.0004 dB of the
-transistors', its worst S-parameter miss from 19 to 29 GHz (s_band_miss, linear) was 0.00061 to
-0.00124, and the model's NF equalled the transistors' to the printed four decimals. The model's
-intercept is trimmed to within 0.1 dB of the transistors' in at most four two-tone runs. The
-transistors' intercept at 24 GHz reads 0.1 to 2.1 dB lower than in the earlier sign-off, which had
-an ideal supply and the earlier sizes (-1.31 against -0.53 dBm at tt, -2.86 against -0.74 dBm at
-slow); no run has separated the supply line's share from the sizes'.
+In the run above the model met model_s21 and model_s21_low at every corner, with S21 within 0.0009
+dB of the transistors' in both gains, its worst S-parameter miss from 19 to 29 GHz (s_band_miss,
+linear) at most 0.0012, and its settle times within 0.03 ns of the transistors'. The model's
+intercept at 24 GHz read -1.74 dBm at tt and -4.78 dBm at slow, within 0.1 dB of the transistors'.
+Before the gain step the transistors read -1.31 dBm at tt and -2.86 dBm at slow; the present sizes
+hold LE at 15 pH and COUT at 0.1 pF so that C2's swing stays out of Q2's saturation (notes, output
+swing), and no run has separated the rest of the difference.
+
+The records below (wideband and linearity) were made before the gain step, on the sizes of that
+time, and were not repeated for this round.
 
 Outside the fit band the model is an extrapolation. `make model-wideband` (outside CI) fits it at
 tt and runs it beside the same transistors from 1 to 60 GHz; its record is
@@ -505,7 +553,7 @@ and the gain step) S1 to S6. Each changed the plan.
 | R7 JVT and JVB loading the match | `make size` holds them as a fixed shunt at RFIN before the match | done |
 | R8 noise budget set at tt | `make size` holds targets at slow too; the noise bench at every corner | done |
 | R9 HBTs outside the model's valid range | every powered bench prints Q1's and Q2's VBE, VCE and current per emitter (table above) | done: inside at every corner |
-| R10 CB2's return inductance hides instability | LW at the lna level, never under 50 pH; RSH and Q2 of four; K at every corner on the extraction; ring bench | done at LW 50 pH; LW doubled misses (Crossings, pending) |
+| R10 CB2's return inductance hides instability | LW at the lna level, never under 50 pH; RSH; CB2 at 0.17 pF, which holds K with LWS from half to twice its value; K at every corner on the extraction; ring bench | done at LW 50 pH; LW doubled misses (Crossings, pending) |
 | R11 silent transient operating point | nodesets and rshunt in every powered bench deck; the post step rejects a transient fallback (pytest); the sizing deck has rshunt without nodesets (notes) | done |
 | R12 mirror mismatch | QREF two instances, Q1 four; the three mismatch rows, 30 samples | done |
 | R13 figures printed more than once | each bench prints each figure once; sweeps go to files | done |
@@ -530,7 +578,8 @@ The cases of the second review as the project ran them, and the third round's ta
 `signoff/pending` lists what is not met or not built yet, each with its best figure and reason,
 and CI prints it. Of the specification's rows only the gain controller's nine are on it, until the
 controller is built. The clamp's own locked row waits for its drawing, and so does its
-configuration's layout. The LW and LES doubled crossing misses K. One test case is a listed miss:
+configuration's layout. The LW and LES doubled crossing misses K, and two crossings of the low
+gain miss its step or NF (CFIL's return at 24 pH, LWS doubled). One test case is a listed miss:
 the clamp's power-up gate margin (`tests/test_esd_clamp.py`). The case that one_qref moves the
 model's intercept by more than 0.5 dB, listed as a miss before the gain step, now passes. The
 penalty bench's reference search is local. The model's IIP3 away from 24 GHz and its P1dB carry the

@@ -11,7 +11,7 @@ the protection. For close targets, GLO selects a low gain about 12 dB under the 
 npn13G2 beside the cascode transistor Q2, then takes five sevenths of Q1's signal current to the
 supply, while Q1's bias and the supply current stay as they are.
 
-The drawn core (lna_core, 470 x 67 um) holds every transistor, resistor and capacitor of the RF
+The drawn core (lna_core, 448 x 67 um) holds every transistor, resistor and capacitor of the RF
 path and the bias, and the macro's own supply decoupling: LD's supply end VDDL is fed from VDD
 through RFIL and decoupled by CFIL (about 22 pF). The inductors are lumped models with a Q of 15
 and sit outside it, at the level above. The macro needs no decoupling outside it (Integration).
@@ -52,7 +52,7 @@ The drawn core, `lna_core RFIN G E1 C2 RFOUT IREF B2R VDDL BSR GLO VDD VSS`, add
 | source and load impedance | | 50 | | ohm |
 | supply current (tt) | | 8.19 | | mA |
 | CB2's return inductance (LW) | 50 | | under 100 | pH |
-| CBS's return inductance (LWS) | 25 | 50 | 100 | pH |
+| CBS's return inductance (LWS) | 25 | 50 | 50 | pH |
 | supply line inductance, with 0.2 ohm | 0.1 | 1 | 3 | nH |
 | macro VSS to the ports' ground (LGND) | | | 10 | pH |
 
@@ -70,7 +70,7 @@ The corners combine them as follows. The 30 mismatch samples are taken at tt.
 The macro was judged with VDD fed from an ideal source through the level above's supply line,
 `supply_line` in `spice/supply.spice`: 1 nH in series with 0.2 ohm, with no decoupling outside
 the macro. Every row in the tables below was met that way at every corner. The macro carries its
-own decoupling. LD's supply end VDDL is fed from VDD through RFIL (15 ohm) and decoupled by CFIL
+own decoupling. LD's supply end VDDL is fed from VDD through RFIL (20 ohm) and decoupled by CFIL
 (about 22 pF) inside the core, so LD's RF current does not flow on VDD, where it would reach RFIN
 through JVT. RFIL also damps the supply line's resonance with CFIL, which falls under 1 GHz, so K
 is read from 0.1 GHz as well as over the specification's 1 to 60 GHz.
@@ -82,33 +82,37 @@ What the level above must provide:
 | supply line | 0.1 to 3 nH from a stiff supply | every row at 1 nH with 0.2 ohm in series; K held at 0.1, 0.3 and 3 nH at every corner (table below); less series resistance than 0.2 ohm was not run |
 | decoupling outside the macro | none needed | every row was met with none |
 | LW, CB2's return from B2R to VSS | 50 pH to under 100 pH | every corner holds at 50 pH; with LW and LES doubled K falls under 1 at fast and slow |
-| LGND, the macro's VSS to the ports' ground | at most 10 pH | the ground sweep below; LGND adds to LE |
+| LWS, CBS's return from BSR to VSS | 25 to 50 pH | the high gain holds from 25 to 100 pH; at 100 pH the low gain's step at fast (14.7 dB) and its NF at slow (10.3 dB) exceed their rows' limits |
+| LGND, the macro's VSS to the ports' ground | at most 12 pH | the ground sweep below; LGND adds to LE |
+| GLO | driven to 0 V or to at least vddd - 0.1 V, through 1 kohm or less | every bench drives it so; left open it selects the high gain |
 
 The supply line's crossings, run on the extraction with the clamp's schematic (`make crossings` in
-a clean clone of commit f32aa26, 2026-12-23; at 1 nH the electrical characteristics below hold):
+the working tree of commit 9164eb4, 2026-12-23; at 1 nH the electrical characteristics below hold):
 
 | LSUP | corner | K, least of 1 to 60 GHz | K, least of 0.1 to 1 GHz | S21 (dB) | S11 worst in band (dB) |
 |---|---|---|---|---|---|
-| 0.1 nH | tt | 1.56 | 1672 | 16.82 | -12.05 |
-| 0.1 nH | slow | 1.84 | 2673 | 13.81 | -12.18 |
-| 0.1 nH | cold | 1.47 | 1363 | 16.54 | -11.75 |
-| 0.1 nH | fast | 1.41 | 1259 | 18.94 | -10.57 |
-| 0.3 nH | tt | 1.55 | 965 | 16.83 | -12.04 |
-| 0.3 nH | slow | 1.84 | 1666 | 13.82 | -12.15 |
-| 0.3 nH | cold | 1.47 | 848 | 16.55 | -11.75 |
-| 0.3 nH | fast | 1.41 | 662 | 18.95 | -10.56 |
-| 3 nH | tt | 1.55 | 232 | 16.83 | -12.04 |
-| 3 nH | slow | 1.84 | 416 | 13.82 | -12.14 |
-| 3 nH | cold | 1.46 | 253 | 16.55 | -11.75 |
-| 3 nH | fast | 1.41 | 17 | 18.95 | -10.56 |
+| 0.1 nH | tt | 1.81 | 3394 | 16.79 | -18.11 |
+| 0.1 nH | slow | 2.19 | 5585 | 13.54 | -14.79 |
+| 0.1 nH | cold | 1.80 | 2817 | 16.33 | -15.96 |
+| 0.1 nH | fast | 1.59 | 2413 | 19.06 | -17.11 |
+| 0.3 nH | tt | 1.80 | 2035 | 16.80 | -18.07 |
+| 0.3 nH | slow | 2.19 | 3653 | 13.55 | -14.76 |
+| 0.3 nH | cold | 1.80 | 1807 | 16.34 | -15.93 |
+| 0.3 nH | fast | 1.58 | 1321 | 19.06 | -17.12 |
+| 3 nH | tt | 1.80 | 554 | 16.80 | -18.05 |
+| 3 nH | slow | 2.19 | 881 | 13.55 | -14.75 |
+| 3 nH | cold | 1.80 | 549 | 16.34 | -15.91 |
+| 3 nH | fast | 1.58 | 214 | 19.07 | -17.12 |
 
-The drawn VDDL strap and CFIL's return to VSS beside the E1 strap come to about 24 pH in series
+The drawn VDDL strap and CFIL's return to VSS beside the E1 strap come to about 14 pH in series
 with CFIL, which the capacitance-only extraction does not see. With 24 pH and with 48 pH there
-(the same run), every row still held at every corner. The lowest figures were S21 at slow of 13.50
-and 12.72 dB, and K at fast of 1.22 and 1.27.
+(the same run) every row of the high gain still held at every corner, the lowest figures being S21
+at slow of 13.36 and 12.85 dB and K at fast of 1.46 and 1.47. The low gain's step does not hold:
+QS's share of the signal current returns through CFIL, and with 24 pH the step at slow falls to
+9.0 dB (48 pH: 7.4 dB), under its 10 dB row. This is open (the README's Crossings).
 
-The ground sweep holds K above 1 and S11 under -8 dB at every corner up to 10 pH of LGND, and at
-11 pH K at fast falls to 0.93 (same run).
+The ground sweep holds K above 1 and S11 under -8 dB at every corner up to 12 pH of LGND, and at
+13 pH K at fast falls to 0.99 (same run).
 
 ## Block diagram
 
@@ -145,45 +149,71 @@ The ground sweep holds K above 1 and S11 under -8 dB at every corner up to 10 pH
 
 ## Electrical characteristics
 
-The figures below come from one run: `.ci/run` on a clean clone of commit d5859d8 with an empty
-HOME on 2026-12-23, which took 10.6 minutes on 8 cores. Its `signoff run` of signoff/hacvar.toml
-and signoff/lna_core.toml ended SIGNOFF PASS. Every powered bench fed VDD through the 1 nH,
-0.2 ohm supply line (Integration). Its `signoff run signoff/hacvar.toml` simulated lna_core from
-its extraction (capacitance only, the project's Magic script) and esd_clamp from its schematic
-with its wire loads, with the lumped inductors at the level above. The level column says what
-each figure was simulated on: "extracted" is that netlist, "schematic" both cells' schematics
-with their wire loads, and "model" the compiled Verilog-A model fitted in the same run.
+The figures below come from one run: `signoff run signoff/hacvar.toml` in the working tree of
+commit 9164eb4 on 2026-12-23, which took 9.8 minutes on 8 cores and ended SIGNOFF OPEN with only
+the gain controller's rows open (not built yet). Every powered bench fed VDD through the 1 nH,
+0.2 ohm supply line (Integration). It simulated lna_core from its extraction (capacitance only,
+the project's Magic script) and esd_clamp from its schematic with its wire loads, with the lumped
+inductors at the level above. The level column says what each figure was simulated on:
+"extracted" is that netlist, "schematic" both cells' schematics with their wire loads, and "model"
+the compiled Verilog-A model fitted in the same run. GLO is low (high gain) unless the row says
+otherwise.
 
 | parameter | level | limit | tt | slow | cold | fast | unit |
 |---|---|---|---|---|---|---|---|
-| S21 at 24 GHz | extracted | at least 12 | 16.83 | 13.82 | 16.55 | 18.95 | dB |
-| NF at 24 GHz, source at 290 K | extracted | at most 4.5 | 2.16 | 3.33 | 1.90 | 1.46 | dB |
-| S11, worst of 23 to 25 GHz | extracted | at most -8 | -12.04 | -12.14 | -11.75 | -10.56 | dB |
-| S22 at 24 GHz | extracted | | -10.14 | -9.17 | -9.30 | -11.78 | dB |
-| S12 at 24 GHz | extracted | | -27.5 | -26.9 | -27.0 | -28.0 | dB |
-| Rollett K, least of 1 to 60 GHz | extracted | above 1 | 1.55 | 1.84 | 1.46 | 1.41 | |
-| B1, least of 1 to 60 GHz | extracted | above 0 | 0.234 | 0.213 | 0.216 | 0.253 | |
-| Rollett K, least of 0.1 to 1 GHz | extracted | above 1 | 332 | 595 | 323 | 220 | |
-| supply power | extracted | at most 19 (tt) | 13.35 |  |  |  | mW |
-| IIP3 at 24 GHz (two tones, worst side) | model | at least -12 (stretch) | -1.33 | -2.86 | -0.81 | -1.51 | dBm |
-| IIP3 at 24 GHz, the transistors the model was fitted to | extracted | | -1.31 | -2.86 | -0.81 | -1.51 | dBm |
-| model minus transistors, S21 at 24 GHz | model | within 1 | -0.0003 | -0.0004 | -0.0002 | -0.0002 | dB |
+| S21 at 24 GHz | extracted | at least 12 | 16.80 | 13.55 | 16.34 | 19.07 | dB |
+| NF at 24 GHz, source at 290 K | extracted | at most 4.5 | 2.39 | 3.84 | 2.18 | 1.56 | dB |
+| S11, worst of 23 to 25 GHz | extracted | at most -8 | -18.05 | -14.75 | -15.92 | -17.12 | dB |
+| S22 at 24 GHz | extracted | | -10.29 | -9.13 | -9.35 | -12.53 | dB |
+| S12 at 24 GHz | extracted | | -29.1 | -28.7 | -29.0 | -29.2 | dB |
+| Rollett K, least of 1 to 60 GHz | extracted | above 1 | 1.80 | 2.19 | 1.80 | 1.58 |  |
+| B1, least of 1 to 60 GHz | extracted | above 0 | 0.233 | 0.212 | 0.217 | 0.253 |  |
+| Rollett K, least of 0.1 to 1 GHz | extracted | above 1 | 760 | 1439 | 733 | 483 |  |
+| supply power | extracted | at most 19 (tt) | 15.67 |  |  |  | mW |
+| IIP3 at 24 GHz (two tones, worst side) | model | at least -12 (stretch) | -1.74 | -4.78 | 0.59 | -1.19 | dBm |
+| IIP3 at 24 GHz, the transistors the model was fitted to | extracted |  | 1.73 | 4.78 | 0.59 | 1.17 | dBm |
+| model minus transistors, S21 at 24 GHz | model | within 1 | 0.0000 | 0.0001 | 0.0000 | -0.0001 | dB |
 | NS pulse: Q1 base-emitter reverse voltage | extracted, unpowered | below 1.5 | 0.99 | 0.93 | 1.08 | 1.01 | V |
-| PS pulse: VDD rail peak | extracted, unpowered | below 3.0 | 2.05 | 2.27 | 2.11 | 1.91 | V |
-| PS pulse: Q1 base-emitter reverse voltage | extracted, unpowered | below 1.5 | 0.99 | 0.97 | 1.07 | 0.93 | V |
-| NF penalty of the ESD network | schematic | at most 1.0 (tt) | 0.19 |  |  |  | dB |
+| PS pulse: VDD rail peak | extracted, unpowered | below 3.0 | 2.08 | 2.30 | 2.15 | 1.94 | V |
+| PS pulse: Q1 base-emitter reverse voltage | extracted, unpowered | below 1.5 | 1.00 | 0.97 | 1.08 | 0.96 | V |
+| NF penalty of the ESD network | schematic | at most 1.0 (tt) | 0.03 |  |  |  | dB |
 
-At tt, 30 seeded mismatch samples gave S21 of 16.25 to 17.07 dB, NF of 2.13 to 2.19 dB and a
-supply power of 12.30 to 15.02 mW (the specification's limit on each sample: 12 dB, 4.5 dB and
+At tt, 30 seeded mismatch samples gave S21 of 16.18 to 17.40 dB, NF of 2.34 to 2.48 dB and a
+supply power of 13.78 to 17.09 mW (the specification's limit on each sample: 12 dB, 4.5 dB and
 19 mW).
+
+### Gain states
+
+GLO high selects the low gain. The rows of the low gain are the project's own; the same run gives:
+
+| parameter | level | limit | tt | slow | cold | fast | unit |
+|---|---|---|---|---|---|---|---|
+| step, S21 high less S21 low, 24 GHz | extracted | 10 to 14 | 12.36 | 10.92 | 12.18 | 13.76 | dB |
+| low gain: S21 at 24 GHz | extracted |  | 4.44 | 2.63 | 4.16 | 5.31 | dB |
+| low gain: S11, worst of 23 to 25 GHz | extracted | at most -8 | -10.43 | -12.95 | -11.30 | -8.42 | dB |
+| low gain: Rollett K, least of 1 to 60 GHz | extracted | above 1 | 13.5 | 23.0 | 12.2 | 12.8 |  |
+| low gain: B1, least of 1 to 60 GHz | extracted | above 0 | 0.233 | 0.212 | 0.216 | 0.252 |  |
+| low gain: Rollett K, least of 0.1 to 1 GHz | extracted | above 1 | 821 | 1494 | 794 | 543 |  |
+| low gain: NF at 24 GHz | extracted | at most 10 | 7.54 | 9.20 | 7.68 | 6.32 | dB |
+| settling after GLO moves, worst edge | extracted | at most 20 | 6.4 | 9.9 | 7.7 | 4.5 | ns |
+| settling, GLO rising / falling | extracted |  | 5.3 / 6.4 | 6.5 / 9.9 | 6.4 / 7.7 | 4.5 / 4.0 | ns |
+| low gain: supply power | extracted | at most 19 (tt) | 15.71 |  |  |  | mW |
+| low gain: model minus transistors, S21 | model | within 1 | 0.0007 | 0.0009 | 0.0008 | 0.0005 | dB |
+| model minus transistors, settle time | model | within 5 | 0.008 | 0.005 | 0.025 | 0.005 | ns |
+
+Over 30 mismatch samples at tt the step read 11.51 to 13.05 dB. Settling is measured on a -40 dBm tone at
+24 GHz, from the midpoint of GLO's edge (driven from the corner's vddd through 1 kohm with 100 ps
+edges) to where the output tone's envelope stays within 0.5 dB of its final level. Most of it is
+the delay of GLO's input stage. GLO draws only leakage and its pull-down's few uA, and the supply
+current is the same in both gains.
 
 IIP3 and the 1 dB compression point across the band come from the model, and at 20, 24 and
 28 GHz from the transistors too (Linearity below).
 
 ## Curves
 
-The plots below were drawn by `make plots` (hacvar.plots) on 2026-12-23 in a clean clone of commit
-abfa99f, on lna_core's extraction with the clamp's schematic, VDD through the supply line. First
+The plots below were drawn by `make plots` (hacvar.plots) on 2026-12-23 in the working tree of
+commit 9164eb4, on lna_core's extraction with the clamp's schematic, VDD through the supply line. First
 the S-parameters from 1 to 60 GHz, and Rollett K and B1 from 0.1 to 60 GHz, at the four corners:
 
 ![S-parameters and stability](sparams.png)
@@ -196,6 +226,12 @@ The 0.5 A pulses into RFIN with the part unpowered and VSS grounded, 0.2 ns rise
 at tt:
 
 ![ESD pulses](esd_pulses_tt.png)
+
+S21 and S11 in both gain states at the four corners, and the GLO transient at tt:
+
+![Gain states](gain_states.png)
+
+![GLO transient](glo_transient_tt.png)
 
 The drawn core, as `make layout` draws it (plotted by `make layout-plot`, layout/plot.py):
 
@@ -210,7 +246,8 @@ in the [linearity records](linearity.md), with its run and date.
 
 ![IIP3 and P1dB](linearity.png)
 
-In that run (2026-12-23, a clean clone of commit abfa99f), at 24 GHz and tt, the model gives IIP3
+That run predates the gain step and was not repeated on the present sizes, whose intercept at 24 GHz
+the table above gives. In that run (2026-12-23, a clean clone of commit abfa99f), at 24 GHz and tt, the model gives IIP3
 of -1.33 dBm and P1dB of -10.1 dBm, and the transistors -1.31 dBm and -11.9 dBm. Across the band
 the model's IIP3 is 2.4 to 2.7 dB low at 20 GHz and from 0.9 dB low to 0.6 dB high at 28 GHz, and
 its P1dB from 1.3 dB low to 3.2 dB high (Behavioural model). The 90 nm design's measured P1dB and IIP3 were -15.1 and -5.3
@@ -289,7 +326,7 @@ from VSS to RFIN. Its section III (Measured Results and Discussion) reports 15.2
 | one gain | a low gain selected by GLO: QS beside Q2 steers five sevenths of Q1's signal current to VDDL | close targets need less gain ahead of the mixer; Q1's bias does not move, so the input match and the supply current hold in both gains |
 | cascode gate at AC ground | cascode base decoupled by CB2 with RDMP, through its own return LW | with an inductive base return the common-base stage shows a negative real part at X, and K fell to -3.6 on a lossless return; a small CB2 moves the return's resonance above 40 GHz, RDMP damps it, and LW is brought out so that the level above models it |
 
-At tt hacvar reaches 16.83 dB and NF 2.16 dB at 13.3 mW, against the letter's 15.2 dB and 2.9 dB
+At tt hacvar reaches 16.80 dB and NF 2.39 dB at 15.67 mW, against the letter's 15.2 dB and 2.9 dB
 at 9.1 mW. That compares our simulation with their on-wafer measurement, which includes the pads.
 
 ## What was not simulated
@@ -300,8 +337,9 @@ at 9.1 mW. That compares our simulation with their on-wafer measurement, which i
   capacitance of their own and no coupling between them. LES and LW are ideal and stand in for the
   drawn straps at their floors of 10 pH and 50 pH.
 - The clamp's layout: esd_clamp is simulated from its schematic with estimated wire loads.
-- The inductance of VDDL's strap and CFIL's return inside the core (about 24 pH in series with
-  CFIL, estimated from the drawn strips); the crossings hold every row with 24 and 48 pH there.
+- The inductance of VDDL's strap and CFIL's return inside the core (about 14 pH in series with
+  CFIL, estimated from the drawn strips); the crossings hold every row of the high gain with 24 and
+  48 pH there, but not the low gain's step (Integration).
 - The extraction is capacitance only. The wiring's resistance and inductance inside the core are
   not in it.
 - The charged-device discharge itself: the benches drive 0.5 A pulses into RFIN, which is what
