@@ -86,9 +86,9 @@ C {sg13g2_pr/diodevss_4kv.sym} 800 300 0 0 {name=JVB model=diodevss_4kv spicepre
 C {lab_pin.sym} 770 300 0 0 {name=ld21 lab=VDD}
 C {lab_pin.sym} 800 270 0 1 {name=ld22 lab=RFIN}
 C {lab_pin.sym} 800 330 0 1 {name=ld23 lab=VSS}
-T {CIN 19.96 x 19.96 um (about 0.60 pF): blocks the DC path from RFIN to Q1's base;
+T {CIN 20 x 20 um (about 0.60 pF): blocks the DC path from RFIN to Q1's base;
 part of the input match, from make size at the search's upper bound, which JVGS is sized against} 60 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CIN model=cap_cmim w=1.996e-05 l=1.996e-05 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 600 0 0 {name=CIN model=cap_cmim w=2e-05 l=2e-05 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 1 {name=lc11 lab=G}
 C {lab_pin.sym} 100 630 0 1 {name=lc12 lab=B1}
 T {COUT 8.165 x 8.165 um (about 0.1 pF): series arm of the output match with LD, from make size,
@@ -116,9 +116,9 @@ where the base turns inductive (K above 1.5 to 60 GHz at tt)} 1260 480 0 0 0.2 0
 C {sg13g2_pr/rppd.sym} 1300 600 0 0 {name=RDMP w=20e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 570 0 1 {name=lr61 lab=B2}
 C {lab_pin.sym} 1300 630 0 1 {name=lr62 lab=B2D}
-T {RSH 18.03 um x 1 um (about 4.7 kohm, make size, near the search's bound that its drawn slot sets), across LD (VDDL to C2): loads the output above the band,
+T {RSH 18.49 um x 1 um (about 4.8 kohm, make size, near the search's bound that its drawn slot sets), across LD (VDDL to C2): loads the output above the band,
 where Q2's base return through CB2 and LW turns inductive and K at fast fell under 1 (notes, K at fast)} 1460 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RSH w=1e-6 l=1.803e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RSH w=1e-6 l=1.849e-05 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1500 570 0 1 {name=lr71 lab=VDDL}
 C {lab_pin.sym} 1500 630 0 1 {name=lr72 lab=C2}
 T {ROUT 2.65 um x 0.5 um (about 1.5 kohm) at RFOUT: gives the output port loss below the band,

@@ -38,7 +38,8 @@ DEFAULTS = dict(
     rfil=15.0, cfil_units=16,  # RFIL and CFIL (30 um cap_cmim squares): the start of step 6, which keeps or replaces them
     cin=594e-15, cout=122e-15, lg=501e-12, le=29.6e-12, ld=219e-12,  # the search's start
     cex=0.0,               # only the ESD-free reference uses it
-    iref=10e-3 / 12,       # IREF: a twelfth of the cascode branch (R12, Q1's 24 emitters on QREF's 2); about 10 mA in Q1
+    iref=10e-3 * 2 / 24,   # IREF: a twelfth of the cascode branch (R12, Q1's 24 emitters on QREF's 2); about 10 mA in Q1;
+                           # written as step 1 computes it, so that --quick searches from the same bits
 )
 CANDIDATES = [(5, 4), (4, 5), (4, 6), (5, 6)]  # Q1 as instances x Nx: several instances (R12), 20 emitters or more
 # so that two 1-emitter QREFs give a mirror of 1:10 at least (the reference a tenth of the branch at most)

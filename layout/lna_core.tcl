@@ -11,7 +11,7 @@ set jvgs_count 2      ;# JVGS instances: the junction capacitance that PCSNIM as
 set jvgs_nx    2      ;# emitters per JVGS instance: under 3 mA per emitter in a pulse (R6)
 set qref_count 2      ;# QREF instances, fixed at 2: the row's order below assumes it
 set qref_nx    1      ;# QREF emitters: 2 against Q1's 24 set the 1:12 mirror
-set cin_side   19.96  ;# CIN, square cap_cmim side (um): the input match
+set cin_side   20     ;# CIN, square cap_cmim side (um): the input match
 set cout_side  8.165  ;# COUT side (um): the output match and DC block
 set cb2_side   10.65  ;# CB2 side (um): Q2's base decoupling with RDMP
 set cbs_side   20     ;# CBS side (um): QS's base decoupling with RDS, returned through BSR
@@ -28,7 +28,7 @@ set rdmp_l     0.5    ;# RDMP rppd length (um)
 set rds_w      40     ;# RDS rppd width (um): damps CBS's return as RDMP does CB2's
 set rds_l      0.5    ;# RDS rppd length (um)
 set rsh_w      1      ;# RSH rppd width (um): carries the shunt current across LD
-set rsh_l      18.03  ;# RSH rppd length (um): about 4.7 kohm across LD, for K at fast (make size)
+set rsh_l      18.49  ;# RSH rppd length (um): about 4.8 kohm across LD, for K at fast (make size)
 set rout_w     0.5    ;# ROUT rppd width (um)
 set rout_l     2.645  ;# ROUT rppd length (um): 1.5 kohm, the output port's loss below the band
 set rfil_w     36     ;# RFIL rppd width (um): the cascode's whole 10 mA, under 0.3 mA per um

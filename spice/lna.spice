@@ -7,8 +7,8 @@
 
 .subckt lna RFIN RFOUT VDD VSS IREF GLO
 xcore RFIN G E1 C2 RFOUT IREF B2R VDDL BSR GLO VDD VSS lna_core
-* LG 356 pH: with CIN, Q1's and JVGS's capacitance and the diodes' shunt, tunes the input to 24 GHz (make size)
-xlg RFIN G ind_q15 L=355.6p
+* LG 355 pH: with CIN, Q1's and JVGS's capacitance and the diodes' shunt, tunes the input to 24 GHz (make size)
+xlg RFIN G ind_q15 L=355p
 * LES 10 pH, ideal: Q1's emitter strap inside the core, which a capacitance-only extraction leaves out.
 * The drawing's strap is a TopMetal1 plate from the emitters' line to the E1 pin, 16.83 um long, 82.2 um
 * wide, 2 um thick, fed by four via stacks: its partial inductance, as a sheet of parallel filaments with
@@ -18,9 +18,9 @@ LES E1 E1S 10p
 * LE 15 pH: Q1's emitter degeneration, at the sizing's floor that keeps Q1 third-order; with the noise match it sets the
 * real part of the input for S11 (make size)
 xle E1S VSS ind_q15 L=15p
-* LD 337 pH: resonates C2's capacitance with COUT's arm at 24 GHz; shunt arm of the output match (make size).
+* LD 338 pH: resonates C2's capacitance with COUT's arm at 24 GHz; shunt arm of the output match (make size).
 * Its supply end is VDDL, the core's filtered node: its RF current returns through CFIL, not through VDD
-xld VDDL C2 ind_q15 L=337.2p
+xld VDDL C2 ind_q15 L=338.2p
 * LW 50 pH, ideal: CB2's return, which a capacitance-only extraction leaves out (R10). The drawing's return
 * is CB2's Metal5 bottom plate and strap, 17.8 um from the plate's centre to the B2R pin, 11.85 um wide,
 * 0.49 um thick: L = mu0 l / (2 pi) [ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l] = 6.1 pH. The ground

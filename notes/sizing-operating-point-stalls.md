@@ -25,3 +25,9 @@ at tt on the same message, on a trial whose DC circuit differed from the others 
 inductors' series resistances (2026-12-23). That deck had nodesets for the new switch (BS at VSS,
 N high); without them the same deck converged. The sizing deck now starts Newton from zero and, only
 when that fails, runs again with the high gain's nodesets.
+
+**The quick search was not the full one.** A `make size --quick` gave sizes that the clean clone's
+full `make size` did not reproduce (RSH 4730 against 4848 ohm, LG 355.6 against 355.0 pH), so the
+size test failed in CI (2026-12-23). The quick path started from DEFAULTS' IREF, 10e-3 / 12, and the
+full one from step 1's 10e-3 x 2 / 24, which differ in the last bit, and Nelder-Mead's path follows
+them. DEFAULTS now writes IREF as step 1 computes it; the product holds the full search's sizes.
