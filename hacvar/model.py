@@ -202,10 +202,36 @@ def transistors_circuit(netlist):
 
 # running and reading
 
+def without_nodesets(extra):
+    """extra less its .nodeset lines and their continuations (rshunt and the rest stay)."""
+    kept, skipping = [], False
+    for line in extra.splitlines():
+        if line.lower().startswith(".nodeset"):
+            skipping = True
+            continue
+        if skipping and line.startswith(("+", "*")):
+            continue
+        skipping = False
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def run_deck(make, extra, folder, name):
+    """Run make(extra); when its operating point fails, once more with Newton started from zero. On
+    some sizes the nodesets' start failed in one deck while the same circuit's other decks converged
+    (notes, sizing operating point)."""
+    try:
+        return spice.run(make(extra), folder, name)
+    except spice.SimulationError as error:
+        if ".nodeset" not in extra.lower() or ("operating point" not in str(error) and "timestep too small" not in str(error)):
+            raise
+        return spice.run(make(without_nodesets(extra)), folder, name)
+
+
 def run_ac(folder, header, circuit, dut, vdd, iref, extra="", inner=False, band=FIT_BAND, glo=0.0):
     """{f, S, nf_db, idd_a, viref_v} of one AC bench run over band with GLO at glo; with inner, Q1's transfers
     too (inner_transfers)."""
-    log = spice.run(ac_deck(header, circuit, dut, vdd, iref, extra, inner, band, glo), folder, "ac")
+    log = run_deck(lambda e: ac_deck(header, circuit, dut, vdd, iref, e, inner, band, glo), extra, folder, "ac")
     values = spice.printed(log)
     for name in ("inoise_spectrum", "idd_a", "viref_v"):
         if name not in values or not math.isfinite(values[name]):
@@ -247,7 +273,7 @@ def inner_transfers(Y, va, vb, xa, xb, vc, r=rf.R0):
 
 def run_tones(folder, header, circuit, dut, vdd, iref, pin_dbm, extra="", f1=F1, f2=F2):
     """The two-tone figures of one transient: phasors at the ports, and the intercept of each side."""
-    spice.run(tone_deck(header, circuit, dut, vdd, iref, pin_dbm, extra, (f1, f2)), folder, "tones")
+    run_deck(lambda e: tone_deck(header, circuit, dut, vdd, iref, pin_dbm, e, (f1, f2)), extra, folder, "tones")
     t, (v1, v2) = twotone.read_tran(Path(folder) / "tones.txt")
     freqs = twotone.products(f1, f2)
     p1 = twotone.phasors(t, v1, freqs, T_SETTLE, T_STOP)
@@ -273,7 +299,7 @@ def edge_settles(t, v, times=None):
 
 def run_step(folder, header, circuit, dut, vdd, iref, vddd, extra=""):
     """The settle times of one GLO step transient (edge_settles)."""
-    spice.run(step_deck(header, circuit, dut, vdd, iref, vddd, extra), folder, "step")
+    run_deck(lambda e: step_deck(header, circuit, dut, vdd, iref, vddd, e), extra, folder, "step")
     t, (v, _) = twotone.read_tran(Path(folder) / "step.txt")
     return edge_settles(t, v)
 

@@ -96,6 +96,9 @@ all seven planted faults caught. `signoff run signoff/lna_core.toml` on the same
 SIGNOFF PASS, and pytest gave 173 passed and one listed miss (xfail). The specification's rows judge
 the high gain (GLO low); the rows marked low gain are the project's own, with GLO at the corner's
 `{vddd}`.
+The sizes of that commit came from `make size --quick`; the present ones are the full `make size`
+of a clean clone, which differ by 2.5% in RSH and 0.3% or less in LG, LD and CIN (notes, sizing
+operating point).
 
 | Row | Limit | tt | slow | cold | fast |
 |---|---|---|---|---|---|

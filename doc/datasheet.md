@@ -33,9 +33,9 @@ The drawn core, `lna_core RFIN G E1 C2 RFOUT IREF B2R VDDL BSR GLO VDD VSS`, add
 
 | pin | connects to |
 |---|---|
-| G | LG (372.5 pH) from RFIN: the input's series inductor |
-| E1 | Q1's emitters; LES (the strap, 10 pH) and LE (15.58 pH) to VSS |
-| C2 | the cascode's collector; LD (227.4 pH) to VDDL |
+| G | LG (355 pH) from RFIN: the input's series inductor |
+| E1 | Q1's emitters; LES (the strap, 10 pH) and LE (15 pH) to VSS |
+| C2 | the cascode's collector; LD (338.2 pH) to VDDL |
 | B2R | the return of CB2, the cascode base's decoupling; LW (at least 50 pH, under 100 pH) to VSS |
 | BSR | the return of CBS, QS's base decoupling; LWS (at least 50 pH) to VSS |
 | VDDL | LD's supply end (core only): VDD through RFIL, decoupled to VSS by CFIL; carries the cascode's 10 mA, and QS's share of it in the low gain |
@@ -50,7 +50,7 @@ The drawn core, `lna_core RFIN G E1 C2 RFOUT IREF B2R VDDL BSR GLO VDD VSS`, add
 | GLO high, low gain | vddd - 0.1 | | VDD | V |
 | GLO low, high gain | | 0 | 0.1 | V |
 | source and load impedance | | 50 | | ohm |
-| supply current (tt) | | 8.19 | | mA |
+| supply current (tt) | | 9.61 | | mA |
 | CB2's return inductance (LW) | 50 | | under 100 | pH |
 | CBS's return inductance (LWS) | 25 | 50 | 50 | pH |
 | supply line inductance, with 0.2 ohm | 0.1 | 1 | 3 | nH |
