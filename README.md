@@ -92,8 +92,8 @@ esd_clamp from its schematic with its wire loads, so signoff labels each row 'on
 the lowest level in the netlist. The model rows are the compiled model's, fitted in the same run.
 The figures are that run's own (its `values.csv` and the benches' logs), rounded here. It ended
 SIGNOFF OPEN with only the gain controller's nine rows open, which are listed as not built, and
-all seven planted faults caught. `signoff run signoff/lna_core.toml` on the same tree ended
-SIGNOFF PASS, and pytest gave 173 passed and one listed miss (xfail). The specification's rows judge
+its six planted faults caught. `signoff run signoff/lna_core.toml` on the same tree ended
+SIGNOFF PASS with its layout fault caught, and pytest gave 173 passed and one listed miss (xfail). The specification's rows judge
 the high gain (GLO low); the rows marked low gain are the project's own, with GLO at the corner's
 `{vddd}`.
 The sizes of that commit came from `make size --quick`; the present ones are the full `make size`
