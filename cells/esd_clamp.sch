@@ -7,23 +7,29 @@ E {}
 T {esd_clamp: RC-inverter-triggered supply clamp with its rail capacitor (all MOS sg13_hv: the supply is 1.43-1.58 V, above the low-voltage oxide's rating)} -160 -300 0 0 0.3 0.3 {}
 T {PS event: +0.5 A into the RF pad, through diodevdd_4kv onto VDD, macro unpowered (tests/test_esd_clamp.py)} -160 -270 0 0 0.25 0.25 {}
 T {CDD 1.0 pF (25.8 x 25.8 um): the PS peak rises with rail C up to ~10 pF
-(the PMOS drive waits for the rail), so CDD is kept small} -160 140 0 0 0.2 0.2 {}
-T {RT 2.1 kohm (rppd 1 x 8 um): with CT, tau = 26 ns, far past
+(the PMOS drive waits for the rail), so CDD is kept small; at 2 A
+8 or 16 pF read 3.2 to 3.3 V at slow, over 3.1 V with 1 pF} -160 140 0 0 0.2 0.2 {}
+T {RT 1.05 kohm (rppd 1 x 4 um): with CT's 24 pF, tau = 26 ns, far past
 the 1.4 ns pulse; lags a 1 us supply ramp by only ~40 mV} 100 -210 0 0 0.2 0.2 {}
-T {CT 12 pF (2 x 63.2 x 63.2 um, under the
+T {CT 24 pF (4 x 63.2 x 63.2 um, under the
 5625 um2 per-MIM limit): holds RC low
-against the coupling of MP's 3200 um gate;
+against the coupling of MP's 9600 um gate
+(at 12 pF RC rose to half the rail at 2 A
+and the PS peak at slow read 3.08 V);
 cap_cmim over a MOS cap: the hv MOS cap
 gives 1.8-2.4 fF/um2 at RC = 0-0.6 V, only
 1.2-1.6x the MIM's 1.5, and is non-linear} 100 140 0 0 0.2 0.2 {}
-T {MP 64 x 50/0.4 um (3200 um): drives the
-clamp gate up while the rail rises; sized
-with CT for the least area at 2.3 V tt
-and 2.6 V slow/cold/fast peaks} 370 -230 0 0 0.2 0.2 {}
-T {MN 10/0.45 um: holds the clamp gate low
-in normal operation (only leakage to beat)} 370 140 0 0 0.2 0.2 {}
-T {MCL 22 x 100/0.45 um (2200 um), ng=10 a unit:
-carries the 0.5 A flat at 1.95 V (tt); split as m=22
+T {MP 192 x 50/0.4 um (9600 um): drives MCL's
+gate up while the rail rises; with CT sized for
+the PS peak at 2 A: 2.71 V at slow (256 units:
+2.67 V); a three-inverter chain was slower} 370 -230 0 0 0.2 0.2 {}
+T {MN 8 x 10/0.45 um (80 um): holds the clamp gate
+low in normal operation and on a supply ramp, where
+one unit let the gate float to 0.32 V (half MCL's vth)
+at 0.7 V of VDD; eight read 0.28 V} 370 140 0 0 0.2 0.2 {}
+T {MCL 88 x 100/0.45 um (8800 um), ng=10 a unit:
+carries a 2 A flat at 2.3 V (slow; 22 units read
+4.8 V); split as m=88
 because the kit's gate offset resistance (rgo) is
 per instance: one ng=220 device lags ~100 ps} 640 140 0 0 0.2 0.2 {}
 T {as/ad/ps/pd per unit from the kit's strip rule
@@ -61,7 +67,7 @@ C {devices/lab_pin.sym} 0 -30 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 200 -60 0 0 {name=RT
 w=1e-6
-l=8e-6
+l=4e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -72,14 +78,14 @@ C {sg13g2_pr/cap_cmim.sym} 200 60 0 0 {name=CT
 model=cap_cmim
 w=63.2e-6
 l=63.2e-6
-m=2
+m=4
 spiceprefix=X}
 C {devices/lab_pin.sym} 200 90 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -60 0 0 {name=MP
 l=0.4u
 w=50u
 ng=5
-m=64
+m=192
 as=11e-12
 ad=11e-12
 ps=62.2e-6
@@ -91,7 +97,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 400 60 0 0 {name=MN
 l=0.45u
 w=10u
 ng=1
-m=1
+m=8
 as=3.4e-12
 ad=3.4e-12
 ps=20.68e-6
@@ -103,7 +109,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 620 0 0 0 {name=MCL
 l=0.45u
 w=100u
 ng=10
-m=22
+m=88
 as=22e-12
 ad=19e-12
 ps=124.4e-6
