@@ -28,7 +28,7 @@ ifeq ($(filter $(CORNER),$(CORNERS)),)
 $(error unknown CORNER '$(CORNER)': use one of $(CORNERS))
 endif
 
-.PHONY: all netlist size sparams noise esd-pulse power gainstep gainstep_ac penalty ring core crossings benches table plots test clean
+.PHONY: all netlist size sparams noise esd-pulse esd-margin power gainstep gainstep_ac penalty ring core crossings benches table plots test clean
 
 all: netlist size extract benches table
 
@@ -74,6 +74,10 @@ benches: netlist extract
 	@for b in sparams noise power gainstep esd_ns esd_ps ring esd_penalty; do \
 	  $(SIM) $$b --corner tt --samples 0 || exit 1; done
 
+# outside CI: the pulse benches from 0.5 to 4 A at every corner, and the highest current that each limit holds
+esd-margin: netlist extract
+	$(PYTHON) -m hacvar.esdmargin
+
 # one header, then each bench's rows (each signoff sim writes its own table.md)
 table:
 	@set -- build/signoff/hacvar.sim.*/spec/table.md; [ -e "$$1" ] || { echo "make: no bench has run yet" >&2; exit 1; }; \
@@ -87,7 +91,7 @@ plots: netlist extract
 	$(PYTHON) -m hacvar.plots
 
 # every configuration is run, and the first failure sets the exit status
-test: netlist size extract model
+test: netlist size extract model lef
 	$(PYTHON) -m pytest -q tests; rc=$$?; [ $$rc -eq 0 ] || exit $$rc
 	status=0; for config in signoff/lna_core.toml signoff/esd_clamp.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
@@ -101,7 +105,7 @@ PYTHON_EXE ?= $(PYTHON)
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LVS_NETLIST := build/netlist/lvs/lna_core.spice
 
-.PHONY: layout extract layout-plot model model-check model-wideband linearity
+.PHONY: layout extract layout-plot lef model model-check model-wideband linearity
 
 # The Verilog-A model: compiled by OpenVAF; the model bench fits it to the transistors at one corner
 model: build/model/hacvar.osdi
@@ -138,3 +142,15 @@ extract: layout netlist
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/lna_core.gds doc/lna_core_layout.png
+
+# LEF abstracts of the drawn cells for the level above (Magic reads each GDS back); not committed
+LEF_CELLS := lna_core
+LEF_PINS_lna_core := RFIN G E1 C2 RFOUT IREF B2R VDDL BSR GLO VDD VSS
+LEF_PINS_esd_clamp := VDD VSS
+
+lef: layout
+	@mkdir -p build/lef
+	@$(foreach cell,$(LEF_CELLS),rm -f build/lef/$(cell).lef; \
+	  LEF_CELL=$(cell) LEF_PINS="$(LEF_PINS_$(cell))" LEF_BUILD=build magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    layout/lef.tcl </dev/null >build/lef/$(cell).log 2>&1; grep '^lef:' build/lef/$(cell).log; \
+	  test -s build/lef/$(cell).lef || { echo "make: Magic wrote no build/lef/$(cell).lef; see build/lef/$(cell).log" >&2; exit 1; };)

@@ -1,10 +1,11 @@
 * esd_ns: negative charged-device pulse (NS) into RFIN, VSS grounded, the part unpowered
-* An ideal current source draws 0 to -0.5 A out of RFIN: 0.2 ns rise, 1 ns flat, 0.2 ns fall,
+* An ideal current source draws 0 to -ipulse (0.5 A unless a row's at sets it) out of RFIN: 0.2 ns rise, 1 ns flat, 0.2 ns fall,
 * run to 5 ns. VDD, IREF and RFOUT float (1 Gohm to VSS): the corner's vdd feeds nothing (R1).
 * Prints vbe_rev_max, the most that Q1's emitter rises above its base (E1 - B1), once, and the
 * RF pad's most negative voltage. The waveforms go to esd_ns.txt in the run folder (for plots).
 .include ../spice/hacvar.spice
-Ipulse 0 rfin pwl(0 0 0.2n -0.5 1.2n -0.5 1.4n 0)
+.param ipulse=0.5
+Ipulse 0 rfin pwl(0 0 0.2n {-ipulse} 1.2n {-ipulse} 1.4n 0)
 Rvdd vdd 0 1e9
 Riref iref 0 1e9
 Rout rfout 0 1e9

@@ -1,11 +1,12 @@
 * esd_ps: positive charged-device pulse (PS) into RFIN, VSS grounded, the part unpowered
-* An ideal current source forces 0 to +0.5 A into RFIN: 0.2 ns rise, 1 ns flat, 0.2 ns fall,
+* An ideal current source forces 0 to +ipulse (0.5 A unless a row's at sets it) into RFIN: 0.2 ns rise, 1 ns flat, 0.2 ns fall,
 * run to 5 ns. VDD, IREF and RFOUT float (1 Gohm to VSS): the corner's vdd feeds nothing (R1).
 * The pulse reaches the rail through JVT; the clamp with CDD holds it. Prints vdd_peak, the
 * clamp gate's voltage at that moment (R4), and vbe_rev_max: at the pulse's fall CIN, charged
 * during the pulse, drives B1 below E1 (R5). The waveforms go to esd_ps.txt (for plots).
 .include ../spice/hacvar.spice
-Ipulse 0 rfin pwl(0 0 0.2n 0.5 1.2n 0.5 1.4n 0)
+.param ipulse=0.5
+Ipulse 0 rfin pwl(0 0 0.2n {ipulse} 1.2n {ipulse} 1.4n 0)
 Rvdd vdd 0 1e9
 Riref iref 0 1e9
 Rout rfout 0 1e9

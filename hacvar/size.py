@@ -33,10 +33,12 @@ DEFAULTS = dict(
     lw=50e-12,             # LW: the architecture's least estimate of CB2's return (R10)
     lws=50e-12,            # LWS: BS's decoupling return, the same floor
     les=10e-12,            # LES: Q1's emitter strap, in series with LE; the least estimate until the drawing gives one
-    rsh=800.0,             # RSH across LD: loads the output where Q2's base return turns inductive (K at fast)
+    rsh=4850.0,            # RSH across LD: loads the output where Q2's base return turns inductive (K at fast)
     rout=1500.0,           # ROUT at RFOUT: loss at the output port below the band, where the coupling meets lossless ports
-    rfil=15.0, cfil_units=16,  # RFIL and CFIL (30 um cap_cmim squares): the start of step 6, which keeps or replaces them
-    cin=594e-15, cout=122e-15, lg=501e-12, le=29.6e-12, ld=219e-12,  # the search's start
+    rfil=20.0, cfil_units=16,  # RFIL and CFIL (30 um cap_cmim squares): the start of step 6, which keeps or replaces them
+    # the search's start: the previous full search's result (RSH above too), so that a re-run settles in
+    # two rounds and step 6 keeps the filter without a second match
+    cin=600e-15, cout=100e-15, lg=355e-12, le=15e-12, ld=338e-12,
     cex=0.0,               # only the ESD-free reference uses it
     iref=10e-3 * 2 / 24,   # IREF: a twelfth of the cascode branch (R12, Q1's 24 emitters on QREF's 2); about 10 mA in Q1;
                            # written as step 1 computes it, so that --quick searches from the same bits
