@@ -70,11 +70,12 @@ RETRIED = set()  # cases whose operating point was found only without the nodese
 
 
 def cells(loads, netlists, extracted=None, cfil_return=0.0, bs_offset=0.0):
-    """The leaf cells' netlists as subcircuits, every cparasitic wire load scaled by loads; lna_core from
-    its extraction where one is given, with cfil_return henries between CFIL and VSS where that is not 0."""
+    """The leaf cells' netlists as subcircuits, every cparasitic wire load scaled by loads; each cell from
+    its extraction where extracted ({cell: path}) gives one, with cfil_return henries between CFIL and VSS
+    where that is not 0."""
     text = ""
     for cell in ("lna_core", "esd_clamp"):
-        path = Path(extracted) if extracted and cell == "lna_core" else Path(netlists, f"{cell}.spice")
+        path = Path(extracted[cell]) if extracted and cell in extracted else Path(netlists, f"{cell}.spice")
         body = read_cell(path, cell)
         body = re.sub(r"(?im)^(x\S+\s+\S+\s+\S+\s+cparasitic\s+C=)(\S+)",
                       lambda m: f"{m[1]}{spice.number(m[2]) * loads:.4g}", body)
@@ -171,13 +172,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlists", default="build/netlist", help="folder of the leaf cells' simulation netlists")
     parser.add_argument("--extracted", help="lna_core's extracted netlist, in place of its schematic (no wire-load cases)")
+    parser.add_argument("--clamp-extracted", help="esd_clamp's extracted netlist, in place of its schematic (with --extracted)")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--ground", action="store_true", help="also sweep LGND at every corner (sparams only)")
     args = parser.parse_args(argv)
+    if args.clamp_extracted and not args.extracted:
+        parser.error("--clamp-extracted goes with --extracted")
+    extracted = {"lna_core": args.extracted} if args.extracted else None
+    if args.clamp_extracted:
+        extracted["esd_clamp"] = args.clamp_extracted
     jobs = [(name, bench) for name, c in CASES.items() for bench in c.benches
-            if not (args.extracted and (c.loads != 1.0 or c.bs_offset))]
+            if not (extracted and (c.loads != 1.0 or c.bs_offset))]
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda job: run(*job, args.netlists, args.extracted), jobs))
+        results = list(pool.map(lambda job: run(*job, args.netlists, extracted), jobs))
     rows = {}
     for (case, _), figures in zip(jobs, results):
         rows.setdefault(case, {}).update(figures)
@@ -188,7 +195,7 @@ def main(argv=None):
         lines.append(f"| {case}{' (no nodesets)' if case in RETRIED else ''} | " + " | ".join(f"{figures[n]:.4g}" if n in figures else "" for n in names) + " |")
     if args.ground:
         with ThreadPoolExecutor(args.jobs) as pool:
-            largest, steps = ground_sweep(args.netlists, args.extracted, pool)
+            largest, steps = ground_sweep(args.netlists, extracted, pool)
         lines += ["", "| LGND (pH) | " + " | ".join(f"{name} K, S11 (dB)" for name in spice.CORNERS) + " | holds |",
                   "|---" * (len(spice.CORNERS) + 2) + "|"]
         for step, figures, holds in steps:
