@@ -2,7 +2,7 @@
 #   make               netlist, size, every bench at tt, then the table of results
 #   make test          make size, the drawn core and its extraction, the model, the tests, then signoff run of every configuration
 #   make sparams CORNER=slow   one bench at one corner (tt, slow, cold, fast; default tt)
-#   make layout extract   Magic draws lna_core; the project's extracted netlist
+#   make layout extract   Magic draws lna_core and esd_clamp; their extracted netlists
 #   make crossings     outside CI: the shortest benches at the crossings of the ranges
 #   make model         OpenVAF compiles model/hacvar.va; make model-check CORNER=slow fits and checks it
 #   make linearity     outside CI: IIP3 and P1dB from 20 to 28 GHz on the model at tt, slow and fast
@@ -94,9 +94,10 @@ test: netlist size extract model
 clean:
 	rm -rf build
 
-# The drawn core: Magic draws lna_core (layout/lna_core.tcl, which runs layout/npn_cells.py,
-# layout/mos_cells.py and layout/finish_gds.py), then the project's extracted netlist, which
-# signoff extract checks and copies to build/extracted/lna_core.spice. LVS_NETLIST is the core's LVS netlist (no wire loads).
+# The drawn cells: Magic draws lna_core (layout/lna_core.tcl, which runs layout/npn_cells.py,
+# layout/mos_cells.py and layout/finish_gds.py), then esd_clamp (layout/esd_clamp.tcl); then the core's
+# project extraction, which signoff extract checks and copies to build/extracted/lna_core.spice, and the
+# clamp's extraction by signoff (build/extracted/esd_clamp.spice). LVS_NETLIST is the core's LVS netlist (no wire loads).
 PYTHON_EXE ?= $(PYTHON)
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LVS_NETLIST := build/netlist/lvs/lna_core.spice
@@ -125,16 +126,23 @@ model-wideband: netlist extract model
 
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/lna_core.gds
+	@rm -f build/layout/lna_core.gds build/layout/esd_clamp.gds
 	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl </dev/null >build/layout/magic.log 2>&1 \
 	  || { tail -n 20 build/layout/magic.log >&2; echo "make: Magic failed; see build/layout/magic.log" >&2; exit 1; }
 	@grep -E '^(lna_core|finish_gds):' build/layout/magic.log
 	@test -s build/layout/lna_core.gds || { echo "make: Magic wrote no build/layout/lna_core.gds" >&2; exit 1; }
+	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/esd_clamp.tcl </dev/null >build/layout/esd_clamp.log 2>&1 \
+	  || { tail -n 20 build/layout/esd_clamp.log >&2; echo "make: Magic failed; see build/layout/esd_clamp.log" >&2; exit 1; }
+	@grep -E '^(esd_clamp|finish_gds):' build/layout/esd_clamp.log
+	@test -s build/layout/esd_clamp.gds || { echo "make: Magic wrote no build/layout/esd_clamp.gds" >&2; exit 1; }
 
+# the clamp holds only devices that Magic extracts, so signoff's own extraction is its netlist
 extract: layout netlist
 	@test -s $(LVS_NETLIST) || { echo "make: no LVS netlist $(LVS_NETLIST)" >&2; exit 1; }
 	$(PYTHON_EXE) layout/extracted.py build/layout/lna_core.gds $(LVS_NETLIST) build/extracted/lna_core_project.spice
 	signoff extract signoff/lna_core.toml lna_core
+	signoff extract signoff/esd_clamp.toml esd_clamp
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/lna_core.gds doc/lna_core_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/esd_clamp.gds doc/esd_clamp_layout.png 600

@@ -1,4 +1,7 @@
-"""Add the marker layers that Magic leaves out of lna_core's GDS: EXTBlock on rppd, the ESD marker on the diodes."""
+"""Add the marker layers that Magic leaves out of a drawn cell's GDS: EXTBlock on rppd, the ESD marker on the diodes.
+
+Usage: finish_gds.py GDS [DIODES], DIODES being the count of kit ESD diodes expected (2 for lna_core, the default).
+"""
 import sys
 
 import klayout.db as db
@@ -7,7 +10,7 @@ GATPOLY, METAL1, EXTBLOCK, ESD_MARK = (5, 0), (8, 0), (111, 0), (99, 30)
 EXTBLOCK_GROW_UM = 0.2
 
 
-def main(path):
+def main(path, expected_diodes=2):
     layout = db.Layout()
     layout.read(path)
     um = round(EXTBLOCK_GROW_UM / layout.dbu)
@@ -27,13 +30,13 @@ def main(path):
                 raise SystemExit(f"finish_gds: {cell.name} holds no Metal1")
             cell.shapes(esd).insert(ring)
             diodes += 1
-    if resistors == 0 or diodes != 2:
+    if resistors == 0 or diodes != expected_diodes:
         raise SystemExit(f"finish_gds: found {resistors} rppd cells and {diodes} ESD diodes in {path}")
     layout.write(path)
     return f"finish_gds: EXTBlock on {resistors} rppd cells, ESD marker on {diodes} diodes in {path}"
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
+    if len(sys.argv) not in (2, 3):
         raise SystemExit(__doc__)
-    print(main(sys.argv[1]))
+    print(main(sys.argv[1], *(int(word) for word in sys.argv[2:])))

@@ -1,4 +1,4 @@
-"""Metal1 geometry of the MOS cells that Magic's generator drew for layout/lna_core.tcl, as Tcl lines."""
+"""Metal1 geometry of the MOS cells that Magic's generator drew for the layout scripts, as Tcl lines."""
 import os
 import sys
 
