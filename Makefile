@@ -68,7 +68,7 @@ core: netlist extract
 # outside CI: the lna's and the clamp's shortest benches at the crossings of the ranges (hacvar.crossings)
 crossings: netlist extract
 	$(PYTHON) -m hacvar.crossings
-	$(PYTHON) -m hacvar.crossings --extracted build/extracted/lna_core_project.spice --ground
+	$(PYTHON) -m hacvar.crossings --extracted build/extracted/lna_core_project.spice --clamp-extracted build/extracted/esd_clamp_project.spice --ground
 
 benches: netlist extract
 	@for b in sparams noise power gainstep esd_ns esd_ps ring esd_penalty; do \
@@ -140,12 +140,14 @@ layout:
 	@grep -E '^(esd_clamp|finish_gds):' build/layout/esd_clamp.log
 	@test -s build/layout/esd_clamp.gds || { echo "make: Magic wrote no build/layout/esd_clamp.gds" >&2; exit 1; }
 
-# the clamp holds only devices that Magic extracts, so signoff's own extraction is its netlist
+# The clamp holds only devices that Magic extracts, so signoff's own extraction is its netlist; the macro
+# takes it with its parallel fingers merged (layout/merge_parallel.py), which simulates the same a hundred times faster
 extract: layout netlist
 	@test -s $(LVS_NETLIST) || { echo "make: no LVS netlist $(LVS_NETLIST)" >&2; exit 1; }
 	$(PYTHON_EXE) layout/extracted.py build/layout/lna_core.gds $(LVS_NETLIST) build/extracted/lna_core_project.spice
 	signoff extract signoff/lna_core.toml lna_core
 	signoff extract signoff/esd_clamp.toml esd_clamp
+	$(PYTHON_EXE) layout/merge_parallel.py build/extracted/esd_clamp.spice build/extracted/esd_clamp_project.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/lna_core.gds doc/lna_core_layout.png

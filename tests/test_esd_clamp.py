@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 CELL_SCH = ROOT / "cells" / "esd_clamp.sch"
+DRAWN = ROOT / "build" / "extracted" / "esd_clamp_project.spice"  # make extract
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 XSCHEMRC = KIT / "libs.tech" / "xschem" / "xschemrc"
@@ -223,13 +224,43 @@ def test_ramp_no_fire(work):
     assert abs(r["i_end"]) < LEAK_LIMIT
 
 
-@pytest.mark.xfail(reason="listed miss: while VDD is below both inverter thresholds the clamp "
-                          "gate floats up by coupling to about half of vth; the clamp does not fire",
-                   strict=False)
 def test_ramp_gate_margin(work):
     """Design margin: the clamp gate stays below half its threshold during the power-up."""
     r = ramp(work)
     assert r["g_max"] < 0.5 * r["vt"]
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    """A run folder for the drawn clamp's extraction (make extract writes it)."""
+    if not DRAWN.is_file():
+        pytest.fail(f"{DRAWN.relative_to(ROOT)} is missing: run 'make extract' first")
+    if not SPICEINIT.is_file():
+        pytest.fail(f"missing file: {SPICEINIT}")
+    d = tmp_path_factory.mktemp("esd_clamp_drawn")
+    (d / ".spiceinit").write_text(SPICEINIT.read_text() + "\nset num_threads=1\n")
+    return dict(dir=d, cell=DRAWN)
+
+
+def test_drawn_ps(drawn):
+    """The drawn clamp in the PS event: the same targets as the schematic's."""
+    for corner in CORNERS:
+        r = ps_event(drawn, corner)
+        report(f"drawn {corner}", r)
+        assert r["peak"] < (PEAK_TARGET_TT if corner == "tt" else PEAK_TARGET_CORNER)
+        assert r["g_15"] > r["vth"], "clamp gate below threshold at 1.5 ns"
+
+
+def test_drawn_ramp(drawn):
+    """The drawn clamp on a 1 us power-up to 1.58 V: the gate stays under half its threshold, and the
+    supply current settles under the leakage bar."""
+    log, out = run_deck(drawn, "clamp_ramp_drawn", "tt", VDD=1.58, TRAMP="1u", TSTOP="3u", **CORNERS["tt"])
+    t, (vdd, g, rc, isup) = load(out, 4)
+    vt, g_max, i_end = vth(drawn, "tt"), float(g.max()), float(np.interp(3e-6, t, isup))
+    print(f"\n[esd_clamp drawn ramp] 1 us to 1.58 V: gate max {g_max * 1e3:.1f} mV at VDD "
+          f"{float(vdd[int(np.argmax(g))]):.3f} V (vth {vt:.3f} V), supply current at 3 us {i_end * 1e9:.3f} nA")
+    assert g_max < 0.5 * vt
+    assert abs(i_end) < LEAK_LIMIT
 
 
 @pytest.mark.parametrize("temp", [27, 125])
