@@ -34,9 +34,9 @@ CMOS", Tsai and Hsu). What changed, and why:
   high gain and fed as a replica of Q2's base in the low gain, and it is decoupled through its own
   pin BSR. Q1's bias does not move, so the supply current stays the same in both gains.
 
-The core (lna_core) is drawn by one Magic script and extracted. Every row of the specification is
-judged on that extraction with the clamp's schematic around it, except the NF penalty, which the
-specification sets on the schematics. A Verilog-A model, fitted to the transistors at each corner
+The core (lna_core) and the supply clamp (esd_clamp) are each drawn by one Magic script and
+extracted. Every row of the specification is judged on both extractions, except the NF penalty,
+which the specification sets on the schematics. A Verilog-A model, fitted to the transistors at each corner
 inside the same sign-off run, serves records too long for transistors (The model). The datasheet
 is [doc/datasheet.md](doc/datasheet.md).
 
@@ -68,9 +68,9 @@ is [doc/datasheet.md](doc/datasheet.md).
 | cell | kind | holds |
 |---|---|---|
 | lna_core | xschem leaf, drawn (`layout/lna_core.tcl`) | Q1 (four npn13G2 of Nx=6), Q2 (two of Nx=8), QS (four of Nx=10), JVGS, JVT, JVB, CIN, COUT, QREF, RREF, RBAL, MPF, RB2, CB2, RDMP, MPSW, RBS, MNSW, RDS, CBS, GLO's input stage (MNPD, MNIN, MPLD, two inverters), RSH, ROUT, RFIL, CFIL |
-| esd_clamp | xschem leaf | CDD, the RC trigger, the sg13_hv inverter and clamp NMOS |
+| esd_clamp | xschem leaf, drawn (`layout/esd_clamp.tcl`) | CDD, the RC trigger (RT, CT), the sg13_hv inverter (MP, MN) and clamp NMOS (MCL) |
 | lna (`spice/lna.spice`) | SPICE | lna_core with LG, LES and LE, LD (Q = 15, `spice/ind_q15.spice`, from VDDL to C2), LW and LWS |
-| hacvar (`spice/hacvar.spice`) | SPICE, the macro `hacvar RFIN RFOUT VDD VSS IREF GLO` | lna and esd_clamp |
+| hacvar (`spice/hacvar.spice`) | SPICE, the macro `hacvar RFIN RFOUT VDD VSS IREF GLO` | lna, and esd_clamp behind RCL (0.1 ohm, the clamp's bars) |
 | supply_line (`spice/supply.spice`) | SPICE, the level above's feed | LSUP 1 nH in series with RSUP 0.2 ohm, no decoupling of its own; every powered bench feeds VDD through it |
 
 Each leaf schematic carries its wire loads as kit `cparasitic` instances marked `lvs_ignore=open`,
@@ -79,52 +79,52 @@ without them (`build/netlist/lvs/`). The wire loads are the first drawing's extr
 pair, rounded up by about a tenth (three of them from the drawing with CFIL, and those of X, B2,
 BS, C2 and the gain step's nets from the drawing with QS), and the input-to-output coupling at its
 worst expected value.
-Once drawn, lna_core is simulated from its extraction and its wire loads go.
+Both cells are drawn, so both are simulated from their extractions and their wire loads go.
 
 ## Results
 
 All figures below come from one run: `signoff run signoff/hacvar.toml` in the working tree of
-commit 9164eb4 (the sources of that commit, built by `make netlist size extract model`), on
-2026-12-23, which took 9.8 minutes on this machine's 8 cores. Every powered bench fed VDD through
-`supply_line` (1 nH in series with 0.2 ohm from the corner's supply, no decoupling outside the
-macro). It simulated lna_core from its extraction (the project's, checked by `signoff extract`) and
-esd_clamp from its schematic with its wire loads, so signoff labels each row 'on the schematic',
-the lowest level in the netlist. The model rows are the compiled model's, fitted in the same run.
-The figures are that run's own (its `values.csv` and the benches' logs), rounded here. It ended
-SIGNOFF OPEN with only the gain controller's nine rows open, which are listed as not built, and
-its six planted faults caught. `signoff run signoff/lna_core.toml` on the same tree ended
-SIGNOFF PASS with its layout fault caught, and pytest gave 173 passed and one listed miss (xfail). The specification's rows judge
-the high gain (GLO low); the rows marked low gain are the project's own, with GLO at the corner's
-`{vddd}`.
-The sizes of that commit came from `make size --quick`; the present ones are the full `make size`
-of a clean clone, which differ by 2.5% in RSH and 0.3% or less in LG, LD and CIN (notes, sizing
-operating point).
+commit 37e8b88 (the sources of that commit, built by `make netlist size extract model lef`), on
+2026-12-23, which took 12.5 minutes on this machine's 8 cores while the clamp's own configuration
+ran beside it. Every powered bench fed VDD through `supply_line` (1 nH in series with 0.2 ohm from
+the corner's supply, no decoupling outside the macro). It simulated lna_core and esd_clamp from
+their extractions (the project's, checked by `signoff extract`), so signoff labels every row
+'met' with no schematic qualifier. The model rows are the compiled model's, fitted in the same
+run. The figures are that run's own (its `values.csv` and the benches' logs), rounded here. It
+ended SIGNOFF OPEN with only the gain controller's nine rows open, which are listed as not built,
+and its six planted faults caught. `signoff run signoff/esd_clamp.toml` beside it ended SIGNOFF
+PASS (the clamp's own row below). The specification's rows judge the high gain (GLO low); the rows
+marked low gain are the project's own, with GLO at the corner's `{vddd}`. The pulse rows at 2 A
+are the project's own margin rows: the specification's limits held at four times its current.
 
 | Row | Limit | tt | slow | cold | fast |
 |---|---|---|---|---|---|
-| S21 at 24 GHz | at least 12 dB | 16.80 | 13.55 | 16.34 | 19.07 |
-| NF at 24 GHz (source at 290 K) | at most 4.5 dB | 2.39 | 3.84 | 2.18 | 1.56 |
-| S11, worst of 23 to 25 GHz | at most -8 dB | -18.05 | -14.75 | -15.92 | -17.12 |
-| Rollett K, least of 1 to 60 GHz | above 1 | 1.80 | 2.19 | 1.80 | 1.58 |
-| B1, least of 1 to 60 GHz | above 0 | 0.233 | 0.212 | 0.217 | 0.253 |
-| Rollett K, least of 0.1 to 1 GHz (project row) | above 1 | 760 | 1439 | 733 | 483 |
-| Core alone: S21 at 24 GHz (lna, no clamp) | at least 12 dB | 16.49 | 13.20 | 16.01 | 18.81 |
+| S21 at 24 GHz | at least 12 dB | 16.81 | 13.56 | 16.35 | 19.09 |
+| NF at 24 GHz (source at 290 K) | at most 4.5 dB | 2.38 | 3.83 | 2.17 | 1.56 |
+| S11, worst of 23 to 25 GHz | at most -8 dB | -17.90 | -14.65 | -15.84 | -17.32 |
+| Rollett K, least of 1 to 60 GHz | above 1 | 1.79 | 2.17 | 1.79 | 1.57 |
+| B1, least of 1 to 60 GHz | above 0 | 0.235 | 0.213 | 0.218 | 0.255 |
+| Rollett K, least of 0.1 to 1 GHz (project row) | above 1 | 645 | 1105 | 618 | 472 |
 | NS pulse: Q1 base-emitter reverse voltage | below 1.5 V | 0.99 | 0.93 | 1.08 | 1.01 |
-| PS pulse: VDD rail peak | below 3.0 V | 2.08 | 2.30 | 2.15 | 1.94 |
-| PS pulse: Q1 base-emitter reverse voltage (project row) | below 1.5 V | 1.00 | 0.97 | 1.08 | 0.96 |
-| Ring after a kick into X or B2, late over early (project row) | at most 0.5 | 4.4e-06 | 5.7e-06 | 4.8e-06 | 3.0e-06 |
+| PS pulse: VDD rail peak | below 3.0 V | 1.83 | 1.95 | 1.92 | 1.73 |
+| PS pulse: Q1 base-emitter reverse voltage (project row) | below 1.5 V | 0.97 | 0.94 | 1.03 | 0.96 |
+| NS pulse at 2 A: Q1 base-emitter reverse voltage (project row) | below 1.5 V | 1.09 | 1.06 | 1.20 | 1.09 |
+| PS pulse at 2 A: VDD rail peak (project row) | below 3.0 V | 2.42 | 2.68 | 2.47 | 2.24 |
+| PS pulse at 2 A: Q1 base-emitter reverse voltage (project row) | below 1.5 V | 1.22 | 1.26 | 1.40 | 1.16 |
+| Clamp alone: VDD peak, 0.5 A into VDD (its own configuration) | below 3.0 V | 1.87 | 2.00 | 1.95 | 1.76 |
+| Ring after a kick into X or B2, late over early (project row) | at most 0.5 | 6.6e-06 | 7.8e-06 | 6.7e-06 | 5.6e-06 |
 | Model minus transistors, S21 at 24 GHz | within 1 dB | 0.0000 | 0.0001 | 0.0000 | -0.0001 |
-| Stretch: IIP3 at 24 GHz on the model | at least -12 dBm | -1.74 | -4.78 | 0.59 | -1.19 |
-| IIP3 at 24 GHz, the transistors (model bench) | | -1.73 | -4.78 | 0.59 | -1.17 |
-| Stretch: S11 at most -10 dB |  | -18.05 | -14.75 | -15.92 | -17.12 |
-| NF penalty of the ESD network (schematics) | at most 1.0 dB | 0.03 |  |  |  |
+| Stretch: IIP3 at 24 GHz on the model | at least -12 dBm | -1.77 | -4.79 | 0.57 | -1.22 |
+| IIP3 at 24 GHz, the transistors (model bench) | | -1.76 | -4.79 | 0.57 | -1.19 |
+| Stretch: S11 at most -10 dB |  | -17.90 | -14.65 | -15.84 | -17.32 |
+| NF penalty of the ESD network (schematics) | at most 1.0 dB | 0.02 |  |  |  |
 | Supply power | at most 19 mW | 15.67 |  |  |  |
-| Low gain: step at 24 GHz (project row) | 10 to 14 dB | 12.36 | 10.92 | 12.18 | 13.76 |
-| Low gain: S21 at 24 GHz |  | 4.44 | 2.63 | 4.16 | 5.31 |
-| Low gain: S11, worst of 23 to 25 GHz (project row) | at most -8 dB | -10.43 | -12.95 | -11.30 | -8.42 |
-| Low gain: Rollett K, least of 1 to 60 GHz (project row) | above 1 | 13.5 | 23.0 | 12.2 | 12.8 |
-| Low gain: B1, least of 1 to 60 GHz (project row) | above 0 | 0.233 | 0.212 | 0.216 | 0.252 |
-| Low gain: K, least of 0.1 to 1 GHz (project row) | above 1 | 821 | 1494 | 794 | 543 |
+| Low gain: step at 24 GHz (project row) | 10 to 14 dB | 12.37 | 10.92 | 12.19 | 13.78 |
+| Low gain: S21 at 24 GHz |  | 4.45 | 2.64 | 4.17 | 5.31 |
+| Low gain: S11, worst of 23 to 25 GHz (project row) | at most -8 dB | -10.41 | -12.97 | -11.28 | -8.40 |
+| Low gain: Rollett K, least of 1 to 60 GHz (project row) | above 1 | 13.4 | 22.8 | 12.1 | 12.6 |
+| Low gain: B1, least of 1 to 60 GHz (project row) | above 0 | 0.234 | 0.212 | 0.217 | 0.254 |
+| Low gain: K, least of 0.1 to 1 GHz (project row) | above 1 | 676 | 1113 | 648 | 511 |
 | Low gain: NF at 24 GHz (project row) | at most 10 dB | 7.54 | 9.20 | 7.68 | 6.32 |
 | GLO settling, worst edge (project row) | at most 20 ns | 6.4 | 9.9 | 7.7 | 4.5 |
 | GLO settling, GLO rising / falling |  | 5.3 / 6.4 | 6.5 / 9.9 | 6.4 / 7.7 | 4.5 / 4.0 |
@@ -132,12 +132,12 @@ operating point).
 | Low gain: supply power (project row) | at most 19 mW | 15.71 |  |  |  |
 | Low gain: model minus transistors, S21 (project row) | within 1 dB | 0.0007 | 0.0009 | 0.0008 | 0.0005 |
 | Model minus transistors, settle time (project row) | within 5 ns | 0.008 | 0.005 | 0.025 | 0.005 |
-| S21, 30 mismatch samples at tt | | 16.18 to 17.40 (30 samples) | | | |
-| NF, 30 mismatch samples at tt | | 2.34 to 2.48 (30 samples) | | | |
+| S21, 30 mismatch samples at tt | | 16.20 to 17.42 (30 samples) | | | |
+| NF, 30 mismatch samples at tt | | 2.34 to 2.47 (30 samples) | | | |
 | Power, 30 mismatch samples at tt | | 13.78 to 17.09 (30 samples) | | | |
 | Step, 30 mismatch samples at tt (project row) | | 11.51 to 13.05 (30 samples) | | | |
 
-The low gain's S11 at fast (-8.42 dB) is inside its row but short of the -9 dB target that the
+The low gain's S11 at fast (-8.40 dB) is inside its row but short of the -9 dB target that the
 plan set for it: with the gain the internal feedback shrinks, so the input match loosens (S4).
 
 The core's own bench (lna, no clamp) reads some 0.3 dB under the macro's S21: without the clamp,
@@ -150,11 +150,12 @@ The NF penalty row compares the product's schematics with their wire loads again
 reference's schematic with the same wire loads less those of JVT, JVB and JVGS, re-matched inside
 the run (the specification sets the row at tt on the schematic). Both sides take VDD through the
 supply line, and the reference has no clamp. In the same run the product gave NF 2.40 dB and the
-reference 2.37 dB, a penalty of 0.03 dB; the reference's own S11 was -8.8 dB and S21 13.7 dB
-(1021 runs, converged). The reference's search holds S21 and S11 0.5 dB inside the
+reference 2.38 dB, a penalty of 0.02 dB; the reference's own S11 was -8.8 dB and S21 13.6 dB
+(1140 runs, converged). The reference's search holds S21 and S11 0.5 dB inside the
 specification's limits and shares the product's bounds, LE at least 15 pH and COUT at least
 0.1 pF among them. The search is local, and its result moves with the product's sizes: before
-the gain step the same bench read 0.19, 0.10 and 0.05 dB on three sets of sizes.
+the gain step the same bench read 0.19, 0.10 and 0.05 dB on three sets of sizes, and 0.03 dB
+with the clamp's schematic before it was sized for 2 A.
 
 The npn13G2 model is valid for VBE 0.65 to 0.96 V, VCE 0.4 to 2 V and at most 3 mA per emitter,
 and has no Kirk effect. The operating points that the same run's sparams bench printed stay
@@ -221,6 +222,57 @@ of Metal1, from a QS base to RDS up to some 100 um over Q2 on Metal3.
 
 The plot is drawn by `make layout-plot` (`layout/plot.py`, KLayout).
 
+## The drawn clamp
+
+The clamp holds the unpowered rail when a positive pulse reaches VDD through JVT. CDD carries the
+rail for the first tens of picoseconds, and then MP drives MCL's gate up while CT holds MP's gate
+RC low. The clamp was sized for a 2 A pulse, four times the specification's, and a supply ramp of
+1 us or slower must not fire it:
+
+| device | size | why |
+|---|---|---|
+| MCL | 88 units of 100/0.45 um (ng = 10), 8800 um | carries 2 A at 2.3 V on the flat at slow; 22 units read 4.8 V |
+| MP | 192 units of 50/0.4 um (ng = 5), 9600 um | drives MCL's gate while the rail rises |
+| CT | four cap_cmim of 63.2 um, 24 pF | holds RC low against MP's gate; at 12 pF RC rose to half the rail at 2 A (notes, the clamp's trigger at 2 A) |
+| RT | rppd 1 x 4 um, 1.05 kohm | with CT a time constant of 26 ns, far past the 1.4 ns pulse |
+| MN | 8 units of 10/0.45 um | holds the gate low, also on a power-up ramp (gate at most 0.28 V on a 1 us ramp, under half MCL's threshold) |
+| CDD | cap_cmim 25.8 um, 1 pF | the rail's charge before the gate is up; 8 or 16 pF peaked higher at 2 A |
+
+`make layout` runs `layout/esd_clamp.tcl` after the core's script. MCL and MP are spread over ten
+rows in five mirrored pairs, their units abutted and kept at ten and five fingers (the kit's gate
+resistance is per instance, and one device of 220 fingers lagged by about 100 ps). p+ and n+ guard
+rings surround the NMOS and PMOS arrays, with tap strips between the pairs. CT's four MIMs sit over
+MP and part of MCL, and CDD over MCL's corner. VDD runs along the top edge (8 um, Metal3 to
+TopMetal1) and VSS along the bottom (8 um, Metal2 to Metal5), and the level above must join each
+along its whole length. The cell is 177.7 x 145.5 um (25851 um2), and `signoff run
+signoff/esd_clamp.toml` on commit 37e8b88's build (2026-12-23) ended SIGNOFF PASS with no DRC
+error, an LVS match and its row met at every corner.
+
+Magic extracts every finger as a device, 1854 in all, and one transient of the clamp alone then
+takes over three minutes. `make extract` therefore also writes the project's netlist for the
+macro (`layout/merge_parallel.py`): the same extraction with each group of identical parallel
+fingers as one instance with `m`. On the clamp bench at tt both gave a peak of 1.869 V, in 1.4 s
+against 200 s (2026-12-23). The clamp's own configuration judges signoff's own extraction. The
+extraction is capacitance only, and the bars that carry the current across MCL's rows come to
+about 0.1 ohm in series with MCL, so the macro puts RCL (0.1 ohm) in front of the clamp.
+
+![esd_clamp as drawn](doc/esd_clamp_layout.png)
+
+The highest current at which each pulse limit still holds, with every lower step held too, from
+`make esd-margin` (outside CI: esd_ns and esd_ps from 0.5 to 4 A in steps of 0.25 A at every
+corner, both cells extracted) in the working tree of commit 37e8b88, 2026-12-23:
+
+| corner | ns_vbe highest (A) | ps_vbe highest (A) | ps_vdd highest (A) |
+|---|---|---|---|
+| tt | 4 or more | 3.25 | 4 or more |
+| slow | 4 or more | 3 | 3 |
+| cold | 4 or more | 2.25 | 4 or more |
+| fast | 4 or more | 3.75 | 4 or more |
+
+The positive pulse's reverse VBE at cold sets the margin: 1.49 V at 2.25 A and 1.54 V at 2.5 A.
+It comes from CIN, charged to RFIN's level during the pulse (JVT's drop of some 9 V at 2 A), which
+pulls B1 down as RFIN falls, so the clamp hardly moves it. The rail holds 3 V up to 3 A at slow.
+
 ## Crossings
 
 `make crossings` (outside CI) runs the lna's shortest benches (sparams and noise), the low gain's
@@ -230,9 +282,10 @@ the supply line at 0.1, 0.3 and 3 nH (K read from 0.1 GHz), VDDL's strap and CFI
 inductor in series with CFIL (24 pH, over the drawing's estimate of 14 pH, and 48 pH), LWS at half
 and twice its value, 5 mV forced between BS and B2 (in series with RBS, schematics only), GLO left
 open, and, on the extraction, a sweep of LGND, an inductor between the macro's VSS and the ports'
-ground. The tables come from one run of `make crossings` in the working tree of commit 9164eb4
-(2026-12-23), the circuits of the run above. Every case feeds VDD through the supply line; the
-LSUP cases change its inductance.
+ground. The schematic table and the ground sweep come from one run of `make crossings` in the
+working tree of commit 9164eb4 (2026-12-23), before the clamp was sized for 2 A and drawn; the
+extraction's table is newer (below). Every case feeds VDD through the supply line; the LSUP cases
+change its inductance.
 
 On the schematics with their wire loads:
 
@@ -288,50 +341,54 @@ On the schematics with their wire loads:
 | fast_bs_offset_5mv |  |  |  |  |  |  |  |  | 12.92 | -8.417 | 18.12 | 0.2536 | 168.4 | 5.91 |
 | fast_glo_open | 19.11 | -14.91 | 1.519 | 0.2547 | 152.3 | 1.538 |  |  |  |  |  |  |  |  |
 
-With lna_core's extraction:
+With both cells' extraction, re-run after the clamp was drawn (`python3 -m hacvar.crossings
+--extracted build/extracted/lna_core_project.spice --clamp-extracted
+build/extracted/esd_clamp_project.spice` in the working tree of commit 37e8b88, 2026-12-23, the
+circuits of the run above; the ground sweep was not re-run):
 
 | case | s21_db | s11_max_db | k_min | b1_min | k_min_sub_ghz | nf_db | vdd_peak | vbe_rev_max | step_db | low_s11_max_db | low_k_min | low_b1_min | low_k_min_sub_ghz | low_nf_db |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_1v43_125c | 16.59 | -18.64 | 1.799 | 0.2536 | 760.5 | 2.851 | 2.064 | 0.8824 |  |  |  |  |  |  |
-| tt_wcs_passives_bcs_hbt | 18.57 | -18.1 | 1.614 | 0.2162 | 627.3 | 2.041 | 2.069 | 0.9783 |  |  |  |  |  |  |
-| tt_bcs_passives_wcs_hbt | 14.88 | -16.45 | 2.047 | 0.2534 | 927.7 | 2.824 | 2.104 | 1.011 |  |  |  |  |  |  |
-| fast_lw_les_x2 | 18.73 | -16.69 | -1.595 | -0.2378 | 503.1 | 1.578 |  |  |  |  |  |  |  |  |
-| slow_lw_les_x2 | 13.78 | -16.23 | -0.4982 | 0.0953 | 1460 | 3.89 |  |  |  |  |  |  |  |  |
-| tt_lsup_0.1n | 16.79 | -18.11 | 1.806 | 0.2378 | 3394 |  |  |  | 12.36 | -10.43 | 13.53 | 0.2378 | 3777 | 7.544 |
-| slow_lsup_0.1n | 13.54 | -14.79 | 2.189 | 0.2166 | 5585 |  |  |  | 10.92 | -12.94 | 23.01 | 0.2165 | 6089 | 9.207 |
-| cold_lsup_0.1n | 16.33 | -15.96 | 1.801 | 0.2221 | 2817 |  |  |  | 12.18 | -11.29 | 12.23 | 0.2219 | 3128 | 7.682 |
-| fast_lsup_0.1n | 19.06 | -17.11 | 1.587 | 0.2552 | 2413 |  |  |  | 13.76 | -8.427 | 12.8 | 0.2561 | 2799 | 6.316 |
-| tt_lsup_0.3n | 16.8 | -18.07 | 1.804 | 0.2331 | 2035 |  |  |  | 12.36 | -10.43 | 13.51 | 0.2322 | 2317 | 7.542 |
-| slow_lsup_0.3n | 13.55 | -14.76 | 2.187 | 0.2126 | 3653 |  |  |  | 10.92 | -12.95 | 22.97 | 0.2125 | 4040 | 9.205 |
-| cold_lsup_0.3n | 16.34 | -15.93 | 1.8 | 0.2169 | 1807 |  |  |  | 12.18 | -11.29 | 12.21 | 0.2165 | 2063 | 7.68 |
-| fast_lsup_0.3n | 19.06 | -17.12 | 1.585 | 0.2524 | 1321 |  |  |  | 13.76 | -8.425 | 12.78 | 0.2507 | 1573 | 6.316 |
-| tt_lsup_3n | 16.8 | -18.05 | 1.803 | 0.2336 | 553.9 |  |  |  | 12.36 | -10.43 | 13.5 | 0.2331 | 598.6 | 7.541 |
-| slow_lsup_3n | 13.55 | -14.75 | 2.186 | 0.2122 | 880.8 |  |  |  | 10.92 | -12.95 | 22.96 | 0.2119 | 849.3 | 9.204 |
-| cold_lsup_3n | 16.34 | -15.91 | 1.799 | 0.2167 | 549.1 |  |  |  | 12.18 | -11.3 | 12.2 | 0.2161 | 572.6 | 7.68 |
-| fast_lsup_3n | 19.07 | -17.12 | 1.585 | 0.2533 | 213.7 |  |  |  | 13.76 | -8.424 | 12.77 | 0.2527 | 277.5 | 6.315 |
-| tt_cfil_return_24p | 16.67 | -17.18 | 1.667 | 0.2343 | 792.2 | 2.384 |  |  | 10.49 | -10.28 | 3.756 | 0.2335 | 855.8 | 6.174 |
-| slow_cfil_return_24p | 13.36 | -14.51 | 2.024 | 0.2124 | 1504 | 3.837 |  |  | 9.049 | -12.67 | 9.021 | 0.2121 | 1564 | 7.709 |
-| cold_cfil_return_24p | 16.19 | -15.46 | 1.674 | 0.2175 | 766 | 2.175 |  |  | 10.34 | -11.04 | 3.123 | 0.2167 | 830.3 | 6.293 |
-| fast_cfil_return_24p | 19.02 | -18.8 | 1.464 | 0.2547 | 502.6 | 1.56 |  |  | 11.91 | -8.401 | 1.695 | 0.2535 | 565.4 | 5.073 |
-| tt_cfil_return_48p | 16.18 | -16.68 | 1.667 | 0.2352 | 826.3 | 2.383 |  |  | 8.779 | -10.39 | 9.128 | 0.2344 | 893.3 | 5.076 |
-| slow_cfil_return_48p | 12.85 | -14.4 | 2.002 | 0.2131 | 1573 | 3.837 |  |  | 7.38 | -12.63 | 12.73 | 0.2128 | 1639 | 6.483 |
-| cold_cfil_return_48p | 15.72 | -15.26 | 1.668 | 0.2183 | 800.8 | 2.175 |  |  | 8.59 | -11.02 | 6.576 | 0.2176 | 869.6 | 5.113 |
-| fast_cfil_return_48p | 18.57 | -17.95 | 1.466 | 0.256 | 523.5 | 1.559 |  |  | 10.17 | -8.669 | 6.543 | 0.2548 | 588.8 | 4.095 |
-| tt_lws_x0.5 | 16.83 | -17.93 | 1.797 | 0.2333 | 759.9 |  |  |  | 12 | -10.61 | 28.48 | 0.2325 | 820.5 | 7.216 |
-| tt_lws_x2 | 16.68 | -18.48 | 1.82 | 0.2333 | 760 |  |  |  | 13.35 | -9.957 | 3.706 | 0.2325 | 820.7 | 8.535 |
-| tt_glo_open | 16.8 | -18.05 | 1.803 | 0.2333 | 760.1 | 2.389 |  |  |  |  |  |  |  |  |
-| slow_lws_x0.5 | 13.6 | -14.61 | 2.176 | 0.2118 | 1439 |  |  |  | 10.59 | -13.24 | 28.97 | 0.2115 | 1494 | 8.861 |
-| slow_lws_x2 | 13.36 | -15.23 | 2.212 | 0.2118 | 1439 |  |  |  | 11.82 | -12.2 | 6.063 | 0.2115 | 1495 | 10.26 |
-| slow_glo_open | 13.55 | -14.75 | 2.186 | 0.2118 | 1439 | 3.842 |  |  |  |  |  |  |  |  |
-| cold_lws_x0.5 | 16.39 | -15.77 | 1.792 | 0.2166 | 733.3 |  |  |  | 11.8 | -11.52 | 28.27 | 0.2158 | 793.5 | 7.305 |
-| cold_lws_x2 | 16.18 | -16.45 | 1.764 | 0.2166 | 733.3 |  |  |  | 13.24 | -10.71 | 3.682 | 0.2158 | 793.8 | 8.826 |
-| cold_glo_open | 16.34 | -15.92 | 1.799 | 0.2166 | 733.4 | 2.178 |  |  |  |  |  |  |  |  |
-| fast_lws_x0.5 | 19.09 | -16.99 | 1.281 | 0.2534 | 482.7 |  |  |  | 13.41 | -8.544 | 28.81 | 0.2522 | 543.2 | 6.03 |
-| fast_lws_x2 | 19 | -17.47 | 1.595 | 0.2534 | 482.7 |  |  |  | 14.73 | -8.122 | 2.701 | 0.2522 | 543.4 | 7.169 |
-| fast_glo_open | 19.07 | -17.12 | 1.585 | 0.2534 | 482.7 | 1.563 |  |  |  |  |  |  |  |  |
+| ff_1v43_125c | 16.61 | -18.91 | 1.786 | 0.2547 | 649.2 | 2.841 | 1.744 | 0.8679 |  |  |  |  |  |  |
+| tt_wcs_passives_bcs_hbt | 18.59 | -18.32 | 1.603 | 0.2172 | 536.3 | 2.035 | 1.807 | 0.9535 |  |  |  |  |  |  |
+| tt_bcs_passives_wcs_hbt | 14.9 | -16.3 | 2.031 | 0.2549 | 777.6 | 2.816 | 1.853 | 0.9763 |  |  |  |  |  |  |
+| fast_lw_les_x2 | 18.75 | -16.86 | -1.58 | -0.2374 | 487.4 | 1.571 |  |  |  |  |  |  |  |  |
+| slow_lw_les_x2 | 13.79 | -16.06 | -0.5063 | 0.09553 | 1121 | 3.882 |  |  |  |  |  |  |  |  |
+| tt_lsup_0.1n | 16.81 | -17.9 | 1.791 | 0.235 | 3361 |  |  |  | 12.37 | -10.41 | 13.4 | 0.2341 | 3740 | 7.538 |
+| slow_lsup_0.1n | 13.56 | -14.66 | 2.173 | 0.2141 | 5538 |  |  |  | 10.92 | -12.97 | 22.81 | 0.2141 | 6037 | 9.195 |
+| cold_lsup_0.1n | 16.35 | -15.84 | 1.789 | 0.2188 | 2793 |  |  |  | 12.19 | -11.28 | 12.12 | 0.2186 | 3102 | 7.676 |
+| fast_lsup_0.1n | 19.09 | -17.32 | 1.573 | 0.255 | 2388 |  |  |  | 13.78 | -8.396 | 12.62 | 0.2532 | 2769 | 6.318 |
+| tt_lsup_0.3n | 16.81 | -17.9 | 1.791 | 0.2346 | 1920 |  |  |  | 12.37 | -10.41 | 13.4 | 0.2337 | 2178 | 7.538 |
+| slow_lsup_0.3n | 13.56 | -14.66 | 2.173 | 0.2126 | 3460 |  |  |  | 10.92 | -12.97 | 22.8 | 0.2123 | 3811 | 9.195 |
+| cold_lsup_0.3n | 16.35 | -15.84 | 1.788 | 0.2178 | 1714 |  |  |  | 12.19 | -11.28 | 12.12 | 0.2169 | 1950 | 7.676 |
+| fast_lsup_0.3n | 19.09 | -17.32 | 1.573 | 0.2554 | 1243 |  |  |  | 13.78 | -8.396 | 12.62 | 0.2539 | 1474 | 6.318 |
+| tt_lsup_3n | 16.81 | -17.9 | 1.791 | 0.2365 | 568.4 |  |  |  | 12.37 | -10.41 | 13.39 | 0.2359 | 628.6 | 7.538 |
+| slow_lsup_3n | 13.56 | -14.65 | 2.173 | 0.2143 | 959.4 |  |  |  | 10.92 | -12.97 | 22.8 | 0.2139 | 990.7 | 9.195 |
+| cold_lsup_3n | 16.35 | -15.84 | 1.788 | 0.2195 | 594.7 |  |  |  | 12.19 | -11.28 | 12.11 | 0.2188 | 647 | 7.676 |
+| fast_lsup_3n | 19.09 | -17.32 | 1.573 | 0.2575 | 162 |  |  |  | 13.78 | -8.396 | 12.62 | 0.2567 | 222.1 | 6.318 |
+| tt_cfil_return_24p | 16.56 | -17.93 | 1.713 | 0.2349 | 672.8 | 2.38 |  |  | 10.38 | -10.36 | 4.521 | 0.2343 | 704.9 | 6.153 |
+| slow_cfil_return_24p | 13.29 | -14.83 | 2.063 | 0.2128 | 1157 | 3.833 |  |  | 8.998 | -12.85 | 10.33 | 0.2126 | 1166 | 7.703 |
+| cold_cfil_return_24p | 16.1 | -16.02 | 1.713 | 0.218 | 645.8 | 2.172 |  |  | 10.26 | -11.15 | 3.741 | 0.2173 | 677.6 | 6.273 |
+| fast_cfil_return_24p | 18.86 | -19.82 | 1.517 | 0.2557 | 489.1 | 1.555 |  |  | 11.74 | -8.404 | 2.281 | 0.2549 | 531 | 5.04 |
+| tt_cfil_return_48p | 15.96 | -18.37 | 1.759 | 0.2353 | 701.7 | 2.383 |  |  | 8.648 | -10.48 | 10.52 | 0.2347 | 735.5 | 5.089 |
+| slow_cfil_return_48p | 12.73 | -15.14 | 2.081 | 0.2131 | 1212 | 3.838 |  |  | 7.356 | -12.89 | 14.58 | 0.2128 | 1223 | 6.522 |
+| cold_cfil_return_48p | 15.54 | -16.46 | 1.743 | 0.2183 | 675 | 2.174 |  |  | 8.494 | -11.18 | 7.757 | 0.2177 | 709.3 | 5.123 |
+| fast_cfil_return_48p | 18.24 | -20.59 | 1.583 | 0.2562 | 507.2 | 1.557 |  |  | 9.915 | -8.582 | 7.436 | 0.2554 | 551.8 | 4.088 |
+| tt_lws_x0.5 | 16.85 | -17.78 | 1.785 | 0.2346 | 645.5 |  |  |  | 12.01 | -10.6 | 28.06 | 0.234 | 676 | 7.212 |
+| tt_lws_x2 | 16.7 | -18.31 | 1.807 | 0.2346 | 645.5 |  |  |  | 13.36 | -9.939 | 3.628 | 0.234 | 676.1 | 8.533 |
+| tt_glo_open | 16.81 | -17.9 | 1.791 | 0.2346 | 645.6 | 2.381 |  |  |  |  |  |  |  |  |
+| slow_lws_x0.5 | 13.61 | -14.52 | 2.162 | 0.2126 | 1105 |  |  |  | 10.59 | -13.25 | 28.62 | 0.2123 | 1113 | 8.852 |
+| slow_lws_x2 | 13.37 | -15.13 | 2.198 | 0.2126 | 1105 |  |  |  | 11.82 | -12.21 | 5.946 | 0.2123 | 1113 | 10.25 |
+| slow_glo_open | 13.56 | -14.65 | 2.173 | 0.2126 | 1106 | 3.834 |  |  |  |  |  |  |  |  |
+| cold_lws_x0.5 | 16.4 | -15.69 | 1.781 | 0.2177 | 618.4 |  |  |  | 11.81 | -11.51 | 27.93 | 0.217 | 647.9 | 7.301 |
+| cold_lws_x2 | 16.2 | -16.35 | 1.735 | 0.2177 | 618.4 |  |  |  | 13.24 | -10.7 | 3.616 | 0.217 | 648 | 8.823 |
+| cold_glo_open | 16.35 | -15.84 | 1.788 | 0.2177 | 618.5 | 2.173 |  |  |  |  |  |  |  |  |
+| fast_lws_x0.5 | 19.11 | -17.19 | 1.242 | 0.2552 | 471.5 |  |  |  | 13.42 | -8.516 | 28.33 | 0.2544 | 511.3 | 6.032 |
+| fast_lws_x2 | 19.02 | -17.67 | 1.583 | 0.2552 | 471.5 |  |  |  | 14.75 | -8.094 | 2.64 | 0.2544 | 511.4 | 7.173 |
+| fast_glo_open | 19.09 | -17.32 | 1.573 | 0.2552 | 471.5 | 1.556 |  |  |  |  |  |  |  |  |
 
 In the high gain every case holds every row but LW and LES doubled. With both doubled (100 pH and
-20 pH) K falls under 1 at fast and at slow, on the schematic and on the extraction. The drawn
+20 pH) K falls under 1 at fast and at slow, on the schematic and on the extraction (-1.58 and
+-0.51 with both cells extracted). The drawn
 straps are estimated at 6.1 pH and 2.2 pH, far under the floors, so the floors hold every corner,
 but the ground beyond the B2R pin belongs to the level above, and users must keep CB2's return
 under 100 pH. The case stays on the pending list. GLO left open reads the high gain's figures, and
@@ -342,7 +399,10 @@ list. CFIL's return carries QS's share of the signal current in the low gain, so
 there puts that current back on VDDL and through LD to the output: with 24 pH the step falls to
 9.0 dB at slow (48 pH: 7.4 dB), under the row's 10 dB, while the high gain holds. The drawing's
 14 pH has no inductor of its own in the benches. With LWS doubled the step at fast reads 14.5 to
-14.7 dB, over 14 dB, and the low gain's NF at slow 10.2 to 10.3 dB, over 10 dB.
+14.8 dB, over 14 dB, and the low gain's NF at slow 10.2 to 10.3 dB, over 10 dB.
+
+On the drawn clamp the process crossings' positive pulse peaks at 1.74 to 1.85 V (2.06 to 2.10 V
+on the old clamp's schematic), and Q1's reverse VBE stays under 1.0 V.
 
 The ground sweep, on the extraction (K from 1 to 60 GHz, S11 worst of 23 to 25 GHz):
 
@@ -455,7 +515,7 @@ and runs the row the fault must fail.
 | fault | configuration | what the patch does | must fail |
 |---|---|---|---|
 | remove_jvgs | hacvar | removes JVGS from the schematic and the layout script | esd_ns_vbe |
-| cut_clamp_trigger | hacvar | takes CT, the trigger's timing capacitor, out of esd_clamp | esd_ps_vdd |
+| cut_clamp_trigger | hacvar | takes CT, the trigger's timing capacitor, out of esd_clamp's schematic and drawing | esd_ps_vdd |
 | long_b2_return | hacvar | raises LW, CB2's return, from 50 pH to 1 nH | ring_decay |
 | ld_on_vdd | hacvar | wires LD from C2 to VDD instead of to VDDL | k_min |
 | one_qref | hacvar | builds the mirror's reference of one QREF instead of two | power_mismatch |
@@ -482,7 +542,7 @@ some 0.3 to 0.4 dB, where with an ideal supply it moved 1.35 dB.
 With `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`:
 
     make          # netlists, make size, the drawn core's extraction, every bench at tt, then the table
-    make test     # make size, the drawn core and its extraction, the model, the tests, then signoff
+    make test     # make size, the drawn cells, their extractions and LEF, the model, the tests, then signoff
                   # run of signoff/lna_core.toml, signoff/esd_clamp.toml and signoff/hacvar.toml
 
 One bench at one corner while designing: `make sparams CORNER=slow` (also `noise`, `power`,
@@ -495,6 +555,8 @@ linearity` (some 5 minutes on 3 cores) writes the model's IIP3 and P1dB across t
 transistors beside it at 20, 24 and 28 GHz, `make model-wideband` compares the model fitted at tt
 with the transistors from 1 to 60 GHz (doc/model_wideband.md), and `make plots` redraws the
 datasheet's plots.
+`make lef` writes a LEF abstract of each drawn cell (Magic, `layout/lef.tcl`, under `build/lef/`),
+which the cells' configurations check. `make esd-margin` (outside CI) sweeps the pulses' current.
 `.ci/run` installs what the project uses and runs `make test` from a clean clone.
 
 The benches and their post steps (`python3 -m hacvar.post BENCH`) share these files in the
@@ -514,12 +576,12 @@ as well as stdout. Any breach prints one message on stderr, no figure, and exits
 ## Tools it needs
 
 - the IHP SG13G2 kit (`ihp-sg13g2` under `$PDK_ROOT`), with its xschem and Magic setup;
-- xschem (netlists the leaf cells), ngspice (every bench), Magic (draws and extracts the core),
+- xschem (netlists the leaf cells), ngspice (every bench), Magic (draws and extracts the core and the clamp, writes their LEF),
   KLayout's Python module (the npn13G2 PCells, the GDS steps and the plot) and OpenVAF (compiles
   the Verilog-A model for ngspice);
 - `signoff`, the project's sign-off command: `signoff run signoff/lna_core.toml` judges the drawn
-  core (DRC, LVS, extraction and its S21 at every corner), `signoff run signoff/esd_clamp.toml`
-  judges the clamp alone under its own locked row (open until the clamp is drawn), and `signoff
+  core (DRC, LVS, LEF, extraction and its S21 at every corner), `signoff run signoff/esd_clamp.toml`
+  judges the drawn clamp alone (DRC, LVS, LEF, extraction and its own locked row), and `signoff
   run signoff/hacvar.toml` judges every row of the specification and the project's own rows at
   every corner, and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is
   signed off;
@@ -530,9 +592,9 @@ as well as stdout. Any breach prints one message on stderr, no figure, and exits
 | folder | holds |
 |---|---|
 | `cells/` | leaf cells as xschem schematics and symbols, a reason beside every size |
-| `layout/` | the Magic script that draws lna_core, its PCell, GDS, extraction and plot steps |
+| `layout/` | the Magic scripts that draw lna_core and esd_clamp, their PCell, GDS, extraction, LEF and plot steps |
 | `spice/` | the levels above (lna, the macro, the Q = 15 inductor), the level above's supply line, nodesets, the operating-point block |
-| `benches/` | ngspice decks: sparams, core, noise, power, gainstep, gainstep_ac, esd_ns, esd_ps, ring |
+| `benches/` | ngspice decks: sparams, core, noise, power, gainstep, gainstep_ac, esd_ns, esd_ps, ring, clamp |
 | `model/` | the Verilog-A model |
 | `hacvar/` | Python: sizing (`make size`), S-parameter and NF extraction, the benches' post steps, the penalty and model benches, the two-tone measurement and the vector fit, crossings, linearity, plots |
 | `signoff/` | the sign-off configurations (hacvar, lna_core, esd_clamp), the equal copies of the locked limits, the pending list |
@@ -550,7 +612,7 @@ and the gain step) S1 to S6. Each changed the plan.
 | R1 ESD rows unjudgeable in unpowered decks | esd_ns and esd_ps run unpowered at all four corners under `signoff run` | done: judged at every corner in the run above |
 | R2 stale or mismatched ESD-free reference | the esd_penalty command bench re-sizes the reference inside each run | done, on the schematics (D3) |
 | R3 power sign, IREF counted twice, ramped start | power bench; pytest on resistor loads checks sign and value | done |
-| R4 rail rises before the clamp wakes | CDD in esd_clamp; esd_ps prints the clamp gate at the rail peak; fault cut_clamp_trigger fails esd_ps_vdd | done |
+| R4 rail rises before the clamp wakes | CDD in esd_clamp; esd_ps prints the clamp gate at the rail peak; the rail held at 2 A (project row esd_ps_vdd_2a) on the drawn clamp; fault cut_clamp_trigger, in the schematic and the drawing, fails esd_ps_vdd | done |
 | R5 JVGS's reverse stress at the PS pulse's fall | project row esd_ps_vbe at every corner; fault remove_jvgs fails esd_ns_vbe | done |
 | R6 JVGS sized for matching only | `make size` takes the least JVGS from a reduced NS pulse at cold, against CIN's upper bound | done |
 | R7 JVT and JVB loading the match | `make size` holds them as a fixed shunt at RFIN before the match | done |
@@ -580,10 +642,10 @@ The cases of the second review as the project ran them, and the third round's ta
 
 `signoff/pending` lists what is not met or not built yet, each with its best figure and reason,
 and CI prints it. Of the specification's rows only the gain controller's nine are on it, until the
-controller is built. The clamp's own locked row waits for its drawing, and so does its
-configuration's layout. The LW and LES doubled crossing misses K, and two crossings of the low
-gain miss its step or NF (CFIL's return at 24 pH, LWS doubled). One test case is a listed miss:
-the clamp's power-up gate margin (`tests/test_esd_clamp.py`). The case that one_qref moves the
-model's intercept by more than 0.5 dB, listed as a miss before the gain step, now passes. The
+controller is built. The LW and LES doubled crossing misses K, and two crossings of the low
+gain miss its step or NF (CFIL's return at 24 pH, LWS doubled). The clamp's power-up gate margin,
+a listed miss before, holds on the resized clamp's schematic and on its extraction. The case that
+one_qref moves the model's intercept by more than 0.5 dB, listed as a miss before the gain step,
+now passes. The
 penalty bench's reference search is local. The model's IIP3 away from 24 GHz and its P1dB carry the
 errors given in The model, from records made before the gain step.

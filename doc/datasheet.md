@@ -14,7 +14,9 @@ supply, while Q1's bias and the supply current stay as they are.
 The drawn core (lna_core, 448 x 67 um) holds every transistor, resistor and capacitor of the RF
 path and the bias, and the macro's own supply decoupling: LD's supply end VDDL is fed from VDD
 through RFIL and decoupled by CFIL (about 22 pF). The inductors are lumped models with a Q of 15
-and sit outside it, at the level above. The macro needs no decoupling outside it (Integration).
+and sit outside it, at the level above. The supply clamp (esd_clamp, 178 x 146 um) is drawn as a
+cell of its own and holds the positive pulse's rail under 3 V up to 3 A (ESD network). The macro
+needs no decoupling outside it (Integration).
 
 ## Pins
 
@@ -85,34 +87,36 @@ What the level above must provide:
 | LWS, CBS's return from BSR to VSS | 25 to 50 pH | the high gain holds from 25 to 100 pH; at 100 pH the low gain's step at fast (14.7 dB) and its NF at slow (10.3 dB) exceed their rows' limits |
 | LGND, the macro's VSS to the ports' ground | at most 12 pH | the ground sweep below; LGND adds to LE |
 | GLO | driven to 0 V or to at least vddd - 0.1 V, through 1 kohm or less | every bench drives it so; left open it selects the high gain |
+| esd_clamp's rails | VDD (top edge) and VSS (bottom edge) joined along their whole 178 um | end to end the rails read 0.25 and 0.49 ohm; the macro was judged with 0.1 ohm (RCL) for the bars inside the clamp |
 
-The supply line's crossings, run on the extraction with the clamp's schematic (`make crossings` in
-the working tree of commit 9164eb4, 2026-12-23; at 1 nH the electrical characteristics below hold):
+The supply line's crossings, run on both cells' extractions (`python3 -m hacvar.crossings` with
+both extracted netlists, in the working tree of commit 37e8b88, 2026-12-23; at 1 nH the electrical
+characteristics below hold):
 
 | LSUP | corner | K, least of 1 to 60 GHz | K, least of 0.1 to 1 GHz | S21 (dB) | S11 worst in band (dB) |
 |---|---|---|---|---|---|
-| 0.1 nH | tt | 1.81 | 3394 | 16.79 | -18.11 |
-| 0.1 nH | slow | 2.19 | 5585 | 13.54 | -14.79 |
-| 0.1 nH | cold | 1.80 | 2817 | 16.33 | -15.96 |
-| 0.1 nH | fast | 1.59 | 2413 | 19.06 | -17.11 |
-| 0.3 nH | tt | 1.80 | 2035 | 16.80 | -18.07 |
-| 0.3 nH | slow | 2.19 | 3653 | 13.55 | -14.76 |
-| 0.3 nH | cold | 1.80 | 1807 | 16.34 | -15.93 |
-| 0.3 nH | fast | 1.58 | 1321 | 19.06 | -17.12 |
-| 3 nH | tt | 1.80 | 554 | 16.80 | -18.05 |
-| 3 nH | slow | 2.19 | 881 | 13.55 | -14.75 |
-| 3 nH | cold | 1.80 | 549 | 16.34 | -15.91 |
-| 3 nH | fast | 1.58 | 214 | 19.07 | -17.12 |
+| 0.1 nH | tt | 1.79 | 3361 | 16.81 | -17.90 |
+| 0.1 nH | slow | 2.17 | 5538 | 13.56 | -14.66 |
+| 0.1 nH | cold | 1.79 | 2793 | 16.35 | -15.84 |
+| 0.1 nH | fast | 1.57 | 2388 | 19.09 | -17.32 |
+| 0.3 nH | tt | 1.79 | 1920 | 16.81 | -17.90 |
+| 0.3 nH | slow | 2.17 | 3460 | 13.56 | -14.66 |
+| 0.3 nH | cold | 1.79 | 1714 | 16.35 | -15.84 |
+| 0.3 nH | fast | 1.57 | 1243 | 19.09 | -17.32 |
+| 3 nH | tt | 1.79 | 568 | 16.81 | -17.90 |
+| 3 nH | slow | 2.17 | 959 | 13.56 | -14.65 |
+| 3 nH | cold | 1.79 | 595 | 16.35 | -15.84 |
+| 3 nH | fast | 1.57 | 162 | 19.09 | -17.32 |
 
 The drawn VDDL strap and CFIL's return to VSS beside the E1 strap come to about 14 pH in series
 with CFIL, which the capacitance-only extraction does not see. With 24 pH and with 48 pH there
 (the same run) every row of the high gain still held at every corner, the lowest figures being S21
-at slow of 13.36 and 12.85 dB and K at fast of 1.46 and 1.47. The low gain's step does not hold:
+at slow of 13.29 and 12.73 dB and K at fast of 1.52 and 1.58. The low gain's step does not hold:
 QS's share of the signal current returns through CFIL, and with 24 pH the step at slow falls to
 9.0 dB (48 pH: 7.4 dB), under its 10 dB row. This is open (the README's Crossings).
 
 The ground sweep holds K above 1 and S11 under -8 dB at every corner up to 12 pH of LGND, and at
-13 pH K at fast falls to 0.99 (same run).
+13 pH K at fast falls to 0.99 (`make crossings` on commit 9164eb4, before the clamp was drawn).
 
 ## Block diagram
 
@@ -145,40 +149,45 @@ The ground sweep holds K above 1 and S11 under -8 dB at every corner up to 12 pH
 | bias | QREF (two npn13G2 of Nx = 1) with RREF and RBAL (rppd) |
 | output | LD with RSH across it, COUT, ROUT to VSS |
 | supply filter | RFIL (rppd, 36 x 2.5 um, 20 ohm) from VDD to VDDL, CFIL (16 cap_cmim of 30 x 30 um, about 22 pF) from VDDL to VSS |
-| esd_clamp | CDD 1.0 pF, RT 2.1 kohm with CT 12 pF, inverter MP/MN, clamp MCL 2200 um, all sg13_hv |
+| esd_clamp | CDD 1.0 pF, RT 1.05 kohm with CT 24 pF, inverter MP 9600 um and MN 80 um, clamp MCL 8800 um, all sg13_hv; drawn, 177.7 x 145.5 um |
 
 ## Electrical characteristics
 
 The figures below come from one run: `signoff run signoff/hacvar.toml` in the working tree of
-commit 9164eb4 on 2026-12-23, which took 9.8 minutes on 8 cores and ended SIGNOFF OPEN with only
+commit 37e8b88 on 2026-12-23, which took 12.5 minutes on 8 cores and ended SIGNOFF OPEN with only
 the gain controller's rows open (not built yet). Every powered bench fed VDD through the 1 nH,
-0.2 ohm supply line (Integration). It simulated lna_core from its extraction (capacitance only,
-the project's Magic script) and esd_clamp from its schematic with its wire loads, with the lumped
-inductors at the level above. The level column says what each figure was simulated on:
-"extracted" is that netlist, "schematic" both cells' schematics with their wire loads, and "model"
-the compiled Verilog-A model fitted in the same run. GLO is low (high gain) unless the row says
-otherwise.
+0.2 ohm supply line (Integration). It simulated lna_core and esd_clamp from their extractions
+(capacitance only, each drawn by the project's Magic script), with the lumped inductors and RCL at
+the level above. The level column says what each figure was simulated on: "extracted" is those
+netlists, "schematic" both cells' schematics with their wire loads, and "model" the compiled
+Verilog-A model fitted in the same run. GLO is low (high gain) unless the row says otherwise. The
+rows at 2 A are the project's margin rows, the specification's pulse limits at four times its
+current.
 
 | parameter | level | limit | tt | slow | cold | fast | unit |
 |---|---|---|---|---|---|---|---|
-| S21 at 24 GHz | extracted | at least 12 | 16.80 | 13.55 | 16.34 | 19.07 | dB |
-| NF at 24 GHz, source at 290 K | extracted | at most 4.5 | 2.39 | 3.84 | 2.18 | 1.56 | dB |
-| S11, worst of 23 to 25 GHz | extracted | at most -8 | -18.05 | -14.75 | -15.92 | -17.12 | dB |
-| S22 at 24 GHz | extracted | | -10.29 | -9.13 | -9.35 | -12.53 | dB |
-| S12 at 24 GHz | extracted | | -29.1 | -28.7 | -29.0 | -29.2 | dB |
-| Rollett K, least of 1 to 60 GHz | extracted | above 1 | 1.80 | 2.19 | 1.80 | 1.58 |  |
-| B1, least of 1 to 60 GHz | extracted | above 0 | 0.233 | 0.212 | 0.217 | 0.253 |  |
-| Rollett K, least of 0.1 to 1 GHz | extracted | above 1 | 760 | 1439 | 733 | 483 |  |
+| S21 at 24 GHz | extracted | at least 12 | 16.81 | 13.56 | 16.35 | 19.09 | dB |
+| NF at 24 GHz, source at 290 K | extracted | at most 4.5 | 2.38 | 3.83 | 2.17 | 1.56 | dB |
+| S11, worst of 23 to 25 GHz | extracted | at most -8 | -17.90 | -14.65 | -15.84 | -17.32 | dB |
+| S22 at 24 GHz | extracted | | -10.14 | -9.00 | -9.22 | -12.31 | dB |
+| S12 at 24 GHz | extracted | | -29.0 | -28.7 | -28.9 | -29.1 | dB |
+| Rollett K, least of 1 to 60 GHz | extracted | above 1 | 1.79 | 2.17 | 1.79 | 1.57 |  |
+| B1, least of 1 to 60 GHz | extracted | above 0 | 0.235 | 0.213 | 0.218 | 0.255 |  |
+| Rollett K, least of 0.1 to 1 GHz | extracted | above 1 | 645 | 1105 | 618 | 472 |  |
 | supply power | extracted | at most 19 (tt) | 15.67 |  |  |  | mW |
-| IIP3 at 24 GHz (two tones, worst side) | model | at least -12 (stretch) | -1.74 | -4.78 | 0.59 | -1.19 | dBm |
-| IIP3 at 24 GHz, the transistors the model was fitted to | extracted |  | 1.73 | 4.78 | 0.59 | 1.17 | dBm |
+| IIP3 at 24 GHz (two tones, worst side) | model | at least -12 (stretch) | -1.77 | -4.79 | 0.57 | -1.22 | dBm |
+| IIP3 at 24 GHz, the transistors the model was fitted to | extracted |  | -1.76 | -4.79 | 0.57 | -1.19 | dBm |
 | model minus transistors, S21 at 24 GHz | model | within 1 | 0.0000 | 0.0001 | 0.0000 | -0.0001 | dB |
 | NS pulse: Q1 base-emitter reverse voltage | extracted, unpowered | below 1.5 | 0.99 | 0.93 | 1.08 | 1.01 | V |
-| PS pulse: VDD rail peak | extracted, unpowered | below 3.0 | 2.08 | 2.30 | 2.15 | 1.94 | V |
-| PS pulse: Q1 base-emitter reverse voltage | extracted, unpowered | below 1.5 | 1.00 | 0.97 | 1.08 | 0.96 | V |
-| NF penalty of the ESD network | schematic | at most 1.0 (tt) | 0.03 |  |  |  | dB |
+| PS pulse: VDD rail peak | extracted, unpowered | below 3.0 | 1.83 | 1.95 | 1.92 | 1.73 | V |
+| PS pulse: Q1 base-emitter reverse voltage | extracted, unpowered | below 1.5 | 0.97 | 0.94 | 1.03 | 0.96 | V |
+| NS pulse at 2 A: Q1 base-emitter reverse voltage | extracted, unpowered | below 1.5 | 1.09 | 1.06 | 1.20 | 1.09 | V |
+| PS pulse at 2 A: VDD rail peak | extracted, unpowered | below 3.0 | 2.42 | 2.68 | 2.47 | 2.24 | V |
+| PS pulse at 2 A: Q1 base-emitter reverse voltage | extracted, unpowered | below 1.5 | 1.22 | 1.26 | 1.40 | 1.16 | V |
+| clamp alone: VDD peak, 0.5 A into VDD (`signoff run signoff/esd_clamp.toml`, same tree) | extracted, unpowered | below 3.0 | 1.87 | 2.00 | 1.95 | 1.76 | V |
+| NF penalty of the ESD network | schematic | at most 1.0 (tt) | 0.02 |  |  |  | dB |
 
-At tt, 30 seeded mismatch samples gave S21 of 16.18 to 17.40 dB, NF of 2.34 to 2.48 dB and a
+At tt, 30 seeded mismatch samples gave S21 of 16.20 to 17.42 dB, NF of 2.34 to 2.47 dB and a
 supply power of 13.78 to 17.09 mW (the specification's limit on each sample: 12 dB, 4.5 dB and
 19 mW).
 
@@ -188,12 +197,12 @@ GLO high selects the low gain. The rows of the low gain are the project's own; t
 
 | parameter | level | limit | tt | slow | cold | fast | unit |
 |---|---|---|---|---|---|---|---|
-| step, S21 high less S21 low, 24 GHz | extracted | 10 to 14 | 12.36 | 10.92 | 12.18 | 13.76 | dB |
-| low gain: S21 at 24 GHz | extracted |  | 4.44 | 2.63 | 4.16 | 5.31 | dB |
-| low gain: S11, worst of 23 to 25 GHz | extracted | at most -8 | -10.43 | -12.95 | -11.30 | -8.42 | dB |
-| low gain: Rollett K, least of 1 to 60 GHz | extracted | above 1 | 13.5 | 23.0 | 12.2 | 12.8 |  |
-| low gain: B1, least of 1 to 60 GHz | extracted | above 0 | 0.233 | 0.212 | 0.216 | 0.252 |  |
-| low gain: Rollett K, least of 0.1 to 1 GHz | extracted | above 1 | 821 | 1494 | 794 | 543 |  |
+| step, S21 high less S21 low, 24 GHz | extracted | 10 to 14 | 12.37 | 10.92 | 12.19 | 13.78 | dB |
+| low gain: S21 at 24 GHz | extracted |  | 4.45 | 2.64 | 4.17 | 5.31 | dB |
+| low gain: S11, worst of 23 to 25 GHz | extracted | at most -8 | -10.41 | -12.97 | -11.28 | -8.40 | dB |
+| low gain: Rollett K, least of 1 to 60 GHz | extracted | above 1 | 13.4 | 22.8 | 12.1 | 12.6 |  |
+| low gain: B1, least of 1 to 60 GHz | extracted | above 0 | 0.234 | 0.212 | 0.217 | 0.254 |  |
+| low gain: Rollett K, least of 0.1 to 1 GHz | extracted | above 1 | 676 | 1113 | 648 | 511 |  |
 | low gain: NF at 24 GHz | extracted | at most 10 | 7.54 | 9.20 | 7.68 | 6.32 | dB |
 | settling after GLO moves, worst edge | extracted | at most 20 | 6.4 | 9.9 | 7.7 | 4.5 | ns |
 | settling, GLO rising / falling | extracted |  | 5.3 / 6.4 | 6.5 / 9.9 | 6.4 / 7.7 | 4.5 / 4.0 | ns |
@@ -213,7 +222,7 @@ IIP3 and the 1 dB compression point across the band come from the model, and at 
 ## Curves
 
 The plots below were drawn by `make plots` (hacvar.plots) on 2026-12-23 in the working tree of
-commit 9164eb4, on lna_core's extraction with the clamp's schematic, VDD through the supply line. First
+commit 37e8b88, on both cells' extractions, VDD through the supply line. First
 the S-parameters from 1 to 60 GHz, and Rollett K and B1 from 0.1 to 60 GHz, at the four corners:
 
 ![S-parameters and stability](sparams.png)
@@ -261,13 +270,38 @@ JVGS's forward drop in reverse (0.99 V at tt) instead of its own breakdown. A po
 reaches VDD through JVT and the clamp, whose rail capacitor CDD holds the unpowered rail under
 3 V until the clamp's gate is up.
 
+The network was sized for 2 A, four times the specification's pulse, and holds its limits there at
+every corner (Electrical characteristics). The highest current at which each limit still holds at
+every lower step, from `make esd-margin` (esd_ns and esd_ps from 0.5 to 4 A in steps of 0.25 A,
+both cells extracted, the working tree of commit 37e8b88, 2026-12-23):
+
+| corner | ns_vbe highest (A) | ps_vbe highest (A) | ps_vdd highest (A) |
+|---|---|---|---|
+| tt | 4 or more | 3.25 | 4 or more |
+| slow | 4 or more | 3 | 3 |
+| cold | 4 or more | 2.25 | 4 or more |
+| fast | 4 or more | 3.75 | 4 or more |
+
+The positive pulse's reverse VBE at cold sets the margin, 2.25 A (1.49 V, and 1.54 V at 2.5 A):
+CIN, charged to RFIN's level during the pulse, pulls B1 down as RFIN falls. The published 90 nm
+design was measured to 2.7 A in a TLP test.
+
+The drawn cells, as `make lef` abstracts them for the level above:
+
+| cell | size | pins (LEF) |
+|---|---|---|
+| lna_core | 448.02 x 66.90 um | RFIN, G, E1, C2, RFOUT, IREF, B2R, VDDL, BSR, GLO, VDD (power), VSS (ground) |
+| esd_clamp | 177.67 x 145.50 um | VDD (power, top edge), VSS (ground, bottom edge) |
+
+![esd_clamp as drawn](esd_clamp_layout.png)
+
 The diodes' capacitance and JVGS are part of the input match, so the network's noise cost is
 measured against the same LNA re-sized without it. The esd_penalty bench re-sizes that reference
 (the product's schematic less JVT, JVB and JVGS, with a cap_cmim in JVGS's place where the search
 wants one) for the least NF, with S21 and S11 held 0.5 dB inside the specification's limits,
-inside every sign-off run. In the run above the product gave NF 2.16 dB on its schematic and the
-re-sized reference 1.97 dB, a penalty of 0.19 dB. The reference's own S21 was 12.5 dB and its
-S11 -11.5 dB, after 1317 evaluations of its search.
+inside every sign-off run. In the run above the product gave NF 2.40 dB on its schematic and the
+re-sized reference 2.38 dB, a penalty of 0.02 dB. The reference's own S21 was 13.6 dB and its
+S11 -8.8 dB, after 1140 evaluations of its search.
 
 ## Behavioural model
 
@@ -322,11 +356,11 @@ from VSS to RFIN. Its section III (Measured Results and Discussion) reports 15.2
 | MOS cascode with source degeneration | npn13G2 cascode with emitter degeneration | at 24 GHz the kit's HBTs are far faster than its MOS devices, so they give the gain and the low noise |
 | gate-source junction varactor JVGS | base-emitter junction of a diode-connected npn13G2, cathode on B1, anode on E1 | the kit's HBT junction is the one that is reverse-biased in operation across Q1 and conducts when the base is pulled below the emitter |
 | a MOS gate, which draws no DC current | AC-coupled input (CIN), with Q1's base fed from the mirror through RBAL | an HBT's base draws current and its collector current is exponential in VBE, so Q1's bias comes from a mirror that tracks it, and CIN keeps that bias off RFIN and its diodes |
-| RC-inverter-triggered NMOS clamp | the same clamp in sg13_hv MOS, with a 1 pF rail capacitor | 1.5 V exceeds the low-voltage oxide; the capacitor keeps the unpowered rail under 3 V while the clamp's gate rises |
+| RC-inverter-triggered NMOS clamp | the same clamp in sg13_hv MOS, with a 1 pF rail capacitor, sized for 2 A | 1.5 V exceeds the low-voltage oxide; the capacitor keeps the unpowered rail under 3 V while the clamp's gate rises |
 | one gain | a low gain selected by GLO: QS beside Q2 steers five sevenths of Q1's signal current to VDDL | close targets need less gain ahead of the mixer; Q1's bias does not move, so the input match and the supply current hold in both gains |
 | cascode gate at AC ground | cascode base decoupled by CB2 with RDMP, through its own return LW | with an inductive base return the common-base stage shows a negative real part at X, and K fell to -3.6 on a lossless return; a small CB2 moves the return's resonance above 40 GHz, RDMP damps it, and LW is brought out so that the level above models it |
 
-At tt hacvar reaches 16.80 dB and NF 2.39 dB at 15.67 mW, against the letter's 15.2 dB and 2.9 dB
+At tt hacvar reaches 16.81 dB and NF 2.38 dB at 15.67 mW, against the letter's 15.2 dB and 2.9 dB
 at 9.1 mW. That compares our simulation with their on-wafer measurement, which includes the pads.
 
 ## What was not simulated
@@ -336,7 +370,8 @@ at 9.1 mW. That compares our simulation with their on-wafer measurement, which i
 - The inductors' own layout: LG, LE and LD are lumped with a Q of 15 at every frequency, with no
   capacitance of their own and no coupling between them. LES and LW are ideal and stand in for the
   drawn straps at their floors of 10 pH and 50 pH.
-- The clamp's layout: esd_clamp is simulated from its schematic with estimated wire loads.
+- The resistance of the clamp's rails and bars: its extraction is capacitance only, and RCL
+  (0.1 ohm, estimated from the drawn bars) stands in for the bars across MCL's rows.
 - The inductance of VDDL's strap and CFIL's return inside the core (about 14 pH in series with
   CFIL, estimated from the drawn strips); the crossings hold every row of the high gain with 24 and
   48 pH there, but not the low gain's step (Integration).
