@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import gainstep, post, rf, spice
 from .evaluate import supply_line
-from .penalty import NetlistError, read_cell
+from .netlist import NetlistError, read_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = Path("build/crossings")

@@ -10,6 +10,7 @@ from pathlib import Path
 from . import size, spice
 from .core import CMIM_F_PER_M2, ESD_DEVICES, WIRE_LOADS, cmim_side, rppd_length, rppd_ohms, rppd_width
 from .evaluate import IND_Q15, simulate, top
+from .netlist import NetlistError, read_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 HACVAR = ROOT / "spice" / "hacvar.spice"
@@ -29,69 +30,6 @@ NEEDED = ("CIN", "COUT", "CB2", "RDMP", "RSH")
 ESD_STRAPS = tuple(f"X{name}" for name in WIRE_LOADS if name.split("_")[1] in ESD_DEVICES)
 
 
-class NetlistError(ValueError):
-    """A netlist the bench reads is missing, garbled, or lacks a device or wire load it needs."""
-
-
-# reading a cell
-
-def _joined(text):
-    """Lines with their continuations (+, and *+ after xschem's commented .subckt) joined."""
-    lines = []
-    for line in text.splitlines():
-        if lines and (line.startswith("+") or line.startswith("*+") and lines[-1].lower().startswith("**.subckt")):
-            lines[-1] += " " + line.lstrip("*+")
-        else:
-            lines.append(line)
-    return lines
-
-
-def read_cell(path, cell):
-    """The subcircuit cell from a netlist file, as plain .subckt ... .ends text with device lines only."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise NetlistError(f"can't read {path}: {error}") from None
-    return cell_text(text, cell, path)
-
-
-def cell_text(text, cell, path="netlist"):
-    # xschem comments out its top cell's .subckt and .ends, so both forms are read
-    body, state = [], "outside"
-    for number, line in enumerate(_joined(text), 1):
-        words = line.split()
-        if not words:
-            continue
-        head = words[0].lower()
-        if state == "outside" and head in (".subckt", "**.subckt") and len(words) > 1:
-            if words[1].lower() != cell.lower():
-                state = "other"
-            elif body:
-                raise NetlistError(f"{path}: {cell} is defined twice")
-            else:
-                state = "inside"
-                body.append(" ".join([".subckt", cell] + words[2:]))
-        elif state == "other":
-            state = "outside" if head in (".ends", "**.ends") else state
-        elif state == "inside" and head in (".ends", "**.ends"):
-            state = "outside"
-            body.append(f".ends {cell}")
-        elif line.startswith("*"):
-            continue
-        elif state == "inside":
-            if not re.fullmatch(r"[a-z]\w*", head) or len(words) < 3 or "=" in words[1] + words[2]:
-                raise NetlistError(f"{path}: line {number} is not a device line: {line.strip()[:60]!r}")
-            if any(entry.split()[0].upper() == words[0].upper() for entry in body):
-                raise NetlistError(f"{path}: line {number} repeats the instance {words[0]}")
-            body.append(" ".join(words))
-        elif not head.startswith("."):
-            raise NetlistError(f"{path}: line {number} is not a netlist line: {line.strip()[:60]!r}")
-    if state == "inside":
-        raise NetlistError(f"{path}: {cell} has no .ends (cut short?)")
-    if not body:
-        raise NetlistError(f"{path}: no subcircuit {cell}")
-    return "\n".join(body) + "\n"
 
 
 def devices(text):

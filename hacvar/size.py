@@ -13,6 +13,7 @@ from scipy.optimize import minimize
 from . import spice
 from .core import CFIL_SIDE, CMIM_F_PER_M2, core
 from .evaluate import IND_Q15, simulate, top
+from .netlist import NetlistError, read_cell
 from .rf import K_BOLTZMANN, rollett_k
 
 OUT = Path("build/size")
@@ -345,7 +346,6 @@ def match(s, header, vdd, folder, esd=True, evaluations=600, build=None, corners
 
 def clamp_cell():
     """esd_clamp from its schematic's netlist, which the sizing's macro holds beside the core."""
-    from .penalty import NetlistError, read_cell
     try:
         return read_cell(CLAMP, "esd_clamp")
     except NetlistError as error:

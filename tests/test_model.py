@@ -11,7 +11,8 @@ import numpy as np
 import pytest
 
 from hacvar import model, spice, twotone, vfit
-from hacvar.penalty import SCHEMATICS, read_cell
+from hacvar.netlist import read_cell
+from hacvar.penalty import SCHEMATICS
 
 ROOT = Path(__file__).resolve().parent.parent
 F1, F2 = model.F1, model.F2

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from hacvar import penalty, size
+from hacvar import netlist, penalty, size
 from hacvar.core import WIRE_LOADS, core
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -13,7 +13,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 @pytest.fixture(scope="module")
 def product():
-    return penalty.cell_text(core(size.DEFAULTS), "lna_core")
+    return netlist.cell_text(core(size.DEFAULTS), "lna_core")
 
 
 def without(text, pattern):
@@ -24,13 +24,13 @@ def without(text, pattern):
 
 @pytest.mark.parametrize("device", ["CIN", "COUT", "CB2", "RDMP", "JVT", "JVB", "JVGS"])
 def test_missing_device(product, device):
-    with pytest.raises(penalty.NetlistError, match=rf"lna_core has no {device}\b"):
+    with pytest.raises(netlist.NetlistError, match=rf"lna_core has no {device}\b"):
         penalty.esd_free(without(product, rf"X{device}\d*\s"))
 
 
 @pytest.mark.parametrize("strap", penalty.ESD_STRAPS)
 def test_missing_strap(product, strap):
-    with pytest.raises(penalty.NetlistError, match=rf"no wire load {strap}\b"):
+    with pytest.raises(netlist.NetlistError, match=rf"no wire load {strap}\b"):
         penalty.esd_free(without(product, rf"{strap}\s"))
 
 
@@ -54,18 +54,18 @@ def test_reference(product):
 
 def test_xschem_form(product):
     commented = "** sch_path: lna_core.sch\n" + product.replace(".subckt", "**.subckt").replace(".ends", "**.ends") + ".end\n"
-    assert penalty.cell_text(commented, "lna_core") == product
+    assert netlist.cell_text(commented, "lna_core") == product
 
 
 def test_repeated_device(product):
-    with pytest.raises(penalty.NetlistError, match="repeats the instance XCIN"):
-        penalty.cell_text(product.replace(".ends", "XCIN G B1 cap_cmim w=5e-6 l=5e-6 m=1\n.ends"), "lna_core")
+    with pytest.raises(netlist.NetlistError, match="repeats the instance XCIN"):
+        netlist.cell_text(product.replace(".ends", "XCIN G B1 cap_cmim w=5e-6 l=5e-6 m=1\n.ends"), "lna_core")
 
 
 @pytest.mark.parametrize("name", ["penalty_garbled.spice", "penalty_cut_short.spice", "missing.spice"])
 def test_bad_file(name):
-    with pytest.raises(penalty.NetlistError):
-        penalty.read_cell(CASES / name, "lna_core")
+    with pytest.raises(netlist.NetlistError):
+        netlist.read_cell(CASES / name, "lna_core")
 
 
 def test_no_figure_on_failure(monkeypatch, tmp_path, capsys):
@@ -77,6 +77,6 @@ def test_no_figure_on_failure(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(given))
     monkeypatch.setenv("SIGNOFF_VDD", "1.5")
     monkeypatch.setitem(penalty.SCHEMATICS, "lna_core", CASES / "penalty_garbled.spice")
-    with pytest.raises(penalty.NetlistError, match="line 4"):
+    with pytest.raises(netlist.NetlistError, match="line 4"):
         penalty.main()
     assert capsys.readouterr().out == ""
