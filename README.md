@@ -22,8 +22,8 @@ CMOS", Tsai and Hsu). What changed, and why:
   E1 in a negative discharge.
 - The supply clamp uses sg13_hv MOS, because 1.5 V exceeds the low-voltage oxide, and has a rail
   capacitor so the unpowered rail stays under 3 V until the clamp's gate is up.
-- An RC arm (CB2 with RDMP) decouples the cascode's base through its own return LW, which the
-  macro brings out so that the level above models it.
+- An RC arm (CB2 with RDMP) decouples the cascode's base through its own return LW, an inductor of the
+  macro's own level that stands for the drawn return, which a capacitance-only extraction cannot see.
 - RSH across LD and ROUT at RFOUT give the output loss above and below the band, where the
   cascode's inductive base return and the input-to-output coupling would take K under 1.
 - LD's supply end is a node of the core's own, VDDL, fed from VDD through RFIL and decoupled by

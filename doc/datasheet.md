@@ -42,6 +42,14 @@ The drawn core, `lna_core RFIN G E1 C2 RFOUT IREF B2R VDDL BSR GLO VDD VSS`, add
 | BSR | the return of CBS, QS's base decoupling; LWS (at least 50 pH) to VSS |
 | VDDL | LD's supply end (core only): VDD through RFIL, decoupled to VSS by CFIL; carries the cascode's 10 mA, and QS's share of it in the low gain |
 
+B2R and BSR are no pins of the macro: LW and LWS are the macro's own returns, drawn beside the lumped
+inductors, and the level above does not see them. They were judged at these values:
+
+| return | judged at | what it rests on |
+|---|---|---|
+| LW, CB2's return from B2R to VSS | 50 pH (the drawn strap is estimated at 6.1 pH) | every corner holds at 50 pH; with LW and LES doubled K falls under 1 at fast and slow, so the drawn return must stay under 100 pH |
+| LWS, CBS's return from BSR to VSS | 50 pH (the drawn strap is estimated at 2.8 pH) | the high gain holds from 25 to 100 pH; at 100 pH the low gain's step at fast (14.7 dB) and its NF at slow (10.3 dB) exceed their rows' limits |
+
 ## Operating conditions
 
 | parameter | min | typ | max | unit |
@@ -53,8 +61,6 @@ The drawn core, `lna_core RFIN G E1 C2 RFOUT IREF B2R VDDL BSR GLO VDD VSS`, add
 | GLO low, high gain | | 0 | 0.1 | V |
 | source and load impedance | | 50 | | ohm |
 | supply current (tt) | | 9.61 | | mA |
-| CB2's return inductance (LW) | 50 | | under 100 | pH |
-| CBS's return inductance (LWS) | 25 | 50 | 50 | pH |
 | supply line inductance, with 0.2 ohm | 0.1 | 1 | 3 | nH |
 | macro VSS to the ports' ground (LGND) | | | 10 | pH |
 
@@ -83,8 +89,6 @@ What the level above must provide:
 |---|---|---|
 | supply line | 0.1 to 3 nH from a stiff supply | every row at 1 nH with 0.2 ohm in series; K held at 0.1, 0.3 and 3 nH at every corner (table below); less series resistance than 0.2 ohm was not run |
 | decoupling outside the macro | none needed | every row was met with none |
-| LW, CB2's return from B2R to VSS | 50 pH to under 100 pH | every corner holds at 50 pH; with LW and LES doubled K falls under 1 at fast and slow |
-| LWS, CBS's return from BSR to VSS | 25 to 50 pH | the high gain holds from 25 to 100 pH; at 100 pH the low gain's step at fast (14.7 dB) and its NF at slow (10.3 dB) exceed their rows' limits |
 | LGND, the macro's VSS to the ports' ground | at most 12 pH | the ground sweep below; LGND adds to LE |
 | GLO | driven to 0 V or to at least vddd - 0.1 V, through 1 kohm or less | every bench drives it so; left open it selects the high gain |
 | esd_clamp's rails | VDD (top edge) and VSS (bottom edge) joined along their whole 178 um | end to end the rails read 0.25 and 0.49 ohm; the macro was judged with 0.1 ohm (RCL) for the bars inside the clamp |
@@ -358,7 +362,7 @@ from VSS to RFIN. Its section III (Measured Results and Discussion) reports 15.2
 | a MOS gate, which draws no DC current | AC-coupled input (CIN), with Q1's base fed from the mirror through RBAL | an HBT's base draws current and its collector current is exponential in VBE, so Q1's bias comes from a mirror that tracks it, and CIN keeps that bias off RFIN and its diodes |
 | RC-inverter-triggered NMOS clamp | the same clamp in sg13_hv MOS, with a 1 pF rail capacitor, sized for 2 A | 1.5 V exceeds the low-voltage oxide; the capacitor keeps the unpowered rail under 3 V while the clamp's gate rises |
 | one gain | a low gain selected by GLO: QS beside Q2 steers five sevenths of Q1's signal current to VDDL | close targets need less gain ahead of the mixer; Q1's bias does not move, so the input match and the supply current hold in both gains |
-| cascode gate at AC ground | cascode base decoupled by CB2 with RDMP, through its own return LW | with an inductive base return the common-base stage shows a negative real part at X, and K fell to -3.6 on a lossless return; a small CB2 moves the return's resonance above 40 GHz, RDMP damps it, and LW is brought out so that the level above models it |
+| cascode gate at AC ground | cascode base decoupled by CB2 with RDMP, through its own return LW | with an inductive base return the common-base stage shows a negative real part at X, and K fell to -3.6 on a lossless return; a small CB2 moves the return's resonance above 40 GHz, RDMP damps it, and LW, an inductor of the macro's own level, stands for the drawn return that a capacitance-only extraction cannot see |
 
 At tt hacvar reaches 16.81 dB and NF 2.38 dB at 15.67 mW, against the letter's 15.2 dB and 2.9 dB
 at 9.1 mW. That compares our simulation with their on-wafer measurement, which includes the pads.
