@@ -7,6 +7,7 @@
 #   make model         OpenVAF compiles model/hacvar.va; make model-check CORNER=slow fits and checks it
 #   make linearity     outside CI: IIP3 and P1dB from 20 to 28 GHz on the model at tt, slow and fast
 #   make model-wideband   outside CI: the model fitted at tt against the transistors from 1 to 60 GHz
+#   make logic         the gain controller's benches in Icarus: its reset test
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -106,7 +107,7 @@ PYTHON_EXE ?= $(PYTHON)
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LVS_NETLIST := build/netlist/lvs/lna_core.spice
 
-.PHONY: layout extract layout-plot lef model model-check model-wideband linearity
+.PHONY: layout extract layout-plot lef model model-check model-wideband linearity logic
 
 # The Verilog-A model: compiled by OpenVAF; the model bench fits it to the transistors at one corner
 model: build/model/hacvar.osdi
@@ -117,6 +118,13 @@ build/model/hacvar.osdi: model/hacvar.va
 
 model-check: netlist extract model
 	$(SIM) model --corner $(CORNER)
+
+# The gain controller's benches, judged once at tt. Each new logic bench joins LOGIC_BENCHES, and its
+# prerequisites join the logic target's.
+LOGIC_BENCHES := reset
+
+logic:
+	@for b in $(LOGIC_BENCHES); do $(SIM) $$b --corner tt || exit 1; done
 
 # outside CI: the model bench at tt, slow and fast, then the model's IIP3 and P1dB across the band (hacvar.linearity)
 linearity: netlist extract model
