@@ -7,6 +7,7 @@
 #   make model         OpenVAF compiles model/hacvar.va; make model-check CORNER=slow fits and checks it
 #   make linearity     outside CI: IIP3 and P1dB from 20 to 28 GHz on the model at tt, slow and fast
 #   make model-wideband   outside CI: the model fitted at tt against the transistors from 1 to 60 GHz
+#   make flow          the stock OpenROAD flow on gain_ctrl, then OpenSTA at slow and fast; make flow-plot draws the routed block
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -164,3 +165,15 @@ lef: layout
 	  LEF_CELL=$(cell) LEF_PINS="$(LEF_PINS_$(cell))" LEF_BUILD=build magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    layout/lef.tcl </dev/null >build/lef/$(cell).log 2>&1; grep '^lef:' build/lef/$(cell).log; \
 	  test -s build/lef/$(cell).lef || { echo "make: Magic wrote no build/lef/$(cell).lef; see build/lef/$(cell).log" >&2; exit 1; };)
+
+# The gain controller through the stock OpenROAD flow (hacvar.flow, FLOW_HOME), then OpenSTA at slow and fast.
+# The whole run stays under build/flow; only the routed block's picture is committed.
+FLOW_RESULTS := build/flow/spec/flow/tt/orfs/results/ihp-sg13g2/gain_ctrl/base
+
+.PHONY: flow flow-plot
+
+flow:
+	$(SIM) flow --corner tt --out build/flow
+
+flow-plot: flow
+	$(PYTHON_EXE) layout/plot.py $(FLOW_RESULTS)/6_final.gds doc/gain_ctrl_routed.png 640
