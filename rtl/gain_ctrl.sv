@@ -39,14 +39,15 @@ module gain_ctrl #(
         if (!rst_int_n) {req_sync, req_meta} <= 2'b00;
         else            {req_sync, req_meta} <= {req_meta, gain_req};
 
-    // gap length, saturating; a reset counts as a long idle
+    // gap length, saturating; a reset counts as a long idle. gap_last leaves reset high, so that a chirp
+    // that starts before ready first rises, or runs at reset's release, sets late.
     logic [GAP_BITS-1:0] gap_count;
     logic                gap_last;
 
     always_ff @(posedge clk or negedge rst_int_n)
         if (!rst_int_n) begin
             gap_count <= GAP_BITS'(GAP_SAT);
-            gap_last  <= 1'b0;
+            gap_last  <= 1'b1;
         end else begin
             gap_last <= chirp_gap;
             if (!chirp_gap)

@@ -26,9 +26,9 @@ module reset_tb;
     bit armed, clock_stopped;
     integer seed;
 
-    // Reference model of the rule, one step per rising edge. Like the RTL's gap_last, m_last_gap is held
-    // at 0 until the synchroniser lets go, so a chirp that starts in the first three clocks after reset's
-    // release sets no late in either (notes, late after reset's release).
+    // Reference model of the rule, one step per rising edge. m_last_gap is held at 1 until the
+    // synchroniser lets go, so a chirp running at reset's release, or starting before ready first
+    // rises, sets late (notes, late after reset's release).
     int   m_sync, m_gap, m_since;
     logic m_req1, m_req2, m_last_gap, m_glo, m_ready, m_late;
 
@@ -36,7 +36,7 @@ module reset_tb;
         m_sync     = 0;
         m_req1     = 1'b0;
         m_req2     = 1'b0;
-        m_last_gap = 1'b0;
+        m_last_gap = 1'b1;
         m_gap      = GAP_MAX + 1;
         m_since    = 0;
         m_glo      = 1'b0;

@@ -9,9 +9,7 @@ was first sampled at the first, second or third edge, and rose from the fourth o
 internal reset like every other register. It holds 0 through the synchroniser's two clocks and is
 first loaded at the third edge, so that edge cannot see a fall either.
 
-**Fix (not made here, for the RTL).** letting gap_last follow chirp_gap on every clock, with no
-reset, brings the third edge back (tried on a scratch copy: late rises, and the reset test still
-passes). The two synchroniser clocks stay blind unless gap_last is also held at 1 whenever chirp_gap
-was high while the logic was in reset. A chirp that runs through a reset keeps chirp_gap low, so it
-still sets no late. The reset test's reference model follows the RTL as it stands, so the test cannot
-show the case; a directed case belongs in it once the RTL changes.
+**Fix.** gap_last now leaves reset high, as if the part had been in a gap. A fall of chirp_gap
+during the synchroniser's two clocks, or a chirp still running when reset lets go, is then seen at
+the first edge after the release, while ready is low, and sets late. The reset test's reference
+model holds its copy of gap_last the same way, and its random resets land in chirps as well as gaps.
