@@ -5,6 +5,7 @@
 #   make layout extract   Magic draws lna_core and esd_clamp; their extracted netlists
 #   make crossings     outside CI: the shortest benches at the crossings of the ranges
 #   make model         OpenVAF compiles model/hacvar.va; make model-check CORNER=slow fits and checks it
+#   make logic         the gain controller around the model, from rtl/gain_ctrl.sv
 #   make linearity     outside CI: IIP3 and P1dB from 20 to 28 GHz on the model at tt, slow and fast
 #   make model-wideband   outside CI: the model fitted at tt against the transistors from 1 to 60 GHz
 
@@ -117,6 +118,11 @@ build/model/hacvar.osdi: model/hacvar.va
 
 model-check: netlist extract model
 	$(SIM) model --corner $(CORNER)
+
+# The gain controller: its bench around the model fitted at tt (the RTL in Icarus through d_cosim)
+.PHONY: logic
+logic: netlist extract model
+	$(SIM) gain_ctrl --corner tt
 
 # outside CI: the model bench at tt, slow and fast, then the model's IIP3 and P1dB across the band (hacvar.linearity)
 linearity: netlist extract model

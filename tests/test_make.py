@@ -19,6 +19,7 @@ FIRST_COMMANDS = {
     "make gainstep CORNER=cold": ["xschem", "magic", "layout/extracted.py", "signoff extract"],
     "make esd-pulse": ["xschem", "magic", "layout/extracted.py", "signoff extract"],
     "make model-check CORNER=slow": ["xschem", "magic", "layout/extracted.py", "signoff extract", "openvaf"],
+    "make logic": ["xschem", "magic", "layout/extracted.py", "signoff extract", "openvaf"],
 }
 
 
