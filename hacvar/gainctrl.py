@@ -85,11 +85,12 @@ SCRIPT = (
     Chirp("the returned request leaves the gain", 13, 8),
     Chirp("a gap shorter than GAP_MIN sets late", 8, 8),
     Chirp("a request in an idle gap, after it turned idle (G1)", 38, 8, in_gap=(("gain_req", 28, 0),)),
-    Chirp("a request after the window, taken once the gap turns idle; a reset in the low-gain chirp (G5)",
+    Chirp("a request after the window, taken once the gap turns idle; a reset in the low-gain chirp (G5), whose "
+          "release inside the chirp sets late",
           34, 16, in_gap=(("gain_req", 10, 1),), in_chirp=(("rst_n", 3, 0), ("rst_n", 6, 1))),
     Chirp("the request held through the reset taken at the gap's start; a request late in the chirp",
           13, 8, in_chirp=(("gain_req", 7, 0),)),
-    Chirp("a short gap with a change in it: the chirp starts while ready is low", 6, 8),
+    Chirp("a short gap with a change in it: the chirp starts while ready is low, late already set", 6, 8),
     Chirp("the gain holds after late", 13, 8),
 )
 
@@ -128,7 +129,8 @@ def rule(held, settle_cycles=SETTLE, gap_min=GAP_MIN, gap_max=GAP_MAX):
     Reset is asserted at once and released after two edges with rst_n high. A change of the twice-synchronised
     request is taken in a gap's first TAKE cycles or once the gap has lasted past gap_max, and ready rises
     settle_cycles edges after the last change. late is set when a chirp starts while ready is low or after a gap
-    shorter than gap_min.
+    shorter than gap_min; reset leaves the last sample of chirp_gap high, so a chirp still running at the release
+    counts as started then.
     """
     take_cycles, idle = gap_min - settle_cycles - 2, gap_max + 1
     out = np.zeros((len(held["rst_n"]), 3), dtype=int)
@@ -136,8 +138,8 @@ def rule(held, settle_cycles=SETTLE, gap_min=GAP_MIN, gap_max=GAP_MAX):
     for k in range(len(out)):
         if not held["rst_n"][k] or released < 2:
             released = released + 1 if held["rst_n"][k] else 0
-            meta = sync = glo = ready = late = since = gap_last = 0
-            count = idle
+            meta = sync = glo = ready = late = since = 0
+            gap_last, count = 1, idle
         else:
             gap = held["chirp_gap"][k]
             if gap_last and not gap and (not ready or count < gap_min):

@@ -148,11 +148,15 @@ def test_script_covers_the_cases():
     assert len(chirps) >= 12
     states = [int(expected[c - 1][0]) for c in chirps]
     assert states == [1, 0, 1, 0, 0, 1, 1, 1, 0, 1, 1, 0, 0]
-    # the short gap before chirp 8 sets late, the reset in chirp 10 clears it, the short gap before chirp 12 sets it
+    # the short gap before chirp 8 sets late; the reset in chirp 10 clears it, and its release inside that
+    # chirp sets it again at the first edge out of reset, with ready low; it holds through chirp 12
     late = expected[:, 2]
     assert not late[chirps[7] - 1] and late[chirps[7]]
     assert late[resets[0]] == 0 and expected[resets[0] - 1][0] == 1
-    assert not late[chirps[11] - 1] and late[chirps[11]] and not expected[chirps[11] - 1][1]
+    release = resets[0] + int(np.flatnonzero(held["rst_n"][resets[0]:])[0])
+    assert not late[release + 1] and late[release + 2] and not held["chirp_gap"][release + 2]
+    assert not expected[release + 2][1]
+    assert late[chirps[11]] and not expected[chirps[11] - 1][1]
     # every glo change of the rule comes in a gap
     for k in np.flatnonzero(np.diff(expected[:, 0])) + 1:
         assert held["chirp_gap"][k] or not held["rst_n"][k]
