@@ -86,11 +86,11 @@ table:
 	@set -- build/signoff/hacvar.sim.*/spec/table.md; [ -e "$$1" ] || { echo "make: no bench has run yet" >&2; exit 1; }; \
 	  head -n 2 "$$1"; for f in "$$@"; do tail -n +3 "$$f"; done
 
-# the datasheet's plots: sparams, noise and gainstep at every corner, the ESD pulses at tt, each run in its own folder
+# the datasheet's plots: sparams, noise and gainstep at every corner, the ESD pulses and the gain_ctrl bench at tt, each run in its own folder
 plots: netlist extract
 	@for b in sparams noise gainstep; do for c in $(CORNERS); do \
 	  $(SIM) $$b --corner $$c --samples 0 --out build/plots/$$b.$$c >/dev/null || exit 1; done; done
-	@for b in esd_ns esd_ps; do $(SIM) $$b --corner tt --out build/plots/$$b.tt >/dev/null || exit 1; done
+	@for b in esd_ns esd_ps gain_ctrl; do $(SIM) $$b --corner tt --out build/plots/$$b.tt >/dev/null || exit 1; done
 	$(PYTHON) -m hacvar.plots
 
 # every configuration is run, and the first failure sets the exit status

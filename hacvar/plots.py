@@ -23,6 +23,34 @@ def source(bench, corners="tt"):
             "(lna_core and esd_clamp extracted)")
 
 
+def gain_ctrl(plt):
+    """The gain_ctrl bench's script: the controller's inputs and outputs over the output tone's envelope."""
+    from . import gainctrl, settle
+
+    record = gainctrl.read_record(run_folder("gain_ctrl") / "transient" / gainctrl.RECORD_FILE)
+    t = record["time"]
+    centres, env = settle.envelope(t, record["v(rfout)"], gainctrl.F0)
+    fig, (a, b) = plt.subplots(2, 1, figsize=(8, 5.5), sharex=True, gridspec_kw=dict(height_ratios=(3, 2)))
+    signals = ("rst_n", "chirp_gap", "gain_req", "glo", "ready", "late")
+    for k, name in enumerate(signals):
+        v = record[f"v({name})"]
+        a.plot(t * 1e9, k * 1.5 + v / max(float(v.max()), 1e-3), lw=0.9, label=name)
+    a.set_yticks([k * 1.5 + 0.5 for k in range(len(signals))], signals, fontsize=7)
+    a.set_title("gain_ctrl in Icarus through d_cosim driving the model's GLO, tt: the bench's script of 13 chirps",
+                fontsize=9)
+    a.grid(alpha=0.3)
+    b.plot(centres * 1e9, [settle.dbm(x) if x > 0 else np.nan for x in env], c="C3", lw=0.9)
+    b.set_ylabel("RFOUT tone (dBm)")
+    b.set_xlabel("time (ns)")
+    b.set_title("the output tone's envelope, -40 dBm at 24 GHz into RFIN", fontsize=9)
+    b.grid(alpha=0.3)
+    fig.text(0.01, 0.005, source("gain_ctrl").replace("(lna_core and esd_clamp extracted)",
+                                                      "(the model fitted to lna_core and esd_clamp extracted)"), fontsize=6)
+    fig.tight_layout(rect=(0, 0.02, 1, 1))
+    fig.savefig(DOC / "gain_ctrl_tt.png", dpi=90)
+    plt.close(fig)
+
+
 def wrdata(path):
     lines = Path(path).read_text().splitlines()
     names = lines[0].split()
@@ -147,7 +175,8 @@ def main():
     fig.savefig(DOC / "esd_pulses_tt.png", dpi=90)
     plt.close(fig)
     gain_states(plt)
-    for name in ("sparams.png", "nf.png", "esd_pulses_tt.png", "gain_states.png", "glo_transient_tt.png"):
+    gain_ctrl(plt)
+    for name in ("sparams.png", "nf.png", "esd_pulses_tt.png", "gain_states.png", "glo_transient_tt.png", "gain_ctrl_tt.png"):
         print(f"wrote doc/{name}")
     return 0
 
