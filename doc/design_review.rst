@@ -122,8 +122,28 @@ S6        a .param vddd in a deck would hold every    low       vddd stands in t
 Fourth round: the gain controller
 ---------------------------------
 
-Of G1 to G6 only G2 concerns what is built so far. The model's lag has a time constant for each
-edge, fitted so that the model's settle time, measured the same way as the transistors', matches
-theirs at the same corner; the model bench prints both, and the project's row ``model_settle``
-(within 5 ns) held at every corner in the README's run, the worst difference 0.03 ns at cold.
-G1 and G3 to G6 belong to the gain controller, which is not built yet.
+Each case as the project ran it. The figures are those of the README's run.
+
+========  ==========================================  ==========================================  ==========================================
+finding   the case                                    what the design does                        the test or run that holds it
+========  ==========================================  ==========================================  ==========================================
+G1        a request 100 us into an idle between       a gap longer than GAP_MAX is idle, and a    the gain_ctrl bench's chirps 9 and 10,
+          frames is never taken, and chirp 1 runs     change seen there is taken at once; the     requests after the window taken once
+          in the old gain                             gap counter leaves reset saturated          the gap turns idle; the reset test's
+                                                                                                  79 idle gaps
+G2        the model's lag, set to settle_ns, takes    a time constant for each edge, fitted so    project row model_settle at every corner;
+          78 ns where the transistors take 20         that the model's settle_ns matches the      the gain_ctrl bench's level checks over
+                                                      transistors'                                each chirp's first nanoseconds
+G3        a glo register with a synchronous reset     the reset test samples on a 3 ns grid as    fault glo_sync_reset fails
+          stays X with the clock stopped, unseen      well as on clock edges and prints the       gain_ctrl_reset_unknown (glo X at the
+          by a test that counts clock edges           samples taken with the clock stopped        first grid sample of the power-up)
+G4        "checks, at least 20" passes with no        level_checks is a locked figure of its      the gain_ctrl bench (14 level checks);
+          level check, and a transient cut short      own; the levels are read from the written   tests/test_gainctrl.py with a synthetic
+          leaves old measures in place                waveform and a short transient fails        waveform, a missing window, a garbled file
+G5        the scripted reset conflicts with the       the reset lands in a low-gain chirp; glo's  the gain_ctrl bench's chirp 10; its
+          edge check, and in a high-gain chirp it     fall within 1 ns of rst_n's fall is exempt  release inside the chirp sets late, since
+          would show nothing                          from the edge check and required            ready is low
+G6        the flow at every corner, four at once,     the locked rows at tt; the flow sets        the flow bench's own run folder
+          each on every core, overwriting results     WORK_HOME in its run folder and NUM_CORES
+                                                      to 2, and times slow and fast itself
+========  ==========================================  ==========================================  ==========================================

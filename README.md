@@ -37,7 +37,10 @@ CMOS", Tsai and Hsu). What changed, and why:
 The core (lna_core) and the supply clamp (esd_clamp) are each drawn by one Magic script and
 extracted. Every row of the specification is judged on both extractions, except the NF penalty,
 which the specification sets on the schematics. A Verilog-A model, fitted to the transistors at each corner
-inside the same sign-off run, serves records too long for transistors (The model). The datasheet
+inside the same sign-off run, serves records too long for transistors (The model). The gain
+controller, gain_ctrl (`rtl/gain_ctrl.sv`), drives GLO so that the gain only changes between
+radar chirps; it is tested in Icarus, run around the model and in the gain step's bench through
+ngspice's d_cosim, and hardened by the stock OpenROAD flow (The gain controller). The datasheet
 is [doc/datasheet.md](doc/datasheet.md).
 
 ## Block diagram
@@ -520,6 +523,8 @@ and runs the row the fault must fail.
 | ld_on_vdd | hacvar | wires LD from C2 to VDD instead of to VDDL | k_min |
 | one_qref | hacvar | builds the mirror's reference of one QREF instead of two | power_mismatch |
 | qs_collector_on_c2 | hacvar | ties QS's collectors to C2 instead of VDDL, in the schematic and the layout script | step_24g |
+| gap_gate_removed | hacvar | glo follows the synchronised request at once, with no gap rule | gain_ctrl_failures |
+| glo_sync_reset | hacvar | glo's register gets a synchronous reset | gain_ctrl_reset_unknown |
 | jvgs_strap_open | lna_core | drops the Metal3 strap from JVGS's emitters to B1 in the layout | LVS |
 
 In the run above all six were caught. ld_on_vdd reads K of -32 at tt and -94 at fast on the
@@ -555,6 +560,8 @@ linearity` (some 5 minutes on 3 cores) writes the model's IIP3 and P1dB across t
 transistors beside it at 20, 24 and 28 GHz, `make model-wideband` compares the model fitted at tt
 with the transistors from 1 to 60 GHz (doc/model_wideband.md), and `make plots` redraws the
 datasheet's plots.
+`make logic` runs the gain controller's reset test and its bench around the model, and `make flow`
+the stock OpenROAD flow on it with OpenSTA at slow and fast (`make flow-plot` draws the routed block).
 `make lef` writes a LEF abstract of each drawn cell (Magic, `layout/lef.tcl`, under `build/lef/`),
 which the cells' configurations check. `make esd-margin` (outside CI) sweeps the pulses' current.
 `.ci/run` installs what the project uses and runs `make test` from a clean clone.
@@ -585,6 +592,9 @@ as well as stdout. Any breach prints one message on stderr, no figure, and exits
   run signoff/hacvar.toml` judges every row of the specification and the project's own rows at
   every corner, and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is
   signed off;
+- Icarus Verilog (`iverilog -g2012` and vvp, the reset test and ngspice's d_cosim), yosys and
+  OpenROAD with OpenSTA, and the stock OpenROAD flow at `$FLOW_HOME` with its ihp-sg13g2 platform
+  (`.ci/run` sets `FLOW_HOME` to `/opt/orfs/flow` when it is unset);
 - Python 3 with numpy, scipy, scikit-rf, matplotlib, klayout and pytest; make and patch.
 
 ## Folders
@@ -597,6 +607,8 @@ as well as stdout. Any breach prints one message on stderr, no figure, and exits
 | `benches/` | ngspice decks: sparams, core, noise, power, gainstep, gainstep_ac, esd_ns, esd_ps, ring, clamp |
 | `model/` | the Verilog-A model |
 | `hacvar/` | Python: sizing (`make size`), S-parameter and NF extraction, the benches' post steps, the penalty and model benches, the two-tone measurement and the vector fit, crossings, linearity, plots |
+| `rtl/` | gain_ctrl in SystemVerilog, and its reset test (`rtl/tb/`) |
+| `flow/` | gain_ctrl's design folder for the stock OpenROAD flow: its settings, SDC and OpenSTA script |
 | `signoff/` | the sign-off configurations (hacvar, lna_core, esd_clamp), the equal copies of the locked limits, the pending list |
 | `tests/` | pytest tests; `cases/` the inputs the project wrote, `faults/` the planted faults |
 | `notes/` | each design failure met: cause and fix |
@@ -604,8 +616,8 @@ as well as stdout. Any breach prints one message on stderr, no figure, and exits
 
 ## Design review
 
-The plan's review found R1 to R13, its second round D1 to D5, and its third round (the real supply
-and the gain step) S1 to S6. Each changed the plan.
+The plan's review found R1 to R13, its second round D1 to D5, its third round (the real supply
+and the gain step) S1 to S6, and its fourth (the gain controller) G1 to G6. Each changed the plan.
 
 | finding | covered by | status |
 |---|---|---|
@@ -634,6 +646,12 @@ and the gain step) S1 to S6. Each changed the plan.
 | S4 the step falls short of the area ratio and moves with the offset between BS and B2 | QS 2.5 times Q2, chosen by simulation at every corner; BS fed as a replica of B2's feed (MPSW and RBS); rows step_24g at every corner and step_mismatch over 30 samples; a crossing with 5 mV between BS and B2; fault qs_collector_on_c2 | done |
 | S5 the low gain's NF | project row low_gain_nf_24g (at most 10 dB) at every corner | done |
 | S6 a deck's own vddd would hold every corner at one value | vddd stands in the locked corners, copied into `signoff/`; no deck sets it; the gainstep post step prints vddd_v and fails when it differs from the corner's | done |
+| G1 an idle sequencer takes no request | GAP_MAX in gain_ctrl: a change is taken at once in a gap longer than GAP_MAX; the gap counter leaves reset saturated; the gain_ctrl bench's idle gap with a request after the window; the reset test's random idle gaps | done |
+| G2 the model's lag settles 2.6 to 3.9 times slower than the transistors | a time constant for each edge, fitted so that the model's settle_ns matches the transistors'; project row model_settle (within 5 ns) at every corner; the gain_ctrl bench's level checks | done |
+| G3 the reset test cannot see a reset with the clock stopped | the reset test samples on a 3 ns grid as well as on clock edges and prints stopped; fault glo_sync_reset fails gain_ctrl_reset_unknown | done |
+| G4 checks that pass with no level check | level_checks a locked figure of its own (at least 12, the bench makes 14); the levels read from the written waveform, a missing window or a short transient failing (`tests/test_gainctrl.py`) | done |
+| G5 the scripted reset against the edge check | the reset lands in a low-gain chirp; glo's fall within 1 ns of rst_n's is exempt and required; the chirp's level judged before and after | done |
+| G6 four flows at once overwriting one another | the locked rows at tt only; the flow bench's WORK_HOME in its own run folder, NUM_CORES 2, both Liberty corners timed in one run | done |
 
 The cases of the second review as the project ran them, and the third round's table, are in
 `doc/design_review.rst`.

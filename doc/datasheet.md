@@ -223,6 +223,70 @@ current is the same in both gains.
 IIP3 and the 1 dB compression point across the band come from the model, and at 20, 24 and
 28 GHz from the transistors too (Linearity below).
 
+## Gain controller
+
+gain_ctrl (`rtl/gain_ctrl.sv`) drives GLO from the receiver's digital side, so that the gain only
+changes in the gap between chirps and the next chirp starts settled. A gain change inside a chirp
+would put a step into that chirp's IF samples, which the range FFT spreads into false targets. It
+runs on the chirp sequencer's 200 MHz clock in the core logic's domain (the kit's sg13g2 standard
+cells at `{vddd}`), and its glo output drives GLO. The benches put 1 kohm in series, for the
+driver's output resistance.
+
+| port | direction | description |
+|---|---|---|
+| clk | input | sequencer clock, 200 MHz |
+| rst_n | input | reset, active low; asserted asynchronously, released through a two-stage synchroniser |
+| gain_req | input | requested gain, 1 for the low gain; asynchronous, through a two-stage synchroniser |
+| chirp_gap | input | high in the gap between chirps and while the sequencer is idle; synchronous to clk |
+| glo | output | to the macro's GLO pin, straight from a register |
+| ready | output | high once glo has held its state for SETTLE cycles |
+| late | output | sticky until reset: a chirp started while ready was low, or after a gap shorter than GAP_MIN |
+
+| parameter | default | meaning |
+|---|---|---|
+| SETTLE | 5 | cycles (25 ns) that glo must hold before ready rises, over GLO's 20 ns settling row |
+| GAP_MIN | 200 | the sequencer's shortest gap inside a frame, in cycles (1 us) |
+| GAP_MAX | 1000 | the longest gap inside a frame (5 us); a longer gap is idle |
+| TAKE | GAP_MIN - SETTLE - 2 | the first cycles of a gap in which a change of the request is taken |
+
+A change of the synchronised request is taken in the first TAKE cycles of a gap, so that it
+settles inside the shortest gap, or at once in an idle gap. A request seen later in a short gap
+waits for the next gap. Reset puts glo, ready and late low at once, without a clock, which leaves
+the macro in its high gain, the same state as GLO's pull-down. The gap counter leaves reset
+saturated, so power-up counts as an idle gap, and ready rises SETTLE cycles after reset is
+released.
+
+The sequencer's contract is as follows. Every gap inside a frame lasts at least GAP_MIN cycles.
+A gap longer than GAP_MAX counts as idle, and the first chirp after an idle gap starts only
+while ready is high, which delays a frame by at most SETTLE plus three cycles. A chirp that
+starts while ready is low, or after a shorter gap, sets late. That includes a chirp that is still
+running when reset is released.
+
+The timing and area come from the stock OpenROAD flow on gain_ctrl at its default parameters
+(`make flow`, hacvar.flow), then OpenSTA on the routed block at each Liberty corner alone with a
+derate of 5% early and late, at a clock of 200 MHz (FLOWRUN):
+
+| figure | value |
+|---|---|
+| setup slack, worst of slow (1.08 V, 125 C) and fast (1.32 V, -40 C) | 2.885 ns (slow) |
+| hold slack, worst of both | 0.124 ns (fast) |
+| detailed-route DRC and antenna violations | 0 |
+| standard cells | 98, of them 21 flip-flops |
+| cell area | 1774.5 um2 |
+| block | 109 x 109 um, most of it the stock power ring's margin |
+
+![gain_ctrl routed](gain_ctrl_routed.png)
+
+The bench around the model (`gain_ctrl`, hacvar.gainctrl) runs the RTL in Icarus through
+ngspice's d_cosim. glo is bridged at `{vddd}` with 100 ps edges into the compiled model's GLO
+through 1 kohm, with the model fitted to the extracted transistors at tt in the same run, and a
+-40 dBm tone at 24 GHz enters RFIN. Its script of 13 short chirps (SETTLE 5, GAP_MIN 12, GAP_MAX
+24 cycles) holds requests early and late in a chirp, inside and after the take window, in an idle
+gap after the window (G1), a request that returns before its gap, a short gap, and a reset in a
+low-gain chirp (G5). GCRUN
+
+![gain_ctrl bench](gain_ctrl_tt.png)
+
 ## Curves
 
 The plots below were drawn by `make plots` (hacvar.plots) on 2026-12-23 in the working tree of
