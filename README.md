@@ -74,6 +74,7 @@ is [doc/datasheet.md](doc/datasheet.md).
 | esd_clamp | xschem leaf, drawn (`layout/esd_clamp.tcl`) | CDD, the RC trigger (RT, CT), the sg13_hv inverter (MP, MN) and clamp NMOS (MCL) |
 | lna (`spice/lna.spice`) | SPICE | lna_core with LG, LES and LE, LD (Q = 15, `spice/ind_q15.spice`, from VDDL to C2), LW and LWS |
 | hacvar (`spice/hacvar.spice`) | SPICE, the macro `hacvar RFIN RFOUT VDD VSS IREF GLO` | lna, and esd_clamp behind RCL (0.1 ohm, the clamp's bars) |
+| gain_ctrl (`rtl/gain_ctrl.sv`) | SystemVerilog, hardened by the stock OpenROAD flow | the gain controller: clk rst_n gain_req chirp_gap in, glo ready late out |
 | supply_line (`spice/supply.spice`) | SPICE, the level above's feed | LSUP 1 nH in series with RSUP 0.2 ohm, no decoupling of its own; every powered bench feeds VDD through it |
 
 Each leaf schematic carries its wire loads as kit `cparasitic` instances marked `lvs_ignore=open`,
