@@ -119,10 +119,21 @@ build/model/hacvar.osdi: model/hacvar.va
 model-check: netlist extract model
 	$(SIM) model --corner $(CORNER)
 
-# The gain controller: its bench around the model fitted at tt (the RTL in Icarus through d_cosim)
-.PHONY: logic
+# The gain controller: its bench around the model fitted at tt (the RTL in Icarus through d_cosim), and
+# the RTL at its own parameters for the gainstep bench's d_cosim. Icarus's default time unit of 1 s would
+# never let d_cosim's inputs through, hence the timescale.
+.PHONY: logic logic-rtl
 logic: netlist extract model
 	$(SIM) gain_ctrl --corner tt
+
+logic-rtl: build/logic/gain_ctrl.vvp
+
+build/logic/gain_ctrl.vvp: rtl/gain_ctrl.sv
+	@mkdir -p build/logic
+	printf '+timescale+1ps/1ps\n%s\n' $< >build/logic/gain_ctrl.cmd
+	iverilog -g2012 -s gain_ctrl -o $@ -c build/logic/gain_ctrl.cmd
+
+gainstep plots benches test: build/logic/gain_ctrl.vvp
 
 # outside CI: the model bench at tt, slow and fast, then the model's IIP3 and P1dB across the band (hacvar.linearity)
 linearity: netlist extract model

@@ -1,5 +1,6 @@
 * The gain step's circuit and both states' small-signal runs, shared by gainstep and gainstep_ac.
-* The including deck defines the port sources vp1 and vp2 and the state source vsel (1 selects the low gain).
+* The including deck defines the port sources vp1 and vp2, the state source vsel (1 selects the low gain)
+* and GLO's driver eglo, which holds vsel's state at {vddd}.
 .include ../spice/hacvar.spice
 * VDD through the level above's supply line, with no decoupling outside the macro
 .include ../spice/supply.spice
@@ -11,9 +12,7 @@ Iref 0 iref dc {iref_bias}
 rp1 ep1 rfin 50 noisy=0
 rp2 ep2 rfout 50 noisy=0
 
-* GLO from a core-logic driver at {vddd} through 1 kohm. The driver is a VCVS of gain {vddd} on vsel,
-* because a control block can alter a source's value but cannot read a parameter.
-eglo eglo 0 sel 0 {vddd}
+* GLO from a core-logic driver at {vddd} through 1 kohm
 Rglo eglo glo 1k
 xdut rfin rfout vdd 0 iref glo hacvar
 

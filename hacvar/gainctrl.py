@@ -46,6 +46,8 @@ LOW, HIGH = 0.2, 0.8  # of vddd: a logic level is below LOW or above HIGH, else 
 INPUTS = ("rst_n", "gain_req", "chirp_gap")
 RECORD = ("time", "v(rfout)", "v(glo)", "v(ready)", "v(late)", "v(clk)", "v(rst_n)", "v(gain_req)", "v(chirp_gap)")
 RECORD_FILE = "gain_ctrl.txt"
+# what is kept of the record (some 180 MB) once it is judged: the tone's envelope and the logic, for plots
+TRACE_FILE, TRACE_STEP = "gain_ctrl_trace.txt", 50e-12
 
 
 class BenchError(RuntimeError):
@@ -71,6 +73,9 @@ class Chirp:
 
 START = dict(rst_n=0, gain_req=1, chirp_gap=1)
 TAIL = 4  # cycles of gap after the last chirp
+# rst_n starts high and falls this long after the start, because Icarus sees no edge on an input that
+# d_cosim holds low from time 0: held low, the reset would act only through the first clock edge
+POWER_UP = 1e-9
 
 SCRIPT = (
     Chirp("power-up counts as idle: the request held through reset is taken at once; a request early in the chirp",
@@ -156,9 +161,12 @@ def rule(held, settle_cycles=SETTLE, gap_min=GAP_MIN, gap_max=GAP_MAX):
 
 # the deck
 
-def pwl(changes, start, vddd, clock=CLOCK, edge=EDGE):
-    """A PWL source's points for a logic input at vddd that starts at start and changes at (cycle, value)."""
+def pwl(changes, start, vddd, clock=CLOCK, edge=EDGE, fall=None):
+    """A PWL source's points for a logic input at vddd that starts at start and changes at (cycle, value); with
+    fall, it starts high and falls to start at that time."""
     points, value = [(0.0, start)], start
+    if fall is not None:
+        points = [(0.0, 1), (fall - edge / 2, 1), (fall + edge / 2, start)]
     for cycle, new in changes:
         if new != value:
             points += [(cycle * clock - edge / 2, value), (cycle * clock + edge / 2, new)]
@@ -174,8 +182,10 @@ def deck(header, card, vdd, vddd, iref, held, vvp, clock=CLOCK):
     """The transient: the tone into the model, the sequencer's inputs at vddd, the RTL in d_cosim, glo into GLO."""
     cycles = len(held["rst_n"])
     emf = twotone.emf_for(TONE_DBM)
-    sources = "\n".join(f"v{name} {name} 0 pwl({pwl(input_changes(held[name]), int(held[name][0]), vddd)})"
-                        for name in INPUTS)
+    sources = []
+    for name in INPUTS:
+        points = pwl(input_changes(held[name]), int(held[name][0]), vddd, fall=POWER_UP if name == "rst_n" else None)
+        sources.append(f"v{name} {name} 0 pwl({points})")
     half = vddd / 2
     return f"""* hacvar gain_ctrl bench: gain_ctrl's RTL drives the model's GLO under a {TONE_DBM:g} dBm tone at {F0:.6g} Hz
 {header}
@@ -190,7 +200,7 @@ rp2 rfout 0 50
 
 * the sequencer: clock rising at half cycles, inputs changing at whole ones
 vclk clk 0 pulse(0 {vddd:.6g} {clock / 2 - EDGE / 2:.6g} {EDGE:.6g} {EDGE:.6g} {clock / 2 - EDGE:.6g} {clock:.6g})
-{sources}
+{chr(10).join(sources)}
 
 aline [clk rst_n gain_req chirp_gap] [clk_d rst_n_d gain_req_d chirp_gap_d] logic_in
 .model logic_in adc_bridge in_low={half:.6g} in_high={half:.6g} rise_delay={BRIDGE_DELAY:.6g} fall_delay={BRIDGE_DELAY:.6g}
@@ -293,6 +303,16 @@ def tone_level(t, v, start, stop, f0=F0):
         return settle.dbm(10 ** (settle.level_db(centres, env, start, stop) / 20))
     except settle.SettleError as error:
         raise LevelError(f"the window from {start * 1e9:.4g} to {stop * 1e9:.4g} ns: {error}") from None
+
+
+def write_trace(path, record, step=TRACE_STEP):
+    """The output tone's envelope in dBm and the logic's signals every step, as columns under a header."""
+    centres, env = settle.envelope(record["time"], record["v(rfout)"], F0)
+    grid = np.arange(centres[0], centres[-1], step)
+    with np.errstate(divide="ignore"):
+        tone = 10 * np.log10(np.interp(grid, centres, env) ** 2 / (2 * 50) / 1e-3)
+    columns = [grid, tone] + [np.interp(grid, record["time"], record[name]) for name in RECORD[2:]]
+    np.savetxt(path, np.column_stack(columns), fmt="%.6e", comments="", header=" ".join(("time", "tone_dbm") + RECORD[2:]))
 
 
 def crossings(t, v, level):
@@ -431,6 +451,8 @@ def run(folder, header, netlist, vdd, vddd):
     held, chirps, resets = script_inputs()
     record = transient(folder / "transient", header, card, vdd, vddd)
     verdict = judge(record, held, chirps, resets, levels, vddd)
+    write_trace(folder / TRACE_FILE, record)
+    (folder / "transient" / RECORD_FILE).unlink()
     figures = dict(level_checks=verdict["level_checks"], checks=verdict["checks"], failures=verdict["failures"],
                    chirps=len(chirps), cycles=len(held["rst_n"]), level_high_dbm=levels[0], level_low_dbm=levels[1],
                    level_miss_db=max((w[3] for w in verdict["levels"]), key=abs),

@@ -69,7 +69,7 @@ def read_op(folder: Path) -> dict:
 
 def read_tran(folder: Path):
     """(time, v(rfout), v(eglo)) from gs_tran.txt."""
-    data = rf.read_record(Path(folder) / TRAN_FILE, TRAN_HEADER, MAX_STEP)
+    data = rf.read_record(Path(folder) / TRAN_FILE, TRAN_HEADER, MAX_STEP, repeats=True)
     return data[:, 0], data[:, 1], data[:, 2]
 
 

@@ -106,8 +106,12 @@ def read_wrdata(path: Path, vectors: tuple[str, ...], complex_: bool):
     return freq, out
 
 
-def read_record(path: Path, header: tuple[str, ...], max_step: float) -> np.ndarray:
-    """A transient's wrdata file as rows under header, time first: from 0, rising, steps at most max_step."""
+def read_record(path: Path, header: tuple[str, ...], max_step: float, repeats: bool = False) -> np.ndarray:
+    """A transient's wrdata file as rows under header, time first: from 0, rising, steps at most max_step.
+
+    With repeats, a row that repeats the time before it is dropped: with XSPICE devices ngspice steps less
+    than the printed digits after a breakpoint.
+    """
     path = Path(path)
     lines = _read_lines(path)
     head = [h.lower() for h in lines[0].split()]
@@ -126,14 +130,14 @@ def read_record(path: Path, header: tuple[str, ...], max_step: float) -> np.ndar
     if t[0] != 0.0:
         raise ContractError(f"{path.name}: time starts at {t[0]:g} s, not 0")
     step = np.diff(t)
-    if np.any(step <= 0):
+    if np.any(step < 0) or (not repeats and np.any(step == 0)):
         raise ContractError(f"{path.name}: time does not rise strictly")
     if step.max() > max_step * (1 + 1e-6):
         k = int(step.argmax())
         raise ContractError(
             f"{path.name}: a step of {step.max() * 1e12:.4g} ps at {t[k] * 1e9:.4g} ns exceeds "
             f"{max_step * 1e12:g} ps")
-    return data
+    return data[np.concatenate([[True], step > 0])]
 
 
 def check_log(path: Path) -> None:

@@ -242,6 +242,22 @@ def test_garbled_transient(ideal, tmp_path, spoil, why):
     rejected(run_post(d), why)
 
 
+def test_repeated_time_in_the_transient(ideal, tmp_path):
+    """With the logic's d_cosim, ngspice steps less than wrdata's digits after a breakpoint and prints a time twice:
+    such a row is dropped, while time that falls back still fails."""
+    want = figures(run_post(ideal, SIGNOFF_VDDD="1.2"), AC_NAMES + TRAN_NAMES)
+    d = copy_of(ideal, tmp_path)
+    path = d / "gs_tran.txt"
+    lines = path.read_text().splitlines()
+    time, *values = lines[5000].split()
+    lines.insert(5001, " ".join([time] + [f"{float(v) * (1 + 1e-9):.10e}" for v in values]))
+    path.write_text("\n".join(lines) + "\n")
+    assert figures(run_post(d, SIGNOFF_VDDD="1.2"), AC_NAMES + TRAN_NAMES) == pytest.approx(want, rel=1e-6)
+    lines[5001] = " ".join([lines[4000].split()[0]] + values)
+    path.write_text("\n".join(lines) + "\n")
+    rejected(run_post(d), "time does not rise strictly")
+
+
 @pytest.mark.parametrize("text, why", [
     ("vddd_v = 1.2\nvdd_v = 1.5\nidd_mean = -0.01\niref_a = 0.0008\n", "missing bs_b2_mv"),
     ("vddd_v = 1.2\nvddd_v = 1.2\n", "given twice"),

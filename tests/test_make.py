@@ -16,7 +16,7 @@ FIRST_COMMANDS = {
     "make": ["xschem", "hacvar.size", "magic", "layout/extracted.py", "signoff extract"],
     "make sparams CORNER=slow": ["xschem", "magic", "layout/extracted.py", "signoff extract"],
     "make noise CORNER=fast": ["xschem", "magic", "layout/extracted.py", "signoff extract"],
-    "make gainstep CORNER=cold": ["xschem", "magic", "layout/extracted.py", "signoff extract"],
+    "make gainstep CORNER=cold": ["xschem", "magic", "layout/extracted.py", "signoff extract", "iverilog"],
     "make esd-pulse": ["xschem", "magic", "layout/extracted.py", "signoff extract"],
     "make model-check CORNER=slow": ["xschem", "magic", "layout/extracted.py", "signoff extract", "openvaf"],
     "make logic": ["xschem", "magic", "layout/extracted.py", "signoff extract", "openvaf"],
