@@ -331,11 +331,11 @@ def logic(values, vddd):
 # the checks
 
 def windows(chirps, resets, clock=CLOCK):
-    """Each level window as (name, start, stop, cycle whose state it judges): one at every chirp's start, and one
-    RESET_LEVEL_DELAY after every reset (G5)."""
+    """Each level window as (name, start, stop): one at every chirp's start, and one RESET_LEVEL_DELAY after
+    every reset (G5)."""
+    span = LEVEL_WINDOW[1] - LEVEL_WINDOW[0]
     found = [(f"chirp {n + 1}", c * clock + LEVEL_WINDOW[0], c * clock + LEVEL_WINDOW[1]) for n, c in enumerate(chirps)]
-    found += [(f"reset at cycle {r}", r * clock + RESET_LEVEL_DELAY, r * clock + RESET_LEVEL_DELAY + LEVEL_WINDOW[1] - LEVEL_WINDOW[0])
-              for r in resets]
+    found += [(f"reset at cycle {r}", r * clock + RESET_LEVEL_DELAY, r * clock + RESET_LEVEL_DELAY + span) for r in resets]
     return sorted(found, key=lambda w: w[1])
 
 
@@ -357,14 +357,15 @@ def level_checks(record, expected, chirps, resets, levels, clock=CLOCK):
     return found
 
 
-def reset_falls(record, vddd):
-    """[(time, delay)] for each fall of rst_n while glo is high: the delay to glo's next fall (inf if none)."""
+def reset_falls(record, expected, vddd, clock=CLOCK):
+    """[(time, delay)] for each fall of rst_n where the rule has glo high: the delay to glo's next fall (inf if
+    none)."""
     t, half = record["time"], vddd / 2
     glo_edges, glo_rises = crossings(t, record["v(glo)"], half)
     rst_edges, rst_rises = crossings(t, record["v(rst_n)"], half)
     found = []
     for when in rst_edges[~rst_rises]:
-        if np.interp(when - EDGE, t, record["v(glo)"]) > half:
+        if state_at(expected, when, clock)[0]:
             later = glo_edges[~glo_rises & (glo_edges >= when)]
             found.append((float(when), float(later[0] - when) if later.size else math.inf))
     return found
@@ -394,9 +395,9 @@ def logic_checks(record, expected, vddd, clock=CLOCK):
     gap = np.interp(glo_edges, t, record["v(chirp_gap)"]) > half
     for when, rise, in_gap in zip(glo_edges, glo_rises, gap):
         by_reset = not rise and np.any((rst_falls <= when) & (when - rst_falls <= RESET_FALL))
-        found.append((f"glo {'rises' if rise else 'falls'} at {when * 1e9:.4g} ns "
-                      f"{'in a gap' if in_gap else 'in a chirp'}{', after rst_n' if by_reset else ''}", bool(in_gap or by_reset)))
-    for when, delay in reset_falls(record, vddd):
+        where = "in a gap" if in_gap else "in a chirp, after rst_n" if by_reset else "in a chirp"
+        found.append((f"glo {'rises' if rise else 'falls'} at {when * 1e9:.4g} ns {where}", bool(in_gap or by_reset)))
+    for when, delay in reset_falls(record, expected, vddd, clock):
         found.append((f"glo falls within {RESET_FALL * 1e9:g} ns of rst_n's fall at {when * 1e9:.4g} ns",
                       delay <= RESET_FALL))
 
@@ -425,11 +426,10 @@ def judge(record, held, chirps, resets, levels, vddd, clock=CLOCK):
     logic_found = logic_checks(record, expected, vddd, clock)
     level_failures = [w for w in levels_found if not abs(w[3]) <= LEVEL_TOLERANCE]
     logic_failures = [c for c, passed in logic_found if not passed]
-    delays = [delay for _, delay in reset_falls(record, vddd)]
-    return dict(level_checks=len(levels_found), checks=len(logic_found), reset_fall=max(delays, default=math.nan),
-                failures=len(level_failures) + len(logic_failures),
-                levels=levels_found, failed=[f"level of {w[0]}: {w[2]:.3f} dBm, {w[3]:+.3f} dB off" for w in level_failures]
-                + logic_failures)
+    delays = [delay for _, delay in reset_falls(record, expected, vddd, clock)]
+    failed = [f"level of {w[0]}: {w[2]:.3f} dBm, {w[3]:+.3f} dB off" for w in level_failures] + logic_failures
+    return dict(level_checks=len(levels_found), checks=len(logic_found), failures=len(failed), failed=failed,
+                levels=levels_found, reset_fall=max(delays, default=math.nan))
 
 
 # the bench

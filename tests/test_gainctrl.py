@@ -201,9 +201,10 @@ def ramp(t, times, values, start, edge=gainctrl.EDGE):
     return v
 
 
-def synthetic(shift_glo=None, end=None):
-    """A record as a right controller and model would write it: outputs 0.16 ns after each edge, or after rst_n's
-    fall, and the tone at the level of glo's state. shift_glo moves glo's edges by that many seconds."""
+def synthetic(shift_glo=None, end=None, reset_delay=0.16e-9):
+    """A record as a right controller and model would write it: outputs 0.16 ns after each edge, or reset_delay
+    after rst_n's fall, and the tone at the level of glo's state. shift_glo moves glo's edges by that many
+    seconds."""
     held, chirps, resets = gainctrl.script_inputs()
     expected = gainctrl.rule(held)
     cycles = len(expected)
@@ -218,7 +219,7 @@ def synthetic(shift_glo=None, end=None):
     rows = np.vstack([np.zeros((1, 3), dtype=int), expected])
     for k in range(cycles):
         if not held["rst_n"][k] and (k == 0 or held["rst_n"][k - 1]):
-            when[k + 1] = k * CLOCK + delay  # reset acts at once
+            when[k + 1] = k * CLOCK + reset_delay  # reset acts at once
     for column, name in enumerate(("glo", "ready", "late")):
         change = np.flatnonzero(np.diff(rows[:, column])) + 1
         times = when[change] + (shift_glo or 0.0) * (name == "glo")
@@ -246,6 +247,14 @@ def test_glo_moving_into_a_chirp_fails():
     record, held, chirps, resets = synthetic(shift_glo=2.8e-9)
     verdict = gainctrl.judge(record, held, chirps, resets, LEVELS, VDDD)
     assert verdict["failures"] > 0
+    assert any("in a chirp" in line for line in verdict["failed"])
+
+
+def test_reset_through_the_clock_fails():
+    """G5: glo falling at the clock edge after rst_n's fall, as a register with a synchronous reset would."""
+    record, held, chirps, resets = synthetic(reset_delay=2.5e-9 + 0.16e-9)
+    verdict = gainctrl.judge(record, held, chirps, resets, LEVELS, VDDD)
+    assert any(line.startswith("glo falls within 1 ns of rst_n's fall") for line in verdict["failed"])
     assert any("in a chirp" in line for line in verdict["failed"])
 
 
