@@ -46,6 +46,8 @@ LOW, HIGH = 0.2, 0.8  # of vddd: a logic level is below LOW or above HIGH, else 
 INPUTS = ("rst_n", "gain_req", "chirp_gap")
 RECORD = ("time", "v(rfout)", "v(glo)", "v(ready)", "v(late)", "v(clk)", "v(rst_n)", "v(gain_req)", "v(chirp_gap)")
 RECORD_FILE = "gain_ctrl.txt"
+# what is kept of the record (some 180 MB) once it is judged: the tone's envelope and the logic, for plots
+TRACE_FILE, TRACE_STEP = "gain_ctrl_trace.txt", 50e-12
 
 
 class BenchError(RuntimeError):
@@ -71,6 +73,9 @@ class Chirp:
 
 START = dict(rst_n=0, gain_req=1, chirp_gap=1)
 TAIL = 4  # cycles of gap after the last chirp
+# rst_n starts high and falls this long after the start, because Icarus sees no edge on an input that
+# d_cosim holds low from time 0: held low, the reset would act only through the first clock edge
+POWER_UP = 1e-9
 
 SCRIPT = (
     Chirp("power-up counts as idle: the request held through reset is taken at once; a request early in the chirp",
@@ -158,9 +163,12 @@ def rule(held, settle_cycles=SETTLE, gap_min=GAP_MIN, gap_max=GAP_MAX):
 
 # the deck
 
-def pwl(changes, start, vddd, clock=CLOCK, edge=EDGE):
-    """A PWL source's points for a logic input at vddd that starts at start and changes at (cycle, value)."""
+def pwl(changes, start, vddd, clock=CLOCK, edge=EDGE, fall=None):
+    """A PWL source's points for a logic input at vddd that starts at start and changes at (cycle, value); with
+    fall, it starts high and falls to start at that time."""
     points, value = [(0.0, start)], start
+    if fall is not None:
+        points = [(0.0, 1), (fall - edge / 2, 1), (fall + edge / 2, start)]
     for cycle, new in changes:
         if new != value:
             points += [(cycle * clock - edge / 2, value), (cycle * clock + edge / 2, new)]
@@ -176,8 +184,10 @@ def deck(header, card, vdd, vddd, iref, held, vvp, clock=CLOCK):
     """The transient: the tone into the model, the sequencer's inputs at vddd, the RTL in d_cosim, glo into GLO."""
     cycles = len(held["rst_n"])
     emf = twotone.emf_for(TONE_DBM)
-    sources = "\n".join(f"v{name} {name} 0 pwl({pwl(input_changes(held[name]), int(held[name][0]), vddd)})"
-                        for name in INPUTS)
+    sources = []
+    for name in INPUTS:
+        points = pwl(input_changes(held[name]), int(held[name][0]), vddd, fall=POWER_UP if name == "rst_n" else None)
+        sources.append(f"v{name} {name} 0 pwl({points})")
     half = vddd / 2
     return f"""* hacvar gain_ctrl bench: gain_ctrl's RTL drives the model's GLO under a {TONE_DBM:g} dBm tone at {F0:.6g} Hz
 {header}
@@ -192,7 +202,7 @@ rp2 rfout 0 50
 
 * the sequencer: clock rising at half cycles, inputs changing at whole ones
 vclk clk 0 pulse(0 {vddd:.6g} {clock / 2 - EDGE / 2:.6g} {EDGE:.6g} {EDGE:.6g} {clock / 2 - EDGE:.6g} {clock:.6g})
-{sources}
+{chr(10).join(sources)}
 
 aline [clk rst_n gain_req chirp_gap] [clk_d rst_n_d gain_req_d chirp_gap_d] logic_in
 .model logic_in adc_bridge in_low={half:.6g} in_high={half:.6g} rise_delay={BRIDGE_DELAY:.6g} fall_delay={BRIDGE_DELAY:.6g}
@@ -297,6 +307,16 @@ def tone_level(t, v, start, stop, f0=F0):
         raise LevelError(f"the window from {start * 1e9:.4g} to {stop * 1e9:.4g} ns: {error}") from None
 
 
+def write_trace(path, record, step=TRACE_STEP):
+    """The output tone's envelope in dBm and the logic's signals every step, as columns under a header."""
+    centres, env = settle.envelope(record["time"], record["v(rfout)"], F0)
+    grid = np.arange(centres[0], centres[-1], step)
+    with np.errstate(divide="ignore"):
+        tone = 10 * np.log10(np.interp(grid, centres, env) ** 2 / (2 * 50) / 1e-3)
+    columns = [grid, tone] + [np.interp(grid, record["time"], record[name]) for name in RECORD[2:]]
+    np.savetxt(path, np.column_stack(columns), fmt="%.6e", comments="", header=" ".join(("time", "tone_dbm") + RECORD[2:]))
+
+
 def crossings(t, v, level):
     """The times at which v crosses level, linearly interpolated, and whether each is a rise."""
     above = v > level
@@ -313,11 +333,11 @@ def logic(values, vddd):
 # the checks
 
 def windows(chirps, resets, clock=CLOCK):
-    """Each level window as (name, start, stop, cycle whose state it judges): one at every chirp's start, and one
-    RESET_LEVEL_DELAY after every reset (G5)."""
+    """Each level window as (name, start, stop): one at every chirp's start, and one RESET_LEVEL_DELAY after
+    every reset (G5)."""
+    span = LEVEL_WINDOW[1] - LEVEL_WINDOW[0]
     found = [(f"chirp {n + 1}", c * clock + LEVEL_WINDOW[0], c * clock + LEVEL_WINDOW[1]) for n, c in enumerate(chirps)]
-    found += [(f"reset at cycle {r}", r * clock + RESET_LEVEL_DELAY, r * clock + RESET_LEVEL_DELAY + LEVEL_WINDOW[1] - LEVEL_WINDOW[0])
-              for r in resets]
+    found += [(f"reset at cycle {r}", r * clock + RESET_LEVEL_DELAY, r * clock + RESET_LEVEL_DELAY + span) for r in resets]
     return sorted(found, key=lambda w: w[1])
 
 
@@ -339,14 +359,15 @@ def level_checks(record, expected, chirps, resets, levels, clock=CLOCK):
     return found
 
 
-def reset_falls(record, vddd):
-    """[(time, delay)] for each fall of rst_n while glo is high: the delay to glo's next fall (inf if none)."""
+def reset_falls(record, expected, vddd, clock=CLOCK):
+    """[(time, delay)] for each fall of rst_n where the rule has glo high: the delay to glo's next fall (inf if
+    none)."""
     t, half = record["time"], vddd / 2
     glo_edges, glo_rises = crossings(t, record["v(glo)"], half)
     rst_edges, rst_rises = crossings(t, record["v(rst_n)"], half)
     found = []
     for when in rst_edges[~rst_rises]:
-        if np.interp(when - EDGE, t, record["v(glo)"]) > half:
+        if state_at(expected, when, clock)[0]:
             later = glo_edges[~glo_rises & (glo_edges >= when)]
             found.append((float(when), float(later[0] - when) if later.size else math.inf))
     return found
@@ -376,9 +397,9 @@ def logic_checks(record, expected, vddd, clock=CLOCK):
     gap = np.interp(glo_edges, t, record["v(chirp_gap)"]) > half
     for when, rise, in_gap in zip(glo_edges, glo_rises, gap):
         by_reset = not rise and np.any((rst_falls <= when) & (when - rst_falls <= RESET_FALL))
-        found.append((f"glo {'rises' if rise else 'falls'} at {when * 1e9:.4g} ns "
-                      f"{'in a gap' if in_gap else 'in a chirp'}{', after rst_n' if by_reset else ''}", bool(in_gap or by_reset)))
-    for when, delay in reset_falls(record, vddd):
+        where = "in a gap" if in_gap else "in a chirp, after rst_n" if by_reset else "in a chirp"
+        found.append((f"glo {'rises' if rise else 'falls'} at {when * 1e9:.4g} ns {where}", bool(in_gap or by_reset)))
+    for when, delay in reset_falls(record, expected, vddd, clock):
         found.append((f"glo falls within {RESET_FALL * 1e9:g} ns of rst_n's fall at {when * 1e9:.4g} ns",
                       delay <= RESET_FALL))
 
@@ -407,11 +428,10 @@ def judge(record, held, chirps, resets, levels, vddd, clock=CLOCK):
     logic_found = logic_checks(record, expected, vddd, clock)
     level_failures = [w for w in levels_found if not abs(w[3]) <= LEVEL_TOLERANCE]
     logic_failures = [c for c, passed in logic_found if not passed]
-    delays = [delay for _, delay in reset_falls(record, vddd)]
-    return dict(level_checks=len(levels_found), checks=len(logic_found), reset_fall=max(delays, default=math.nan),
-                failures=len(level_failures) + len(logic_failures),
-                levels=levels_found, failed=[f"level of {w[0]}: {w[2]:.3f} dBm, {w[3]:+.3f} dB off" for w in level_failures]
-                + logic_failures)
+    delays = [delay for _, delay in reset_falls(record, expected, vddd, clock)]
+    failed = [f"level of {w[0]}: {w[2]:.3f} dBm, {w[3]:+.3f} dB off" for w in level_failures] + logic_failures
+    return dict(level_checks=len(levels_found), checks=len(logic_found), failures=len(failed), failed=failed,
+                levels=levels_found, reset_fall=max(delays, default=math.nan))
 
 
 # the bench
@@ -433,6 +453,8 @@ def run(folder, header, netlist, vdd, vddd):
     held, chirps, resets = script_inputs()
     record = transient(folder / "transient", header, card, vdd, vddd)
     verdict = judge(record, held, chirps, resets, levels, vddd)
+    write_trace(folder / TRACE_FILE, record)
+    (folder / "transient" / RECORD_FILE).unlink()
     figures = dict(level_checks=verdict["level_checks"], checks=verdict["checks"], failures=verdict["failures"],
                    chirps=len(chirps), cycles=len(held["rst_n"]), level_high_dbm=levels[0], level_low_dbm=levels[1],
                    level_miss_db=max((w[3] for w in verdict["levels"]), key=abs),
