@@ -25,11 +25,11 @@ def source(bench, corners="tt"):
 
 def gain_ctrl(plt):
     """The gain_ctrl bench's script: the controller's inputs and outputs over the output tone's envelope."""
-    from . import gainctrl, settle
+    from . import gainctrl
 
-    record = gainctrl.read_record(run_folder("gain_ctrl") / "transient" / gainctrl.RECORD_FILE)
+    names, trace = wrdata(run_folder("gain_ctrl") / gainctrl.TRACE_FILE)
+    record = dict(zip(names, trace.T))
     t = record["time"]
-    centres, env = settle.envelope(t, record["v(rfout)"], gainctrl.F0)
     fig, (a, b) = plt.subplots(2, 1, figsize=(8, 5.5), sharex=True, gridspec_kw=dict(height_ratios=(3, 2)))
     signals = ("rst_n", "chirp_gap", "gain_req", "glo", "ready", "late")
     for k, name in enumerate(signals):
@@ -39,7 +39,7 @@ def gain_ctrl(plt):
     a.set_title("gain_ctrl in Icarus through d_cosim driving the model's GLO, tt: the bench's script of 13 chirps",
                 fontsize=9)
     a.grid(alpha=0.3)
-    b.plot(centres * 1e9, [settle.dbm(x) if x > 0 else np.nan for x in env], c="C3", lw=0.9)
+    b.plot(t * 1e9, record["tone_dbm"], c="C3", lw=0.9)
     b.set_ylabel("RFOUT tone (dBm)")
     b.set_xlabel("time (ns)")
     b.set_title("the output tone's envelope, -40 dBm at 24 GHz into RFIN", fontsize=9)
@@ -87,13 +87,13 @@ def gain_states(plt):
     te, envelope = settle.envelope(t, out, rf.F_CENTER)
     fig, (a, b) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, gridspec_kw=dict(height_ratios=(1, 2)))
     a.plot(t * 1e9, glo, c="C1")
-    a.set_ylabel("GLO driver (V)")
+    a.set_ylabel("GLO driver, gain_ctrl (V)")
     a.grid(alpha=0.3)
     b.plot(te * 1e9, 20 * np.log10(envelope / 1e-3), c="C0")
     b.set_ylabel("output tone (dBmV peak)")
     b.set_xlabel("time (ns)")
     b.grid(alpha=0.3)
-    a.set_title("hacvar at tt: -40 dBm at 24 GHz into RFIN while GLO steps up and down through 1 kohm", fontsize=8)
+    a.set_title("hacvar at tt: -40 dBm at 24 GHz into RFIN while gain_ctrl (d_cosim) steps GLO up and down through 1 kohm", fontsize=8)
     fig.text(0.01, 0.005, source("gainstep", "tt"), fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(DOC / "glo_transient_tt.png", dpi=90)

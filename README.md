@@ -88,16 +88,16 @@ Both cells are drawn, so both are simulated from their extractions and their wir
 ## Results
 
 All figures below come from one run: `signoff run signoff/hacvar.toml` in the working tree of
-commit 37e8b88 (the sources of that commit, built by `make netlist size extract model lef`), on
-2026-12-23, which took 12.5 minutes on this machine's 8 cores while the clamp's own configuration
-ran beside it. Every powered bench fed VDD through `supply_line` (1 nH in series with 0.2 ohm from
+commit bf52941 (the sources of that commit, built by `make netlist extract model lef logic-rtl`; only
+plotting code and documents differed), on 2026-12-24, which took 10.9 minutes on this machine's 8
+cores. Every powered bench fed VDD through `supply_line` (1 nH in series with 0.2 ohm from
 the corner's supply, no decoupling outside the macro). It simulated lna_core and esd_clamp from
 their extractions (the project's, checked by `signoff extract`), so signoff labels every row
 'met' with no schematic qualifier. The model rows are the compiled model's, fitted in the same
 run. The figures are that run's own (its `values.csv` and the benches' logs), rounded here. It
-ended SIGNOFF OPEN with only the gain controller's nine rows open, which are listed as not built,
-and its six planted faults caught. `signoff run signoff/esd_clamp.toml` beside it ended SIGNOFF
-PASS (the clamp's own row below). The specification's rows judge the high gain (GLO low); the rows
+ended SIGNOFF PASS, with all eight planted faults caught. The clamp's own row comes from
+`signoff run signoff/esd_clamp.toml` on commit 37e8b88 (2026-12-23, SIGNOFF PASS), whose clamp is
+the same; the RF rows of that commit's run agreed with these to the last digit printed here. The specification's rows judge the high gain (GLO low); the rows
 marked low gain are the project's own, with GLO at the corner's `{vddd}`. The pulse rows at 2 A
 are the project's own margin rows: the specification's limits held at four times its current.
 
@@ -140,6 +140,11 @@ are the project's own margin rows: the specification's limits held at four times
 | NF, 30 mismatch samples at tt | | 2.34 to 2.47 (30 samples) | | | |
 | Power, 30 mismatch samples at tt | | 13.78 to 17.09 (30 samples) | | | |
 | Step, 30 mismatch samples at tt (project row) | | 11.51 to 13.05 (30 samples) | | | |
+| gain_ctrl around the model: failures, level checks | 0, at least 12 | 0, 14 | | | |
+| gain_ctrl reset test: unknown, wrong, samples, with the clock stopped | 0, 0, at least 2000, at least 2 | 0, 0, 678903, 204 | | | |
+| gain_ctrl reset test: samples off the rule after reset (project row) | 0 | 0 | | | |
+| gain_ctrl routed: setup and hold slack, worst of slow and fast, 5% derate | at least 0 ns | 2.738, 0.124 | | | |
+| gain_ctrl routed: route violations; clock period (project row) | 0; at most 5 ns | 0; 5 | | | |
 
 The low gain's S11 at fast (-8.40 dB) is inside its row but short of the -9 dB target that the
 plan set for it: with the gain the internal feedback shrinks, so the input match loosens (S4).
@@ -511,6 +516,27 @@ to 3.2 dB high against the transistors', whose P1dB lies 9.0 to 11.3 dB under th
 supply of the earlier records (1.5 to 1.9 dB low at 20 GHz, P1dB 1 to 2.3 dB high). The notes keep
 the forms that were tried.
 
+## The gain controller
+
+gain_ctrl (`rtl/gain_ctrl.sv`) holds GLO's changes to the gaps between chirps. Its ports,
+parameters, rule and the sequencer's contract are in the datasheet's Gain controller section. It
+is judged by three command benches, each once at tt, in the run above:
+
+| bench | what it runs | result |
+|---|---|---|
+| reset (hacvar.reset, `rtl/tb/reset_tb.sv`) | Icarus: every input X, reset asserted with the clock stopped, then the clock in reset, and 254499 cycles of seeded random requests and gaps (29 short, 67 of exactly GAP_MIN, 79 idle) with 43 resets, half of them with the clock stopped; samples 1 ns after each rising edge and on a 3 ns grid | unknown 0, wrong 0, samples 678903, stopped 204, and no sample off the rule that the testbench's own model gives (project row) |
+| gain_ctrl (hacvar.gainctrl) | the model fitted at tt in the same run, then one ngspice transient with the RTL in Icarus through d_cosim, glo bridged at `{vddd}` into the model's GLO through 1 kohm, and a script of 13 short chirps | failures 0, level checks 14, 1019 checks of glo, ready and late |
+| flow (hacvar.flow, `flow/gain_ctrl/`) | the stock OpenROAD flow at 200 MHz with CORNERS = slow fast and NUM_CORES 2, then OpenSTA on the routed block at each corner alone with a 5% derate | setup slack 2.738 ns, hold slack 0.124 ns, no route violation, 98 cells in 1772.7 um2 |
+
+The gainstep bench's transient takes GLO from the same RTL through the same bridge at every corner
+(one request, one gap), so the step and settle rows above are the circuit working with the logic
+that drives it. One Icarus engine serves one ngspice process, so the logic joins the gainstep deck
+for its transient alone (notes, gainstep with the logic).
+
+The RTL's first cut missed a chirp that started in the first three clocks after reset's
+release: the last sample of chirp_gap left reset low. It now leaves reset high, so that chirp sets
+late, and so does a chirp still running when reset lets go (notes, late after reset's release).
+
 ## Planted faults
 
 Each fault is a patch that `signoff run` applies to a copy of the project. It rebuilds the copy
@@ -528,7 +554,7 @@ and runs the row the fault must fail.
 | glo_sync_reset | hacvar | glo's register gets a synchronous reset | gain_ctrl_reset_unknown |
 | jvgs_strap_open | lna_core | drops the Metal3 strap from JVGS's emitters to B1 in the layout | LVS |
 
-In the run above all six were caught. ld_on_vdd reads K of -32 at tt and -94 at fast on the
+In the run above all eight were caught. ld_on_vdd reads K of -32 at tt and -94 at fast on the
 extraction (`signoff sim signoff/hacvar.toml sparams` in a copy of commit bbefe89 with the patch
 applied, 2026-12-23), since LD's RF current then returns through VDD and the supply line. one_qref also moves
 the model's figures. On a copy of commit abfa99f (the sources of the run above, with the crossings
@@ -660,8 +686,8 @@ The cases of the second review as the project ran them, and the third round's ta
 ## Open items
 
 `signoff/pending` lists what is not met or not built yet, each with its best figure and reason,
-and CI prints it. Of the specification's rows only the gain controller's nine are on it, until the
-controller is built. The LW and LES doubled crossing misses K, and two crossings of the low
+and CI prints it. No row of the specification is on it: the gain controller's nine are met. The
+LW and LES doubled crossing misses K, and two crossings of the low
 gain miss its step or NF (CFIL's return at 24 pH, LWS doubled). The clamp's power-up gate margin,
 a listed miss before, holds on the resized clamp's schematic and on its extraction. The case that
 one_qref moves the model's intercept by more than 0.5 dB, listed as a miss before the gain step,

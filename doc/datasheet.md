@@ -158,8 +158,7 @@ The ground sweep holds K above 1 and S11 under -8 dB at every corner up to 12 pH
 ## Electrical characteristics
 
 The figures below come from one run: `signoff run signoff/hacvar.toml` in the working tree of
-commit 37e8b88 on 2026-12-23, which took 12.5 minutes on 8 cores and ended SIGNOFF OPEN with only
-the gain controller's rows open (not built yet). Every powered bench fed VDD through the 1 nH,
+commit bf52941 on 2026-12-24, which took 10.9 minutes on 8 cores and ended SIGNOFF PASS. Every powered bench fed VDD through the 1 nH,
 0.2 ohm supply line (Integration). It simulated lna_core and esd_clamp from their extractions
 (capacitance only, each drawn by the project's Magic script), with the lumped inductors and RCL at
 the level above. The level column says what each figure was simulated on: "extracted" is those
@@ -188,7 +187,7 @@ current.
 | NS pulse at 2 A: Q1 base-emitter reverse voltage | extracted, unpowered | below 1.5 | 1.09 | 1.06 | 1.20 | 1.09 | V |
 | PS pulse at 2 A: VDD rail peak | extracted, unpowered | below 3.0 | 2.42 | 2.68 | 2.47 | 2.24 | V |
 | PS pulse at 2 A: Q1 base-emitter reverse voltage | extracted, unpowered | below 1.5 | 1.22 | 1.26 | 1.40 | 1.16 | V |
-| clamp alone: VDD peak, 0.5 A into VDD (`signoff run signoff/esd_clamp.toml`, same tree) | extracted, unpowered | below 3.0 | 1.87 | 2.00 | 1.95 | 1.76 | V |
+| clamp alone: VDD peak, 0.5 A into VDD (`signoff run signoff/esd_clamp.toml`, commit 37e8b88, the same clamp) | extracted, unpowered | below 3.0 | 1.87 | 2.00 | 1.95 | 1.76 | V |
 | NF penalty of the ESD network | schematic | at most 1.0 (tt) | 0.02 |  |  |  | dB |
 
 At tt, 30 seeded mismatch samples gave S21 of 16.20 to 17.42 dB, NF of 2.34 to 2.47 dB and a
@@ -215,8 +214,10 @@ GLO high selects the low gain. The rows of the low gain are the project's own; t
 | model minus transistors, settle time | model | within 5 | 0.008 | 0.005 | 0.025 | 0.005 | ns |
 
 Over 30 mismatch samples at tt the step read 11.51 to 13.05 dB. Settling is measured on a -40 dBm tone at
-24 GHz, from the midpoint of GLO's edge (driven from the corner's vddd through 1 kohm with 100 ps
-edges) to where the output tone's envelope stays within 0.5 dB of its final level. Most of it is
+24 GHz, from the midpoint of GLO's edge to where the output tone's envelope stays within 0.5 dB
+of its final level. GLO comes from gain_ctrl itself, run in Icarus through ngspice's d_cosim and
+bridged at the corner's vddd with 100 ps edges through 1 kohm, under a script of one request and
+one gap (S6). Most of it is
 the delay of GLO's input stage. GLO draws only leakage and its pull-down's few uA, and the supply
 current is the same in both gains.
 
@@ -264,16 +265,18 @@ running when reset is released.
 
 The timing and area come from the stock OpenROAD flow on gain_ctrl at its default parameters
 (`make flow`, hacvar.flow), then OpenSTA on the routed block at each Liberty corner alone with a
-derate of 5% early and late, at a clock of 200 MHz (FLOWRUN):
+derate of 5% early and late, at a clock of 200 MHz (the flow bench of the run above; the flow's
+placement and routing vary a little from run to run, and an earlier run read 2.885 ns of setup
+slack and 1774.5 um2):
 
 | figure | value |
 |---|---|
-| setup slack, worst of slow (1.08 V, 125 C) and fast (1.32 V, -40 C) | 2.885 ns (slow) |
+| setup slack, worst of slow (1.08 V, 125 C) and fast (1.32 V, -40 C) | 2.738 ns (slow) |
 | hold slack, worst of both | 0.124 ns (fast) |
 | detailed-route DRC and antenna violations | 0 |
 | standard cells | 98, of them 21 flip-flops |
-| cell area | 1774.5 um2 |
-| block | 109 x 109 um, most of it the stock power ring's margin |
+| cell area | 1772.7 um2 |
+| block | 11761 um2, about 108 um square, most of it the stock power ring's margin |
 
 ![gain_ctrl routed](gain_ctrl_routed.png)
 
@@ -283,14 +286,16 @@ through 1 kohm, with the model fitted to the extracted transistors at tt in the 
 -40 dBm tone at 24 GHz enters RFIN. Its script of 13 short chirps (SETTLE 5, GAP_MIN 12, GAP_MAX
 24 cycles) holds requests early and late in a chirp, inside and after the take window, in an idle
 gap after the window (G1), a request that returns before its gap, a short gap, and a reset in a
-low-gain chirp (G5). GCRUN
+low-gain chirp (G5). In the run above it made 14 level checks and 1019 checks of glo's edges,
+ready and late, with no failure. The worst level sat 0.065 dB from the model's own S21, and glo
+fell 0.16 ns after rst_n.
 
 ![gain_ctrl bench](gain_ctrl_tt.png)
 
 ## Curves
 
-The plots below were drawn by `make plots` (hacvar.plots) on 2026-12-23 in the working tree of
-commit 37e8b88, on both cells' extractions, VDD through the supply line. First
+The plots below were drawn by `make plots` (hacvar.plots) on 2026-12-24 in the working tree of
+commit bf52941, on both cells' extractions, VDD through the supply line, with GLO from gain_ctrl. First
 the S-parameters from 1 to 60 GHz, and Rollett K and B1 from 0.1 to 60 GHz, at the four corners:
 
 ![S-parameters and stability](sparams.png)
