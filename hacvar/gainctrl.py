@@ -251,37 +251,10 @@ def read_record(path, names=RECORD, max_step=STEP):
     than max_step. A row that repeats the time before it is dropped: ngspice steps less than the printed digits
     after a breakpoint.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise LevelError(f"{path.name}: missing")
-    text = path.read_text(errors="replace")
-    if not text.endswith("\n"):
-        raise LevelError(f"{path.name}: the last line has no newline (cut short?)")
-    lines = text.splitlines()
-    if not lines or [word.lower() for word in lines[0].split()] != list(names):
-        raise LevelError(f"{path.name}: the header is not {' '.join(names)}")
-    body = lines[1:]
-    if len(body) < 2:
-        raise LevelError(f"{path.name}: fewer than two rows")
-    widths = np.fromiter((len(line.split()) for line in body), dtype=int, count=len(body))
-    if np.any(widths != len(names)):
-        row = int(np.flatnonzero(widths != len(names))[0])
-        raise LevelError(f"{path.name}: line {row + 2} has {widths[row]} columns, not {len(names)}")
     try:
-        data = np.array(" ".join(body).split(), dtype=float).reshape(len(body), len(names))
-    except ValueError as error:
-        raise LevelError(f"{path.name}: {error}") from None
-    if not np.all(np.isfinite(data)):
-        raise LevelError(f"{path.name}: a value is not a finite number")
-    t = data[:, 0]
-    if t[0] != 0:
-        raise LevelError(f"{path.name}: time starts at {t[0]:g} s, not 0")
-    step = np.diff(t)
-    if np.any(step < 0):
-        raise LevelError(f"{path.name}: time falls back at line {int(np.flatnonzero(step < 0)[0]) + 3}")
-    if step.max() > max_step * (1 + 1e-6):
-        raise LevelError(f"{path.name}: a step of {step.max() * 1e12:.4g} ps exceeds {max_step * 1e12:g} ps")
-    data = data[np.concatenate([[True], step > 0])]
+        data = rf.read_record(Path(path), names, max_step, repeats=True)
+    except rf.ContractError as error:
+        raise LevelError(str(error)) from None
     return {name: data[:, k] for k, name in enumerate(names)}
 
 

@@ -119,13 +119,24 @@ def read_record(path: Path, header: tuple[str, ...], max_step: float, repeats: b
         raise ContractError(f"{path.name}: header {lines[0].split()} is not {list(header)}")
     if len(lines) < 3:
         raise ContractError(f"{path.name}: too few data rows")
-    data = np.empty((len(lines) - 1, len(header)))
-    for i, ln in enumerate(lines[1:], start=2):
-        words = ln.split()
-        if len(words) != len(header):
-            raise ContractError(
-                f"{path.name}: line {i} has {len(words)} columns, not {len(header)} (truncated?)")
-        data[i - 2] = [_number(w, f"{path.name}: line {i}") for w in words]
+    rows = lines[1:]
+    # parsed in one piece, since a logic bench's record runs to a million rows; a bad word is then
+    # looked for line by line, for the message
+    widths = np.fromiter((len(ln.split()) for ln in rows), dtype=int, count=len(rows))
+    if np.any(widths != len(header)):
+        i = int(np.flatnonzero(widths != len(header))[0])
+        raise ContractError(
+            f"{path.name}: line {i + 2} has {widths[i]} columns, not {len(header)} (truncated?)")
+    try:
+        data = np.array(" ".join(rows).split(), dtype=float).reshape(len(rows), len(header))
+        bad = not np.all(np.isfinite(data))
+    except ValueError:
+        bad = True
+    if bad:
+        for i, ln in enumerate(rows, start=2):
+            for w in ln.split():
+                _number(w, f"{path.name}: line {i}")
+        raise ContractError(f"{path.name}: the rows do not read as numbers")
     t = data[:, 0]
     if t[0] != 0.0:
         raise ContractError(f"{path.name}: time starts at {t[0]:g} s, not 0")

@@ -74,23 +74,8 @@ set build $root/build/layout
 set kit   $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 
-# Paint one rectangle.
-proc R {layer x0 y0 x1 y1} {
-    box values $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-# A via stack from metal level lo to hi (1..6; 6 is TopMetal1) over the box, each metal
-# reaching grow um past the cut area so that every enclosure rule holds.
-proc stack {lo hi x0 y0 x1 y1} {
-    set vias {- via1 via2 via3 via4 via5}
-    set metals {- m1 m2 m3 m4 m5 m6}
-    for {set level $lo} {$level <= $hi} {incr level} {
-        set g [expr {$level == 6 ? 0.45 : ($level == 5 ? 0.12 : 0.07)}]
-        R [lindex $metals $level] [expr {$x0 - $g}] [expr {$y0 - $g}] [expr {$x1 + $g}] [expr {$y1 + $g}]
-        if {$level < $hi} { R [lindex $vias $level] $x0 $y0 $x1 $y1 }
-    }
-}
+# Drawing procedures shared with the other cell's script
+source $root/layout/draw.tcl
 
 # One cut of each via from metal level lo to hi (at most 5) at a point, in 0.4 um pads.
 proc dot {lo hi x y} {
@@ -107,25 +92,6 @@ proc wire {layer w x0 y0 x1 y1} {
     set h [expr {$w / 2.0}]
     R $layer [expr {min($x0, $x1) - $h}] [expr {$y0 - $h}] [expr {max($x0, $x1) + $h}] [expr {$y0 + $h}]
     R $layer [expr {$x1 - $h}] [expr {min($y0, $y1) - $h}] [expr {$x1 + $h}] [expr {max($y0, $y1) + $h}]
-}
-
-# A label on a layer at a point.
-proc L {name layer x y} {
-    box values $x $y $x $y
-    label $name c $layer
-}
-
-# Place a cell so that its own origin lands at (x, y); give the instance its name.
-# Returns the instance's bounding box.
-proc place {cell name x y {orient ""}} {
-    box values $x $y $x $y
-    if {$orient eq ""} {
-        getcell $cell child 0 0 parent $x $y
-    } else {
-        getcell $cell $orient child 0 0 parent $x $y
-    }
-    identify $name
-    return [box values]
 }
 
 # The bounding box of a cell in its own coordinates.
