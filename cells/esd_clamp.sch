@@ -123,7 +123,9 @@ C {devices/lab_pin.sym} 420 -120 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 -60 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 640 60 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {Wire loads (lvs_ignore=open: simulation only), from a floorplan of MCL's 22 units in two rows beside CT:
+T {Wire loads (lvs_ignore=open: simulation only), routing estimates from the first floorplan (MCL's 22 units in two
+rows beside CT), kept for make size and the penalty bench's schematics; every macro bench simulates the drawn clamp,
+whose extraction reads 1.86 pF VDD-VSS, 1.87 pF VDD-G and 0.69 pF VDD-RC, mostly Metal1 over the gates inside the devices:
 CW_VDD 50 fF: the VDD rail ring, about 800 um of 5 um Metal3 around the clamp
 CW_G 20 fF: the gate strap along MCL's units, about 200 um of 1 um Metal2
 CW_RC 10 fF: RC from CT's plate to MP's and MN's gates, about 100 um of 1 um Metal2} -160 280 0 0 0.2 0.2 {}

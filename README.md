@@ -149,7 +149,9 @@ are the project's own margin rows: the specification's limits held at four times
 The low gain's S11 at fast (-8.40 dB) is inside its row but short of the -9 dB target that the
 plan set for it: with the gain the internal feedback shrinks, so the input match loosens (S4).
 
-The core's own bench (lna, no clamp) reads some 0.3 dB under the macro's S21: without the clamp,
+The core's own bench (lna, no clamp; `signoff run signoff/lna_core.toml` in the clean-clone CI run
+of commit 0a36865, 2026-12-24) reads 16.48, 13.20, 16.00 and 18.80 dB at tt, slow, cold and fast,
+some 0.3 dB under the macro's S21: without the clamp,
 VDD behind the supply line has no RF ground of its own, and JVT's capacitance at RFIN returns
 through RFIL (notes, the sizing's missing clamp). The supply power is the corner's supply times
 the current drawn from the source ahead of the supply line, plus the reference current, so it
@@ -246,6 +248,10 @@ RC low. The clamp was sized for a 2 A pulse, four times the specification's, and
 | RT | rppd 1 x 4 um, 1.05 kohm | with CT a time constant of 26 ns, far past the 1.4 ns pulse |
 | MN | 8 units of 10/0.45 um | holds the gate low, also on a power-up ramp (gate at most 0.28 V on a 1 us ramp, under half MCL's threshold) |
 | CDD | cap_cmim 25.8 um, 1 pF | the rail's charge before the gate is up; 8 or 16 pF peaked higher at 2 A |
+
+The reasons' figures at 2 A come from scratch runs of the macro's esd_ps deck on the clamp's
+schematic at slow (2026-12-23, notes, the clamp's trigger at 2 A), and the ramp's from
+`tests/test_esd_clamp.py` in the clean-clone CI run of commit 0a36865.
 
 `make layout` runs `layout/esd_clamp.tcl` after the core's script. MCL and MP are spread over ten
 rows in five mirrored pairs, their units abutted and kept at ten and five fingers (the kit's gate
