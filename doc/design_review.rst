@@ -42,10 +42,11 @@ negative. A reference sized once and never checked would pass review unseen.
 
 What the project does: the ``esd_penalty`` command bench builds the ESD-free reference inside
 each run from the same lna_core netlist, at the same netlist level as the product (the
-schematic until the core is drawn), and re-solves its whole match (LG, LE, LD, COUT, CIN, a
-cap_cmim in JVGS's place, CB2 and RDMP) for the least NF with the sizing script's search, in
-restart rounds until a fresh round gains under 0.01 dB, within a bound of runs by count. The
-bench fails when that search does not converge, or when the reference misses the
+schematic until the core is drawn), and re-sizes that reference with the sizing's match cost
+(NF plus its tt targets for S11, S21 and K), with S21 and S11 held 0.5 dB inside the
+specification's limits. The sizing script's search moves its whole match (LG, LE, LD, COUT, CIN, a
+cap_cmim in JVGS's place, CB2 and RDMP), in restart rounds until a fresh round lowers that cost
+by under 0.01 dB, within a bound of runs by count. The bench fails when that search does not converge, or when the reference misses the
 specification's S11 (-8 dB, 23 to 25 GHz) or S21 (12 dB) limit; it prints the reference's S11
 and S21 beside its NF.
 
@@ -53,12 +54,16 @@ What was run: the ``signoff run`` in ``.ci/run`` on a clean clone of commit 7554
 (2026-12-22, schematic) gave NF 2.10 dB with the ESD network and 1.62 dB for the re-matched
 reference, a penalty of 0.47 dB, the reference's S11 -12.0 dB and S21 13.3 dB, 958 runs,
 converged. On a copy with the reference current at 0.8 mA the bench re-sized another reference
-(NF 1.63 dB, S21 14.5 dB). The reference's least NF depends somewhat on where the search starts:
+(NF 1.63 dB, S21 14.5 dB). The reference's NF depends somewhat on where the search starts:
 from the product's earlier sizes it found 1.58 dB, from the present ones 1.62 dB; the search is
 local. One flaw was found and fixed on the way: a round that the bound on runs had cut short
 could count as convergence; now only a whole round can. Once the core was drawn, the
 specification's setting of this row on the schematic was kept: both sides stay schematics with
 their wire loads (D3 below).
+
+Found later: the search's cost weighs the tt targets besides NF, so it stops at a reference no
+quieter than the product, not the quietest within the specification's limits; the printed penalty
+is a lower bound (README, Open items).
 
 Second round: the corners, the drawing and the model
 ----------------------------------------------------

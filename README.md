@@ -121,7 +121,7 @@ are the project's own margin rows: the specification's limits held at four times
 | Stretch: IIP3 at 24 GHz on the model | at least -12 dBm | -1.77 | -4.79 | 0.57 | -1.22 |
 | IIP3 at 24 GHz, the transistors (model bench) | | -1.76 | -4.79 | 0.57 | -1.19 |
 | Stretch: S11 at most -10 dB |  | -17.90 | -14.65 | -15.84 | -17.32 |
-| NF penalty of the ESD network (schematics) | at most 1.0 dB | 0.02 |  |  |  |
+| NF penalty of the ESD network (schematics) | at most 1.0 dB | 0.02 (lower bound) |  |  |  |
 | Supply power | at most 19 mW | 15.67 |  |  |  |
 | Low gain: step at 24 GHz (project row) | 10 to 14 dB | 12.37 | 10.92 | 12.19 | 13.78 |
 | Low gain: S21 at 24 GHz |  | 4.45 | 2.64 | 4.17 | 5.31 |
@@ -158,15 +158,18 @@ the current drawn from the source ahead of the supply line, plus the reference c
 holds RSUP's 13 uW too.
 
 The NF penalty row compares the product's schematics with their wire loads against the ESD-free
-reference's schematic with the same wire loads less those of JVT, JVB and JVGS, re-matched inside
-the run (the specification sets the row at tt on the schematic). Both sides take VDD through the
-supply line, and the reference has no clamp. In the same run the product gave NF 2.40 dB and the
-reference 2.38 dB, a penalty of 0.02 dB; the reference's own S11 was -8.8 dB and S21 13.6 dB
-(1140 runs, converged). The reference's search holds S21 and S11 0.5 dB inside the
-specification's limits and shares the product's bounds, LE at least 15 pH and COUT at least
-0.1 pF among them. The search is local, and its result moves with the product's sizes: before
-the gain step the same bench read 0.19, 0.10 and 0.05 dB on three sets of sizes, and 0.03 dB
-with the clamp's schematic before it was sized for 2 A.
+reference's schematic with the same wire loads less those of JVT, JVB and JVGS (the specification
+sets the row at tt on the schematic). Both sides take VDD through the supply line, and the
+reference has no clamp. Inside the run the esd_penalty bench re-sizes that reference with the
+sizing's match cost (NF plus its tt targets for S11, S21 and K), with S21 and S11 held 0.5 dB
+inside the specification's limits, within the product's bounds (LE at least 15 pH and COUT at
+least 0.1 pF among them). In the same run the product gave NF 2.40 dB and the reference 2.38 dB,
+a penalty of 0.02 dB; the reference's own S11 was -8.8 dB and S21 13.6 dB (1140 runs,
+converged). This is a lower bound of the network's cost. The search stops at a reference no
+quieter than the product, not at the least NF within the specification's limits. The search is
+also local, and its result moves with the product's sizes: before the gain step the same bench
+read 0.19, 0.10 and 0.05 dB on three sets of sizes, and 0.03 dB with the clamp's schematic before
+it was sized for 2 A.
 
 The npn13G2 model is valid for VBE 0.65 to 0.96 V, VCE 0.4 to 2 V and at most 3 mA per emitter,
 and has no Kirk effect. The operating points that the same run's sparams bench printed stay
@@ -406,7 +409,7 @@ In the high gain every case holds every row but LW and LES doubled. With both do
 -0.51 with both cells extracted). The drawn
 straps are estimated at 6.1 pH and 2.2 pH, far under the floors, so the floors hold every corner,
 but the ground beyond the B2R pin belongs to the level above, and users must keep CB2's return
-under 100 pH. The case stays on the pending list. GLO left open reads the high gain's figures, and
+at or under 50 pH. The case stays on the pending list. GLO left open reads the high gain's figures, and
 5 mV between BS and B2 moves the step by about 0.6 dB (0.13 dB a mV).
 
 The low gain misses in three places, each outside its rows' own conditions and each on the pending
@@ -655,7 +658,7 @@ and the gain step) S1 to S6, and its fourth (the gain controller) G1 to G6. Each
 | finding | covered by | status |
 |---|---|---|
 | R1 ESD rows unjudgeable in unpowered decks | esd_ns and esd_ps run unpowered at all four corners under `signoff run` | done: judged at every corner in the run above |
-| R2 stale or mismatched ESD-free reference | the esd_penalty command bench re-sizes the reference inside each run | done, on the schematics (D3) |
+| R2 stale or mismatched ESD-free reference | the esd_penalty command bench re-sizes the reference inside each run | stale: done, on the schematics (D3); mismatched: open, the printed penalty is a lower bound (pending) |
 | R3 power sign, IREF counted twice, ramped start | power bench; pytest on resistor loads checks sign and value | done |
 | R4 rail rises before the clamp wakes | CDD in esd_clamp; esd_ps prints the clamp gate at the rail peak; the rail held at 2 A (project row esd_ps_vdd_2a) on the drawn clamp; fault cut_clamp_trigger, in the schematic and the drawing, fails esd_ps_vdd | done |
 | R5 JVGS's reverse stress at the PS pulse's fall | project row esd_ps_vbe at every corner; fault remove_jvgs fails esd_ns_vbe | done |
@@ -691,12 +694,11 @@ The cases of the second review as the project ran them, and the third round's ta
 
 ## Open items
 
-`signoff/pending` lists what is not met or not built yet, each with its best figure and reason,
-and CI prints it. No row of the specification is on it: the gain controller's nine are met. The
-LW and LES doubled crossing misses K, and two crossings of the low
-gain miss its step or NF (CFIL's return at 24 pH, LWS doubled). The clamp's power-up gate margin,
-a listed miss before, holds on the resized clamp's schematic and on its extraction. The case that
-one_qref moves the model's intercept by more than 0.5 dB, listed as a miss before the gain step,
-now passes. The
-penalty bench's reference search is local. The model's IIP3 away from 24 GHz and its P1dB carry the
-errors given in The model, from records made before the gain step.
+`signoff/pending` lists what is not met or not built yet, each with its best figure and reason, and
+CI prints it. No row of the specification is on it: the gain controller's nine are met. The LW and
+LES doubled crossing misses K, and two crossings of the low gain miss its step or NF (CFIL's return
+at 24 pH, LWS doubled). The clamp's power-up gate margin, a listed miss before, holds on the resized
+clamp's schematic and on its extraction. The case that one_qref moves the model's intercept by more
+than 0.5 dB, listed as a miss before the gain step, now passes. The penalty bench's printed figure
+is a lower bound of the network's cost (Results). The model's IIP3 away from 24 GHz and its P1dB
+carry the errors given in The model, from records made before the gain step.

@@ -38,16 +38,17 @@ The drawn core, `lna_core RFIN G E1 C2 RFOUT IREF B2R VDDL BSR GLO VDD VSS`, add
 | G | LG (355 pH) from RFIN: the input's series inductor |
 | E1 | Q1's emitters; LES (the strap, 10 pH) and LE (15 pH) to VSS |
 | C2 | the cascode's collector; LD (338.2 pH) to VDDL |
-| B2R | the return of CB2, the cascode base's decoupling; LW (at least 50 pH, under 100 pH) to VSS |
+| B2R | the return of CB2, the cascode base's decoupling; LW (at most 50 pH) to VSS |
 | BSR | the return of CBS, QS's base decoupling; LWS (at least 50 pH) to VSS |
 | VDDL | LD's supply end (core only): VDD through RFIL, decoupled to VSS by CFIL; carries the cascode's 10 mA, and QS's share of it in the low gain |
 
-B2R and BSR are no pins of the macro: LW and LWS are the macro's own returns, drawn beside the lumped
-inductors, and the level above does not see them. They were judged at these values:
+B2R and BSR are pins of the drawn core, not of the macro's model, in which LW and LWS stand for the
+returns from them to VSS, beside the lumped inductors. Like the inductors, the ground beyond the
+B2R and BSR pins belongs to the level above, which must keep each return within what was judged:
 
 | return | judged at | what it rests on |
 |---|---|---|
-| LW, CB2's return from B2R to VSS | 50 pH (the drawn strap is estimated at 6.1 pH) | every corner holds at 50 pH; with LW and LES doubled K falls under 1 at fast and slow, so the drawn return must stay under 100 pH |
+| LW, CB2's return from B2R to VSS | 50 pH (the drawn strap is estimated at 6.1 pH) | every corner holds at 50 pH, and K falls under 1 well below 100 pH, so the return must stay at or under 50 pH |
 | LWS, CBS's return from BSR to VSS | 50 pH (the drawn strap is estimated at 2.8 pH) | the high gain holds from 25 to 100 pH; at 100 pH the low gain's step at fast (14.7 dB) and its NF at slow (10.3 dB) exceed their rows' limits |
 
 ## Operating conditions
@@ -188,7 +189,7 @@ current.
 | PS pulse at 2 A: VDD rail peak | extracted, unpowered | below 3.0 | 2.42 | 2.68 | 2.47 | 2.24 | V |
 | PS pulse at 2 A: Q1 base-emitter reverse voltage | extracted, unpowered | below 1.5 | 1.22 | 1.26 | 1.40 | 1.16 | V |
 | clamp alone: VDD peak, 0.5 A into VDD (`signoff run signoff/esd_clamp.toml`, commit 37e8b88, the same clamp) | extracted, unpowered | below 3.0 | 1.87 | 2.00 | 1.95 | 1.76 | V |
-| NF penalty of the ESD network | schematic | at most 1.0 (tt) | 0.02 |  |  |  | dB |
+| NF penalty of the ESD network | schematic | at most 1.0 (tt) | 0.02 (lower bound) |  |  |  | dB |
 
 At tt, 30 seeded mismatch samples gave S21 of 16.20 to 17.42 dB, NF of 2.34 to 2.47 dB and a
 supply power of 13.78 to 17.09 mW (the specification's limit on each sample: 12 dB, 4.5 dB and
@@ -369,12 +370,14 @@ The drawn cells, as `make lef` abstracts them for the level above:
 ![esd_clamp as drawn](esd_clamp_layout.png)
 
 The diodes' capacitance and JVGS are part of the input match, so the network's noise cost is
-measured against the same LNA re-sized without it. The esd_penalty bench re-sizes that reference
-(the product's schematic less JVT, JVB and JVGS, with a cap_cmim in JVGS's place where the search
-wants one) for the least NF, with S21 and S11 held 0.5 dB inside the specification's limits,
-inside every sign-off run. In the run above the product gave NF 2.40 dB on its schematic and the
-re-sized reference 2.38 dB, a penalty of 0.02 dB. The reference's own S21 was 13.6 dB and its
-S11 -8.8 dB, after 1140 evaluations of its search.
+measured against the same LNA re-sized without it. Inside every sign-off run the esd_penalty bench
+re-sizes that reference (the product's schematic less JVT, JVB and JVGS, with a cap_cmim in JVGS's
+place where the search wants one) with the sizing's match cost (NF plus its tt targets for S11, S21
+and K), with S21 and S11 held 0.5 dB inside the specification's limits. In the run above the product
+gave NF 2.40 dB on its schematic and the re-sized reference 2.38 dB, a penalty of 0.02 dB. This is a
+lower bound of the network's cost. The search stops at a reference no quieter than the product, not
+at the least NF within the specification's limits. The reference's own S21 was 13.6 dB and its S11
+-8.8 dB, after 1140 evaluations of its search.
 
 ## Behavioural model
 

@@ -39,4 +39,5 @@ and at slow (make crossings). Three attempts to hold it, all on the schematic wi
 A base network robust to a doubled LW costs 1 to 1.5 dB of S21 at slow, which the 13 dB corner
 target and the power limit do not leave. The design keeps the larger CB2, which holds every
 corner at LW's floor of 50 pH (the drawn return is estimated at 3.0 pH), and the case stands on
-the pending list. Users must keep CB2's return under 100 pH.
+the pending list. Users must keep CB2's return at or under 50 pH (the datasheet's Pins; notes, LW's
+stated range).
