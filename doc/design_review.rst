@@ -41,14 +41,14 @@ is matched worse than it could be shrinks the penalty, and one worse than the pr
 negative. A reference sized once and never checked would pass review unseen.
 
 What the project does: the ``esd_penalty`` command bench builds the ESD-free reference inside
-each run from the same lna_core netlist, at the same netlist level as the product (the
-schematic until the core is drawn), and re-sizes that reference with the sizing's match cost
-(NF plus its tt targets for S11, S21 and K), with S21 and S11 held 0.5 dB inside the
-specification's limits. The sizing script's search moves its whole match (LG, LE, LD, COUT, CIN, a
-cap_cmim in JVGS's place, CB2 and RDMP), in restart rounds until a fresh round lowers that cost
-by under 0.01 dB, within a bound of runs by count. The bench fails when that search does not converge, or when the reference misses the
-specification's S11 (-8 dB, 23 to 25 GHz) or S21 (12 dB) limit; it prints the reference's S11
-and S21 beside its NF.
+each run from the same lna_core netlist, at the same netlist level as the product (the schematic
+until the core is drawn), and re-sizes that reference with the sizing's match cost (NF plus its
+tt targets for S11, S21 and K), with S21 and S11 held 0.5 dB inside the specification's limits.
+The sizing script's search moves its whole match (LG, LE, LD, COUT, CIN, a cap_cmim in JVGS's
+place, CB2 and RDMP), in restart rounds until a fresh round lowers that cost by under 0.01 dB,
+within a bound of runs by count. The bench fails when that search does not converge, or when the
+reference misses the specification's S11 (-8 dB, 23 to 25 GHz) or S21 (12 dB) limit; it prints
+the reference's S11 and S21 beside its NF.
 
 What was run: the ``signoff run`` in ``.ci/run`` on a clean clone of commit 7554112
 (2026-12-22, schematic) gave NF 2.10 dB with the ESD network and 1.62 dB for the re-matched

@@ -139,7 +139,7 @@ def main():
                       dut="hacvar", level="xdut.xlna", f1=1e9, f2=60e9, points=60)
     product = size.figures(result)
 
-    # reference re-sized with the sizing's match cost (NF plus its tt targets), S21 and S11 held inside the limits by floor
+    # reference re-sized with the sizing's match cost (NF plus its tt targets) and floors on S21 and S11
     cin, cout = (spice.number(parameters(devices(core)[name])["w"]) ** 2 * CMIM_F_PER_M2 for name in ("XCIN", "XCOUT"))
     rsh = parameters(devices(core)["XRSH"])
     start = dict(size.DEFAULTS, **above, cin=cin, cout=cout, cex=40e-15,
